@@ -1,0 +1,52 @@
+# dineg.tcl: the project's Tcl library. Source this file; it sources the rest.
+namespace eval dineg {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+foreach f {kit netlist sim spec char} { source [file join $dineg::root tcl $f.tcl] }
+foreach f {drc lvs} { source [file join $dineg::root signoff $f.tcl] }
+
+proc dineg::path {args} {
+    variable root
+    return [file join $root {*}$args]
+}
+
+# Run folders live under runs/ (git-ignored), or under DINEG_RUNS when it is set: the tests
+# give themselves a root of their own so they never touch the main job's results.
+proc dineg::runs {args} {
+    variable root
+    set base [file join $root runs]
+    if {[info exists ::env(DINEG_RUNS)] && $::env(DINEG_RUNS) ne ""} { set base [file normalize $::env(DINEG_RUNS)] }
+    return [file join $base {*}$args]
+}
+
+# Subckt pin order of a SPICE file, so a bench can wire a cell whatever order the
+# schematic or the extractor wrote.
+proc dineg::subckt_pins {file cell} {
+    set fh [open $file]; set text [read $fh]; close $fh
+    foreach l [dineg::netlist::lines $text] {
+        set t [regexp -all -inline {\S+} $l]
+        if {[string tolower [lindex $t 0]] eq ".subckt" && [string equal -nocase [lindex $t 1] $cell]} {
+            set pins {}
+            foreach p [lrange $t 2 end] { if {![string match *=* $p]} { lappend pins $p } }
+            return $pins
+        }
+    }
+    error "$file: no subckt '$cell'"
+}
+
+# Map a cell's pins to bench nets by name; every pin must have a net.
+proc dineg::wire {pins netmap} {
+    set o {}
+    foreach p $pins {
+        set k [string toupper $p]
+        if {![dict exists $netmap $k]} { error "cell pin '$p' has no bench net" }
+        lappend o [dict get $netmap $k]
+    }
+    return [join $o]
+}
+
+# Small formatting helpers for reports.
+proc dineg::fmt_ohm {r} {
+    if {abs($r) >= 1e3} { return [format "%.3f k" [expr {$r / 1e3}]] }
+    return [format "%.1f " $r]
+}

@@ -1,0 +1,152 @@
+#!/usr/bin/env tclsh
+# flow.tcl: one entry point per flow step; the Makefile calls it, so does the test runner.
+#   tclsh tcl/flow.tcl <step> ?-option value ...?
+# Steps: cdl layout drc lvs pex lef iv datasheet spec
+# Every step checks the kit and its inputs before it writes anything.
+source [file join [file dirname [file normalize [info script]]] dineg.tcl]
+
+namespace eval dineg::flow {}
+
+proc dineg::flow::opts {argv defaults} {
+    set o $defaults
+    if {[llength $argv] % 2} { error "options must come as -name value pairs: '$argv'" }
+    foreach {k v} $argv {
+        set k [string trimleft $k -]
+        if {![dict exists $defaults $k]} { error "unknown option '-$k' (known: [join [dict keys $defaults] {, }])" }
+        dict set o $k $v
+    }
+    return $o
+}
+
+# Run a Magic Tcl script in batch with the kit's rc file; env is a dict of variables.
+proc dineg::flow::magic {script env log} {
+    set m [dineg::kit::tool magic]
+    set rc [dineg::kit::path libs.tech/magic/ihp-sg13g2.magicrc]
+    dict for {k v} $env { set ::env($k) $v }
+    set st [catch {exec $m -dnull -noconsole -rcfile $rc $script </dev/null 2>@1} out]
+    set fh [open $log w]; puts $fh $out; close $fh
+    if {$st} { error "magic [file tail $script] failed (log: $log): [lindex [split [string trim $out] \n] end]" }
+    return $out
+}
+
+proc dineg::flow::cell {} {
+    return [dineg::netlist::read [dineg::path cells negres_core negres_core.spice] negres_core]
+}
+
+proc dineg::flow::cdl {argv} {
+    set o [opts $argv [dict create out [dineg::runs cdl negres_core.cdl]]]
+    file mkdir [file dirname [dict get $o out]]
+    dineg::netlist::write_cdl [cell] [dict get $o out]
+    puts "CDL: [dict get $o out]"
+}
+
+proc dineg::flow::layout {argv} {
+    set o [opts $argv [dict create cdl [dineg::runs cdl negres_core.cdl] out [dineg::runs layout]]]
+    set cdl [file normalize [dict get $o cdl]]
+    if {![file readable $cdl]} { error "layout: CDL '$cdl' not found (run 'make cdl' first)" }
+    set out [file normalize [dict get $o out]]
+    file delete -force $out; file mkdir $out
+    magic [dineg::path cells negres_core layout.tcl] [dict create DINEG_CDL $cdl DINEG_OUT $out] $out/magic.log
+    foreach f {negres_core.gds negres_core.mag} {
+        if {![file exists $out/$f]} { error "layout: $out/$f was not written (log: $out/magic.log)" }
+    }
+    puts "layout: $out/negres_core.gds"
+}
+
+proc dineg::flow::drc {argv} {
+    set o [opts $argv [dict create gds [dineg::runs layout negres_core.gds] dir [dineg::runs drc]]]
+    set r [dineg::drc::run [dict get $o gds] negres_core [dict get $o dir]]
+    summary [dict get $o dir] [list violations [dict get $r violations] seconds [dict get $r seconds]]
+    puts [format "DRC: %d violations in %.1f s, %d run(s)" [dict get $r violations] \
+        [dict get $r seconds] [dict get $r tries]]
+    dict for {rule n} [dict get $r rules] { puts "  $rule: $n" }
+    if {[dict get $r violations]} { error "DRC: [dict get $r violations] violations" }
+}
+
+proc dineg::flow::lvs {argv} {
+    set o [opts $argv [dict create gds [dineg::runs layout negres_core.gds] \
+        cdl [dineg::runs cdl negres_core.cdl] dir [dineg::runs lvs]]]
+    set r [dineg::lvs::run [dict get $o gds] [dict get $o cdl] negres_core [dict get $o dir]]
+    summary [dict get $o dir] [list match [dict get $r match] seconds [dict get $r seconds]]
+    if {![dict get $r match]} { error "LVS: netlists do not match: [dict get $r why] (see [dict get $o dir]/lvs.log)" }
+    puts [format "LVS: netlists match (pins, devices, sizes) in %.1f s" [dict get $r seconds]]
+}
+
+proc dineg::flow::pex {argv} {
+    set o [opts $argv [dict create mag [dineg::runs layout negres_core.mag] out [dineg::runs pex]]]
+    set mag [file normalize [dict get $o mag]]
+    if {![file readable $mag]} { error "pex: layout '$mag' not found (run 'make layout' first)" }
+    set out [file normalize [dict get $o out]]
+    file delete -force $out; file mkdir $out
+    magic [dineg::path signoff pex.tcl] [dict create DINEG_MAG $mag DINEG_OUT $out] $out/magic.log
+    set f $out/negres_core.pex.spice
+    if {![file exists $f]} { error "pex: $f was not written (log: $out/magic.log)" }
+    # the flattened working cell carries the cell's name in the netlist the benches call
+    set fh [open $f]; set x [read $fh]; close $fh
+    regsub -all -nocase {negres_core_flat} $x negres_core x
+    # Magic tags capacitors on nodes it found no DC path for; keep the value, drop the tag
+    regsub -all -line {\s*\$ \*\*FLOATING\s*$} $x {} x
+    set fh [open $f w]; puts -nonewline $fh $x; close $fh
+    set pins [dineg::subckt_pins $f negres_core]
+    if {[lsort [string toupper $pins]] ne [lsort {V1 V2 IBIAS VDD VSS}]} {
+        error "pex: extracted pins '$pins' are not V1 V2 IBIAS VDD VSS"
+    }
+    puts "PEX: $f ([regexp -all -line {^[Cc]} $x] capacitors, [regexp -all -line {^[Rr]} $x] resistors)"
+}
+
+proc dineg::flow::lef {argv} {
+    set o [opts $argv [dict create mag [dineg::runs layout negres_core.mag] out [dineg::path cells negres_core]]]
+    set mag [file normalize [dict get $o mag]]
+    if {![file readable $mag]} { error "lef: layout '$mag' not found (run 'make layout' first)" }
+    set tmp [dineg::runs lef]
+    file delete -force $tmp; file mkdir $tmp
+    magic [dineg::path signoff lef.tcl] [dict create DINEG_MAG $mag DINEG_OUT [file normalize $tmp]] $tmp/magic.log
+    if {![file exists $tmp/negres_core.lef]} { error "lef: not written (log: $tmp/magic.log)" }
+    file copy -force $tmp/negres_core.lef [file join [dict get $o out] negres_core.lef]
+    puts "LEF: [file join [dict get $o out] negres_core.lef]"
+}
+
+proc dineg::flow::iv {argv} {
+    set o [opts $argv [dict create view sch corner tt temp 27 codes {1 8 15}]]
+    set r [dineg::char::iv [dict get $o view] [dict get $o corner] [dict get $o temp] [dict get $o codes]]
+    puts "I-V [dict get $o view] [dict get $o corner] [dict get $o temp] C:"
+    foreach c [dict get $o codes] {
+        puts [format "  code %2d  R12 %10sohm  supply %7.2f uA  Icm %+.3f uA" $c [dineg::fmt_ohm [dict get $r r12_c$c]] \
+            [expr {[dict get $r isupply_c$c] * 1e6}] [expr {[dict get $r icm_c$c] * 1e6}]]
+    }
+    if {[dict exists $r tuning_ratio]} { puts [format "  tuning ratio |R12(1)/R12(15)| = %.3f" [dict get $r tuning_ratio]] }
+}
+
+proc dineg::flow::spec {argv} {
+    opts $argv {}
+    set nmiss [dineg::spec::print_open [dineg::runs meas]]
+    if {$nmiss && $dineg::spec::release >= 1} { error "$nmiss binding figure(s) missed at release $dineg::spec::release" }
+}
+
+proc dineg::flow::datasheet {argv} {
+    source [dineg::path tcl datasheet.tcl]
+    set o [opts $argv [dict create out [dineg::path datasheet negres_core.md]]]
+    dineg::datasheet::write [dict get $o out]
+    puts "datasheet: [dict get $o out]"
+}
+
+# step summaries (key value lines) for the datasheet
+proc dineg::flow::summary {dir kv} {
+    set fh [open [file join $dir summary.txt] w]
+    dict for {k v} $kv { puts $fh "$k $v" }
+    close $fh
+}
+
+proc dineg::flow::main {argv} {
+    set steps {cdl layout drc lvs pex lef iv datasheet spec}
+    set step [lindex $argv 0]
+    if {$step ni $steps} { error "unknown step '$step' (steps: [join $steps {, }])" }
+    dineg::kit::require
+    dineg::spec::load [dineg::path spec spec.tsv]
+    $step [lrange $argv 1 end]
+}
+
+if {[catch {dineg::flow::main $argv} msg]} {
+    puts stderr "dineg: error: $msg"
+    exit 1
+}

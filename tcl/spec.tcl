@@ -1,0 +1,148 @@
+# spec.tcl: the specification table and the one list of open figures.
+# A measured figure is held against its row by dineg::spec::hold; a row leaves the
+# open-figures list only when it is measured and met at every corner the row names.
+
+namespace eval dineg::spec {
+    variable rows {}
+    variable release 0
+}
+
+proc dineg::spec::load {file} {
+    variable rows; variable release
+    set rows {}
+    if {![file readable $file]} { error "spec table '$file' not readable" }
+    set fh [open $file]; set lines [split [read $fh] \n]; close $fh
+    set cols {id class figure brief limit unit sense bench view conditions temp corners reason}
+    set n 0
+    foreach l $lines {
+        incr n
+        if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+        set f [split $l \t]
+        if {[lindex $f 0] eq "release"} {
+            set release [lindex $f 1]
+            if {![string is integer -strict $release]} { error "$file:$n: release '$release' is not an integer" }
+            continue
+        }
+        if {[llength $f] != [llength $cols]} {
+            error "$file:$n: [llength $f] fields, expected [llength $cols] ($cols)"
+        }
+        set r {}
+        foreach c $cols v $f { dict set r $c [string trim $v] }
+        set id [dict get $r id]
+        if {[dict get $r class] ni {binding stretch}} { error "$file:$n: row $id: class must be binding or stretch" }
+        if {[dict get $r sense] ni {min max absmax}} { error "$file:$n: row $id: sense must be min, max or absmax" }
+        foreach k {brief limit} {
+            if {![string is double -strict [dict get $r $k]]} { error "$file:$n: row $id: $k '[dict get $r $k]' is not a number" }
+        }
+        set b [dict get $r brief]; set lim [dict get $r limit]
+        if {$lim != $b} {
+            # one revision, from hand analysis, by a factor of 2 at most, with its reason
+            if {[dict get $r reason] eq ""} { error "$file:$n: row $id: limit $lim differs from the brief's $b without a reason" }
+            if {$b == 0 || $lim / $b > 2.0 + 1e-9 || $lim / $b < 0.5 - 1e-9} {
+                error "$file:$n: row $id: limit $lim is more than a factor 2 from the brief's $b"
+            }
+        }
+        foreach c [dict get $r corners] {
+            if {$c ni [dineg::kit::corner_names]} { error "$file:$n: row $id: unknown corner '$c'" }
+        }
+        lappend rows $r
+    }
+    return $rows
+}
+
+proc dineg::spec::row {id} {
+    variable rows
+    foreach r $rows { if {[dict get $r id] eq $id} { return $r } }
+    error "no spec row '$id'"
+}
+
+# Hold one measured value against its row: 1 met, 0 missed.
+proc dineg::spec::hold {id value} {
+    set r [row $id]
+    if {![string is double -strict $value]} { error "spec row $id: measured value '$value' is not a number" }
+    set lim [dict get $r limit]
+    switch [dict get $r sense] {
+        min    { return [expr {$value >= $lim}] }
+        max    { return [expr {$value <= $lim}] }
+        absmax { return [expr {abs($value) <= $lim}] }
+    }
+}
+
+# Measurement records: one file per bench run under runs/meas, lines
+# "id value view corner temp". Written whole to a temporary name, then renamed.
+proc dineg::spec::record {file recs} {
+    file mkdir [file dirname $file]
+    set fh [open $file.tmp w]
+    foreach r $recs { puts $fh [join $r \t] }
+    close $fh
+    file rename -force $file.tmp $file
+}
+
+proc dineg::spec::measurements {dir} {
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory $dir *.tsv]] {
+        set fh [open $f]; set lines [split [read $fh] \n]; close $fh
+        foreach l $lines {
+            if {$l eq ""} continue
+            set t [split $l \t]
+            if {[llength $t] != 5} { error "measurement file $f: malformed line '$l'" }
+            lappend out $t
+        }
+    }
+    return $out
+}
+
+# Status of every row: list of {row state text}; state is met, open or miss.
+proc dineg::spec::status {measdir} {
+    variable rows
+    set meas [measurements $measdir]
+    set out {}
+    foreach r $rows {
+        set id [dict get $r id]
+        set seen {}; set misses {}; set vals {}
+        foreach m $meas {
+            lassign $m mid v view corner temp
+            if {$mid ne $id || $view ne [dict get $r view] || $temp != [dict get $r temp]} continue
+            set v [format %.4g $v]
+            lappend seen $corner
+            lappend vals "$v@$corner"
+            if {![hold $id $v]} { lappend misses "$v [dict get $r unit] at $corner/${temp}C" }
+        }
+        set missing {}
+        foreach c [dict get $r corners] { if {$c ni $seen} { lappend missing $c } }
+        if {[llength $misses]} {
+            lappend out [list $r miss "measured [join $misses {, }] against limit [dict get $r sense] [dict get $r limit]"]
+        } elseif {![llength $seen]} {
+            lappend out [list $r open "not measured yet"]
+        } elseif {[llength $missing]} {
+            lappend out [list $r open "met as measured ([join [lsort -unique $vals] {, }]); corners [join $missing {, }] not measured yet"]
+        } else {
+            lappend out [list $r met "met ([join [lsort -unique $vals] {, }])"]
+        }
+    }
+    return $out
+}
+
+# The project's only skip list. Returns the number of binding misses.
+proc dineg::spec::print_open {measdir {ch stdout}} {
+    variable release
+    set st [status $measdir]
+    puts $ch "OPEN FIGURES"
+    set nopen 0; set nmiss 0
+    foreach s $st {
+        lassign $s r state text
+        if {$state eq "met"} continue
+        incr nopen
+        if {$state eq "miss" && [dict get $r class] eq "binding"} { incr nmiss }
+        puts $ch [format "  %-15s %-8s brief %s%s, limit %s%s: %s" [dict get $r id] [dict get $r class] \
+            [dict get $r brief] [unitsfx $r] [dict get $r limit] [unitsfx $r] $text]
+    }
+    puts $ch "  ($nopen open of [llength $st]; release $release; binding misses $nmiss)"
+    return $nmiss
+}
+
+proc dineg::spec::unitsfx {r} {
+    set u [dict get $r unit]
+    if {$u eq "-"} { return "" }
+    return " $u"
+}

@@ -1,0 +1,69 @@
+#!/usr/bin/env tclsh
+# tests/run.tcl: every test CI runs (`make test`). The flow steps run as the user runs them
+# (tclsh tcl/flow.tcl ...), under a run root of their own (runs/test), and each sign-off step
+# is a test that fails on a miss. Planted faults pass only when their named check fails.
+# Ends with the OPEN FIGURES list and the line "N passed, N failed".
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] tcl dineg.tcl]
+set ::env(DINEG_RUNS) [dineg::path runs test]
+set ::TCLSH [info nameofexecutable]
+file delete -force $::env(DINEG_RUNS)
+file mkdir $::env(DINEG_RUNS)
+
+set ::tests {}
+proc test {name body} { lappend ::tests $name $body }
+
+# Run a flow step as a separate process; returns {exit-status output}. extra env as a dict.
+proc flow {args} {
+    set env {}
+    if {[lindex $args 0] eq "-env"} { set env [lindex $args 1]; set args [lrange $args 2 end] }
+    set saved {}
+    dict for {k v} $env {
+        if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
+        set ::env($k) $v
+    }
+    set st [catch {exec $::TCLSH [dineg::path tcl flow.tcl] {*}$args 2>@1} out]
+    dict for {k v} $env {
+        if {[dict exists $saved $k]} { set ::env($k) [dict get $saved $k] } else { unset ::env($k) }
+    }
+    return [list $st $out]
+}
+proc ok {args} {
+    lassign [flow {*}$args] st out
+    if {$st} { error "flow $args failed: $out" }
+    return $out
+}
+proc fails {pattern args} {
+    lassign [flow {*}$args] st out
+    if {!$st} { error "flow $args should have failed, it passed:\n$out" }
+    if {![regexp -nocase -- $pattern $out]} { error "flow $args failed without naming '$pattern':\n$out" }
+    return $out
+}
+proc check {cond msg} { if {![uplevel 1 [list expr $cond]]} { error $msg } }
+proc R {args} { return [dineg::runs {*}$args] }
+
+foreach f [lsort [glob -directory $here test_*.tcl]] { source $f }
+
+set pass 0; set fail 0; set failed {}
+foreach {name body} $::tests {
+    set t0 [clock milliseconds]
+    set st [catch {uplevel #0 $body} msg]
+    # a test says what it measured with `return`; any other value is not a report
+    if {$st == 2} { set st 0 } elseif {!$st} { set msg "" }
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {$st} {
+        incr fail; lappend failed $name
+        puts [format "FAIL %-28s %6.1f s  %s" $name $dt [string map {\n "\n     "} $msg]]
+    } else {
+        incr pass
+        puts [format "ok   %-28s %6.1f s  %s" $name $dt [string map {\n "\n     "} [string trim $msg]]]
+    }
+    flush stdout
+}
+puts ""
+lassign [flow spec] st out
+puts $out
+if {$st} { incr fail; lappend failed open-figures }
+if {$fail} { puts "failed: [join $failed {, }]" }
+puts "$pass passed, $fail failed"
+exit [expr {$fail ? 1 : 0}]

@@ -1,0 +1,75 @@
+# The flow from netlist to extracted simulation; every sign-off step is a gate.
+
+test iv_schematic_corners {
+    set rep {}
+    foreach c {tt ss ff} {
+        set out [ok iv -view sch -corner $c]
+        foreach code {1 8 15} {
+            check {[regexp "code +$code +R12 +(-\[0-9.\]+) kohm" $out]} "$c: no negative R12 at code $code:\n$out"
+        }
+        regexp {tuning ratio [^=]*= ([0-9.]+)} $out -> r
+        lappend rep "$c ratio $r"
+    }
+    return [join $rep {, }]
+}
+
+test layout_generated {
+    ok cdl
+    ok layout
+    check {[file size [R layout negres_core.gds]] > 0} "no GDS"
+}
+
+test drc_clean {
+    set out [ok drc]
+    regexp {DRC: [^\n]*} $out line
+    return $line
+}
+
+test lvs_match {
+    set out [ok lvs]
+    check {[string match "*netlists match*" $out]} "LVS did not report a match:\n$out"
+    regexp {LVS: [^\n]*} $out line
+    return $line
+}
+
+test pex_extracted {
+    set out [ok pex]
+    regexp {PEX: [^\n]*} $out line
+    return $line
+}
+
+test pex_r12_within_5pct {
+    set out [ok iv -view pex -corner tt]
+    set fh [open [R meas iv-sch-tt-27.tsv]]; set sch [read $fh]; close $fh
+    set rep {}
+    foreach code {1 8 15} {
+        check {[regexp -line "^r12_c$code\t(\\S+)" $sch -> rs]} "no schematic R12 at code $code"
+        check {[regexp "code +$code +R12 +(-\[0-9.\]+) kohm" $out -> rp]} "no extracted R12 at code $code:\n$out"
+        set d [expr {($rp * 1e3 / $rs - 1) * 100}]
+        lappend rep [format "code %d: sch %.3f k, pex %s k (%+.2f%%)" $code [expr {$rs / 1e3}] $rp $d]
+        if {$code == 8} { set d8 $d }
+    }
+    check {abs($d8) <= 5.0} "extracted R12 at code 8 is [format %+.2f $d8]% from schematic (limit 5%)"
+    return [join $rep "\n"]
+}
+
+test lef_written {
+    set out [ok lef -out [R]]
+    set fh [open [R negres_core.lef]]; set x [read $fh]; close $fh
+    foreach p {V1 V2 IBIAS VDD VSS} {
+        check {[regexp "PIN $p\\s" $x]} "LEF has no pin $p"
+    }
+    check {[regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $x -> w h]} "LEF has no SIZE"
+    # the committed view must be the one the layout gives
+    set fh [open [dineg::path cells negres_core negres_core.lef]]; set y [read $fh]; close $fh
+    check {$x eq $y} "cells/negres_core/negres_core.lef differs from the layout's LEF: run make lef and commit it"
+    return [format "%s x %s um = %.1f um2" $w $h [expr {$w * $h}]]
+}
+
+test datasheet_written {
+    ok datasheet -out [R datasheet.md]
+    set fh [open [R datasheet.md]]; set x [read $fh]; close $fh
+    foreach s {"R12 at the origin" "0 violations" "| match |" "Specification table"} {
+        check {[string first $s $x] >= 0} "datasheet lacks '$s'"
+    }
+}
