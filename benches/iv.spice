@@ -3,9 +3,9 @@
 * common mode at mid-rail; R12 is taken from the differential current (i1 - i2)/2, so whatever
 * common-mode current the cell draws (its mismatch, ideally zero) lands in the sources and is
 * reported as icm, and does not enter R12. I0 is an ideal current into IBIAS, drawn from VDD as
-* the DAC will draw it, so isupply counts it.
+* the DAC will draw it, so isupply counts it. I_LSB is already scaled to .temp by the bench's law.
 @CORNERLIBS@
-.include @CELLFILE@
+@INCLUDE@
 .temp @TEMP@
 .param i0=1u
 @DUT@

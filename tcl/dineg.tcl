@@ -2,7 +2,12 @@
 namespace eval dineg {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach f {kit netlist sim spec char} { source [file join $dineg::root tcl $f.tcl] }
+# The library: every tcl/*.tcl but the entry points (flow.tcl) and this file; each bench is
+# tcl/bench_<name>.tcl. Sign-off drivers live in signoff/.
+foreach f [lsort [glob -directory [file join $dineg::root tcl] *.tcl]] {
+    if {[file tail $f] in {dineg.tcl flow.tcl}} continue
+    source $f
+}
 foreach f {drc lvs} { source [file join $dineg::root signoff $f.tcl] }
 
 proc dineg::path {args} {

@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # flow.tcl: one entry point per flow step; the Makefile calls it, so does the test runner.
 #   tclsh tcl/flow.tcl <step> ?-option value ...?
-# Steps: cdl layout drc lvs pex lef iv datasheet spec
+# Steps: cdl layout drc lvs pex lef sweep datasheet spec, and one per bench (tcl/bench_<name>.tcl):
+#   tclsh tcl/flow.tcl <bench> -view sch|pex|va -corner tt -temp 27 ...   one point
+#   tclsh tcl/flow.tcl sweep -bench <bench> -views .. -corners .. -temps ..  all points, in parallel
 # Every step checks the kit and its inputs before it writes anything.
 source [file join [file dirname [file normalize [info script]]] dineg.tcl]
 
@@ -106,15 +108,34 @@ proc dineg::flow::lef {argv} {
     puts "LEF: [file join [dict get $o out] negres_core.lef]"
 }
 
-proc dineg::flow::iv {argv} {
-    set o [opts $argv [dict create view sch corner tt temp 27 codes {1 8 15}]]
-    set r [dineg::char::iv [dict get $o view] [dict get $o corner] [dict get $o temp] [dict get $o codes]]
-    puts "I-V [dict get $o view] [dict get $o corner] [dict get $o temp] C:"
-    foreach c [dict get $o codes] {
-        puts [format "  code %2d  R12 %10sohm  supply %7.2f uA  Icm %+.3f uA" $c [dineg::fmt_ohm [dict get $r r12_c$c]] \
-            [expr {[dict get $r isupply_c$c] * 1e6}] [expr {[dict get $r icm_c$c] * 1e6}]]
+# Sweep one bench over views x corners x temperatures, one process per point, run in parallel
+# over the cores (tcl/pool.tcl). Any point that fails fails the sweep, naming the point.
+proc dineg::flow::sweep {argv} {
+    set o [opts $argv [dict create bench iv views sch corners [dineg::kit::corner_names] \
+        temps [dineg::kit::design temps] args {}]]
+    set b [dict get $o bench]
+    if {$b ni [dineg::bench::names]} { error "unknown bench '$b' (benches: [join [dineg::bench::names] {, }])" }
+    set cmds {}; set pts {}
+    foreach v [dict get $o views] {
+        dineg::kit::view $v
+        foreach c [dict get $o corners] {
+            dineg::kit::corner_libs $c
+            foreach t [dict get $o temps] {
+                dineg::kit::temp $t
+                lappend cmds [list [info nameofexecutable] [dineg::path tcl flow.tcl] $b -view $v -corner $c -temp $t {*}[dict get $o args]]
+                lappend pts "$v $c ${t}C"
+            }
+        }
     }
-    if {[dict exists $r tuning_ratio]} { puts [format "  tuning ratio |R12(1)/R12(15)| = %.3f" [dict get $r tuning_ratio]] }
+    set t0 [clock milliseconds]
+    set bad {}
+    foreach r [dineg::pool::run $cmds] p $pts {
+        lassign $r st out
+        if {$st} { lappend bad "$p: [lindex [split [string trim $out] \n] end]" } else { puts -nonewline $out }
+    }
+    puts [format "sweep %s: %d points in %.1f s on %d jobs" $b [llength $cmds] \
+        [expr {([clock milliseconds] - $t0) / 1000.0}] [dineg::pool::jobs]]
+    if {[llength $bad]} { error "sweep $b: [llength $bad] point(s) failed:\n  [join $bad "\n  "]" }
 }
 
 proc dineg::flow::spec {argv} {
@@ -124,7 +145,6 @@ proc dineg::flow::spec {argv} {
 }
 
 proc dineg::flow::datasheet {argv} {
-    source [dineg::path tcl datasheet.tcl]
     set o [opts $argv [dict create out [dineg::path datasheet negres_core.md]]]
     dineg::datasheet::write [dict get $o out]
     puts "datasheet: [dict get $o out]"
@@ -138,12 +158,23 @@ proc dineg::flow::summary {dir kv} {
 }
 
 proc dineg::flow::main {argv} {
-    set steps {cdl layout drc lvs pex lef iv datasheet spec}
+    set steps {cdl layout drc lvs pex lef sweep datasheet spec}
+    # steps the library adds (tcl/hand.tcl, tcl/va.tcl, ...) live in namespace dineg::step
+    set more [lmap p [info procs ::dineg::step::*] {namespace tail $p}]
+    set benches [dineg::bench::names]
     set step [lindex $argv 0]
-    if {$step ni $steps} { error "unknown step '$step' (steps: [join $steps {, }])" }
+    if {$step ni $steps && $step ni $benches && $step ni $more} {
+        error "unknown step '$step' (steps: [join [concat $steps $more $benches] {, }])"
+    }
     dineg::kit::require
     dineg::spec::load [dineg::path spec spec.tsv]
-    $step [lrange $argv 1 end]
+    if {$step in $benches} {
+        dineg::bench::$step [lrange $argv 1 end]
+    } elseif {$step in $more} {
+        dineg::step::$step [lrange $argv 1 end]
+    } else {
+        $step [lrange $argv 1 end]
+    }
 }
 
 if {[catch {dineg::flow::main $argv} msg]} {

@@ -15,7 +15,12 @@ namespace eval dineg::kit {
         fs {mos mos_fs hbt hbt_typ res res_typ}
     }
     # Design constants of the cell's interface (hand analysis in cells/negres_core/design.md)
-    variable design {vdd 1.2 vcm 0.6 ilsb 1.5e-6 codes {0 15}}
+    # temps: the temperatures every bench runs at (the brief's -40..125 C range and room)
+    variable design {vdd 1.2 vcm 0.6 ilsb 1.5e-6 codes {0 15} temps {-40 27 125} tnom 27}
+    # The kit file that holds each corner family, and which family this cell loads today:
+    # the core has MOS devices only; HBT and RES ride along for the reference (Release 2).
+    variable libfiles {mos cornerMOSlv.lib hbt cornerHBT.lib res cornerRES.lib}
+    variable loaded {mos}
 }
 
 # The kit in use: DINEG_KIT from the environment (make KIT=...), default ihp-sg13g2.
@@ -68,16 +73,31 @@ proc dineg::kit::corner_names {} {
     return [dict keys $corners]
 }
 
-# The .lib lines of one corner, or an error naming the corner.
-proc dineg::kit::corner_libs {corner} {
-    variable corners
+# The .lib lines of one corner, or an error naming the corner. mismatch 1 loads the
+# family's _mismatch section (per-instance Pelgrom offsets, drawn anew at each reset).
+proc dineg::kit::corner_libs {corner {mismatch 0}} {
+    variable corners; variable libfiles; variable loaded
     if {![dict exists $corners $corner]} {
         error "unknown corner '$corner' (known corners: [join [dict keys $corners] {, }])"
     }
     set c [dict get $corners $corner]
     set o ""
-    append o ".lib cornerMOSlv.lib [dict get $c mos]\n"
+    foreach fam $loaded {
+        set sec [dict get $c $fam]
+        if {$mismatch} { append sec _mismatch }
+        append o ".lib [dict get $libfiles $fam] $sec\n"
+    }
     return $o
+}
+
+# The .LIB section names a kit corner file defines (for the corner-map test).
+proc dineg::kit::lib_sections {fam} {
+    variable libfiles
+    set f [path libs.tech/ngspice/models/[dict get $libfiles $fam]]
+    set fh [open $f]; set x [read $fh]; close $fh
+    set out {}
+    foreach {- s} [regexp -all -inline -line {^\.LIB\s+(\S+)} $x] { lappend out $s }
+    return $out
 }
 
 proc dineg::kit::design {key} {
@@ -92,6 +112,12 @@ proc dineg::kit::code {c} {
         error "code '$c' is out of range: a 4-bit DAC code is an integer in $lo..$hi"
     }
     return [expr {int($c)}]
+}
+
+# A view of the cell: sch (schematic), pex (RC-extracted layout), va (Verilog-A).
+proc dineg::kit::view {v} {
+    if {$v ni {sch pex va}} { error "unknown view '$v' (known views: sch, pex, va)" }
+    return $v
 }
 
 # A temperature in degrees C, or an error naming the input.

@@ -12,7 +12,7 @@ proc dineg::spec::load {file} {
     set rows {}
     if {![file readable $file]} { error "spec table '$file' not readable" }
     set fh [open $file]; set lines [split [read $fh] \n]; close $fh
-    set cols {id class figure brief limit unit sense bench view conditions temp corners reason}
+    set cols {id class figure brief limit unit sense bench view conditions temps corners reason}
     set n 0
     foreach l $lines {
         incr n
@@ -69,7 +69,8 @@ proc dineg::spec::hold {id value} {
 }
 
 # Measurement records: one file per bench run under runs/meas, lines
-# "id value view corner temp". Written whole to a temporary name, then renamed.
+# "id value view corner temp" (temp: degrees C, or a span such as -40..125 for a figure taken
+# over temperature). Written whole to a temporary name, then renamed.
 proc dineg::spec::record {file recs} {
     file mkdir [file dirname $file]
     set fh [open $file.tmp w]
@@ -92,32 +93,61 @@ proc dineg::spec::measurements {dir} {
     return $out
 }
 
-# Status of every row: list of {row state text}; state is met, open or miss.
+# The worst of a list of values under a row's sense: min for a min row, max for a max row,
+# largest magnitude for an absmax row.
+proc dineg::spec::worst {sense vals} {
+    set w ""
+    foreach v $vals {
+        if {$w eq ""} { set w $v; continue }
+        switch $sense {
+            min    { if {$v < $w} { set w $v } }
+            max    { if {$v > $w} { set w $v } }
+            absmax { if {abs($v) > abs($w)} { set w $v } }
+        }
+    }
+    return $w
+}
+
+# The points a row must be measured at: every corner x every temperature token it names.
+proc dineg::spec::points {r} {
+    set out {}
+    foreach c [dict get $r corners] { foreach t [dict get $r temps] { lappend out "$c/$t" } }
+    return $out
+}
+
+# Status of every row: list of {row state text worst place}; state is met, open or miss.
+# A row is met only when measured at every point it names and met at each; it is a miss
+# when any point misses. worst/place: the worst value under the row's sense, and where.
 proc dineg::spec::status {measdir} {
     variable rows
     set meas [measurements $measdir]
     set out {}
     foreach r $rows {
         set id [dict get $r id]
-        set seen {}; set misses {}; set vals {}
+        set seen {}; set nmiss 0; set vals {}; set at {}
         foreach m $meas {
             lassign $m mid v view corner temp
-            if {$mid ne $id || $view ne [dict get $r view] || $temp != [dict get $r temp]} continue
-            set v [format %.4g $v]
-            lappend seen $corner
-            lappend vals "$v@$corner"
-            if {![hold $id $v]} { lappend misses "$v [dict get $r unit] at $corner/${temp}C" }
+            if {$mid ne $id || $view ne [dict get $r view]} continue
+            set p "$corner/$temp"
+            if {$p ni [points $r]} continue
+            lappend seen $p
+            lappend vals $v; dict lappend at $v $p
+            if {![hold $id $v]} { incr nmiss }
         }
         set missing {}
-        foreach c [dict get $r corners] { if {$c ni $seen} { lappend missing $c } }
-        if {[llength $misses]} {
-            lappend out [list $r miss "measured [join $misses {, }] against limit [dict get $r sense] [dict get $r limit]"]
+        foreach p [points $r] { if {$p ni $seen} { lappend missing $p } }
+        set w [worst [dict get $r sense] $vals]
+        set place [expr {$w eq "" ? "" : [lindex [dict get $at $w] 0]}]
+        set u [unitsfx $r]
+        set lim "[dict get $r sense] [dict get $r limit]$u"
+        if {$nmiss} {
+            lappend out [list $r miss "worst [format %.4g $w]$u at $place, missed at $nmiss of [llength $seen] points (limit $lim)" $w $place]
         } elseif {![llength $seen]} {
-            lappend out [list $r open "not measured yet"]
+            lappend out [list $r open "not measured yet" "" ""]
         } elseif {[llength $missing]} {
-            lappend out [list $r open "met as measured ([join [lsort -unique $vals] {, }]); corners [join $missing {, }] not measured yet"]
+            lappend out [list $r open "worst [format %.4g $w]$u at $place over [llength $seen] points; not measured at [join $missing {, }]" $w $place]
         } else {
-            lappend out [list $r met "met ([join [lsort -unique $vals] {, }])"]
+            lappend out [list $r met "worst [format %.4g $w]$u at $place over [llength $seen] points" $w $place]
         }
     }
     return $out

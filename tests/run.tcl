@@ -5,7 +5,10 @@
 # Ends with the OPEN FIGURES list and the line "N passed, N failed".
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] tcl dineg.tcl]
+# Run root: runs/test, or DINEG_TEST_RUNS (a worker's own). Arguments: test files to run
+# (e.g. test_5_thd), default all.
 set ::env(DINEG_RUNS) [dineg::path runs test]
+if {[info exists ::env(DINEG_TEST_RUNS)] && $::env(DINEG_TEST_RUNS) ne ""} { set ::env(DINEG_RUNS) [file normalize $::env(DINEG_TEST_RUNS)] }
 set ::TCLSH [info nameofexecutable]
 file delete -force $::env(DINEG_RUNS)
 file mkdir $::env(DINEG_RUNS)
@@ -42,7 +45,19 @@ proc fails {pattern args} {
 proc check {cond msg} { if {![uplevel 1 [list expr $cond]]} { error $msg } }
 proc R {args} { return [dineg::runs {*}$args] }
 
-foreach f [lsort [glob -directory $here test_*.tcl]] { source $f }
+# The RC-extracted view, made once for the tests that simulate it (test_2_flow makes it first
+# when the whole suite runs).
+proc need_pex {} {
+    if {[file exists [R pex negres_core.pex.spice]]} return
+    ok cdl; ok layout; ok pex
+}
+
+set files [lsort [glob -directory $here test_*.tcl]]
+if {[llength $argv]} {
+    set files [lmap f $files {expr {[file rootname [file tail $f]] in $argv ? $f : [continue]}}]
+    if {![llength $files]} { error "no test file named [join $argv {, }]" }
+}
+foreach f $files { source $f }
 
 set pass 0; set fail 0; set failed {}
 foreach {name body} $::tests {

@@ -1,0 +1,119 @@
+# bench.tcl: what every bench shares. A bench is a template in benches/<name>.spice and a
+# proc dineg::bench::<name> in tcl/bench_<name>.tcl; it runs at one point (view, corner,
+# temperature) in its own run folder runs/<name>-<view>-<corner>-<temp>, and writes the
+# figures it measured to runs/meas/<name>-<view>-<corner>-<temp>.tsv for the spec check.
+#
+# Views: sch (cells/negres_core/negres_core.spice, or -cell for a mutant), pex (the RC-extracted
+# layout from `make pex`), va (the Verilog-A view, compiled by OpenVAF into the run folder).
+# I0 is an ideal current into IBIAS (the DAC of Release 2 stands in as a bench element):
+# I0 = code * I_LSB * (T/300.15 K)^nexp, nexp a bench option (default 0).
+
+namespace eval dineg::bench {
+    # bench nets for the cell pins
+    variable nets {V1 V1 V2 V2 IBIAS IB VDD VDD VSS 0}
+    # options every bench takes, with defaults
+    variable common {view sch corner tt temp 27 nexp 0 cell ""}
+}
+
+# Options of a bench: the common ones and the bench's own, checked.
+proc dineg::bench::options {own argv} {
+    variable common
+    set o [dineg::flow::opts $argv [dict merge $common $own]]
+    dineg::kit::view [dict get $o view]
+    dineg::kit::corner_libs [dict get $o corner]
+    dineg::kit::temp [dict get $o temp]
+    if {![string is double -strict [dict get $o nexp]] || abs([dict get $o nexp]) > 4} {
+        error "I0 temperature exponent '[dict get $o nexp]' is not a number in -4..4"
+    }
+    return $o
+}
+
+# A list of DAC codes, each checked.
+proc dineg::bench::codes {codes} {
+    if {![llength $codes]} { error "no DAC code given" }
+    set cs {}
+    foreach c $codes { lappend cs [dineg::kit::code $c] }
+    return $cs
+}
+
+# I_LSB at temperature t (C) under the law (T/300.15)^nexp.
+proc dineg::bench::ilsb {t nexp} {
+    return [expr {[dineg::kit::design ilsb] * pow(($t + 273.15) / 300.15, $nexp)}]
+}
+
+# The netlist file a view simulates.
+proc dineg::bench::cellfile {view {cell ""}} {
+    switch -- $view {
+        sch { set f [expr {$cell ne "" ? [file normalize $cell] : [dineg::path cells negres_core negres_core.spice]}] }
+        pex { set f [dineg::runs pex negres_core.pex.spice] }
+        va  { set f [dineg::path cells negres_core negres_core.va] }
+    }
+    if {![file readable $f]} {
+        error "view '$view': netlist $f is missing[expr {$view eq "pex" ? " (run 'make pex' first)" : ""}]"
+    }
+    return $f
+}
+
+# The cell as a bench sees it: {include <lines> dut <instance line> spiceinit <extra lines>}.
+# The instance is always called Xdut/Ndut with pins wired by name.
+proc dineg::bench::dut {view corner rundir {cell ""}} {
+    variable nets
+    set f [cellfile $view $cell]
+    if {$view eq "va"} {
+        # tcl/va.tcl compiles the model into the run folder and writes its parameter card
+        return [dineg::va::dut $rundir $corner]
+    }
+    return [dict create include ".include $f" spiceinit "" \
+        dut "Xdut [dineg::wire [dineg::subckt_pins $f negres_core] $nets] negres_core"]
+}
+
+# Name of a point: <bench>-<view>-<corner>-<temp>
+proc dineg::bench::tag {bench o} {
+    return $bench-[dict get $o view]-[dict get $o corner]-[dict get $o temp]
+}
+
+# A fresh run folder with the deck of one point. fields: the bench's own @KEY@ values;
+# CORNERLIBS INCLUDE DUT TEMP VDD VCM ILSB NEXP are filled here. Returns the deck path.
+proc dineg::bench::deck {bench o fields {mismatch 0}} {
+    set rundir [dineg::runs [tag $bench $o]]
+    file delete -force $rundir
+    file mkdir $rundir
+    set d [dut [dict get $o view] [dict get $o corner] $rundir [dict get $o cell]]
+    set fh [open [dineg::kit::path libs.tech/ngspice/.spiceinit]]; set init [read $fh]; close $fh
+    append init \n[dict get $d spiceinit]\n
+    set fh [open [file join $rundir .spiceinit] w]; puts -nonewline $fh $init; close $fh
+    set t [dict get $o temp]
+    set all [dict merge [dict create \
+        CORNERLIBS [dineg::kit::corner_libs [dict get $o corner] $mismatch] \
+        INCLUDE [dict get $d include] DUT [dict get $d dut] TEMP $t \
+        VDD [dineg::kit::design vdd] VCM [dineg::kit::design vcm] \
+        ILSB [ilsb $t [dict get $o nexp]] NEXP [dict get $o nexp]] $fields]
+    set text [dineg::sim::fill [dineg::path benches $bench.spice] $all]
+    set deck [file join $rundir $bench.sp]
+    set fh [open $deck w]; puts -nonewline $fh $text; close $fh
+    return $deck
+}
+
+# Run a point's deck and parse the expected results.
+proc dineg::bench::run {deck expected} {
+    return [dineg::sim::parse [dineg::sim::run $deck] $expected $deck]
+}
+
+# Write the figures of one point: recs is a list of {id value}.
+proc dineg::bench::record {bench o recs} {
+    set out {}
+    foreach r $recs {
+        lassign $r id v
+        lappend out [list $id $v [dict get $o view] [dict get $o corner] [dict get $o temp]]
+    }
+    dineg::spec::record [dineg::runs meas [tag $bench $o].tsv] $out
+}
+
+# The benches this tree has: tcl/bench_<name>.tcl
+proc dineg::bench::names {} {
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory [dineg::path tcl] bench_*.tcl]] {
+        lappend out [string range [file rootname [file tail $f]] 6 end]
+    }
+    return $out
+}

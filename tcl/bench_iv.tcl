@@ -1,0 +1,31 @@
+# I-V bench: R12 at the origin per DAC code, the common-mode current, and the supply.
+# Records r12_c<code> (ohm), isupply_c15 (uA) and, with codes 1 and 15, tuning_ratio.
+
+namespace eval dineg::bench {}
+
+proc dineg::bench::iv_defaults {} { return {codes {1 8 15}} }
+
+proc dineg::bench::iv {argv} {
+    set o [options [iv_defaults] $argv]
+    set cs [codes [dict get $o codes]]
+    set deck [deck iv $o [dict create CODES $cs VDMAX 0.25 VDSTEP 0.002]]
+    set want {}
+    foreach c $cs { lappend want r12_c$c g12_c$c isupply_c$c icm_c$c }
+    set res [run $deck $want]
+    set recs {}
+    foreach c $cs { lappend recs [list r12_c$c [dict get $res r12_c$c]] }
+    if {15 in $cs} { lappend recs [list isupply_c15 [expr {[dict get $res isupply_c15] * 1e6}]] }
+    if {1 in $cs && 15 in $cs} {
+        set ratio [expr {abs([dict get $res r12_c1] / [dict get $res r12_c15])}]
+        dict set res tuning_ratio $ratio
+        lappend recs [list tuning_ratio $ratio]
+    }
+    record iv $o $recs
+    puts "I-V [dict get $o view] [dict get $o corner] [dict get $o temp] C:"
+    foreach c $cs {
+        puts [format "  code %2d  R12 %10sohm  supply %7.2f uA  Icm %+.3f uA" $c [dineg::fmt_ohm [dict get $res r12_c$c]] \
+            [expr {[dict get $res isupply_c$c] * 1e6}] [expr {[dict get $res icm_c$c] * 1e6}]]
+    }
+    if {[dict exists $res tuning_ratio]} { puts [format "  tuning ratio |R12(1)/R12(15)| = %.3f" [dict get $res tuning_ratio]] }
+    return $res
+}
