@@ -1,11 +1,18 @@
-# dineg: `make` characterises and signs off negres_core and writes the datasheet;
-# `make test` runs the tests CI runs. One target per flow step; each step is tcl/flow.tcl.
+# dineg: `make` characterises negres_core over every MOS corner and -40/27/125 C, signs it off
+# and writes the datasheet; `make test` runs the tests CI runs. One target per flow step; each
+# step is tcl/flow.tcl. Bench points run in parallel over the cores `nproc` gives (JOBS=n to set).
 KIT ?= ihp-sg13g2
 export DINEG_KIT := $(KIT)
+ifdef JOBS
+export DINEG_JOBS := $(JOBS)
+endif
 FLOW := tclsh tcl/flow.tcl
-CORNERS := tt ss ff
+SWEEP := $(FLOW) sweep
+# mismatch Monte Carlo seeds: CI runs 60, `make mc N=1000` more
+N ?= 60
 
-.PHONY: all cdl layout drc lvs pex lef iv iv-pex datasheet spec test clean
+.PHONY: all cdl layout drc lvs pex lef hand vaparams iv iv-pex agree ac thd temp noise mc \
+        datasheet spec test clean
 
 all: datasheet
 
@@ -21,13 +28,33 @@ pex: layout
 	$(FLOW) pex
 lef: layout
 	$(FLOW) lef
-# I-V characterisation of the schematic at typical and the extreme corners
+
+# hand analysis from operating points: tables per corner, cells/negres_core/hand.md
+hand:
+	$(FLOW) hand
+# Verilog-A parameters from the operating points: cells/negres_core/va_params.tsv
+vaparams:
+	$(FLOW) vaparams
+
+# benches, each over tt ss ff sf fs x -40 27 125 C
 iv:
-	for c in $(CORNERS); do $(FLOW) iv -view sch -corner $$c || exit 1; done
-# the same bench on the RC-extracted layout
+	$(SWEEP) -bench iv -views sch -args "-codes {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}"
 iv-pex: pex
-	$(FLOW) iv -view pex -corner tt
-datasheet: iv iv-pex drc lvs lef
+	$(SWEEP) -bench iv -views pex
+agree:
+	$(SWEEP) -bench agree -views va
+ac: pex
+	$(SWEEP) -bench ac -views "sch pex"
+thd:
+	$(SWEEP) -bench thd -views sch
+temp:
+	$(SWEEP) -bench temp -views sch -temps 27
+noise:
+	$(SWEEP) -bench noise -views sch
+mc:
+	$(FLOW) mc -n $(N)
+
+datasheet: iv iv-pex agree ac thd temp noise mc drc lvs lef hand
 	$(FLOW) datasheet
 	$(FLOW) spec
 spec:

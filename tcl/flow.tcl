@@ -145,8 +145,8 @@ proc dineg::flow::spec {argv} {
 }
 
 proc dineg::flow::datasheet {argv} {
-    set o [opts $argv [dict create out [dineg::path datasheet negres_core.md]]]
-    dineg::datasheet::write [dict get $o out]
+    set o [opts $argv [dict create out [dineg::path datasheet negres_core.md] plots ""]]
+    dineg::datasheet::write [dict get $o out] [dict get $o plots]
     puts "datasheet: [dict get $o out]"
 }
 

@@ -1,16 +1,30 @@
 # The flow from netlist to extracted simulation; every sign-off step is a gate.
 
 test iv_schematic_corners {
+    # every MOS corner x -40/27/125 C: R12 negative at codes 1, 8, 15, ratio and supply recorded
+    set out [ok sweep -bench iv -views sch]
     set rep {}
-    foreach c {tt ss ff} {
-        set out [ok iv -view sch -corner $c]
-        foreach code {1 8 15} {
-            check {[regexp "code +$code +R12 +(-\[0-9.\]+) kohm" $out]} "$c: no negative R12 at code $code:\n$out"
+    foreach c [dineg::kit::corner_names] {
+        foreach t [dineg::kit::design temps] {
+            set f [R meas iv-sch-$c-$t.tsv]
+            check {[file exists $f]} "no I-V record at $c $t C"
+            set fh [open $f]; set x [read $fh]; close $fh
+            foreach code {1 8 15} {
+                check {[regexp -line "^r12_c$code\t(-\\S+)\t" $x]} "$c $t C: no negative R12 at code $code:\n$x"
+            }
+            regexp -line {^tuning_ratio\t(\S+)} $x -> r
+            lappend rep [format "%s/%s %.2f" $c $t $r]
         }
-        regexp {tuning ratio [^=]*= ([0-9.]+)} $out -> r
-        lappend rep "$c ratio $r"
     }
-    return [join $rep {, }]
+    regexp {sweep iv: [^\n]*} $out line
+    return "$line; ratio [join $rep {, }]"
+}
+
+test iv_bench_refuses_bad_points {
+    fails {unknown bench 'ivv'} sweep -bench ivv
+    fails {unknown view 'post'} sweep -bench iv -views post
+    fails {temperature 'hot'} sweep -bench iv -temps hot
+    fails {exponent 'x'} iv -nexp x
 }
 
 test layout_generated {
@@ -69,7 +83,7 @@ test lef_written {
 test datasheet_written {
     ok datasheet -out [R datasheet.md]
     set fh [open [R datasheet.md]]; set x [read $fh]; close $fh
-    foreach s {"R12 at the origin" "0 violations" "| match |" "Specification table"} {
+    foreach s {"R12 at the origin" "0 violations" "| match |" "## Specification"} {
         check {[string first $s $x] >= 0} "datasheet lacks '$s'"
     }
 }

@@ -1,0 +1,157 @@
+# AC impedance bench: Z12 = 1/Y12, Y12 = id/vd with id = (i1 - i2)/2, from 10 kHz to 10 GHz.
+# Records z12_100k (Re Z12 at 100 kHz, ohm, signed), bw_z12 (-3 dB bandwidth of |Z12| against its
+# 100 kHz value, MHz) and z12_peak_db (max |Z12| over the 100 kHz value, dB, 0 if none).
+# The edge and the peaking are found here in Tcl from the z12.dat the deck writes, so the finder
+# (ac_edge) is one proc that the tests drive with synthetic curves as well.
+# In the schematic view the deck also prints the op points of M1..M15 (op.tsv in the run folder)
+# for the hand check of the bandwidth and of the noise (tests/test_6_ac_noise.tcl).
+
+namespace eval dineg::bench {
+    variable ac_devices {M1 n M2 n M3 n M4 n M5 n M6 n M7 n M8 n M9 p M10 p M11 p M12 p M13 n M14 n M15 n}
+    variable ac_quantities {ids gm gmb gds vth vds vgs vdss cgg cgs cgd cgb cdd cdg cdb cgsol cgdol cjs cjd sid lp_fnt}
+    # the reference frequency of the low-frequency impedance and of the -3 dB edge
+    variable ac_fref 1e5
+}
+
+# ppd: points per decade (the brief asks for at least 20); fstart/fstop: the sweep (10 kHz..10 GHz).
+proc dineg::bench::ac_defaults {} { return {code 8 ppd 40 fstart 1e4 fstop 1e10} }
+
+# The PSP instance inside the kit subcircuit of a device of the schematic.
+proc dineg::bench::ac_inst {dev} {
+    variable ac_devices
+    set pol [dict get $ac_devices $dev]
+    return "n.xdut.x[string tolower $dev].nsg13_lv_[expr {$pol eq "n" ? "nmos" : "pmos"}]"
+}
+
+# Op-point probe lines for the deck (sch view only: the extracted and behavioural views have
+# other device names or none) and the result keys they print.
+proc dineg::bench::ac_probes {view} {
+    variable ac_devices; variable ac_quantities
+    if {$view ne "sch"} { return [list "" {}] }
+    set lines {}; set keys {}
+    foreach dev [dict keys $ac_devices] {
+        foreach q $ac_quantities {
+            set k op_[string tolower $dev]_$q
+            lappend lines "echo \"@@RES $k \$&@[ac_inst $dev]\[$q\]\""
+            lappend keys $k
+        }
+    }
+    return [list [join $lines \n] $keys]
+}
+
+# Checked sweep options: {ppd fstart fstop}.
+proc dineg::bench::ac_sweep_opts {o} {
+    variable ac_fref
+    set ppd [dict get $o ppd]
+    if {![string is integer -strict $ppd] || $ppd < 20 || $ppd > 1000} {
+        error "points per decade '$ppd' is not an integer in 20..1000"
+    }
+    foreach k {fstart fstop} {
+        set v [dict get $o $k]
+        if {![string is double -strict $v] || $v <= 0} { error "-$k '$v' is not a positive frequency (Hz)" }
+    }
+    # Z12 is referred to its 100 kHz value, which the sweep must bracket
+    if {[dict get $o fstart] > $ac_fref || [dict get $o fstop] <= $ac_fref} {
+        error "sweep [dict get $o fstart]..[dict get $o fstop] Hz does not span the reference frequency $ac_fref Hz"
+    }
+    return [list $ppd [dict get $o fstart] [dict get $o fstop]]
+}
+
+# Read z12.dat (header, then frequency |Z12| phase per line). Returns {fs mags phs}.
+proc dineg::bench::ac_read {file {npoints ""}} {
+    if {![file readable $file]} { error "Z12 file '$file' is missing" }
+    set fh [open $file]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set fs {}; set ms {}; set ps {}
+    set n 0
+    foreach l $lines {
+        incr n
+        set t [regexp -all -inline {\S+} $l]
+        if {$n == 1 && ![string is double -strict [lindex $t 0]]} continue
+        if {[llength $t] != 3} { error "Z12 file '$file' line $n: expected frequency |Z12| phase, got '$l'" }
+        foreach v $t {
+            if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { error "Z12 file '$file' line $n: '$v' is not a number" }
+        }
+        lassign $t f m p
+        if {[llength $fs] && $f <= [lindex $fs end]} { error "Z12 file '$file' line $n: frequency $f does not increase" }
+        lappend fs $f; lappend ms $m; lappend ps $p
+    }
+    if {[llength $fs] < 2} { error "Z12 file '$file' holds fewer than 2 points" }
+    if {$npoints ne "" && [llength $fs] != $npoints} { error "Z12 file '$file': [llength $fs] points, the run made $npoints" }
+    return [list $fs $ms $ps]
+}
+
+# Linear interpolation in log f of y at frequency f (f inside the sweep).
+proc dineg::bench::ac_at {fs ys f} {
+    if {$f < [lindex $fs 0] || $f > [lindex $fs end]} { error "frequency $f Hz is outside the sweep [lindex $fs 0]..[lindex $fs end] Hz" }
+    for {set i 1} {$i < [llength $fs]} {incr i} {
+        set f1 [lindex $fs $i]
+        if {$f1 >= $f} {
+            set f0 [lindex $fs $i-1]; set y0 [lindex $ys $i-1]; set y1 [lindex $ys $i]
+            if {$f1 == $f} { return $y1 }
+            return [expr {$y0 + ($y1 - $y0) * log($f / $f0) / log($f1 / $f0)}]
+        }
+    }
+    return [lindex $ys end]
+}
+
+# The -3 dB edge of a magnitude curve against its value at fref, and its peaking.
+# Returns a dict: ref (|Z| at fref), f3db (Hz, or "" when the curve never falls 3 dB below ref
+# after fref: beyond = 1), peak_db (max |Z| over ref in dB, 0 when the curve never rises above
+# it), fpeak. The edge is the FIRST downward crossing of ref/sqrt(2) above fref, interpolated
+# linearly in dB against log f, so a peak before the fall is stepped over, never taken.
+proc dineg::bench::ac_edge {fs mags fref} {
+    set n [llength $fs]
+    if {$n != [llength $mags] || $n < 2} { error "-3 dB edge: frequency and magnitude lists differ in length or hold fewer than 2 points" }
+    foreach m $mags { if {![string is double -strict $m] || $m <= 0} { error "-3 dB edge: magnitude '$m' is not a positive number" } }
+    set ref [ac_at $fs $mags $fref]
+    set target [expr {20 * log10($ref) - 20 * log10(sqrt(2.0))}]
+    set f3 ""
+    # start from the first point above fref, with the value at fref as the previous point
+    set fp $fref; set dp [expr {20 * log10($ref)}]
+    for {set i 0} {$i < $n} {incr i} {
+        set f [lindex $fs $i]
+        if {$f <= $fref} continue
+        set d [expr {20 * log10([lindex $mags $i])}]
+        if {$dp >= $target && $d < $target} {
+            set f3 [expr {exp(log($fp) + ($target - $dp) / ($d - $dp) * (log($f) - log($fp)))}]
+            break
+        }
+        set fp $f; set dp $d
+    }
+    set mx $ref; set fpk $fref
+    foreach f $fs m $mags { if {$m > $mx} { set mx $m; set fpk $f } }
+    set pk [expr {$mx > $ref ? 20 * log10($mx / $ref) : 0.0}]
+    return [dict create ref $ref f3db $f3 beyond [expr {$f3 eq ""}] peak_db $pk fpeak $fpk]
+}
+
+proc dineg::bench::ac {argv} {
+    variable ac_fref
+    set o [options [ac_defaults] $argv]
+    set code [dineg::kit::code [dict get $o code]]
+    lassign [ac_sweep_opts $o] ppd fstart fstop
+    set view [dict get $o view]
+    lassign [ac_probes $view] probes opkeys
+    set deck [deck ac $o [dict create CODE $code PPD $ppd FSTART $fstart FSTOP $fstop OPS $probes]]
+    set rundir [file dirname $deck]
+    set res [run $deck [concat {z12re_100k z12im_100k npoints} $opkeys]]
+    lassign [ac_read [file join $rundir z12.dat] [expr {int([dict get $res npoints])}]] fs ms ps
+    set e [ac_edge $fs $ms $ac_fref]
+    if {[dict get $e beyond]} {
+        error "ac [tag ac $o]: |Z12| does not fall 3 dB below its 100 kHz value up to [format %g $fstop] Hz: the bandwidth is beyond the sweep, no figure recorded"
+    }
+    set z100 [dict get $res z12re_100k]
+    set bw [expr {[dict get $e f3db] / 1e6}]
+    set pk [dict get $e peak_db]
+    if {[llength $opkeys]} {
+        set fh [open [file join $rundir op.tsv] w]
+        foreach k $opkeys { puts $fh "$k\t[dict get $res $k]" }
+        close $fh
+    }
+    record ac $o [list [list z12_100k $z100] [list bw_z12 $bw] [list z12_peak_db $pk]]
+    dict set res z12_100k $z100; dict set res bw_z12 $bw; dict set res z12_peak_db $pk
+    dict set res fpeak [dict get $e fpeak]
+    puts [format "AC %s %s %s C code %d: Re Z12(100k) %sohm (Im %+.1f), |Z12| -3 dB %.2f MHz, peaking %.2f dB at %s Hz (%d points)" \
+        $view [dict get $o corner] [dict get $o temp] $code [dineg::fmt_ohm $z100] [dict get $res z12im_100k] \
+        $bw $pk [format %.3g [dict get $e fpeak]] [llength $fs]]
+    return $res
+}

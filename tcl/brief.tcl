@@ -1,0 +1,68 @@
+# brief.tcl: the user's specification rows read from ../shared/brief.md, so a test can hold
+# spec/spec.tsv against the brief's own words (figure, sense, class, conditions).
+
+namespace eval dineg::brief {
+    # brief unit -> spec.tsv unit
+    variable units {{} - % % MHz MHz µA uA uA uA mV mV nV/√Hz nV/rtHz µs us us us}
+}
+
+proc dineg::brief::path {} {
+    return [file normalize [dineg::path .. shared brief.md]]
+}
+
+# The rows under "Binding rows" and "Stretch rows": a list of dicts
+# {class text value unit sense}. sense: "at least" -> min, "at most" -> max,
+# "within ±x" and "within x% of" (a relative error) -> absmax, "within x <unit>" -> max.
+proc dineg::brief::rows {{f ""}} {
+    variable units
+    if {$f eq ""} { set f [path] }
+    if {![file readable $f]} { error "brief '$f' not readable" }
+    set fh [open $f]; set text [read $fh]; close $fh
+    set class ""; set out {}
+    foreach l [split $text \n] {
+        set l [string trim [regsub {^>\s?} $l {}]]
+        if {[regexp {^Binding rows} $l]} { set class binding; continue }
+        if {[regexp {^Stretch rows} $l]} { set class stretch; continue }
+        if {$class eq ""} continue
+        if {![string match "- *" $l]} {
+            if {$l ne ""} { set class "" }
+            continue
+        }
+        set t [string range $l 2 end]
+        if {![regexp {(at least|at most|within)\s+(±)?\s*([0-9.]+)\s*(%|MHz|µA|uA|mV|nV/√Hz|µs|us)?} $t -> w pm v u]} {
+            error "brief '$f': row '$t' has no figure (at least / at most / within <number><unit>)"
+        }
+        switch -- $w {
+            "at least" { set sense min }
+            "at most"  { set sense max }
+            within     { set sense [expr {$pm ne "" || ($u eq "%" && [regexp {within\s+[0-9.]+%\s+of} $t]) ? "absmax" : "max"}] }
+        }
+        lappend out [dict create class $class text $t value $v unit [dict get $units $u] sense $sense]
+    }
+    if {![llength $out]} { error "brief '$f': no binding or stretch rows found" }
+    return $out
+}
+
+# Conditions a brief row states, as checks on a spec row: a list of {what script}, each
+# script a Tcl body over the spec row dict r that returns true when the row carries it.
+proc dineg::brief::conditions {b} {
+    set t [dict get $b text]
+    set out {}
+    set has {{pat} { return "string match {*$pat*} \[dict get \$r conditions\]" }}
+    if {[regexp {codes (\d+) and (\d+)} $t -> c1 c2]} { lappend out [list "codes $c1 and $c2" [apply $has "codes $c1 and $c2"]] }
+    if {[regexp {mid code} $t]} { lappend out [list "mid code (8)" [apply $has "code 8"]] }
+    if {[regexp {at code (\d+)} $t -> c]} { lappend out [list "code $c" [apply $has "code $c"]] }
+    if {[regexp {every code and corner} $t]} {
+        lappend out [list "every code" [apply $has "codes 0..15"]]
+        lappend out [list "every corner" {expr {[llength [dict get $r corners]] == 5}}]
+    }
+    if {[regexp {after extraction} $t]} { lappend out [list "after extraction (pex view)" {expr {[dict get $r view] eq "pex"}}] }
+    if {[regexp {([0-9]+) mVpp} $t -> a]} { lappend out [list "$a mVpp" [apply $has "$a mVpp"]] }
+    if {[regexp {at ([0-9]+) MHz} $t -> f]} { lappend out [list "$f MHz" [apply $has "$f MHz"]] }
+    if {[regexp {from (?:−|-)(\d+) to (\d+) °C} $t -> lo hi]} {
+        lappend out [list "-$lo..$hi C" "string equal \[dict get \$r temps\] {-$lo..$hi}"]
+    }
+    if {[regexp {coherent FFT} $t]} { lappend out [list "coherent FFT" {expr {[dict get $r bench] eq "thd"}}] }
+    if {[regexp {3σ} $t]} { lappend out [list "3 sigma" [apply $has "3 sigma"]] }
+    return $out
+}
