@@ -21,9 +21,9 @@ E2 V2 CM D 0 -0.5
 .control
 set num_threads=1
 set numdgt=10
-op
-* the schematic view prints the op points of the devices the hand check needs (empty otherwise)
-@OPS@
+* ac solves the op point first; every echo comes after the last analysis, because ngspice
+* writes its gmin-stepping notes to stderr unbuffered and they would land inside a buffered
+* @@RES line
 ac dec @PPD@ @FSTART@ @FSTOP@
 * i(E) is the current into the source's + node, so the current into the cell at V1 is -i(E1)
 let y12=(i(E2)-i(E1))/2
@@ -39,6 +39,8 @@ echo "@@RES z12im_100k $&z12im_100k"
 set wr_singlescale
 set wr_vecnames
 wrdata z12.dat zmag zph
+* the op point of the ac run (schematic view only, empty otherwise) for the hand checks
+@OPS@
 let npoints=length(zmag)
 echo "@@RES npoints $&npoints"
 echo "@@END"

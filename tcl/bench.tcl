@@ -67,9 +67,19 @@ proc dineg::bench::dut {view corner rundir {cell ""}} {
         dut "Xdut [dineg::wire [dineg::subckt_pins $f negres_core] $nets] negres_core"]
 }
 
-# Name of a point: <bench>-<view>-<corner>-<temp>
+# Name of a point: <bench>-<view>-<corner>-<temp>, with -n<nexp> under a non-zero I0 law
 proc dineg::bench::tag {bench o} {
-    return $bench-[dict get $o view]-[dict get $o corner]-[dict get $o temp]
+    set t $bench-[dict get $o view]-[dict get $o corner]-[dict get $o temp]
+    if {[dict get $o nexp] != 0} { append t -n[dict get $o nexp] }
+    return $t
+}
+
+# Where a point's figures go: runs/meas, which the spec check reads, for points at the bench's
+# own I0 (nexp 0); runs/meas-laws for points under another I0 temperature law, which are
+# comparisons (the temperature bench's cross-check) and must never stand in for a spec figure.
+proc dineg::bench::measfile {bench o} {
+    set dir [expr {[dict get $o nexp] != 0 ? "meas-laws" : "meas"}]
+    return [dineg::runs $dir [tag $bench $o].tsv]
 }
 
 # A fresh run folder with the deck of one point. fields: the bench's own @KEY@ values;
@@ -106,7 +116,7 @@ proc dineg::bench::record {bench o recs} {
         lassign $r id v
         lappend out [list $id $v [dict get $o view] [dict get $o corner] [dict get $o temp]]
     }
-    dineg::spec::record [dineg::runs meas [tag $bench $o].tsv] $out
+    dineg::spec::record [measfile $bench $o] $out
 }
 
 # The benches this tree has: tcl/bench_<name>.tcl

@@ -119,7 +119,7 @@ proc dineg::bench::ac_edge {fs mags fref} {
         set fp $f; set dp $d
     }
     set mx $ref; set fpk $fref
-    foreach f $fs m $mags { if {$m > $mx} { set mx $m; set fpk $f } }
+    foreach f $fs m $mags { if {$f > $fref && $m > $mx} { set mx $m; set fpk $f } }
     set pk [expr {$mx > $ref ? 20 * log10($mx / $ref) : 0.0}]
     return [dict create ref $ref f3db $f3 beyond [expr {$f3 eq ""}] peak_db $pk fpeak $fpk]
 }

@@ -20,7 +20,7 @@ proc dineg::bench::temp_defaults {} {
 # Drift in % of each R12 against the reference R12.
 proc dineg::bench::drifts {r12s ref} {
     if {![string is double -strict $ref] || $ref == 0} { error "drift: reference R12 '$ref' is not a non-zero number" }
-    return [lmap r $r12s { expr {($r / $ref - 1.0) * 100.0} }]
+    return [lmap r $r12s { expr {(double($r) / $ref - 1.0) * 100.0} }]
 }
 
 # The worst drift of a list: the one of largest magnitude, with its sign (a -12 % at one end
@@ -37,7 +37,7 @@ proc dineg::bench::temp_grid {nstep nmax extra} {
     }
     if {$nstep <= 0} { error "temp bench: -nstep '$nstep' must be positive" }
     if {$nmax < 0 || $nmax > 4} { error "temp bench: -nmax '$nmax' is not in 0..4" }
-    set npts [expr {int(round($nmax / $nstep)) + 1}]
+    set npts [expr {int(round(double($nmax) / $nstep)) + 1}]
     if {$npts > 401} { error "temp bench: -nstep $nstep over 0..$nmax gives $npts laws (at most 401)" }
     set ns {}
     for {set i 0} {$i < $npts} {incr i} { lappend ns [expr {$i * $nstep}] }
@@ -68,7 +68,7 @@ proc dineg::bench::temp {argv} {
         foreach n $ns {
             set expect [expr {$code * [ilsb $t $n]}]
             set got [dict get $res i0_t$t:n$n]
-            if {abs($got / $expect - 1) > 1e-5} { error "temp bench: deck I0 $got at $t C, n=$n differs from the law's $expect" }
+            if {abs(double($got) / $expect - 1) > 1e-5} { error "temp bench: deck I0 $got at $t C, n=$n differs from the law's $expect" }
         }
     }
     # per law: R12 over temperature, and its worst drift against Tref

@@ -8,7 +8,9 @@
 namespace eval dineg::hand {
     # device -> polarity; the PSP instance inside the kit subcircuit is named after it
     variable devices {M1 n M2 n M3 n M4 n M5 n M6 n M7 n M8 n M9 p M10 p M11 p M12 p M13 n M14 n M15 n}
-    variable quantities {ids gm gmb gds vth vdss vds vgs cgg cgs cgd cgb cdd cdg}
+    # cgg holds the intrinsic gate charge only: the overlaps (cgsol, cgdol) and the drain
+    # junction (cjd) are reported apart
+    variable quantities {ids gm gmb gds vth vdss vds vgs cgg cgsol cgdol cdd cjd}
     # composites: top, bottom
     variable composites {C1 {M1 M5} C2 {M2 M6} C3 {M3 M7} C4 {M4 M8}}
     # the devices that must be saturated for the cell to work as drawn (M5-M8 sit in triode)
@@ -29,7 +31,11 @@ proc dineg::hand::inst {dev} {
 proc dineg::hand::deck {corner temp codes {cell ""} {nexp 0}} {
     variable devices; variable quantities
     set cs [dineg::bench::codes $codes]
-    set o [dineg::bench::options {} [list -view sch -corner $corner -temp $temp -nexp $nexp -cell $cell]]
+    # the options a bench would hold, checked as a bench checks them (without the flow's parser,
+    # so the library can call this in-process)
+    dineg::kit::corner_libs $corner
+    dineg::kit::temp $temp
+    set o [dict create view sch corner $corner temp $temp nexp $nexp cell $cell]
     set probes {}
     foreach dev [dict keys $devices] {
         foreach q $quantities {
@@ -79,9 +85,38 @@ proc dineg::hand::parse {res codes} {
 
 # One (corner, temp) point: runs ngspice once over the codes, returns the parsed op points.
 proc dineg::hand::op {corner temp codes {cell ""}} {
-    set cs [dineg::bench::codes $codes]
-    set deck [deck $corner $temp $cs $cell]
-    return [parse [dineg::bench::run $deck [expected $cs]] $cs]
+    return [dict get [ops [list [list $corner $temp]] $codes $cell] [list $corner $temp]]
+}
+
+# Run decks (each in its own run folder) in parallel over njobs (default: the pool's), and
+# return their checked stdout texts in order. ngspice's stderr goes to its own file: its
+# convergence notes (gmin stepping) arrive unbuffered and would otherwise split a buffered
+# @@RES line in two (seen at ss -40 C).
+proc dineg::hand::run_decks {decks {njobs ""}} {
+    set ng [dineg::kit::tool ngspice]
+    set cmds {}
+    foreach d $decks {
+        lappend cmds [list sh -c {cd "$1" && exec "$0" -b "$2" 2>ngspice.err} $ng [file dirname $d] [file tail $d]]
+    }
+    set out {}
+    foreach r [dineg::pool::run $cmds $njobs] d $decks {
+        lassign $r st text
+        set dir [file dirname $d]
+        set fh [open [file join $dir ngspice.log] w]; puts $fh $text; close $fh
+        set all $text
+        if {[file exists [file join $dir ngspice.err]]} {
+            set fh [open [file join $dir ngspice.err]]; append all \n[read $fh]; close $fh
+        }
+        if {[regexp -line {^.*(fatal error|Error: .*|could not find.*|no such vector.*)$} $all err]} {
+            error "ngspice failed on $d: [string trim $err] (log: $dir/ngspice.log, $dir/ngspice.err)"
+        }
+        if {[regexp -line {^\s*meas.*failed!?\s*$} $all err]} {
+            error "ngspice: a measurement failed in $d: [string trim $err] (log: $dir/ngspice.log)"
+        }
+        if {$st && ![string match *@@END* $text]} { error "ngspice stopped before the end of $d (log: $dir/ngspice.log)" }
+        lappend out $text
+    }
+    return $out
 }
 
 # Many points in parallel (dineg::pool): pts is a list of {corner temp}; returns a dict
@@ -89,25 +124,13 @@ proc dineg::hand::op {corner temp codes {cell ""}} {
 # the step before ngspice starts.
 proc dineg::hand::ops {pts codes {cell ""}} {
     set cs [dineg::bench::codes $codes]
-    set decks {}; set cmds {}
-    set ng [dineg::kit::tool ngspice]
+    set decks {}
     foreach pt $pts {
         lassign $pt corner temp
-        set d [deck $corner $temp $cs $cell]
-        lappend decks $d
-        lappend cmds [list sh -c {cd "$1" && exec "$0" -b "$2"} $ng [file dirname $d] [file tail $d]]
+        lappend decks [deck $corner $temp $cs $cell]
     }
     set out {}
-    foreach r [dineg::pool::run $cmds] d $decks pt $pts {
-        lassign $r st text
-        set dir [file dirname $d]
-        set fh [open [file join $dir ngspice.log] w]; puts $fh $text; close $fh
-        if {[regexp -line {^.*(fatal error|Error: .*|could not find.*|no such vector.*)$} $text err]} {
-            error "ngspice failed on $d: [string trim $err] (log: $dir/ngspice.log)"
-        }
-        if {[regexp -line {^\s*meas.*failed!?\s*$} $text err]} {
-            error "ngspice: a measurement failed in $d: [string trim $err] (log: $dir/ngspice.log)"
-        }
+    foreach text [run_decks $decks] d $decks pt $pts {
         dict set out $pt [parse [dineg::sim::parse $text [expected $cs] $d] $cs]
     }
     return $out
@@ -135,4 +158,184 @@ proc dineg::hand::composite {p} {
     set gm [expr {$gs / 4.0}]; set id [expr {$is / 4.0}]
     if {$id <= 0 || $gm <= 0} { return [dict create gm $gm id $id k 0.0 vov 0.0] }
     return [dict create gm $gm id $id k [expr {$gm * $gm / (2.0 * $id)}] vov [expr {2.0 * $id / $gm}]]
+}
+
+# Square-root law constant K from the op points, one per (corner, temp): least squares of
+# gm_c^2 = 2 K ID over codes 1..15, so the law is one law and not a per-code identity.
+proc dineg::hand::kfit {ops} {
+    set num 0.0; set den 0.0
+    dict for {c p} $ops {
+        if {$c < 1} continue
+        set cp [composite $p]
+        set num [expr {$num + [dict get $cp gm] ** 2 * [dict get $cp id]}]
+        set den [expr {$den + 2.0 * [dict get $cp id] ** 2}]
+    }
+    if {$den <= 0} { error "square-root law: no code above 0 to fit K on" }
+    return [expr {$num / $den}]
+}
+
+# The hand analysis of one (corner, temp): a dict with K, hd3 (code 8), and per code a row.
+proc dineg::hand::analyse {ops} {
+    variable mustsat; variable hd3amp
+    set ilsb [dineg::kit::design ilsb]
+    set k [kfit $ops]
+    set rows {}
+    dict for {c p} $ops {
+        set cp [composite $p]
+        set id [dict get $cp id]
+        set r [dict create code $c i0 [expr {$c * $ilsb}] id $id r12 [dict get $p r12] \
+            g12 [dict get $p g12] g12p1 [dict get $p g12p1] g12p2 [dict get $p g12p2] \
+            isupply [dict get $p isupply] gm [dict get $cp gm] vov [dict get $cp vov]]
+        if {$c > 0} {
+            set lawset [expr {-1.0 / sqrt(2.0 * $k * $c * $ilsb)}]
+            set lawid [expr {-1.0 / sqrt(2.0 * $k * $id)}]
+            dict set r ratio [expr {$id / ($c * $ilsb)}]
+            dict set r lawset $lawset
+            dict set r lawid $lawid
+            dict set r errset [expr {($lawset / [dict get $p r12] - 1.0) * 100}]
+            dict set r errid [expr {($lawid / [dict get $p r12] - 1.0) * 100}]
+            # Ercan eq. (9), tail 2*I0 per pair: linear up to Vov0, fully switched at sqrt(2) Vov0
+            dict set r vlin [expr {sqrt(2.0 * $id / $k)}]
+            dict set r vsw [expr {sqrt(4.0 * $id / $k)}]
+        }
+        # eq. (8): VTHP + the VDSsat of the four devices in series (PMOS diode, top, bottom, tail)
+        set d [dict get $p dev]
+        dict set r vthp [dict get $d M9 vth]
+        dict set r headroom [expr {[dict get $d M9 vth] + [dict get $d M9 vdsat] + [dict get $d M1 vdsat] \
+            + [dict get $d M5 vdsat] + [dict get $d M14 vdsat]}]
+        dict set r tailvds [expr {min([dict get $d M14 vds], [dict get $d M15 vds])}]
+        dict set r tailvdsat [expr {max([dict get $d M14 vdsat], [dict get $d M15 vdsat])}]
+        set off {}
+        foreach m $mustsat { if {[dict get $d $m region] ne "sat"} { lappend off $m } }
+        dict set r offsat $off
+        dict set r ipmos [expr {[dict get $d M9 id] + [dict get $d M10 id] + [dict get $d M11 id] + [dict get $d M12 id]}]
+        dict set rows $c $r
+    }
+    set out [dict create k $k rows $rows]
+    if {[dict exists $rows 8]} {
+        set vov [dict get $rows 8 vov]
+        dict set out vov8 $vov
+        dict set out hd3 [expr {100.0 * $hd3amp ** 2 / (32.0 * $vov ** 2)}]
+    }
+    return $out
+}
+
+proc dineg::hand::kohm {r} {
+    if {$r eq "Inf" || abs($r) > 1e9} { return "inf" }
+    return [format %.2f [expr {$r / 1e3}]]
+}
+
+# One (corner, temp) table on stdout.
+proc dineg::hand::print {corner temp a} {
+    puts [format "\n%s %s C: K = %.1f uA/V^2 (fit over codes 1-15)%s" $corner $temp [expr {[dict get $a k] * 1e6}] \
+        [expr {[dict exists $a hd3] ? [format ", HD3 estimate at code 8, 250 mVpp: %.2f %% (Vov %.3f V, square law)" [dict get $a hd3] [dict get $a vov8]] : ""}]]
+    puts " code  I0/uA  ID/uA ID/I0  R12sim/k  law(I0)/k  err%  law(ID)/k  err%  Vov0/mV Vsw/mV  tail VDS/VDSsat mV  VTHP+4VDSsat/V  out of saturation"
+    dict for {c r} [dict get $a rows] {
+        if {$c == 0} {
+            puts [format " %4d  %5.2f  %5.3f   --  G12 %.3g S (code 0: R12 infinite)%*s %5.0f/%-5.0f  %14.3f  %s" $c 0.0 \
+                [expr {[dict get $r id] * 1e6}] [dict get $r g12] 32 "" [expr {[dict get $r tailvds] * 1e3}] \
+                [expr {[dict get $r tailvdsat] * 1e3}] [dict get $r headroom] [join [dict get $r offsat] ,]]
+            continue
+        }
+        puts [format " %4d  %5.2f  %5.2f %5.3f  %8s  %9s %+5.1f  %9s %+5.1f  %7.0f %6.0f  %8.0f/%-8.0f  %14.3f  %s" $c \
+            [expr {[dict get $r i0] * 1e6}] [expr {[dict get $r id] * 1e6}] [dict get $r ratio] [kohm [dict get $r r12]] \
+            [kohm [dict get $r lawset]] [dict get $r errset] [kohm [dict get $r lawid]] [dict get $r errid] \
+            [expr {[dict get $r vlin] * 1e3}] [expr {[dict get $r vsw] * 1e3}] [expr {[dict get $r tailvds] * 1e3}] \
+            [expr {[dict get $r tailvdsat] * 1e3}] [dict get $r headroom] [join [dict get $r offsat] ,]]
+    }
+}
+
+# Out-of-saturation summary of one code over the temperatures, temperatures with the same
+# devices grouped: "M14,M15 (27, 125)".
+proc dineg::hand::offsat_text {byt temps c} {
+    set groups {}
+    foreach t $temps {
+        set off [join [dict get $byt $t rows $c offsat] ,]
+        if {$off ne ""} { dict lappend groups $off $t }
+    }
+    if {![dict size $groups]} { return "-" }
+    set parts {}
+    dict for {off ts} $groups { lappend parts "$off ([join $ts {, }])" }
+    return [join $parts {; }]
+}
+
+# The generated part of hand.md: a compact table per corner, temperatures side by side.
+proc dineg::hand::markdown {res corners temps} {
+    set o {}
+    lappend o "" "Generated by `make hand` (tcl/hand.tcl) from the op points of benches/op.spice: codes 0-15," \
+        "I0 = code x 1.5 uA (nexp 0), V1 = V2 = 0.6 V. Cells give -40 / 27 / 125 C. K: least-squares fit of" \
+        "gm_c^2 = 2 K ID over codes 1-15 (gm_c: self-cascode composite from both devices' gm, gmb, gds)." \
+        "err: law R12 = -(2 K I)^-1/2 against the simulated R12, with I = the set I0 (shows the tail" \
+        "compression) and with I = the composite's op ID. Vov0 = sqrt(2 ID/K): linear range of eq. (9);" \
+        "full switching at sqrt(2) Vov0. Tail: min VDS of M14/M15 against their VDSsat (27 C). Out of" \
+        "saturation: any of M1-M4, M9-M12, M14, M15 with |VDS| < VDSsat (M5-M8 are meant to be in triode)." \
+        "HD3 = A^2/(32 Vov^2), A = 0.125 V, Vov = 2 ID/gm_c at code 8: a square-law estimate, not a simulation."
+    foreach c $corners {
+        set byt {}
+        foreach t $temps { dict set byt $t [dict get $res [list $c $t]] }
+        set ks [join [lmap t $temps {format %.0f [expr {[dict get $byt $t k] * 1e6}]}] " / "]
+        set hd [join [lmap t $temps {format %.2f [dict get $byt $t hd3]}] " / "]
+        set hr [join [lmap t $temps {
+            set m 0.0
+            dict for {code r} [dict get $byt $t rows] { set m [expr {max($m, [dict get $r headroom])}] }
+            format %.2f $m
+        }] " / "]
+        lappend o "" "### $c" "" \
+            "K = $ks uA/V^2; HD3 estimate at code 8: $hd %; VTHP + 4 VDSsat (worst code): $hr V against 1.2 V." "" \
+            "| code | R12 sim (kohm) | err law(I0 set) % | err law(ID) % | Vov0 (mV) | tail VDS/VDSsat (mV) | out of saturation |" \
+            "|---:|---|---|---|---|---|---|"
+        foreach code [dict keys [dict get $byt [lindex $temps 0] rows]] {
+            set r27 [dict get $byt [lindex $temps [expr {[llength $temps] > 1 ? 1 : 0}]] rows $code]
+            set tail [format "%.0f/%.0f" [expr {[dict get $r27 tailvds] * 1e3}] [expr {[dict get $r27 tailvdsat] * 1e3}]]
+            if {$code == 0} {
+                set g [join [lmap t $temps {format %.2g [dict get $byt $t rows 0 g12]}] " / "]
+                lappend o "| 0 | G12 $g S (R12 infinite) | - | - | - | $tail | [offsat_text $byt $temps 0] |"
+                continue
+            }
+            set cell {}
+            foreach k {r12 errset errid vlin} {
+                lappend cell [join [lmap t $temps {
+                    set v [dict get $byt $t rows $code $k]
+                    switch $k { r12 { kohm $v } vlin { format %.0f [expr {$v * 1e3}] } default { format %+.1f $v } }
+                }] " / "]
+            }
+            lappend o "| $code | [join $cell { | }] | $tail | [offsat_text $byt $temps $code] |"
+        }
+    }
+    return [join $o \n]\n
+}
+
+# Keep what stands above the marker, regenerate below it. A missing file gets a placeholder.
+proc dineg::hand::write_md {file body} {
+    variable marker
+    set head "# negres_core: hand analysis from operating points\n\n(narrative: to be written above the marker)\n"
+    if {[file exists $file]} {
+        set fh [open $file]; set x [read $fh]; close $fh
+        set i [string first $marker $x]
+        if {$i < 0} { error "$file has no marker line '$marker': not overwriting it" }
+        set head [string range $x 0 [expr {$i - 1}]]
+    }
+    set fh [open $file.tmp w]; puts -nonewline $fh "$head$marker\n$body"; close $fh
+    file rename -force $file.tmp $file
+}
+
+namespace eval dineg::step {}
+
+# tclsh tcl/flow.tcl hand ?-corners .. -temps .. -out cells/negres_core/hand.md?
+proc dineg::step::hand {argv} {
+    set o [dineg::flow::opts $argv [dict create corners [dineg::kit::corner_names] \
+        temps [dineg::kit::design temps] out [dineg::path cells negres_core hand.md]]]
+    set pts {}
+    foreach c [dict get $o corners] { foreach t [dict get $o temps] { lappend pts [list $c $t] } }
+    set t0 [clock milliseconds]
+    set ops [dineg::hand::ops $pts {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}]
+    set res {}
+    foreach pt $pts {
+        set a [dineg::hand::analyse [dict get $ops $pt]]
+        dict set res $pt $a
+        dineg::hand::print {*}$pt $a
+    }
+    dineg::hand::write_md [dict get $o out] [dineg::hand::markdown $res [dict get $o corners] [dict get $o temps]]
+    puts [format "\nhand: %d points in %.1f s, written below the marker of %s" [llength $pts] \
+        [expr {([clock milliseconds] - $t0) / 1000.0}] [dict get $o out]]
 }

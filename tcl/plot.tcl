@@ -7,16 +7,23 @@ namespace eval dineg::plot {
     variable term {set terminal pngcairo size 720,440 font ",10"}
 }
 
-# Read a whitespace table with a header line "# name name ..." -> {names rows}
+# Read a whitespace table -> {names rows}. Column names come from the last "# ..." line before
+# the data, or from a first line of words (a header as ngspice's wrdata or a bench writes it).
 proc dineg::plot::table {f} {
     set fh [open $f]; set lines [split [read $fh] \n]; close $fh
     set names {}; set rows {}
     foreach l $lines {
         set l [string trim $l]
         if {$l eq ""} continue
-        if {[string index $l 0] eq "#"} { if {![llength $names]} { set names [lrange [regexp -all -inline {\S+} $l] 1 end] }; continue }
+        if {[string index $l 0] eq "#"} {
+            if {![llength $rows]} { set names [regexp -all -inline {\S+} [string range $l 1 end]] }
+            continue
+        }
         set t [regexp -all -inline {\S+} $l]
-        foreach v $t { if {![string is double -strict $v]} { error "plot data '$f': not a number '$v'" } }
+        set num 1
+        foreach v $t { if {![string is double -strict $v]} { set num 0 } }
+        if {!$num && ![llength $rows] && ![llength $names]} { set names $t; continue }
+        if {!$num} { error "plot data '$f': not a number in '$l'" }
         lappend rows $t
     }
     if {![llength $rows]} { error "plot data '$f' is empty" }
@@ -84,7 +91,9 @@ proc dineg::plot::z12 {meas work png} {
     foreach {v c} {sch tt pex tt pex ss pex ff} {
         set f [dineg::runs ac-$v-$c-27 z12.dat]
         if {![file readable $f]} continue
-        lappend plots "'$f' using 1:2 with lines title '$v $c'"
+        lassign [table $f] - rows
+        dat $work/z12-$v-$c.dat [lmap r $rows {lrange $r 0 1}]
+        lappend plots "'$work/z12-$v-$c.dat' using 1:2 with lines lw 2 title '$v $c'"
     }
     if {![llength $plots]} { return "" }
     return [gnuplot $work z12 "set title '|Z12| at code 8, 27 C'
@@ -92,18 +101,27 @@ set xlabel 'frequency (Hz)'; set ylabel '|Z12| (Ohm)'; set logscale xy; set form
 plot [join $plots {, }]" $png]
 }
 
-# I-V of both views at tt 27 C, codes 1, 8, 15.
+# I-V at V1 of both views at tt 27 C, codes 1, 8, 15 (the agreement bench's sweeps).
 proc dineg::plot::iv_views {meas work png} {
     set d [dineg::runs agree-va-tt-27]
     if {![file readable $d/iv_sch.dat] || ![file readable $d/iv_va.dat]} { return "" }
-    lassign [table $d/iv_sch.dat] names -
     set plots {}
-    foreach code {1 8 15} {
-        set col [lsearch -exact $names i1_c$code]
-        if {$col < 0} { error "plot data $d/iv_sch.dat: no column i1_c$code (columns: $names)" }
-        incr col
-        lappend plots "'$d/iv_sch.dat' using (\$1*1e3):(\$$col*1e6) with lines lw 2 title 'transistors, code $code'"
-        lappend plots "'$d/iv_va.dat' using (\$1*1e3):(\$$col*1e6) with lines dt 2 lw 2 title 'Verilog-A, code $code'"
+    foreach view {sch va} title {transistors Verilog-A} dt {1 2} {
+        lassign [table $d/iv_$view.dat] names rows
+        set cols {}
+        foreach code {1 8 15} {
+            set col [lsearch -exact $names i1_c$code]
+            if {$col < 0} { error "plot data $d/iv_$view.dat: no column i1_c$code (columns: $names)" }
+            lappend cols $col
+        }
+        dat $work/iv_$view.dat [lmap r $rows {
+            set o [list [expr {[lindex $r 0] * 1e3}]]
+            foreach col $cols { lappend o [expr {[lindex $r $col] * 1e6}] }
+            set o
+        }]
+        foreach code {1 8 15} k {2 3 4} {
+            lappend plots "'$work/iv_$view.dat' using 1:$k with lines lw 2 dt $dt lc $k title '$title, code $code'"
+        }
     }
     return [gnuplot $work iv_views "set title 'I-V at V1, tt 27 C: transistors against Verilog-A'
 set xlabel 'V1 - V2 (mV)'; set ylabel 'i1 (uA)'
@@ -131,7 +149,7 @@ proc dineg::plot::drift {meas work png} {
         lappend plots "'$work/drift.dat' using 1:[expr {$k + 1}] with linespoints title '[lindex $names $k]'"
     }
     return [gnuplot $work drift "set title 'R12 drift against 27 C, code 8, tt, per I0 law (T/300.15 K)^n'
-set xlabel 'temperature (C)'; set ylabel 'drift (%)'
+set xlabel 'temperature (C)'; set ylabel 'drift (%)'; set xrange [-45:130]
 set arrow from -40,10 to 125,10 nohead dt 3; set arrow from -40,-10 to 125,-10 nohead dt 3
 plot [join $plots {, }]" $png]
 }

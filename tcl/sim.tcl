@@ -34,14 +34,18 @@ proc dineg::sim::run {deck} {
     set dir [file dirname $deck]
     set here [pwd]
     cd $dir
-    set rc [catch {exec $ng -b [file tail $deck] 2>@1} out]
+    # stderr goes to a file of its own: ngspice writes notes (gmin stepping) there unbuffered,
+    # and merged into stdout they can land inside an @@RES line
+    set rc [catch {exec $ng -b [file tail $deck] 2> ngspice.err} out]
     cd $here
-    set fh [open [file join $dir ngspice.log] w]; puts $fh $out; close $fh
-    if {[regexp -line {^.*(fatal error|Error: .*|could not find.*|no such vector.*)$} $out err]} {
-        error "ngspice failed on $deck: [string trim $err] (log: $dir/ngspice.log)"
+    set fh [open [file join $dir ngspice.err]]; set err [read $fh]; close $fh
+    set fh [open [file join $dir ngspice.log] w]; puts $fh $out; puts $fh $err; close $fh
+    set all "$out\n$err"
+    if {[regexp -line {^.*(fatal error|Error: .*|could not find.*|no such vector.*)$} $all e]} {
+        error "ngspice failed on $deck: [string trim $e] (log: $dir/ngspice.log)"
     }
-    if {[regexp -line {^\s*meas.*failed!?\s*$} $out err]} {
-        error "ngspice: a measurement failed in $deck: [string trim $err] (log: $dir/ngspice.log)"
+    if {[regexp -line {^\s*meas.*failed!?\s*$} $all e]} {
+        error "ngspice: a measurement failed in $deck: [string trim $e] (log: $dir/ngspice.log)"
     }
     if {$rc && ![string match *@@END* $out]} {
         error "ngspice stopped before the end of $deck (log: $dir/ngspice.log)"

@@ -1,0 +1,41 @@
+* I-V sweep for the agreement of the views (tcl/bench_agree.tcl): the same deck drives the
+* transistors and the Verilog-A view. Conventions of benches/iv.spice: V1 = Vcm + vd/2,
+* V2 = Vcm - vd/2 from ideal sources, I0 ideal into IBIAS from VDD. Per code: the DC sweep of vd,
+* i1 written to iv_c<code>.dat, and the slope at the origin at each port (i1 and -i2 against vd)
+* and differentially ((i1 - i2)/2).
+@CORNERLIBS@
+@INCLUDE@
+.temp @TEMP@
+.param i0=1u
+@DUT@
+VDD VDD 0 @VDD@
+IB VDD IB {i0}
+Vcm CM 0 @VCM@
+Vd D 0 0
+E1 V1 CM D 0 0.5
+E2 V2 CM D 0 -0.5
+.control
+set num_threads=1
+set numdgt=10
+set wr_vecnames
+foreach c @CODES@
+  alterparam i0={$c*@ILSB@}
+  reset
+  dc Vd -@VDMAX@ @VDMAX@ @VDSTEP@
+  let i1=-i(E1)
+  let mi2=i(E2)
+  let idf=(i1+mi2)/2
+  let g1=deriv(i1)
+  let g2=deriv(mi2)
+  let gdf=deriv(idf)
+  meas dc g12p1 find g1 at=0
+  meas dc g12p2 find g2 at=0
+  meas dc g12 find gdf at=0
+  echo "@@RES g12p1_c$c $&g12p1"
+  echo "@@RES g12p2_c$c $&g12p2"
+  echo "@@RES g12_c$c $&g12"
+  wrdata iv_c{$c}.dat i1
+end
+echo "@@END"
+.endc
+.end

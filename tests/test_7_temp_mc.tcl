@@ -1,0 +1,253 @@
+# Temperature drift and mismatch Monte Carlo: each figure checked against another bench or a
+# hand estimate, each gate just past its limit, and bad input stopped before any record.
+
+# Helpers of this file only: a whitespace table file without its # lines, and a meas record.
+proc t7_table {file} {
+    set fh [open $file]; set rows {}
+    foreach l [split [read $fh] \n] {
+        if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+        lappend rows [regexp -all -inline {\S+} $l]
+    }
+    close $fh
+    return $rows
+}
+proc t7_header {file} {
+    set fh [open $file]; set x [read $fh]; close $fh
+    regexp -line {^# T_C (.*)$} $x -> h
+    return [lmap c $h { string range $c 2 end }]
+}
+proc t7_meas {file id} {
+    set fh [open $file]; set x [read $fh]; close $fh
+    if {![regexp -line "^[string map {. \\.} $id]\t(\\S+)\t" $x -> v]} { error "$file has no record '$id'" }
+    return $v
+}
+# The drift computed here, independently of the bench's procs: signed value of largest |.|.
+proc t7_worst {rs ref} {
+    set w 0.0
+    foreach r $rs {
+        set d [expr {(double($r) / $ref - 1) * 100}]
+        if {abs($d) > abs($w)} { set w $d }
+    }
+    return $w
+}
+
+# First, so that no earlier run can hide a record a bad input left behind.
+test temp_mc_bad_input {
+    fails {seed count -n '0'} mc -n 0
+    fails {seed count -n 'abc'} mc -n abc
+    fails {unknown corner 'zz'} mc -corner zz
+    fails {unknown corner 'zz'} temp -corner zz
+    fails {code '16' is out of range} temp -code 16
+    fails {reference temperature 30 C} temp -temp 30
+    check {![llength [glob -nocomplain [R meas mc-*] [R meas temp-*]]]} \
+        "a bad input left a record: [glob -nocomplain [R meas *]]"
+    # a seed whose crossing lies outside the sweep is named, and the run records nothing
+    fails {no zero crossing .* for seed\(s\) [0-9]} mc -n 10 -vdmax 0.003
+    check {![llength [glob -nocomplain [R meas mc-*]]]} "a failed Monte Carlo left a record"
+    return "-n 0, -n abc, -corner zz, -code 16, -temp 30 and a seed without a crossing refused, no record"
+}
+
+test temp_gates_and_drift_pick {
+    dineg::spec::load [dineg::path spec spec.tsv]
+    foreach {id v want} {r12_drift 10.01 0 r12_drift -10.01 0 r12_drift 9.99 1 r12_drift -9.99 1
+                         zc_offset 5.01 0 zc_offset 4.99 1} {
+        check {[dineg::spec::hold $id $v] == $want} "spec row $id holds $v as [dineg::spec::hold $id $v], expected $want"
+    }
+    # -12 % at -40 C outweighs +8 % at 125 C, whichever end comes first; whole numbers as
+    # ngspice prints them (-11499) must not divide as integers
+    set w [dineg::bench::worst_drift {88 95 100 104 108} 100]
+    check {abs($w + 12.0) < 1e-9} "worst drift of a -12 %/+8 % list is $w, not -12"
+    set w [dineg::bench::worst_drift {108.0 100.0 88.0} 100.0]
+    check {abs($w + 12.0) < 1e-9} "worst drift of a reversed list is $w, not -12"
+    set w [dineg::bench::worst_drift {-9655 -11499 -10200} -11499]
+    check {abs($w - (9655.0 / 11499 - 1) * 100) < 1e-9} "worst drift of whole negative R12 values is $w, not [expr {(9655.0 / 11499 - 1) * 100}]"
+    return "r12_drift +-10.01 fail, +-9.99 pass; zc_offset 5.01 fails, 4.99 passes; drift pick -12 not +8"
+}
+
+test temp_sweep_against_iv {
+    set t0 [clock milliseconds]
+    set corners {tt ss ff sf fs}
+    set out [ok sweep -bench temp -views sch -corners $corners -temps 27]
+    set ts [expr {([clock milliseconds] - $t0) / 1000.0}]
+    regexp {sweep temp: [^\n]*} $out sweepline
+    # R12 from the I-V bench at the same corners, temperatures and I0 laws
+    set ivr {}
+    foreach n {0 1.5} {
+        ok sweep -bench iv -views sch -corners $corners -temps {-40 27 125} -args [list -nexp $n]
+        foreach c $corners { foreach t {-40 27 125} {
+            set f [dineg::bench::measfile iv [dict create view sch corner $c temp $t nexp $n]]
+            dict set ivr $n $c $t [t7_meas $f r12_c8]
+        } }
+    }
+    set rep {}; set worstdev 0; set wdat ""
+    set spec {}
+    foreach c $corners {
+        set f [R temp-sch-$c-27 drift.dat]
+        set laws [t7_header $f]
+        set rows [t7_table $f]
+        set temps [lmap r $rows { lindex $r 0 }]
+        check {[llength $temps] >= 8 && [lindex [lsort -real $temps] 0] == -40 && [lindex [lsort -real $temps] end] == 125} \
+            "$c: drift.dat covers '$temps', not >= 8 points over -40..125"
+        set ref [lsearch -exact $temps 27]
+        foreach n {0 1.5} {
+            set col [expr {[lsearch -exact $laws $n] + 1}]
+            check {$col > 0} "$c: drift.dat has no column for n=$n ($laws)"
+            foreach t {-40 27 125} {
+                set rt [lindex $rows [lsearch -exact $temps $t] $col]
+                set ri [dict get $ivr $n $c $t]
+                set dev [expr {(double($rt) / $ri - 1) * 100}]
+                check {abs($dev) <= 0.5} "$c $t C n=$n: temp bench R12 $rt against iv bench $ri ([format %+.3f $dev] %)"
+                if {abs($dev) >= abs($worstdev)} { set worstdev $dev; set wdat "$c $t C n=$n" }
+            }
+        }
+        # mobility falls with temperature: at a constant I0, |R12| grows at every step
+        set c0 [expr {[lsearch -exact $laws 0] + 1}]
+        set prev 0
+        foreach r $rows {
+            set a [expr {abs([lindex $r $c0])}]
+            check {$a > $prev} "$c: |R12| at n=0 does not grow with temperature at [lindex $r 0] C ($a after $prev)"
+            set prev $a
+        }
+        # the records against a drift computed here from drift.dat
+        set m [R meas temp-sch-$c-27.tsv]
+        foreach n {0 1 1.5 2} {
+            set col [expr {[lsearch -exact $laws $n] + 1}]
+            set rs [lmap r $rows { lindex $r $col }]
+            set mine [t7_worst $rs [lindex $rs $ref]]
+            set rec [t7_meas $m r12_drift_n$n]
+            check {abs($mine - $rec) < 1e-3} "$c n=$n: recorded drift $rec, computed here $mine"
+            dict set spec $c $n $rec
+        }
+        set rd [t7_meas $m r12_drift]
+        check {$rd == [t7_meas $m r12_drift_n[dineg::kit::design nexp_drift]]} "$c: r12_drift $rd is not the drift at n=[dineg::kit::design nexp_drift]"
+        set fh [open $m]; set mx [read $fh]; close $fh
+        check {[regexp -line "^r12_drift\t\\S+\tsch\t$c\t-40\\.\\.125\$" $mx]} "$c: r12_drift not recorded for sch $c over -40..125:\n$mx"
+        # best law: no worse than any named law, and the minimum (not the maximum) of the grid
+        set nb [t7_meas $m nbest]; set db [t7_meas $m r12_drift_best]
+        foreach n {0 1 1.5 2} {
+            check {abs($db) <= abs([dict get $spec $c $n]) + 1e-9} "$c: drift at nbest=$nb ($db) is worse than at n=$n ([dict get $spec $c $n])"
+        }
+        set grid [t7_table [R temp-sch-$c-27 drift_grid.dat]]
+        set absg [lmap g $grid { expr {abs([lindex $g 1])} }]
+        check {abs(abs($db) - [tcl::mathfunc::min {*}$absg]) < 1e-3} "$c: |drift| at nbest $db is not the grid's minimum [tcl::mathfunc::min {*}$absg]"
+        check {[llength $grid] >= 31 && [lindex $grid 0 0] == 0 && [lindex $grid end 0] >= 3} "$c: n grid is not 0..3 by 0.1 or finer"
+        lappend rep [format "%s: n0 %+.2f  n1 %+.2f  n1.5 %+.2f  n2 %+.2f  best n=%s %+.2f %%" $c \
+            [dict get $spec $c 0] [dict get $spec $c 1] [dict get $spec $c 1.5] [dict get $spec $c 2] $nb $db]
+    }
+    set wc ""; set wv 0
+    dict for {c d} $spec { if {abs([dict get $d 1.5]) >= abs($wv)} { set wv [dict get $d 1.5]; set wc $c } }
+    lappend rep [format "worst r12_drift (n=1.5) %+.2f %% at %s; temp bench vs iv worst %+.3f %% (%s); %s" $wv $wc $worstdev $wdat $sweepline]
+    return [join $rep \n]
+}
+
+# Pelgrom estimate of the zero-crossing sigma from the kit's mismatch parameters and an op point.
+# Each device k contributes an error current e_k at fixed terminal voltages:
+#   sigma(e_k)^2 = gm^2 sigma(dVT)^2 + I^2 (sigma(factuo)^2 + (sigma(dW)/W)^2 + (sigma(dL)/L)^2),
+#   sigma(dVT) = A_VT / sqrt(W L m), sigma(factuo) = A_u / sqrt(W L m) (W, L in um).
+# In a composite the top's error reaches the drain through the bottom's gds, the bottom's through
+# the top's source conductance G = gm + gmb: weights gds_b/(G + gds_b) and G/(G + gds_b); the
+# composite's gm is gm_b G/(G + gds_b) + gm_t gds_b/(G + gds_b). A tail carries the pair's sum,
+# so i1 = e4 - e1 - e10 + e9 and i2 = e2 - e3 - e12 + e11; the mirror diode passes its error on
+# whole. id = (i1 - i2)/2 falls by gm_c per volt of vd, so sigma(zc) = sqrt(sum sigma(e)^2) / (2 gm_c).
+# sigma(e_k)^2 of one device
+proc t7_err2 {op dev mm k} {
+    set d [dict get $dev $k]
+    set type [expr {[string match *pmos* [dict get $d model]] ? "pmos" : "nmos"}]
+    set w [dict get $d w]; set l [dict get $d l]; set m [dict get $d m]
+    set area [expr {$w * $l * $m * 1e12}]
+    set svt [expr {[dict get $mm ${type}_delvto] / sqrt($area)}]
+    set sb2 [expr {([dict get $mm ${type}_factuo] / sqrt($area)) ** 2 + ([dict get $mm ${type}_dw] / $w) ** 2 + ([dict get $mm ${type}_dl] / $l) ** 2}]
+    set gm [expr {abs([dict get $op ${k}_gm])}]; set i [expr {abs([dict get $op ${k}_ids])}]
+    return [expr {$gm * $gm * $svt * $svt + $i * $i * $sb2}]
+}
+proc t7_pelgrom {} {
+    dineg::kit::require
+    set fh [open [dineg::kit::path libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib]]; set x [read $fh]; close $fh
+    set mm {}
+    foreach p {nmos_delvto nmos_factuo nmos_dw nmos_dl pmos_delvto pmos_factuo pmos_dw pmos_dl} {
+        if {![regexp -line "^\\.param\\s+sg13g2_lv_${p}_mm\\s*=\\s*(\\S+)" $x -> v]} { error "kit mismatch file has no sg13g2_lv_${p}_mm" }
+        dict set mm $p $v
+    }
+    set cell [dineg::netlist::read [dineg::path cells negres_core negres_core.spice] negres_core]
+    set dev {}
+    foreach d [dict get $cell devices] { dict set dev [dict get $d name] $d }
+    # op point at the origin, code 8, tt 27 C, plain section
+    set dir [R pelgrom]
+    file mkdir $dir
+    set lines {}
+    foreach k {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12} {
+        set inst n.xdut.x[string tolower $k].n[dict get $dev $k model]
+        foreach q {ids gm gmb gds} {
+            lappend lines "let v=@${inst}\[$q\]" "echo \"@@RES ${k}_$q \$&v\""
+        }
+    }
+    set fh [open $dir/op.tpl w]
+    puts $fh "* op point for the Pelgrom estimate\n@LIBS@\n.include [dineg::path cells negres_core negres_core.spice]\n.temp 27
+Xdut V1 V2 IB VDD 0 negres_core\nVDD VDD 0 [dineg::kit::design vdd]\nIB VDD IB [expr {8 * [dineg::kit::design ilsb]}]
+V1 V1 0 [dineg::kit::design vcm]\nV2 V2 0 [dineg::kit::design vcm]\n.control\nset num_threads=1\nset numdgt=8\nop\n[join $lines \n]\necho \"@@END\"\n.endc\n.end"
+    close $fh
+    set deck [dineg::sim::deck $dir/run $dir/op.tpl [dict create LIBS [dineg::kit::corner_libs tt]]]
+    set want {}
+    foreach k {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12} { foreach q {ids gm gmb gds} { lappend want ${k}_$q } }
+    set op [dineg::sim::parse [dineg::sim::run $deck] $want $deck]
+    set sum 0.0; set gmcs {}
+    foreach {t b} {M1 M5 M4 M8 M2 M6 M3 M7} {
+        set G [expr {[dict get $op ${t}_gm] + [dict get $op ${t}_gmb]}]
+        set gb [dict get $op ${b}_gds]
+        set wt [expr {$gb / ($G + $gb)}]; set wb [expr {$G / ($G + $gb)}]
+        set sum [expr {$sum + $wt ** 2 * [t7_err2 $op $dev $mm $t] + $wb ** 2 * [t7_err2 $op $dev $mm $b]}]
+        lappend gmcs [expr {$wb * [dict get $op ${b}_gm] + $wt * [dict get $op ${t}_gm]}]
+    }
+    foreach k {M9 M10 M11 M12} { set sum [expr {$sum + [t7_err2 $op $dev $mm $k]}] }
+    set gmc [expr {[tcl::mathop::+ {*}$gmcs] / 4.0}]
+    return [dict create sigma [expr {sqrt($sum) / (2 * $gmc) * 1e3}] gmc $gmc]
+}
+
+test mc_reproducible {
+    set a [ok mc -n 20]
+    set fa [t7_table [R mc-sch-tt-27 zc.dat]]; set ma [exec cat [R meas mc-sch-tt-27.tsv]]
+    set b [ok mc -n 20]
+    set fb [t7_table [R mc-sch-tt-27 zc.dat]]; set mb [exec cat [R meas mc-sch-tt-27.tsv]]
+    check {$fa eq $fb && $ma eq $mb} "two 20-seed runs differ:\n$ma\n$mb"
+    regexp {sigma ([0-9.]+) mV} $a -> s
+    # the draw depends on the seed only: seed 20 first in a run gives the value it had as the 20th
+    ok mc -n 2 -seed0 20
+    set fc [t7_table [R mc-sch-tt-27 zc.dat]]
+    check {[lindex $fc 0] eq [lindex $fa 19]} "seed 20 gives [lindex $fc 0] after seed 19 and [lindex $fa 19] first"
+    return "20 seeds twice: identical per seed and in the records (sigma $s mV); seed 20 alone equal"
+}
+
+test mc_against_pelgrom {
+    set t0 [clock milliseconds]
+    set out [ok mc -n 60]
+    set tmc [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set m [R meas mc-sch-tt-27.tsv]
+    set mean [t7_meas $m zc_mean]; set sig [t7_meas $m zc_sigma]; set off [t7_meas $m zc_offset]
+    check {[t7_meas $m zc_n] == 60} "zc_n is [t7_meas $m zc_n], not 60"
+    # the records against the per-seed file, recomputed here
+    set zc [lmap r [t7_table [R mc-sch-tt-27 zc.dat]] { lindex $r 1 }]
+    check {[llength $zc] == 60} "zc.dat holds [llength $zc] offsets, not 60"
+    set mu [expr {[tcl::mathop::+ {*}$zc] / 60.0}]
+    set ss 0.0; foreach z $zc { set ss [expr {$ss + ($z - $mu) ** 2}] }
+    set s [expr {sqrt($ss / 59.0)}]
+    check {abs($mu - $mean) < 1e-6 && abs($s - $sig) < 1e-6} "records mean $mean sigma $sig, zc.dat gives $mu $s"
+    check {abs($off - (abs($mu) + 3 * $s)) < 1e-6} "zc_offset $off is not |mean| + 3 sigma = [expr {abs($mu) + 3 * $s}]"
+    # Pelgrom
+    set p [t7_pelgrom]
+    set ps [dict get $p sigma]
+    set ratio [expr {$sig / $ps}]
+    check {$ratio <= 1.6 && $ratio >= 1 / 1.6} "Monte Carlo sigma $sig mV against Pelgrom estimate [format %.3f $ps] mV: ratio [format %.2f $ratio] outside 1/1.6..1.6"
+    # the estimate's gm against the I-V bench's slope at the origin, tt 27 C code 8
+    ok iv
+    set r12 [t7_meas [R meas iv-sch-tt-27.tsv] r12_c8]
+    set gr [expr {-1.0 / $r12 / [dict get $p gmc]}]
+    check {$gr > 0.8 && $gr < 1.25} "composite gm [dict get $p gmc] from the op point against -1/R12 [expr {-1.0 / $r12}]: ratio $gr"
+    # no mismatch, no offset
+    set out0 [ok mc -n 3 -mismatch 0]
+    set z0 [lmap r [t7_table [R mc-sch-tt-27 zc.dat]] { lindex $r 1 }]
+    foreach z $z0 { check {abs($z) < 0.1} "plain mos_tt gives offset $z mV (limit 0.1 mV)" }
+    check {[t7_meas $m zc_n] == 60} "the plain run replaced the Monte Carlo record"
+    return [format "60 seeds (%.1f s): mean %+.3f mV, sigma %.3f mV, |mean|+3sigma %.3f mV (stretch 5 mV: %s); Pelgrom %.3f mV (ratio %.2f), gm_c/(-1/R12) %.3f; plain section max |offset| %.2g mV" \
+        $tmc $mean $sig $off [expr {[dineg::spec::hold zc_offset $off] ? "met" : "missed"}] $ps $ratio [expr {1 / $gr}] \
+        [tcl::mathfunc::max {*}[lmap z $z0 { expr {abs($z)} }]]]
+}

@@ -8,37 +8,46 @@ floating negative resistor (`cells/negres_core`): four self-cascode composites i
 R12 ≈ −[2·kn·a/(a+1)·W/L·I0]^−1/2. Tcl drives everything: deck generation, ngspice batch runs,
 measure parsing, Magic layout, sign-off and the datasheet.
 
-This issue's state: the core alone, from netlist to extracted simulation. The bias (npn13G2 ΔVbe
-reference, 4-bit DAC, serial register) and the Verilog-A view come in later issues; the figures
-they own stand in the OPEN FIGURES list that `make test` prints.
+State (Release 1, in progress towards its milestone): the core with its hand analysis from
+operating points, its Verilog-A view (OpenVAF) and every core bench (I–V, AC impedance, transient
+THD, temperature, noise, mismatch Monte Carlo) over the five MOS corners and −40/27/125 °C. The
+bias (npn13G2 ΔVbe reference, 4-bit DAC, serial register) comes in Release 2; until then I0 is an
+ideal bench current with a settable temperature law. Figures not yet met stand in the OPEN
+FIGURES list that `make test` prints, with their worst value and where.
 
 ## Two commands
 
-    make          # characterise (I-V at tt/ss/ff, and on the extracted layout), sign off
-                  # (layout, DRC, LVS, RC extraction, LEF) and write datasheet/negres_core.md
+    make          # characterise (every bench, every corner x temperature, schematic, extracted
+                  # layout and Verilog-A), hand analysis, sign off (layout, DRC, LVS, RC
+                  # extraction, LEF) and write datasheet/negres_core.md with its plots
     make test     # every test CI runs; ends with OPEN FIGURES and "N passed, N failed"
 
 `make KIT=<kit>` selects the process kit (default ihp-sg13g2); any other stops with an error
-naming it. One step at a time: `make cdl layout drc lvs pex lef iv iv-pex datasheet spec`, or
-`tclsh tcl/flow.tcl iv -view sch|pex -corner tt|ss|ff|sf|fs -temp 27 -codes "1 8 15"`.
+naming it. `JOBS=n` sets how many bench points run at once (default: `nproc`). One step at a
+time: `make cdl layout drc lvs pex lef hand vaparams iv iv-pex agree ac thd temp noise mc
+datasheet spec` (`make mc N=1000` for a longer Monte Carlo), or one point:
+`tclsh tcl/flow.tcl <bench> -view sch|pex|va -corner tt|ss|ff|sf|fs -temp 27 [-nexp n]`, or all
+points of a bench: `tclsh tcl/flow.tcl sweep -bench <bench> -views .. -corners .. -temps ..`.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `spec/spec.tsv` | the specification table: every row of the brief, brief figure beside the limit in force; the open-figures list is computed from it |
-| `cells/negres_core/` | `negres_core.spice` (schematic, LVS source), `design.md` (hand analysis), `layout.tcl` (Magic generator), `negres_core.lef` |
-| `benches/` | ngspice bench templates (`iv.spice`) |
-| `tcl/` | the library: `kit.tcl` (kit, corners, inputs), `netlist.tcl` (parameter expansion, CDL), `sim.tcl` (decks, runs, parsing), `spec.tcl`, `char.tcl`, `datasheet.tcl`, `flow.tcl` (the steps) |
+| `cells/negres_core/` | `negres_core.spice` (schematic, LVS source), `negres_core.va` (Verilog-A view) with `va_params.tsv` (its parameters per corner, generated from op points), `design.md` (design note), `hand.md` (hand analysis from op points, generated below its marker), `layout.tcl` (Magic generator), `negres_core.lef` |
+| `benches/` | one ngspice bench template per measurement (`iv`, `ivsweep`, `op`, `ac`, `thd`, `temp`, `noise`, `mc`) |
+| `tcl/` | the library: `kit.tcl` (kit, corners, inputs), `netlist.tcl` (parameter expansion, CDL), `sim.tcl` (decks, runs, parsing), `bench.tcl` (what every bench shares) and one `bench_<name>.tcl` per bench, `pool.tcl` (parallel points), `hand.tcl` (hand analysis from op points), `va.tcl` (the Verilog-A view), `fft.tcl`, `spec.tcl`, `brief.tcl` (the brief's rows, for the spec test), `datasheet.tcl`, `plot.tcl`, `flow.tcl` (the steps) |
 | `signoff/` | DRC and LVS drivers over the kit's KLayout decks, Magic scripts for RC extraction and LEF |
 | `faults/` | planted faults: each mutates a copy in its own run folder |
 | `tests/` | `run.tcl` and its tests; `tests/cases/` inputs the project writes |
-| `datasheet/` | the generated datasheet |
+| `datasheet/` | the generated datasheet and its PNG plots |
 | `runs/` | one folder per run (git-ignored) |
 
 ## Tools and versions it was run with
 
 IHP SG13G2 open PDK 0.3.0 under `$PDK_ROOT` (`ihp-sg13g2`), ngspice 45 (PSP 103 through OSDI),
 Magic 8.3.629, KLayout 0.30.8 (kit decks `run_drc.py`, `run_lvs.py`, through `$PYTHON_EXE`),
-tclsh 8.6.16. Every ngspice run is one thread in its own folder under `runs/` with the kit's
-`.spiceinit`; `PDK` is set to `ihp-sg13g2` by the flow. No package beyond these is used.
+OpenVAF, tclsh 8.6.16, gnuplot 6 (Debian `gnuplot-nox`, which `.ci/run` installs) for the
+plots. Every ngspice run is one thread in its own folder under `runs/` with the kit's
+`.spiceinit`; `PDK` is set to `ihp-sg13g2` by the flow; bench points run in parallel, one process
+each. No package beyond these is used.
