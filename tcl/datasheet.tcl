@@ -49,6 +49,8 @@ proc dineg::datasheet::grid {meas id view fmt sense {specid ""} {temps ""}} {
     } }
     if {![llength $vals]} { return "not measured\n" }
     set w [dineg::spec::worst $sense $vals]
+    # the worst is marked once (its first place), and not at all when every value is the same
+    set marked [expr {[llength [lsort -unique -real $vals]] == 1}]
     set o "| corner |"
     foreach t $temps { append o " $t °C |" }
     append o "\n|---|[string repeat ---| [llength $temps]]\n"
@@ -59,7 +61,7 @@ proc dineg::datasheet::grid {meas id view fmt sense {specid ""} {temps ""}} {
             if {$v eq ""} { append o " — |"; continue }
             set s [format $fmt $v]
             if {$specid ne "" && ![dineg::spec::hold $specid $v]} { append s " ✗" }
-            if {$v == $w} { set s "**$s**" }
+            if {!$marked && $v == $w} { set s "**$s**"; set marked 1 }
             append o " $s |"
         }
         append o "\n"
@@ -84,7 +86,8 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     append o "Supply [dineg::kit::design vdd] V, common mode [dineg::kit::design vcm] V, "
     append o "I0 = code × [expr {$ilsb * 1e6}] µA into IBIAS (an ideal bench source until the DAC of Release 2), "
     append o "at -40, 27 and 125 °C. In the tables the worst case of each figure is **bold** and a value "
-    append o "outside the limit in force is marked ✗.\n\n"
+    append o "outside the limit in force is marked ✗. Hand analysis from the operating points, and the "
+    append o "reading of these tables against the specification: cells/negres_core/hand.md.\n\n"
     append o "## Pins\n\n| pin | function |\n|---|---|\n"
     append o "| V1, V2 | the floating negative resistor, common mode held by the circuit around it |\n"
     append o "| IBIAS | bias current input: I0 flows into the pin (bias diode to VSS) |\n"
@@ -143,7 +146,8 @@ proc dineg::datasheet::write {file {plotdir ""}} {
         append o "| $c |"
         foreach id {r12_drift_n0 r12_drift_n1 r12_drift_n1.5 r12_drift_n2 nbest r12_drift_best} f {%+.1f %+.1f %+.1f %+.1f %.2f %+.1f} {
             set v [m $meas $id sch $c -40..125]
-            append o " [expr {$v eq "" ? "—" : [format $f $v]}] |"
+            # not through expr: it would read "+29.5" back as a number and drop the sign
+            if {$v eq ""} { append o " — |" } else { append o " [format $f $v] |" }
         }
         append o "\n"
     }

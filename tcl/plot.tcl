@@ -149,7 +149,7 @@ proc dineg::plot::drift {meas work png} {
         lappend plots "'$work/drift.dat' using 1:[expr {$k + 1}] with linespoints title '[lindex $names $k]'"
     }
     return [gnuplot $work drift "set title 'R12 drift against 27 C, code 8, tt, per I0 law (T/300.15 K)^n'
-set xlabel 'temperature (C)'; set ylabel 'drift (%)'; set xrange [-45:130]
+set xlabel 'temperature (C)'; set ylabel 'drift (%)'; set xrange \[-45:130\]
 set arrow from -40,10 to 125,10 nohead dt 3; set arrow from -40,-10 to 125,-10 nohead dt 3
 plot [join $plots {, }]" $png]
 }
