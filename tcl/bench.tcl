@@ -127,3 +127,33 @@ proc dineg::bench::names {} {
     }
     return $out
 }
+
+# Read a frequency table a bench's deck wrote (an optional header line, then one row per
+# frequency): what names the file in errors, cols the column names. Every value must be a
+# finite number (positive too with positive 1), the frequency must increase, and with npoints
+# given the row count must be what the run made. Returns one list per column.
+proc dineg::bench::freq_table {file what cols {npoints ""} {positive 0}} {
+    if {![file readable $file]} { error "$what file '$file' is missing" }
+    set fh [open $file]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set out [lrepeat [llength $cols] {}]
+    set n 0
+    foreach l $lines {
+        incr n
+        set t [regexp -all -inline {\S+} $l]
+        if {$n == 1 && ![string is double -strict [lindex $t 0]]} continue
+        if {[llength $t] != [llength $cols]} { error "$what file '$file' line $n: expected [join $cols], got '$l'" }
+        foreach v $t {
+            if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v] || ($positive && $v <= 0)} {
+                error "$what file '$file' line $n: '$v' is not a [expr {$positive ? "positive " : ""}]number"
+            }
+        }
+        set f [lindex $t 0]
+        if {[llength [lindex $out 0]] && $f <= [lindex $out 0 end]} { error "$what file '$file' line $n: frequency $f does not increase" }
+        set i 0
+        foreach v $t { lset out $i end+1 $v; incr i }
+    }
+    if {$npoints ne "" && [llength [lindex $out 0]] != $npoints} {
+        error "$what file '$file': [llength [lindex $out 0]] points, the run made $npoints"
+    }
+    return $out
+}

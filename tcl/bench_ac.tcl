@@ -59,25 +59,9 @@ proc dineg::bench::ac_sweep_opts {o} {
 
 # Read z12.dat (header, then frequency |Z12| phase per line). Returns {fs mags phs}.
 proc dineg::bench::ac_read {file {npoints ""}} {
-    if {![file readable $file]} { error "Z12 file '$file' is missing" }
-    set fh [open $file]; set lines [split [string trim [read $fh]] \n]; close $fh
-    set fs {}; set ms {}; set ps {}
-    set n 0
-    foreach l $lines {
-        incr n
-        set t [regexp -all -inline {\S+} $l]
-        if {$n == 1 && ![string is double -strict [lindex $t 0]]} continue
-        if {[llength $t] != 3} { error "Z12 file '$file' line $n: expected frequency |Z12| phase, got '$l'" }
-        foreach v $t {
-            if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { error "Z12 file '$file' line $n: '$v' is not a number" }
-        }
-        lassign $t f m p
-        if {[llength $fs] && $f <= [lindex $fs end]} { error "Z12 file '$file' line $n: frequency $f does not increase" }
-        lappend fs $f; lappend ms $m; lappend ps $p
-    }
-    if {[llength $fs] < 2} { error "Z12 file '$file' holds fewer than 2 points" }
-    if {$npoints ne "" && [llength $fs] != $npoints} { error "Z12 file '$file': [llength $fs] points, the run made $npoints" }
-    return [list $fs $ms $ps]
+    set cols [freq_table $file Z12 {frequency |Z12| phase} $npoints]
+    if {[llength [lindex $cols 0]] < 2} { error "Z12 file '$file' holds fewer than 2 points" }
+    return $cols
 }
 
 # Linear interpolation in log f of y at frequency f (f inside the sweep).

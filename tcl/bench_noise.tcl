@@ -11,26 +11,7 @@ proc dineg::bench::noise_defaults {} { return {code 8 freq 1e6 ppd 10 fstart 1e4
 
 # Read noise.dat (header, then frequency in_d vn |Z12| per line). Returns {fs ins vns zs}.
 proc dineg::bench::noise_read {file npoints} {
-    if {![file readable $file]} { error "noise file '$file' is missing" }
-    set fh [open $file]; set lines [split [string trim [read $fh]] \n]; close $fh
-    set cols {{} {} {} {}}
-    set n 0
-    foreach l $lines {
-        incr n
-        set t [regexp -all -inline {\S+} $l]
-        if {$n == 1 && ![string is double -strict [lindex $t 0]]} continue
-        if {[llength $t] != 4} { error "noise file '$file' line $n: expected frequency in_d vn |Z12|, got '$l'" }
-        foreach v $t {
-            if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v] || $v <= 0} {
-                error "noise file '$file' line $n: '$v' is not a positive number"
-            }
-        }
-        if {[llength [lindex $cols 0]] && [lindex $t 0] <= [lindex $cols 0 end]} { error "noise file '$file' line $n: frequency does not increase" }
-        set i 0
-        foreach v $t { lset cols $i [concat [lindex $cols $i] $v]; incr i }
-    }
-    if {[llength [lindex $cols 0]] != $npoints} { error "noise file '$file': [llength [lindex $cols 0]] points, the run made $npoints" }
-    return $cols
+    return [freq_table $file noise {frequency in_d vn |Z12|} $npoints 1]
 }
 
 proc dineg::bench::noise {argv} {
