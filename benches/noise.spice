@@ -23,7 +23,7 @@
 .param i0={@CODE@*@ILSB@}
 @DUT@
 VDD VDD 0 @VDD@
-IB VDD IB {i0}
+IB @IBP@ @IBN@ {i0}
 Vcm CM 0 @VCM@
 Vd D 0 0 AC 1
 E1 N1 CM D 0 0.5

@@ -8,7 +8,7 @@
 .param i0=1u
 @DUT@
 VDD VDD 0 @VDD@
-IB VDD IB {i0}
+IB @IBP@ @IBN@ {i0}
 Vcm CM 0 @VCM@
 Vd D 0 0
 E1 V1 CM D 0 0.5

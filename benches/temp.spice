@@ -11,7 +11,7 @@
 .temp @TEMP@
 @DUT@
 VDD VDD 0 @VDD@
-IB VDD IB 0
+IB @IBP@ @IBN@ 0
 Vcm CM 0 @VCM@
 Vd D 0 0
 E1 V1 CM D 0 0.5

@@ -82,6 +82,24 @@ proc dineg::bench::measfile {bench o} {
     return [dineg::runs $dir [tag $bench $o].tsv]
 }
 
+# Which way I0 flows at IBIAS: "out" (the DAC sinks I0 out of the pin, PMOS bias diode inside:
+# negres_core since the quad redesign) or "in" (I0 pushed into an NMOS bias diode, as the
+# Release 1 core and some design-study candidates). A cell file says so in a comment line
+# "* ibias: in|out"; without one the kit's design constant holds. Returns the nodes of the
+# bench's ideal source "IB <from> <to>": current flows from <from> through the source to <to>.
+proc dineg::bench::ibias_nodes {file} {
+    set dir [dineg::kit::design ibias]
+    if {[file readable $file]} {
+        set fh [open $file]; set x [read $fh]; close $fh
+        if {[regexp -line -nocase {^\*\s*ibias:\s*(\S+)} $x -> d]} { set dir [string tolower $d] }
+    }
+    switch -- $dir {
+        in  { return {VDD IB} }
+        out { return {IB 0} }
+        default { error "$file: ibias direction '$dir' is neither in nor out" }
+    }
+}
+
 # A fresh run folder with the deck of one point. fields: the bench's own @KEY@ values;
 # CORNERLIBS INCLUDE DUT TEMP VDD VCM ILSB NEXP are filled here. Returns the deck path.
 proc dineg::bench::deck {bench o fields {mismatch 0}} {
@@ -93,7 +111,8 @@ proc dineg::bench::deck {bench o fields {mismatch 0}} {
     append init \n[dict get $d spiceinit]\n
     set fh [open [file join $rundir .spiceinit] w]; puts -nonewline $fh $init; close $fh
     set t [dict get $o temp]
-    set all [dict merge [dict create \
+    lassign [ibias_nodes [cellfile [expr {[dict get $o view] eq "va" ? "sch" : [dict get $o view]}] [dict get $o cell]]] ibp ibn
+    set all [dict merge [dict create IBP $ibp IBN $ibn \
         CORNERLIBS [dineg::kit::corner_libs [dict get $o corner] $mismatch] \
         INCLUDE [dict get $d include] DUT [dict get $d dut] TEMP $t \
         VDD [dineg::kit::design vdd] VCM [dineg::kit::design vcm] \

@@ -18,7 +18,8 @@ namespace eval dineg::kit {
     # temps: the temperatures every bench runs at (the brief's -40..125 C range and room)
     # nexp_drift: the I0 law (T/300.15 K)^n the drift row is held at until the reference exists:
     # R12 ~ (mu I0)^-1/2 with mu ~ T^-1.5, so I0 ~ T^1.5 is the law that cancels mobility.
-    variable design {vdd 1.2 vcm 0.6 ilsb 1.5e-6 codes {0 15} temps {-40 27 125} tnom 27 nexp_drift 1.5}
+    # ibias: I0 is drawn out of the IBIAS pin (the DAC sinks it; a PMOS diode inside the cell)
+    variable design {vdd 1.2 vcm 0.6 ilsb 0.6e-6 codes {0 15} temps {-40 27 125} tnom 27 nexp_drift 1.5 ibias out}
     # The kit file that holds each corner family, and which family this cell loads today:
     # the core has MOS devices only; HBT and RES ride along for the reference (Release 2).
     variable libfiles {mos cornerMOSlv.lib hbt cornerHBT.lib res cornerRES.lib}

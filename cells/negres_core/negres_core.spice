@@ -1,35 +1,64 @@
-* negres_core: Ercan self-cascode floating negative resistor, IHP SG13G2, 1.2 V.
-* This file is the schematic netlist and, expanded by tcl/netlist.tcl, the LVS source.
+* negres_core: Ercan's self-cascode floating negative resistor as a threshold-cancelling quad,
+* IHP SG13G2, 1.2 V. This file is the schematic netlist and, expanded by tcl/netlist.tcl, the LVS
+* source. Why this topology: cells/negres_core/explore.md (the design study) and design.md.
 *
-* Two cross-coupled differential pairs of self-cascode composites (top M1-M4 over bottom M5-M8):
-*   pair A  C1 = M1/M5 (gate V1, drain -> PMOS diode NA)   C4 = M4/M8 (gate V2, drain V1)   tail SA
-*   pair B  C2 = M2/M6 (gate V1, drain V2)                 C3 = M3/M7 (gate V2, drain -> NB) tail SB
-* M9/M10 mirror ID1 into V1, M11/M12 mirror ID3 into V2, so i1 = ID4 - ID1 and i2 = ID2 - ID3:
-* i1 = -i2 holds by construction and the common mode carries no bias-mismatch current.
-* R12 = -1/gm(composite at I0) = -[2 kn a/(a+1) (W/L) I0]^-1/2  (see design.md).
-* M13 is the bias diode fed from IBIAS (I0 flows in); M14/M15 copy 2*I0 into each tail.
+* Four self-cascode composites (top M1-M4 over bottom M5-M8) whose sources are not a shared tail
+* but two low-impedance nodes that follow the inputs:
+*   SA = V1 - VGS0   set by follower CF1 (M16/M17, gate V1) at a fixed current I0
+*   SB = V2 - VGS0   set by follower CF2 (M18/M19, gate V2) at a fixed current I0
+*   C1 = M1/M5  gate V1, source SB, drain NA (PMOS diode M9, mirrored by M10 into V1)
+*   C2 = M2/M6  gate V1, source SB, drain V2
+*   C3 = M3/M7  gate V2, source SA, drain NB (PMOS diode M11, mirrored by M12 into V2)
+*   C4 = M4/M8  gate V2, source SA, drain V1
+* With vd = V1 - V2 the gate-V1 composites see VGS0 + vd and the gate-V2 composites VGS0 - vd, so in
+* the square law I1 = I2 = K/2 (Vov0 + vd)^2 and I3 = I4 = K/2 (Vov0 - vd)^2, and
+*   i1 = I4 - I1 = -2 K Vov0 vd ,   i2 = I2 - I3 = +2 K Vov0 vd :
+* exactly linear for |vd| < Vov0 (the squares cancel), i1 = -i2 by construction (floating).
+* R12 = -1/(2 K Vov0) = -[8 K I0]^-1/2, K = kn a/(a+1) W/L of the composite (design.md).
+*
+* The followers are flipped voltage followers: a PMOS source (M14/M15) forces I0 into the
+* follower's drain FA/FB, and the sink M20/M21 (gate driven from FA/FB through the level shifter
+* M22/M23) takes whatever the composites at SA/SB return, so the follower current, and with it
+* VGS0, stays I0 at every vd. The level shifter lets FA sit one VGS above the sink's gate, which
+* keeps the follower saturated while the sink works in triode at SA/SB of 50..150 mV.
+* Bias: I0 is drawn OUT of IBIAS by the DAC (PMOS diode M13); M14, M15, M27 copy it.
 *
 * Named parameters: a = (W/L)top / (W/L)bottom of each composite; wb, lsc = W and L of the bottom
-* device, so (W/L) in the R12 law is wb/lsc; wp, lpm = PMOS mirror; wt, lt = bias diode unit.
+* device, so (W/L) in the R12 law is wb/lsc; wp, lpm = PMOS mirror loads; wbp, lbp = PMOS bias;
+* wf, lf = FVF sinks; wls, lls = level shifters; wnb, lnb = their NMOS bias.
 .subckt negres_core V1 V2 IBIAS VDD VSS
-+ a=4 wb=1.5u lsc=1u wp=8u lpm=1u wt=20u lt=1u
-* pair A
++ a=2 wb=1.2u lsc=1u wp=4u lpm=1u wbp=20u lbp=1u wf=8u lf=0.5u wls=4u lls=0.5u wnb=4u lnb=1u
+* cross composites, gate V1, sources at SB
 XM1  NA  V1 X1 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
-XM5  X1  V1 SA VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
-XM4  V1  V2 X4 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
-XM8  X4  V2 SA VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
-* pair B
+XM5  X1  V1 SB VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
 XM2  V2  V1 X2 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
 XM6  X2  V1 SB VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
+* cross composites, gate V2, sources at SA
 XM3  NB  V2 X3 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
-XM7  X3  V2 SB VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
+XM7  X3  V2 SA VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
+XM4  V1  V2 X4 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM8  X4  V2 SA VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
+* followers (composites of the same size): CF1 sets SA from V1, CF2 sets SB from V2
+XM16 FA  V1 X5 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM17 X5  V1 SA VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
+XM18 FB  V2 X6 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM19 X6  V2 SB VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
+* FVF sinks and their level shifters
+XM20 SA  GA  VSS VSS sg13_lv_nmos w={wf}  l={lf}  ng=2
+XM21 SB  GB  VSS VSS sg13_lv_nmos w={wf}  l={lf}  ng=2
+XM22 VDD FA  GA  VSS sg13_lv_nmos w={wls} l={lls} ng=1
+XM23 VDD FB  GB  VSS sg13_lv_nmos w={wls} l={lls} ng=1
+XM24 GA  NBI VSS VSS sg13_lv_nmos w={wnb} l={lnb} ng=1
+XM25 GB  NBI VSS VSS sg13_lv_nmos w={wnb} l={lnb} ng=1
+XM26 NBI NBI VSS VSS sg13_lv_nmos w={wnb} l={lnb} ng=1
 * PMOS current mirrors (loads): ID1 -> V1, ID3 -> V2
-XM9  NA  NA VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=2
-XM10 V1  NA VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=2
-XM11 NB  NB VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=2
-XM12 V2  NB VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=2
-* bias: I0 into IBIAS, 2*I0 into each tail
-XM13 IBIAS IBIAS VSS VSS sg13_lv_nmos w={wt}   l={lt} ng=4
-XM14 SA    IBIAS VSS VSS sg13_lv_nmos w={2*wt} l={lt} ng=8
-XM15 SB    IBIAS VSS VSS sg13_lv_nmos w={2*wt} l={lt} ng=8
+XM9  NA  NA VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
+XM10 V1  NA VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
+XM11 NB  NB VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
+XM12 V2  NB VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
+* bias: I0 out of IBIAS; I0 into each follower drain and into the level-shifter bias diode
+XM13 IBIAS IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
+XM14 FA    IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
+XM15 FB    IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
+XM27 NBI   IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
 .ends negres_core
