@@ -37,7 +37,7 @@ proc dineg::bench::codes {codes} {
 }
 
 # I_LSB at temperature t (C) under the law (T/300.15)^nexp.
-proc dineg::bench::ilsb {t nexp} {
+proc dineg::bench::ilsb {t {nexp 0}} {
     return [expr {[dineg::kit::design ilsb] * pow(($t + 273.15) / 300.15, $nexp)}]
 }
 
