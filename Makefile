@@ -11,8 +11,8 @@ SWEEP := $(FLOW) sweep
 # mismatch Monte Carlo seeds: CI runs 60, `make mc N=1000` more
 N ?= 60
 
-.PHONY: all cdl layout drc lvs pex lef hand vaparams iv iv-pex agree ac thd temp noise mc \
-        datasheet spec test clean
+.PHONY: all cdl layout drc lvs pex lef centroid hand vaparams iv iv-pex agree ac thd temp noise mc \
+        datasheet spec explore test clean
 
 all: datasheet
 
@@ -28,6 +28,9 @@ pex: layout
 	$(FLOW) pex
 lef: layout
 	$(FLOW) lef
+# common centroid of the matched groups, from the layout's gate shapes
+centroid: layout
+	$(FLOW) centroid
 
 # hand analysis from operating points: tables per corner, cells/negres_core/hand.md
 hand:
@@ -53,6 +56,10 @@ noise:
 	$(SWEEP) -bench noise -views sch
 mc:
 	$(FLOW) mc -n $(N)
+
+# design study of issue 6: every candidate core through the benches, cells/negres_core/explore.md
+explore:
+	$(FLOW) explore -n $(N)
 
 datasheet: iv iv-pex agree ac thd temp noise mc drc lvs lef hand
 	$(FLOW) datasheet

@@ -3,10 +3,13 @@
 * common mode is held and both pins see the full differential drive; id = (i1 - i2)/2 is the
 * differential current, as in benches/iv.spice, so Re Z12 at low frequency is the DC slope R12
 * (a negative number for a negative resistor) and any common-mode current stays out of it.
-* The capacitances at V1/V2 enter Y12 as +jwC beside -gm; the PMOS mirror poles at NA/NB delay
-* half of gm. The bench writes z12.dat (frequency, |Z12| ohm, phase deg); tcl/bench_ac.tcl takes
-* the -3 dB edge and the peaking from that file so the finder can be tested on synthetic curves.
-* I0 is an ideal current into IBIAS (stand-in for the DAC), I_LSB already scaled to .temp.
+* The capacitances at V1/V2 enter Y12 as +jwC beside -G; the PMOS mirror poles at NA/NB delay
+* half of G, and the follower loops (FVF: FA, GA, SA and their images) ring near 350 MHz, so
+* |Z12| dips and then peaks there (the hand model: tests/test_6_ac_noise.tcl). The bench writes
+* z12.dat (frequency, |Z12| ohm, phase deg); tcl/bench_ac.tcl takes the -3 dB edge and the
+* peaking from that file so the finder can be tested on synthetic curves.
+* I0 is an ideal current source at IBIAS (stand-in for the DAC; its direction from the cell file),
+* I_LSB already scaled to .temp.
 @CORNERLIBS@
 @INCLUDE@
 .temp @TEMP@

@@ -12,11 +12,16 @@
 *   gain   = v(OUT)/vd = Y12, so inoise = onoise/|Y12| = in_d * |Z12| is the noise voltage at
 *            V1-V2 of the Norton equivalent (in_d in parallel with Z12): what a load that
 *            stabilises the cell sees from it, before its own noise.
-* The common-mode noise (the tails M14/M15 and the bias diode M13) splits equally into both halves
-* of each pair and cancels in i1 - i2 by construction; the noise of the ideal bench sources is zero.
+* Noise that reaches both halves alike (the bias diode M13 and the level-shifter bias M26/M27 of
+* the quad, their own mirror images) cancels in i1 - i2 by construction; the noise of the ideal
+* bench sources is zero. The follower current sources M14/M15 do not cancel: each sets one
+* follower's current, the FVF turns its noise into a move of SA (SB) and the two composites there
+* turn that back into current at V1 and, mirrored, at V2 (weight ~1, the largest share at tt 27;
+* the hand model with every device's weight: tests/test_6_ac_noise.tcl).
 * An AC run in the same deck gives |Z12| at the same frequency, for the check vn = in_d * |Z12|.
 * The deck writes noise.dat (frequency, in_d A/rtHz, vn V/rtHz, |Z12| ohm); tcl/bench_noise.tcl
-* takes the figures at 1 MHz from it. I0 is an ideal current into IBIAS, I_LSB scaled to .temp.
+* takes the figures at 1 MHz from it. I0 is an ideal current source at IBIAS (direction from the
+* cell file), I_LSB scaled to .temp.
 @CORNERLIBS@
 @INCLUDE@
 .temp @TEMP@

@@ -1,7 +1,9 @@
 * Operating points per DAC code, for the hand analysis (tcl/hand.tcl) and the Verilog-A
-* parameters. Same conventions as benches/iv.spice: I0 ideal into IBIAS from VDD, V1/V2 from
-* Vcm +/- vd/2. Per code: the op point of every device (the probe lines echo them), the supply
-* current, and R12 at the origin from a small DC sweep (differential and at each port).
+* parameters. Same conventions as benches/iv.spice: I0 an ideal source at IBIAS in the direction
+* the cell asks (bench::ibias_nodes), V1/V2 from Vcm +/- vd/2. Per code: the op point of every
+* device (the probe lines echo them), the supply current, the internal nodes of the quad (SA SB:
+* the composites' sources; FA FB: the followers' drains; GA GB: the sinks' gates), and R12 at
+* the origin from a small DC sweep (differential and at each port).
 @CORNERLIBS@
 @INCLUDE@
 .temp @TEMP@
@@ -24,10 +26,18 @@ foreach c @CODES@
   let vsa=v(xdut.SA)
   let vsb=v(xdut.SB)
   let vib=v(IB)
+  let vfa=v(xdut.FA)
+  let vfb=v(xdut.FB)
+  let vga=v(xdut.GA)
+  let vgb=v(xdut.GB)
   echo "@@RES isupply_c$c $&isup"
   echo "@@RES vsa_c$c $&vsa"
   echo "@@RES vsb_c$c $&vsb"
   echo "@@RES vib_c$c $&vib"
+  echo "@@RES vfa_c$c $&vfa"
+  echo "@@RES vfb_c$c $&vfb"
+  echo "@@RES vga_c$c $&vga"
+  echo "@@RES vgb_c$c $&vgb"
 @PROBES@
 * +-4 mV in 2 mV steps: the central difference at 0 is the slope at the origin
   dc Vd -0.004 0.004 0.002
@@ -43,6 +53,24 @@ foreach c @CODES@
   echo "@@RES g12_c$c $&g12"
   echo "@@RES g12p1_c$c $&g12p1"
   echo "@@RES g12p2_c$c $&g12p2"
+* large signal: i1 and the source nodes at vd = -250 -125 +125 +250 mV (the Verilog-A fit of the
+* quad's shape and of its source floor)
+  dc Vd -0.25 0.25 0.125
+  let ils=-i(E1)
+  let sbls=v(xdut.SB)
+  let sals=v(xdut.SA)
+  let lm250=ils[0]
+  let lm125=ils[1]
+  let lp125=ils[3]
+  let lp250=ils[4]
+  let sbp=sbls[4]
+  let sam=sals[0]
+  echo "@@RES i1m250_c$c $&lm250"
+  echo "@@RES i1m125_c$c $&lm125"
+  echo "@@RES i1p125_c$c $&lp125"
+  echo "@@RES i1p250_c$c $&lp250"
+  echo "@@RES sbp250_c$c $&sbp"
+  echo "@@RES sam250_c$c $&sam"
 end
 echo "@@END"
 .endc

@@ -3,6 +3,8 @@
 # run_drc.py merges the decks it ran into <gds>_<top>_full.lyrdb once all have finished; a run
 # without that database complete, or one that exits non-zero with nothing counted (KLayout
 # crashed), is run once more and otherwise fails: a crash never counts as clean.
+# The maximal (extra-rules) deck takes its thread count from --density_thr, which defaults to
+# every core of the machine: it is capped at DINEG_DRC_THREADS (default 2).
 
 namespace eval dineg::drc {}
 
@@ -27,8 +29,12 @@ proc dineg::drc::run {gds topcell dir} {
     set t0 [clock milliseconds]
     for {set try 1} {$try <= 2} {incr try} {
         file delete -force $dir; file mkdir $dir
+        set thr 2
+        if {[info exists ::env(DINEG_DRC_THREADS)] && [string is integer -strict $::env(DINEG_DRC_THREADS)]} {
+            set thr $::env(DINEG_DRC_THREADS)
+        }
         set st [catch {exec $py $deck --path=[file normalize $gds] --topcell=$topcell \
-                   --run_dir=[file normalize $dir] --no_density 2>@1} out]
+                   --run_dir=[file normalize $dir] --no_density --density_thr=$thr 2>@1} out]
         set fh [open [file join $dir drc.log] w]; puts $fh $out; close $fh
         set c [count $dir]
         if {$c ne "" && !($st && [lindex $c 0] == 0)} break

@@ -5,14 +5,22 @@
 #
 # Views: sch (cells/negres_core/negres_core.spice, or -cell for a mutant), pex (the RC-extracted
 # layout from `make pex`), va (the Verilog-A view, compiled by OpenVAF into the run folder).
-# I0 is an ideal current into IBIAS (the DAC of Release 2 stands in as a bench element):
-# I0 = code * I_LSB * (T/300.15 K)^nexp, nexp a bench option (default 0).
+# I0 is an ideal current at IBIAS (the reference and DAC of Release 2 stand in as a bench
+# element): I0 = code * ilsb(T, law), ilsb = I_LSB (kit design constant, the value at 27 C)
+# times the law's factor (tcl/law.tcl). The option -law picks the law:
+#   -law ref        the design law, alpha * PTAT(T) + (1 - alpha) * CTAT(T) with the kit's design
+#                   alpha (default; its points are the spec's, filed under runs/meas)
+#   -law mix:<a>    the same mix with another alpha, e.g. mix:1 (pure PTAT), mix:0 (pure CTAT)
+#   -law pow:<n>    (T/300.15 K)^n, n in -4..4, e.g. pow:0 for a constant I0
+#   -nexp <n>       Release 1's spelling of -law pow:<n>, kept so old commands still run
+# Points under any law but ref are comparisons: they are named <bench>-..-<temp>-<law> and
+# filed under runs/meas-laws, never read by the spec check. At 27 C every law gives I_LSB.
 
 namespace eval dineg::bench {
     # bench nets for the cell pins
     variable nets {V1 V1 V2 V2 IBIAS IB VDD VDD VSS 0}
     # options every bench takes, with defaults
-    variable common {view sch corner tt temp 27 nexp 0 cell ""}
+    variable common {view sch corner tt temp 27 law ref nexp "" cell ""}
 }
 
 # Options of a bench: the common ones and the bench's own, checked.
@@ -22,10 +30,30 @@ proc dineg::bench::options {own argv} {
     dineg::kit::view [dict get $o view]
     dineg::kit::corner_libs [dict get $o corner]
     dineg::kit::temp [dict get $o temp]
-    if {![string is double -strict [dict get $o nexp]] || abs([dict get $o nexp]) > 4} {
-        error "I0 temperature exponent '[dict get $o nexp]' is not a number in -4..4"
+    # -nexp n (Release 1) is -law pow:n; both at once is ambiguous
+    set n [dict get $o nexp]
+    if {$n ne ""} {
+        if {![string is double -strict $n] || abs($n) > 4} {
+            error "I0 temperature exponent '$n' (-nexp) is not a number in -4..4"
+        }
+        if {[dict get $o law] ne "ref"} { error "give the I0 law once: -law '[dict get $o law]' and -nexp '$n'" }
+        dict set o law pow:$n
     }
+    dict unset o nexp
+    dict set o law [dineg::law::canon [dict get $o law]]
+    # the law must give a positive I0 at the point's own temperature
+    ilsb [dict get $o temp] [dict get $o law]
     return $o
+}
+
+# The law of a point's options: its -law, or for a dict built without the option parser
+# (tcl/hand.tcl) Release 1's nexp key: nexp 0 there means "the bench's own I0", the design law.
+proc dineg::bench::law {o} {
+    if {[dict exists $o law]} { return [dineg::law::canon [dict get $o law]] }
+    if {[dict exists $o nexp] && [dict get $o nexp] ne "" && [dict get $o nexp] != 0} {
+        return [dineg::law::canon pow:[dict get $o nexp]]
+    }
+    return ref
 }
 
 # A list of DAC codes, each checked.
@@ -36,9 +64,11 @@ proc dineg::bench::codes {codes} {
     return $cs
 }
 
-# I_LSB at temperature t (C) under the law (T/300.15)^nexp.
-proc dineg::bench::ilsb {t {nexp 0}} {
-    return [expr {[dineg::kit::design ilsb] * pow(($t + 273.15) / 300.15, $nexp)}]
+# I_LSB at temperature t (C) under a law (tcl/law.tcl; default ref, the design law). A plain
+# number as law is Release 1's exponent n, read as pow:n.
+proc dineg::bench::ilsb {t {law ref}} {
+    if {[string is double -strict $law]} { set law pow:$law }
+    return [expr {[dineg::kit::design ilsb] * [dineg::law::factor $law $t]}]
 }
 
 # The netlist file a view simulates.
@@ -67,18 +97,20 @@ proc dineg::bench::dut {view corner rundir {cell ""}} {
         dut "Xdut [dineg::wire [dineg::subckt_pins $f negres_core] $nets] negres_core"]
 }
 
-# Name of a point: <bench>-<view>-<corner>-<temp>, with -n<nexp> under a non-zero I0 law
+# Name of a point: <bench>-<view>-<corner>-<temp>, with -<law> (mix1.2, pow1.5) under any I0
+# law but the design law
 proc dineg::bench::tag {bench o} {
     set t $bench-[dict get $o view]-[dict get $o corner]-[dict get $o temp]
-    if {[dict get $o nexp] != 0} { append t -n[dict get $o nexp] }
+    set law [law $o]
+    if {$law ne "ref"} { append t -[string map {: {}} $law] }
     return $t
 }
 
-# Where a point's figures go: runs/meas, which the spec check reads, for points at the bench's
-# own I0 (nexp 0); runs/meas-laws for points under another I0 temperature law, which are
-# comparisons (the temperature bench's cross-check) and must never stand in for a spec figure.
+# Where a point's figures go: runs/meas, which the spec check reads, for points under the design
+# law; runs/meas-laws for points under another I0 temperature law, which are comparisons (the
+# temperature bench's cross-check) and must never stand in for a spec figure.
 proc dineg::bench::measfile {bench o} {
-    set dir [expr {[dict get $o nexp] != 0 ? "meas-laws" : "meas"}]
+    set dir [expr {[law $o] ne "ref" ? "meas-laws" : "meas"}]
     return [dineg::runs $dir [tag $bench $o].tsv]
 }
 
@@ -101,8 +133,10 @@ proc dineg::bench::ibias_nodes {file} {
 }
 
 # A fresh run folder with the deck of one point. fields: the bench's own @KEY@ values;
-# CORNERLIBS INCLUDE DUT TEMP VDD VCM ILSB NEXP are filled here. Returns the deck path.
+# CORNERLIBS INCLUDE DUT TEMP VDD VCM ILSB LAW are filled here. Returns the deck path.
 proc dineg::bench::deck {bench o fields {mismatch 0}} {
+    # the law first: a law that fails at this temperature leaves no run folder behind
+    set i [ilsb [dict get $o temp] [law $o]]
     set rundir [dineg::runs [tag $bench $o]]
     file delete -force $rundir
     file mkdir $rundir
@@ -116,7 +150,7 @@ proc dineg::bench::deck {bench o fields {mismatch 0}} {
         CORNERLIBS [dineg::kit::corner_libs [dict get $o corner] $mismatch] \
         INCLUDE [dict get $d include] DUT [dict get $d dut] TEMP $t \
         VDD [dineg::kit::design vdd] VCM [dineg::kit::design vcm] \
-        ILSB [ilsb $t [dict get $o nexp]] NEXP [dict get $o nexp]] $fields]
+        ILSB $i LAW [law $o]] $fields]
     set text [dineg::sim::fill [dineg::path benches $bench.spice] $all]
     set deck [file join $rundir $bench.sp]
     set fh [open $deck w]; puts -nonewline $fh $text; close $fh

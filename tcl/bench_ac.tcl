@@ -3,11 +3,13 @@
 # 100 kHz value, MHz) and z12_peak_db (max |Z12| over the 100 kHz value, dB, 0 if none).
 # The edge and the peaking are found here in Tcl from the z12.dat the deck writes, so the finder
 # (ac_edge) is one proc that the tests drive with synthetic curves as well.
-# In the schematic view the deck also prints the op points of M1..M15 (op.tsv in the run folder)
-# for the hand check of the bandwidth and of the noise (tests/test_6_ac_noise.tcl).
+# In the schematic view the deck also prints the op points of every MOS device of the cell it
+# simulates (the core, or a design-study candidate given with -cell: the device list is read from
+# that file, never assumed) into op.tsv in the run folder, for the hand check of the bandwidth and
+# of the noise (tests/test_6_ac_noise.tcl). The extracted view has other device names and the
+# behavioural view none: no probes there.
 
 namespace eval dineg::bench {
-    variable ac_devices {M1 n M2 n M3 n M4 n M5 n M6 n M7 n M8 n M9 p M10 p M11 p M12 p M13 n M14 n M15 n}
     variable ac_quantities {ids gm gmb gds vth vds vgs vdss cgg cgs cgd cgb cdd cdg cdb cgsol cgdol cjs cjd sid lp_fnt}
     # the reference frequency of the low-frequency impedance and of the -3 dB edge
     variable ac_fref 1e5
@@ -16,23 +18,41 @@ namespace eval dineg::bench {
 # ppd: points per decade (the brief asks for at least 20); fstart/fstop: the sweep (10 kHz..10 GHz).
 proc dineg::bench::ac_defaults {} { return {code 8 ppd 40 fstart 1e4 fstop 1e10} }
 
-# The PSP instance inside the kit subcircuit of a device of the schematic.
-proc dineg::bench::ac_inst {dev} {
-    variable ac_devices
-    set pol [dict get $ac_devices $dev]
-    return "n.xdut.x[string tolower $dev].nsg13_lv_[expr {$pol eq "n" ? "nmos" : "pmos"}]"
+# The MOS devices of a schematic cell file: a list of {dev pol model}, dev the instance name
+# without its X (M1), pol n or p from the kit model name (sg13_lv_nmos, sg13_hv_pmos, ..);
+# devices of other models (resistors, capacitors) have no op probes and are left out.
+proc dineg::bench::ac_devices {file} {
+    set out {}
+    foreach d [dict get [dineg::netlist::read $file negres_core] devices] {
+        set m [string tolower [dict get $d model]]
+        if {[regexp {^sg13_\w+_([np])mos$} $m -> pol]} { lappend out [list [dict get $d name] $pol $m] }
+    }
+    if {![llength $out]} { error "$file: no MOS device in subckt negres_core to probe" }
+    return $out
+}
+
+# The PSP instance inside the kit subcircuit of a device of the schematic (the kit names it
+# N<model> inside its subckt <model>).
+proc dineg::bench::ac_inst {dev model} {
+    return "n.xdut.x[string tolower $dev].n[string tolower $model]"
 }
 
 # Op-point probe lines for the deck (sch view only: the extracted and behavioural views have
-# other device names or none) and the result keys they print.
-proc dineg::bench::ac_probes {view} {
-    variable ac_devices; variable ac_quantities
+# other device names or none) and the result keys they print: op_<dev>_<quantity> for every
+# MOS device of the simulated cell file, and op_<dev>_pol (+1 NMOS, -1 PMOS) so a reader of
+# op.tsv knows each device's polarity without the netlist.
+proc dineg::bench::ac_probes {view {cell ""}} {
+    variable ac_quantities
     if {$view ne "sch"} { return [list "" {}] }
     set lines {}; set keys {}
-    foreach dev [dict keys $ac_devices] {
+    foreach d [ac_devices [cellfile sch $cell]] {
+        lassign $d dev pol model
+        set k op_[string tolower $dev]_pol
+        lappend lines "echo \"@@RES $k [expr {$pol eq "n" ? 1 : -1}]\""
+        lappend keys $k
         foreach q $ac_quantities {
             set k op_[string tolower $dev]_$q
-            lappend lines "echo \"@@RES $k \$&@[ac_inst $dev]\[$q\]\""
+            lappend lines "echo \"@@RES $k \$&@[ac_inst $dev $model]\[$q\]\""
             lappend keys $k
         }
     }
@@ -114,7 +134,7 @@ proc dineg::bench::ac {argv} {
     set code [dineg::kit::code [dict get $o code]]
     lassign [ac_sweep_opts $o] ppd fstart fstop
     set view [dict get $o view]
-    lassign [ac_probes $view] probes opkeys
+    lassign [ac_probes $view [dict get $o cell]] probes opkeys
     set deck [deck ac $o [dict create CODE $code PPD $ppd FSTART $fstart FSTOP $fstop OPS $probes]]
     set rundir [file dirname $deck]
     set res [run $deck [concat {z12re_100k z12im_100k npoints} $opkeys]]

@@ -1,20 +1,25 @@
 # Temperature bench: drift of R12 at one code over -40..125 C, per I0 temperature law
-# I0 = code * I_LSB * (T/300.15 K)^n. One run per corner sweeps the temperatures and a grid of n
-# inside the deck. Drift = R12(T)/R12(Tref) - 1 in %, Tref the point's temperature (27 C).
+# (tcl/law.tcl): a grid of the reference's mix I0 = code I_LSB (alpha PTAT(T) + (1-alpha) CTAT(T)),
+# alpha from -amin to -amax by -astep, and the constant I0 (pow:0, the uncompensated cell). One
+# run per corner sweeps the temperatures and the laws inside the deck. Drift = R12(T)/R12(Tref)
+# - 1 in %, Tref the point's temperature (27 C, where every law gives the same I0).
 # Records (temp token "<tmin>..<tmax>", the span the figure is taken over):
-#   r12_drift          worst signed drift at n = nexp_drift (the law the spec row is held at)
-#   r12_drift_n<n>     worst signed drift for n = 0, 1, 1.5, 2
-#   nbest, r12_drift_best   the grid's n that minimises the worst |drift|, and that drift
-# Files in the run folder: drift.dat (T, R12 per listed law) for the datasheet plot, and
-# drift_grid.dat (n, worst drift) over the whole grid.
+#   r12_drift          worst signed drift under the design law (-law ref, the kit's design alpha):
+#                      the spec row
+#   r12_drift_n0       worst signed drift at a constant I0 (the cell without compensation)
+#   r12_drift_a1       worst signed drift under pure PTAT (alpha 1, beta 0)
+#   abest, r12_drift_best   the grid's alpha that minimises the worst |drift|, and that drift
+# Files in the run folder: drift.dat (T, R12 per listed law: n=0, a=1, the design alpha, the
+# best alpha) for the datasheet plot, and drift_grid.dat (alpha, worst drift) over the grid.
+# A -law other than ref adds that law to the listed ones and files the records under meas-laws.
 
 namespace eval dineg::bench {
-    # the laws every run reports by name, beside the one the spec row uses
-    variable temp_laws {0 1 1.5 2}
+    # the laws every run reports by name, beside the design law and the grid's best
+    variable temp_laws {pow:0 mix:1}
 }
 
 proc dineg::bench::temp_defaults {} {
-    return {code 8 temps {-40 -20 0 27 50 75 100 125} nstep 0.05 nmax 3}
+    return {code 8 temps {-40 -20 0 27 50 75 100 125} amin -1 amax 3 astep 0.05}
 }
 
 # Drift in % of each R12 against the reference R12.
@@ -29,20 +34,31 @@ proc dineg::bench::worst_drift {r12s ref} {
     return [dineg::spec::worst absmax [drifts $r12s $ref]]
 }
 
-# The grid of laws: 0..nmax by nstep, plus every law the run must report by name. Strings are
-# kept short ("1.5", not "1.5000000000000002") because they name the results in the deck.
-proc dineg::bench::temp_grid {nstep nmax extra} {
-    foreach {k v} [list nstep $nstep nmax $nmax] {
+# The alpha grid: amin..amax by astep, plus every alpha the run must report by name. Strings are
+# kept short ("1.4", not "1.4000000000000004") because they name the results in the deck.
+proc dineg::bench::temp_grid {amin amax astep extra} {
+    foreach {k v} [list amin $amin amax $amax astep $astep] {
         if {![string is double -strict $v]} { error "temp bench: -$k '$v' is not a number" }
     }
-    if {$nstep <= 0} { error "temp bench: -nstep '$nstep' must be positive" }
-    if {$nmax < 0 || $nmax > 4} { error "temp bench: -nmax '$nmax' is not in 0..4" }
-    set npts [expr {int(round(double($nmax) / $nstep)) + 1}]
-    if {$npts > 401} { error "temp bench: -nstep $nstep over 0..$nmax gives $npts laws (at most 401)" }
-    set ns {}
-    for {set i 0} {$i < $npts} {incr i} { lappend ns [expr {$i * $nstep}] }
-    lappend ns {*}$extra
-    return [lsort -real -unique [lmap n $ns { format %.6g $n }]]
+    dineg::law::alpha $amin "temp bench: -amin"
+    dineg::law::alpha $amax "temp bench: -amax"
+    if {$astep <= 0} { error "temp bench: -astep '$astep' must be positive" }
+    if {$amax < $amin} { error "temp bench: -amax $amax is below -amin $amin" }
+    set npts [expr {int(round(double($amax - $amin) / $astep)) + 1}]
+    if {$npts > 401} { error "temp bench: -astep $astep over $amin..$amax gives $npts laws (at most 401)" }
+    set as {}
+    for {set i 0} {$i < $npts} {incr i} { lappend as [expr {$amin + $i * $astep}] }
+    lappend as {*}$extra
+    return [lsort -real -unique [lmap a $as { akey $a }]]
+}
+
+# The short string of an alpha or an exponent, as the deck's result names carry it.
+proc dineg::bench::akey {v} { return [format %.6g $v] }
+
+# A law's result key in the deck: a<alpha> for a mix, n<n> for a power law.
+proc dineg::bench::lawkey {law} {
+    lassign [dineg::law::parse $law] kind v
+    return [expr {$kind eq "mix" ? "a[akey $v]" : "n[akey $v]"}]
 }
 
 proc dineg::bench::temp {argv} {
@@ -56,60 +72,82 @@ proc dineg::bench::temp {argv} {
     set iref -1
     foreach t $temps { if {$t == $tref} { set iref [lsearch -exact $temps $t] } }
     if {$iref < 0} { error "temp bench: reference temperature $tref C (-temp) is not among -temps '$temps'" }
-    set ndrift [dineg::kit::design nexp_drift]
-    set ns [temp_grid [dict get $o nstep] [dict get $o nmax] [concat $temp_laws $ndrift [dict get $o nexp]]]
+    # the laws: the alpha grid, the named laws, the design law and the option's own
+    set named [concat $temp_laws ref [expr {[law $o] ne "ref" ? [law $o] : ""}]]
+    set extra_a {}; set ns {}
+    foreach l $named {
+        lassign [dineg::law::parse $l] kind v
+        if {$kind eq "mix"} { lappend extra_a $v } else { lappend ns [akey $v] }
+    }
+    set as [temp_grid [dict get $o amin] [dict get $o amax] [dict get $o astep] $extra_a]
+    set ns [lsort -real -unique $ns]
+    set laws [concat [lmap a $as { string cat mix: $a }] [lmap n $ns { string cat pow: $n }]]
+    # every law must give a positive I0 at every temperature, before anything runs
+    foreach l $laws { foreach t $temps { ilsb $t $l } }
     set i0ref [expr {$code * [dineg::kit::design ilsb]}]
-    set deck [deck temp $o [dict create TEMPS $temps NEXPS $ns I0REF $i0ref VDMAX 0.01 VDSTEP 0.002]]
+    set deck [deck temp $o [dict merge [dineg::law::fields] [dict create TEMPS $temps ALPHAS $as NEXPS $ns \
+        I0REF $i0ref VDMAX 0.01 VDSTEP 0.002]]]
     set want {}
-    foreach t $temps { foreach n $ns { lappend want r12_t$t:n$n i0_t$t:n$n } }
+    foreach t $temps {
+        lappend want ptat_t$t ctat_t$t
+        foreach l $laws { lappend want r12_t$t:[lawkey $l] i0_t$t:[lawkey $l] }
+    }
     set res [run $deck $want]
     # the deck computes the law itself: it must be the bench library's law (the I-V bench's)
     foreach t $temps {
-        foreach n $ns {
-            set expect [expr {$code * [ilsb $t $n]}]
-            set got [dict get $res i0_t$t:n$n]
-            if {abs(double($got) / $expect - 1) > 1e-5} { error "temp bench: deck I0 $got at $t C, n=$n differs from the law's $expect" }
+        foreach l $laws {
+            set expect [expr {$code * [ilsb $t $l]}]
+            set got [dict get $res i0_t$t:[lawkey $l]]
+            if {abs(double($got) / $expect - 1) > 1e-5} { error "temp bench: deck I0 $got at $t C, law $l differs from the law's $expect" }
         }
     }
     # per law: R12 over temperature, and its worst drift against Tref
     set r12 {}; set worst {}
-    foreach n $ns {
-        set rs [lmap t $temps { dict get $res r12_t$t:n$n }]
-        dict set r12 $n $rs
-        dict set worst $n [worst_drift $rs [lindex $rs $iref]]
+    foreach l $laws {
+        set k [lawkey $l]
+        set rs [lmap t $temps { dict get $res r12_t$t:$k }]
+        dict set r12 $k $rs
+        dict set worst $k [worst_drift $rs [lindex $rs $iref]]
     }
-    set nbest ""
-    foreach n $ns {
-        if {$nbest eq "" || abs([dict get $worst $n]) < abs([dict get $worst $nbest])} { set nbest $n }
+    set abest ""
+    foreach a $as {
+        if {$abest eq "" || abs([dict get $worst a$a]) < abs([dict get $worst a$abest])} { set abest $a }
     }
+    set kref [lawkey ref]
+    set kbest a$abest
+    # the listed laws: constant and named power laws first, then the alphas in order
+    set listed [concat [lmap n $ns { string cat n $n }] \
+        [lmap a [lsort -real -unique [concat $extra_a $abest]] { string cat a [akey $a] }]]
     set rundir [file dirname $deck]
-    set listed [lsort -real -unique [concat $temp_laws $ndrift $nbest]]
     set fh [open [file join $rundir drift.dat] w]
-    puts $fh "# R12 (ohm) at code $code, [dict get $o view] [dict get $o corner], I0 law (T/300.15 K)^n; nbest $nbest"
-    puts $fh "# T_C [join [lmap n $listed { format "n=%s" $n }] { }]"
+    puts $fh "# R12 (ohm) at code $code, [dict get $o view] [dict get $o corner]; I0 laws: n=<n> (T/300.15 K)^n (n=0: constant I0),\
+        a=<alpha> alpha PTAT + (1-alpha) CTAT (tcl/law.tcl); design alpha [string range $kref 1 end], best alpha $abest"
+    puts $fh "# T_C [join [lmap k $listed { string cat [string index $k 0] = [string range $k 1 end] }] { }]"
     for {set i 0} {$i < [llength $temps]} {incr i} {
-        puts $fh "[lindex $temps $i] [join [lmap n $listed { lindex [dict get $r12 $n] $i }] { }]"
+        puts $fh "[lindex $temps $i] [join [lmap k $listed { lindex [dict get $r12 $k] $i }] { }]"
     }
     close $fh
     set fh [open [file join $rundir drift_grid.dat] w]
-    puts $fh "# n worst_drift_% (R12(T)/R12($tref C) - 1 over $temps C)"
-    foreach n $ns { puts $fh [format "%s %.4f" $n [dict get $worst $n]] }
+    puts $fh "# alpha worst_drift_% (R12(T)/R12($tref C) - 1 over $temps C; I0 = alpha PTAT + (1-alpha) CTAT)"
+    foreach a $as { puts $fh [format "%s %.4f" $a [dict get $worst a$a]] }
     close $fh
 
     set span "[tcl::mathfunc::min {*}$temps]..[tcl::mathfunc::max {*}$temps]"
-    set recs [list [list r12_drift [dict get $worst $ndrift]]]
-    foreach n $temp_laws { lappend recs [list r12_drift_n$n [dict get $worst $n]] }
-    lappend recs [list nbest $nbest] [list r12_drift_best [dict get $worst $nbest]]
+    set recs [list [list r12_drift [dict get $worst $kref]] [list r12_drift_n0 [dict get $worst n0]] \
+        [list r12_drift_a1 [dict get $worst a1]] [list abest $abest] [list r12_drift_best [dict get $worst $kbest]]]
     set out {}
     foreach r $recs { lappend out [list {*}$r [dict get $o view] [dict get $o corner] $span] }
-    dineg::spec::record [dineg::runs meas [tag temp $o].tsv] $out
+    dineg::spec::record [measfile temp $o] $out
 
     puts "temperature [dict get $o view] [dict get $o corner], code $code, drift against $tref C in % (T: $temps):"
-    foreach n $listed {
-        set d [drifts [dict get $r12 $n] [lindex [dict get $r12 $n] $iref]]
-        puts [format "  n=%-4s %s  worst %+.2f%s" $n [join [lmap x $d { format %+6.2f $x }] { }] [dict get $worst $n] \
-            [expr {$n == $ndrift ? "  (spec law)" : ""}][expr {$n == $nbest ? "  (best)" : ""}]]
+    foreach k $listed {
+        set d [drifts [dict get $r12 $k] [lindex [dict get $r12 $k] $iref]]
+        set name [string index $k 0]=[string range $k 1 end]
+        puts [format "  %-7s %s  worst %+.2f%s%s%s" $name [join [lmap x $d { format %+6.2f $x }] { }] [dict get $worst $k] \
+            [expr {$k eq $kref ? "  (design law)" : ""}] [expr {$k eq $kbest ? "  (best alpha)" : ""}] \
+            [expr {$k eq "n0" ? "  (constant I0)" : ""}]]
     }
-    puts [format "  r12_drift %+.2f %% at n=%s; best n=%s gives %+.2f %%" [dict get $worst $ndrift] $ndrift $nbest [dict get $worst $nbest]]
-    return [dict create r12 $r12 worst $worst nbest $nbest temps $temps]
+    puts [format "  r12_drift %+.2f %% at alpha=%s (design); best alpha=%s gives %+.2f %%; constant I0 %+.2f %%" \
+        [dict get $worst $kref] [string range $kref 1 end] $abest [dict get $worst $kbest] [dict get $worst n0]]
+    return [dict create r12 $r12 worst $worst abest $abest temps $temps]
 }

@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
 # flow.tcl: one entry point per flow step; the Makefile calls it, so does the test runner.
 #   tclsh tcl/flow.tcl <step> ?-option value ...?
-# Steps: cdl layout drc lvs pex lef sweep datasheet spec, and one per bench (tcl/bench_<name>.tcl):
+# Steps: cdl layout drc lvs pex lef centroid sweep datasheet spec, and one per bench (tcl/bench_<name>.tcl):
 #   tclsh tcl/flow.tcl <bench> -view sch|pex|va -corner tt -temp 27 ...   one point
 #   tclsh tcl/flow.tcl sweep -bench <bench> -views .. -corners .. -temps ..  all points, in parallel
 # Every step checks the kit and its inputs before it writes anything.
 source [file join [file dirname [file normalize [info script]]] dineg.tcl]
+source [file join $dineg::root signoff centroid.tcl]
 
 namespace eval dineg::flow {}
 
@@ -108,6 +109,34 @@ proc dineg::flow::lef {argv} {
     puts "LEF: [file join [dict get $o out] negres_core.lef]"
 }
 
+# Common-centroid check of the matched groups (signoff/centroid.tcl): the finger table from the
+# layout (kit LVS for the device names, signoff/centroid.py for the gate shapes), or a given one
+# (-fingers, e.g. a synthetic case); -groups limits the check to the named groups.
+proc dineg::flow::centroid {argv} {
+    set o [opts $argv [dict create gds [dineg::runs layout negres_core.gds] \
+        cdl [dineg::runs cdl negres_core.cdl] dir [dineg::runs centroid] fingers "" groups ""]]
+    set t0 [clock milliseconds]
+    set dir ""
+    if {[dict get $o fingers] eq ""} {
+        set dir [file normalize [dict get $o dir]]
+        file delete -force $dir
+        lassign [dineg::centroid::extract [dict get $o gds] [dict get $o cdl] $dir] tsv msg
+        puts [string trim $msg]
+    } else {
+        set tsv [dict get $o fingers]
+    }
+    set res [dineg::centroid::check [dineg::centroid::read_table $tsv] [dict get $o groups]]
+    puts [join [dineg::centroid::report $res] \n]
+    set bad [lmap r $res {expr {[dict get $r pass] ? [continue] : [dict get $r group]}}]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {$dir ne ""} {
+        summary $dir [list groups [llength $res] failed [llength $bad] seconds $secs]
+    }
+    if {[llength $bad]} { error "centroid: [llength $bad] group(s) not common-centroid: [join $bad {, }]" }
+    puts [format "CENTROID: %d groups common-centroid within one finger pitch, dummies at both row ends (%.1f s)" \
+        [llength $res] $secs]
+}
+
 # Sweep one bench over views x corners x temperatures, one process per point, run in parallel
 # over the cores (tcl/pool.tcl). Any point that fails fails the sweep, naming the point.
 proc dineg::flow::sweep {argv} {
@@ -158,7 +187,7 @@ proc dineg::flow::summary {dir kv} {
 }
 
 proc dineg::flow::main {argv} {
-    set steps {cdl layout drc lvs pex lef sweep datasheet spec}
+    set steps {cdl layout drc lvs pex lef centroid sweep datasheet spec}
     # steps the library adds (tcl/hand.tcl, tcl/va.tcl, ...) live in namespace dineg::step
     set more [lmap p [info procs ::dineg::step::*] {namespace tail $p}]
     set benches [dineg::bench::names]

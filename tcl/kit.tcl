@@ -16,14 +16,23 @@ namespace eval dineg::kit {
     }
     # Design constants of the cell's interface (hand analysis in cells/negres_core/design.md)
     # temps: the temperatures every bench runs at (the brief's -40..125 C range and room)
-    # nexp_drift: the I0 law (T/300.15 K)^n the drift row is held at until the reference exists:
-    # R12 ~ (mu I0)^-1/2 with mu ~ T^-1.5, so I0 ~ T^1.5 is the law that cancels mobility.
+    # alpha: the design I0 law, I0 = code ilsb (alpha PTAT(T) + (1 - alpha) CTAT(T)) (tcl/law.tcl,
+    # bench option -law ref), the law the drift row is held at. R12 = -(8 K I0)^-1/2 wants
+    # I0 ~ 1/K(T), K falling as T^-1.45 (cold) .. T^-1.84 (hot): steeper than PTAT, so alpha > 1
+    # and beta = 1 - alpha < 0, the reference's PTAT current less a CTAT current. 1.32 would
+    # minimise the drift alone (+5.7 % worst); 1.19..1.38 keep every corner inside +-8 %
+    # (cells/negres_core/ilaw.md). The design takes 1.2, near the low end of that window: a
+    # lower alpha gives I0 more current cold and less hot, and the two binding rows the quad is
+    # shortest of are the THD at -40 C (Vov0 smallest) and the tuning ratio at 125 C (VGS0 at
+    # code 15 largest); hand.md and explore.md give the numbers.
+    # ilsb: I_LSB at 27 C (every law is normalised there).
     # ibias: I0 is drawn out of the IBIAS pin (the DAC sinks it; a PMOS diode inside the cell)
-    variable design {vdd 1.2 vcm 0.6 ilsb 0.6e-6 codes {0 15} temps {-40 27 125} tnom 27 nexp_drift 1.5 ibias out}
-    # The kit file that holds each corner family, and which family this cell loads today:
-    # the core has MOS devices only; HBT and RES ride along for the reference (Release 2).
+    variable design {vdd 1.2 vcm 0.6 ilsb 0.6e-6 codes {0 15} temps {-40 27 125} tnom 27 alpha 1.2 ibias out}
+    # The kit file that holds each corner family, and which families this cell loads today:
+    # MOS, and RES for the rhigh zero resistor of the follower loops; HBT rides along for the
+    # reference (Release 2).
     variable libfiles {mos cornerMOSlv.lib hbt cornerHBT.lib res cornerRES.lib}
-    variable loaded {mos}
+    variable loaded {mos res}
 }
 
 # The kit in use: DINEG_KIT from the environment (make KIT=...), default ihp-sg13g2.

@@ -98,6 +98,12 @@ proc dineg::netlist::cdl {cell} {
     append o ".SUBCKT [dict get $cell name] [join [dict get $cell pins]]\n"
     foreach d [dict get $cell devices] {
         set n [dict get $d name]
+        if {[dict get $d model] in {rhigh rppd rsil}} {
+            # kit resistors: element letter R, terminals a b and the body
+            append o [format "R%s %s %s w=%su l=%su m=%d\n" $n [join [dict get $d nodes]] [dict get $d model] \
+                [um [dict get $d w]] [um [dict get $d l]] [dict get $d m]]
+            continue
+        }
         if {![string match {[Mm]*} $n]} { set n M$n }
         append o [format "%s %s %s w=%su l=%su ng=%d m=%d\n" $n \
             [join [dict get $d nodes]] [dict get $d model] [um [dict get $d w]] [um [dict get $d l]] \

@@ -6,14 +6,24 @@
 
 namespace eval dineg::va {
     variable module negres_core_va
-    # columns of va_params.tsv after corner and temp (the model's <name>_lo/_mid/_hi)
-    variable cols {rbias ileak g0 p ic m k n cport cmir pmir}
+    # columns of va_params.tsv after corner and temp (the model's <name>_lo/_mid/_hi), in the
+    # order of negres_core.va: the bias diode; the effective-current law Ie (R12 at the origin);
+    # the composites' balance-current law Ic; the composites' EKV constants and the source
+    # threshold vt, floor sfl and compression theta (large signal); the capacitances
+    variable cols {rbias ileak g0 p iw q icc mcc ic m ip ilc gc icap mc k n vt sfl theta gam gamd cport cmir pmir}
     # the three temperatures the model interpolates between (C)
     variable temps {-40 27 125}
-    # fit quality, informative only
-    variable info {fit_r12_maxerr}
+    # fixed model constants, written into every card (negres_core.va has the same defaults):
+    # iref the current scale of the laws, kfl the sharpness of the source floor, hsoft the
+    # softness of the headroom (V)
+    # softness of the window opening (ku)
+    variable fixed {iref 1e-6 kfl 8 hsoft 5e-3 ku 4}
+    # fit quality, informative only: worst R12 error of the law over codes 0-15 (%), worst
+    # large-signal error at vd = +-125, +-250 mV (% of the code's full scale)
+    variable info {fit_r12_maxerr fit_ls_maxerr}
+    # the large-signal points of benches/op.spice and their vd (V)
+    variable lspoints {i1m250 -0.25 i1m125 -0.125 i1p125 0.125 i1p250 0.25}
 }
-
 proc dineg::va::paramfile {} { return [dineg::path cells negres_core va_params.tsv] }
 
 # Nelder-Mead simplex, a fixed number of iterations (deterministic: same start, same steps).
@@ -64,81 +74,294 @@ proc dineg::va::simplex {f x0 step iters} {
 proc dineg::va::cgate {dv} { return [expr {[dict get $dv cgg] + [dict get $dv cgsol] + [dict get $dv cgdol]}] }
 proc dineg::va::cdrain {dv} { return [expr {[dict get $dv cdd] + [dict get $dv cjd] + [dict get $dv cgdol]}] }
 
-# The model's laws, in Tcl, for the fit (the same expressions as negres_core.va).
-proc dineg::va::law_i0e {par i0} {
-    set iref [dineg::kit::design ilsb]
-    set i0c [expr {max($i0, 1e-18)}]
+# ---- The model's laws, in Tcl: the same expressions as negres_core.va, for the fit and the tests.
+
+proc dineg::va::ut {temp} { return [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}] }
+proc dineg::va::softplus {u} {
+    if {$u > 35} { return $u }
+    if {$u < -35} { return [expr {exp($u)}] }
+    return [expr {log(1 + exp($u))}]
+}
+# a^b for a > 0 with the exponent held below overflow (the law's sigmoids at I0 -> 0)
+proc dineg::va::powc {a b} { return [expr {exp(min($b * log($a), 700.0))}] }
+
+# Ie, the effective current: G12 at the origin is 2 gm_EKV(Ie)
+proc dineg::va::law_ie {par i0} {
+    variable fixed
+    set iref [dict get $fixed iref]
+    set i [expr {max($i0, 1e-18)}]
     dict with par {
-        return [expr {max($ileak + $g0 * $i0c * pow($i0c / $iref, -$p) / pow(1 + pow($i0c / $ic, $m), 1.0 / $m), 1e-18)}]
+        set j [expr {$g0 * $i * [powc [expr {$i / $iref}] [expr {-$p}]] / (1 + [powc [expr {$iw / $i}] $q]) \
+            / (1 + [powc [expr {$i / $icc}] $mcc])}]
+        set s [expr {1.0 / (1 + [powc [expr {$ic / $i}] $m])}]
+        return [expr {sqrt($ileak * $ileak + $j * $j) * (1 - $s) + $ip * $s}]
     }
 }
-proc dineg::va::law_gm {par i0e ut} {
+# the Ic law without its cap
+proc dineg::va::law_a {par i0} {
+    set i [expr {max($i0, 0.0)}]
+    set ilc [dict get $par ilc]; set gc [dict get $par gc]
+    return [expr {sqrt($ilc * $ilc + $gc * $gc * $i * $i)}]
+}
+# Ic, the composites' balance current
+proc dineg::va::law_ic {par i0} {
+    set i [expr {max($i0, 0.0)}]
     dict with par {
-        set is [expr {2 * $n * $n * $ut * $ut * $k}]
-        return [expr {2 * $i0e / ($n * $ut * (1 + sqrt(1 + 4 * $i0e / $is)))}]
+        set a [expr {sqrt($ilc * $ilc + $gc * $gc * $i * $i)}]
+        return [expr {$a * $icap / pow(pow($a, $mc) + pow($icap, $mc), 1.0 / $mc)}]
     }
+}
+# EKV: specific current, gm at current i, current and slope at overdrive x, overdrive at i
+proc dineg::va::ekv_is {k n ut} { return [expr {2 * $n * $n * $ut * $ut * $k}] }
+proc dineg::va::gm_ekv {i k n ut} {
+    # the slope of f_ekv (theta = 0) at the overdrive where it carries i: with L = sqrt(i/Is),
+    # gm = Is L (1 - exp(-L)) / (n UT)  (sqrt(2 k i) in strong inversion, i/(n UT) in weak)
+    set is [ekv_is $k $n $ut]
+    set l [expr {sqrt(max($i, 0.0) / $is)}]
+    return [expr {$is * $l * (1 - exp(-$l)) / ($n * $ut)}]
+}
+proc dineg::va::f_ekv {x is nut theta} {
+    set l [softplus [expr {$x / (2 * $nut)}]]
+    return [expr {$is * $l * $l / (1 + $theta * 2 * $nut * $l)}]
+}
+proc dineg::va::g_ekv {x is nut theta} {
+    set l [softplus [expr {$x / (2 * $nut)}]]
+    set a [expr {$theta * 2 * $nut}]
+    set sg [expr {1.0 / (1 + exp(-$x / (2 * $nut)))}]
+    return [expr {$is * $l * (2 + $a * $l) / ((1 + $a * $l) ** 2) * $sg / (2 * $nut)}]
+}
+proc dineg::va::x_ekv {i is nut} {
+    set s [expr {sqrt(max($i, 1e-21) / $is)}]
+    if {$s < 1e-4} { return [expr {2 * $nut * (log($s) + $s / 2)}] }
+    if {$s > 35} { return [expr {2 * $nut * $s}] }
+    return [expr {2 * $nut * log(exp($s) - 1)}]
+}
+# smooth min(u, 1) with F(0) = 0, F'(0) = 1
+proc dineg::va::ffl {u kk} {
+    return [expr {($u - [softplus [expr {$kk * ($u - 1)}]] / $kk + [softplus [expr {-$kk}]] / $kk) / (1 - 1.0 / (1 + exp($kk)))}]
 }
 
-# Objectives of the two fits (log errors, so every code weighs the same). The laws are written
-# out here rather than through law_i0e/law_gm: the fit evaluates them some 10^5 times.
-proc dineg::va::cost_i0e {data ileak x} {
-    lassign $x lg0 p lic lm
-    set g0 [expr {exp($lg0)}]; set ic [expr {exp($lic)}]; set m [expr {exp($lm)}]
-    set iref [dineg::kit::design ilsb]
-    set s 0.0
-    foreach {i0 id g} $data {
-        set s [expr {$s + log(($ileak + $g0 * $i0 * pow($i0 / $iref, -$p) / pow(1 + pow($i0 / $ic, $m), 1.0 / $m)) / $id) ** 2}]
+# The model at one temperature's parameters: i1 (A, into V1) at vd = V1 - V2 about vcm, I0 = i0.
+# Returns {i1 g12 ie ic lambda h}: g12 is the exact slope at the origin, -2 gm_EKV(Ie).
+proc dineg::va::model {par i0 vd vcm ut} {
+    variable fixed
+    set ie [expr {max([law_ie $par $i0], 1e-18)}]
+    set ic [expr {max([law_ic $par $i0], 1e-18)}]
+    foreach v {k n vt sfl theta gam gamd} { set $v [dict get $par $v] }
+    set kfl [dict get $fixed kfl]; set hsoft [dict get $fixed hsoft]; set ku [dict get $fixed ku]
+    set nut [expr {$n * $ut}]
+    set is [ekv_is $k $n $ut]
+    set gme [gm_ekv $ie $k $n $ut]
+    set x0 [x_ekv $ic $is $nut]
+    set lam [expr {$gme / [g_ekv $x0 $is $nut $theta]}]
+    set tau [expr {2 * $lam - 1}]
+    set s0 [expr {$vcm - $vt - $x0}]
+    set h [expr {max($hsoft * [softplus [expr {($s0 - $sfl) / $hsoft}]], 1e-6)}]
+    # Away from balance a side's tracking moves from tau towards 1: a follower window that is
+    # closed at balance (low codes hot) opens as the side's sink takes more current (gam), and
+    # a sink out of gate drive (top codes hot, Ic held by the cap: collapse degree z) regains
+    # control as its side takes less (gamd). r = 2 (f(x0 +- vd) - f(x0))/Ic for each side.
+    set fb [f_ekv $x0 $is $nut $theta]
+    set u0 [expr {[softplus 0.0] / $ku}]
+    set z [expr {1 - $ic / max([law_a $par $i0], 1e-18)}]
+    foreach side {b a} sg {1 -1} {
+        set r [expr {2 * ([f_ekv [expr {$x0 + $sg * $vd}] $is $nut $theta] - $fb) / $ic}]
+        set e [expr {$gam * (1 - $z) * ([softplus [expr {$ku * $r}]] / $ku - $u0) + $gamd * $z * ([softplus [expr {-$ku * $r}]] / $ku - $u0)}]
+        set tau$side [expr {1 - (1 - $tau) * exp(-$e)}]
     }
-    return $s
-}
-proc dineg::va::cost_gm {i0es ut x} {
-    lassign $x lk n
-    if {$n < 0.5 || $n > 3} { return 1e9 }
-    set is [expr {2 * $n * $n * $ut * $ut * exp($lk)}]
-    set s 0.0
-    foreach {i0e g} $i0es {
-        set s [expr {$s + log(2 * $i0e / ($n * $ut * (1 + sqrt(1 + 4 * $i0e / $is))) / $g) ** 2}]
-    }
-    return $s
+    set d1 [expr {$vd / 2 + $taub * $h * [ffl [expr {$vd / (2 * $h)}] $kfl]}]
+    set d4 [expr {-$vd / 2 + $taua * $h * [ffl [expr {-$vd / (2 * $h)}] $kfl]}]
+    set i1 [expr {[f_ekv [expr {$x0 + $d4}] $is $nut $theta] - [f_ekv [expr {$x0 + $d1}] $is $nut $theta]}]
+    return [list $i1 [expr {-2 * $gme}] $ie $ic $lam $h]
 }
 
-# Parameters of one (corner, temp) from its op points (dict code -> op point of hand::parse).
-proc dineg::va::fit {ops temp} {
-    variable lastiters
-    set ilsb [dineg::kit::design ilsb]
-    set ut [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
-    foreach c {0 8} { if {![dict exists $ops $c]} { error "va fit: the op points lack code $c" } }
-    set par [dict create rbias [expr {[dict get $ops 8 vib] / (8 * $ilsb)}] \
-        ileak [expr {max([dict get [dineg::hand::composite [dict get $ops 0]] id], 0.0)}]]
+# ---- The fit, from the op points of one (corner, temp) (dict code -> op point of hand::parse)
+
+# Nelder-Mead from several starts: each start gets one short run, the best two are refined in
+# rounds of shrinking steps; the best wins. Deterministic (same starts, same steps).
+proc dineg::va::multistart {f starts step rounds iters} {
+    set screened {}
+    foreach x $starts {
+        lassign [simplex $f $x $step [expr {$iters / 4}]] x fx
+        lappend screened [list $fx $x]
+    }
+    set best ""; set fb Inf
+    foreach sx [lrange [lsort -real -index 0 $screened] 0 1] {
+        lassign $sx fx x
+        set st [lmap v $step {expr {$v * 0.5}}]
+        for {set r 1} {$r < $rounds} {incr r} {
+            lassign [simplex $f $x $st $iters] x fx
+            set st [lmap v $st {expr {$v * 0.5}}]
+        }
+        if {$fx < $fb} { set fb $fx; set best $x }
+    }
+    return [list $best $fb]
+}
+
+# The composites' square-law constant k and slope factor n: EKV gm(ID) fitted to each
+# code's composite gm and ID (codes 1-15, log errors). Returns {k n}.
+proc dineg::va::ekvfit {ops ut} {
     set data {}
     dict for {c p} $ops {
         if {$c < 1} continue
-        lappend data [expr {$c * $ilsb}] [dict get [dineg::hand::composite $p] id] [expr {abs([dict get $p g12])}]
+        set cp [dineg::hand::composite $p]
+        lappend data [dict get $cp id] [dict get $cp gm]
     }
-    if {[llength $data] < 18} { error "va fit: too few codes to fit ([expr {[llength $data] / 3}])" }
-    # I0e law first (against the composite's op ID), then K and n against the simulated R12
-    lassign [simplex [list dineg::va::cost_i0e $data [dict get $par ileak]] \
-        [list 0.0 0.05 [expr {log(20e-6)}] 0.3] {0.2 0.05 0.5 0.3} 2500] x
-    lassign $x lg0 p lic lm
-    dict set par g0 [expr {exp($lg0)}]; dict set par p $p; dict set par ic [expr {exp($lic)}]; dict set par m [expr {exp($lm)}]
-    set i0es {}
-    foreach {i0 id g} $data { lappend i0es [law_i0e $par $i0] $g }
-    lassign [simplex [list dineg::va::cost_gm $i0es $ut] [list [expr {log(400e-6)}] 1.2] {0.3 0.1} 1500] x
-    dict set par k [expr {exp([lindex $x 0])}]; dict set par n [lindex $x 1]
-    # capacitances at code 8: total gate = cgg + both overlaps; a drain = cdd + junction + overlap
+    if {[llength $data] < 8} { error "va fit: too few codes to fit the composites' EKV law" }
+    lassign [simplex [list dineg::va::cost_kn $data $ut] [list [expr {log(300e-6)}] 1.2] {0.3 0.1} 2000] x
+    return [list [expr {exp([lindex $x 0])}] [lindex $x 1]]
+}
+proc dineg::va::cost_kn {data ut x} {
+    lassign $x lk n
+    if {$n < 0.8 || $n > 2.5} { return 1e9 }
+    set k [expr {exp($lk)}]
+    set s 0.0
+    foreach {i g} $data { set s [expr {$s + log([gm_ekv $i $k $n $ut] / $g) ** 2}] }
+    return $s
+}
+
+# Ic law against the composites' op ID (codes 0-15, log errors)
+proc dineg::va::cost_ic {data x} {
+    lassign $x lilc lgc licap mc
+    if {$mc < 1 || $mc > 30} { return 1e9 }
+    set par [dict create ilc [expr {exp($lilc)}] gc [expr {exp($lgc)}] icap [expr {exp($licap)}] mc $mc]
+    set s 0.0
+    foreach {i0 id} $data { set s [expr {$s + log([law_ic $par $i0] / $id) ** 2}] }
+    return $s
+}
+proc dineg::va::par_ie {x} {
+    lassign $x lleak lg0 p liw q lic lm lip licc lmcc
+    return [dict create ileak [expr {exp($lleak)}] g0 [expr {exp($lg0)}] p $p iw [expr {exp($liw)}] q $q \
+        icc [expr {exp($licc)}] mcc [expr {exp($lmcc)}] ic [expr {exp($lic)}] m [expr {exp($lm)}] ip [expr {exp($lip)}]]
+}
+# Ie law against the simulated |G12| (codes 0-15, log errors). data: {i0 g ...}. The law is
+# written out here rather than through law_ie and gm_ekv (the same expressions): the fit
+# evaluates it some 10^6 times.
+proc dineg::va::cost_ie {data k n ut x} {
+    variable fixed
+    lassign $x lleak lg0 p liw q lic lm lip licc lmcc
+    if {$p < -1 || $p > 1 || $q < 0.3 || $q > 12 || $lm > 3.7 || $lm < 0 || $lmcc > 3.7 || $lmcc < 0
+        || $lleak < -40 || $lip < -40} { return 1e9 }
+    set il2 [expr {exp(2 * $lleak)}]; set g0 [expr {exp($lg0)}]; set m [expr {exp($lm)}]; set ip [expr {exp($lip)}]
+    set mcc [expr {exp($lmcc)}]
+    set lir [expr {log([dict get $fixed iref])}]
+    set nut [expr {$n * $ut}]; set is [expr {2 * $n * $n * $ut * $ut * $k}]
+    set s 0.0
+    foreach {i0 g} $data {
+        set li [expr {log(max($i0, 1e-18))}]
+        set j [expr {$g0 * exp($li) * exp(min(-$p * ($li - $lir), 700.0)) / (1 + exp(min($q * ($liw - $li), 700.0))) \
+            / (1 + exp(min($mcc * ($li - $licc), 700.0)))}]
+        set w [expr {1.0 / (1 + exp(min($m * ($lic - $li), 700.0)))}]
+        set ie [expr {sqrt($il2 + $j * $j) * (1 - $w) + $ip * $w}]
+        set l [expr {sqrt($ie / $is)}]
+        set s [expr {$s + log(2 * $is * $l * (1 - exp(-$l)) / $nut / $g) ** 2}]
+    }
+    return $s
+}
+# theta and sfl against the large-signal points (error in % of each code's full scale)
+proc dineg::va::cost_ls {par data vcm ut x} {
+    lassign $x theta sfl gam gamd
+    if {$theta < 0 || $theta > 20 || $sfl < -0.1 || $sfl > 0.3 || $gam < 0 || $gam > 8 || $gamd < 0 || $gamd > 8} { return 1e9 }
+    dict set par theta $theta; dict set par sfl $sfl; dict set par gam $gam; dict set par gamd $gamd
+    set s 0.0
+    foreach {i0 fs pts} $data {
+        foreach {vd i} $pts { set s [expr {$s + (([lindex [model $par $i0 $vd $vcm $ut] 0] - $i) / $fs) ** 2}] }
+    }
+    return $s
+}
+
+# Parameters of one (corner, temp) from its op points. Each op point carries i0 (hand::ops).
+proc dineg::va::fit {ops temp} {
+    variable lspoints
+    set ut [ut $temp]
+    set vcm [dineg::kit::design vcm]
+    set vdd [dineg::kit::design vdd]
+    foreach c {0 8} { if {![dict exists $ops $c]} { error "va fit: the op points lack code $c" } }
+    set i08 [dict get $ops 8 i0]
+    set par [dict create rbias [expr {($vdd - [dict get $ops 8 vib]) / $i08}]]
+    lassign [ekvfit $ops $ut] k n
+    dict set par k $k; dict set par n $n
+    # Ic: the composites' balance current
+    set dic {}; set dg {}
+    dict for {c p} $ops {
+        lappend dic [dict get $p i0] [dict get [dineg::hand::composite $p] id]
+        lappend dg [dict get $p i0] [expr {abs([dict get $p g12])}]
+    }
+    if {[llength $dg] < 24} { error "va fit: too few codes to fit ([expr {[llength $dg] / 2}])" }
+    set id0 [dict get [dineg::hand::composite [dict get $ops 0]] id]
+    set idmax [tcl::mathfunc::max {*}[lmap {a b} $dic {set b}]]
+    lassign [multistart [list dineg::va::cost_ic $dic] \
+        [list [list [expr {log(max($id0, 1e-12))}] 0.0 [expr {log(2 * $idmax)}] 4.0] \
+              [list [expr {log(max($id0, 1e-12))}] 0.0 [expr {log(1.05 * $idmax)}] 12.0]] \
+        {1.0 0.1 0.3 2.0} 3 1500] x
+    lassign $x lilc lgc licap mc
+    dict set par ilc [expr {exp($lilc)}]; dict set par gc [expr {exp($lgc)}]
+    dict set par icap [expr {exp($licap)}]; dict set par mc $mc
+    # Ie: the effective current, fitted to R12 at every code; starts over where the top codes
+    # collapse (ic) and how steeply (m); the gentler compression before it (icc, mcc) starts at
+    # code 15
+    set g0 [expr {abs([dict get $ops 0 g12])}]
+    set ie0 [expr {$g0 > 0 ? $g0 * $n * $ut / 2 : 1e-12}]
+    set starts {}
+    foreach icf {0.5 0.9} {
+        foreach m0 {4 12} {
+            set icx [expr {$icf * [dict get $ops 15 i0]}]
+            lappend starts [list [expr {log(max($ie0, 1e-15))}] 0.0 0.0 [expr {log(0.2e-6)}] 2.0 \
+                [expr {log($icx)}] [expr {log($m0)}] [expr {log(0.6 * $icx)}] [expr {log([dict get $ops 15 i0])}] [expr {log(3)}]]
+        }
+    }
+    lassign [multistart [list dineg::va::cost_ie $dg $k $n $ut] $starts {1.0 0.1 0.1 1.0 0.5 0.3 0.5 0.5 0.3 0.5} 3 3000] x
+    set par [dict merge $par [par_ie $x]]
+    # vt: the composites' threshold where the followers hold their sources (codes 1-15 with M16
+    # and M18 saturated): S0 = Vcm - vt - x0(Ic)
+    set is [ekv_is $k $n $ut]
+    set vts {}
+    dict for {c p} $ops {
+        if {$c < 1 || [dict get $p dev M16 region] ne "sat" || [dict get $p dev M18 region] ne "sat"} continue
+        set s0 [expr {([dict get $p vsa] + [dict get $p vsb]) / 2}]
+        lappend vts [expr {$vcm - $s0 - [x_ekv [law_ic $par [dict get $p i0]] $is [expr {$n * $ut}]]}]
+    }
+    if {![llength $vts]} { error "va fit: no code with both followers saturated to take vt from" }
+    dict set par vt [expr {[tcl::mathop::+ {*}$vts] / [llength $vts]}]
+    # theta, sfl, gam, gamd: the large-signal points
+    # (error in % of each code's full scale; code 0 against code 1's, as the agreement bench)
+    set dls {}
+    dict for {c p} $ops {
+        set pts {}; set fs 0.0
+        set ref [expr {$c == 0 && [dict exists $ops 1] ? [dict get $ops 1] : $p}]
+        foreach {key vd} $lspoints {
+            lappend pts $vd [dict get $p $key]
+            set fs [expr {max($fs, abs([dict get $ref $key]))}]
+        }
+        lappend dls [dict get $p i0] $fs $pts
+    }
+    lassign [multistart [list dineg::va::cost_ls $par $dls $vcm $ut] {{0.5 0.02 0.5 0.5} {2.0 0.05 3.0 3.0}} {0.5 0.02 0.5 0.5} 2 400] x
+    dict set par theta [lindex $x 0]; dict set par sfl [lindex $x 1]; dict set par gam [lindex $x 2]
+    dict set par gamd [lindex $x 3]
+    # capacitances at code 8: total gate = cgg + both overlaps; a drain = cdd + junction + overlap.
+    # V1 carries the gates of C1, C2 and the follower CF1, and the drains of M4 and M10.
     set d [dict get $ops 8 dev]
     dict set par cport [expr {[cgate [dict get $d M1]] + [cgate [dict get $d M5]] + [cgate [dict get $d M2]] \
-        + [cgate [dict get $d M6]] + [cdrain [dict get $d M4]] + [cdrain [dict get $d M10]]}]
+        + [cgate [dict get $d M6]] + [cgate [dict get $d M16]] + [cgate [dict get $d M17]] \
+        + [cdrain [dict get $d M4]] + [cdrain [dict get $d M10]]}]
     dict set par cmir [expr {[cgate [dict get $d M9]] + [cgate [dict get $d M10]] + [dict get $d M9 cdd] + [dict get $d M9 cjd] \
         - [dict get $d M9 cgdol] + [cdrain [dict get $d M1]]}]
     dict set par pmir [expr {[dict get $d M9 gm] / sqrt([dict get $d M9 id])}]
-    # how well the laws reproduce the simulated R12 (informative)
+    # how well the model reproduces the transistors (informative)
     set worst 0.0
-    foreach {i0 id g} $data {
-        set e [expr {([law_gm $par [law_i0e $par $i0] $ut] / $g - 1) * 100}]
+    foreach {i0 g} $dg {
+        set e [expr {(-[lindex [model $par $i0 0 $vcm $ut] 1] / $g - 1) * 100}]
         if {abs($e) > abs($worst)} { set worst $e }
     }
     dict set par fit_r12_maxerr $worst
+    set worst 0.0
+    foreach {i0 fs pts} $dls {
+        foreach {vd i} $pts {
+            set e [expr {([lindex [model $par $i0 $vd $vcm $ut] 0] - $i) / $fs * 100}]
+            if {abs($e) > abs($worst)} { set worst $e }
+        }
+    }
+    dict set par fit_ls_maxerr $worst
     return $par
 }
 
@@ -161,11 +384,17 @@ proc dineg::va::params {{file ""}} {
         if {[llength $f] != [llength $head]} { error "$file:$n: [llength $f] fields, expected [llength $head]" }
         set r {}
         foreach k $head v $f {
-            if {$k ni {corner} && ![string is double -strict $v]} { error "$file:$n: $k '$v' is not a number" }
+            if {$k ni {corner} && (![string is double -strict $v] || [regexp -nocase {nan|inf} $v])} {
+                error "$file:$n: $k '$v' is not a finite number"
+            }
             dict set r $k $v
         }
-        dict set out [dict get $r corner] [expr {[dict get $r temp]}] $r
+        set c [dict get $r corner]; set t [expr {[dict get $r temp]}]
+        if {$t ni [lmap x $temps {expr {$x}}]} { error "$file:$n: corner $c at $t C: the model interpolates between [join $temps {, }] C only" }
+        if {[dict exists $out $c $t]} { error "$file:$n: a second row for corner $c at $t C" }
+        dict set out $c $t $r
     }
+    if {!$seen} { error "$file: no header line (expected '[join $head { }]')" }
     dict for {c byt} $out {
         foreach t $temps {
             if {![dict exists $byt [expr {$t}]]} { error "$file: corner $c has no row at $t C" }
@@ -176,12 +405,13 @@ proc dineg::va::params {{file ""}} {
 
 # The .model card of one corner.
 proc dineg::va::card {corner {file ""}} {
-    variable cols; variable temps; variable module
+    variable cols; variable temps; variable module; variable fixed
     set all [params $file]
     if {![dict exists $all $corner]} {
         error "va view: unknown corner '$corner' (the Verilog-A parameters in [expr {$file eq "" ? [paramfile] : $file}] cover [join [dict keys $all] {, }])"
     }
     set kv [list t_lo=[lindex $temps 0] t_mid=[lindex $temps 1] t_hi=[lindex $temps 2]]
+    dict for {k v} $fixed { lappend kv $k=$v }
     foreach k $cols {
         foreach t $temps sfx {lo mid hi} { lappend kv ${k}_$sfx=[dict get $all $corner [expr {$t}] $k] }
     }
@@ -210,7 +440,7 @@ proc dineg::va::dut {rundir corner {file ""}} {
 
 namespace eval dineg::step {}
 
-# tclsh tcl/flow.tcl vaparams ?-out cells/negres_core/va_params.tsv?
+# tclsh tcl/flow.tcl vaparams ?-out cells/negres_core/va_params.tsv -corners ..?
 proc dineg::step::vaparams {argv} {
     set o [dineg::flow::opts $argv [dict create out [dineg::va::paramfile] corners [dineg::kit::corner_names]]]
     set cols $dineg::va::cols
@@ -218,16 +448,21 @@ proc dineg::step::vaparams {argv} {
     foreach c [dict get $o corners] { foreach t $dineg::va::temps { lappend pts [list $c $t] } }
     set t0 [clock milliseconds]
     set ops [dineg::hand::ops $pts {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}]
-    set lines {
-        "# Verilog-A parameters of negres_core_va, one row per corner x temperature. Written by"
-        "# `make vaparams` (tcl/va.tcl, dineg::step::vaparams) from the transistor op points of"
-        "# benches/op.spice (codes 0-15, I0 = code x 1.5 uA, Vcm 0.6 V); never edited by hand."
-        "# rbias: V(IBIAS)/I0 at code 8. ileak: composite current at code 0. g0 p ic m: the tail law"
-        "# I0e = ileak + g0 I0 (I0/1.5uA)^-p / (1+(I0/ic)^m)^(1/m), fitted to the composite op ID."
-        "# k n: EKV gm = 2 I0e/(n UT (1+sqrt(1+4 I0e/(2 n^2 UT^2 k)))), fitted to the simulated R12."
-        "# cport cmir: port and mirror-node capacitance at code 8 (F); pmir = gm9/sqrt(ID9) at code 8."
-        "# fit_r12_maxerr: worst R12 error of the laws over codes 1-15 (%), for information."
-    }
+    set ls [join [lmap t $dineg::va::temps {format %.3g [expr {[dineg::bench::ilsb $t ref] * 1e6}]}] " / "]
+    set lines [list \
+        "# Verilog-A parameters of negres_core_va, one row per corner x temperature. Written by" \
+        "# `make vaparams` (tcl/va.tcl, dineg::step::vaparams) from the transistor op points of" \
+        "# benches/op.spice (codes 0-15, I0 = code x I_LSB(T) under the design law, $ls uA at" \
+        "# [join $dineg::va::temps { / }] C, Vcm 0.6 V); never edited by hand. The laws: cells/negres_core/negres_core.va." \
+        "# rbias: (VDD - V(IBIAS))/I0 at code 8. ileak g0 p iw q ic m ip: the effective-current law Ie" \
+        "# (G12 = 2 gm_EKV(Ie)), fitted to the simulated R12 at codes 0-15. ilc gc icap mc: the composites'" \
+        "# balance-current law Ic, fitted to their op ID. k n: EKV gm(ID) of the composites (codes 1-15)." \
+        "# vt: their threshold where the followers hold the sources; sfl theta: the source floor and the" \
+        "# high-overdrive compression, fitted to i1 at vd = +-125, +-250 mV. cport cmir: port and mirror-node" \
+        "# capacitance at code 8 (F); pmir = gm9/sqrt(ID9) at code 8." \
+        "# fit_r12_maxerr: worst R12 error of the model over codes 0-15 (%); fit_ls_maxerr: worst" \
+        "# large-signal error (% of the code's full scale); both for information." \
+        "# fixed: [join [lmap {k v} $dineg::va::fixed {string cat $k = $v}] {, }]"]
     lappend lines [join [concat corner temp $cols $dineg::va::info] \t]
     foreach pt $pts {
         lassign $pt c t
@@ -235,9 +470,10 @@ proc dineg::step::vaparams {argv} {
         set row [list $c $t]
         foreach k [concat $cols $dineg::va::info] { lappend row [format %.6g [dict get $par $k]] }
         lappend lines [join $row \t]
-        puts [format "%-3s %4s C: K %.1f uA/V^2 n %.3f ileak %.3g A, I0e law g0 %.3f p %.3f ic %.3g m %.2f, cport %.1f fF, R12 fit within %+.2f %%" \
-            $c $t [expr {[dict get $par k] * 1e6}] [dict get $par n] [dict get $par ileak] [dict get $par g0] \
-            [dict get $par p] [dict get $par ic] [dict get $par m] [expr {[dict get $par cport] * 1e15}] [dict get $par fit_r12_maxerr]]
+        puts [format "%-3s %4s C: EKV k %.1f uA/V^2 n %.3f, vt %.3f V, sfl %.3f V, theta %.3f, Ie law ic %.3g A m %.3g ip %.3g A, Ic law icap %.3g A, cport %.1f fF; R12 within %+.2f %%, large signal within %+.1f %% FS" \
+            $c $t [expr {[dict get $par k] * 1e6}] [dict get $par n] [dict get $par vt] [dict get $par sfl] [dict get $par theta] \
+            [dict get $par ic] [dict get $par m] [dict get $par ip] [dict get $par icap] [expr {[dict get $par cport] * 1e15}] \
+            [dict get $par fit_r12_maxerr] [dict get $par fit_ls_maxerr]]
     }
     set f [dict get $o out]
     set fh [open $f.tmp w]; puts $fh [join $lines \n]; close $fh

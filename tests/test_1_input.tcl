@@ -27,6 +27,37 @@ test bad_code {
     check {![llength [glob -nocomplain [R meas *]]]} "a result was written for a bad code"
 }
 
+test bad_law {
+    # the I0 law option (tcl/bench.tcl, tcl/law.tcl): each bad law named, nothing recorded
+    fails {I0 law 'foo' is not understood \(use ref, mix:<alpha> or pow:<n>\)} iv -law foo
+    fails {I0 law 'mix:x': alpha 'x' is not a number} iv -law mix:x
+    fails {I0 law 'mix:': alpha '' is not a number} iv -law mix:
+    fails {I0 law 'pow:9': exponent '9' is not a number in -4..4} iv -law pow:9
+    fails {I0 law 'mix:3' gives a current of .* at -55 C: not positive} iv -law mix:3 -temp -55
+    fails {give the I0 law once} iv -law mix:1 -nexp 1
+    fails {exponent 'y' \(-nexp\)} iv -nexp y
+    check {![llength [glob -nocomplain [R meas *] [R meas-laws *]]]} "a result was written for a bad law"
+    # the library's procs name their bad input too
+    foreach {cmd pat} {
+        {dineg::law::mix abc 27}  {alpha 'abc' is not a number}
+        {dineg::law::mix 1.2 hot} {temperature 'hot' is not a number}
+        {dineg::law::ptat {}}     {PTAT\(T\): temperature '' is not a number}
+        {dineg::law::ctat nan}    {CTAT\(T\): temperature 'nan' is not a number}
+        {dineg::law::factor pow 27} {I0 law 'pow' is not understood}
+        {dineg::bench::ilsb 27 mix:q} {alpha 'q'}
+    } {
+        check {[catch $cmd msg] && [regexp -- $pat $msg]} "'$cmd' should fail naming '$pat', got: $msg"
+    }
+    # and the good ones: every law gives I_LSB at 27 C; ilsb with one argument is the design law
+    foreach law {ref mix:0 mix:1 mix:-0.5 pow:0 pow:1.5} {
+        check {abs([dineg::law::factor $law 27] - 1) < 1e-12} "law $law is [dineg::law::factor $law 27] at 27 C, not 1"
+    }
+    check {[dineg::bench::ilsb 125] == [dineg::bench::ilsb 125 ref] && [dineg::bench::ilsb 125 ref] != [dineg::bench::ilsb 125 pow:0]} \
+        "ilsb 125 with one argument is not the design law"
+    check {[dineg::law::canon mix:[dineg::kit::design alpha]] eq "ref" && [dineg::law::canon pow:1.50] eq "pow:1.5"} "law canonical names"
+    return "foo, mix:x, mix:, pow:9, mix:3 at -55 C, -law with -nexp, -nexp y refused, no record; law procs name bad input"
+}
+
 test bad_temperature_and_view {
     fails {temperature 'hot'} iv -temp hot
     fails {unknown view 'post'} iv -view post

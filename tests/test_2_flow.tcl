@@ -31,6 +31,14 @@ test layout_generated {
     ok cdl
     ok layout
     check {[file size [R layout negres_core.gds]] > 0} "no GDS"
+    # every device of the CDL is drawn (by name in the generator's log), and the cell's extent
+    set fh [open [R layout magic.log]]; set log [read $fh]; close $fh
+    set fh [open [R cdl negres_core.cdl]]; set cdl [read $fh]; close $fh
+    foreach {- d} [regexp -all -inline -line {^(M\d+) } $cdl] {
+        check {[regexp -line "^nr: row .*\\m$d\\M" $log]} "device $d of the CDL has no place in any row of the layout"
+    }
+    check {[regexp {nr: BBOX [^\n]*= ([0-9.]+ x [0-9.]+ um = [0-9.]+ um\^2)} $log -> bbox]} "no BBOX line in the layout log"
+    return $bbox
 }
 
 test drc_clean {
@@ -46,9 +54,26 @@ test lvs_match {
     return $line
 }
 
+test centroid_common {
+    # every matched group: member centroids within one finger pitch, dummies at both row ends
+    set out [ok centroid]
+    set rep {}
+    foreach g {C1/C4 C2/C3 CF1/CF2 M9/M10 M11/M12 bias} {
+        check {[regexp -line "^$g\\s.*offset (\\S+ um = \\S+ pitch).*PASS\$" $out -> off]} "group $g not reported as PASS:\n$out"
+        lappend rep "$g $off"
+    }
+    return [join $rep "; "]
+}
+
 test pex_extracted {
     set out [ok pex]
     regexp {PEX: [^\n]*} $out line
+    # the netlist the benches call: the cell's five pins, and devices calling the kit models
+    set f [R pex negres_core.pex.spice]
+    check {[lsort [string toupper [dineg::subckt_pins $f negres_core]]] eq [lsort {V1 V2 IBIAS VDD VSS}]} "PEX pins wrong"
+    set fh [open $f]; set x [read $fh]; close $fh
+    check {[regexp -all -line {^X\S* .* sg13_lv_nmos } $x] > 0 && [regexp -all -line {^X\S* .* sg13_lv_pmos } $x] > 0} \
+        "PEX netlist calls no kit MOS subcircuits"
     return $line
 }
 

@@ -30,3 +30,45 @@ test fault_metal_spacing_drc {
     check {[regexp {M1\.b} $out]} "DRC failed, but not on the Metal1 spacing rule M1.b:\n$out"
     return $msg
 }
+
+test fault_finger_moved_centroid {
+    # the outermost finger of M1 (top of C1) trades places with M8's (bottom of C4), each with
+    # its own wiring: LVS still matches, so only the common centroid can catch it
+    set d [R fault-finger-moved]
+    file mkdir $d
+    if {![file exists [R centroid fingers.tsv]]} { ok centroid }
+    set msg [python [dineg::path faults finger_moved.py] [R layout negres_core.gds] [R centroid fingers.tsv] $d/negres_core.gds]
+    ok lvs -gds $d/negres_core.gds -dir $d/lvs
+    set out [fails {(?n)group\(s\) not common-centroid: C1/C4$} centroid -gds $d/negres_core.gds -dir $d/centroid]
+    check {[regexp -line {^C1/C4\s.*offset (\S+ um = \S+ pitch).*FAIL$} $out -> off]} "C1/C4 not reported as failing:\n$out"
+    check {[regexp -line {^C2/C3\s.*PASS$} $out]} "the mutant should fail C1/C4 only:\n$out"
+    return "$msg; LVS still matches; C1/C4 offset $off"
+}
+
+# A synthetic finger table: one pmos row at pitch 2 um, M9 M10 M9 M10 (ABAB) between two dummies.
+# M9/M10 centroids are exactly one pitch apart with equal widths; the width of M10's first
+# finger (wa) moves M10's centroid to 2/(1+wa) pitch from M9's.
+proc centroid_case {file wa {right VDD}} {
+    set fh [open $file w]
+    puts $fh "# kind\tdevice\ttype\tx\ty\tw\tl\tgate\tsd_left\tsd_right"
+    puts $fh "other\t-\tp\t0\t0\t1\t1\tVDD\tVDD\tVDD"
+    foreach {dev x w} [list M9 2 1 M10 4 $wa M9 6 1 M10 8 1] {
+        puts $fh "dev\t$dev\tp\t$x\t0\t$w\t1\t-\t-\t-"
+    }
+    puts $fh "other\t-\tp\t10\t0\t1\t1\t$right\tVDD\tVDD"
+    close $fh
+    return $file
+}
+
+test centroid_limit_both_ways {
+    # just under one pitch passes, just over fails: the gate sits at exactly one pitch
+    file mkdir [R centroid-cases]
+    set out [ok centroid -fingers [centroid_case [R centroid-cases under.tsv] 1.02] -groups M9/M10]
+    check {[regexp -line {^M9/M10\s.*= (0\.99) pitch.*PASS$} $out -> u]} "0.99 pitch should pass:\n$out"
+    set out [fails {not common-centroid: M9/M10} centroid -fingers [centroid_case [R centroid-cases over.tsv] 0.98] -groups M9/M10]
+    check {[regexp -line {^M9/M10\s.*= (1\.01) pitch.*FAIL$} $out -> o]} "1.01 pitch should fail:\n$out"
+    # and a row end without a dummy (the last gate tied to a signal) fails on its own
+    set out [fails {not common-centroid: M9/M10} centroid -fingers [centroid_case [R centroid-cases nodummy.tsv] 1.02 IBIAS] -groups M9/M10]
+    check {[string match "*right neighbour*not a dummy*" $out]} "a missing dummy should be named:\n$out"
+    return "offset $u pitch passes, $o pitch fails; a signal gate at a row end fails"
+}

@@ -1,24 +1,50 @@
 # AC impedance and noise: each figure against an independent calculation.
 #   z12_100k  against R12 from the I-V bench's DC slope (another bench, another analysis);
-#   bw_z12    against gm/(2 pi C) from the op points (hand analysis of the poles, below);
-#   noise     against 4kT gamma gm of the composites and the PMOS mirrors (hand analysis);
-# plus the sweeps over corners x temperatures, the -3 dB edge finder on synthetic curves with
-# known edges, the spec gates just past their limits, and bad input.
+#   bw_z12    against the hand model of the quad's differential half circuit from the op points
+#             the ac bench leaves (op.tsv): G from the composites and the followers, the port
+#             capacitance with its bootstrap factors, the PMOS mirror pole and the follower (FVF)
+#             loop, which rings near 350 MHz and sets the edge (below);
+#   noise     against 4kT gamma gm of every device, each weighted by how its drain current
+#             reaches id = (i1 - i2)/2 through the same half circuit;
+# plus the op probes of whatever cell the bench simulates, the sweeps over corners x
+# temperatures, the -3 dB edge finder on synthetic curves with known edges, the spec gates just
+# past their limits, and bad input.
 
 namespace eval actest {
     variable corners {tt ss ff sf fs}
     variable temps {-40 27 125}
-    # the hand checks: tolerance on bandwidth and noise current (catches a factor 2), and on the
-    # white-noise floor where 1/f is gone (10 MHz), where the hand model must hold tighter
+    # the hand checks: tolerance on bandwidth, resonance and noise current (catches a factor 2),
+    # and on the white-noise floor where 1/f is gone (10 MHz), where the hand model must hold tighter
     variable tol_hand 0.35
     variable tol_white 0.05
     variable tol_r12 0.01
+    # The -3 dB edge of |Z12| is ill-conditioned where the dip of |Z12| before the follower-loop
+    # resonance bottoms out near -3 dB: a tenth of a dB deeper or shallower moves the edge from
+    # below the resonance (~160 MHz) to above it (~500 MHz). At code 8 under the design I0 law
+    # sf 125 C sits there (bench dip -3.30 dB, edge 160 MHz; hand dip -3.05 dB, 173 MHz; with I0
+    # constant the bench's dip was -3.03 dB and the hand's -2.79 dB, edges 175 and 515 MHz), and
+    # ss 125 C lies past it (dip -1.3 dB, edge 480 MHz, both). Where either curve's dip lies within
+    # win_dip of -3 dB the edge is not compared; the dips are, within tol_dip (dB). Elsewhere the
+    # hand edge holds within 2 %.
+    variable win_dip 1.0
+    variable tol_dip 0.5
     variable kB 1.380649e-23
+    # the quad's mirror symmetry V1 <-> V2: each internal node with its image (the first of a pair
+    # is the half circuit's unknown, its image moves by minus as much in the differential mode);
+    # nodes of no pair (VDD, VSS, IBIAS, NBI) are their own images and stand still
+    variable pairs {SA SB FA FB GA GB NA NB X1 X3 X2 X4 X5 X6}
 }
 
 # --- comparisons used by the checks; each is itself tested just past its limits below
 proc actest::within {x ref tol} { return [expr {abs($x / double($ref) - 1.0) <= $tol}] }
 proc actest::samesign {a b} { return [expr {($a < 0) == ($b < 0) && $a != 0 && $b != 0}] }
+# the -3 dB edge can be compared when neither dip (dB, "" for none) lies within win_dip of -3 dB
+proc actest::edge_conditioned {dsim dhand} {
+    variable win_dip
+    foreach d [list $dsim $dhand] { if {$d ne "" && abs($d + 3.0) < $win_dip} { return 0 } }
+    return 1
+}
+proc actest::within_db {a b tol} { return [expr {$a ne "" && $b ne "" && abs($a - $b) <= $tol}] }
 
 proc actest::meas {tag} {
     set f [R meas $tag.tsv]
@@ -30,8 +56,8 @@ proc actest::meas {tag} {
 }
 
 # op points the ac bench leaves in a schematic run folder: op_<dev>_<quantity> -> value
-proc actest::op {tag} {
-    set f [R $tag op.tsv]
+proc actest::op {tag {root ""}} {
+    set f [expr {$root eq "" ? [R $tag op.tsv] : [file join $root $tag op.tsv]}]
     check {[file exists $f]} "no op points $f"
     set fh [open $f]; set x [read $fh]; close $fh
     set d {}
@@ -40,92 +66,348 @@ proc actest::op {tag} {
 }
 proc actest::q {op dev k} { return [expr {abs([dict get $op op_[string tolower $dev]_$k])}] }
 
-# A self-cascode composite (top t over bottom b, gates tied, drain held, source on a virtual
-# ground): the inner node X follows the gate by kx, the composite transconductance is
-#   gm_c = gm_b + gds_b kx,  kx = (gm_t - gm_b)/(gm_t + gmb_t + gds_t + gds_b).
+# op.tsv against the cell file simulated: every MOS device with every quantity, its polarity
+# from the kit model name (+1 nmos, -1 pmos), and nothing else. Returns the device count.
+proc actest::probes_match {op cellfile} {
+    set want {}
+    foreach d [dict get [dineg::netlist::read $cellfile negres_core] devices] {
+        set m [dict get $d model]
+        if {![regexp {^sg13_\w+_([np])mos$} $m -> pol]} continue
+        set dev [string tolower [dict get $d name]]
+        dict set want op_${dev}_pol [expr {$pol eq "n" ? 1 : -1}]
+        foreach k $dineg::bench::ac_quantities { dict set want op_${dev}_$k "" }
+    }
+    check {[lsort [dict keys $op]] eq [lsort [dict keys $want]]} \
+        "op.tsv probes [llength [dict keys $op]] keys, the cell [file tail $cellfile] has [llength [dict keys $want]]: extra {[lmap k [dict keys $op] {expr {[dict exists $want $k] ? [continue] : $k}}]} missing {[lmap k [dict keys $want] {expr {[dict exists $op $k] ? [continue] : $k}}]}"
+    dict for {k v} $want {
+        if {[string match *_pol $k]} { check {[dict get $op $k] == $v} "$k is [dict get $op $k], the model name says $v" }
+    }
+    return [llength [lsearch -all [dict keys $want] *_pol]]
+}
+
+# A self-cascode composite (top t over bottom b, gates tied, drain held): the inner node X follows
+# the gate by kx; gate and source transconductances
+#   gm_c = gm_b + gds_b kx,  kx = (gm_t - gm_b)/D,  D = gm_t + gmb_t + gds_t + gds_b,
+#   gs_c = (gm_b + gmb_b + gds_b)(1 - gds_b/D)   (the source moving, body effect included).
+# Returns {gm_c kx gs_c}.
 proc actest::composite {op t b} {
     set den [expr {[q $op $t gm] + [q $op $t gmb] + [q $op $t gds] + [q $op $b gds]}]
     set kx [expr {([q $op $t gm] - [q $op $b gm]) / $den}]
-    return [list [expr {[q $op $b gm] + [q $op $b gds] * $kx}] $kx]
+    set gs [expr {([q $op $b gm] + [q $op $b gmb] + [q $op $b gds]) * (1 - [q $op $b gds] / $den)}]
+    return [list [expr {[q $op $b gm] + [q $op $b gds] * $kx}] $kx $gs]
 }
 
-# Hand bandwidth of Z12 at one point from its op points.
-# Y12 = id/vd, v1 = +vd/2, v2 = -vd/2; the tails SA/SB are virtual grounds for vd. Pair A gives
-#   i1 = ID4 - ID10 = -gm_c vd/2 - gm_c vd/2 H(s),  H = 1/(1 + s/wm) the mirror M9->M10,
-# and i2 = -i1 by symmetry, so   Y12 = -gm_c/2 (1 + H) + s C,   Z12(0) = -1/gm_c.
-# C: a capacitance Cj from V1 to a node that moves by a_j v1 carries s Cj (1 - a_j) v1, and
-# id = i1 with v1 = vd/2, so C = 1/2 sum Cj (1 - a_j). The nodes around V1 and their a:
-#   ground, VDD, VSS and the tails SA/SB: 0;  V2: -1 (M2 gate-drain, M4 drain-gate);
-#   X1/X2 (inside C1/C2): +kx (bootstrap of the top's gate-source and bottom's gate-drain);
-#   NA: -gm_c/gm9 (M1 gate-drain, M10 drain-gate).
-# Per device: intrinsic cgs/cgd/cgb (PSP's op caps are intrinsic only) plus overlaps
-# cgsol/cgdol, plus drain junction cjd and intrinsic cdb for drains on V1 (M4, M10).
-# The mirror pole: wm = gm9 / C_NA, C_NA = cgg9 + overlaps + junctions at NA + M10's gate + M1's drain.
-# Which pole dominates: wm (about 120 MHz at tt 27) lies below the edge, but it only delays the
-# mirrored half of gm, so |Y12| dips slightly (|Z12| is held up, no peaking) and the edge is set
-# by the input pole gm_c/(2 pi C) (about 260 MHz): that is the figure held here within tol_hand;
-# the two-pole |Y12| = sqrt(2) gm_c crossing is computed too and reported beside it.
-proc actest::bw_hand {op} {
-    lassign [composite $op M1 M5] g1 kx1
-    lassign [composite $op M2 M6] g2 kx2
-    lassign [composite $op M4 M8] g4 kx4
-    # pair A's two halves carry the same gm at balance; averaged for the pair
-    set gc [expr {($g1 + $g4) / 2.0}]
-    set gm9 [q $op M9 gm]
-    set aNA [expr {-$g1 / $gm9}]
-    set gs  {{op dev} {expr {[q $op $dev cgs] + [q $op $dev cgsol]}} ::actest}
-    set gd  {{op dev} {expr {[q $op $dev cgd] + [q $op $dev cgdol]}} ::actest}
-    set c 0.0
-    # gates on V1: M1 (s X1, d NA), M5 (d X1, s SA), M2 (s X2, d V2), M6 (d X2, s SB)
-    set c [expr {$c + [apply $gs $op M1] * (1 - $kx1) + [apply $gd $op M1] * (1 - $aNA) + [q $op M1 cgb]}]
-    set c [expr {$c + [apply $gd $op M5] * (1 - $kx1) + [apply $gs $op M5] + [q $op M5 cgb]}]
-    set c [expr {$c + [apply $gs $op M2] * (1 - $kx2) + [apply $gd $op M2] * 2 + [q $op M2 cgb]}]
-    set c [expr {$c + [apply $gd $op M6] * (1 - $kx2) + [apply $gs $op M6] + [q $op M6 cgb]}]
-    # drains on V1: M4 (gate V2), M10 (gate NA)
-    set c [expr {$c + [apply $gd $op M4] * 2 + [q $op M4 cjd] + [q $op M4 cdb]}]
-    set c [expr {$c + [apply $gd $op M10] * (1 - $aNA) + [q $op M10 cjd] + [q $op M10 cdb]}]
-    set ceff [expr {$c / 2.0}]
-    set cna [expr {[q $op M9 cgg] + [q $op M9 cgsol] + [q $op M9 cgdol] + [q $op M9 cjd] + [q $op M9 cdb] \
-        + [apply $gs $op M10] + [q $op M10 cgb] + [apply $gd $op M10] + [apply $gd $op M1] + [q $op M1 cjd] + [q $op M1 cdb]}]
+# G = -Y12(0) by hand (v1 = +vd/2, v2 = -vd/2). The follower CF1 (gate V1, source SA) carries the
+# fixed current of M14 (the FVF sink takes the rest), so its gate-source voltage stands still but
+# for the body effect: SA moves by k0 v1, k0 = gm_c/gs_c of the follower; SB by k0 v2 = -k0 v1.
+# The cross composite C4 (gate V2, source SA, drain V1) then sees v2 at its gate and k0 v1 at its
+# source: i_C4 = gm_c v2 - gs_c k0 v1 = -(gm_c + gs_c k0) v1 ~ -2 gm_c v1, the full vd; C1 (gate
+# V1, source SB) gives +(gm_c + gs_c k0) v1 into the diode M9, mirrored into V1 with
+# m = gm10/(gm9 + gds9). i1 = i_C4 - m i_C1 and id = i1 = -G vd with
+#   G = 1/2 [(gm_c4 + gs_c4 k0) + m (gm_c1 + gs_c1 k0)]  ~  2 gm_c,   R12 = -1/G.
+proc actest::g_hand {op} {
+    lassign [composite $op M16 M17] gf - sf
+    set k0 [expr {$gf / $sf}]
+    lassign [composite $op M1 M5] g1 - s1
+    lassign [composite $op M4 M8] g4 - s4
+    set m [expr {[q $op M10 gm] / ([q $op M9 gm] + [q $op M9 gds])}]
+    return [dict create G [expr {0.5 * (($g4 + $s4 * $k0) + $m * ($g1 + $s1 * $k0))}] k0 $k0 m $m gmc $g1 gsc $s1]
+}
+
+# --- complex numbers as {re im}, and a linear solve
+proc actest::c+ {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc actest::c- {a b} { list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}] }
+proc actest::c* {a b} {
+    lassign $a ar ai; lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc actest::c/ {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+proc actest::cabs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
+# A x = b, A a list of rows of complex, b a list of complex: Gauss with partial pivoting
+proc actest::csolve {A b} {
+    set n [llength $b]
+    for {set i 0} {$i < $n} {incr i} { lset A $i [concat [lindex $A $i] [list [lindex $b $i]]] }
+    for {set k 0} {$k < $n} {incr k} {
+        set p $k; set pm [cabs [lindex $A $k $k]]
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {[cabs [lindex $A $i $k]] > $pm} { set p $i; set pm [cabs [lindex $A $i $k]] }
+        }
+        if {$pm == 0} { error "half circuit: the node equations are singular" }
+        if {$p != $k} { set t [lindex $A $k]; lset A $k [lindex $A $p]; lset A $p $t }
+        set rk [lindex $A $k]; set piv [lindex $rk $k]
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set ri [lindex $A $i]
+            set f [c/ [lindex $ri $k] $piv]
+            for {set j $k} {$j <= $n} {incr j} { lset ri $j [c- [lindex $ri $j] [c* $f [lindex $rk $j]]] }
+            lset A $i $ri
+        }
+    }
+    set x [lrepeat $n {0.0 0.0}]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set s [lindex $A $i $n]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} { set s [c- $s [c* [lindex $A $i $j] [lindex $x $j]]] }
+        lset x $i [c/ $s [lindex $A $i $i]]
+    }
+    return $x
+}
+
+# --- the hand model: the differential half circuit of the quad
+#
+# Small-signal currents INTO the terminals d g s of one device at terminal voltages vd vg vs (bulk
+# at AC ground, VSS or VDD), from its op point. Returns {cond charge}, each {d g s}: conduction
+# currents, and charges whose jw-multiples are the capacitive currents.
+#   conduction: gm (vg - vs) - gmb vs + gds (vd - vs) from drain to source (PMOS alike: magnitudes);
+#   charge: PSP's intrinsic gate row (cgg cgs cgd cgb) and drain row (cdd cdg cdb, cds = cdd - cdg
+#   - cdb by the sum rule: in saturation the drain takes its share of the channel charge when the
+#   gate moves, cdg ~ 4 fF against cgd ~ 0.02 fF in M1, which a reciprocal cgd would miss and which
+#   at the follower's drain FA moves the loop's resonance by 10 %); the bulk row taken reciprocal
+#   (cgb, cdb), the source the rest; plus overlaps cgsol cgdol and junctions cjs cjd.
+proc actest::dev_i {op dev vd vg vs} {
+    foreach k {gm gmb gds cgg cgs cgd cgb cdd cdg cdb cgsol cgdol cjs cjd} { set $k [q $op $dev $k] }
+    set cds [expr {$cdd - $cdg - $cdb}]
+    set id [expr {$gm * ($vg - $vs) - $gmb * $vs + $gds * ($vd - $vs)}]
+    set qg [expr {$cgg * $vg - $cgd * $vd - $cgs * $vs}]
+    set qd [expr {$cdd * $vd - $cdg * $vg - $cds * $vs}]
+    set qb [expr {-$cgb * $vg - $cdb * $vd}]
+    set qs [expr {-($qg + $qd + $qb)}]
+    set qg [expr {$qg + $cgsol * ($vg - $vs) + $cgdol * ($vg - $vd)}]
+    set qd [expr {$qd + $cgdol * ($vd - $vg) + $cjd * $vd}]
+    set qs [expr {$qs + $cgsol * ($vs - $vg) + $cjs * $vs}]
+    return [list [list $id 0.0 [expr {-$id}]] [list $qd $qg $qs]]
+}
+
+# The half circuit from the cell's netlist (connections and devices) and the op points.
+# Under the differential drive v1 = +u, v2 = -u every node moves opposite to its mirror image, so
+# the unknowns are one node of each pair (SA FA GA NA X1 X2 X5); the bias nodes are their own
+# images and stand still (IBIAS, NBI: what reaches them from one half is cancelled by the other).
+# Every device must have its mirror image, else the half circuit does not hold and this fails.
+# Noise elements: a self-cascode composite (top over bottom, same gate, the top's source the
+# bottom's drain and nothing else) is one long device; any other device is one on its own.
+proc actest::half {op cellfile} {
+    variable pairs
+    set cell [dineg::netlist::read $cellfile negres_core]
+    set devs {}
+    foreach d [dict get $cell devices] {
+        if {![regexp {^sg13_\w+_[np]mos$} [dict get $d model]]} {
+            error "half circuit: [dict get $d name] is a [dict get $d model], which the hand model has no small-signal stamp for"
+        }
+        lappend devs [list [dict get $d name] {*}[lrange [dict get $d nodes] 0 2] [dict get $d model] [dict get $d w] [dict get $d l]]
+    }
+    set present {}
+    foreach dv $devs { foreach n [lrange $dv 1 3] { dict set present $n 1 } }
+    set map [dict create V1 {1 drive} V2 {-1 drive}]
+    set img [dict create V1 V2 V2 V1]
+    set unk {}
+    foreach {a b} $pairs {
+        if {![dict exists $present $a] && ![dict exists $present $b]} continue
+        dict set map $a [list 1 $a]; dict set map $b [list -1 $a]; lappend unk $a
+        dict set img $a $b; dict set img $b $a
+    }
+    dict for {n -} $present { if {![dict exists $map $n]} { dict set map $n {0 ""}; dict set img $n $n } }
+    set dimg {}
+    foreach dv $devs {
+        lassign $dv n d g s m w l
+        set want [list [dict get $img $d] [dict get $img $g] [dict get $img $s] $m $w $l]
+        set im ""
+        foreach dv2 $devs { if {[lrange $dv2 1 end] eq $want} { set im [lindex $dv2 0]; break } }
+        if {$im eq ""} { error "half circuit: $n ($d $g $s) has no mirror image under V1<->V2 with the pairs {$pairs}" }
+        dict set dimg $n $im
+    }
+    set cnt {}
+    foreach dv $devs { foreach n [lrange $dv 1 3] { dict incr cnt $n } }
+    set used {}; set elems {}
+    foreach t $devs {
+        lassign $t tn td tg ts
+        foreach b $devs {
+            lassign $b bn bd bg bs
+            if {$bn ne $tn && $bd eq $ts && $bg eq $tg && [dict get $cnt $ts] == 2} {
+                lappend elems [list $tn/$bn $td $bs $tn $bn]; lappend used $tn $bn
+            }
+        }
+    }
+    foreach dv $devs {
+        if {[lindex $dv 0] ni $used} { lappend elems [list [lindex $dv 0] [lindex $dv 1] [lindex $dv 3] [lindex $dv 0] ""] }
+    }
+    return [linearise [dict create op $op devs $devs map $map unk $unk img $dimg elems $elems]]
+}
+
+# KCL at the unknowns (sum of the currents into the device terminals there) and the current i1
+# into the cell at V1, for node values x (dict), drive u and noise excitation exc (dict element ->
+# current from its drain to its source inside it). Returns {cond charge i1cond i1charge}.
+proc actest::kcl {h x u exc} {
+    set op [dict get $h op]
+    set V {}
+    dict for {n sv} [dict get $h map] {
+        lassign $sv sg var
+        dict set V $n [expr {$var eq "" ? 0.0 : $var eq "drive" ? $sg * $u : $sg * [dict get $x $var]}]
+    }
+    set rc {}; set rq {}
+    foreach k [concat [dict get $h unk] V1] { dict set rc $k 0.0; dict set rq $k 0.0 }
+    foreach dv [dict get $h devs] {
+        lassign $dv n d g s
+        lassign [dev_i $op $n [dict get $V $d] [dict get $V $g] [dict get $V $s]] ic iq
+        foreach node [list $d $g $s] c $ic qq $iq {
+            if {[dict exists $rc $node]} {
+                dict set rc $node [expr {[dict get $rc $node] + $c}]
+                dict set rq $node [expr {[dict get $rq $node] + $qq}]
+            }
+        }
+    }
+    foreach el [dict get $h elems] {
+        lassign $el e D S
+        if {![dict exists $exc $e]} continue
+        set i [dict get $exc $e]
+        if {[dict exists $rc $D]} { dict set rc $D [expr {[dict get $rc $D] + $i}] }
+        if {[dict exists $rc $S]} { dict set rc $S [expr {[dict get $rc $S] - $i}] }
+    }
+    set unk [dict get $h unk]
+    return [list [lmap k $unk {dict get $rc $k}] [lmap k $unk {dict get $rq $k}] [dict get $rc V1] [dict get $rq V1]]
+}
+
+# The node equations are linear: (G + jw C) x + (g0 + jw c0) u + n = 0 and
+# i1 = (pg + jw pc) x + (pg0 + jw pc0) u (+ the noise current at V1). G, C, ... by superposition.
+proc actest::linearise {h} {
+    set unk [dict get $h unk]
+    set zero {}; foreach k $unk { dict set zero $k 0.0 }
+    set cols {}
+    foreach k $unk { set x $zero; dict set x $k 1.0; lappend cols [kcl $h $x 0.0 {}] }
+    set G {}; set C {}
+    for {set i 0} {$i < [llength $unk]} {incr i} {
+        lappend G [lmap c $cols {lindex $c 0 $i}]
+        lappend C [lmap c $cols {lindex $c 1 $i}]
+    }
+    lassign [kcl $h $zero 1.0 {}] g0 c0 pg0 pc0
+    return [dict merge $h [dict create G $G C $C g0 $g0 c0 $c0 pg0 $pg0 pc0 $pc0 zero $zero \
+        pg [lmap c $cols {lindex $c 2}] pc [lmap c $cols {lindex $c 3}]]]
+}
+
+# Solve at f (Hz) for drive u and noise excitation exc: returns {x i1}, x a dict node -> complex.
+proc actest::hsolve {h f u {exc {}}} {
+    set w [expr {2 * acos(-1.0) * $f}]
+    set A {}
+    foreach gr [dict get $h G] cr [dict get $h C] { lappend A [lmap g $gr c $cr {list $g [expr {$w * $c}]}] }
+    set b [lmap g [dict get $h g0] c [dict get $h c0] {list [expr {-$g * $u}] [expr {-$w * $c * $u}]}]
+    set i1 [list [expr {[dict get $h pg0] * $u}] [expr {$w * [dict get $h pc0] * $u}]]
+    if {[dict size $exc]} {
+        lassign [kcl $h [dict get $h zero] 0.0 $exc] nc - ni
+        set b [lmap bb $b e $nc {c- $bb [list $e 0.0]}]
+        set i1 [c+ $i1 [list $ni 0.0]]
+    }
+    set x [csolve $A $b]
+    foreach xv $x g [dict get $h pg] c [dict get $h pc] { set i1 [c+ $i1 [c* [list $g [expr {$w * $c}]] $xv]] }
+    set xd {}
+    foreach k [dict get $h unk] xv $x { dict set xd $k $xv }
+    return [list $xd $i1]
+}
+
+# The first dip of a magnitude curve after fref that could hold its -3 dB edge, in dB against the
+# value at fref: the first local minimum (the lowest point before the curve rises again by more
+# than 0.1 dB) that lies below `below` dB; shallower dips (a wiggle, a dip to -1 dB before a
+# resonance) are stepped over. "" when there is none: the curve falls monotonically through -3 dB
+# (or never does), and its edge is a plain crossing.
+proc actest::dip_db {fs ms fref {below ""}} {
+    variable win_dip
+    if {$below eq ""} { set below [expr {-3.0 + $win_dip}] }
+    set ref [dineg::bench::ac_at $fs $ms $fref]
+    set lo ""
+    foreach f $fs m $ms {
+        if {$f <= $fref} continue
+        if {$lo eq "" || $m < $lo} { set lo $m; continue }
+        if {20 * log10($m / $lo) > 0.1} {
+            set d [expr {20 * log10($lo / $ref)}]
+            if {$d < $below} { return $d }
+            set lo $m
+        }
+    }
+    return ""
+}
+
+# Which side of the follower-loop resonance an edge lies on: "below" (the edge comes first) or
+# "above" (|Z12| peaks above its 100 kHz value before it falls 3 dB). e: an ac_edge result.
+proc actest::edge_side {e} {
+    return [expr {[dict get $e peak_db] > 0 && [dict get $e f3db] ne "" && [dict get $e f3db] > [dict get $e fpeak] ? "above" : "below"}]
+}
+
+# Hand |Z12| of one point on the frequencies fs (the bench's), its -3 dB edge and peaking by the
+# bench's own finder, and the pieces behind it:
+#   G        -Y12 at DC from the half circuit (g_hand gives it in closed form);
+#   cport    the port capacitance: the charge drawn at V1 per volt of vd with every node at its DC
+#            movement (the bootstrap factors: X1 moves with V1, SB against it by k0, NA by -2gm_c/gm9,
+#            FA by ~ -0.9, ..), f1 = G/(2 pi cport) the edge of -G + jw C alone;
+#   fm       the mirror pole gm9/(2 pi C_NA) (C_NA: M9, M10's gate and M1's drain at NA);
+#   kmax, fk the follower loop: |SA/V1| (k0 at DC) peaks at fk, the FVF loop's resonance (FA the
+#            loop's high-impedance node, GA the level shifter's output, SA the sink's drain).
+# The model is quasi-static (no NQS, no gate resistance): it holds to 2 % on the edge in the
+# schematic, and the only thing between it and the simulator is PSP's own small-signal stamp.
+proc actest::bw_hand {op cellfile fs} {
+    variable tol_hand
+    set h [half $op $cellfile]
     set pi [expr {acos(-1.0)}]
-    set wm [expr {$gm9 / $cna}]
-    set fin [expr {$gc / (2 * $pi * $ceff)}]
-    # two-pole model: first f where |Y12| reaches sqrt(2) gm_c, on a fine log grid (1000/decade)
-    set f2 ""
-    for {set i 0} {$i <= 5000} {incr i} {
-        set f [expr {1e6 * pow(10, $i / 1000.0)}]
-        set w [expr {2 * $pi * $f}]; set x [expr {$w / $wm}]
-        set yr [expr {-$gc / 2 * (1 + 1 / (1 + $x * $x))}]
-        set yi [expr {$gc / 2 * $x / (1 + $x * $x) + $w * $ceff}]
-        if {hypot($yr, $yi) >= sqrt(2.0) * $gc} { set f2 $f; break }
+    set ms {}; set ks {}
+    foreach f $fs {
+        lassign [hsolve $h $f 1.0] x i1
+        # id = i1 (i2 = -i1 in the differential mode), vd = 2u: |Z12| = 2/|i1|
+        lappend ms [expr {2.0 / [cabs $i1]}]
+        lappend ks [cabs [dict get $x SA]]
     }
-    return [dict create gc $gc ceff $ceff fin $fin cna $cna fm [expr {$wm / (2 * $pi)}] f2 $f2 kx $kx1]
+    set e [dineg::bench::ac_edge $fs $ms 1e5]
+    lassign [hsolve $h 0.0 1.0] x0 i10
+    set G [expr {-[lindex $i10 0] / 2}]
+    set q1 [dict get $h pc0]
+    foreach k [dict get $h unk] c [dict get $h pc] { set q1 [expr {$q1 + $c * [lindex [dict get $x0 $k] 0]}] }
+    set cport [expr {$q1 / 2}]
+    set ia [lsearch [dict get $h unk] NA]
+    set cna [lindex [dict get $h C] $ia $ia]
+    set fm [expr {[lindex [dict get $h G] $ia $ia] / (2 * $pi * $cna)}]
+    set kmax 0; set fk 0
+    foreach f $fs k $ks { if {$k > $kmax} { set kmax $k; set fk $f } }
+    return [dict merge $e [dict create ms $ms G $G cport $cport f1 [expr {$G / (2 * $pi * $cport)}] cna $cna fm $fm \
+        k0 [lindex [dict get $x0 SA] 0] kmax $kmax fk $fk dip [dip_db $fs $ms 1e5]]]
 }
 
-# Hand noise current at one point. Each device's drain noise current 4kT gamma gm, with
-#   gamma = 2/3 n FNT, n = 1 + gmb/gm (long-channel saturation), FNT the kit's thermal-noise
-#   factor read from the model card (lp_fnt: 1 for sg13_lv_nmos, 1.85 for sg13_lv_pmos);
-# a composite is one long device of gm_c (its top and bottom are one channel), so it gives
-# 4kT gamma_n gm_c with n of its top device. Mapping to id = (i1 - i2)/2:
-#   C4 (drain V1) and M10 (drain V1) enter i1 directly; C1's noise flows in the diode M9 and
-#   is copied by M10 into V1 (gain gm10/gm9 = 1); M9's own noise moves NA by i9/gm9 and M10
-#   copies it (gain 1); likewise C2, M12 directly and C3, M11 through the mirror into i2.
-#   Each enters id with weight 1/2, so in_d^2 = 1/4 sum of the eight spectra.
-#   The tails M14/M15 and the bias diode M13 split equally into both halves of a pair (ID1 and
-#   ID4 alike) and cancel in i1 = ID4 - ID10: weight 0.
-# 1/f noise is left out: the sim at 1 MHz sits about 15 % above this white figure (PMOS knee
-# about 0.37 MHz); at 10 MHz it must match within tol_white.
-proc actest::noise_hand {op temp} {
+# Hand noise current at one point, frequency f (the white floor: 10 MHz). Each element (device, or
+# composite as one long device) has the drain noise current 4kT gamma gm, gamma = 2/3 n FNT,
+# n = 1 + gmb/gm (long-channel saturation), FNT the kit's thermal-noise factor (lp_fnt: 1 for
+# sg13_lv_nmos, 1.85 for sg13_lv_pmos); a composite gives 4kT gamma gm_c with n and FNT of its top.
+# How it reaches id: split an element's noise and its image's into a differential part (+i/2 in
+# the element, -i/2 in its image) and a common part (+i/2 in both); the common part moves i1 and i2
+# alike and leaves id. The differential part is solved in the half circuit (V1, V2 held): |A| is
+# id per unit current in the element and minus in its image, so the pair gives
+#   in_d^2 += 2 (|A|/2)^2 S = |A|^2 S / 2.
+# What comes out (tt 27): the cross composites and the mirror M9..M12 |A| ~ 1 (the old weight
+# 1/2 each); the followers CF1/CF2 and their current sources M14/M15 |A| ~ 2 (weight ~1 each):
+# the FVF holds the follower's current, so a noise current in it moves SA by i/gs_c and both
+# composites at SA (C3, C4) convert that move back into i, one into V1, one mirrored out of V2;
+# the sinks M20/M21 and the level shifters M22..M25 |A| ~ 0.02..0.04: the FVF loop's gain holds SA
+# against them; M13, M26, M27 are their own images: weight 0.
+proc actest::noise_hand {op cellfile temp {f 1e7}} {
     variable kB
+    set h [half $op $cellfile]
+    set img [dict get $h img]
     set kt4 [expr {4 * $kB * ($temp + 273.15)}]
-    set s 0.0
-    foreach {t b p} {M1 M5 M9  M4 M8 M10  M2 M6 M11  M3 M7 M12} {
-        lassign [composite $op $t $b] gc
-        set gn [expr {2 / 3.0 * (1 + [q $op $t gmb] / [q $op $t gm]) * [q $op $t lp_fnt]}]
-        set gp [expr {2 / 3.0 * (1 + [q $op $p gmb] / [q $op $p gm]) * [q $op $p lp_fnt]}]
-        set s [expr {$s + $kt4 * $gn * $gc + $kt4 * $gp * [q $op $p gm]}]
+    set terms {}; set seen {}; set s 0.0
+    foreach el [dict get $h elems] {
+        lassign $el e D S t b
+        if {$e in $seen} continue
+        set im [join [lmap d [split $e /] {dict get $img $d}] /]
+        lappend seen $e $im
+        set gm [expr {$b ne "" ? [lindex [composite $op $t $b] 0] : [q $op $t gm]}]
+        set gam [expr {2 / 3.0 * (1 + [q $op $t gmb] / [q $op $t gm]) * [q $op $t lp_fnt]}]
+        set psd [expr {$kt4 * $gam * $gm}]
+        set a 0.0
+        if {$im ne $e} {
+            lassign [hsolve $h $f 0.0 [dict create $e 1.0 $im -1.0]] - i1
+            set a [cabs $i1]
+        }
+        set p [expr {0.5 * $a * $a * $psd}]
+        set s [expr {$s + $p}]
+        lappend terms [list $e $im $a $gam $psd $p]
     }
-    return [dict create in [expr {sqrt($s / 4.0)}] gn $gn gp $gp]
+    return [dict create in [expr {sqrt($s)}] terms $terms]
 }
 
 # in_d from a noise run folder at frequency f (noise.dat: f in_d vn |Z12|)
@@ -158,12 +440,21 @@ test ac_check_limits {
     check {[actest::within 1.349 1 0.35] && ![actest::within 1.351 1 0.35]} "within: +35 % edge"
     check {[actest::within 0.651 1 0.35] && ![actest::within 0.649 1 0.35]} "within: -35 % edge"
     check {![actest::within 2.0 1 0.35] && ![actest::within 0.5 1 0.35]} "within: a factor 2 passed"
+    check {[actest::within 1.0499 1 0.05] && ![actest::within 1.0501 1 0.05]} "within: +5 % edge"
     check {[actest::samesign -1 -2] && ![actest::samesign -1 2] && ![actest::samesign 1 -2]} "samesign"
+    # the ill-conditioned edge: a dip within 1 dB of -3 dB in either curve, on each side
+    check {![actest::edge_conditioned -3.99 ""] && [actest::edge_conditioned -4.01 ""]} "edge window: -4 dB side"
+    check {![actest::edge_conditioned "" -2.01] && [actest::edge_conditioned "" -1.99]} "edge window: -2 dB side"
+    check {[actest::edge_conditioned "" ""] && ![actest::edge_conditioned -20 -3.0]} "edge window: none, or one curve in it"
+    check {[actest::within_db -3.0 -3.49 0.5] && ![actest::within_db -3.0 -3.51 0.5] && ![actest::within_db "" -3.0 0.5]} "dip tolerance 0.5 dB"
+    # the half circuit's complex solver on a system with a known answer
+    set x [actest::csolve {{{0 0} {2 1}} {{1 -1} {3 0}}} [list [actest::c* {2 1} {1 2}] [actest::c+ [actest::c* {1 -1} {0.5 0}] [actest::c* {3 0} {1 2}]]]]
+    check {abs([lindex $x 0 0] - 0.5) < 1e-12 && abs([lindex $x 0 1]) < 1e-12 && abs([lindex $x 1 0] - 1) < 1e-12 && abs([lindex $x 1 1] - 2) < 1e-12} "csolve (with a pivot): $x"
     # the spec gates of the two rows, just past their limits
     dineg::spec::load [dineg::path spec spec.tsv]
     check {![dineg::spec::hold bw_z12 99.9] && [dineg::spec::hold bw_z12 100.1]} "bw_z12 gate: 99.9 must fail, 100.1 pass"
     check {![dineg::spec::hold noise 100.1] && [dineg::spec::hold noise 99.9]} "noise gate: 100.1 must fail, 99.9 pass"
-    return "1 %, 35 %, sign and the bw_z12 / noise gates hold at their edges"
+    return "1 %, 5 %, 35 %, sign, the edge window (1 dB about -3 dB) and dip tolerance (0.5 dB), the solver and the bw_z12 / noise gates hold at their edges"
 }
 
 test ac_edge_finder {
@@ -179,6 +470,7 @@ test ac_edge_finder {
     set f3 [dict get $e f3db]
     check {[actest::within $f3 $fp 0.01]} "single pole: edge [format %.4g $f3] Hz, expected $fp within 1 %"
     check {[dict get $e peak_db] < 1e-6} "single pole: peaking [dict get $e peak_db] dB reported"
+    check {[actest::dip_db $fs $ms 1e5] eq ""} "single pole: a dip [actest::dip_db $fs $ms 1e5] dB found"
     # second order, Q = 2: peak near f0, then the downward -3 dB crossing at
     # x = f^2/f0^2 = ((2 - 1/Q^2) + sqrt((2 - 1/Q^2)^2 + 4)) / 2
     set f0 50e6; set Q 2.0
@@ -191,10 +483,20 @@ test ac_edge_finder {
     set pkx [expr {20 * log10($Q / sqrt(1 - 1 / (4 * $Q * $Q)))}]
     # the grid misses the exact top by up to 0.2 dB at 20 per decade; never above it
     check {[dict get $e2 peak_db] > $pkx - 0.2 && [dict get $e2 peak_db] <= $pkx + 1e-9} "peaked: peaking [format %.3f [dict get $e2 peak_db]] dB, expected [format %.3f $pkx]"
-    # falls, recovers, falls again: the first downward crossing, not the last
+    # falls, recovers, falls again: the first downward crossing, not the last; the dip is -6.02 dB
     set ms3 [lmap f $fs {expr {$f < 1e7 ? 1e4 : $f < 1e8 ? 5e3 : $f < 1e9 ? 1e4 : 1e3}}]
     set e3 [dineg::bench::ac_edge $fs $ms3 1e5]
     check {[dict get $e3 f3db] > 8e6 && [dict get $e3 f3db] < 1e7} "the first crossing was not taken: [dict get $e3 f3db]"
+    check {abs([actest::dip_db $fs $ms3 1e5] + 6.0206) < 1e-3} "dip of the recovering curve: [actest::dip_db $fs $ms3 1e5] dB, expected -6.02"
+    # the follower-loop shape: a dip to -2.9 dB (no edge there), a resonance, then the fall: the
+    # edge lies past the resonance, and a dip 0.2 dB deeper pulls it below: why the edge is
+    # compared only away from -3 dB
+    foreach dd {-2.9 -3.1} {
+        set ms5 [lmap f $fs {expr {1e4 * ($f < 1e8 ? pow(10, $dd / 20 * log10($f / 1e5) / 3.0) : 3 * pow(10, $dd / 20) * ($f < 3e8 ? 1 : (3e8 / $f) ** 2))}}]
+        set e5 [dineg::bench::ac_edge $fs $ms5 1e5]
+        dict set f5 $dd [dict get $e5 f3db]
+    }
+    check {[dict get $f5 -2.9] > 3e8 && [dict get $f5 -3.1] < 1e8} "dip at -2.9 / -3.1 dB: edges [dict get $f5 -2.9] / [dict get $f5 -3.1] Hz"
     # never falls 3 dB (only 2.9 dB by the end): flagged, no number
     set ms4 [lmap f $fs {expr {1e4 * pow(10, -2.9 / 20 * log10($f / 1e4) / 6.0)}}]
     set e4 [dineg::bench::ac_edge $fs $ms4 1e5]
@@ -202,8 +504,8 @@ test ac_edge_finder {
     # the bench refuses to record it: a sweep that stops at 10 MHz never sees the edge
     fails {beyond the sweep} ac -temp 50 -fstop 1e7
     check {![file exists [R meas ac-sch-tt-50.tsv]]} "a bandwidth beyond the sweep left a record"
-    return [format "single pole %.4g Hz -> %.4g Hz; Q=2 edge %.4g Hz (exact %.4g), peak %.2f dB; flat curve flagged" \
-        $fp $f3 [dict get $e2 f3db] $f3x [dict get $e2 peak_db]]
+    return [format "single pole %.4g Hz -> %.4g Hz; Q=2 edge %.4g Hz (exact %.4g), peak %.2f dB; dip -2.9 / -3.1 dB -> edge %.3g / %.3g Hz; flat curve flagged" \
+        $fp $f3 [dict get $e2 f3db] $f3x [dict get $e2 peak_db] [dict get $f5 -2.9] [dict get $f5 -3.1]]
 }
 
 test ac_r12_against_dc_slope {
@@ -219,6 +521,27 @@ test ac_r12_against_dc_slope {
     check {[llength $fs] >= 6 * 20 + 1} "z12.dat has [llength $fs] points"
     check {abs(abs([lindex $ps 0]) - 180) < 1} "a negative resistor's phase at 10 kHz is [lindex $ps 0] deg, not +-180"
     return [format "Re Z12(100k) %.1f ohm, R12(DC slope) %.1f ohm (%+.3f %%)" $z $r12 [expr {100 * ($z / $r12 - 1)}]]
+}
+
+test ac_op_probes {
+    # the op points come from the devices of the cell actually simulated: the core (left by the
+    # test above) and every design-study candidate, each in a run root of its own so its figures
+    # never reach this run's spec check
+    set core [dineg::path cells negres_core negres_core.spice]
+    set n [actest::probes_match [actest::op ac-sch-tt-27] $core]
+    set rep [list "negres_core: $n devices"]
+    set before [actest::meas ac-sch-tt-27]
+    foreach f [lsort [glob -nocomplain [dineg::path cells negres_core explore *.spice]]] {
+        set c [file rootname [file tail $f]]
+        set root [R cand $c]
+        lassign [flow -env [dict create DINEG_RUNS $root] ac -cell $f] st out
+        if {$st} { error "ac -cell $f failed: $out" }
+        set n [actest::probes_match [actest::op ac-sch-tt-27 $root] $f]
+        lappend rep "$c: $n devices"
+    }
+    check {[actest::meas ac-sch-tt-27] eq $before} "a candidate's run changed this run's record ac-sch-tt-27"
+    actest::probes_match [actest::op ac-sch-tt-27] $core
+    return "op.tsv probes every MOS device of the cell simulated, polarity from the model: [join $rep {; }]"
 }
 
 test ac_sweep_sch_pex {
@@ -244,46 +567,104 @@ test ac_sweep_sch_pex {
         lappend rep [format "  %s worst bw %.1f MHz at %s %s C; max peaking %.3f dB at %s %s C" $v {*}$worst {*}$wpk]
         dict set ::actest::worst $v [lindex $worst 0]
     }
-    # the extracted view can only add capacitance: slower than the schematic at every point
+    # the extracted view has no op probes (other device names)
+    check {![llength [glob -nocomplain [R ac-pex-*-* op.tsv]]]} "an extracted run left op points"
+    # The extracted view adds capacitance: slower than the schematic. Compared where both edges
+    # are well conditioned (no dip within 1 dB of -3 dB before them) and on the same side of the
+    # follower-loop resonance: added capacitance also moves and damps the resonance, and where
+    # the dip before it lies near -3 dB a few fF move the edge across it (to ~300 MHz).
+    set skip {}; set ncmp 0
     foreach c $::actest::corners {
         foreach t $::actest::temps {
+            set e {}; set dips {}
+            foreach v {sch pex} {
+                lassign [dineg::bench::ac_read [R ac-$v-$c-$t z12.dat]] fs ms
+                dict set e $v [dineg::bench::ac_edge $fs $ms 1e5]
+                dict set dips $v [actest::dip_db $fs $ms 1e5]
+            }
+            if {![actest::edge_conditioned [dict get $dips sch] [dict get $dips pex]] || \
+                [actest::edge_side [dict get $e sch]] ne [actest::edge_side [dict get $e pex]]} {
+                set why [lmap v {sch pex} {format "%s %.0f MHz %s the resonance, dip %s" $v [expr {[dict get $e $v f3db] / 1e6}] \
+                    [actest::edge_side [dict get $e $v]] [expr {[dict get $dips $v] eq "" ? "none" : [format "%.2f dB" [dict get $dips $v]]}]}]
+                lappend skip "$c/$t ([join $why {, }])"
+                continue
+            }
+            incr ncmp
             set bs [dict get [actest::meas ac-sch-$c-$t] bw_z12]; set bp [dict get [actest::meas ac-pex-$c-$t] bw_z12]
             check {$bp < $bs} "$c $t: extracted bandwidth $bp MHz is not below the schematic's $bs MHz"
         }
     }
-    lappend rep [format "30 points in %.1f s" $dt]
+    check {$ncmp >= 10} "pex against sch compared at only $ncmp of 15 points: [join $skip {; }]"
+    lappend rep [format "pex below sch at %d points; not compared: %s; 30 points in %.1f s" $ncmp [expr {[llength $skip] ? [join $skip {; }] : "none"}] $dt]
     return [join $rep \n]
 }
 
 test ac_bandwidth_hand {
-    # every schematic point the sweep left (tt 27 and the extremes ss 125, ff -40 among them)
-    set rep {}; set worst 0
+    # every schematic point the sweep left (tt 27 and the extremes among them)
+    set core [dineg::path cells negres_core negres_core.spice]
+    set rep {}; set worst 0; set wat ""; set held {}; set worstg 0
     foreach c $::actest::corners {
         foreach t $::actest::temps {
-            set h [actest::bw_hand [actest::op ac-sch-$c-$t]]
-            set bw [expr {[dict get [actest::meas ac-sch-$c-$t] bw_z12] * 1e6}]
-            set fin [dict get $h fin]
-            check {[actest::within $fin $bw $::actest::tol_hand]} \
-                [format "%s %s: gm/(2 pi C) = %.1f MHz against the bench's %.1f MHz (limit 35 %%)" $c $t [expr {$fin / 1e6}] [expr {$bw / 1e6}]]
-            check {[dict get $h f2] ne "" && [actest::within [dict get $h f2] $bw $::actest::tol_hand]} "$c $t: two-pole hand model [dict get $h f2] Hz against $bw Hz"
-            set d [expr {100 * ($fin / $bw - 1)}]
-            if {abs($d) > abs($worst)} { set worst $d }
-            if {"$c/$t" in {tt/27 ss/125 ff/-40}} {
-                lappend rep [format "%s %s: bench %.1f MHz; gm_c %.1f uS / (2 pi x C %.1f fF) = %.1f MHz (%+.1f %%); mirror pole %.1f MHz (C_NA %.1f fF); two-pole %.1f MHz (%+.1f %%)" \
-                    $c $t [expr {$bw / 1e6}] [expr {[dict get $h gc] * 1e6}] [expr {[dict get $h ceff] * 1e15}] [expr {$fin / 1e6}] $d \
-                    [expr {[dict get $h fm] / 1e6}] [expr {[dict get $h cna] * 1e15}] [expr {[dict get $h f2] / 1e6}] [expr {100 * ([dict get $h f2] / $bw - 1)}]]
+            set op [actest::op ac-sch-$c-$t]
+            lassign [dineg::bench::ac_read [R ac-sch-$c-$t z12.dat]] fs ms
+            set sim [dineg::bench::ac_edge $fs $ms 1e5]
+            set m [actest::meas ac-sch-$c-$t]
+            set bw [expr {[dict get $m bw_z12] * 1e6}]
+            set h [actest::bw_hand $op $core $fs]
+            # DC: the half circuit's Z12 against the bench's, and G by hand (closed form)
+            set z0 [dict get $m z12_100k]
+            check {[actest::within [expr {-1.0 / [dict get $h G]}] $z0 $::actest::tol_r12]} \
+                [format "%s %s: half-circuit Z12(0) %.1f ohm against the bench's %.1f ohm (limit 1 %%)" $c $t [expr {-1.0 / [dict get $h G]}] $z0]
+            set g [actest::g_hand $op]
+            set dg [expr {100 * (-1.0 / [dict get $g G] / $z0 - 1)}]
+            check {[actest::within [expr {-1.0 / [dict get $g G]}] $z0 $::actest::tol_hand]} \
+                [format "%s %s: R12 = -1/G by hand %.1f ohm against the bench's %.1f ohm (limit 35 %%)" $c $t [expr {-1.0 / [dict get $g G]}] $z0]
+            if {abs($dg) > abs($worstg)} { set worstg $dg }
+            # the -3 dB edge where it is well conditioned; the dip where it is not
+            set dsim [actest::dip_db $fs $ms 1e5]; set dh [dict get $h dip]
+            if {[actest::edge_conditioned $dsim $dh]} {
+                set f3 [dict get $h f3db]
+                check {$f3 ne "" && [actest::within $f3 $bw $::actest::tol_hand]} \
+                    [format "%s %s: hand -3 dB edge %s MHz against the bench's %.1f MHz (limit 35 %%)" $c $t [expr {$f3 eq "" ? "none" : [format %.1f [expr {$f3 / 1e6}]]}] [expr {$bw / 1e6}]]
+                set d [expr {100 * ($f3 / $bw - 1)}]
+                if {abs($d) > abs($worst)} { set worst $d; set wat "$c/$t" }
+            } else {
+                # the dips again, each counted from -3 dB + window + tolerance, so a dip just
+                # shallower than the window's edge in one curve still meets its partner
+                set lb [expr {-3.0 + $::actest::win_dip + $::actest::tol_dip}]
+                set dsim [actest::dip_db $fs $ms 1e5 $lb]; set dh [actest::dip_db $fs [dict get $h ms] 1e5 $lb]
+                check {[actest::within_db $dsim $dh $::actest::tol_dip]} \
+                    "$c $t: the edge is ill-conditioned (dip near -3 dB) and the dips differ: bench $dsim dB, hand $dh dB (limit $::actest::tol_dip dB)"
+                set f3 [dict get $h f3db]
+                lappend held [format "%s/%s (dip bench %.2f dB, hand %.2f dB; edge bench %.0f MHz, hand %s MHz)" $c $t $dsim $dh [expr {$bw / 1e6}] \
+                    [expr {$f3 eq "" ? "none" : [format %.0f [expr {$f3 / 1e6}]]}]]
+            }
+            # the follower-loop resonance: where |Z12| peaks
+            if {[dict get $sim peak_db] > 1} {
+                check {[actest::within [dict get $h fpeak] [dict get $sim fpeak] $::actest::tol_hand]} \
+                    [format "%s %s: hand |Z12| peak at %.0f MHz against the bench's %.0f MHz (limit 35 %%)" $c $t [expr {[dict get $h fpeak] / 1e6}] [expr {[dict get $sim fpeak] / 1e6}]]
+            }
+            if {"$c/$t" in {tt/27 ss/125 ff/-40 sf/125}} {
+                lappend rep [format "%s %s: bench %.1f MHz, hand %.1f MHz (%+.1f %%); G %.2f uS (closed form 1/2 (gm_c + gs_c k0)(1 + m), gm_c %.1f uS, gs_c %.1f uS, k0 = gm_c/gs_c %.3f, m %.3f: R12 %+.1f %%); C_port %.1f fF, G/(2 pi C) %.0f MHz; mirror pole %.0f MHz (C_NA %.1f fF); follower loop |SA/V1| %.3f at DC, %.1f at %.0f MHz; |Z12| peak bench %.2f dB at %.0f MHz, hand %.2f dB at %.0f MHz" \
+                    $c $t [expr {$bw / 1e6}] [expr {[dict get $h f3db] / 1e6}] [expr {100 * ([dict get $h f3db] / $bw - 1)}] \
+                    [expr {[dict get $h G] * 1e6}] [expr {[dict get $g gmc] * 1e6}] [expr {[dict get $g gsc] * 1e6}] [dict get $g k0] [dict get $g m] $dg \
+                    [expr {[dict get $h cport] * 1e15}] [expr {[dict get $h f1] / 1e6}] [expr {[dict get $h fm] / 1e6}] [expr {[dict get $h cna] * 1e15}] \
+                    [dict get $h k0] [dict get $h kmax] [expr {[dict get $h fk] / 1e6}] \
+                    [dict get $sim peak_db] [expr {[dict get $sim fpeak] / 1e6}] [dict get $h peak_db] [expr {[dict get $h fpeak] / 1e6}]]
             }
         }
     }
-    lappend rep [format "worst gm/(2 pi C) deviation over 15 points: %+.1f %%" $worst]
+    lappend rep [format "worst hand edge deviation %+.1f %% at %s (well-conditioned points); worst closed-form R12 %+.1f %%" $worst $wat $worstg]
+    lappend rep "edge held by its dip (ill-conditioned): [expr {[llength $held] ? [join $held {; }] : {none}}]"
     return [join $rep \n]
 }
 
 test noise_sweep_and_hand {
+    set core [dineg::path cells negres_core negres_core.spice]
     set t0 [clock milliseconds]
     ok sweep -bench noise -views sch -corners $::actest::corners -temps $::actest::temps
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set rep {}; set worst ""; set wh 0; set ww 0
+    set rep {}; set worst ""; set wh 0; set ww 0; set wwat ""
     set line ""
     foreach c $::actest::corners {
         foreach t $::actest::temps {
@@ -293,23 +674,34 @@ test noise_sweep_and_hand {
             lassign [dineg::bench::ac_read [R ac-sch-$c-$t z12.dat]] fs ms
             set z1m [dineg::bench::ac_at $fs $ms 1e6]
             check {[actest::within $vn [expr {$in * $z1m * 1e9}] 0.01]} "$c $t: vn $vn nV/rtHz is not in_d x |Z12(1 MHz)| from the AC bench"
-            set h [actest::noise_hand [actest::op ac-sch-$c-$t] $t]
+            set h [actest::noise_hand [actest::op ac-sch-$c-$t] $core $t]
             set hin [dict get $h in]
             check {[actest::within $in $hin $::actest::tol_hand]} \
                 [format "%s %s: in_d %.3f pA/rtHz against 4kT gamma gm %.3f pA/rtHz (limit 35 %%)" $c $t [expr {$in * 1e12}] [expr {$hin * 1e12}]]
             set in10 [actest::in_at noise-sch-$c-$t 1e7]
             check {[actest::within $in10 $hin $::actest::tol_white]} \
                 [format "%s %s: white floor in_d(10 MHz) %.3f pA/rtHz against 4kT gamma gm %.3f (limit 5 %%)" $c $t [expr {$in10 * 1e12}] [expr {$hin * 1e12}]]
-            set d [expr {100 * ($in / $hin - 1)}]; set dw [expr {100 * ($in10 / $hin - 1)}]
+            set d [expr {100 * ($hin / $in - 1)}]; set dw [expr {100 * ($hin / $in10 - 1)}]
             if {abs($d) > abs($wh)} { set wh $d }
-            if {abs($dw) > abs($ww)} { set ww $dw }
+            if {abs($dw) > abs($ww)} { set ww $dw; set wwat $c/$t }
             append line [format " %s/%s %.2f nV %.3f pA;" $c $t $vn [expr {$in * 1e12}]]
             if {$worst eq "" || $vn > [lindex $worst 0]} { set worst [list $vn $c $t] }
+            if {"$c/$t" eq "tt/27"} {
+                set tot [expr {$hin * $hin}]
+                set parts {}
+                foreach tm [lsort -real -decreasing -index 5 [dict get $h terms]] {
+                    lassign $tm e im a gam psd p
+                    lappend parts [format "%s+%s |A| %.3f %.1f%%" $e $im $a [expr {100 * $p / $tot}]]
+                }
+                set tt27 [format "tt 27: in_d(10 MHz) bench %.3f, hand %.3f pA/rtHz (%+.1f %%); contributors (|A|: id per unit differential excitation of the pair, share of in_d^2): %s" \
+                    [expr {$in10 * 1e12}] [expr {$hin * 1e12}] $dw [join $parts {; }]]
+            }
         }
     }
     lappend rep "vn, in_d at 1 MHz:$line"
-    lappend rep [format "worst noise %.2f nV/rtHz at %s %s C (limit 100); hand (gamma_n = 2/3 n, gamma_p = 2/3 n x 1.85) vs in_d(1 MHz) worst %+.1f %%, vs in_d(10 MHz) worst %+.1f %%" \
-        {*}$worst $wh $ww]
+    lappend rep $tt27
+    lappend rep [format "worst noise %.2f nV/rtHz at %s %s C (limit 100); hand (gamma_n = 2/3 n, gamma_p = 2/3 n x 1.85) against in_d(1 MHz) worst %+.1f %%, against in_d(10 MHz) worst %+.1f %% at %s" \
+        {*}$worst $wh $ww $wwat]
     lappend rep [format "15 points in %.1f s" $dt]
     return [join $rep \n]
 }

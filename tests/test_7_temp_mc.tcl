@@ -14,7 +14,14 @@ proc t7_table {file} {
 proc t7_header {file} {
     set fh [open $file]; set x [read $fh]; close $fh
     regexp -line {^# T_C (.*)$} $x -> h
-    return [lmap c $h { string range $c 2 end }]
+    return $h
+}
+# The design alpha as the bench names it (a=<alpha>), and the column of a law name in drift.dat.
+proc t7_adesign {} { return a=[format %.6g [dineg::kit::design alpha]] }
+proc t7_col {laws name file} {
+    set i [lsearch -exact $laws $name]
+    if {$i < 0} { error "$file has no column '$name' ($laws)" }
+    return [expr {$i + 1}]
 }
 proc t7_meas {file id} {
     set fh [open $file]; set x [read $fh]; close $fh
@@ -39,12 +46,19 @@ test temp_mc_bad_input {
     fails {unknown corner 'zz'} temp -corner zz
     fails {code '16' is out of range} temp -code 16
     fails {reference temperature 30 C} temp -temp 30
-    check {![llength [glob -nocomplain [R meas mc-*] [R meas temp-*]]]} \
-        "a bad input left a record: [glob -nocomplain [R meas *]]"
-    # a seed whose crossing lies outside the sweep is named, and the run records nothing
-    fails {no zero crossing .* for seed\(s\) [0-9]} mc -n 10 -vdmax 0.003
+    # the alpha grid and the law: a bad grid, or a law that drives I0 to zero inside -40..125 C
+    fails {-amin 'x' is not a number} temp -amin x
+    fails {-astep 0.001 over -1..3 gives 4001 laws} temp -astep 0.001
+    fails {-amax -1 is below -amin 3} temp -amin 3 -amax -1
+    fails {I0 law 'mix:-2' gives a current of .* at 125 C: not positive} temp -amin -2
+    fails {I0 law 'bogus' is not understood} temp -law bogus
+    check {![llength [glob -nocomplain [R meas mc-*] [R meas temp-*] [R meas-laws temp-*]]]} \
+        "a bad input left a record: [glob -nocomplain [R meas *] [R meas-laws *]]"
+    # a seed whose crossing lies outside the sweep is named, and the run records nothing (the
+    # quad core's offsets, sigma about 2 mV, mostly fit inside +-3 mV: the sweep is 2.1 mV)
+    fails {no zero crossing .* for seed\(s\) [0-9]} mc -n 10 -vdmax 0.0021
     check {![llength [glob -nocomplain [R meas mc-*]]]} "a failed Monte Carlo left a record"
-    return "-n 0, -n abc, -corner zz, -code 16, -temp 30 and a seed without a crossing refused, no record"
+    return "-n 0, -n abc, -corner zz, -code 16, -temp 30, -amin x, -astep 0.001, -amin 3 -amax -1, -amin -2 (I0 < 0 at 125 C), -law bogus and a seed without a crossing refused, no record"
 }
 
 test temp_gates_and_drift_pick {
@@ -70,13 +84,16 @@ test temp_sweep_against_iv {
     set out [ok sweep -bench temp -views sch -corners $corners -temps 27]
     set ts [expr {([clock milliseconds] - $t0) / 1000.0}]
     regexp {sweep temp: [^\n]*} $out sweepline
-    # R12 from the I-V bench at the same corners, temperatures and I0 laws
+    set ad [t7_adesign]
+    # R12 from the I-V bench at the same corners and temperatures, at a constant I0 (pow:0) and
+    # under the design law (the default: its records are the spec's, under runs/meas)
     set ivr {}
-    foreach n {0 1.5} {
-        ok sweep -bench iv -views sch -corners $corners -temps {-40 27 125} -args [list -nexp $n]
+    foreach law {pow:0 ref} lname [list n=0 $ad] {
+        ok sweep -bench iv -views sch -corners $corners -temps {-40 27 125} -args [list -law $law]
         foreach c $corners { foreach t {-40 27 125} {
-            set f [dineg::bench::measfile iv [dict create view sch corner $c temp $t nexp $n]]
-            dict set ivr $n $c $t [t7_meas $f r12_c8]
+            set f [dineg::bench::measfile iv [dict create view sch corner $c temp $t law $law]]
+            check {[string match [expr {$law eq "ref" ? "*/meas/*" : "*/meas-laws/*"}] $f]} "iv under law $law is filed as $f"
+            dict set ivr $lname $c $t [t7_meas $f r12_c8]
         } }
     }
     set rep {}; set worstdev 0; set wdat ""
@@ -89,19 +106,18 @@ test temp_sweep_against_iv {
         check {[llength $temps] >= 8 && [lindex [lsort -real $temps] 0] == -40 && [lindex [lsort -real $temps] end] == 125} \
             "$c: drift.dat covers '$temps', not >= 8 points over -40..125"
         set ref [lsearch -exact $temps 27]
-        foreach n {0 1.5} {
-            set col [expr {[lsearch -exact $laws $n] + 1}]
-            check {$col > 0} "$c: drift.dat has no column for n=$n ($laws)"
+        foreach lname [list n=0 $ad] {
+            set col [t7_col $laws $lname $f]
             foreach t {-40 27 125} {
                 set rt [lindex $rows [lsearch -exact $temps $t] $col]
-                set ri [dict get $ivr $n $c $t]
+                set ri [dict get $ivr $lname $c $t]
                 set dev [expr {(double($rt) / $ri - 1) * 100}]
-                check {abs($dev) <= 0.5} "$c $t C n=$n: temp bench R12 $rt against iv bench $ri ([format %+.3f $dev] %)"
-                if {abs($dev) >= abs($worstdev)} { set worstdev $dev; set wdat "$c $t C n=$n" }
+                check {abs($dev) <= 0.5} "$c $t C $lname: temp bench R12 $rt against iv bench $ri ([format %+.3f $dev] %)"
+                if {abs($dev) >= abs($worstdev)} { set worstdev $dev; set wdat "$c $t C $lname" }
             }
         }
         # mobility falls with temperature: at a constant I0, |R12| grows at every step
-        set c0 [expr {[lsearch -exact $laws 0] + 1}]
+        set c0 [t7_col $laws n=0 $f]
         set prev 0
         foreach r $rows {
             set a [expr {abs([lindex $r $c0])}]
@@ -110,34 +126,107 @@ test temp_sweep_against_iv {
         }
         # the records against a drift computed here from drift.dat
         set m [R meas temp-sch-$c-27.tsv]
-        foreach n {0 1 1.5 2} {
-            set col [expr {[lsearch -exact $laws $n] + 1}]
+        foreach lname [list n=0 a=1 $ad] id {r12_drift_n0 r12_drift_a1 r12_drift} {
+            set col [t7_col $laws $lname $f]
             set rs [lmap r $rows { lindex $r $col }]
             set mine [t7_worst $rs [lindex $rs $ref]]
-            set rec [t7_meas $m r12_drift_n$n]
-            check {abs($mine - $rec) < 1e-3} "$c n=$n: recorded drift $rec, computed here $mine"
-            dict set spec $c $n $rec
+            set rec [t7_meas $m $id]
+            check {abs($mine - $rec) < 1e-3} "$c $lname: recorded $id $rec, computed here $mine"
+            dict set spec $c $lname $rec
         }
-        set rd [t7_meas $m r12_drift]
-        check {$rd == [t7_meas $m r12_drift_n[dineg::kit::design nexp_drift]]} "$c: r12_drift $rd is not the drift at n=[dineg::kit::design nexp_drift]"
         set fh [open $m]; set mx [read $fh]; close $fh
         check {[regexp -line "^r12_drift\t\\S+\tsch\t$c\t-40\\.\\.125\$" $mx]} "$c: r12_drift not recorded for sch $c over -40..125:\n$mx"
-        # best law: no worse than any named law, and the minimum (not the maximum) of the grid
-        set nb [t7_meas $m nbest]; set db [t7_meas $m r12_drift_best]
-        foreach n {0 1 1.5 2} {
-            check {abs($db) <= abs([dict get $spec $c $n]) + 1e-9} "$c: drift at nbest=$nb ($db) is worse than at n=$n ([dict get $spec $c $n])"
+        # best alpha: no worse than any named law, and the minimum (not the maximum) of the grid
+        set ab [t7_meas $m abest]; set db [t7_meas $m r12_drift_best]
+        foreach lname [list n=0 a=1 $ad] {
+            check {abs($db) <= abs([dict get $spec $c $lname]) + 1e-9} "$c: drift at abest=$ab ($db) is worse than at $lname ([dict get $spec $c $lname])"
         }
         set grid [t7_table [R temp-sch-$c-27 drift_grid.dat]]
         set absg [lmap g $grid { expr {abs([lindex $g 1])} }]
-        check {abs(abs($db) - [tcl::mathfunc::min {*}$absg]) < 1e-3} "$c: |drift| at nbest $db is not the grid's minimum [tcl::mathfunc::min {*}$absg]"
-        check {[llength $grid] >= 31 && [lindex $grid 0 0] == 0 && [lindex $grid end 0] >= 3} "$c: n grid is not 0..3 by 0.1 or finer"
-        lappend rep [format "%s: n0 %+.2f  n1 %+.2f  n1.5 %+.2f  n2 %+.2f  best n=%s %+.2f %%" $c \
-            [dict get $spec $c 0] [dict get $spec $c 1] [dict get $spec $c 1.5] [dict get $spec $c 2] $nb $db]
+        check {abs(abs($db) - [tcl::mathfunc::min {*}$absg]) < 1e-3} "$c: |drift| at abest $db is not the grid's minimum [tcl::mathfunc::min {*}$absg]"
+        check {[llength $grid] >= 41 && [lindex $grid 0 0] <= -1 && [lindex $grid end 0] >= 3} "$c: alpha grid is not -1..3 by 0.1 or finer"
+        # the design law: compensation beats the constant I0 and pure PTAT, and meets the design
+        # target of +-8 % (the row allows 10 %); a redrawn core must re-derive alpha (ilaw.md)
+        set dd [dict get $spec $c $ad]
+        check {abs($dd) < abs([dict get $spec $c n=0]) && abs($dd) < abs([dict get $spec $c a=1])} \
+            "$c: design-law drift $dd is no better than constant I0 ([dict get $spec $c n=0]) or pure PTAT ([dict get $spec $c a=1])"
+        check {abs($dd) <= 8.0} "$c: drift under the design law ($ad) is [format %+.2f $dd] %, outside the +-8 % design target: re-derive alpha (cells/negres_core/ilaw.md)"
+        lappend rep [format "%s: const I0 %+.2f  PTAT %+.2f  design %s %+.2f  best a=%s %+.2f %%" $c \
+            [dict get $spec $c n=0] [dict get $spec $c a=1] $ad $dd $ab $db]
     }
     set wc ""; set wv 0
-    dict for {c d} $spec { if {abs([dict get $d 1.5]) >= abs($wv)} { set wv [dict get $d 1.5]; set wc $c } }
-    lappend rep [format "worst r12_drift (n=1.5) %+.2f %% at %s; temp bench vs iv worst %+.3f %% (%s); %s" $wv $wc $worstdev $wdat $sweepline]
+    dict for {c d} $spec { if {abs([dict get $d $ad]) >= abs($wv)} { set wv [dict get $d $ad]; set wc $c } }
+    lappend rep [format "worst r12_drift (%s) %+.2f %% at %s; temp bench vs iv worst %+.3f %% (%s); %s" $ad $wv $wc $worstdev $wdat $sweepline]
     return [join $rep \n]
+}
+
+# The I0 law's closed forms (tcl/law.tcl) against the reference shapes simulated from the kit's
+# npn13G2 and rppd models (refshape bench). At tt, the corner whose sections the constants come
+# from, they must agree to 0.1 % over -40..125 C; a factor 2 in any constant (or a swapped sign)
+# moves them by more, which the test shows by planting each. At ss and ff (hbt/res wcs, bcs)
+# the spread of the shapes stays within 0.5 %.
+proc t7_shapes {corner} {
+    ok refshape -corner $corner
+    set rows [t7_table [R refshape-sch-$corner-27 shapes.dat]]
+    check {[llength $rows] == 166} "$corner: shapes.dat holds [llength $rows] temperatures, not 166"
+    return $rows
+}
+proc t7_shape_err {rows} {
+    set w 0.0
+    foreach r $rows {
+        lassign $r t p c
+        foreach e [list [expr {$p - [dineg::law::ptat $t]}] [expr {$c - [dineg::law::ctat $t]}]] {
+            if {abs($e) > abs($w)} { set w $e }
+        }
+    }
+    return $w
+}
+test law_closed_forms_against_kit {
+    set rows [t7_shapes tt]
+    # the simulated shapes by themselves: normalised at 27 C, PTAT rising, CTAT falling, and
+    # dVbe near nf kT/q ln 8 (nf = 1.018 in the kit's npn13G2 card)
+    set r27 [lindex $rows [lsearch -index 0 -exact $rows 27]]
+    check {abs([lindex $r27 1] - 1) < 1e-12 && abs([lindex $r27 2] - 1) < 1e-12} "shapes are not 1 at 27 C: $r27"
+    set pp 0; set pc 9
+    foreach r $rows {
+        check {[lindex $r 1] > $pp && [lindex $r 2] < $pc} "PTAT not rising or CTAT not falling at [lindex $r 0] C"
+        set pp [lindex $r 1]; set pc [lindex $r 2]
+    }
+    set dv0 [expr {1.018 * 1.380649e-23 * 300.15 / 1.602176634e-19 * log(8)}]
+    check {abs([lindex $r27 4] / $dv0 - 1) < 0.01} "dVbe(27 C) [lindex $r27 4] V, nf kT/q ln 8 = $dv0 V"
+    # the closed forms
+    set e [t7_shape_err $rows]
+    check {abs($e) <= 1e-3} "tt: closed forms PTAT/CTAT off the simulated shapes by [format %+.2e $e] (limit 1e-3)"
+    # each constant planted wrong: the same check must see it
+    set caught {}
+    foreach {v how} {rtc1 {* 2} rtc2 {* 2} vbe_s1 {* 2} vbe_s2 {* 2} dvbe_tc1 {* 2} rtc1 {* -1} vbe_s1 {* -1} dvbe_tc1 {* -1} vbe0 {* 2}} {
+        set keep [set dineg::law::$v]
+        set dineg::law::$v [expr "$keep $how"]
+        set ep [t7_shape_err $rows]
+        set dineg::law::$v $keep
+        check {abs($ep) > 1e-3} "$v [join $how {}] moves the closed forms by [format %.2e $ep] only: the check would miss it"
+        lappend caught "$v[join $how {}] [format %.1e $ep]"
+    }
+    # the other kit corners
+    set spread {}
+    foreach c {ss ff} {
+        set ec [t7_shape_err [t7_shapes $c]]
+        check {abs($ec) <= 5e-3} "$c: simulated shapes [format %+.2e $ec] off the tt closed forms (limit 5e-3)"
+        lappend spread "$c [format %+.1e $ec]"
+    }
+    # the I-V bench's I0 under the design law, at -40 and 125 C, against the law rebuilt here
+    # from the simulated shapes (not from law.tcl)
+    set a [dineg::kit::design alpha]
+    foreach t {-40 125} {
+        ok iv -temp $t -codes 8
+        set fh [open [R iv-sch-tt-$t iv.sp]]; set deck [read $fh]; close $fh
+        check {[regexp {alterparam i0=\{\$c\*(\S+)\}} $deck -> il]} "iv deck at $t C has no I0 line"
+        set r [lindex $rows [lsearch -index 0 -exact $rows $t]]
+        set want [expr {[dineg::kit::design ilsb] * ($a * [lindex $r 1] + (1 - $a) * [lindex $r 2])}]
+        check {abs($il / $want - 1) < 1e-3} "iv at $t C: I_LSB $il, the simulated shapes under alpha $a give $want"
+    }
+    return [format "tt: closed forms within %+.2e of the simulated shapes; planted faults seen: %s; corner spread %s; iv I_LSB at -40/125 C = simulated mix" \
+        $e [join $caught {, }] [join $spread {, }]]
 }
 
 # Pelgrom estimate of the zero-crossing sigma from the kit's mismatch parameters and an op point.

@@ -19,15 +19,24 @@
 * The followers are flipped voltage followers: a PMOS source (M14/M15) forces I0 into the
 * follower's drain FA/FB, and the sink M20/M21 (gate driven from FA/FB through the level shifter
 * M22/M23) takes whatever the composites at SA/SB return, so the follower current, and with it
-* VGS0, stays I0 at every vd. The level shifter lets FA sit one VGS above the sink's gate, which
-* keeps the follower saturated while the sink works in triode at SA/SB of 50..150 mV.
-* Bias: I0 is drawn OUT of IBIAS by the DAC (PMOS diode M13); M14, M15, M27 copy it.
+* VGS0, stays I0 at every vd. The level shifter (biased at I0/2: M27 is half of M13, M24/M25 copy
+* M26) lets FA sit one VGS above the sink's gate, which keeps the follower saturated while the
+* sink works in triode at SA/SB of 30..150 mV.
+* The FVF loop (FA -> GA -> SA -> FA) has three poles: MC1/MC2 (a MOS capacitor, 0.2 pF) in
+* series with RZ1/RZ2 (rhigh, 20 kohm) make FA the dominant pole with a zero that restores the
+* phase margin; MB1/MB2 (MOS capacitors, 0.1 pF, gate on the port, channel on SA/SB) carry V1/V2
+* onto SA/SB above the loop's bandwidth, so the quad keeps its conductance where the loop has
+* run out of gain (without them |Z12| peaks by 8 dB near 100 MHz).
+* Bias: I0 is drawn OUT of IBIAS by the DAC (PMOS diode M13); M14, M15 copy it, M27 half of it.
 *
 * Named parameters: a = (W/L)top / (W/L)bottom of each composite; wb, lsc = W and L of the bottom
 * device, so (W/L) in the R12 law is wb/lsc; wp, lpm = PMOS mirror loads; wbp, lbp = PMOS bias;
-* wf, lf = FVF sinks; wls, lls = level shifters; wnb, lnb = their NMOS bias.
+* wf, lf = FVF sinks; wls, lls = level shifters; wnb, lnb = their NMOS bias; wcc, lcc = loop
+* compensation capacitor; lrz = length of the 0.5 um wide rhigh zero resistor; wcb, lcb = the
+* port-to-source bootstrap capacitor.
 .subckt negres_core V1 V2 IBIAS VDD VSS
-+ a=2 wb=1.2u lsc=1u wp=4u lpm=1u wbp=20u lbp=1u wf=8u lf=0.5u wls=4u lls=0.5u wnb=4u lnb=1u
++ a=2 wb=1.2u lsc=1u wp=4u lpm=1u wbp=20u lbp=1u wf=24u lf=0.5u wls=1u lls=2u wnb=4u lnb=1u
++ wcc=4u lcc=4u lrz=6.66u wcb=3u lcb=2.5u
 * cross composites, gate V1, sources at SB
 XM1  NA  V1 X1 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
 XM5  X1  V1 SB VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
@@ -44,8 +53,8 @@ XM17 X5  V1 SA VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
 XM18 FB  V2 X6 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
 XM19 X6  V2 SB VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
 * FVF sinks and their level shifters
-XM20 SA  GA  VSS VSS sg13_lv_nmos w={wf}  l={lf}  ng=2
-XM21 SB  GB  VSS VSS sg13_lv_nmos w={wf}  l={lf}  ng=2
+XM20 SA  GA  VSS VSS sg13_lv_nmos w={wf}  l={lf}  ng=8
+XM21 SB  GB  VSS VSS sg13_lv_nmos w={wf}  l={lf}  ng=8
 XM22 VDD FA  GA  VSS sg13_lv_nmos w={wls} l={lls} ng=1
 XM23 VDD FB  GB  VSS sg13_lv_nmos w={wls} l={lls} ng=1
 XM24 GA  NBI VSS VSS sg13_lv_nmos w={wnb} l={lnb} ng=1
@@ -56,9 +65,16 @@ XM9  NA  NA VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
 XM10 V1  NA VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
 XM11 NB  NB VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
 XM12 V2  NB VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
-* bias: I0 out of IBIAS; I0 into each follower drain and into the level-shifter bias diode
+* bias: I0 out of IBIAS; I0 into each follower drain, I0/2 into the level-shifter bias diode
 XM13 IBIAS IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
 XM14 FA    IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
 XM15 FB    IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
-XM27 NBI   IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
+XM27 NBI   IBIAS VDD VDD sg13_lv_pmos w={wbp/2} l={lbp} ng=2
+* FVF loop compensation (series RC from FA/FB to VSS) and the port-to-source bootstrap
+XRZ1 FA  ZA  VSS rhigh w=0.5u l={lrz}
+XRZ2 FB  ZB  VSS rhigh w=0.5u l={lrz}
+XMC1 VSS ZA  VSS VSS sg13_lv_nmos w={wcc} l={lcc} ng=1
+XMC2 VSS ZB  VSS VSS sg13_lv_nmos w={wcc} l={lcc} ng=1
+XMB1 SA  V1  SA  VSS sg13_lv_nmos w={wcb} l={lcb} ng=1
+XMB2 SB  V2  SB  VSS sg13_lv_nmos w={wcb} l={lcb} ng=1
 .ends negres_core

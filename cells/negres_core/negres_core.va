@@ -1,60 +1,104 @@
 // negres_core_va: behavioural view of negres_core (Ercan's self-cascode floating negative
-// resistor, IHP SG13G2), for the agreement bench (tcl/bench_agree.tcl) and hand-over.
-// Compiled by OpenVAF into the run folder at run time (tcl/va.tcl); the parameter card is
-// written from va_params.tsv (step vaparams, fitted from the transistor op points).
+// resistor as a threshold-cancelling quad, IHP SG13G2), for the agreement bench
+// (tcl/bench_agree.tcl) and hand-over. Compiled by OpenVAF into the run folder at run time
+// (tcl/va.tcl); the parameter card is written from va_params.tsv (step vaparams, fitted from the
+// transistor op points of benches/op.spice). tcl/va.tcl holds the same laws in Tcl for the fit.
 //
 // Pins as the cell: V1 V2 IBIAS VDD VSS.
-//  - V1-V2: a floating element, i1 = -i2, with Ercan's eq. (4) and this circuit's factor 2
-//    (tail 2*I0e per pair):  i1 = -vd sqrt(K/2) sqrt(4 I0e - K vd^2/2)  for |vd| <= sqrt(4 I0e/K),
-//    -/+2 I0e beyond (the pair fully switched; value and slope are continuous there).
-//  - IBIAS: the bias diode seen as a resistor rbias to VSS, so the bench's I0 source drives this
-//    view as it drives the transistors; I0 = V(IBIAS,VSS)/rbias. rbias puts V(IBIAS) at code 8 on
-//    the real diode's VGS. With code >= 0 (instance parameter) the model sets
-//    I0 = code*ilsb*(T/300.15)^nexp itself and the pin only sinks what it is given.
-//  - I0e, the current each composite carries at balance: the tails copy 2*I0 with a gain above 1
-//    at the low codes and compress as they go into triode at the top codes (0.6 V common mode
-//    leaves them 0.6 V - VGS):  I0e = ileak + g0*I0*(I0/iref)^-p / (1+(I0/ic)^m)^(1/m).
-//    ileak: what the tails pass at I0 = 0 (subthreshold at VGS = 0, large when hot).
-//  - K: the composite is not in strong inversion at the low codes. EKV interpolation
-//    gm = 2 I0e / (n UT (1 + sqrt(1 + 4 I0e/Is))), Is = 2 n^2 UT^2 k, and K = gm^2/(2 I0e), so
-//    the small-signal R12 = -1/gm and the large-signal law share one K at each I0e.
-//  - Half of each port current comes through a PMOS mirror (M9/M10, M11/M12): its pole
-//    gm9/cmir is kept with gm9 = pmir*sqrt(I0e). Port capacitance cport from V1 and V2 to VSS.
-//  - Supply VDD->VSS: 4*I0e (the four PMOS; the bench's I0 comes from its own source).
-//  - No common-mode path: the cell has none (the circuit around it holds V1, V2), and none was
-//    needed for convergence in the benches.
-// Temperature: every fitted parameter is given at three temperatures (t_lo, t_mid, t_hi, C) and
-// interpolated piecewise-linearly in $temperature, held constant outside [t_lo, t_hi].
+//  - IBIAS: I0 is drawn OUT of the pin (the DAC sinks it), as in the cell, whose PMOS bias diode
+//    M13 hangs from VDD. Here the diode is a resistor rbias from VDD to IBIAS and
+//    I0 = V(VDD,IBIAS)/rbias (rbias puts V(IBIAS) at code 8 on the real diode's). With the
+//    instance parameter code >= 0 the model sets I0 = code*ilsb*(T/300.15)^nexp itself and the
+//    pin only passes what it is given.
+//  - The quad. Composites C1,C2 (gate V1, source SB) carry I1 = I2, C3,C4 (gate V2, source SA)
+//    I3 = I4; port currents into the cell i1 = I4 - I1 (I1 reaches V1 through the PMOS mirror
+//    M9/M10), i2 = I2 - I3 = -i1. Each composite is an EKV device
+//      f(x) = Is L^2 / (1 + theta 2 n UT L),  L = ln(1 + exp(x/(2 n UT))),  Is = 2 n^2 UT^2 k
+//    (k, n: the composites' own square-law constant and slope factor from their op gm and ID;
+//    theta: high-overdrive compression, fitted to the large-signal points).
+//  - Two fitted current laws of I0 (temperature-interpolated, see below):
+//      Ie: the effective current. The small-signal conductance at the origin is exactly
+//          G12 = 2 gm_EKV(Ie), gm_EKV(I) = f'(f^-1(I)) = Is L (1 - exp(-L)) / (n UT), L = sqrt(I/Is)
+//          (theta = 0: sqrt(2 k I) in strong inversion, I/(n UT) in weak); Ie is fitted to
+//          the simulated R12 at every code, so it carries the weak/moderate inversion of the low
+//          codes, the follower windows that close at the low codes hot, and the collapse of the
+//          top codes hot (sink out of gate drive, tracking lost):
+//          J  = g0 I0 (I0/iref)^-p / (1 + (iw/I0)^q) / (1 + (I0/icc)^mcc)
+//          Ie = sqrt(ileak^2 + J^2) (1 - S) + ip S,  S = 1 / (1 + (ic/I0)^m)
+//      Ic: the composites' real balance current (leakage at code 0, the sink's capacity icap):
+//          Ic = smin(sqrt(ilc^2 + (gc I0)^2), icap), smin(a,b) = a b / (a^mc + b^mc)^(1/mc)
+//  - Large signal: the composites sit at x0 = f^-1(Ic). Their gates swing by +-vd/2; their
+//    sources SA, SB follow the other input with the tracking tau = 2 lambda - 1,
+//    lambda = gm_EKV(Ie) / f'(x0) (1: followers hold the sources; 0.5: sources fixed, gates
+//    only), and a falling source stops at the floor sfl: headroom h = S0 - sfl,
+//    S0 = Vcm - vt - x0 (softly kept positive), source excursion h F(vd/(2h)), F a smooth
+//    min(u, 1) with F(0) = 0, F'(0) = 1. A side whose follower window is closed at balance
+//    (low codes hot: tau < 1) opens it as its sink takes more current, and a sink out of gate
+//    drive (top codes hot: Ic held by icap, collapse degree z = 1 - Ic/Ic(no cap)) regains
+//    control as its side takes less: that side's tracking goes from tau towards 1 as
+//    exp(-(gam (1-z) r+ + gamd z r-)), r = 2 (f(x0 +- vd) - f(x0))/Ic, r+- its positive and
+//    negative parts softened by ku.
+//    So  I1 = f(x0 + vd/2 + tauB h F(vd/(2h))),  I4 = f(x0 - vd/2 + tauA h F(-vd/(2h)))
+//    and the slope at the origin is exactly -2 gm_EKV(Ie) whatever theta, sfl, gam, gamd and vt are.
+//  - ac: the mirrored halves (I1 into V1, I3 = I4 into V2) go through the mirror pole
+//    gm9/cmir with gm9 = pmir sqrt(Ic); port capacitance cport from V1 and V2 to VSS.
+//  - Supply VDD->VSS: I0 (M27) + 6 Ic (followers and the four mirror PMOS); the bias diode's I0
+//    flows VDD->IBIAS through rbias.
+//  - No common-mode path at DC: the cell has none (the circuit around it holds V1, V2).
+// Temperature: the laws are evaluated with the parameters of t_lo, t_mid and t_hi (C) and their
+// results (Ie, Ic) and the device constants (k, n, vt, sfl, theta, caps) interpolated
+// piecewise-linearly in $temperature, held constant outside [t_lo, t_hi].
 `include "constants.vams"
 `include "disciplines.vams"
 
 module negres_core_va(V1, V2, IBIAS, VDD, VSS);
     inout V1, V2, IBIAS, VDD, VSS;
     electrical V1, V2, IBIAS, VDD, VSS;
-    electrical NM;
+    electrical NA, NB;
 
     (*type="instance"*) parameter real code = -1 from [-1:15];
-    parameter real ilsb = 1.5e-6 from (0:inf);
+    parameter real ilsb = 0.6e-6 from (0:inf);
     parameter real nexp = 0 from [-4:4];
-    parameter real iref = 1.5e-6 from (0:inf);
-    // scale of the internal mirror node (V per A): keeps its voltage well above vntol
+    // current scale of the laws (A), fixed: not the LSB
+    parameter real iref = 1e-6 from (0:inf);
+    // scale of the internal mirror nodes (V per A): keeps their voltage well above vntol
     parameter real rmir = 1e4 from (0:inf);
+    // sharpness of the source floor (F) and softness of the headroom (V)
+    parameter real kfl = 8 from (0:inf);
+    parameter real hsoft = 5e-3 from (0:inf);
+    // softness of the window opening
+    parameter real ku = 4 from (0:inf);
     parameter real t_lo = -40, t_mid = 27, t_hi = 125;
 
-    parameter real rbias_lo = 30e3 from (0:inf), rbias_mid = 30e3 from (0:inf), rbias_hi = 30e3 from (0:inf);
+    parameter real rbias_lo = 80e3 from (0:inf), rbias_mid = 80e3 from (0:inf), rbias_hi = 80e3 from (0:inf);
     parameter real ileak_lo = 0 from [0:inf), ileak_mid = 0 from [0:inf), ileak_hi = 0 from [0:inf);
     parameter real g0_lo = 1 from (0:inf), g0_mid = 1 from (0:inf), g0_hi = 1 from (0:inf);
     parameter real p_lo = 0, p_mid = 0, p_hi = 0;
+    parameter real iw_lo = 1e-9 from (0:inf), iw_mid = 1e-9 from (0:inf), iw_hi = 1e-9 from (0:inf);
+    parameter real q_lo = 1 from (0:inf), q_mid = 1 from (0:inf), q_hi = 1 from (0:inf);
+    parameter real icc_lo = 1 from (0:inf), icc_mid = 1 from (0:inf), icc_hi = 1 from (0:inf);
+    parameter real mcc_lo = 1 from (0:inf), mcc_mid = 1 from (0:inf), mcc_hi = 1 from (0:inf);
     parameter real ic_lo = 1 from (0:inf), ic_mid = 1 from (0:inf), ic_hi = 1 from (0:inf);
     parameter real m_lo = 1 from (0:inf), m_mid = 1 from (0:inf), m_hi = 1 from (0:inf);
-    parameter real k_lo = 400e-6 from (0:inf), k_mid = 400e-6 from (0:inf), k_hi = 400e-6 from (0:inf);
-    parameter real n_lo = 1.1 from (0:inf), n_mid = 1.1 from (0:inf), n_hi = 1.1 from (0:inf);
+    parameter real ip_lo = 0 from [0:inf), ip_mid = 0 from [0:inf), ip_hi = 0 from [0:inf);
+    parameter real ilc_lo = 0 from [0:inf), ilc_mid = 0 from [0:inf), ilc_hi = 0 from [0:inf);
+    parameter real gc_lo = 1 from (0:inf), gc_mid = 1 from (0:inf), gc_hi = 1 from (0:inf);
+    parameter real icap_lo = 1 from (0:inf), icap_mid = 1 from (0:inf), icap_hi = 1 from (0:inf);
+    parameter real mc_lo = 4 from (0:inf), mc_mid = 4 from (0:inf), mc_hi = 4 from (0:inf);
+    parameter real k_lo = 300e-6 from (0:inf), k_mid = 300e-6 from (0:inf), k_hi = 300e-6 from (0:inf);
+    parameter real n_lo = 1.2 from (0:inf), n_mid = 1.2 from (0:inf), n_hi = 1.2 from (0:inf);
+    parameter real vt_lo = 0.3, vt_mid = 0.3, vt_hi = 0.3;
+    parameter real sfl_lo = 0.02, sfl_mid = 0.02, sfl_hi = 0.02;
+    parameter real theta_lo = 0 from [0:inf), theta_mid = 0 from [0:inf), theta_hi = 0 from [0:inf);
+    parameter real gam_lo = 0 from [0:inf), gam_mid = 0 from [0:inf), gam_hi = 0 from [0:inf);
+    parameter real gamd_lo = 0 from [0:inf), gamd_mid = 0 from [0:inf), gamd_hi = 0 from [0:inf);
     parameter real cport_lo = 0 from [0:inf), cport_mid = 0 from [0:inf), cport_hi = 0 from [0:inf);
     parameter real cmir_lo = 0 from [0:inf), cmir_mid = 0 from [0:inf), cmir_hi = 0 from [0:inf);
     parameter real pmir_lo = 0.03 from (0:inf), pmir_mid = 0.03 from (0:inf), pmir_hi = 0.03 from (0:inf);
 
-    real tc, w, ut, rbias, ileak, g0, p, ic, m, k, n, cport, cmir, pmir;
-    real i0, i0c, i0e, is, gm, keff, vd, vsw, id, tau;
+    real tc, ut, nut, rbias, k, n, vt, sfl, theta, gam, gamd, cport, cmir, pmir, is, aa, z;
+    real i0, ie, ic, x0, gme, gmc, lam, tau, s0, h, vd, vcm, d1, d4, i1a, i4a, ibal, taum;
+    real u0, ra, rb, taua, taub;
 
     analog function real interp3;
         input x, xa, xb, xc, ya, yb, yc;
@@ -67,51 +111,165 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
         end
     endfunction
 
+    // ln(1 + exp(u)) without overflow
+    analog function real softplus;
+        input u;
+        real u;
+        begin
+            if (u > 35) softplus = u;
+            else if (u < -35) softplus = exp(u);
+            else softplus = ln(1 + exp(u));
+        end
+    endfunction
+
+    // the effective-current law (Ie), one temperature's parameters
+    analog function real lawie;
+        input i, iref, ileak, g0, p, iw, q, icc, mcc, ic, m, ip;
+        real i, iref, ileak, g0, p, iw, q, icc, mcc, ic, m, ip, ii, jj, ss;
+        begin
+            ii = max(i, 1e-18);
+            // (iw/ii)^q and (ic/ii)^m with the exponent held below overflow, as tcl/va.tcl
+            jj = g0 * ii * exp(min(-p * ln(ii / iref), 700)) / (1 + exp(min(q * ln(iw / ii), 700)))
+                / (1 + exp(min(mcc * ln(ii / icc), 700)));
+            ss = 1 / (1 + exp(min(m * ln(ic / ii), 700)));
+            lawie = sqrt(ileak * ileak + jj * jj) * (1 - ss) + ip * ss;
+        end
+    endfunction
+
+    // the composites' balance-current law (Ic), one temperature's parameters
+    analog function real lawic;
+        input i, ilc, gc, icap, mc;
+        real i, ilc, gc, icap, mc, ii, aa;
+        begin
+            ii = max(i, 0);
+            aa = sqrt(ilc * ilc + gc * gc * ii * ii);
+            lawic = aa * icap / pow(pow(aa, mc) + pow(icap, mc), 1 / mc);
+        end
+    endfunction
+
+    // EKV composite current at overdrive x (Is, n UT, theta)
+    analog function real fekv;
+        input x, is, nut, theta;
+        real x, is, nut, theta, l;
+        begin
+            l = softplus(x / (2 * nut));
+            fekv = is * l * l / (1 + theta * 2 * nut * l);
+        end
+    endfunction
+
+    // its slope df/dx
+    analog function real gekv;
+        input x, is, nut, theta;
+        real x, is, nut, theta, l, a, sg;
+        begin
+            l = softplus(x / (2 * nut));
+            a = theta * 2 * nut;
+            sg = 1 / (1 + exp(-x / (2 * nut)));
+            gekv = is * l * (2 + a * l) / ((1 + a * l) * (1 + a * l)) * sg / (2 * nut);
+        end
+    endfunction
+
+    // overdrive of an EKV device (theta = 0) carrying i
+    analog function real xekv;
+        input i, is, nut;
+        real i, is, nut, s;
+        begin
+            s = sqrt(max(i, 1e-21) / is);
+            if (s < 1e-4) xekv = 2 * nut * (ln(s) + s / 2);
+            else if (s > 35) xekv = 2 * nut * s;
+            else xekv = 2 * nut * ln(exp(s) - 1);
+        end
+    endfunction
+
+    // smooth min(u, 1) with F(0) = 0 and F'(0) = 1
+    analog function real ffl;
+        input u, kk;
+        real u, kk;
+        begin
+            ffl = (u - softplus(kk * (u - 1)) / kk + softplus(-kk) / kk) / (1 - 1 / (1 + exp(kk)));
+        end
+    endfunction
+
     analog begin
         tc = $temperature - `P_CELSIUS0;
         ut = $vt;
         rbias = interp3(tc, t_lo, t_mid, t_hi, rbias_lo, rbias_mid, rbias_hi);
-        ileak = interp3(tc, t_lo, t_mid, t_hi, ileak_lo, ileak_mid, ileak_hi);
-        g0 = interp3(tc, t_lo, t_mid, t_hi, g0_lo, g0_mid, g0_hi);
-        p = interp3(tc, t_lo, t_mid, t_hi, p_lo, p_mid, p_hi);
-        ic = interp3(tc, t_lo, t_mid, t_hi, ic_lo, ic_mid, ic_hi);
-        m = interp3(tc, t_lo, t_mid, t_hi, m_lo, m_mid, m_hi);
         k = interp3(tc, t_lo, t_mid, t_hi, k_lo, k_mid, k_hi);
         n = interp3(tc, t_lo, t_mid, t_hi, n_lo, n_mid, n_hi);
+        vt = interp3(tc, t_lo, t_mid, t_hi, vt_lo, vt_mid, vt_hi);
+        sfl = interp3(tc, t_lo, t_mid, t_hi, sfl_lo, sfl_mid, sfl_hi);
+        theta = interp3(tc, t_lo, t_mid, t_hi, theta_lo, theta_mid, theta_hi);
+        gam = interp3(tc, t_lo, t_mid, t_hi, gam_lo, gam_mid, gam_hi);
+        gamd = interp3(tc, t_lo, t_mid, t_hi, gamd_lo, gamd_mid, gamd_hi);
         cport = interp3(tc, t_lo, t_mid, t_hi, cport_lo, cport_mid, cport_hi);
         cmir = interp3(tc, t_lo, t_mid, t_hi, cmir_lo, cmir_mid, cmir_hi);
         pmir = interp3(tc, t_lo, t_mid, t_hi, pmir_lo, pmir_mid, pmir_hi);
 
-        // the bias diode as a resistor: always present, so the pin is loaded in both modes
-        I(IBIAS, VSS) <+ V(IBIAS, VSS) / rbias;
+        // the bias diode as a resistor from VDD: I0 drawn out of IBIAS flows through it
+        I(VDD, IBIAS) <+ V(VDD, IBIAS) / rbias;
         if (code >= 0)
             i0 = floor(code + 0.5) * ilsb * pow($temperature / 300.15, nexp);
         else
-            i0 = V(IBIAS, VSS) / rbias;
+            i0 = max(V(VDD, IBIAS) / rbias, 0);
 
-        // the tails: gain and triode compression; at I0 <= 0 only the leakage is left
-        i0c = max(i0, 1e-18);
-        i0e = ileak + g0 * i0c * pow(i0c / iref, -p) / pow(1 + pow(i0c / ic, m), 1 / m);
-        i0e = max(i0e, 1e-18);
+        ie = interp3(tc, t_lo, t_mid, t_hi,
+            lawie(i0, iref, ileak_lo, g0_lo, p_lo, iw_lo, q_lo, icc_lo, mcc_lo, ic_lo, m_lo, ip_lo),
+            lawie(i0, iref, ileak_mid, g0_mid, p_mid, iw_mid, q_mid, icc_mid, mcc_mid, ic_mid, m_mid, ip_mid),
+            lawie(i0, iref, ileak_hi, g0_hi, p_hi, iw_hi, q_hi, icc_hi, mcc_hi, ic_hi, m_hi, ip_hi));
+        ic = interp3(tc, t_lo, t_mid, t_hi,
+            lawic(i0, ilc_lo, gc_lo, icap_lo, mc_lo),
+            lawic(i0, ilc_mid, gc_mid, icap_mid, mc_mid),
+            lawic(i0, ilc_hi, gc_hi, icap_hi, mc_hi));
+        // the Ic law without its cap, for the collapse degree z = 1 - Ic/aa
+        aa = interp3(tc, t_lo, t_mid, t_hi,
+            sqrt(ilc_lo * ilc_lo + gc_lo * gc_lo * max(i0, 0) * max(i0, 0)),
+            sqrt(ilc_mid * ilc_mid + gc_mid * gc_mid * max(i0, 0) * max(i0, 0)),
+            sqrt(ilc_hi * ilc_hi + gc_hi * gc_hi * max(i0, 0) * max(i0, 0)));
+        ie = max(ie, 1e-18);
+        ic = max(ic, 1e-18);
+        z = 1 - ic / max(aa, 1e-18);
 
+        nut = n * ut;
         is = 2 * n * n * ut * ut * k;
-        gm = 2 * i0e / (n * ut * (1 + sqrt(1 + 4 * i0e / is)));
-        keff = gm * gm / (2 * i0e);
+        gme = is * sqrt(ie / is) * (1 - exp(-sqrt(ie / is))) / nut;
+        x0 = xekv(ic, is, nut);
+        gmc = gekv(x0, is, nut, theta);
+        lam = gme / gmc;
+        tau = 2 * lam - 1;
 
         vd = V(V1, V2);
-        vsw = sqrt(4 * i0e / keff);
-        if (vd >= vsw) id = 2 * i0e;
-        else if (vd <= -vsw) id = -2 * i0e;
-        else id = vd * sqrt(keff / 2) * sqrt(max(4 * i0e - keff * vd * vd / 2, 0));
+        vcm = (V(V1, VSS) + V(V2, VSS)) / 2;
+        s0 = vcm - vt - x0;
+        h = hsoft * softplus((s0 - sfl) / hsoft);
+        h = max(h, 1e-6);
+        ibal = fekv(x0, is, nut, theta);
+        // away from balance a side's tracking moves from tau towards 1: a follower window closed
+        // at balance opens as the side's sink takes more current (gam), a sink out of gate
+        // drive (collapse degree z) regains control as its side takes less (gamd)
+        u0 = softplus(0) / ku;
+        rb = 2 * (fekv(x0 + vd, is, nut, theta) - ibal) / ic;
+        ra = 2 * (fekv(x0 - vd, is, nut, theta) - ibal) / ic;
+        taub = 1 - (1 - tau) * exp(-(gam * (1 - z) * (softplus(ku * rb) / ku - u0)
+            + gamd * z * (softplus(-ku * rb) / ku - u0)));
+        taua = 1 - (1 - tau) * exp(-(gam * (1 - z) * (softplus(ku * ra) / ku - u0)
+            + gamd * z * (softplus(-ku * ra) / ku - u0)));
+        d1 = vd / 2 + taub * h * ffl(vd / (2 * h), kfl);
+        d4 = -vd / 2 + taua * h * ffl(-vd / (2 * h), kfl);
+        i1a = fekv(x0 + d1, is, nut, theta) - ibal;
+        i4a = fekv(x0 + d4, is, nut, theta) - ibal;
 
-        // half of each port current direct (M4 into V1, M2 into V2), half through a mirror
-        tau = cmir / (pmir * sqrt(i0e));
-        I(NM) <+ V(NM) / rmir - id / 2;
-        I(NM) <+ ddt(tau * V(NM) / rmir);
-        I(V1, V2) <+ -(id / 2 + V(NM) / rmir);
+        // direct halves: I4 at V1 (M4), I2 = I1 at V2 (M2); mirrored halves through NA (I1 into
+        // V1 by M10) and NB (I3 = I4 into V2 by M12), each a pole gm9/cmir
+        taum = cmir / (pmir * sqrt(ic));
+        I(NA) <+ V(NA) / rmir - i1a;
+        I(NA) <+ ddt(taum * V(NA) / rmir);
+        I(NB) <+ V(NB) / rmir - i4a;
+        I(NB) <+ ddt(taum * V(NB) / rmir);
+        I(V1, VSS) <+ i4a - V(NA) / rmir;
+        I(V2, VSS) <+ i1a - V(NB) / rmir;
 
         I(V1, VSS) <+ ddt(cport * V(V1, VSS));
         I(V2, VSS) <+ ddt(cport * V(V2, VSS));
-        I(VDD, VSS) <+ 4 * i0e;
+        I(VDD, VSS) <+ i0 + 6 * ic;
     end
 endmodule

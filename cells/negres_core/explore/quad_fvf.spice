@@ -1,0 +1,33 @@
+* Design-study candidate B (cells/negres_core/explore.md): the threshold-cancelling quad with plain
+* flipped-voltage-follower followers: the sink M20/M21 is driven straight from the follower's drain
+* FA/FB (no level shifter), so FA = VGS(sink) must also keep the follower saturated.
+* ibias: out
+.subckt negres_core V1 V2 IBIAS VDD VSS
++ a=2 wb=1.2u lsc=1u wp=4u lpm=1u wbp=20u lbp=1u wf=4u lf=0.5u
+* cross composites, gate V1, sources at SB
+XM1  NA  V1 X1 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM5  X1  V1 SB VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
+XM2  V2  V1 X2 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM6  X2  V1 SB VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
+* cross composites, gate V2, sources at SA
+XM3  NB  V2 X3 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM7  X3  V2 SA VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
+XM4  V1  V2 X4 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM8  X4  V2 SA VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
+* followers (composites of the same size): CF1 sets SA from V1, CF2 sets SB from V2
+XM16 FA  V1 X5 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM17 X5  V1 SA VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
+XM18 FB  V2 X6 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM19 X6  V2 SB VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
+XM20 SA  FA  VSS VSS sg13_lv_nmos w={wf}  l={lf}  ng=2
+XM21 SB  FB  VSS VSS sg13_lv_nmos w={wf}  l={lf}  ng=2
+* PMOS current mirrors (loads): ID1 -> V1, ID3 -> V2
+XM9  NA  NA VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
+XM10 V1  NA VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
+XM11 NB  NB VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
+XM12 V2  NB VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
+* bias: I0 out of IBIAS; I0 into each follower drain
+XM13 IBIAS IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
+XM14 FA    IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
+XM15 FB    IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
+.ends negres_core

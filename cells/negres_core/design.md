@@ -2,85 +2,114 @@
 
 Ercan's self-cascode floating negative resistor (Informacije MIDEM 2013, ../shared/refs/000_*),
 redrawn for IHP SG13G2 `sg13_lv_nmos`/`sg13_lv_pmos` on one 1.2 V supply with the common mode at
-0.6 V. Schematic: `negres_core.spice` (also the LVS source, expanded by `tcl/netlist.tcl`).
+0.6 V, as a **threshold-cancelling quad** (issue 6). Schematic: `negres_core.spice` (also the LVS
+source, expanded by `tcl/netlist.tcl`). Why this topology and not the Release 1 tail-biased pairs:
+`explore.md` (the design study); the Release 1 reading that started it: the top of `hand.md`.
 
 ## Topology
 
-Four self-cascode composites, each a wide top device over a narrow bottom device with their gates
-tied (top M1–M4, bottom M5–M8; a = (W/L)top/(W/L)bottom > 1, the bottom device in triode), make
-two differential pairs:
+Four self-cascode composites, each a wider top device over a bottom device with their gates tied
+(top M1–M4, bottom M5–M8; a = (W/L)top/(W/L)bottom = 2, the bottom device in triode), as in the
+brief — but their sources do not share a tail current source. They sit on two low-impedance nodes
+that follow the inputs:
 
-| pair | composite gate V1 | composite gate V2 | tail |
+| composite | gate | source | drain |
 |---|---|---|---|
-| A | C1 = M1/M5, drain to PMOS diode M9 | C4 = M4/M8, drain **V1** | SA, 2·I0 (M14) |
-| B | C2 = M2/M6, drain **V2** | C3 = M3/M7, drain to PMOS diode M11 | SB, 2·I0 (M15) |
+| C1 = M1/M5 | V1 | SB | NA (PMOS diode M9, copied into V1 by M10) |
+| C2 = M2/M6 | V1 | SB | **V2** |
+| C3 = M3/M7 | V2 | SA | NB (PMOS diode M11, copied into V2 by M12) |
+| C4 = M4/M8 | V2 | SA | **V1** |
+| CF1 = M16/M17 (follower) | V1 | SA | FA |
+| CF2 = M18/M19 (follower) | V2 | SB | FB |
 
-M10 copies ID1 into V1 and M12 copies ID3 into V2, so
+The followers CF1/CF2 are composites of the same size, each held at a fixed current I0, so
+SA = V1 − VGS0 and SB = V2 − VGS0 with VGS0 = VT + Vov0 the gate-source voltage of a composite at
+I0. With vd = V1 − V2 every gate-V1 composite (on SB) sees VGS0 + vd and every gate-V2 composite
+(on SA) sees VGS0 − vd, so in the square law (K = kn·a/(a+1)·W/L of the composite, W/L of the
+bottom device):
 
-    i1 = ID4 − ID1 ,   i2 = ID2 − ID3 .
+    I1 = I2 = K/2 (Vov0 + vd)² ,   I3 = I4 = K/2 (Vov0 − vd)² ,   Vov0 = √(2 I0 / K)
+    i1 = I4 − I1 = −2 K Vov0 vd ,   i2 = I2 − I3 = +2 K Vov0 vd .
 
-For a differential step vd = V1 − V2 both pairs unbalance by ±gm·vd/2, so i1 = −gm·vd and
-i2 = +gm·vd: **i1 = −i2 by construction**, a floating element, and no common-mode current flows
-whatever the tail currents are (the PMOS loads follow the NMOS currents instead of being set
-apart from them). The cell has no common-mode feedback: its common mode is held by the circuit it
-is dropped into (an LC tank's centre tap, a biased filter node), as any floating resistor's is.
-M13 is the bias diode: I0 flows into IBIAS; M14 and M15 (twice M13) give 2·I0 to each tail.
+The squares cancel: the cell is **exactly linear in the square law for |vd| < Vov0** (a tail pair
+is linear only for vd ≪ Vov: HD3 = A²/(32 Vov²)), **i1 = −i2 by construction** (floating, no
+common-mode current), and the differential current does not depend on the common mode (SA and SB
+follow it). The thresholds cancel too: VT enters I1..I4 only through VGS0, which the followers
+set at the same VT.
 
 ## R12 law
 
-With the composite as one square-law device of K = kn·a/(a+1)·(W/L) (W/L of the bottom device),
-each composite carries I0 at balance and gm = √(2·K·I0), so
+    R12 = −1/(2 K Vov0) = −[8 K I0]^−1/2 = −[8 kn a/(a+1) (W/L) I0]^−1/2 .
 
-    R12 = −1/gm = −[2·kn·a/(a+1)·(W/L)·I0]^−1/2 .
+Against Ercan's eq. (6), −[kn a/(a+1) (W/L) I0]^−1/2, the quad has √8 the conductance per unit
+of I0: each port sees the full vd across gate-source (a tail pair halves it), and two composites
+per port change their current.
 
-This is Ercan's eq. (6) with the factor 2 of ID = K/2·Vov² kept (his eq. (3) drops it); in his
-one-pair drawing the two 2s cancel differently, in ours the two pairs add.
+Sizes: a = 2, bottom 1.2 µm / 1 µm (top 2.4 µm / 1 µm, two fingers of the bottom's width, so
+one finger is the unit of the common-centroid layout), kn ≈ 280 µA/V² at L = 1 µm, so
+K ≈ 280·(2/3)·1.2 = 224 µA/V². At code 8 (I0 = 4.8 µA at 27 °C): Vov0 = √(2·4.8/224) = 0.21 V and
+R12 = −[8·224 µ·4.8 µ]^−1/2 = −10.8 kΩ; the schematic gives −11.0 kΩ at tt 27 °C (hand.md gives
+the fitted K per corner and temperature, and the law's error at every code).
 
-Sizes: a = 4, W/L (bottom) = 1.5 µm / 1 µm, so top 6 µm / 1 µm (2 fingers). kn ≈ 300 µA/V²
-(measured: d√ID/dVGS of a 2 µm/0.5 µm…2 µm/2 µm device at 0.6 V drain), so
-K = 300·0.8·1.5 = 360 µA/V². Against ngspice at code 8 (tt, 27 °C): ID1 = 10.2 µA (op), R12 =
-−11.85 kΩ, so gm = 84.4 µS and K = gm²/(2·ID1) = 349 µA/V²: 3 % from the hand value.
+Why a = 2 and L = 1 µm. The |Z12| edge is G/(2πC) with C the gate capacitance of three
+composites per port; for a fixed K and Vov0, G/C ∝ a/(a+1)² · Vov0/L², so a = 2 buys 39 % of
+bandwidth over a = 4 and L = 1 µm keeps the bandwidth above 150 MHz (L = 2 µm gave 50 MHz in the
+study). L ≥ 0.3 µm keeps VT on its long-channel plateau (at 0.13 µm it is 0.1 V higher, which
+the 0.6 V common mode cannot afford).
 
-L = 1 µm everywhere: at L = 0.13 µm the threshold is 0.1 V higher (kit note), which the 0.6 V
-common mode cannot afford, and long devices match better.
+## The followers: flipped voltage followers with a level shifter
 
-## Headroom: VTHP + 4·VDSsat, and the real bind at 0.6 V
+A plain follower biased by a current sink at SA would carry I0 minus whatever C3 and C4 return into
+SA, so its VGS would move with vd and the cancellation would be lost. A flipped voltage follower
+fixes the follower's current: the PMOS M14 forces I0 into the follower's drain FA, and the sink
+M20 (gate driven from FA) takes the rest, I0 + I3 + I4 = I0 (1 + 2 (1 − vd/Vov0)²), whatever it is.
+SA is low: SA = 0.6 V − VGS0 ≈ 0.05…0.15 V, so the sink works in triode, its gate swinging over
+the range the current asks.
 
-Ercan's condition (8): VDD ≥ VTHP + 4·VDSsat, for the PMOS diode, the two devices of a
-composite and the tail in series. From the op point at code 8 (tt): VTHP = 0.35 V, and the
-drops actually needed are M9 0.14 V (its overdrive), M1 0.14 V, M5 0.14 V (in triode, only its
-VDS counts) and M14 0.12 V, so 0.35 + 0.54 ≈ 0.9 V < 1.2 V. The supply is not the bind.
+The window. The follower stays saturated only while FA ≥ SA + Vdsat(CF1) ≈ SA + Vov0, and the PMOS
+source only while FA ≤ VDD − |Vdsat(M14)| ≈ 1.0 V. With the sink's gate on FA directly (candidate
+`quad_fvf` of the study) FA = VGS(sink): a sink strong enough for the peak current hot (up to
+4.4·I0 at 125 °C, code 8) pulls FA below SA + Vov0 at 27 °C in the fast corners and the follower
+drops into triode (THD 1.3–1.8 % at ff/fs 27 °C), while a sink weak enough for the fast corners
+runs out of gate drive hot. The level shifter M22 (an NMOS follower from FA, biased by M24 from
+the diode M26 that M27 feeds with I0) puts FA one VGS above the sink's gate, so FA ≈ 0.6…1.0 V
+keeps the follower saturated at every corner while the sink's gate still reaches the drive the
+peak current needs.
 
-The bind is the mid-rail common mode: V1 = VGS(composite) + VDS(tail) = 0.6 V, so the tail gets
-0.6 − VGS. At code 8 VGS = 0.49 V and the tail sits at VDS = 0.106 V against VDSsat = 0.12 V; at
-code 15 VDS = 0.06 V and the tail is in triode: it passes 30 µA of the 45 µA asked (I0 is
-compressed by about 1/3 at the top code). R12 still falls monotonically with the code and the
-tuning ratio holds (3.86 at tt, 3.62 at ss), but the top codes buy less than √code.
+## Headroom at the 0.6 V common mode, and what it still costs
 
-The same 0.6 V caps linearity: for a square-law pair HD3 ≈ A²/(32·Vov²), so THD ≤ 1 % at
-A = 125 mV needs Vov ≈ 0.22 V, while the headroom leaves VGS ≤ 0.6 − 0.1 = 0.5 V, i.e.
-Vov ≤ 0.2 V at VT ≈ 0.28–0.30 V. The sizes above sit on that edge (transient THD about 0.9 % at
-code 8, tt, pre-layout, from the sizing sweep). Release 1 must settle this row: either it holds at
-the corners, or the limit is revised once from this analysis (by at most 2×).
+The bind is still the mid-rail common mode, but it moved. The stack under V1 is now the composite
+(VGS0) over the sink's triode drop (SA): V1 = VGS0 + SA = 0.6 V, and the sink in triode needs only
+some 50 mV, where the Release 1 tail needed its VDSsat of 0.12 V in saturation.
 
-## Dynamic range
+Holding R12 constant over temperature needs K·I0 constant (I0 ∝ 1/K(T), the I0 law below), so
+Vov0 = √(2I0/K) ∝ 1/K grows as the mobility falls: with K(−40 °C)/K(125 °C) ≈ 2.6 the overdrive
+at code 8 spans 2.6× over temperature, and code 15 asks √(15/8) more again. Linearity wants a
+large Vov0 at −40 °C (|vd| = 125 mV must stay inside Vov0 with margin for the moderate-inversion
+rounding of the square law), headroom wants a small VGS0 = VT + Vov0 at 125 °C. The sizes above
+put Vov0 at code 8 at about 0.14 V at −40 °C (THD 0.8–0.9 %) and VGS0 at code 8 at about 0.52 V at
+125 °C (SA ≈ 80 mV). At 125 °C and code 15, VGS0 would have to exceed 0.6 V: the followers leave
+their window, G stops growing with I0 and the tuning ratio |R12(1)/R12(15)| falls to 2–3 at the
+slow NMOS corners (ss, sf), while it is 5 to 6 at 27 °C (the low codes run in moderate inversion,
+where G grows faster than √I0). hand.md gives the numbers per corner.
 
-Ercan's eq. (9) with our K: |vd| ≤ √(2·I0/K) = Vov(I0); at code 8, √(2·10.2 µA/349 µA/V²) =
-0.24 V. The pair switches fully at √2 times that, 0.34 V. So ±250 mV is linear enough at code 8
-and beyond the bound at code 1 (0.07 V), where the I–V curve saturates: R12 is quoted at the
-origin.
+## I0 and its temperature law
 
-## Bias current and supply
+I_LSB = 0.6 µA at 27 °C, I0 = code × I_LSB × L(T), drawn **out of** IBIAS by the DAC (a PMOS diode
+M13 inside; M14, M15, M27 copy it). L(T) = α·PTAT(T) + β·CTAT(T), α + β = 1, the mix an npn13G2
+ΔVbe reference with rppd resistors makes (tcl/law.tcl, derivation in ilaw.md); the benches run
+every temperature at this law, as the reference of Release 2 will deliver it.
 
-I_LSB = 1.5 µA, I0 = code × I_LSB (0 … 22.5 µA). Supply = I0 (bias diode, drawn through the DAC
-from VDD) + 2·2·I0 (two tails) = 5·I0, 112 µA at code 15 if the tails held, 84 µA as they
-compress; limit 150 µA, leaving room for the reference and DAC of a later issue. A larger LSB
-buys THD at mid code but pushes the tails further into triode at the top codes.
+## Supply
+
+Per code: I0 in M13 (through the DAC), I0 in each follower (M14, M15), I0 into the level-shifter
+diode (M27) and I0 in each level shifter, and I0 in each of C1..C4 (the diodes M9, M11 and the
+copies M10, M12): 10·I0 at balance, about 90 µA at code 15 at 27 °C and up to about 137 µA at
+125 °C where the law has raised I0 by 1.5×.
 
 ## How the bench holds the common mode
 
 `benches/iv.spice` drives V1 = Vcm + vd/2 and V2 = Vcm − vd/2 from ideal sources about
-Vcm = 0.6 V. R12 is the slope of the differential current (i1 − i2)/2 against vd at vd = 0;
-the common-mode current i1 + i2, whatever mismatch makes it, returns through the sources and is
-reported beside R12 (icm, −0.2 to −0.4 µA at tt) instead of loading R12. No resistor or CMFB is
-added to the cell for the bench.
+Vcm = 0.6 V. R12 is the slope of the differential current (i1 − i2)/2 against vd at vd = 0; the
+common-mode current i1 + i2 (ideally zero, here the mismatch of the mirrors) returns through the
+sources and is reported beside R12.
