@@ -11,7 +11,7 @@ SWEEP := $(FLOW) sweep
 # mismatch Monte Carlo seeds: CI runs 60, `make mc N=1000` more
 N ?= 60
 
-.PHONY: all cdl layout drc lvs pex lef centroid hand vaparams iv iv-pex agree ac thd temp noise mc \
+.PHONY: all cdl layout drc lvs pex lef centroid hand vaparams iv iv-pex thd-pex agree ac thd temp noise mc refshape \
         datasheet spec explore test clean
 
 all: datasheet
@@ -42,8 +42,13 @@ vaparams:
 # benches, each over tt ss ff sf fs x -40 27 125 C
 iv:
 	$(SWEEP) -bench iv -views sch -args "-codes {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}"
+# the extracted view: R12 at codes 1, 8, 15 and THD at tt/ss/ff 27 C and tt -40/125 C
 iv-pex: pex
-	$(SWEEP) -bench iv -views pex
+	$(SWEEP) -bench iv -views pex -corners "tt ss ff" -temps 27
+	$(SWEEP) -bench iv -views pex -corners tt -temps "-40 125"
+thd-pex: pex
+	$(SWEEP) -bench thd -views pex -corners "tt ss ff" -temps 27
+	$(SWEEP) -bench thd -views pex -corners tt -temps "-40 125"
 agree:
 	$(SWEEP) -bench agree -views va
 ac: pex
@@ -56,12 +61,15 @@ noise:
 	$(SWEEP) -bench noise -views sch
 mc:
 	$(FLOW) mc -n $(N)
+# the PTAT and CTAT shapes of the reference from the kit's npn13G2 and rppd (cells/negres_core/ilaw.md)
+refshape:
+	$(FLOW) refshape -corner tt
 
 # design study of issue 6: every candidate core through the benches, cells/negres_core/explore.md
 explore:
 	$(FLOW) explore -n $(N)
 
-datasheet: iv iv-pex agree ac thd temp noise mc drc lvs lef hand
+datasheet: iv iv-pex thd-pex agree ac thd temp noise mc drc lvs lef centroid hand
 	$(FLOW) datasheet
 	$(FLOW) spec
 spec:

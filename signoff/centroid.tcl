@@ -169,11 +169,14 @@ proc dineg::centroid::check {table {only {}}} {
     return $out
 }
 
+# a coordinate for printing, without the "-0.000" of a rounding residue
+proc dineg::centroid::nz {v} { return [expr {abs($v) < 0.0005 ? 0.0 : $v}] }
+
 # Report lines of check results.
 proc dineg::centroid::report {results} {
     set lines {}
     foreach r $results {
-        set m [lmap c [dict get $r members] {format "%s (%.3f, %.3f)" [lindex $c 0] [lindex $c 1] [lindex $c 2]}]
+        set m [lmap c [dict get $r members] {format "%s (%.3f, %.3f)" [lindex $c 0] [nz [lindex $c 1]] [nz [lindex $c 2]]}]
         if {[dict exists $r offset]} {
             set p [dict get $r pitch]
             lappend lines [format "%-8s %s  offset %.3f um = %.2f pitch (pitch %.3f um)  %s" [dict get $r group] \

@@ -130,7 +130,13 @@ proc dineg::flow::centroid {argv} {
     set bad [lmap r $res {expr {[dict get $r pass] ? [continue] : [dict get $r group]}}]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     if {$dir ne ""} {
-        summary $dir [list groups [llength $res] failed [llength $bad] seconds $secs]
+        set worst 0.0
+        foreach r $res {
+            if {[dict exists $r offset] && [dict get $r pitch] > 0} {
+                set worst [expr {max($worst, [dict get $r offset] / [dict get $r pitch])}]
+            }
+        }
+        summary $dir [list groups [llength $res] failed [llength $bad] worst_offset_pitch [format %.3f $worst] seconds $secs]
     }
     if {[llength $bad]} { error "centroid: [llength $bad] group(s) not common-centroid: [join $bad {, }]" }
     puts [format "CENTROID: %d groups common-centroid within one finger pitch, dummies at both row ends (%.1f s)" \

@@ -21,6 +21,9 @@ namespace eval dineg::va {
     # fit quality, informative only: worst R12 error of the law over codes 0-15 (%), worst
     # large-signal error at vd = +-125, +-250 mV (% of the code's full scale)
     variable info {fit_r12_maxerr fit_ls_maxerr}
+    # the ranges negres_core.va declares: these columns must be > 0, these >= 0
+    variable positive {rbias g0 q icc mcc ic m gc icap mc k n pmir}
+    variable nonneg {ileak iw ip ilc theta gam gamd cport cmir}
     # the large-signal points of benches/op.spice and their vd (V)
     variable lspoints {i1m250 -0.25 i1m125 -0.125 i1p125 0.125 i1p250 0.25}
 }
@@ -223,7 +226,7 @@ proc dineg::va::cost_kn {data ut x} {
 # Ic law against the composites' op ID (codes 0-15, log errors)
 proc dineg::va::cost_ic {data x} {
     lassign $x lilc lgc licap mc
-    if {$mc < 1 || $mc > 30} { return 1e9 }
+    if {$mc < 1 || $mc > 30 || $lilc < -39 || $licap > -6.9 || $lgc < -5 || $lgc > 5} { return 1e9 }
     set par [dict create ilc [expr {exp($lilc)}] gc [expr {exp($lgc)}] icap [expr {exp($licap)}] mc $mc]
     set s 0.0
     foreach {i0 id} $data { set s [expr {$s + log([law_ic $par $i0] / $id) ** 2}] }
@@ -240,8 +243,10 @@ proc dineg::va::par_ie {x} {
 proc dineg::va::cost_ie {data k n ut x} {
     variable fixed
     lassign $x lleak lg0 p liw q lic lm lip licc lmcc
+    # bounds: exponents within reason, currents between 1e-17 A (-39) and 1 mA (-6.9)
     if {$p < -1 || $p > 1 || $q < 0.3 || $q > 12 || $lm > 3.7 || $lm < 0 || $lmcc > 3.7 || $lmcc < 0
-        || $lleak < -40 || $lip < -40} { return 1e9 }
+        || $lleak < -39 || $lip < -39 || $liw < -39 || $lic < -39 || $licc < -39
+        || $lleak > -6.9 || $lip > -6.9 || $liw > -6.9 || $lic > -6.9 || $licc > -6.9} { return 1e9 }
     set il2 [expr {exp(2 * $lleak)}]; set g0 [expr {exp($lg0)}]; set m [expr {exp($lm)}]; set ip [expr {exp($lip)}]
     set mcc [expr {exp($lmcc)}]
     set lir [expr {log([dict get $fixed iref])}]
@@ -339,11 +344,12 @@ proc dineg::va::fit {ops temp} {
     dict set par theta [lindex $x 0]; dict set par sfl [lindex $x 1]; dict set par gam [lindex $x 2]
     dict set par gamd [lindex $x 3]
     # capacitances at code 8: total gate = cgg + both overlaps; a drain = cdd + junction + overlap.
-    # V1 carries the gates of C1, C2 and the follower CF1, and the drains of M4 and M10.
+    # V1 carries the gates of C1, C2 (their sources SB move against V1) and the drains of M4 and
+    # M10. The gates of the follower CF1 and of the bootstrap capacitor MB1 are left out: their
+    # other side, SA, follows V1, so they carry little charge.
     set d [dict get $ops 8 dev]
     dict set par cport [expr {[cgate [dict get $d M1]] + [cgate [dict get $d M5]] + [cgate [dict get $d M2]] \
-        + [cgate [dict get $d M6]] + [cgate [dict get $d M16]] + [cgate [dict get $d M17]] \
-        + [cdrain [dict get $d M4]] + [cdrain [dict get $d M10]]}]
+        + [cgate [dict get $d M6]] + [cdrain [dict get $d M4]] + [cdrain [dict get $d M10]]}]
     dict set par cmir [expr {[cgate [dict get $d M9]] + [cgate [dict get $d M10]] + [dict get $d M9 cdd] + [dict get $d M9 cjd] \
         - [dict get $d M9 cgdol] + [cdrain [dict get $d M1]]}]
     dict set par pmir [expr {[dict get $d M9 gm] / sqrt([dict get $d M9 id])}]
@@ -367,7 +373,7 @@ proc dineg::va::fit {ops temp} {
 
 # Read va_params.tsv: dict corner -> temp -> params. Any malformed line is an error naming it.
 proc dineg::va::params {{file ""}} {
-    variable cols; variable temps; variable info
+    variable cols; variable temps; variable info; variable positive; variable nonneg
     if {$file eq ""} { set file [paramfile] }
     if {![file readable $file]} { error "va view: parameter file $file is missing (run 'make vaparams')" }
     set fh [open $file]; set lines [split [read $fh] \n]; close $fh
@@ -389,6 +395,8 @@ proc dineg::va::params {{file ""}} {
             }
             dict set r $k $v
         }
+        foreach k $positive { if {[dict get $r $k] <= 0} { error "$file:$n: $k [dict get $r $k] is out of the model's range (> 0)" } }
+        foreach k $nonneg { if {[dict get $r $k] < 0} { error "$file:$n: $k [dict get $r $k] is out of the model's range (>= 0)" } }
         set c [dict get $r corner]; set t [expr {[dict get $r temp]}]
         if {$t ni [lmap x $temps {expr {$x}}]} { error "$file:$n: corner $c at $t C: the model interpolates between [join $temps {, }] C only" }
         if {[dict exists $out $c $t]} { error "$file:$n: a second row for corner $c at $t C" }
@@ -464,19 +472,44 @@ proc dineg::step::vaparams {argv} {
         "# large-signal error (% of the code's full scale); both for information." \
         "# fixed: [join [lmap {k v} $dineg::va::fixed {string cat $k = $v}] {, }]"]
     lappend lines [join [concat corner temp $cols $dineg::va::info] \t]
+    # the fits run in parallel, one process per point (tclsh tcl/flow.tcl vafit), each from the
+    # op points written to runs/vaparams/
+    set dir [dineg::runs vaparams]
+    file delete -force $dir; file mkdir $dir
+    set cmds {}
     foreach pt $pts {
         lassign $pt c t
-        set par [dineg::va::fit [dict get $ops $pt] $t]
+        set f [file join $dir $c$t.ops]
+        set fh [open $f w]; puts $fh [dict get $ops $pt]; close $fh
+        lappend cmds [list [info nameofexecutable] [dineg::path tcl flow.tcl] vafit -ops $f -temp $t -out $f.par]
+    }
+    foreach r [dineg::pool::run $cmds] pt $pts {
+        lassign $pt c t
+        lassign $r st text
+        set f [file join $dir $c$t.ops.par]
+        if {$st || ![file readable $f]} { error "vaparams: the fit of $c $t C failed: [string trim $text]" }
+        set fh [open $f]; set par [read $fh]; close $fh
         set row [list $c $t]
         foreach k [concat $cols $dineg::va::info] { lappend row [format %.6g [dict get $par $k]] }
         lappend lines [join $row \t]
-        puts [format "%-3s %4s C: EKV k %.1f uA/V^2 n %.3f, vt %.3f V, sfl %.3f V, theta %.3f, Ie law ic %.3g A m %.3g ip %.3g A, Ic law icap %.3g A, cport %.1f fF; R12 within %+.2f %%, large signal within %+.1f %% FS" \
+        puts [format "%-3s %4s C: EKV k %.1f uA/V^2 n %.3f, vt %.3f V, sfl %.3f V, theta %.3f, gam %.2f/%.2f, Ie law ic %.3g A m %.3g ip %.3g A, Ic law icap %.3g A, cport %.1f fF; R12 within %+.2f %%, large signal within %+.1f %% FS" \
             $c $t [expr {[dict get $par k] * 1e6}] [dict get $par n] [dict get $par vt] [dict get $par sfl] [dict get $par theta] \
-            [dict get $par ic] [dict get $par m] [dict get $par ip] [dict get $par icap] [expr {[dict get $par cport] * 1e15}] \
-            [dict get $par fit_r12_maxerr] [dict get $par fit_ls_maxerr]]
+            [dict get $par gam] [dict get $par gamd] [dict get $par ic] [dict get $par m] [dict get $par ip] [dict get $par icap] \
+            [expr {[dict get $par cport] * 1e15}] [dict get $par fit_r12_maxerr] [dict get $par fit_ls_maxerr]]
     }
     set f [dict get $o out]
     set fh [open $f.tmp w]; puts $fh [join $lines \n]; close $fh
     file rename -force $f.tmp $f
     puts [format "vaparams: %d points in %.1f s -> %s" [llength $pts] [expr {([clock milliseconds] - $t0) / 1000.0}] $f]
+}
+
+# One point's fit, for vaparams' parallel runs: tclsh tcl/flow.tcl vafit -ops <file> -temp <t>
+# -out <file> (the op points as hand::ops gives them; the parameters written as a Tcl dict)
+proc dineg::step::vafit {argv} {
+    set o [dineg::flow::opts $argv [dict create ops "" temp "" out ""]]
+    foreach k {ops temp out} { if {[dict get $o $k] eq ""} { error "vafit: give -$k" } }
+    set fh [open [dict get $o ops]]; set ops [read $fh]; close $fh
+    set par [dineg::va::fit $ops [dineg::kit::temp [dict get $o temp]]]
+    set fh [open [dict get $o out].tmp w]; puts $fh $par; close $fh
+    file rename -force [dict get $o out].tmp [dict get $o out]
 }

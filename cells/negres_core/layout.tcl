@@ -20,13 +20,13 @@
 #
 #   region PB  (nwell, n+ tie ring on VDD)      PMOS bias, 2-D common centroid
 #     chan pbg_lo   gate tracks of row PBb
-#     row  PBb      D 15 13 14 27 | 27 15 13 14 D   (gates down)
+#     row  PBb      D <row PBa with M14 <-> M15> D     (gates down)
 #     chan pbb_sd   drain tracks of row PBb
 #     --- ring ---  (the rows cannot share one drain channel: their columns
 #                   line up, and M14/M15 swap places between the rows)
 #     chan pba_sd
-#     row  PBa      D 14 13 15 27 | 27 14 13 15 D   (gates up)
-#     chan pbg_hi
+#     row  PBa      D <L> <axis> <L mirrored, M14<->M15> D   (gates up)
+#     chan pbg_hi   e.g. ng 4/4/4/2:  D 14 13 15 27 14 13 15 D
 #   region N   (p+ substrate tie ring on VSS, one ring strip between bands)
 #     chan f2_g
 #     row  F2       D M20 x n/2 | M21 x n/2 D        (gates down; FVF sinks,
@@ -51,16 +51,26 @@
 #     chan p1_sd
 #     row  P1       D M9 M10 M10 M9 D M11 M12 M12 M11 D          (gates up)
 #     chan p1_g
-#   pins: V1 | V2 on metal3 at the top edge, mirror images; VDD top, IBIAS and
-#   VSS bottom.
+#   pins: V1 | V2 on metal3 at the top edge, mirror images; VDD top on the
+#   axis (its trunk runs between V1 and V2 and shields one from the other);
+#   IBIAS and VSS at the bottom edge.
+#
+# Dummies (D: one-finger copies of the neighbouring device, every terminal on
+# the ring: VSS for nmos, VDD for pmos) close both ends of every matched row.
+# KLayout's LVS drops a device whose terminals all sit on one net, so the
+# schematic needs no dummy lines.
 #
 # The interleaving of each matched group is not written out: it is searched
-# (cc_search) from the finger counts in the CDL, so a change of a or ng keeps
-# the groups common-centroid.  Composite rows: every top (T) and bottom (b)
-# finger of the pair A/B, e.g. for ng 2/1:  A_T B_T B_b A_b B_T A_T  (tops
-# exact, composites 1/3 pitch apart).  The CF row straddles the axis, so it is
-# searched as a left half plus its swapped mirror image with a dummy on the
-# axis, which puts both follower centroids exactly on the axis.
+# (cc_abba, cc_mswap) from the finger counts and widths in the CDL, so a change
+# of wb, lsc, a or ng keeps the groups common-centroid.  Composite rows hold
+# every top (T) and bottom (b) finger of the pair A/B; with ng 2/1 the search
+# gives  A_T B_T A_b B_b B_T A_T  (tops exact, composites 1/3 pitch apart, an
+# odd finger count leaves no exact 1-D answer).  The CF row straddles the
+# axis, so it is searched as a left half plus its swapped mirror image with a
+# dummy on the axis, which puts both follower centroids exactly on the axis
+# and keeps the cell mirror-symmetric (plain ABBA is taken if it is closer).
+# The rows and blocks that are not matched (F, F2, K) are mirror-symmetric
+# only.
 #
 # Routing discipline (DRC-safe by construction):
 #   metal1 : unit-internal, plus vertical stubs from each gate contact and
@@ -70,9 +80,13 @@
 #            segment); landing patches on ring strips.  In matched rows every
 #            track spans the whole block it serves, so all fingers of the block
 #            see the same wiring and any two fingers are interchangeable.
-#   metal3 : vertical trunks only, one per net (two mirror-image trunks for the
-#            self-symmetric nets that cannot sit on the axis); the pins.
+#   metal3 : vertical trunks only, one per net, mirror images for mirror nets
+#            (two mirror-image trunks for a self-symmetric net that cannot sit
+#            on the axis); the pins.
 #   via1   : stub/column <-> track, ring <-> patch.  via2: track/patch <-> trunk.
+# Gate stubs all reach the outermost track of their channel, and V1 and V2
+# take turns at the inner level where they share a channel, so the two inputs
+# see the same wiring (their extracted wiring capacitances agree within 0.2 %).
 #------------------------------------------------------------------------------
 
 namespace eval nr {
@@ -343,8 +357,7 @@ proc nr::floorplan {} {
     set map [dict create A_T M1 A_b M5 B_T M4 B_b M8]
     set left [lmap s $seq {dict get $map $s}]
     set right [lmap d [lreverse $left] {set dmirror($d)}]
-    set rows(N1) [dict create type n dir up matched 1 \
-        units [concat DUMMY $left DUMMY $right DUMMY] pattern "[join $seq { }] | mirror"]
+    set rows(N1) [dict create type n dir up matched 1 units [concat DUMMY $left DUMMY $right DUMMY]]
     # ---- CF: CF1 = A, CF2 = B, left half + swapped mirror image, dummy on the
     # axis (mirror-symmetric like the rest); plain ABBA if that is closer
     set map [dict create A_T M16 A_b M17 B_T M18 B_b M19]
@@ -367,8 +380,7 @@ proc nr::floorplan {} {
     set map [dict create A_T M9 B_T M10]
     set left [lmap s $seq {dict get $map $s}]
     set right [lmap d [lreverse $left] {set dmirror($d)}]
-    set rows(P1) [dict create type p dir up matched 1 units [concat DUMMY $left DUMMY $right DUMMY] \
-        pattern "[join $seq { }] | mirror" split $n]
+    set rows(P1) [dict create type p dir up matched 1 units [concat DUMMY $left DUMMY $right DUMMY] split $n]
     # ---- PB: M13 M14 M15 M27, each with half its fingers in each of two
     # rows.  Row a is a left half L (taken round-robin) plus its mirror image
     # with M14 <-> M15, and a self-symmetric device with an odd count per row
@@ -565,7 +577,7 @@ proc nr::build_stack {} {
             set below [lindex $stack [expr {$i - 1}]]
             set above [lindex $stack [expr {$i + 1}]]
             set chans($name) [dict create idx $i region $reg below $below above $above \
-                ring [expr {[lindex $below 0] eq "ring" || [lindex $above 0] eq "ring"}] nets {}]
+                ring [expr {[lindex $below 0] eq "ring" || [lindex $above 0] eq "ring"}]]
         } elseif {$kind eq "row"} {
             dict set rows($name) idx $i
             dict set rows($name) region $reg
@@ -579,7 +591,7 @@ proc nr::build_stack {} {
     }
 }
 
-# region of a stack index and the ring net of a region type
+# the net of the tie ring of a region type (n: substrate ties, p: nwell ties)
 proc nr::ringnet {type} { return [expr {$type eq "n" ? "VSS" : "VDD"}] }
 
 # ----------------------------------------------------------- connections ---
@@ -650,10 +662,10 @@ proc nr::plan_trunks {} {
             lappend xs($net) $x
         }
     }
-    # ring strips that carry VDD / VSS to a trunk: the strip nearest the
-    # other connections of the net, one per region
+    # ring strips where the VDD / VSS trunks land (via1 + via2 stack), one
+    # per region, the one facing the other regions: N its bottom strip, PB
+    # its top strip, P1 its bottom strip
     set top [llength $stack]
-    set ringlev {VSS {} VDD {}}
     set i 0
     set regions {}
     foreach e $stack {
@@ -662,7 +674,6 @@ proc nr::plan_trunks {} {
         }
         incr i
     }
-    # N region: its bottom strip; PB: top strip; P1: bottom strip
     set rN [lindex [dict get $regions N] 0]
     set rPB [lindex [dict get $regions PB] end]
     set rP1 [lindex [dict get $regions P1] 0]
@@ -740,7 +751,6 @@ proc nr::tfree {x lo hi} {
 # nearest free x to px (px <= 0) whose mirror image is free too (pair = 1)
 proc nr::tfind {px lo hi xlim pair} {
     variable SEP
-    set best ""
     for {set k 0} {$k < 4000} {incr k} {
         foreach s {1 -1} {
             set x [snap [expr {$px + $s * $k * 0.05}]]
@@ -818,33 +828,34 @@ proc nr::plan_tracks {} {
             dict set iv $rn [list [expr {min($a, $rx1)}] [expr {max($b, $rx2)}]]
             dict set chans($c) ringtrack $rn
         }
-        # pack: pairs in a fixed order (by the left member), self nets too
-        set nets [dict keys $iv]
-        set keyed {}
-        foreach net $nets {
-            set m [expr {[info exists nmirror($net)] ? $nmirror($net) : $net}]
-            lassign [dict get $iv $net] a b
-            lappend keyed [list [lindex [lsort [list $net $m]] 0] [format %09.3f [expr {$a + 1000}]] $net]
-        }
+        # pack onto levels, lowest first, in order of the left ends; a net and
+        # its mirror image go onto one level together when they do not overlap
+        # (so the two halves of the channel stay mirror images), else each onto
+        # the lowest level it fits
         set levels {}
         set tracks {}
-        foreach k [lsort -index 1 [lsort -index 0 $keyed]] {
-            set net [lindex $k 2]
-            lassign [dict get $iv $net] a b
-            set a [expr {$a - 0.25}]; set b [expr {$b + 0.25}]
-            set lv 0
-            while 1 {
-                set ok 1
-                foreach s [lindex $levels $lv] {
-                    lassign $s sa sb
-                    if {$a < $sb + $TGAP && $b > $sa - $TGAP} { set ok 0; break }
+        set order [lsort -real -index 1 [lmap net [dict keys $iv] {list $net [lindex [dict get $iv $net] 0]}]]
+        foreach k $order {
+            set net [lindex $k 0]
+            if {[dict exists $tracks $net]} continue
+            set m [expr {[info exists nmirror($net)] && [dict exists $iv $nmirror($net)] ? $nmirror($net) : ""}]
+            if {$m eq $net} { set m "" }
+            set ivs [list [padded [dict get $iv $net]]]
+            if {$m ne "" && ![overlap [lindex $ivs 0] [padded [dict get $iv $m]]]} {
+                lappend ivs [padded [dict get $iv $m]]
+                set lv [fitlevel $levels $ivs]
+                foreach n [list $net $m] ab $ivs {
+                    set levels [putlevel $levels $lv $ab]
+                    dict set tracks $n [list $lv {*}$ab]
                 }
-                if {$ok} break
-                incr lv
+                continue
             }
-            while {[llength $levels] <= $lv} { lappend levels {} }
-            lset levels $lv [concat [lindex $levels $lv] [list [list $a $b]]]
-            dict set tracks $net [list $lv $a $b]
+            foreach n [concat $net $m] {
+                set ab [padded [dict get $iv $n]]
+                set lv [fitlevel $levels [list $ab]]
+                set levels [putlevel $levels $lv $ab]
+                dict set tracks $n [list $lv {*}$ab]
+            }
         }
         dict set chans($c) tracks $tracks
         dict set chans($c) nlev [llength $levels]
@@ -861,6 +872,12 @@ proc nr::plan_tracks {} {
         lassign [dict get $t V1] l1 a1 b1
         lassign [dict get $t V2] l2 a2 b2
         if {$l1 == $l2} continue
+        # only when nothing else shares either level
+        set alone 1
+        dict for {n tt} $t {
+            if {$n ni {V1 V2} && [lindex $tt 0] in [list $l1 $l2]} { set alone 0 }
+        }
+        if {!$alone} continue
         if {($turn % 2 == 1) == ($l1 < $l2)} {
             dict set t V1 [list $l2 $a1 $b1]
             dict set t V2 [list $l1 $a2 $b2]
@@ -872,6 +889,32 @@ proc nr::plan_tracks {} {
         set tracks [dict get $chans($c) tracks]
         puts "nr: channel $c: [dict get $chans($c) nlev] levels: [join [lmap {n t} $tracks {format %s@%d $n [lindex $t 0]}] { }]"
     }
+}
+
+# track interval with the via enclosure either side
+proc nr::padded {iv} {
+    lassign $iv a b
+    return [list [expr {$a - 0.25}] [expr {$b + 0.25}]]
+}
+proc nr::overlap {p q} {
+    variable TGAP
+    lassign $p a b; lassign $q sa sb
+    return [expr {$a < $sb + $TGAP && $b > $sa - $TGAP}]
+}
+# lowest level of levels (a list of lists of intervals) where all ivs fit
+proc nr::fitlevel {levels ivs} {
+    for {set lv 0} 1 {incr lv} {
+        set ok 1
+        foreach s [lindex $levels $lv] {
+            foreach iv $ivs { if {[overlap $iv $s]} { set ok 0 } }
+        }
+        if {$ok} { return $lv }
+    }
+}
+proc nr::putlevel {levels lv iv} {
+    while {[llength $levels] <= $lv} { lappend levels {} }
+    lset levels $lv [concat [lindex $levels $lv] [list $iv]]
+    return $levels
 }
 
 # region x extents (ring-strip centres), from the rows in them

@@ -41,7 +41,10 @@
 //    So  I1 = f(x0 + vd/2 + tauB h F(vd/(2h))),  I4 = f(x0 - vd/2 + tauA h F(-vd/(2h)))
 //    and the slope at the origin is exactly -2 gm_EKV(Ie) whatever theta, sfl, gam, gamd and vt are.
 //  - ac: the mirrored halves (I1 into V1, I3 = I4 into V2) go through the mirror pole
-//    gm9/cmir with gm9 = pmir sqrt(Ic); port capacitance cport from V1 and V2 to VSS.
+//    gm9/cmir with gm9 = pmir sqrt(Ic); port capacitance cport from V1 and V2 to VSS (the gates
+//    of C1, C2 and the drains of M4, M10; the followers' gates and the bootstrap capacitors
+//    MB1/MB2 see a source that follows the port and are left out). The FVF loop's own poles
+//    and its compensation are not modelled: an ac view for hand-over, not for the |Z12| row.
 //  - Supply VDD->VSS: I0 (M27) + 6 Ic (followers and the four mirror PMOS); the bias diode's I0
 //    flows VDD->IBIAS through rbias.
 //  - No common-mode path at DC: the cell has none (the circuit around it holds V1, V2).
@@ -74,7 +77,7 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
     parameter real ileak_lo = 0 from [0:inf), ileak_mid = 0 from [0:inf), ileak_hi = 0 from [0:inf);
     parameter real g0_lo = 1 from (0:inf), g0_mid = 1 from (0:inf), g0_hi = 1 from (0:inf);
     parameter real p_lo = 0, p_mid = 0, p_hi = 0;
-    parameter real iw_lo = 1e-9 from (0:inf), iw_mid = 1e-9 from (0:inf), iw_hi = 1e-9 from (0:inf);
+    parameter real iw_lo = 1e-9 from [0:inf), iw_mid = 1e-9 from [0:inf), iw_hi = 1e-9 from [0:inf);
     parameter real q_lo = 1 from (0:inf), q_mid = 1 from (0:inf), q_hi = 1 from (0:inf);
     parameter real icc_lo = 1 from (0:inf), icc_mid = 1 from (0:inf), icc_hi = 1 from (0:inf);
     parameter real mcc_lo = 1 from (0:inf), mcc_mid = 1 from (0:inf), mcc_hi = 1 from (0:inf);

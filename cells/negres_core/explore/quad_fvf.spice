@@ -1,9 +1,12 @@
 * Design-study candidate B (cells/negres_core/explore.md): the threshold-cancelling quad with plain
 * flipped-voltage-follower followers: the sink M20/M21 is driven straight from the follower's drain
-* FA/FB (no level shifter), so FA = VGS(sink) must also keep the follower saturated.
+* FA/FB (no level shifter), so FA = VGS(sink) must also keep the follower saturated. The loop is
+* compensated as in negres_core (series RC at FA/FB, bootstrap capacitors from the ports onto
+* SA/SB), so the comparison isolates what the level shifter does.
 * ibias: out
 .subckt negres_core V1 V2 IBIAS VDD VSS
 + a=2 wb=1.2u lsc=1u wp=4u lpm=1u wbp=20u lbp=1u wf=4u lf=0.5u
++ wcc=4u lcc=4u lrz=6.66u wcb=3u lcb=2.5u
 * cross composites, gate V1, sources at SB
 XM1  NA  V1 X1 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
 XM5  X1  V1 SB VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
@@ -30,4 +33,10 @@ XM12 V2  NB VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
 XM13 IBIAS IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
 XM14 FA    IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
 XM15 FB    IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
+XRZ1 FA  ZA  VSS rhigh w=0.5u l={lrz}
+XRZ2 FB  ZB  VSS rhigh w=0.5u l={lrz}
+XMC1 VSS ZA  VSS VSS sg13_lv_nmos w={wcc} l={lcc} ng=1
+XMC2 VSS ZB  VSS VSS sg13_lv_nmos w={wcc} l={lcc} ng=1
+XMB1 SA  V1  SA  VSS sg13_lv_nmos w={wcb} l={lcb} ng=1
+XMB2 SB  V2  SB  VSS sg13_lv_nmos w={wcb} l={lcb} ng=1
 .ends negres_core
