@@ -1,6 +1,8 @@
 * I-V sweep for the agreement of the views (tcl/bench_agree.tcl): the same deck drives the
 * transistors and the Verilog-A view. Conventions of benches/iv.spice: V1 = Vcm + vd/2,
-* V2 = Vcm - vd/2 from ideal sources, I0 ideal into IBIAS from VDD. Per code: the DC sweep of vd,
+* V2 = Vcm - vd/2 from ideal sources, I0 an ideal source at IBIAS in the direction the cell asks
+* (tcl/bench.tcl ibias_nodes; the quad's I0 is drawn out of IBIAS), the same for both views.
+* Per code: the DC sweep of vd,
 * i1 written to iv_c<code>.dat, and the slope at the origin at each port (i1 and -i2 against vd)
 * and differentially ((i1 - i2)/2).
 @CORNERLIBS@

@@ -432,7 +432,9 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     append o "| DRC, kit KLayout deck, main + extra rules, no density | [expr {[dict exists $drc violations] ? "[dict get $drc violations] violations" : "not run"}] |\n"
     append o "| LVS, kit KLayout deck against the CDL of negres_core.spice | [expr {[dict exists $lvs match] ? ([dict get $lvs match] ? "match" : "MISMATCH") : "not run"}] |\n"
     if {[dict exists $cc groups]} {
-        append o "| common centroid of the matched groups | [expr {[dict get $cc failed] ? "[dict get $cc failed] of [dict get $cc groups] groups fail" : "[dict get $cc groups] groups pass"}] |\n"
+        set r [expr {[dict get $cc failed] ? "[dict get $cc failed] of [dict get $cc groups] groups fail" : "[dict get $cc groups] groups pass"}]
+        if {[dict exists $cc worst_offset_pitch]} { append r ", worst centroid offset [dict get $cc worst_offset_pitch] finger pitch" }
+        append o "| common centroid of the matched groups, dummies at the row ends (signoff/centroid.tcl) | $r |\n"
     }
     if {$sz ne ""} {
         lassign $sz w h

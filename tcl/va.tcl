@@ -343,16 +343,22 @@ proc dineg::va::fit {ops temp} {
     lassign [multistart [list dineg::va::cost_ls $par $dls $vcm $ut] {{0.5 0.02 0.5 0.5} {2.0 0.05 3.0 3.0}} {0.5 0.02 0.5 0.5} 2 400] x
     dict set par theta [lindex $x 0]; dict set par sfl [lindex $x 1]; dict set par gam [lindex $x 2]
     dict set par gamd [lindex $x 3]
-    # capacitances at code 8: total gate = cgg + both overlaps; a drain = cdd + junction + overlap.
-    # V1 carries the gates of C1, C2 (their sources SB move against V1) and the drains of M4 and
-    # M10. The gates of the follower CF1 and of the bootstrap capacitor MB1 are left out: their
-    # other side, SA, follows V1, so they carry little charge.
+    # the mirror node at code 8: M9's and M10's gates, M9's drain and M1's drain; the pole
+    # gm9/cmir with gm9 = pmir sqrt(ID9). A gate = cgg + both overlaps; a drain = cdd + junction +
+    # overlap.
     set d [dict get $ops 8 dev]
-    dict set par cport [expr {[cgate [dict get $d M1]] + [cgate [dict get $d M5]] + [cgate [dict get $d M2]] \
-        + [cgate [dict get $d M6]] + [cdrain [dict get $d M4]] + [cdrain [dict get $d M10]]}]
     dict set par cmir [expr {[cgate [dict get $d M9]] + [cgate [dict get $d M10]] + [dict get $d M9 cdd] + [dict get $d M9 cjd] \
         - [dict get $d M9 cgdol] + [cdrain [dict get $d M1]]}]
     dict set par pmir [expr {[dict get $d M9 gm] / sqrt([dict get $d M9 id])}]
+    # the port capacitance: what the transistors' port admittance i1/vd at 1 MHz (code 8) holds
+    # beyond the mirror pole's lag. In the model Im(i1/vd) = w cport/2 + gm_EKV(Ie) w taum at low
+    # frequency (cport from each port to VSS sees vd/2), so cport = 2 (Im/w - gm_EKV(Ie) taum).
+    # It carries the gates of C1, C2 and CF1, the drains of M4 and M10, the bootstrap MB1 and
+    # whatever the follower loop adds.
+    set w [expr {2 * acos(-1) * 1e6}]
+    set ie8 [law_ie $par $i08]
+    set taum [expr {[dict get $par cmir] / ([dict get $par pmir] * sqrt(max([law_ic $par $i08], 1e-18)))}]
+    dict set par cport [expr {max(2 * ([dict get $ops 8 y1im] / $w - [gm_ekv $ie8 $k $n $ut] * $taum), 0.0)}]
     # how well the model reproduces the transistors (informative)
     set worst 0.0
     foreach {i0 g} $dg {
@@ -466,8 +472,10 @@ proc dineg::step::vaparams {argv} {
         "# (G12 = 2 gm_EKV(Ie)), fitted to the simulated R12 at codes 0-15. ilc gc icap mc: the composites'" \
         "# balance-current law Ic, fitted to their op ID. k n: EKV gm(ID) of the composites (codes 1-15)." \
         "# vt: their threshold where the followers hold the sources; sfl theta: the source floor and the" \
-        "# high-overdrive compression, fitted to i1 at vd = +-125, +-250 mV. cport cmir: port and mirror-node" \
-        "# capacitance at code 8 (F); pmir = gm9/sqrt(ID9) at code 8." \
+        "# high-overdrive compression, gam gamd the tracking away from balance, fitted to i1 at vd = +-125," \
+        "# +-250 mV. cmir: mirror-node capacitance at code 8 (F), pmir = gm9/sqrt(ID9) at code 8; cport:" \
+        "# port capacitance (F), the imaginary part of the port admittance at 1 MHz, code 8, beyond the" \
+        "# mirror pole's lag." \
         "# fit_r12_maxerr: worst R12 error of the model over codes 0-15 (%); fit_ls_maxerr: worst" \
         "# large-signal error (% of the code's full scale); both for information." \
         "# fixed: [join [lmap {k v} $dineg::va::fixed {string cat $k = $v}] {, }]"]

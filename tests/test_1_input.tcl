@@ -110,20 +110,72 @@ test measure_parsing {
 }
 
 test netlist_expansion {
-    set c [dineg::netlist::read [dineg::path cells negres_core negres_core.spice] negres_core]
-    check {[llength [dict get $c devices]] == 15} "negres_core must have 15 devices"
+    set f [dineg::path cells negres_core negres_core.spice]
+    set c [dineg::netlist::read $f negres_core]
     check {[dict get $c pins] eq {V1 V2 IBIAS VDD VSS}} "pins: [dict get $c pins]"
     set p [dict get $c params]
-    foreach d [dict get $c devices] {
-        if {[dict get $d name] eq "M1"} {
-            check {abs([dict get $d w] - [dict get $p a] * [dict get $p wb]) < 1e-12} "M1 width is not a*wb"
+    set devs {}
+    foreach d [dict get $c devices] { dict set devs [dict get $d name] $d }
+    # the schematic's own instance lines, read here without the library: the expansion must
+    # hold exactly these devices, in this order, with these nodes and models
+    set fh [open $f]; set text [read $fh]; close $fh
+    set raw {}; set in 0
+    foreach l [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+negres_core\M} $l]} { set in 1; continue }
+        if {[regexp -nocase {^\.ends} $l]} { set in 0 }
+        if {$in && [regexp {^X(\S+)\s+(.*)$} $l -> n rest]} {
+            set toks [lmap t [regexp -all -inline {\S+} $rest] { expr {[string match *=* $t] ? [continue] : $t} }]
+            set kv [lmap t [regexp -all -inline {\S+} $rest] { expr {[string match *=* $t] ? $t : [continue]} }]
+            dict set raw $n [dict create nodes [lrange $toks 0 end-1] model [lindex $toks end] kv $kv]
         }
     }
+    check {[dict size $raw] > 0} "no instance lines found in $f"
+    check {[dict keys $devs] eq [dict keys $raw]} "expanded devices [dict keys $devs], the schematic has [dict keys $raw]"
+    dict for {n r} $raw {
+        check {[dict get $devs $n nodes] eq [dict get $r nodes] && [dict get $devs $n model] eq [dict get $r model]} \
+            "$n expands to [dict get $devs $n nodes] [dict get $devs $n model], the schematic says [dict get $r nodes] [dict get $r model]"
+    }
+    # every device the header names (M1-M4, M16/M17, RZ1, ...) is in the netlist
+    set named {}
+    foreach l [split $text \n] {
+        if {[string index $l 0] ne "*"} continue
+        foreach {- a b} [regexp -all -inline {\mM(\d+)-M(\d+)\M} $l] { for {set i $a} {$i <= $b} {incr i} { lappend named M$i } }
+        foreach t [regexp -all -inline {\m(?:M|RZ|MC|MB)\d+\M} $l] { lappend named $t }
+    }
+    set missing [lmap n [lsort -unique $named] { expr {[dict exists $devs $n] ? [continue] : $n} }]
+    check {![llength $missing]} "the header of $f names [join $missing {, }], not in the netlist"
+    # sizes: M1 is a*wb, and every w/l given as one parameter expands to that parameter's value
+    check {abs([dict get $devs M1 w] - [dict get $p a] * [dict get $p wb]) < 1e-12} "M1 width [dict get $devs M1 w] is not a*wb = [expr {[dict get $p a] * [dict get $p wb]}]"
+    set nparam 0
+    dict for {n r} $raw {
+        foreach t [dict get $r kv] {
+            if {[regexp {^(w|l)=\{(\w+)\}$} $t -> k q]} {
+                check {abs([dict get $devs $n $k] - [dict get $p $q]) < 1e-12} "$n $k=[dict get $devs $n $k], the schematic says {$q} = [dict get $p $q]"
+                incr nparam
+            }
+        }
+    }
+    # the rhigh resistors (element R in the CDL) and the MOS capacitors (drain = source)
+    set cdl [dineg::netlist::cdl $c]
+    set rs [lmap {n r} $raw { expr {[dict get $r model] eq "rhigh" ? $n : [continue]} }]
+    set caps [lmap {n r} $raw { expr {[string match *mos [dict get $r model]] && [lindex [dict get $r nodes] 0] eq [lindex [dict get $r nodes] 2] ? $n : [continue]} }]
+    check {[llength $rs] && [llength $caps]} "the schematic has rhigh resistors '$rs' and MOS capacitors '$caps': the loop compensation is missing"
+    foreach n $rs {
+        check {[regexp -line "^R$n [join [dict get $raw $n nodes]] rhigh w=\\S+u l=\\S+u m=1\$" $cdl]} "$n is not an rhigh resistor in the CDL:\n$cdl"
+    }
+    foreach n $caps {
+        check {[regexp -line "^$n [join [dict get $raw $n nodes]] sg13_lv_\[np\]mos w=" $cdl]} "MOS capacitor $n is not in the CDL:\n$cdl"
+    }
+    set nmos [llength [regexp -all -inline -line {^M\S+ } $cdl]]
+    check {$nmos + [llength $rs] == [dict size $raw]} "the CDL holds $nmos MOS and [llength $rs] resistors, the schematic [dict size $raw] devices"
     # a parameter override reaches the devices (how the fault and Release 1 sweeps size things)
-    set c2 [dineg::netlist::read [dineg::path cells negres_core negres_core.spice] negres_core {a 2}]
-    check {[string match "*M1 NA V1 X1 VSS sg13_lv_nmos w=3u*" [dineg::netlist::cdl $c2]]} "override a=2 did not reach M1"
+    set a2 [expr {[dict get $p a] + 1}]
+    set c2 [dineg::netlist::read $f negres_core [list a $a2]]
+    set want "M1 [join [dict get $raw M1 nodes]] [dict get $raw M1 model] w=[dineg::netlist::um [expr {$a2 * [dict get $p wb]}]]u "
+    check {[string first \n$want [dineg::netlist::cdl $c2]] >= 0} "override a=$a2 did not reach M1 (want '$want')"
     check {[catch {dineg::netlist::read [file join $::here cases netlist_badparam.spice] bad} msg] && [string match "*unknown parameter*" $msg]} \
         "an unknown parameter was not caught: $msg"
+    return "[dict size $raw] devices as the schematic lists them ([llength $rs] rhigh, [llength $caps] MOS capacitors, [llength [lsort -unique $named]] named in its header), M1 = a*wb, $nparam single-parameter sizes, override a=$a2 reaches M1"
 }
 
 test drc_crash_never_clean {

@@ -15,6 +15,25 @@ proc agree_block {out corner temp} {
     set j [string first "Agreement va" $out $i]
     return [string range $out $i [expr {$j < 0 ? "end" : $j - 1}]]
 }
+# A named parameter's default on the .subckt lines of the schematic, in SI units
+proc cell_param {name} {
+    set x [slurp [dineg::path cells negres_core negres_core.spice]]
+    if {![regexp -nocase "\[\\s+\]$name=(\[0-9.eE+-\]+)(u?)" $x -> v u]} { error "no parameter $name in negres_core.spice" }
+    return [expr {$u eq "u" ? $v * 1e-6 : $v}]
+}
+# A copy of the committed va_params.tsv with the lines matching glob replaced by what a command
+# makes of them: it gets the line's fields and returns a list of rows (each a list of fields),
+# none to drop the line.
+proc params_variant {fname glob cmd} {
+    set out {}
+    foreach l [split [string trim [slurp [dineg::va::paramfile]]] \n] {
+        if {![string match $glob $l]} { lappend out $l; continue }
+        foreach row [{*}$cmd [split $l \t]] { lappend out [join $row \t] }
+    }
+    set f [R $fname]
+    set fh [open $f w]; puts $fh [join $out \n]; close $fh
+    return $f
+}
 
 test hand_and_vaparams_regenerate {
     # the committed hand.md and va_params.tsv must be what the netlist gives today
@@ -22,14 +41,79 @@ test hand_and_vaparams_regenerate {
     set out [ok hand -out [R hand.md]]
     check {[slurp [R hand.md]] eq [slurp [dineg::path cells negres_core hand.md]]} \
         "cells/negres_core/hand.md is stale: run 'make hand' (diff [R hand.md])"
-    ok vaparams -out [R va_params.tsv]
+    set vout [ok vaparams -out [R va_params.tsv]]
     check {[slurp [R va_params.tsv]] eq [slurp [dineg::path cells negres_core va_params.tsv]]} \
         "cells/negres_core/va_params.tsv is stale: run 'make vaparams' (diff [R va_params.tsv])"
-    # the law-fit K at tt 27 against design.md's hand value kn a/(a+1) W/L = 300*0.8*1.5 = 360,
-    # measured 349 there: ~350 uA/V^2
+    # the law-fit K at tt 27 against design.md's hand value kn a/(a+1) W/L, kn = 280 uA/V^2
+    # (design.md), a and W/L from the netlist
+    set a [cell_param a]
+    set khand [expr {280.0 * $a / ($a + 1) * [cell_param wb] / [cell_param lsc]}]
     set k [num_after $out {tt 27 C: K =}]
-    check {abs($k / 350.0 - 1) <= 0.15} "law-fit K at tt 27 is $k uA/V^2, more than 15 % from design.md's 350"
-    return "hand.md and va_params.tsv regenerate identically; K(tt 27) = $k uA/V^2 (design.md 350)"
+    check {abs($k / $khand - 1) <= 0.15} "law-fit K at tt 27 is $k uA/V^2, more than 15 % from the hand value $khand"
+    # the fit's own account of R12: within 2 % at every code, corner and temperature
+    set w 0.0
+    dict for {c byt} [dineg::va::params [R va_params.tsv]] {
+        dict for {t r} $byt { set w [expr {max($w, abs([dict get $r fit_r12_maxerr]))}] }
+    }
+    check {$w <= 2.0} "the Verilog-A laws miss the op-point R12 by $w % somewhere (va_params.tsv, fit_r12_maxerr)"
+    return [format "hand.md and va_params.tsv regenerate identically; K(tt 27) = %s uA/V^2 (hand %.0f); laws within %.2f %% of the op-point R12" $k $khand $w]
+}
+
+# The hand analysis against the op points it reads, recomputed here from the raw values, and the
+# physics the tables must show (weak inversion at code 1, the tuning ratio, the hot collapse).
+test hand_law_against_op {
+    dineg::kit::require
+    set ops [dineg::hand::ops {{tt 27} {ss 125}} {0 1 8 12 13 14 15}]
+    set rep {}
+    foreach pt {{tt 27} {ss 125}} {
+        lassign $pt c t
+        set o [dict get $ops $pt]
+        set a [dineg::hand::analyse $o $t]
+        set k [dict get $a k]
+        # K is the least-squares gm_c^2 = 2 K ID over the strong codes: recompute it
+        set num 0.0; set den 0.0
+        foreach code [dict get $a strong] {
+            set p [dict get $o $code]
+            set gm [dineg::hand::gm_composite [dict get $p dev M1] [dict get $p dev M5]]
+            set id [dict get $p dev M1 id]
+            set num [expr {$num + $gm * $gm * $id}]; set den [expr {$den + 2 * $id * $id}]
+        }
+        check {abs($num / $den / $k - 1) < 0.02} "$pt: K [expr {$k * 1e6}] is not the fit of its strong codes ([expr {$num / $den * 1e6}])"
+        foreach code {1 8 15} {
+            set p [dict get $o $code]; set r [dict get $a rows $code]
+            set r12 [expr {1.0 / [dict get $p g12]}]
+            set i0 [expr {$code * [dineg::bench::ilsb $t ref]}]
+            set idf [expr {([dict get $p dev M16 id] + [dict get $p dev M18 id]) / 2}]
+            foreach {key i} [list errset $i0 errid $idf] {
+                set e [expr {(-1.0 / sqrt(8 * $k * $i) / $r12 - 1) * 100}]
+                check {abs($e - [dict get $r $key]) < 1e-6} "$pt code $code: $key [dict get $r $key] % against $e % from the op point"
+            }
+            set win [expr {[dict get $p vfa] - [dict get $p vsa] - [dict get $p dev M17 vds] - [dict get $p dev M16 vdsat]}]
+            check {[dict get $r window] <= $win + 1e-12} "$pt code $code: FVF window [dict get $r window] above CF1's $win"
+            check {abs([dict get $r sa] - [dict get $p vsa]) < 1e-12} "$pt code $code: SA"
+        }
+    }
+    # tt 27: R12 at code 1 well above the square-root law (weak inversion), the top codes within
+    # 8 % of it, and a tuning ratio near 5
+    set a [dineg::hand::analyse [dict get $ops {tt 27}] 27]
+    check {[dict get $a rows 1 errid] < -10} "tt 27 code 1: the law is only [dict get $a rows 1 errid] % off R12: no weak inversion?"
+    foreach code {12 13 14 15} {
+        check {abs([dict get $a rows $code errid]) < 8} "tt 27 code $code: law(IDf) [dict get $a rows $code errid] %"
+    }
+    set ratio [expr {[dict get $a rows 1 r12] / [dict get $a rows 15 r12]}]
+    check {$ratio > 4 && $ratio < 6.5} "tt 27: tuning ratio $ratio"
+    lappend rep [format "tt 27: code 1 law %+.1f %%, code 15 %+.1f %%, ratio %.2f" [dict get $a rows 1 errid] [dict get $a rows 15 errid] $ratio]
+    # ss 125: the top codes collapse (SA near its floor, the PMOS sources out of saturation,
+    # |R12| rising again), which the table must show
+    set b [dineg::hand::analyse [dict get $ops {ss 125}] 125]
+    set r15 [dict get $b rows 15]
+    check {[dict get $r15 sa] < 0.05 && "M14" in [dict get $r15 offsat] && [dict get $r15 source] < 0} \
+        "ss 125 code 15: SA [dict get $r15 sa], source margin [dict get $r15 source], out of saturation [dict get $r15 offsat]"
+    check {abs([dict get $r15 r12]) > abs([dict get $b rows 8 r12])} "ss 125: |R12(15)| is not above |R12(8)|: no collapse"
+    lappend rep [format "ss 125 code 15: SA %.0f mV, PMOS source margin %.0f mV, R12 %.1f k (code 8: %.1f k)" \
+        [expr {[dict get $r15 sa] * 1e3}] [expr {[dict get $r15 source] * 1e3}] [expr {[dict get $r15 r12] / 1e3}] \
+        [expr {[dict get $b rows 8 r12] / 1e3}]]
+    return [join $rep "; "]
 }
 
 test agreement_sweep {
@@ -55,13 +139,19 @@ test agreement_sweep {
     set hand [dineg::hand::op tt 27 {8}]
     set rop [dict get $hand 8 r12]
     check {abs($rs8 * 1e3 / $rop - 1) < 1e-3} "agree's transistor R12 at code 8 ($rs8 k) differs from the op bench's ([expr {$rop / 1e3}] k)"
-    # - the VA R12 at code 8 against the model's laws evaluated here from va_params.tsv
-    set par [dict get [dineg::va::params] tt 27]
-    set ut [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
-    set rlaw [expr {-1.0 / [dineg::va::law_gm $par [dineg::va::law_i0e $par [expr {8 * 1.5e-6}]] $ut]}]
-    set rva [expr {$rs8 * 1e3 * (1 + $e8 / 100.0)}]
-    check {abs($rva / $rlaw - 1) < 2e-3} "VA R12 at code 8 ($rva) is not the model law's ($rlaw)"
+    # - the VA R12 against the model's laws evaluated here from va_params.tsv: code 8 at tt 27,
+    #   and the collapsed code 15 at ss 125
+    foreach {c t code} {tt 27 8 ss 125 15} {
+        set b [agree_block $out $c $t]
+        check {[regexp "code +$code  R12 sch\\s+(\\S+) k\\s+va: port1\\s+(\\S+) %" $b -> rs e]} "no code $code line at $c $t:\n$b"
+        set par [dict get [dineg::va::params] $c $t]
+        set i0 [expr {$code * [dineg::bench::ilsb $t ref]}]
+        set rlaw [expr {1.0 / [lindex [dineg::va::model $par $i0 0 [dineg::kit::design vcm] [dineg::va::ut $t]] 1]}]
+        set rva [expr {$rs * 1e3 * (1 + $e / 100.0)}]
+        check {abs($rva / $rlaw - 1) < 2e-3} "$c $t code $code: VA R12 ($rva) is not the model law's ($rlaw)"
+    }
     # - the I-V mismatch against the curves the bench wrote
+    set b [agree_block $out tt 27]
     set d [R agree-va-tt-27]
     set s [split [string trim [slurp $d/iv_sch.dat]] \n]; set v [split [string trim [slurp $d/iv_va.dat]] \n]
     check {[lindex $s 0] eq [join [concat vd [lmap c {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat i1_c $c}]] \t]} "iv_sch.dat header: [lindex $s 0]"
@@ -80,7 +170,10 @@ test fault_m1_a_halved_agreement {
     # its own run root: the mutant's record must not stand for the schematic's
     set out [fails {view agreement: R12 mismatch} -env [list DINEG_RUNS $d/runs] agree -view va -corner tt -temp 27 -cell $d/mutant.spice]
     check {[regexp {code  8 [^\n]*port1\s+(\S+) %\s+port2\s+(\S+) %\s+diff\s+(\S+) %} $out -> p1 p2 df]} "no code 8 line:\n$out"
-    check {abs($p1) > 5.0 && abs($p2) < 2.0 && abs($df) < 5.0} "a halved: port 1 $p1 %, port 2 $p2 %, diff $df % at code 8"
+    # C1 (M1 over M5) feeds port 1 only, through the mirror M9/M10: port 1 moves, port 2 does
+    # not, and the differential R12 sees about half of port 1's error
+    check {abs($p1) > 5.0 && abs($p2) < 2.0 && abs($df) > 0.3 * abs($p1) && abs($df) < 0.7 * abs($p1)} \
+        "a halved: port 1 $p1 %, port 2 $p2 %, diff $df % at code 8"
     regexp {worst R12 mismatch (\S+) % at ([^;]+);} $out -> w at
     return "$msg\nworst $w % at $at; code 8: port 1 $p1 %, port 2 $p2 %, differential $df %"
 }
@@ -93,30 +186,37 @@ test agreement_gate_edges {
     return "+5.01 % and -5.01 % fail, +4.99 % and -4.99 % pass"
 }
 
+# The supply the I-V bench reports against the branches of the op point: I0 (M13, drawn out of
+# IBIAS), the PMOS sources and bias copy M14, M15, M27, the level shifters M22, M23 (drains on
+# VDD) and the mirrors M9-M12.
 test supply_against_branches {
     dineg::kit::require
     set out [ok iv -view sch -corner tt -temp 27 -codes {8 15}]
     set ops [dineg::hand::op tt 27 {8 15}]
     set rep {}
     foreach c {8 15} {
-        regexp "code +$c +R12 \[^\n\]*supply +(\[0-9.\]+) uA" $out -> isup
+        check {[regexp "code +$c +R12 \[^\n\]*supply +(\[0-9.\]+) uA" $out -> isup]} "no supply at code $c:\n$out"
         set isup [expr {$isup * 1e-6}]
-        set i0 [expr {$c * 1.5e-6}]
-        set pm 0.0
-        foreach m {M9 M10 M11 M12} { set pm [expr {$pm + [dict get $ops $c dev $m id]}] }
-        set sum [expr {$i0 + $pm}]
-        check {abs($isup / $sum - 1) <= 0.01} "code $c: supply [expr {$isup * 1e6}] uA against I0 + PMOS [expr {$sum * 1e6}] uA"
-        # the check is tight enough to tell a factor 2 on the branches and a wrong sign
-        foreach {alt what} [list [expr {$i0 + 2 * $pm}] "I0 + 2 PMOS" [expr {$i0 - $pm}] "I0 - PMOS" [expr {2 * $sum}] "2x"] {
+        set d [dict get $ops $c dev]
+        set i0 [dict get $d M13 id]
+        set src 0.0; foreach m {M14 M15 M27 M22 M23} { set src [expr {$src + [dict get $d $m id]}] }
+        set pm 0.0; foreach m {M9 M10 M11 M12} { set pm [expr {$pm + [dict get $d $m id]}] }
+        set sum [expr {$i0 + $src + $pm}]
+        check {abs($isup / $sum - 1) <= 0.01} "code $c: supply [expr {$isup * 1e6}] uA against the branches [expr {$sum * 1e6}] uA"
+        # the check is tight enough to tell a missing branch group and a factor 2
+        foreach {alt what} [list [expr {$i0 + $pm}] "I0 + mirrors" [expr {$i0 + $src}] "I0 + sources and shifters" \
+            [expr {$sum - [dict get $d M22 id] - [dict get $d M23 id]}] "without the level shifters" \
+            [expr {$src + $pm}] "without I0" [expr {2 * $sum}] "2x"] {
             check {abs($isup / $alt - 1) > 0.01} "code $c: supply also matches $what: the check cannot tell it"
         }
-        lappend rep [format "code %d: %.2f uA (iv) vs %.2f uA (I0 + M9..M12)" $c [expr {$isup * 1e6}] [expr {$sum * 1e6}]]
+        lappend rep [format "code %d: %.2f uA (iv) vs %.2f uA (M13 + M14, M15, M27, M22, M23 + M9..M12)" $c [expr {$isup * 1e6}] [expr {$sum * 1e6}]]
     }
     return [join $rep "; "]
 }
 
-# A deck with the VA view twice: pin-driven (I0 from the bench source) and with code=8 as an
-# instance parameter (its IBIAS pin fed nothing). R12 of each from a +-4 mV sweep.
+# A deck with the VA view twice: pin-driven (I0 drawn out of IBIAS by the bench source, as the
+# cell asks) and with code=8 as an instance parameter (its IBIAS pin fed nothing). R12 of each
+# from a +-4 mV sweep; the pin-driven one also against the law from va_params.tsv.
 test va_code_parameter {
     dineg::kit::require
     set d [R va-code8]
@@ -126,17 +226,25 @@ test va_code_parameter {
     set fh [open $d/.spiceinit w]; puts $fh $init\n[dict get $v spiceinit]; close $fh
     set pin [dict get $v dut]
     regsub {^Ndut V1 V2 IB} $pin {Ncode Va Vb IBc} par
+    set i8 [expr {8 * [dineg::kit::design ilsb]}]
     set deck [join [list "* VA view: pin-driven against code=8" [dict get $v include] ".temp 27" \
-        $pin "$par code=8" "VDD VDD 0 1.2" "IB VDD IB 12u" "IBc VDD IBc 0" "Vcm CM 0 0.6" "Vd D 0 0" \
+        $pin "$par code=8" "VDD VDD 0 1.2" "IB IB 0 $i8" "IBc IBc 0 0" "Vcm CM 0 0.6" "Vd D 0 0" \
         "E1 V1 CM D 0 0.5" "E2 V2 CM D 0 -0.5" "E3 Va CM D 0 0.5" "E4 Vb CM D 0 -0.5" \
         ".control" "set num_threads=1" "set numdgt=10" "dc Vd -0.004 0.004 0.002" \
         "let ga=deriv(-i(E1))" "let gb=deriv(-i(E3))" "meas dc g1 find ga at=0" "meas dc g2 find gb at=0" \
+        "let vib=v(IB)" "let vibc=vib\[2\]" {echo "@@RES vib $&vibc"} \
         {echo "@@RES gpin $&g1"} {echo "@@RES gcode $&g2"} {echo "@@END"} ".endc" ".end"] \n]
     set fh [open $d/code8.sp w]; puts $fh $deck; close $fh
-    set res [dineg::sim::parse [lindex [dineg::hand::run_decks [list $d/code8.sp] 1] 0] {gpin gcode} $d/code8.sp]
+    set res [dineg::sim::parse [lindex [dineg::hand::run_decks [list $d/code8.sp] 1] 0] {gpin gcode vib} $d/code8.sp]
     set rp [expr {1.0 / [dict get $res gpin]}]; set rc [expr {1.0 / [dict get $res gcode]}]
     check {$rp < 0 && abs($rc / $rp - 1) < 1e-4} "R12 with code=8 ($rc) is not the pin-driven one ($rp)"
-    return [format "R12 pin-driven %.2f ohm, code=8 %.2f ohm" $rp $rc]
+    set par [dict get [dineg::va::params] tt 27]
+    set rlaw [expr {1.0 / [lindex [dineg::va::model $par $i8 0 0.6 [dineg::va::ut 27]] 1]}]
+    check {abs($rp / $rlaw - 1) < 2e-3} "pin-driven R12 $rp against the law's $rlaw"
+    # I0 drawn out of IBIAS: the pin sits below VDD by rbias I0, as the cell's PMOS diode
+    set vib [dict get $res vib]
+    check {abs((1.2 - $vib) / ([dict get $par rbias] * $i8) - 1) < 1e-3} "V(IBIAS) $vib is not VDD - rbias I0"
+    return [format "R12 pin-driven %.2f ohm, code=8 %.2f ohm, law %.2f ohm; V(IBIAS) %.3f V" $rp $rc $rlaw $vib]
 }
 
 test va_bad_input {
@@ -148,12 +256,29 @@ test va_bad_input {
     # a corner the model has no parameters for
     set st [catch {dineg::va::dut [R va-bad] zz} msg]
     check {$st && [string match "*unknown corner 'zz'*" $msg]} "unknown corner zz: $msg"
-    set fh [open [R va_params_nofs.tsv] w]
-    foreach l [split [string trim [slurp [dineg::va::paramfile]]] \n] { if {![string match "fs\t*" $l]} { puts $fh $l } }
-    close $fh
-    set st [catch {dineg::va::dut [R va-bad] fs [R va_params_nofs.tsv]} msg]
+    set f [params_variant va_params_nofs.tsv "fs\t*" {apply {{f} {list}}}]
+    set st [catch {dineg::va::dut [R va-bad] fs $f} msg]
     check {$st && [string match "*unknown corner 'fs'*" $msg]} "corner fs missing from the parameters: $msg"
     fails {unknown corner 'zz'} agree -view va -corner zz
     fails {use -view va} agree -view sch
-    return "openvaf missing and unknown corners named"
+    # malformed parameter files, each named with its line: a corner short of a temperature, a
+    # field that is no number, a missing field, a value the model's range refuses, a row twice,
+    # a temperature the model does not interpolate over, a wrong header
+    set cases [list \
+        nott125.tsv "tt\t125\t*" {apply {{f} {list}}} "*corner tt has no row at 125 C*" \
+        notnum.tsv "ss\t27\t*" {apply {{f} {list [lreplace $f 4 4 abc]}}} "*:*g0 'abc' is not a finite number*" \
+        nan.tsv "ss\t27\t*" {apply {{f} {list [lreplace $f 17 17 nan]}}} "*:*k 'nan' is not a finite number*" \
+        short.tsv "ff\t-40\t*" {apply {{f} {list [lrange $f 0 end-1]}}} "*:* fields, expected *" \
+        negk.tsv "sf\t125\t*" {apply {{f} {list [lreplace $f 17 17 -1e-4]}}} "*:*k -1e-4 is out of the model's range*" \
+        twice.tsv "fs\t27\t*" {apply {{f} {list $f $f}}} "*a second row for corner fs at 27 C*" \
+        temp.tsv "fs\t27\t*" {apply {{f} {list [lreplace $f 1 1 85]}}} "*fs at 85 C: the model interpolates between*" \
+        header.tsv "corner\t*" {apply {{f} {list [lreplace $f 3 3 ileek]}}} "*header * is not *"]
+    set rep {}
+    foreach {fname glob cmd pat} $cases {
+        set f [params_variant $fname $glob $cmd]
+        set st [catch {dineg::va::card tt $f} msg]
+        check {$st && [string match $pat $msg]} "$fname: expected an error like '$pat', got: $msg"
+        lappend rep $fname
+    }
+    return "openvaf missing, unknown corners and malformed parameter files named ([join $rep {, }])"
 }

@@ -229,15 +229,44 @@ test law_closed_forms_against_kit {
         $e [join $caught {, }] [join $spread {, }]]
 }
 
-# Pelgrom estimate of the zero-crossing sigma from the kit's mismatch parameters and an op point.
-# Each device k contributes an error current e_k at fixed terminal voltages:
+# Pelgrom estimate of the zero-crossing sigma of the quad core from the kit's mismatch parameters
+# and an op point at the origin (code 8, tt, 27 C, I0 drawn out of IBIAS as the benches draw it).
+# Each device k has an error current at fixed terminal voltages,
 #   sigma(e_k)^2 = gm^2 sigma(dVT)^2 + I^2 (sigma(factuo)^2 + (sigma(dW)/W)^2 + (sigma(dL)/L)^2),
-#   sigma(dVT) = A_VT / sqrt(W L m), sigma(factuo) = A_u / sqrt(W L m) (W, L in um).
-# In a composite the top's error reaches the drain through the bottom's gds, the bottom's through
-# the top's source conductance G = gm + gmb: weights gds_b/(G + gds_b) and G/(G + gds_b); the
-# composite's gm is gm_b G/(G + gds_b) + gm_t gds_b/(G + gds_b). A tail carries the pair's sum,
-# so i1 = e4 - e1 - e10 + e9 and i2 = e2 - e3 - e12 + e11; the mirror diode passes its error on
-# whole. id = (i1 - i2)/2 falls by gm_c per volt of vd, so sigma(zc) = sqrt(sum sigma(e)^2) / (2 gm_c).
+#   sigma(dVT) = A_VT / sqrt(W L m), sigma(factuo) = A_u / sqrt(W L m) (W, L in um),
+# all independent, so sigma(zc)^2 = sum (t_k sigma(e_k) / G)^2: t_k the part of e_k that reaches
+# id = (i1 - i2)/2 at vd = 0, G = -d id/d vd the quad's slope there.
+# A self-cascode composite (top t over bottom b) passes the top's error through the bottom's gds
+# and the bottom's through the top's source conductance G_t = gm_t + gmb_t: weights
+# gds_b/(G_t + gds_b) and G_t/(G_t + gds_b). The same weights give its gate transconductance
+# gm_c = (gm_b G_t + gm_t gds_b)/(G_t + gds_b), its source transconductance (source and body of
+# the bottom moving) gms_c = (gm_b + gmb_b + gds_b) G_t/(G_t + gds_b) and its output
+# conductance g_o = gds_t gds_b/(G_t + gds_b).
+# The paths, with i1 = I4 - I10 into V1, i2 = I2 - I12 into V2, I10 = I1 and I12 = I3 mirrored:
+#  - cross composites C1..C4: each error enters i1 or i2 once, directly (C2, C4) or through its
+#    PMOS mirror (C1, C3; gain gm_out/gm_diode): t = 1/2 (times the gain).
+#  - mirrors M9..M12: the output's error enters its port whole, the diode's through the VSG it
+#    shifts, as gm_out/gm_diode of it: t = 1/2 (times the gain).
+#  - followers CF1 (sets SA) and CF2 (SB): the FVF loop holds the follower at the current its
+#    PMOS source forces, so an error e_F moves its source node by e_F/gms_F, and both composites
+#    on that node (C3, C4 on SA; C1, C2 on SB) change by gms_c of it, entering id with the same
+#    sign: t = (gms_c + gms_c')/(2 gms_F), about 1. A follower weighs four times a cross
+#    composite in variance (a follower VT error d moves SA by d, I3 and I4 by -gm d: offset d/2).
+#  - PMOS sources M14/M15: an error e in the follower's current moves its VGS0, and the node, by
+#    e/gms_F: the follower's t.
+#  - second order, through the follower's drain FA = V(GA) + VGS(level shifter): the sink M20
+#    (its VT at the current KCL gives it), the level shifter M22 and its bias M24 move FA; that
+#    changes the current M14 forces (gds14) and the follower's at fixed VGS (g_oF), so SA moves
+#    by (gds14 + g_oF)/gms_F per volt on FA: t = (gms_c + gms_c')/2 (gds14 + g_oF)/gms_F per
+#    volt, with sigma(V_FA)^2 = sigma(e_sink)^2/gm_sink^2 + (sigma(e_ls)^2 + sigma(e_lsbias)^2)/gm_ls^2
+#    (about 2 % of an offset per volt: well under 1 % of the variance).
+#  - no first-order share: M13 (its error moves both followers' currents alike, so SA and SB move
+#    together and the quad takes the difference), M26/M27 (both level-shifter biases alike), the
+#    MOS capacitors MC1/MC2, MB1/MB2 and the rhigh resistors RZ1/RZ2 (no DC current: their
+#    mismatch moves only a capacitance and the loop's zero).
+# Slope: SA follows V1 by gm_F/gms_F (CF1's current held), so a composite on SA (gate V2) has
+# dI/dV2 = gm_c and dI/dV1 = -gms_c gm_F/gms_F, and G = 1/4 sum_C1..C4 (gm_c + gms_c gm_F/gms_F),
+# about 2 gm_c (the ports' own output conductances, under 1 % of it, are left out).
 # sigma(e_k)^2 of one device
 proc t7_err2 {op dev mm k} {
     set d [dict get $dev $k]
@@ -249,6 +278,35 @@ proc t7_err2 {op dev mm k} {
     set gm [expr {abs([dict get $op ${k}_gm])}]; set i [expr {abs([dict get $op ${k}_ids])}]
     return [expr {$gm * $gm * $svt * $svt + $i * $i * $sb2}]
 }
+# A composite of top t over bottom b: gm, gms, go and sigma(e)^2 (the weights above).
+proc t7_composite {op dev mm t b} {
+    set Gt [expr {[dict get $op ${t}_gm] + [dict get $op ${t}_gmb]}]
+    set gb [dict get $op ${b}_gds]
+    set wt [expr {$gb / ($Gt + $gb)}]; set wb [expr {$Gt / ($Gt + $gb)}]
+    return [dict create gm [expr {$wb * [dict get $op ${b}_gm] + $wt * [dict get $op ${t}_gm]}] \
+        gms [expr {([dict get $op ${b}_gm] + [dict get $op ${b}_gmb] + $gb) * $wb}] \
+        go [expr {[dict get $op ${t}_gds] * $wt}] \
+        err2 [expr {$wt ** 2 * [t7_err2 $op $dev $mm $t] + $wb ** 2 * [t7_err2 $op $dev $mm $b]}]]
+}
+# The devices of a type (nmos, pmos) whose nodes match a pattern {d g s b} (* for any node).
+proc t7_find {dev type pat} {
+    set hit {}
+    dict for {k d} $dev {
+        if {![string match *_$type [dict get $d model]] || [llength [dict get $d nodes]] != [llength $pat]} continue
+        set ok 1
+        foreach n [dict get $d nodes] p $pat { if {$p ne "*" && $n ne $p} { set ok 0 } }
+        if {$ok} { lappend hit $k }
+    }
+    return $hit
+}
+# The one such device, or an error: the estimate is written for the quad as drawn.
+proc t7_one {dev type pat what} {
+    set hit [t7_find $dev $type $pat]
+    if {[llength $hit] != 1} {
+        error "Pelgrom estimate: $what should be one $type wired {$pat}, the schematic has [expr {[llength $hit] ? [join $hit {, }] : "none"}]"
+    }
+    return [lindex $hit 0]
+}
 proc t7_pelgrom {} {
     dineg::kit::require
     set fh [open [dineg::kit::path libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib]]; set x [read $fh]; close $fh
@@ -257,39 +315,105 @@ proc t7_pelgrom {} {
         if {![regexp -line "^\\.param\\s+sg13g2_lv_${p}_mm\\s*=\\s*(\\S+)" $x -> v]} { error "kit mismatch file has no sg13g2_lv_${p}_mm" }
         dict set mm $p $v
     }
-    set cell [dineg::netlist::read [dineg::path cells negres_core negres_core.spice] negres_core]
+    set cellf [dineg::path cells negres_core negres_core.spice]
+    set cell [dineg::netlist::read $cellf negres_core]
     set dev {}
     foreach d [dict get $cell devices] { dict set dev [dict get $d name] $d }
+    # the quad as its header draws it: the composites (top over bottom, bulk VSS), each checked
+    # to be one; the follower of each source node, its PMOS source, sink and level shifter are
+    # found by their wiring
+    set comps {C1 {M1 M5} C2 {M2 M6} C3 {M3 M7} C4 {M4 M8} CF1 {M16 M17} CF2 {M18 M19}}
+    set node {}
+    dict for {c tb} $comps {
+        lassign $tb t b
+        foreach k $tb { if {![dict exists $dev $k]} { error "Pelgrom estimate: composite $c has no $k in the schematic" } }
+        lassign [dict get $dev $t nodes] d g x
+        if {[t7_find [dict create $b [dict get $dev $b]] nmos [list $x $g * VSS]] ne $b || [lindex [dict get $dev $t nodes] 3] ne "VSS"} {
+            error "Pelgrom estimate: $t over $b is not a self-cascode composite: [dict get $dev $t nodes] / [dict get $dev $b nodes]"
+        }
+        dict set node $c [dict create d $d g $g s [lindex [dict get $dev $b nodes] 2]]
+    }
     # op point at the origin, code 8, tt 27 C, plain section
     set dir [R pelgrom]
     file mkdir $dir
-    set lines {}
-    foreach k {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12} {
+    set mos [lmap {k d} $dev { expr {[string match *mos [dict get $d model]] ? $k : [continue]} }]
+    set lines {}; set want {}
+    foreach k $mos {
         set inst n.xdut.x[string tolower $k].n[dict get $dev $k model]
         foreach q {ids gm gmb gds} {
             lappend lines "let v=@${inst}\[$q\]" "echo \"@@RES ${k}_$q \$&v\""
+            lappend want ${k}_$q
         }
     }
+    lassign [dineg::bench::ibias_nodes $cellf] ibp ibn
     set fh [open $dir/op.tpl w]
-    puts $fh "* op point for the Pelgrom estimate\n@LIBS@\n.include [dineg::path cells negres_core negres_core.spice]\n.temp 27
-Xdut V1 V2 IB VDD 0 negres_core\nVDD VDD 0 [dineg::kit::design vdd]\nIB VDD IB [expr {8 * [dineg::kit::design ilsb]}]
+    puts $fh "* op point for the Pelgrom estimate\n@LIBS@\n.include $cellf\n.temp 27
+Xdut [dineg::wire [dineg::subckt_pins $cellf negres_core] {V1 V1 V2 V2 IBIAS IB VDD VDD VSS 0}] negres_core
+VDD VDD 0 [dineg::kit::design vdd]\nIB $ibp $ibn [expr {8 * [dineg::bench::ilsb 27]}]
 V1 V1 0 [dineg::kit::design vcm]\nV2 V2 0 [dineg::kit::design vcm]\n.control\nset num_threads=1\nset numdgt=8\nop\n[join $lines \n]\necho \"@@END\"\n.endc\n.end"
     close $fh
     set deck [dineg::sim::deck $dir/run $dir/op.tpl [dict create LIBS [dineg::kit::corner_libs tt]]]
-    set want {}
-    foreach k {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12} { foreach q {ids gm gmb gds} { lappend want ${k}_$q } }
     set op [dineg::sim::parse [dineg::sim::run $deck] $want $deck]
-    set sum 0.0; set gmcs {}
-    foreach {t b} {M1 M5 M4 M8 M2 M6 M3 M7} {
-        set G [expr {[dict get $op ${t}_gm] + [dict get $op ${t}_gmb]}]
-        set gb [dict get $op ${b}_gds]
-        set wt [expr {$gb / ($G + $gb)}]; set wb [expr {$G / ($G + $gb)}]
-        set sum [expr {$sum + $wt ** 2 * [t7_err2 $op $dev $mm $t] + $wb ** 2 * [t7_err2 $op $dev $mm $b]}]
-        lappend gmcs [expr {$wb * [dict get $op ${b}_gm] + $wt * [dict get $op ${t}_gm]}]
+    set C {}
+    dict for {c tb} $comps { dict set C $c [t7_composite $op $dev $mm {*}$tb] }
+    # each share: {element t sigma(e)} (t in A/A, or A/V for the FA node with sigma in V)
+    set shares {}
+    # the followers first: which cross composites sit on each one's source node
+    set on {}
+    foreach f {CF1 CF2} {
+        set s [dict get $node $f s]
+        set cs [lmap c {C1 C2 C3 C4} { expr {[dict get $node $c s] eq $s ? $c : [continue]} }]
+        if {[llength $cs] != 2} { error "Pelgrom estimate: follower $f sets $s, under [llength $cs] cross composites ([join $cs {, }]), not 2" }
+        dict set on $f $cs
+        foreach c $cs { dict set fol $c $f }
     }
-    foreach k {M9 M10 M11 M12} { set sum [expr {$sum + [t7_err2 $op $dev $mm $k]}] }
-    set gmc [expr {[tcl::mathop::+ {*}$gmcs] / 4.0}]
-    return [dict create sigma [expr {sqrt($sum) / (2 * $gmc) * 1e3}] gmc $gmc]
+    # cross composites, direct or through their mirror; the mirrors themselves
+    foreach c {C1 C2 C3 C4} {
+        set d [dict get $node $c d]
+        set e [expr {sqrt([dict get $C $c err2])}]
+        if {$d in {V1 V2}} { lappend shares [list $c 0.5 $e]; continue }
+        set dio [t7_one $dev pmos [list $d $d VDD VDD] "the mirror diode on $c's drain $d"]
+        set out [lsearch -inline -not -exact [t7_find $dev pmos [list * $d VDD VDD]] $dio]
+        if {[llength $out] != 1 || [lindex [dict get $dev $out nodes] 0] ni {V1 V2}} {
+            error "Pelgrom estimate: the mirror of $c ($dio) has outputs '$out', not one into V1 or V2"
+        }
+        set k [expr {[dict get $op ${out}_gm] / [dict get $op ${dio}_gm]}]
+        lappend shares [list $c [expr {0.5 * $k}] $e] \
+            [list $dio [expr {0.5 * $k}] [expr {sqrt([t7_err2 $op $dev $mm $dio])}]] \
+            [list $out 0.5 [expr {sqrt([t7_err2 $op $dev $mm $out])}]]
+    }
+    # followers, their PMOS sources and, second order, what sets their drain's voltage
+    foreach f {CF1 CF2} {
+        set s [dict get $node $f s]; set fd [dict get $node $f d]
+        set gmsF [dict get $C $f gms]
+        set gs [tcl::mathop::+ {*}[lmap c [dict get $on $f] { dict get $C $c gms }]]
+        set t [expr {$gs / (2 * $gmsF)}]
+        lappend shares [list $f $t [expr {sqrt([dict get $C $f err2])}]]
+        set p [t7_one $dev pmos [list $fd IBIAS VDD VDD] "the PMOS source of $f"]
+        lappend shares [list $p $t [expr {sqrt([t7_err2 $op $dev $mm $p])}]]
+        set sink [t7_one $dev nmos [list $s * VSS VSS] "the sink of $s"]
+        set ga [lindex [dict get $dev $sink nodes] 1]
+        set ls [t7_one $dev nmos [list VDD $fd $ga VSS] "the level shifter from $fd to $ga"]
+        set lb [t7_one $dev nmos [list $ga * VSS VSS] "the bias of $ls"]
+        set v2 [expr {[t7_err2 $op $dev $mm $sink] / [dict get $op ${sink}_gm] ** 2 + ([t7_err2 $op $dev $mm $ls] + [t7_err2 $op $dev $mm $lb]) / [dict get $op ${ls}_gm] ** 2}]
+        set tfa [expr {$gs / 2 * ([dict get $op ${p}_gds] + [dict get $C $f go]) / $gmsF}]
+        lappend shares [list "$fd ($sink $ls $lb)" $tfa [expr {sqrt($v2)}]]
+    }
+    # the slope
+    set G 0.0
+    foreach c {C1 C2 C3 C4} {
+        set f [dict get $fol $c]
+        set G [expr {$G + ([dict get $C $c gm] + [dict get $C $c gms] * [dict get $C $f gm] / [dict get $C $f gms]) / 4}]
+    }
+    set gmc [expr {[tcl::mathop::+ {*}[lmap c {C1 C2 C3 C4} { dict get $C $c gm }]] / 4.0}]
+    # shares in mV^2, largest first
+    set var {}; set sum 0.0
+    foreach sh $shares {
+        lassign $sh n t e
+        set v [expr {($t * $e / $G * 1e3) ** 2}]
+        lappend var [list $n $v]; set sum [expr {$sum + $v}]
+    }
+    return [dict create sigma [expr {sqrt($sum)}] G $G gmc $gmc var [lsort -real -decreasing -index 1 $var]]
 }
 
 test mc_reproducible {
@@ -321,22 +445,24 @@ test mc_against_pelgrom {
     set s [expr {sqrt($ss / 59.0)}]
     check {abs($mu - $mean) < 1e-6 && abs($s - $sig) < 1e-6} "records mean $mean sigma $sig, zc.dat gives $mu $s"
     check {abs($off - (abs($mu) + 3 * $s)) < 1e-6} "zc_offset $off is not |mean| + 3 sigma = [expr {abs($mu) + 3 * $s}]"
-    # Pelgrom
+    # Pelgrom: the estimate from the op point (t7_pelgrom) against the Monte Carlo's sigma; 60
+    # seeds know sigma to about +-9 % (one sigma), the window is 1/1.6..1.6
     set p [t7_pelgrom]
     set ps [dict get $p sigma]
     set ratio [expr {$sig / $ps}]
     check {$ratio <= 1.6 && $ratio >= 1 / 1.6} "Monte Carlo sigma $sig mV against Pelgrom estimate [format %.3f $ps] mV: ratio [format %.2f $ratio] outside 1/1.6..1.6"
-    # the estimate's gm against the I-V bench's slope at the origin, tt 27 C code 8
+    set top [lmap v [lrange [dict get $p var] 0 2] { format "%s %.0f %%" [lindex $v 0] [expr {100 * [lindex $v 1] / $ps ** 2}] }]
+    # the estimate's slope G (about 2 gm_c) against the I-V bench's at the origin, tt 27 C code 8
     ok iv
     set r12 [t7_meas [R meas iv-sch-tt-27.tsv] r12_c8]
-    set gr [expr {-1.0 / $r12 / [dict get $p gmc]}]
-    check {$gr > 0.8 && $gr < 1.25} "composite gm [dict get $p gmc] from the op point against -1/R12 [expr {-1.0 / $r12}]: ratio $gr"
+    set gr [expr {[dict get $p G] / (-1.0 / $r12)}]
+    check {$gr > 0.8 && $gr < 1.25} "slope G [dict get $p G] S of the estimate (gm_c [dict get $p gmc] S) against -1/R12 [expr {-1.0 / $r12}] S: ratio $gr"
     # no mismatch, no offset
     set out0 [ok mc -n 3 -mismatch 0]
     set z0 [lmap r [t7_table [R mc-sch-tt-27 zc.dat]] { lindex $r 1 }]
     foreach z $z0 { check {abs($z) < 0.1} "plain mos_tt gives offset $z mV (limit 0.1 mV)" }
     check {[t7_meas $m zc_n] == 60} "the plain run replaced the Monte Carlo record"
-    return [format "60 seeds (%.1f s): mean %+.3f mV, sigma %.3f mV, |mean|+3sigma %.3f mV (stretch 5 mV: %s); Pelgrom %.3f mV (ratio %.2f), gm_c/(-1/R12) %.3f; plain section max |offset| %.2g mV" \
-        $tmc $mean $sig $off [expr {[dineg::spec::hold zc_offset $off] ? "met" : "missed"}] $ps $ratio [expr {1 / $gr}] \
+    return [format "60 seeds (%.1f s): mean %+.3f mV, sigma %.3f mV, |mean|+3sigma %.3f mV (stretch 5 mV: %s); Pelgrom %.3f mV (MC/estimate %.2f; largest %s), G/(-1/R12) %.3f; plain section max |offset| %.2g mV" \
+        $tmc $mean $sig $off [expr {[dineg::spec::hold zc_offset $off] ? "met" : "missed"}] $ps $ratio [join $top {, }] $gr \
         [tcl::mathfunc::max {*}[lmap z $z0 { expr {abs($z)} }]]]
 }

@@ -45,8 +45,9 @@
 //    of C1, C2 and the drains of M4, M10; the followers' gates and the bootstrap capacitors
 //    MB1/MB2 see a source that follows the port and are left out). The FVF loop's own poles
 //    and its compensation are not modelled: an ac view for hand-over, not for the |Z12| row.
-//  - Supply VDD->VSS: I0 (M27) + 6 Ic (followers and the four mirror PMOS); the bias diode's I0
-//    flows VDD->IBIAS through rbias.
+//  - Supply VDD->VSS: 2 I0 (the PMOS sources M14, M15) + I0/2 (M27) + I0 (the level shifters
+//    M22, M23 at I0/2 each) + 4 Ic (the mirror PMOS); the bias diode's I0 flows VDD->IBIAS
+//    through rbias. (At the hot collapse the sources pass less than I0: an upper bound there.)
 //  - No common-mode path at DC: the cell has none (the circuit around it holds V1, V2).
 // Temperature: the laws are evaluated with the parameters of t_lo, t_mid and t_hi (C) and their
 // results (Ie, Ic) and the device constants (k, n, vt, sfl, theta, caps) interpolated
@@ -273,6 +274,6 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
 
         I(V1, VSS) <+ ddt(cport * V(V1, VSS));
         I(V2, VSS) <+ ddt(cport * V(V2, VSS));
-        I(VDD, VSS) <+ i0 + 6 * ic;
+        I(VDD, VSS) <+ 3.5 * i0 + 4 * ic;
     end
 endmodule
