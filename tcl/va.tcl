@@ -2,15 +2,18 @@
 # the transistor op points (tcl/hand.tcl) by `make vaparams` into cells/negres_core/va_params.tsv,
 # committed and frozen: a netlist change the model does not know about shows as disagreement.
 # dineg::va::dut compiles the model with OpenVAF into a run folder and writes the .model card of
-# one corner there (tcl/bench.tcl calls it for -view va).
+# one corner there (tcl/bench.tcl calls it for -view va). dineg::va::model is the model's DC law
+# in Tcl (the same expressions as the .va), for the fit and the tests; the fits of the 15 points
+# run in parallel through the helper step vafit.
 
 namespace eval dineg::va {
     variable module negres_core_va
     # columns of va_params.tsv after corner and temp (the model's <name>_lo/_mid/_hi), in the
     # order of negres_core.va: the bias diode; the effective-current law Ie (R12 at the origin);
     # the composites' balance-current law Ic; the composites' EKV constants and the source
-    # threshold vt, floor sfl and compression theta (large signal); the capacitances
-    variable cols {rbias ileak g0 p iw q icc mcc ic m ip ilc gc icap mc k n vt sfl theta gam gamd cport cmir pmir}
+    # threshold vt, floor sfl, compression theta and tracking gam, gamd (large signal); the
+    # capacitances and lags (ac)
+    variable cols {rbias ileak g0 p iw q icc mcc ic m ip ilc gc icap mc k n vt sfl theta gam gamd cport cmir pmir tsrc ic8}
     # the three temperatures the model interpolates between (C)
     variable temps {-40 27 125}
     # fixed model constants, written into every card (negres_core.va has the same defaults):
@@ -22,8 +25,8 @@ namespace eval dineg::va {
     # large-signal error at vd = +-125, +-250 mV (% of the code's full scale)
     variable info {fit_r12_maxerr fit_ls_maxerr}
     # the ranges negres_core.va declares: these columns must be > 0, these >= 0
-    variable positive {rbias g0 q icc mcc ic m gc icap mc k n pmir}
-    variable nonneg {ileak iw ip ilc theta gam gamd cport cmir}
+    variable positive {rbias g0 q icc mcc ic m gc icap mc k n pmir ic8}
+    variable nonneg {ileak iw ip ilc theta gam gamd cport cmir tsrc}
     # the large-signal points of benches/op.spice and their vd (V)
     variable lspoints {i1m250 -0.25 i1m125 -0.125 i1p125 0.125 i1p250 0.25}
 }
@@ -350,15 +353,24 @@ proc dineg::va::fit {ops temp} {
     dict set par cmir [expr {[cgate [dict get $d M9]] + [cgate [dict get $d M10]] + [dict get $d M9 cdd] + [dict get $d M9 cjd] \
         - [dict get $d M9 cgdol] + [cdrain [dict get $d M1]]}]
     dict set par pmir [expr {[dict get $d M9 gm] / sqrt([dict get $d M9 id])}]
-    # the port capacitance: what the transistors' port admittance i1/vd at 1 MHz (code 8) holds
-    # beyond the mirror pole's lag. In the model Im(i1/vd) = w cport/2 + gm_EKV(Ie) w taum at low
-    # frequency (cport from each port to VSS sees vd/2), so cport = 2 (Im/w - gm_EKV(Ie) taum).
-    # It carries the gates of C1, C2 and CF1, the drains of M4 and M10, the bootstrap MB1 and
-    # whatever the follower loop adds.
+    # the port capacitance: the gates of C1, C2 (their sources SB move against V1) and the drains
+    # of M4 and M10 (the gates of the follower CF1 and of the bootstrap MB1 see SA follow V1)
+    dict set par cport [expr {[cgate [dict get $d M1]] + [cgate [dict get $d M5]] + [cgate [dict get $d M2]] \
+        + [cgate [dict get $d M6]] + [cdrain [dict get $d M4]] + [cdrain [dict get $d M10]]}]
+    # the sources' tracking lags with the follower loop: its time constant tsrc (at code 8; the
+    # model scales it as 1/sqrt(Ic)) is what the transistors' port admittance i1/vd at 1 MHz
+    # holds beyond the port capacitance and the mirror pole. At low frequency the model has
+    # Im(i1/vd) = w (cport/2 + gm_EKV(Ie) taum + gmc tau tsrc), gmc = f'(x0), tau = 2 lambda - 1.
     set w [expr {2 * acos(-1) * 1e6}]
-    set ie8 [law_ie $par $i08]
-    set taum [expr {[dict get $par cmir] / ([dict get $par pmir] * sqrt(max([law_ic $par $i08], 1e-18)))}]
-    dict set par cport [expr {max(2 * ([dict get $ops 8 y1im] / $w - [gm_ekv $ie8 $k $n $ut] * $taum), 0.0)}]
+    set ic8 [expr {max([law_ic $par $i08], 1e-18)}]
+    dict set par ic8 $ic8
+    set taum [expr {[dict get $par cmir] / ([dict get $par pmir] * sqrt($ic8))}]
+    set m8 [model $par $i08 0 $vcm $ut]
+    set gme [expr {-[lindex $m8 1] / 2}]
+    set gmc [expr {$gme / [lindex $m8 4]}]
+    set tau [expr {2 * [lindex $m8 4] - 1}]
+    set rest [expr {[dict get $ops 8 y1im] / $w - [dict get $par cport] / 2 - $gme * $taum}]
+    dict set par tsrc [expr {$tau > 0.05 ? max($rest / ($gmc * $tau), 0.0) : 0.0}]
     # how well the model reproduces the transistors (informative)
     set worst 0.0
     foreach {i0 g} $dg {
@@ -473,9 +485,9 @@ proc dineg::step::vaparams {argv} {
         "# balance-current law Ic, fitted to their op ID. k n: EKV gm(ID) of the composites (codes 1-15)." \
         "# vt: their threshold where the followers hold the sources; sfl theta: the source floor and the" \
         "# high-overdrive compression, gam gamd the tracking away from balance, fitted to i1 at vd = +-125," \
-        "# +-250 mV. cmir: mirror-node capacitance at code 8 (F), pmir = gm9/sqrt(ID9) at code 8; cport:" \
-        "# port capacitance (F), the imaginary part of the port admittance at 1 MHz, code 8, beyond the" \
-        "# mirror pole's lag." \
+        "# +-250 mV. cport cmir: port and mirror-node capacitance at code 8 (F), pmir = gm9/sqrt(ID9) at" \
+        "# code 8; tsrc: the lag of the sources' tracking at code 8 (s), from the port admittance at 1 MHz;" \
+        "# ic8: the Ic law at code 8 (A), tsrc's reference." \
         "# fit_r12_maxerr: worst R12 error of the model over codes 0-15 (%); fit_ls_maxerr: worst" \
         "# large-signal error (% of the code's full scale); both for information." \
         "# fixed: [join [lmap {k v} $dineg::va::fixed {string cat $k = $v}] {, }]"]
@@ -500,10 +512,10 @@ proc dineg::step::vaparams {argv} {
         set row [list $c $t]
         foreach k [concat $cols $dineg::va::info] { lappend row [format %.6g [dict get $par $k]] }
         lappend lines [join $row \t]
-        puts [format "%-3s %4s C: EKV k %.1f uA/V^2 n %.3f, vt %.3f V, sfl %.3f V, theta %.3f, gam %.2f/%.2f, Ie law ic %.3g A m %.3g ip %.3g A, Ic law icap %.3g A, cport %.1f fF; R12 within %+.2f %%, large signal within %+.1f %% FS" \
+        puts [format "%-3s %4s C: EKV k %.1f uA/V^2 n %.3f, vt %.3f V, sfl %.3f V, theta %.3f, gam %.2f/%.2f, Ie law ic %.3g A m %.3g ip %.3g A, Ic law icap %.3g A, cport %.1f fF tsrc %.2f ns; R12 within %+.2f %%, large signal within %+.1f %% FS" \
             $c $t [expr {[dict get $par k] * 1e6}] [dict get $par n] [dict get $par vt] [dict get $par sfl] [dict get $par theta] \
             [dict get $par gam] [dict get $par gamd] [dict get $par ic] [dict get $par m] [dict get $par ip] [dict get $par icap] \
-            [expr {[dict get $par cport] * 1e15}] [dict get $par fit_r12_maxerr] [dict get $par fit_ls_maxerr]]
+            [expr {[dict get $par cport] * 1e15}] [expr {[dict get $par tsrc] * 1e9}] [dict get $par fit_r12_maxerr] [dict get $par fit_ls_maxerr]]
     }
     set f [dict get $o out]
     set fh [open $f.tmp w]; puts $fh [join $lines \n]; close $fh

@@ -41,10 +41,13 @@
 //    So  I1 = f(x0 + vd/2 + tauB h F(vd/(2h))),  I4 = f(x0 - vd/2 + tauA h F(-vd/(2h)))
 //    and the slope at the origin is exactly -2 gm_EKV(Ie) whatever theta, sfl, gam, gamd and vt are.
 //  - ac: the mirrored halves (I1 into V1, I3 = I4 into V2) go through the mirror pole
-//    gm9/cmir with gm9 = pmir sqrt(Ic); port capacitance cport from V1 and V2 to VSS (the gates
-//    of C1, C2 and the drains of M4, M10; the followers' gates and the bootstrap capacitors
-//    MB1/MB2 see a source that follows the port and are left out). The FVF loop's own poles
-//    and its compensation are not modelled: an ac view for hand-over, not for the |Z12| row.
+//    gm9/cmir with gm9 = pmir sqrt(Ic); the sources' excursions (tauB h F, tauA h F) lag with
+//    the follower loop, a pole of time constant tsrc sqrt(Ic(code 8)/Ic) (tsrc fitted to the
+//    transistors' port admittance at 1 MHz, code 8); port capacitance cport from V1 and V2 to
+//    VSS (the gates of C1, C2 and the drains of M4, M10; the followers' gates and the bootstrap
+//    capacitors MB1/MB2 see a source that follows the port and are left out). The loop's
+//    compensation and the bootstrap above its bandwidth are not modelled: an ac view for
+//    hand-over up to some 10 MHz, not for the |Z12| row.
 //  - Supply VDD->VSS: 2 I0 (the PMOS sources M14, M15) + I0/2 (M27) + I0 (the level shifters
 //    M22, M23 at I0/2 each) + 4 Ic (the mirror PMOS); the bias diode's I0 flows VDD->IBIAS
 //    through rbias. (At the hot collapse the sources pass less than I0: an upper bound there.)
@@ -58,7 +61,7 @@
 module negres_core_va(V1, V2, IBIAS, VDD, VSS);
     inout V1, V2, IBIAS, VDD, VSS;
     electrical V1, V2, IBIAS, VDD, VSS;
-    electrical NA, NB;
+    electrical NA, NB, XA, XB;
 
     (*type="instance"*) parameter real code = -1 from [-1:15];
     parameter real ilsb = 0.6e-6 from (0:inf);
@@ -99,10 +102,13 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
     parameter real cport_lo = 0 from [0:inf), cport_mid = 0 from [0:inf), cport_hi = 0 from [0:inf);
     parameter real cmir_lo = 0 from [0:inf), cmir_mid = 0 from [0:inf), cmir_hi = 0 from [0:inf);
     parameter real pmir_lo = 0.03 from (0:inf), pmir_mid = 0.03 from (0:inf), pmir_hi = 0.03 from (0:inf);
+    parameter real tsrc_lo = 0 from [0:inf), tsrc_mid = 0 from [0:inf), tsrc_hi = 0 from [0:inf);
+    // the Ic the source lag tsrc was taken at (code 8): tsrc scales as sqrt(ic8/Ic)
+    parameter real ic8_lo = 1e-6 from (0:inf), ic8_mid = 1e-6 from (0:inf), ic8_hi = 1e-6 from (0:inf);
 
     real tc, ut, nut, rbias, k, n, vt, sfl, theta, gam, gamd, cport, cmir, pmir, is, aa, z;
     real i0, ie, ic, x0, gme, gmc, lam, tau, s0, h, vd, vcm, d1, d4, i1a, i4a, ibal, taum;
-    real u0, ra, rb, taua, taub;
+    real u0, ra, rb, taua, taub, tsrc, ic8, taus;
 
     analog function real interp3;
         input x, xa, xb, xc, ya, yb, yc;
@@ -208,6 +214,8 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
         cport = interp3(tc, t_lo, t_mid, t_hi, cport_lo, cport_mid, cport_hi);
         cmir = interp3(tc, t_lo, t_mid, t_hi, cmir_lo, cmir_mid, cmir_hi);
         pmir = interp3(tc, t_lo, t_mid, t_hi, pmir_lo, pmir_mid, pmir_hi);
+        tsrc = interp3(tc, t_lo, t_mid, t_hi, tsrc_lo, tsrc_mid, tsrc_hi);
+        ic8 = interp3(tc, t_lo, t_mid, t_hi, ic8_lo, ic8_mid, ic8_hi);
 
         // the bias diode as a resistor from VDD: I0 drawn out of IBIAS flows through it
         I(VDD, IBIAS) <+ V(VDD, IBIAS) / rbias;
@@ -257,8 +265,14 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
             + gamd * z * (softplus(-ku * rb) / ku - u0)));
         taua = 1 - (1 - tau) * exp(-(gam * (1 - z) * (softplus(ku * ra) / ku - u0)
             + gamd * z * (softplus(-ku * ra) / ku - u0)));
-        d1 = vd / 2 + taub * h * ffl(vd / (2 * h), kfl);
-        d4 = -vd / 2 + taua * h * ffl(-vd / (2 * h), kfl);
+        // the sources' excursions, through the follower loop's lag (nodes XB, XA: volts)
+        taus = tsrc * sqrt(ic8 / ic);
+        I(XB) <+ V(XB) - taub * h * ffl(vd / (2 * h), kfl);
+        I(XB) <+ ddt(taus * V(XB));
+        I(XA) <+ V(XA) - taua * h * ffl(-vd / (2 * h), kfl);
+        I(XA) <+ ddt(taus * V(XA));
+        d1 = vd / 2 + V(XB);
+        d4 = -vd / 2 + V(XA);
         i1a = fekv(x0 + d1, is, nut, theta) - ibal;
         i4a = fekv(x0 + d4, is, nut, theta) - ibal;
 
