@@ -4,8 +4,10 @@
 * differential current, as in benches/iv.spice, so Re Z12 at low frequency is the DC slope R12
 * (a negative number for a negative resistor) and any common-mode current stays out of it.
 * The capacitances at V1/V2 enter Y12 as +jwC beside -G; the PMOS mirror poles at NA/NB delay
-* half of G, and the follower loops (FVF: FA, GA, SA and their images) ring near 350 MHz, so
-* |Z12| dips and then peaks there (the hand model: tests/test_6_ac_noise.tcl). The bench writes
+* half of G, and the follower loops (FVF: FA, GA, SA and their images), compensated by a series
+* RC at FA (zero near 38 MHz) and bypassed above their bandwidth by the port-to-SA bootstrap
+* capacitors, leave a small |Z12| peak below the edge (the hand model, with the kit resistor's and
+* the MOS capacitors' stamps: tests/test_6_ac_noise.tcl). The bench writes
 * z12.dat (frequency, |Z12| ohm, phase deg); tcl/bench_ac.tcl takes the -3 dB edge and the
 * peaking from that file so the finder can be tested on synthetic curves.
 * I0 is an ideal current source at IBIAS (stand-in for the DAC; its direction from the cell file),
@@ -42,7 +44,8 @@ echo "@@RES z12im_100k $&z12im_100k"
 set wr_singlescale
 set wr_vecnames
 wrdata z12.dat zmag zph
-* the op point of the ac run (schematic view only, empty otherwise) for the hand checks
+* the op point of the ac run (schematic view only, empty otherwise) for the hand checks: every
+* MOS device's small-signal quantities and every kit resistor's resistance (r3_cmc r_dc, r_ac, v)
 @OPS@
 let npoints=length(zmag)
 echo "@@RES npoints $&npoints"

@@ -3,14 +3,21 @@
 # 100 kHz value, MHz) and z12_peak_db (max |Z12| over the 100 kHz value, dB, 0 if none).
 # The edge and the peaking are found here in Tcl from the z12.dat the deck writes, so the finder
 # (ac_edge) is one proc that the tests drive with synthetic curves as well.
-# In the schematic view the deck also prints the op points of every MOS device of the cell it
-# simulates (the core, or a design-study candidate given with -cell: the device list is read from
-# that file, never assumed) into op.tsv in the run folder, for the hand check of the bandwidth and
-# of the noise (tests/test_6_ac_noise.tcl). The extracted view has other device names and the
-# behavioural view none: no probes there.
+# In the schematic view the deck also prints the op points of every MOS device and every kit
+# resistor of the cell it simulates (the core, or a design-study candidate given with -cell: the
+# device list is read from that file, never assumed) into op.tsv in the run folder, for the hand
+# check of the bandwidth and of the noise (tests/test_6_ac_noise.tcl). The extracted view has
+# other device names and the behavioural view none: no probes there.
 
 namespace eval dineg::bench {
-    variable ac_quantities {ids gm gmb gds vth vds vgs vdss cgg cgs cgd cgb cdd cdg cdb cgsol cgdol cjs cjd sid lp_fnt}
+    variable ac_quantities {ids gm gmb gds vth vds vgs vdss cgg cgs cgd cgb cdd cdg cdb cbg cbd cbs cgsol cgdol cjs cjd sid lp_fnt}
+    # the kit resistors (r3_cmc inside the kit subcircuit, instance NR1) and what is printed of
+    # each: r = r_dc, the whole resistance at the op point (body 1/geff plus both end (contact)
+    # resistances, at the point's temperature and corner); rbody = r_ac, the body's small-signal
+    # resistance alone (the r3_cmc OPinfo block leaves the ends out of it); v, the voltage across
+    # it. With no DC current through the resistor (v ~ 0) r_dc is its small-signal resistance.
+    variable ac_res_models {rhigh rppd rsil}
+    variable ac_res_quantities {r r_dc rbody r_ac v v}
     # the reference frequency of the low-frequency impedance and of the -3 dB edge
     variable ac_fref 1e5
 }
@@ -31,21 +38,46 @@ proc dineg::bench::ac_devices {file} {
     return $out
 }
 
-# The PSP instance inside the kit subcircuit of a device of the schematic (the kit names it
-# N<model> inside its subckt <model>).
+# The kit resistors of a schematic cell file: a list of {dev model} (model rhigh, rppd or rsil);
+# empty when the cell has none.
+proc dineg::bench::ac_resistors {file} {
+    variable ac_res_models
+    set out {}
+    foreach d [dict get [dineg::netlist::read $file negres_core] devices] {
+        set m [string tolower [dict get $d model]]
+        if {$m in $ac_res_models} { lappend out [list [dict get $d name] $m] }
+    }
+    return $out
+}
+
+# The model instance inside the kit subcircuit of a device of the schematic: the PSP instance
+# N<model> inside a MOS subckt <model>, the r3_cmc instance NR1 inside a resistor subckt.
 proc dineg::bench::ac_inst {dev model} {
+    variable ac_res_models
+    if {[string tolower $model] in $ac_res_models} { return "n.xdut.x[string tolower $dev].nr1" }
     return "n.xdut.x[string tolower $dev].n[string tolower $model]"
 }
 
 # Op-point probe lines for the deck (sch view only: the extracted and behavioural views have
 # other device names or none) and the result keys they print: op_<dev>_<quantity> for every
 # MOS device of the simulated cell file, and op_<dev>_pol (+1 NMOS, -1 PMOS) so a reader of
-# op.tsv knows each device's polarity without the netlist.
+# op.tsv knows each device's polarity without the netlist; op_<dev>_r, _rbody, _v for every kit
+# resistor (ac_res_quantities).
 proc dineg::bench::ac_probes {view {cell ""}} {
     variable ac_quantities
+    variable ac_res_quantities
     if {$view ne "sch"} { return [list "" {}] }
     set lines {}; set keys {}
-    foreach d [ac_devices [cellfile sch $cell]] {
+    set file [cellfile sch $cell]
+    foreach d [ac_resistors $file] {
+        lassign $d dev model
+        foreach {k q} $ac_res_quantities {
+            set k op_[string tolower $dev]_$k
+            lappend lines "echo \"@@RES $k \$&@[ac_inst $dev $model]\[$q\]\""
+            lappend keys $k
+        }
+    }
+    foreach d [ac_devices $file] {
         lassign $d dev pol model
         set k op_[string tolower $dev]_pol
         lappend lines "echo \"@@RES $k [expr {$pol eq "n" ? 1 : -1}]\""

@@ -191,7 +191,8 @@ test agreement_gate_edges {
 # VDD) and the mirrors M9-M12.
 test supply_against_branches {
     dineg::kit::require
-    set out [ok iv -view sch -corner tt -temp 27 -codes {8 15}]
+    # codes 1 8 15 (the I-V bench's own set), so the records the spec check reads stay whole
+    set out [ok iv -view sch -corner tt -temp 27 -codes {1 8 15}]
     set ops [dineg::hand::op tt 27 {8 15}]
     set rep {}
     foreach c {8 15} {

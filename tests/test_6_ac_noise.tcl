@@ -3,9 +3,10 @@
 #   bw_z12    against the hand model of the quad's differential half circuit from the op points
 #             the ac bench leaves (op.tsv): G from the composites and the followers, the port
 #             capacitance with its bootstrap factors, the PMOS mirror pole and the follower (FVF)
-#             loop, which rings near 350 MHz and sets the edge (below);
-#   noise     against 4kT gamma gm of every device, each weighted by how its drain current
-#             reaches id = (i1 - i2)/2 through the same half circuit;
+#             loop with its series-RC compensation (the kit resistor RZ1 into the MOS capacitor
+#             MC1) and the port-to-source bootstrap capacitor MB1 (below);
+#   noise     against 4kT gamma gm of every device and 4kT/R of every resistor, each weighted by
+#             how its noise current reaches id = (i1 - i2)/2 through the same half circuit;
 # plus the op probes of whatever cell the bench simulates, the sweeps over corners x
 # temperatures, the -3 dB edge finder on synthetic curves with known edges, the spec gates just
 # past their limits, and bad input.
@@ -18,21 +19,21 @@ namespace eval actest {
     variable tol_hand 0.35
     variable tol_white 0.05
     variable tol_r12 0.01
-    # The -3 dB edge of |Z12| is ill-conditioned where the dip of |Z12| before the follower-loop
+    # The -3 dB edge of |Z12| is ill-conditioned where the dip of |Z12| before a follower-loop
     # resonance bottoms out near -3 dB: a tenth of a dB deeper or shallower moves the edge from
-    # below the resonance (~160 MHz) to above it (~500 MHz). At code 8 under the design I0 law
-    # sf 125 C sits there (bench dip -3.30 dB, edge 160 MHz; hand dip -3.05 dB, 173 MHz; with I0
-    # constant the bench's dip was -3.03 dB and the hand's -2.79 dB, edges 175 and 515 MHz), and
-    # ss 125 C lies past it (dip -1.3 dB, edge 480 MHz, both). Where either curve's dip lies within
-    # win_dip of -3 dB the edge is not compared; the dips are, within tol_dip (dB). Elsewhere the
-    # hand edge holds within 2 %.
+    # below the resonance to above it. The uncompensated loop had that (sf 125 C: bench dip
+    # -3.30 dB, edge 160 MHz; hand dip -3.05 dB, 173 MHz). Where either curve's dip lies within
+    # win_dip of -3 dB the edge is not compared; the dips are, within tol_dip (dB). With the
+    # loop's series RC and the bootstrap capacitors |Z12| has no such dip at any corner (it falls
+    # monotonically through -3 dB near 200..230 MHz, peaking < 2 dB near 25..95 MHz) and the hand
+    # edge holds within 0.2 % everywhere.
     variable win_dip 1.0
     variable tol_dip 0.5
     variable kB 1.380649e-23
     # the quad's mirror symmetry V1 <-> V2: each internal node with its image (the first of a pair
     # is the half circuit's unknown, its image moves by minus as much in the differential mode);
     # nodes of no pair (VDD, VSS, IBIAS, NBI) are their own images and stand still
-    variable pairs {SA SB FA FB GA GB NA NB X1 X3 X2 X4 X5 X6}
+    variable pairs {SA SB FA FB GA GB NA NB X1 X3 X2 X4 X5 X6 ZA ZB}
 }
 
 # --- comparisons used by the checks; each is itself tested just past its limits below
@@ -67,11 +68,18 @@ proc actest::op {tag {root ""}} {
 proc actest::q {op dev k} { return [expr {abs([dict get $op op_[string tolower $dev]_$k])}] }
 
 # op.tsv against the cell file simulated: every MOS device with every quantity, its polarity
-# from the kit model name (+1 nmos, -1 pmos), and nothing else. Returns the device count.
+# from the kit model name (+1 nmos, -1 pmos), every kit resistor with its resistance, body
+# resistance and voltage, and nothing else. Returns the device count (MOS and resistors).
 proc actest::probes_match {op cellfile} {
     set want {}
+    set nres 0
     foreach d [dict get [dineg::netlist::read $cellfile negres_core] devices] {
         set m [dict get $d model]
+        if {[string tolower $m] in $dineg::bench::ac_res_models} {
+            foreach {k -} $dineg::bench::ac_res_quantities { dict set want op_[string tolower [dict get $d name]]_$k "" }
+            incr nres
+            continue
+        }
         if {![regexp {^sg13_\w+_([np])mos$} $m -> pol]} continue
         set dev [string tolower [dict get $d name]]
         dict set want op_${dev}_pol [expr {$pol eq "n" ? 1 : -1}]
@@ -81,8 +89,13 @@ proc actest::probes_match {op cellfile} {
         "op.tsv probes [llength [dict keys $op]] keys, the cell [file tail $cellfile] has [llength [dict keys $want]]: extra {[lmap k [dict keys $op] {expr {[dict exists $want $k] ? [continue] : $k}}]} missing {[lmap k [dict keys $want] {expr {[dict exists $op $k] ? [continue] : $k}}]}"
     dict for {k v} $want {
         if {[string match *_pol $k]} { check {[dict get $op $k] == $v} "$k is [dict get $op $k], the model name says $v" }
+        # a resistor's whole resistance holds its body's and the two ends'
+        if {[regexp {^(op_\w+)_r$} $k -> p]} {
+            check {[string is double -strict [dict get $op $k]] && [dict get $op ${p}_rbody] > 0 && [dict get $op $k] >= [dict get $op ${p}_rbody]} \
+                "$k [dict get $op $k] ohm against the body's [dict get $op ${p}_rbody] ohm"
+        }
     }
-    return [llength [lsearch -all [dict keys $want] *_pol]]
+    return [expr {[llength [lsearch -all [dict keys $want] *_pol]] + $nres}]
 }
 
 # A self-cascode composite (top t over bottom b, gates tied, drain held): the inner node X follows
@@ -164,15 +177,23 @@ proc actest::csolve {A b} {
 #   charge: PSP's intrinsic gate row (cgg cgs cgd cgb) and drain row (cdd cdg cdb, cds = cdd - cdg
 #   - cdb by the sum rule: in saturation the drain takes its share of the channel charge when the
 #   gate moves, cdg ~ 4 fF against cgd ~ 0.02 fF in M1, which a reciprocal cgd would miss and which
-#   at the follower's drain FA moves the loop's resonance by 10 %); the bulk row taken reciprocal
-#   (cgb, cdb), the source the rest; plus overlaps cgsol cgdol and junctions cjs cjd.
+#   at the follower's drain FA moves the loop's resonance by 10 %) and bulk row (cbg cbd cbs, not
+#   reciprocal either: in saturation cbd ~ 0.04 fF against cdb ~ 1.5 fF in M20; taking the bulk
+#   row reciprocal (cgb, cdb, no cbs) put the hand edge 0.5..1.2 % low, with it the edge holds to
+#   0.2 %), the source the rest; plus overlaps cgsol cgdol and junctions cjs cjd.
+#   A MOS capacitor needs nothing else: with drain = source (MB1: gate V1, channel on SA) the
+#   conduction current the stamp puts into the drain leaves at the source, the same node, and
+#   cancels identically (gds ~ 0.1 mS at vds = 0 drops out), and the charge at the shared node is
+#   qd + qs = -(qg + qb); with every terminal but the gate on VSS (MC1) only qg (cgg + the
+#   overlaps, 0.19 pF) reaches a node of the half circuit. Its gm (~ -1 nS at vds = 0, taken as a
+#   magnitude like every gm here) enters nowhere for the same reason.
 proc actest::dev_i {op dev vd vg vs} {
-    foreach k {gm gmb gds cgg cgs cgd cgb cdd cdg cdb cgsol cgdol cjs cjd} { set $k [q $op $dev $k] }
+    foreach k {gm gmb gds cgg cgs cgd cgb cdd cdg cdb cbg cbd cbs cgsol cgdol cjs cjd} { set $k [q $op $dev $k] }
     set cds [expr {$cdd - $cdg - $cdb}]
     set id [expr {$gm * ($vg - $vs) - $gmb * $vs + $gds * ($vd - $vs)}]
     set qg [expr {$cgg * $vg - $cgd * $vd - $cgs * $vs}]
     set qd [expr {$cdd * $vd - $cdg * $vg - $cds * $vs}]
-    set qb [expr {-$cgb * $vg - $cdb * $vd}]
+    set qb [expr {-$cbg * $vg - $cbd * $vd - $cbs * $vs}]
     set qs [expr {-($qg + $qd + $qb)}]
     set qg [expr {$qg + $cgsol * ($vg - $vs) + $cgdol * ($vg - $vd)}]
     set qd [expr {$qd + $cgdol * ($vd - $vg) + $cjd * $vd}]
@@ -180,18 +201,49 @@ proc actest::dev_i {op dev vd vg vs} {
     return [list [list $id 0.0 [expr {-$id}]] [list $qd $qg $qs]]
 }
 
+# The kit resistor's small-signal stamp: a conductance 1/R between its two ends, R the whole
+# resistance the simulator reports at the op point (r3_cmc's r_dc: the body 1/geff and both end
+# resistances, at the point's temperature and corner; tcl/bench_ac.tcl echoes it into op.tsv as
+# op_<dev>_r). r_dc is the small-signal resistance only while no DC current biases the body (the
+# r3_cmc body conductance depends on the field): a resistor with more than vmax_res across it is
+# refused. The parasitic capacitance of its body to the well/substrate terminal (r3_cmc's ca, cp:
+# 0.37 fF per end for the 0.5 x 6.66 um rhigh) is left out: at FA it is 1.3 % of the node, at ZA
+# 0.2 % of the MOS capacitor; added, it moves the hand edge by +0.1 % at tt 27.
+namespace eval actest { variable vmax_res 0.01 }
+proc actest::res_r {op dev} {
+    variable vmax_res
+    set v [q $op $dev v]
+    if {$v > $vmax_res} {
+        error [format "half circuit: %s has %.3g V across it at the op point; its r_dc is not its small-signal resistance" $dev $v]
+    }
+    return [q $op $dev r]
+}
+
 # The half circuit from the cell's netlist (connections and devices) and the op points.
 # Under the differential drive v1 = +u, v2 = -u every node moves opposite to its mirror image, so
-# the unknowns are one node of each pair (SA FA GA NA X1 X2 X5); the bias nodes are their own
+# the unknowns are one node of each pair (SA FA GA NA X1 X2 X5 ZA); the bias nodes are their own
 # images and stand still (IBIAS, NBI: what reaches them from one half is cancelled by the other).
 # Every device must have its mirror image, else the half circuit does not hold and this fails.
+# Devices: MOS (the stamp dev_i), including MOS capacitors (drain = source, or every terminal but
+# the gate on VSS): the conduction current a MOS stamp puts into the drain leaves at the source,
+# the same node, so it cancels identically and only the charges remain: the gate's cgg (+ the
+# overlaps) against the channel (and the bulk row) at the shared node. Kit resistors (rhigh,
+# rppd, rsil) are a conductance between their ends (res_r); their third terminal (the well) is
+# the bulk and carries no small-signal current here.
 # Noise elements: a self-cascode composite (top over bottom, same gate, the top's source the
-# bottom's drain and nothing else) is one long device; any other device is one on its own.
+# bottom's drain and nothing else) is one long device; any other device is one on its own; a
+# resistor is one with its thermal noise 4kT/R.
 proc actest::half {op cellfile} {
     variable pairs
     set cell [dineg::netlist::read $cellfile negres_core]
-    set devs {}
+    set devs {}; set res {}
     foreach d [dict get $cell devices] {
+        set m [string tolower [dict get $d model]]
+        if {$m in $dineg::bench::ac_res_models} {
+            lassign [dict get $d nodes] n1 n2 nb
+            dict set res [dict get $d name] [list $n1 $n2 $nb $m [dict get $d w] [dict get $d l] [res_r $op [dict get $d name]]]
+            continue
+        }
         if {![regexp {^sg13_\w+_[np]mos$} [dict get $d model]]} {
             error "half circuit: [dict get $d name] is a [dict get $d model], which the hand model has no small-signal stamp for"
         }
@@ -199,6 +251,7 @@ proc actest::half {op cellfile} {
     }
     set present {}
     foreach dv $devs { foreach n [lrange $dv 1 3] { dict set present $n 1 } }
+    dict for {rn rv} $res { foreach n [lrange $rv 0 2] { dict set present $n 1 } }
     set map [dict create V1 {1 drive} V2 {-1 drive}]
     set img [dict create V1 V2 V2 V1]
     set unk {}
@@ -217,14 +270,31 @@ proc actest::half {op cellfile} {
         if {$im eq ""} { error "half circuit: $n ($d $g $s) has no mirror image under V1<->V2 with the pairs {$pairs}" }
         dict set dimg $n $im
     }
+    # a resistor's image: the resistor between the images of its ends (either way round), same
+    # well, model and size
+    dict for {rn rv} $res {
+        lassign $rv n1 n2 nb m w l
+        set im ""
+        dict for {rn2 rv2} $res {
+            lassign $rv2 a b c m2 w2 l2
+            if {$c eq [dict get $img $nb] && [list $m2 $w2 $l2] eq [list $m $w $l] && \
+                ([list $a $b] eq [list [dict get $img $n1] [dict get $img $n2]] || [list $b $a] eq [list [dict get $img $n1] [dict get $img $n2]])} {
+                set im $rn2; break
+            }
+        }
+        if {$im eq ""} { error "half circuit: $rn ($n1 $n2) has no mirror image under V1<->V2 with the pairs {$pairs}" }
+        dict set dimg $rn $im
+    }
     set cnt {}
     foreach dv $devs { foreach n [lrange $dv 1 3] { dict incr cnt $n } }
+    dict for {rn rv} $res { foreach n [lrange $rv 0 2] { dict incr cnt $n } }
     set used {}; set elems {}
     foreach t $devs {
         lassign $t tn td tg ts
         foreach b $devs {
             lassign $b bn bd bg bs
-            if {$bn ne $tn && $bd eq $ts && $bg eq $tg && [dict get $cnt $ts] == 2} {
+            # (a MOS capacitor, drain = source, is never a composite's top or bottom)
+            if {$bn ne $tn && $bd eq $ts && $bg eq $tg && [dict get $cnt $ts] == 2 && $td ne $ts && $bd ne $bs} {
                 lappend elems [list $tn/$bn $td $bs $tn $bn]; lappend used $tn $bn
             }
         }
@@ -232,7 +302,8 @@ proc actest::half {op cellfile} {
     foreach dv $devs {
         if {[lindex $dv 0] ni $used} { lappend elems [list [lindex $dv 0] [lindex $dv 1] [lindex $dv 3] [lindex $dv 0] ""] }
     }
-    return [linearise [dict create op $op devs $devs map $map unk $unk img $dimg elems $elems]]
+    dict for {rn rv} $res { lappend elems [list $rn [lindex $rv 0] [lindex $rv 1] $rn ""] }
+    return [linearise [dict create op $op devs $devs res $res map $map unk $unk img $dimg elems $elems]]
 }
 
 # KCL at the unknowns (sum of the currents into the device terminals there) and the current i1
@@ -255,6 +326,13 @@ proc actest::kcl {h x u exc} {
                 dict set rc $node [expr {[dict get $rc $node] + $c}]
                 dict set rq $node [expr {[dict get $rq $node] + $qq}]
             }
+        }
+    }
+    dict for {rn rv} [dict get $h res] {
+        lassign $rv n1 n2 - - - - r
+        set i [expr {([dict get $V $n1] - [dict get $V $n2]) / $r}]
+        foreach node [list $n1 $n2] c [list $i [expr {-$i}]] {
+            if {[dict exists $rc $node]} { dict set rc $node [expr {[dict get $rc $node] + $c}] }
         }
     }
     foreach el [dict get $h elems] {
@@ -338,11 +416,22 @@ proc actest::edge_side {e} {
 #   cport    the port capacitance: the charge drawn at V1 per volt of vd with every node at its DC
 #            movement (the bootstrap factors: X1 moves with V1, SB against it by k0, NA by -2gm_c/gm9,
 #            FA by ~ -0.9, ..), f1 = G/(2 pi cport) the edge of -G + jw C alone;
+#   cport_by the same charge device by device (dict device -> F; the bootstrap capacitor MB1,
+#            gate on V1 and channel on SA, which follows V1 by k0 ~ 0.86, adds
+#            [cgb + (1 - k0)(cgs + cgd + overlaps)]/2 per volt of vd: ~ 6 fF of ~ 69 fF at tt 27);
 #   fm       the mirror pole gm9/(2 pi C_NA) (C_NA: M9, M10's gate and M1's drain at NA);
-#   kmax, fk the follower loop: |SA/V1| (k0 at DC) peaks at fk, the FVF loop's resonance (FA the
-#            loop's high-impedance node, GA the level shifter's output, SA the sink's drain).
-# The model is quasi-static (no NQS, no gate resistance): it holds to 2 % on the edge in the
-# schematic, and the only thing between it and the simulator is PSP's own small-signal stamp.
+#   kmax, fk the follower loop: |SA/V1| (k0 at DC) peaks at fk (FA the loop's high-impedance
+#            node, GA the level shifter's output, SA the sink's drain). Since the loop has its
+#            series RC (RZ1 into MC1 at ZA) it no longer rings: |SA/V1| is largest at DC;
+#   comp     each resistor of the half circuit with its R and the capacitance of its far end
+#            (ZA: MC1's gate, 0.19 pF) and the zero of the series RC, 1/(2 pi R C_ZA): the FVF
+#            loop's compensation zero, ~ 38 MHz, which a closed-loop pole (~ 36 MHz) all but
+#            cancels in Y12. Without the RC the half circuit (ports held) has a pair of poles in
+#            the right half plane near 135 MHz (Q ~ -6): the loop oscillates, which a transient of
+#            the cell confirms (FA swings 0.7 V pp), and the ac bench shows it as a 17 dB |Z12| peak.
+# The model is quasi-static (no NQS, no gate resistance): it holds to 0.2 % on the edge and to
+# 0.02 dB on the peaking in the schematic (with the RC, without it, without the bootstrap MB1:
+# the same), and the only thing between it and the simulator is PSP's own small-signal stamp.
 proc actest::bw_hand {op cellfile fs} {
     variable tol_hand
     set h [half $op $cellfile]
@@ -365,8 +454,37 @@ proc actest::bw_hand {op cellfile fs} {
     set fm [expr {[lindex [dict get $h G] $ia $ia] / (2 * $pi * $cna)}]
     set kmax 0; set fk 0
     foreach f $fs k $ks { if {$k > $kmax} { set kmax $k; set fk $f } }
-    return [dict merge $e [dict create ms $ms G $G cport $cport f1 [expr {$G / (2 * $pi * $cport)}] cna $cna fm $fm \
-        k0 [lindex [dict get $x0 SA] 0] kmax $kmax fk $fk dip [dip_db $fs $ms 1e5]]]
+    # the port charge device by device, every node at its DC movement (x0 is real at f = 0)
+    set V {}
+    dict for {n sv} [dict get $h map] {
+        lassign $sv sg var
+        dict set V $n [expr {$var eq "" ? 0.0 : $var eq "drive" ? $sg : $sg * [lindex [dict get $x0 $var] 0]}]
+    }
+    set cby {}
+    foreach dv [dict get $h devs] {
+        lassign $dv n d g s
+        if {"V1" ni [list $d $g $s]} continue
+        lassign [dev_i $op $n [dict get $V $d] [dict get $V $g] [dict get $V $s]] - iq
+        set qv 0.0
+        foreach node [list $d $g $s] qq $iq { if {$node eq "V1"} { set qv [expr {$qv + $qq}] } }
+        dict set cby $n [expr {$qv / 2}]
+    }
+    # each resistor of the half circuit (one of each image pair) with the capacitance at its ends
+    set comp {}
+    set unk [dict get $h unk]
+    dict for {rn rv} [dict get $h res] {
+        lassign $rv n1 n2 - - - - r
+        if {[dict exists $comp [dict get $h img $rn]]} continue
+        set cs {}
+        foreach n [list $n1 $n2] {
+            set i [lsearch $unk $n]
+            lappend cs [expr {$i < 0 ? "" : [lindex [dict get $h C] $i $i]}]
+        }
+        lassign $cs c1 c2
+        dict set comp $rn [dict create r $r n1 $n1 n2 $n2 c1 $c1 c2 $c2 fz [expr {$c2 eq "" ? "" : 1.0 / (2 * $pi * $r * $c2)}]]
+    }
+    return [dict merge $e [dict create ms $ms G $G cport $cport cport_by $cby f1 [expr {$G / (2 * $pi * $cport)}] cna $cna fm $fm \
+        k0 [lindex [dict get $x0 SA] 0] kmax $kmax fk $fk dip [dip_db $fs $ms 1e5] comp $comp]]
 }
 
 # Hand noise current at one point, frequency f (the white floor: 10 MHz). Each element (device, or
@@ -378,12 +496,23 @@ proc actest::bw_hand {op cellfile fs} {
 # alike and leaves id. The differential part is solved in the half circuit (V1, V2 held): |A| is
 # id per unit current in the element and minus in its image, so the pair gives
 #   in_d^2 += 2 (|A|/2)^2 S = |A|^2 S / 2.
-# What comes out (tt 27): the cross composites and the mirror M9..M12 |A| ~ 1 (the old weight
-# 1/2 each); the followers CF1/CF2 and their current sources M14/M15 |A| ~ 2 (weight ~1 each):
-# the FVF holds the follower's current, so a noise current in it moves SA by i/gs_c and both
-# composites at SA (C3, C4) convert that move back into i, one into V1, one mirrored out of V2;
-# the sinks M20/M21 and the level shifters M22..M25 |A| ~ 0.02..0.04: the FVF loop's gain holds SA
-# against them; M13, M26, M27 are their own images: weight 0.
+# A resistor (the kit's, stamp res_r) is an element with the thermal noise 4kT/R of its whole
+# resistance, T the point's temperature (r3_cmc: body 4kT geff plus each end 4kT/R_end, in series
+# the same 4kT/R); its 1/f noise goes with its DC current, which it has none of. A MOS capacitor
+# (drain = source) has none: its channel noise circulates within one node (the simulator's only
+# remainder is PSP's induced gate noise of MC1, MB1: ~ 0.03 pA/rtHz each at 10 MHz, < 0.1 % of
+# in_d^2).
+# What comes out (tt 27, 10 MHz): the cross composites and the mirror M9..M12 |A| ~ 1 (the old
+# weight 1/2 each); the followers CF1/CF2 and their current sources M14/M15 |A| ~ 2 (weight ~1
+# each): the FVF holds the follower's current, so a noise current in it moves SA by i/gs_c and
+# both composites at SA (C3, C4) convert that move back into i, one into V1, one mirrored out of
+# V2; the level shifters M22..M25 |A| ~ 1 and the compensation resistors RZ1/RZ2 |A| ~ 0.5 (1 %
+# of in_d^2), both rising from ~ 0.1 and ~ 0.05 at 1 MHz: the compensated FVF loop's gain, which
+# holds SA against them at low frequency, is rolling off here (its RC zero lies near 38 MHz);
+# the sinks M20/M21 |A| ~ 0.09; M13, M26, M27 are their own images: weight 0.
+# Against the simulator's own per-device contributions at tt 27, 10 MHz: RZ1 0.214 pA/rtHz by
+# hand, 0.216 by ngspice (r3_cmc); the hand total runs 2..3.5 % high (PSP's sid lies ~ 10 % under
+# 4kT gamma gm in the PMOS sources M14/M15, partly made up by PSP's induced gate noise).
 proc actest::noise_hand {op cellfile temp {f 1e7}} {
     variable kB
     set h [half $op $cellfile]
@@ -395,11 +524,21 @@ proc actest::noise_hand {op cellfile temp {f 1e7}} {
         if {$e in $seen} continue
         set im [join [lmap d [split $e /] {dict get $img $d}] /]
         lappend seen $e $im
-        set gm [expr {$b ne "" ? [lindex [composite $op $t $b] 0] : [q $op $t gm]}]
-        set gam [expr {2 / 3.0 * (1 + [q $op $t gmb] / [q $op $t gm]) * [q $op $t lp_fnt]}]
-        set psd [expr {$kt4 * $gam * $gm}]
+        if {$D eq $S} {
+            # a MOS capacitor (drain = source): its channel noise circulates between drain and
+            # source, one node, and reaches nothing
+            set gam ""; set psd 0.0
+        } elseif {[dict exists [dict get $h res] $e]} {
+            # a resistor: thermal noise 4kT/R (its 1/f noise goes with the DC current it has not)
+            set gam ""
+            set psd [expr {$kt4 / [lindex [dict get $h res $e] 6]}]
+        } else {
+            set gm [expr {$b ne "" ? [lindex [composite $op $t $b] 0] : [q $op $t gm]}]
+            set gam [expr {2 / 3.0 * (1 + [q $op $t gmb] / [q $op $t gm]) * [q $op $t lp_fnt]}]
+            set psd [expr {$kt4 * $gam * $gm}]
+        }
         set a 0.0
-        if {$im ne $e} {
+        if {$im ne $e && $psd > 0} {
             lassign [hsolve $h $f 0.0 [dict create $e 1.0 $im -1.0]] - i1
             set a [cabs $i1]
         }
@@ -454,7 +593,44 @@ test ac_check_limits {
     dineg::spec::load [dineg::path spec spec.tsv]
     check {![dineg::spec::hold bw_z12 99.9] && [dineg::spec::hold bw_z12 100.1]} "bw_z12 gate: 99.9 must fail, 100.1 pass"
     check {![dineg::spec::hold noise 100.1] && [dineg::spec::hold noise 99.9]} "noise gate: 100.1 must fail, 99.9 pass"
-    return "1 %, 5 %, 35 %, sign, the edge window (1 dB about -3 dB) and dip tolerance (0.5 dB), the solver and the bw_z12 / noise gates hold at their edges"
+    # the stamps of the kit resistor and of a MOS capacitor on a half circuit with a known answer:
+    # V1 - R - ZA, ZA loaded by a MOS capacitor with its channel (drain = source) on ZA and its gate
+    # on VSS (gm, gds large: a conduction current that did not cancel would show), and its image
+    # on V2/ZB. Differential: i1 = u jwC/(1 + jwRC), C = cgs + cgd + cbd + cbs + the overlaps + the
+    # junctions = 100 fF; at f = 1/(2 pi R C) |i1| = wC/sqrt(2). The resistor's noise reaches V1
+    # by jwRC/(1 + jwRC): |A| = 1/sqrt(2) there, PSD 4kT/R; the capacitor's channel noise none.
+    set cf [R stamp negres_core.spice]
+    file mkdir [file dirname $cf]
+    set fh [open $cf w]
+    puts $fh ".subckt negres_core V1 V2 IBIAS VDD VSS\nXRZ1 V1 ZA VSS rhigh w=0.5u l=5u\nXRZ2 V2 ZB VSS rhigh w=0.5u l=5u"
+    puts $fh "XMC1 ZA VSS ZA VSS sg13_lv_nmos w=2u l=2u ng=1\nXMC2 ZB VSS ZB VSS sg13_lv_nmos w=2u l=2u ng=1\n.ends negres_core"
+    close $fh
+    set R0 2e4; set C0 1e-13
+    set sop {}
+    foreach d {rz1 rz2} { dict set sop op_${d}_r $R0; dict set sop op_${d}_rbody [expr {$R0 - 300}]; dict set sop op_${d}_v 1e-6 }
+    foreach d {mc1 mc2} {
+        foreach k $dineg::bench::ac_quantities { dict set sop op_${d}_$k 0.0 }
+        foreach {k v} {gm 1e-3 gmb 1e-4 gds 1e-3 cgs 40e-15 cgd 40e-15 cgg 85e-15 cgb 5e-15 cdd 30e-15 cdg 25e-15 cdb 3e-15
+                       cbg 5e-15 cbd 3e-15 cbs 3e-15 cgsol 2e-15 cgdol 2e-15 cjs 5e-15 cjd 5e-15 lp_fnt 1} { dict set sop op_${d}_$k $v }
+        dict set sop op_${d}_pol 1
+    }
+    set h [actest::half $sop $cf]
+    set f0 [expr {1 / (2 * acos(-1) * $R0 * $C0)}]
+    lassign [actest::hsolve $h $f0 1.0] - i1
+    set want [expr {2 * acos(-1) * $f0 * $C0 / sqrt(2)}]
+    check {abs([actest::cabs $i1] / $want - 1) < 1e-9} "resistor + MOS capacitor: |i1| [actest::cabs $i1] at 1/(2 pi R C), expected $want"
+    set nh [actest::noise_hand $sop $cf 27 $f0]
+    set tr [lsearch -inline -index 0 [dict get $nh terms] RZ1]
+    set tc [lsearch -inline -index 0 [dict get $nh terms] MC1]
+    check {abs([lindex $tr 2] * sqrt(2) - 1) < 1e-9 && abs([lindex $tr 4] / (4 * $::actest::kB * 300.15 / $R0) - 1) < 1e-12} "resistor noise: |A| [lindex $tr 2], PSD [lindex $tr 4]"
+    check {[lindex $tc 5] == 0} "a MOS capacitor's channel noise reached id: [lindex $tc 5]"
+    check {[llength [dict get $h elems]] == 4} "a MOS capacitor was taken for a composite: [dict get $h elems]"
+    # the resistor's r_dc is its small-signal resistance only with no DC voltage across it
+    dict set sop op_rz1_v 0.0099
+    check {![catch {actest::half $sop $cf}]} "a resistor with 9.9 mV across it was refused"
+    dict set sop op_rz1_v -0.0101
+    check {[catch {actest::half $sop $cf} msg] && [string match "*not its small-signal*" $msg]} "a resistor with 10.1 mV across it was taken: $msg"
+    return "1 %, 5 %, 35 %, sign, the edge window (1 dB about -3 dB) and dip tolerance (0.5 dB), the solver, the resistor and MOS-capacitor stamps (|i1|, resistor noise weight and PSD, capacitor noise none, the 10 mV bias limit) and the bw_z12 / noise gates hold at their edges"
 }
 
 test ac_edge_finder {
@@ -509,7 +685,7 @@ test ac_edge_finder {
 }
 
 test ac_r12_against_dc_slope {
-    ok iv -corner tt -temp 27 -codes 8
+    ok iv -corner tt -temp 27 -codes {1 8 15}
     set out [ok ac -view sch -corner tt -temp 27]
     set r12 [dict get [actest::meas iv-sch-tt-27] r12_c8]
     set z [dict get [actest::meas ac-sch-tt-27] z12_100k]
@@ -541,7 +717,7 @@ test ac_op_probes {
     }
     check {[actest::meas ac-sch-tt-27] eq $before} "a candidate's run changed this run's record ac-sch-tt-27"
     actest::probes_match [actest::op ac-sch-tt-27] $core
-    return "op.tsv probes every MOS device of the cell simulated, polarity from the model: [join $rep {; }]"
+    return "op.tsv probes every MOS device (polarity from the model) and every kit resistor of the cell simulated: [join $rep {; }]"
 }
 
 test ac_sweep_sch_pex {
@@ -645,7 +821,16 @@ test ac_bandwidth_hand {
                     [format "%s %s: hand |Z12| peak at %.0f MHz against the bench's %.0f MHz (limit 35 %%)" $c $t [expr {[dict get $h fpeak] / 1e6}] [expr {[dict get $sim fpeak] / 1e6}]]
             }
             if {"$c/$t" in {tt/27 ss/125 ff/-40 sf/125}} {
-                lappend rep [format "%s %s: bench %.1f MHz, hand %.1f MHz (%+.1f %%); G %.2f uS (closed form 1/2 (gm_c + gs_c k0)(1 + m), gm_c %.1f uS, gs_c %.1f uS, k0 = gm_c/gs_c %.3f, m %.3f: R12 %+.1f %%); C_port %.1f fF, G/(2 pi C) %.0f MHz; mirror pole %.0f MHz (C_NA %.1f fF); follower loop |SA/V1| %.3f at DC, %.1f at %.0f MHz; |Z12| peak bench %.2f dB at %.0f MHz, hand %.2f dB at %.0f MHz" \
+                set cby [dict get $h cport_by]
+                set cmp {}
+                dict for {rn rc} [dict get $h comp] {
+                    lappend cmp [format "%s %.2f kohm from %s (%.1f fF) into %s (%.1f fF): zero 1/(2 pi R C_%s) %.1f MHz" $rn [expr {[dict get $rc r] / 1e3}] \
+                        [dict get $rc n1] [expr {[dict get $rc c1] * 1e15}] [dict get $rc n2] [expr {[dict get $rc c2] * 1e15}] [dict get $rc n2] [expr {[dict get $rc fz] / 1e6}]]
+                }
+                set mbs [lmap {d v} $cby {expr {[string match -nocase MB* $d] ? [format "%s %.1f fF" $d [expr {$v * 1e15}]] : [continue]}}]
+                lappend rep [format "%s %s: compensation: %s; port capacitance from the bootstrap capacitors: %s" $c $t \
+                    [expr {[llength $cmp] ? [join $cmp {; }] : "none"}] [expr {[llength $mbs] ? [join $mbs {, }] : "none"}]]
+                lappend rep [format "%s %s: bench %.1f MHz, hand %.1f MHz (%+.1f %%); G %.2f uS (closed form 1/2 (gm_c + gs_c k0)(1 + m), gm_c %.1f uS, gs_c %.1f uS, k0 = gm_c/gs_c %.3f, m %.3f: R12 %+.1f %%); C_port %.1f fF, G/(2 pi C) %.0f MHz; mirror pole %.0f MHz (C_NA %.1f fF); follower loop |SA/V1| %.3f at DC, largest %.3f at %.3g MHz; |Z12| peak bench %.2f dB at %.0f MHz, hand %.2f dB at %.0f MHz" \
                     $c $t [expr {$bw / 1e6}] [expr {[dict get $h f3db] / 1e6}] [expr {100 * ([dict get $h f3db] / $bw - 1)}] \
                     [expr {[dict get $h G] * 1e6}] [expr {[dict get $g gmc] * 1e6}] [expr {[dict get $g gsc] * 1e6}] [dict get $g k0] [dict get $g m] $dg \
                     [expr {[dict get $h cport] * 1e15}] [expr {[dict get $h f1] / 1e6}] [expr {[dict get $h fm] / 1e6}] [expr {[dict get $h cna] * 1e15}] \

@@ -217,8 +217,9 @@ test law_closed_forms_against_kit {
     # the I-V bench's I0 under the design law, at -40 and 125 C, against the law rebuilt here
     # from the simulated shapes (not from law.tcl)
     set a [dineg::kit::design alpha]
+    # codes 1 8 15 (the I-V bench's own set), so the records the spec check reads stay whole
     foreach t {-40 125} {
-        ok iv -temp $t -codes 8
+        ok iv -temp $t -codes {1 8 15}
         set fh [open [R iv-sch-tt-$t iv.sp]]; set deck [read $fh]; close $fh
         check {[regexp {alterparam i0=\{\$c\*(\S+)\}} $deck -> il]} "iv deck at $t C has no I0 line"
         set r [lindex $rows [lsearch -index 0 -exact $rows $t]]

@@ -23,10 +23,11 @@
 * M26) lets FA sit one VGS above the sink's gate, which keeps the follower saturated while the
 * sink works in triode at SA/SB of 30..150 mV.
 * The FVF loop (FA -> GA -> SA -> FA) has three poles: MC1/MC2 (a MOS capacitor, 0.2 pF) in
-* series with RZ1/RZ2 (rhigh, 20 kohm) make FA the dominant pole with a zero that restores the
-* phase margin; MB1/MB2 (MOS capacitors, 0.1 pF, gate on the port, channel on SA/SB) carry V1/V2
-* onto SA/SB above the loop's bandwidth, so the quad keeps its conductance where the loop has
-* run out of gain (without them |Z12| peaks by 8 dB near 100 MHz).
+* series with RZ1/RZ2 (rhigh, about 22 kohm with its contacts) make FA the dominant pole with a
+* zero near 38 MHz that restores the phase margin (without them the loop oscillates near 135 MHz);
+* MB1/MB2 (MOS capacitors, 0.1 pF, gate on the port, channel on SA/SB) carry V1/V2 onto SA/SB
+* above the loop's bandwidth, so the quad keeps its conductance where the loop has run out of
+* gain (without them |Z12| peaks by 3 dB near 180 MHz).
 * Bias: I0 is drawn OUT of IBIAS by the DAC (PMOS diode M13); M14, M15 copy it, M27 half of it.
 *
 * Named parameters: a = (W/L)top / (W/L)bottom of each composite; wb, lsc = W and L of the bottom
@@ -35,7 +36,7 @@
 * compensation capacitor; lrz = length of the 0.5 um wide rhigh zero resistor; wcb, lcb = the
 * port-to-source bootstrap capacitor.
 .subckt negres_core V1 V2 IBIAS VDD VSS
-+ a=2 wb=1.2u lsc=1u wp=4u lpm=1u wbp=20u lbp=1u wf=24u lf=0.5u wls=1u lls=2u wnb=4u lnb=1u
++ a=2 wb=1.2u lsc=1u wp=4u lpm=1u wbp=20u lbp=1u wf=32u lf=0.5u wls=1u lls=2u wnb=4u lnb=1u
 + wcc=4u lcc=4u lrz=6.66u wcb=3u lcb=2.5u
 * cross composites, gate V1, sources at SB
 XM1  NA  V1 X1 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
