@@ -77,19 +77,82 @@ test pex_extracted {
     return $line
 }
 
-test pex_r12_within_5pct {
-    set out [ok iv -view pex -corner tt]
-    set fh [open [R meas iv-sch-tt-27.tsv]]; set sch [read $fh]; close $fh
-    set rep {}
-    foreach code {1 8 15} {
-        check {[regexp -line "^r12_c$code\t(\\S+)" $sch -> rs]} "no schematic R12 at code $code"
-        check {[regexp "code +$code +R12 +(-\[0-9.\]+) kohm" $out -> rp]} "no extracted R12 at code $code:\n$out"
-        set d [expr {($rp * 1e3 / $rs - 1) * 100}]
-        lappend rep [format "code %d: sch %.3f k, pex %s k (%+.2f%%)" $code [expr {$rs / 1e3}] $rp $d]
-        if {$code == 8} { set d8 $d }
+# The issue's gate on the extracted view: R12 within 5 % of the schematic's at every point it names
+# (tt/ss/ff at 27 C, tt at -40 and 125 C) and codes 1, 8, 15. r12_points is that list; r12_compare
+# reads iv-sch-<point>.tsv and iv-pex-<point>.tsv from a meas folder and returns {report failures},
+# a failure naming the point and the code. The real check and the synthetic cases below share it.
+set ::r12_points {tt-27 ss-27 ff-27 tt--40 tt-125}
+set ::r12_codes {1 8 15}
+set ::r12_limit 5.0
+
+proc r12_read {file code} {
+    if {![file readable $file]} { error "no I-V record $file" }
+    set fh [open $file]; set x [read $fh]; close $fh
+    if {![regexp -line "^r12_c$code\t(\\S+)\t" $x -> r] || ![string is double -strict $r]} {
+        error "[file tail $file]: no R12 at code $code"
     }
-    check {abs($d8) <= 5.0} "extracted R12 at code 8 is [format %+.2f $d8]% from schematic (limit 5%)"
+    return $r
+}
+
+proc r12_compare {dir {points ""} {codes ""}} {
+    if {$points eq ""} { set points $::r12_points }
+    if {$codes eq ""} { set codes $::r12_codes }
+    set rep {}; set bad {}
+    foreach p $points {
+        regexp {^([a-z]+)-(-?\d+)$} $p -> c t
+        foreach code $codes {
+            set rs [r12_read [file join $dir iv-sch-$p.tsv] $code]
+            set rp [r12_read [file join $dir iv-pex-$p.tsv] $code]
+            set d [expr {($rp / $rs - 1) * 100}]
+            set line [format "%s %4s C code %2d: sch %9.3f k, pex %9.3f k (%+.2f%%)" $c $t $code \
+                [expr {$rs / 1e3}] [expr {$rp / 1e3}] $d]
+            lappend rep $line
+            if {!(abs($d) <= $::r12_limit)} { lappend bad "$c $t C code $code: [format %+.2f $d]%" }
+        }
+    }
+    return [list $rep $bad]
+}
+
+test pex_r12_within_5pct {
+    # the extracted view at the five points (two sweeps: the corners at 27 C, tt at -40 and 125 C);
+    # the schematic's records come from iv_schematic_corners, or are made here when it did not run
+    ok sweep -bench iv -views pex -corners {tt ss ff} -temps 27
+    ok sweep -bench iv -views pex -corners tt -temps {-40 125}
+    foreach p $::r12_points {
+        regexp {^([a-z]+)-(-?\d+)$} $p -> c t
+        if {![file exists [R meas iv-sch-$p.tsv]]} { ok iv -view sch -corner $c -temp $t }
+    }
+    lassign [r12_compare [R meas]] rep bad
+    check {![llength $bad]} "extracted R12 more than $::r12_limit% from the schematic at [join $bad {; }]:\n[join $rep \n]"
     return [join $rep "\n"]
+}
+
+test pex_r12_gate_both_ways {
+    # the gate on a synthetic pair: schematic -10 kohm; the extracted value just inside the limit
+    # (+-4.99 %) passes, just past it (+-5.01 %) fails, naming the point and the code
+    set rs -10000.0
+    set res {}
+    foreach {case rp ok} {in_hi -10499 1 in_lo -9501 1 out_hi -10501 0 out_lo -9499 0} {
+        set d [R r12-gate $case]
+        file mkdir $d
+        foreach {v r} [list sch $rs pex $rp] {
+            set fh [open $d/iv-$v-ss-27.tsv w]
+            foreach code {1 8 15} {
+                # the case's value at code 8 only; codes 1 and 15 agree exactly
+                puts $fh [join [list r12_c$code [expr {$code == 8 ? $r : $rs}] $v ss 27] \t]
+            }
+            close $fh
+        }
+        lassign [r12_compare $d ss-27] rep bad
+        if {$ok} {
+            check {![llength $bad]} "$case: [format %+.2f [expr {($rp / $rs - 1) * 100}]]% should pass the 5% gate: $bad"
+        } else {
+            check {$bad eq [list "ss 27 C code 8: [format %+.2f [expr {($rp / $rs - 1) * 100}]]%"]} \
+                "$case: [format %+.2f [expr {($rp / $rs - 1) * 100}]]% should fail at ss 27 C code 8 only, got: '$bad'"
+        }
+        lappend res "[format %+.2f [expr {($rp / $rs - 1) * 100}]]% [expr {$ok ? "passes" : "fails ([join $bad {; }])"}]"
+    }
+    return [join $res "; "]
 }
 
 test lef_written {

@@ -84,9 +84,24 @@
 #            (two mirror-image trunks for a self-symmetric net that cannot sit
 #            on the axis); the pins.
 #   via1   : stub/column <-> track, ring <-> patch.  via2: track/patch <-> trunk.
+#   metal4 : straps over the trunks of the low-resistance nets only (below),
+#            via3 arrays between them; the VSS join at the pin edge.
 # Gate stubs all reach the outermost track of their channel, and V1 and V2
 # take turns at the inner level where they share a channel, so the two inputs
 # see the same wiring (their extracted wiring capacitances agree within 0.2 %).
+#
+# Low-resistance nets (plan_lowr): the sources of the quad, SA and SB (the
+# drains of the FVF sinks M20/M21, each carrying about 3 I0), and VSS (the
+# sinks' return).  The sinks work in triode at 15..150 mV, so IR drop on these
+# nets is taken from their headroom and shows in R12 (at tt 125 C, code 15:
+# about 2 % per mV; 22 ohm on SA/SB and 26 ohm on the sinks' VSS return cost
+# 6.6 %).  They get: trunks WKW wide (via rows across the width wherever a
+# track or ring strip joins), a metal4 strap of the same width over each
+# trunk stitched by a via3 array, tracks WTW wide with two via1 rows on every
+# column (in channels where DC current enters the net; a MOS capacitor's
+# channel alone does not widen it), VSS trunks that land on the ring strips
+# the sink sources run into, and the two VSS trunks joined on metal4 at the
+# pin edge.  SA and SB take turns at the inner level like V1 and V2.
 #------------------------------------------------------------------------------
 
 namespace eval nr {
@@ -103,9 +118,13 @@ namespace eval nr {
     variable R0   0.65   ;# row feature to ring-strip centre when a channel is empty
     variable TP   0.50   ;# track pitch
     variable WT   0.26   ;# track (metal2) width
+    variable WTW  0.67   ;# track width of a low-resistance net (two via rows)
     variable WS   0.26   ;# stub / column (metal1) width
     variable WK   0.30   ;# trunk (metal3) width
-    variable SEP  0.60   ;# minimum centre distance of two trunks
+    variable SEP  0.60   ;# minimum centre distance of two trunks (of width WK)
+    variable WKW  1.70   ;# trunk width of the low-resistance nets (see plan_lowr)
+    variable VP   0.41   ;# via pitch in a row or array (0.19 cut, 0.22 space)
+    variable VPA  0.48   ;# row pitch of a via array over 3 x 3 (0.29 space, V3.b1)
     variable TGAP 0.35   ;# minimum gap between two track segments on one level
     variable VIA  0.20   ;# Magic via box (one 0.19 cut, 5 nm border)
     variable RGAP 1.60   ;# ring centre to ring centre between an n and a p region
@@ -120,6 +139,7 @@ namespace eval nr {
     variable nmirror      ;# array: net -> mirror net
     variable dmirror      ;# array: device -> mirror device
     variable cells        ;# array: generator parameter key -> cell name
+    variable lowr {}      ;# nets routed for low resistance (wide trunks, via rows, metal4)
 }
 
 # ---------------------------------------------------------------- helpers ---
@@ -595,7 +615,9 @@ proc nr::build_stack {} {
 proc nr::ringnet {type} { return [expr {$type eq "n" ? "VSS" : "VDD"}] }
 
 # ----------------------------------------------------------- connections ---
-# pts(chan) : list of {net x kind} ; kind gate|col.  Ring connections are not
+# pts(chan) : list of {net x kind dc} ; kind gate|col; dc 1 for a column that
+# carries DC current (a transistor whose drain and source differ, a resistor
+# end), 0 for a gate or a MOS capacitor's channel.  Ring connections are not
 # points: stubs and columns of the ring net run into the adjacent ring strip.
 proc nr::collect {} {
     variable units
@@ -618,8 +640,10 @@ proc nr::collect {} {
             dict set u gto ring
         } else {
             dict set u gto $gc
-            dict lappend chans($gc) pts [list $g $x gate]
+            dict lappend chans($gc) pts [list $g $x gate 0]
         }
+        set d [dict get $u dev]
+        set dc [expr {[dict get $u kind] eq "res" || ($d ne "DUMMY" && [dev $d d] ne [dev $d s])}]
         foreach side {lc rc} sx [list [expr {$x - $dx}] [expr {$x + $dx}]] {
             set net [dict get $u $side]
             dict set u ${side}x $sx
@@ -628,7 +652,7 @@ proc nr::collect {} {
                 dict set u ${side}to ring
             } else {
                 dict set u ${side}to $sc
-                dict lappend chans($sc) pts [list $net $sx col]
+                dict lappend chans($sc) pts [list $net $sx col $dc]
             }
         }
         lappend uu $u
@@ -637,6 +661,32 @@ proc nr::collect {} {
     foreach r [array names rows] {
         dict set rows($r) ulist [lmap u $units {expr {[dict get $u row] eq $r ? $u : [continue]}}]
     }
+}
+
+# ------------------------------------------------------- low-resistance nets ---
+# The drains of the FVF sinks M20/M21 (SA, SB) and VSS (see the header), and
+# the ring strips the sinks' sources run into, where the VSS trunks land too.
+proc nr::plan_lowr {} {
+    variable rows
+    variable chans
+    variable stack
+    variable lowr
+    variable sinkrings {}
+    set lowr [list VSS]
+    foreach d {M20 M21} { lappend lowr [dev $d d] }
+    foreach r [array names rows] {
+        set sink 0
+        foreach u [dict get $rows($r) ulist] { if {[dict get $u dev] in {M20 M21}} { set sink 1 } }
+        if {!$sink} continue
+        set sc [dict get $rows($r) schan]
+        if {![dict get $chans($sc) ring]} continue
+        set ci [dict get $chans($sc) idx]
+        foreach j [list [expr {$ci - 1}] [expr {$ci + 1}]] {
+            if {[lindex $stack $j 0] eq "ring"} { lappend sinkrings $j }
+        }
+    }
+    set sinkrings [lsort -integer -unique $sinkrings]
+    puts "nr: low-resistance nets [join $lowr {, }]; VSS lands on the sink rings $sinkrings"
 }
 
 # ------------------------------------------------------------------ trunks ---
@@ -677,9 +727,12 @@ proc nr::plan_trunks {} {
     set rN [lindex [dict get $regions N] 0]
     set rPB [lindex [dict get $regions PB] end]
     set rP1 [lindex [dict get $regions P1] 0]
-    lappend lev(VSS) $rN
+    # the VSS trunks also land on the ring strips that take the sources of
+    # the FVF sinks (plan_lowr), so the sinks' return current has a short path
+    variable sinkrings
+    lappend lev(VSS) $rN {*}$sinkrings
     lappend lev(VDD) $rPB $rP1
-    variable ringland [list VSS [list $rN] VDD [list $rPB $rP1]]
+    variable ringland [list VSS [lsort -integer -unique [concat $rN $sinkrings]] VDD [list $rPB $rP1]]
     # pins: V1 V2 VDD at the top edge, IBIAS VSS at the bottom edge
     variable pinedge [dict create V1 top V2 top VDD top IBIAS bottom VSS bottom]
     dict for {net e} $pinedge {
@@ -717,10 +770,10 @@ proc nr::plan_trunks {} {
         }
         if {$m eq $net} {
             # self-symmetric: the axis, else a mirror-image pair
-            if {[tfree 0.0 $lo $hi]} {
+            if {[tfree 0.0 $lo $hi [twidth $net]]} {
                 lappend trunks [list $net 0.000 $lo $hi]
             } else {
-                set x [tfind [expr {-abs($px)}] $lo $hi $xlim 1]
+                set x [tfind [expr {-abs($px)}] $lo $hi $xlim 1 [twidth $net]]
                 lappend trunks [list $net $x $lo $hi] [list $net [snap [expr {-$x}]] $lo $hi]
             }
             lappend done $net
@@ -729,7 +782,7 @@ proc nr::plan_trunks {} {
             set mlo [tcl::mathfunc::min {*}$lev($m)]
             set mhi [tcl::mathfunc::max {*}$lev($m)]
             set lo2 [expr {min($lo, $mlo)}]; set hi2 [expr {max($hi, $mhi)}]
-            set x [tfind [expr {-abs($px)}] $lo2 $hi2 $xlim 1]
+            set x [tfind [expr {-abs($px)}] $lo2 $hi2 $xlim 1 [twidth $net]]
             if {$px > 0} { set x [snap [expr {-$x}]] }
             lappend trunks [list $net $x $lo $hi] [list $m [snap [expr {-$x}]] $mlo $mhi]
             lappend done $net $m
@@ -738,24 +791,62 @@ proc nr::plan_trunks {} {
     foreach t $trunks { puts "nr: trunk [lindex $t 0] x=[lindex $t 1] levels [lindex $t 2]..[lindex $t 3]" }
 }
 
-proc nr::tfree {x lo hi} {
+# track (metal2) width of a net in channel c, and the y offsets of its via
+# rows on it: a low-resistance net is wide (two via rows) in the channels
+# where DC current enters it (not where only a MOS capacitor touches it)
+proc nr::widetrack {c net} {
+    variable lowr
+    variable chans
+    if {$net ni $lowr} { return 0 }
+    foreach p [dict get $chans($c) pts] {
+        lassign $p n - - dc
+        if {$n eq $net && $dc} { return 1 }
+    }
+    return 0
+}
+proc nr::trackw {c net} {
+    variable WT
+    variable WTW
+    return [expr {[widetrack $c $net] ? $WTW : $WT}]
+}
+proc nr::trackrows {c net} {
+    variable VP
+    return [expr {[widetrack $c $net] ? [list [expr {-$VP / 2.0}] [expr {$VP / 2.0}]] : {0.0}}]
+}
+
+# trunk (metal3) width of a net: WKW for the low-resistance nets, else WK
+proc nr::twidth {net} {
+    variable lowr
+    variable WK
+    variable WKW
+    return [expr {$net in $lowr ? $WKW : $WK}]
+}
+
+# is a trunk of width w at x over levels lo..hi clear of every planned trunk?
+# (edge to edge at least SEP - WK, the gap of two plain trunks)
+proc nr::tfree {x lo hi {w ""}} {
     variable trunks
     variable SEP
+    variable WK
+    if {$w eq ""} { set w $WK }
     foreach t $trunks {
-        lassign $t - tx tlo thi
-        if {abs($tx - $x) < $SEP - 1e-6 && $lo <= $thi && $hi >= $tlo} { return 0 }
+        lassign $t net tx tlo thi
+        set d [expr {($w + [twidth $net]) / 2.0 + $SEP - $WK}]
+        if {abs($tx - $x) < $d - 1e-6 && $lo <= $thi && $hi >= $tlo} { return 0 }
     }
     return 1
 }
 
 # nearest free x to px (px <= 0) whose mirror image is free too (pair = 1)
-proc nr::tfind {px lo hi xlim pair} {
+proc nr::tfind {px lo hi xlim pair {w ""}} {
     variable SEP
+    variable WK
+    if {$w eq ""} { set w $WK }
     for {set k 0} {$k < 4000} {incr k} {
         foreach s {1 -1} {
             set x [snap [expr {$px + $s * $k * 0.05}]]
-            if {$x > -$SEP / 2.0 || $x < -$xlim} continue
-            if {[tfree $x $lo $hi] && (!$pair || [tfree [expr {-$x}] $lo $hi])} { return $x }
+            if {$x > -($w + $SEP - $WK) / 2.0 || $x < -$xlim + ($w - $WK) / 2.0} continue
+            if {[tfree $x $lo $hi $w] && (!$pair || [tfree [expr {-$x}] $lo $hi $w])} { return $x }
         }
     }
     error "no free trunk position near $px for levels $lo..$hi"
@@ -771,6 +862,8 @@ proc nr::plan_tracks {} {
     variable nmirror
     variable TGAP
     variable stack
+    variable WK
+    variable WT
     foreach c [lsort [array names chans]] {
         set idx [dict get $chans($c) idx]
         set iv [dict create]
@@ -814,7 +907,9 @@ proc nr::plan_tracks {} {
             lassign $t net x lo hi
             if {![dict exists $iv $net]} continue
             lassign [dict get $iv $net] a b
-            dict set iv $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            # a wide trunk: the track runs across all of it (its via row)
+            set hw [expr {([twidth $net] - $WK) / 2.0}]
+            dict set iv $net [list [expr {min($a, $x - $hw)}] [expr {max($b, $x + $hw)}]]
         }
         # a ring-net track in a channel with no ring strip lands on the
         # region's vertical ring strips
@@ -862,28 +957,39 @@ proc nr::plan_tracks {} {
     }
     # V1 and V2 run side by side in every channel that carries both across the
     # whole width: take turns at the level next to the row, so neither input
-    # always has the track nearer the gates (or nearer the ring)
-    set turn 0
-    foreach e $stack {
-        lassign $e kind c
-        if {$kind ne "chan"} continue
-        set t [dict get $chans($c) tracks]
-        if {![dict exists $t V1] || ![dict exists $t V2]} continue
-        lassign [dict get $t V1] l1 a1 b1
-        lassign [dict get $t V2] l2 a2 b2
-        if {$l1 == $l2} continue
-        # only when nothing else shares either level
-        set alone 1
-        dict for {n tt} $t {
-            if {$n ni {V1 V2} && [lindex $tt 0] in [list $l1 $l2]} { set alone 0 }
+    # always has the track nearer the gates (or nearer the ring).  The sink
+    # drains SA / SB (the sources of the quad) take turns the same way.
+    foreach {p q} [list V1 V2 [dev M20 d] [dev M21 d]] {
+        set turn 0
+        foreach e $stack {
+            lassign $e kind c
+            if {$kind ne "chan"} continue
+            set t [dict get $chans($c) tracks]
+            if {![dict exists $t $p] || ![dict exists $t $q]} continue
+            lassign [dict get $t $p] l1 a1 b1
+            lassign [dict get $t $q] l2 a2 b2
+            if {$l1 == $l2} continue
+            # only when nothing else shares either level
+            set alone 1
+            dict for {n tt} $t {
+                if {$n ni [list $p $q] && [lindex $tt 0] in [list $l1 $l2]} { set alone 0 }
+            }
+            if {!$alone} continue
+            if {($turn % 2 == 1) == ($l1 < $l2)} {
+                dict set t $p [list $l2 $a1 $b1]
+                dict set t $q [list $l1 $a2 $b2]
+                dict set chans($c) tracks $t
+            }
+            incr turn
         }
-        if {!$alone} continue
-        if {($turn % 2 == 1) == ($l1 < $l2)} {
-            dict set t V1 [list $l2 $a1 $b1]
-            dict set t V2 [list $l1 $a2 $b2]
-            dict set chans($c) tracks $t
+    }
+    # level widths: WTW where a low-resistance net runs, else WT
+    foreach c [array names chans] {
+        set lw [lrepeat [dict get $chans($c) nlev] $WT]
+        dict for {net t} [dict get $chans($c) tracks] {
+            lset lw [lindex $t 0] [expr {max([lindex $lw [lindex $t 0]], [trackw $c $net])}]
         }
-        incr turn
+        dict set chans($c) lw $lw
     }
     foreach c [lsort [array names chans]] {
         set tracks [dict get $chans($c) tracks]
@@ -942,6 +1048,7 @@ proc nr::plan_y {} {
     variable RM
     variable R0
     variable TP
+    variable WT
     variable RGAP
     variable ringy {}
     set y 0.0
@@ -965,16 +1072,33 @@ proc nr::plan_y {} {
                 set n [dict get $chans($name) nlev]
                 set below [lindex $stack [expr {$i - 1}] 0]
                 set above [lindex $stack [expr {$i + 1}] 0]
-                set base [expr {$y + ($below eq "ring" ? $RC : $RM)}]
+                # levels bottom to top; level 0 next to the row, so from the
+                # top down when the row is above and a ring below.  A wide
+                # level (a low-resistance net on it) moves its neighbours
+                # away by its extra width, so every gap stays TP - WT.
+                set lw [dict get $chans($name) lw]
+                set order {}
+                for {set k 0} {$k < $n} {incr k} { lappend order $k }
+                if {$below eq "ring"} { set order [lreverse $order] }
+                set yy [expr {$y + ($below eq "ring" ? $RC : $RM)}]
+                set pw ""
+                foreach k $order {
+                    set w [lindex $lw $k]
+                    if {$pw eq ""} {
+                        set yy [expr {$yy + ($w - $WT) / 2.0}]
+                    } else {
+                        set yy [expr {$yy + $TP + ($pw - $WT) / 2.0 + ($w - $WT) / 2.0}]
+                    }
+                    set yk($k) $yy
+                    set pw $w
+                }
                 set ys {}
-                for {set k 0} {$k < $n} {incr k} { lappend ys [expr {$base + $k * $TP}] }
-                # level 0 next to the row: reverse when the row is above and a ring below
-                if {$below eq "ring"} { set ys [lreverse $ys] }
-                dict set chans($name) ys [lmap v $ys {snap $v}]
+                for {set k 0} {$k < $n} {incr k} { lappend ys [snap $yk($k)] }
+                dict set chans($name) ys $ys
                 if {$n == 0} {
                     set y [expr {$y + ($below eq "ring" || $above eq "ring" ? $R0 : 2 * $RM)}]
                 } else {
-                    set y [expr {$base + ($n - 1) * $TP + ($above eq "ring" ? $RC : $RM)}]
+                    set y [expr {$yy + ($pw - $WT) / 2.0 + ($above eq "ring" ? $RC : $RM)}]
                 }
                 if {$n == 0 && $below ne "ring" && $above ne "ring"} {}
             }
@@ -1167,6 +1291,7 @@ proc nr::ringnext {c} {
 }
 
 proc nr::draw_wiring {} {
+    variable lowr
     variable units
     variable rows
     variable chans
@@ -1197,7 +1322,11 @@ proc nr::draw_wiring {} {
             set ys [dict get $chans($gc) ys]
             set far [expr {$s > 0 ? [tcl::mathfunc::max {*}$ys] : [tcl::mathfunc::min {*}$ys]}]
             set y1 [expr {$far + $s * 0.15}]
-            lappend v1 [list $x [tracky $gc [dict get $u g]]]
+            set ty [tracky $gc [dict get $u g]]
+            foreach dy [trackrows $gc [dict get $u g]] { lappend v1 [list $x [expr {$ty + $dy}]] }
+            # a via row off the centre needs the stub 0.05 beyond its cut
+            set ye [expr {$ty + $s * ([tcl::mathfunc::max {*}[trackrows $gc [dict get $u g]]] + 0.15)}]
+            if {$s * ($ye - $y1) > 0} { set y1 $ye }
         }
         vbar metal1 $x $WS $y0 $y1
         # columns: from inside the generator column to the own track or the ring
@@ -1209,9 +1338,10 @@ proc nr::draw_wiring {} {
             if {[dict get $u ${side}to] eq "ring"} {
                 set y1 [ringnext $sc]
             } else {
-                set ty [tracky $sc [dict get $u $side]]
-                set y1 [expr {$ty - $s * 0.15}]
-                lappend v1 [list $cx $ty]
+                set net [dict get $u $side]
+                set ty [tracky $sc $net]
+                set y1 [expr {$ty - $s * ([tcl::mathfunc::max {*}[trackrows $sc $net]] + 0.15)}]
+                foreach dy [trackrows $sc $net] { lappend v1 [list $cx [expr {$ty + $dy}]] }
             }
             vbar metal1 $cx $WS $y0 $y1
         }
@@ -1221,7 +1351,7 @@ proc nr::draw_wiring {} {
         foreach {net t} [dict get $chans($c) tracks] {
             lassign $t lv a b
             set y [lindex [dict get $chans($c) ys] $lv]
-            hbar metal2 $y $WT $a $b
+            hbar metal2 $y [trackw $c $net] $a $b
         }
         if {[dict exists $chans($c) ringtrack]} {
             set net [dict get $chans($c) ringtrack]
@@ -1239,6 +1369,9 @@ proc nr::draw_wiring {} {
     variable ybot
     foreach t $trunks {
         lassign $t net x lo hi
+        set w [twidth $net]
+        # via rows across the trunk: as many cuts as its width holds
+        set vx [viarow $x $w]
         set ys {}
         for {set i [expr {max($lo, 0)}]} {$i <= min($hi, [llength $stack] - 1)} {incr i} {
             set e [lindex $stack $i]
@@ -1246,22 +1379,62 @@ proc nr::draw_wiring {} {
                 set c [lindex $e 1]
                 if {[lsearch -exact [dict keys [dict get $chans($c) tracks]] $net] >= 0} {
                     set y [tracky $c $net]
-                    via via2 $x $y
-                    lappend ys $y
+                    foreach dy [trackrows $c $net] {
+                        foreach xv $vx { via via2 $xv [expr {$y + $dy}] }
+                        lappend ys [expr {$y + $dy}]
+                    }
                 }
             } elseif {[lindex $e 0] eq "ring" && [dict exists $ringland $net] && $i in [dict get $ringland $net]} {
                 set y [dict get $ringy $i]
-                rect metal2 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
-                via via1 $x $y
-                via via2 $x $y
+                set hp [expr {max(0.18, ([lindex $vx end] - [lindex $vx 0]) / 2.0 + 0.18)}]
+                rect metal2 [expr {$x - $hp}] [expr {$y - 0.25}] [expr {$x + $hp}] [expr {$y + 0.25}]
+                foreach xv $vx { via via1 $xv $y; via via2 $xv $y }
                 lappend ys $y
             }
         }
+        set yv2 $ys
         if {$hi >= [llength $stack]} { lappend ys $ytop }
         if {$lo < 0} { lappend ys $ybot }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - ($lo < 0 ? 0 : 0.15)}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + ($hi >= [llength $stack] ? 0 : 0.15)}]
-        vbar metal3 $x $WK $y1 $y2
+        vbar metal3 $x $w $y1 $y2
+        if {$net in $lowr} { strap $x $w $y1 $y2 $vx $yv2 }
+    }
+    # the two VSS trunks (the pin is on the left one) joined on metal4 at the
+    # pin edge, so the right sink's return needs no ring strip
+    set vt [lsearch -all -inline -index 0 $trunks VSS]
+    if {"VSS" in $lowr && [llength $vt] == 2 && [dict get $pinedge VSS] eq "bottom"} {
+        set w [twidth VSS]
+        set xa [tcl::mathfunc::min {*}[lmap t $vt {lindex $t 1}]]
+        set xb [tcl::mathfunc::max {*}[lmap t $vt {lindex $t 1}]]
+        rect metal4 [expr {$xa - $w / 2.0}] $ybot [expr {$xb + $w / 2.0}] [expr {$ybot + $w}]
+    }
+}
+
+# x of the cuts of a via row across a trunk of width w centred at x (pitch VP,
+# 0.05 of metal beyond the outer cut boxes); one cut on a plain trunk
+proc nr::viarow {x w} {
+    variable VP
+    variable VIA
+    set n [expr {max(1, int(($w - $VIA - 0.10) / $VP + 1e-6) + 1)}]
+    set x0 [expr {$x - ($n - 1) * $VP / 2.0}]
+    set out {}
+    for {set k 0} {$k < $n} {incr k} { lappend out [snap [expr {$x0 + $k * $VP}]] }
+    return $out
+}
+
+# metal4 strap over a wide trunk (x, width w, y1..y2), stitched to it by rows
+# of via3 (the cuts of a via row, vx) at pitch VPA all along, clear of the
+# via2 rows at the ys in yv2
+proc nr::strap {x w y1 y2 vx yv2} {
+    variable VPA
+    variable VIA
+    vbar metal4 $x $w $y1 $y2
+    for {set y [expr {$y1 + 0.15}]} {$y <= $y2 - 0.15 + 1e-6} {set y [expr {$y + $VPA}]} {
+        set clear 1
+        foreach yv $yv2 { if {abs($yv - $y) < $VIA + 0.01} { set clear 0 } }
+        if {!$clear} continue
+        foreach xv $vx { via via3 $xv $y }
     }
 }
 
@@ -1327,6 +1500,7 @@ proc nr::main {} {
     make_units
     build_stack
     collect
+    plan_lowr
     plan_regions
     plan_trunks
     plan_tracks
@@ -1351,7 +1525,7 @@ proc nr::main {} {
         # of two mirror-image trunks the left one carries the pin
         foreach tt $trunks { if {[lindex $tt 0] eq $net && [lindex $tt 1] < [lindex $t 1]} { set t $tt } }
         set x [lindex $t 1]
-        set h [expr {$WK / 2.0}]
+        set h [expr {[twidth $net] / 2.0}]
         if {[dict get $pinedge $net] eq "top"} {
             set y1 [expr {$ytop - 0.6}]; set y2 $ytop
         } else {
