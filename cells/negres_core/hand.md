@@ -11,11 +11,11 @@ from that.
 
 | row | limit | worst measured | where | verdict |
 |---|---|---|---|---|
-| tuning ratio \|R12(1)/R12(15)\| | ≥ 3.5 | 2.16 | ss, 125 °C (sf 125 °C 2.69; every other point ≥ 4.4) | miss, hot slow-NMOS corners |
+| tuning ratio \|R12(1)/R12(15)\| | ≥ 3.5 | 2.16 | ss, 125 °C (sf 125 °C 2.69; every other point ≥ 4.77) | miss, hot slow-NMOS corners |
 | view agreement | ±5 % | −2.1 % | ff, 125 °C, code 1, port 1 | met |
-| \|Z12\| bandwidth, extracted | ≥ 100 MHz | @BWPEX@ MHz | ss, 125 °C (schematic ≥ @BWSCH@ MHz, peaking ≤ 2.2 dB) | met |
-| THD, 250 mVpp, 1 MHz | ≤ 1 % | 1.61 % | ss, 125 °C (every other point ≤ 0.96 %, −40 °C the next worst) | miss at ss 125 °C |
-| R12 drift −40..125 °C, design law | ±10 % | +7.7 % | ss | met (within the ±8 % target) |
+| \|Z12\| bandwidth, extracted | ≥ 100 MHz | 150.5 MHz | ss, 125 °C (schematic ≥ 196.7 MHz; peaking ≤ 1.8 dB) | met |
+| THD, 250 mVpp, 1 MHz | ≤ 1 % | 1.61 % | ss, 125 °C (every other point ≤ 0.96 %, at −40 °C; extracted tt −40 °C 0.94 %) | miss at ss 125 °C |
+| R12 drift −40..125 °C, design law | ±10 % | +7.7 % | ff | met (within the ±8 % target) |
 | supply at code 15 | ≤ 150 µA | 110 µA | ff, 125 °C | met (within the 120 µA target) |
 | noise at 1 MHz (stretch) | ≤ 100 nV/√Hz | 39 nV/√Hz | ss, 125 °C | met |
 | zero-crossing offset, 3σ (stretch) | ≤ 5 mV | 6.6 mV (60 seeds) | tt, 27 °C | miss |
