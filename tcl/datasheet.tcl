@@ -127,6 +127,40 @@ proc dineg::datasheet::grid {meas id view fmt sense {specid ""} {temps ""}} {
     return $o
 }
 
+# R12 against the code at one temperature, one column per corner; a row only where a record exists.
+proc dineg::datasheet::tuning_table {meas t ilsb} {
+    set law [dineg::law::factor ref $t]
+    set o "At $t °C:\n\n| code | I0 (µA) |"
+    foreach c [dineg::kit::corner_names] { append o " $c |" }
+    append o "\n|---|---|[string repeat ---| [llength [dineg::kit::corner_names]]]\n"
+    set nrow 0
+    for {set code 1} {$code <= [lindex [dineg::kit::design codes] 1]} {incr code} {
+        set row "| $code | [format %.2f [expr {$code * $ilsb * $law * 1e6}]] |"
+        set any 0
+        foreach c [dineg::kit::corner_names] {
+            set v [m $meas r12_c$code sch $c $t]
+            if {$v ne ""} { set any 1 }
+            append row " [kohm $v] |"
+        }
+        if {$any} { append o "$row\n"; incr nrow }
+    }
+    if {!$nrow} { append o "| — | — |[string repeat " — |" [llength [dineg::kit::corner_names]]]\n"; return $o }
+    # |R12| must fall with every code step; the first step where it rises is named
+    set row "| monotonic | |"
+    foreach c [dineg::kit::corner_names] {
+        set prev ""; set bad ""
+        for {set code 1} {$code <= [lindex [dineg::kit::design codes] 1]} {incr code} {
+            set v [m $meas r12_c$code sch $c $t]
+            if {$v eq ""} continue
+            if {$prev ne "" && abs($v) >= abs($prev) && $bad eq ""} { set bad $code }
+            set prev $v
+        }
+        append row [expr {$bad eq "" ? " yes |" : " no: rises at code $bad ✗ |"}]
+    }
+    append o "$row\n"
+    return $o
+}
+
 proc dineg::datasheet::rowline {r} {
     set u [dineg::spec::unitsfx $r]
     return "Brief: [dict get $r sense] [dict get $r brief]$u; limit in force: [dict get $r limit]$u ([dict get $r class]); [dict get $r conditions]; bench `[dict get $r bench]`, view [dict get $r view]."
@@ -350,22 +384,9 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     }
 
     append o "\n## Tuning: R12 at the origin against the code\n\n"
-    append o "R12 (kΩ, negative) at $tnom °C, schematic, with I0 at $tnom °C (code × I_LSB).\n\n"
-    append o "| code | I0 (µA) |"
-    foreach c [dineg::kit::corner_names] { append o " $c |" }
-    append o "\n|---|---|[string repeat ---| [llength [dineg::kit::corner_names]]]\n"
-    set nrow 0
-    for {set code 1} {$code <= [lindex [dineg::kit::design codes] 1]} {incr code} {
-        set row "| $code | [format %.1f [expr {$code * $ilsb * 1e6}]] |"
-        set any 0
-        foreach c [dineg::kit::corner_names] {
-            set v [m $meas r12_c$code sch $c $tnom]
-            if {$v ne ""} { set any 1 }
-            append row " [kohm $v] |"
-        }
-        if {$any} { append o "$row\n"; incr nrow }
-    }
-    if {!$nrow} { append o "| — | — |[string repeat " — |" [llength [dineg::kit::corner_names]]]\n" }
+    append o "R12 (kΩ, negative), schematic, per temperature with I0 at that temperature (code × I_LSB × L(T)). "
+    append o "At 125 °C the slow-NMOS corners run out of headroom at the top codes and |R12| rises again (hand.md).\n"
+    foreach t [dineg::kit::design temps] { append o "\n[tuning_table $meas $t $ilsb]" }
     if {[dict exists $plots r12_code]} { append o "\n!\[R12 against code\](r12_code.png)\n" }
     if {[dict exists $plots r12_temp]} { append o "\n!\[R12 against temperature at code 8\](r12_temp.png)\n" }
     append o "\n### Schematic against extracted layout\n\n"

@@ -207,3 +207,24 @@ test plot_bad_data {
     fails {tool .gnuplot. is missing} -env {PATH /nonexistent} datasheet -out [R ds-nognuplot/x.md]
     check {![file exists [R ds-nognuplot/x.md]]} "a datasheet was written without its plots"
 }
+
+# The tuning table's monotonic row: |R12| must fall at every code step; a rise is named by its code.
+test datasheet_tuning_monotonic {
+    dineg::kit::require
+    set meas {}
+    foreach c [dineg::kit::corner_names] {
+        for {set code 1} {$code <= 15} {incr code} {
+            set r [expr {-40000.0 / sqrt($code)}]
+            # ss folds back from code 12 on, ff has an equal step at code 9 (a flat step is no fall)
+            if {$c eq "ss" && $code >= 12} { set r [expr {-40000.0 / sqrt(11) - 500 * ($code - 11)}] }
+            if {$c eq "ff" && $code == 9} { set r [expr {-40000.0 / sqrt(8)}] }
+            lappend meas [list r12_c$code $r sch $c 125]
+        }
+    }
+    set t [dineg::datasheet::tuning_table $meas 125 [dineg::kit::design ilsb]]
+    check {[regexp {\| monotonic \| \| yes \| no: rises at code 12 ✗ \| no: rises at code 9 ✗ \| yes \| yes \|} $t]} "monotonic row wrong:\n$t"
+    check {[regexp {\| 1 \| 0\.86 \|} $t]} "I0 at code 1, 125 C is not I_LSB x L(125 C):\n$t"
+    set tnone [dineg::datasheet::tuning_table {} 125 [dineg::kit::design ilsb]]
+    check {![regexp {monotonic} $tnone] && [regexp {\| — \| — \|} $tnone]} "an empty table claims monotonic:\n$tnone"
+    return "fold-back at code 12 and a flat step at code 9 flagged; no records, no claim"
+}

@@ -54,7 +54,10 @@ VGS0 is 0.6 − 0.0625 − SA(min) ≈ 0.51 V with the sink at its useful minimu
   only 0.78·I0, VGS0 stops following the code and SA stops following V1. G does not just saturate,
   it falls: |R12| at ss 125 °C is 12.2 kΩ at code 8 and 19.4 kΩ at code 15, so the ratio
   |R12(1)/R12(15)| is 2.2 (sf: 2.7). At tt the same edge is reached at code 15 with 62 mV of PMOS
-  margin to spare (ratio 4.8), at ff/fs it is not reached.
+  margin to spare: the ratio holds (4.8), but |R12| stops falling at code 13 (9.58 kΩ) and is
+  10.62 kΩ at code 15. |R12| is monotonic in the code at every corner at −40 and 27 °C, and at
+  125 °C only at ff and fs (it rises from code 14 at tt, 13 at sf, 11 at ss; the datasheet's
+  tuning tables mark it); at ff/fs the edge is not reached.
 - **THD, ss 125 °C.** At code 8 SA sits at 64 mV at balance, the sink already in triode
   (−92 mV margin). At the negative peak of V1 (−62.5 mV) SA would have to reach about 0 V; the sink
   cannot pull it there while it carries I0 + I3 + I4, so SA clips and the cross composites on it
