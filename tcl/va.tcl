@@ -4,7 +4,10 @@
 # dineg::va::dut compiles the model with OpenVAF into a run folder and writes the .model card of
 # one corner there (tcl/bench.tcl calls it for -view va). dineg::va::model is the model's DC law
 # in Tcl (the same expressions as the .va), for the fit and the tests; the fits of the 15 points
-# run in parallel through the helper step vafit.
+# run in parallel through the helper step vafit. The ac terms (the follower loop's tracking, the
+# bootstrap, the mirror's zero) are fitted at code 8 to an ac run of the transistors (the ac
+# bench's deck, benches/ac.spice, which also writes the source node's response SA/V1), and
+# dineg::va::yac is the model's small-signal Y12 in Tcl, for that fit and the tests.
 
 namespace eval dineg::va {
     variable module negres_core_va
@@ -12,8 +15,10 @@ namespace eval dineg::va {
     # order of negres_core.va: the bias diode; the effective-current law Ie (R12 at the origin);
     # the composites' balance-current law Ic; the composites' EKV constants and the source
     # threshold vt, floor sfl, compression theta and tracking gam, gamd (large signal); the
-    # capacitances and lags (ac)
-    variable cols {rbias ileak g0 p iw q icc mcc ic m ip ilc gc icap mc k n vt sfl theta gam gamd cport cmir pmir tsrc ic8}
+    # capacitances and lags (ac): the port capacitance, the mirror pole and its zero, the follower
+    # loop's tracking Q(s) = (1 + tsz s)/(1 + tsrc s + tsrc tsr2 s^2), the bootstrap (kboot, cboot),
+    # the C1/C2 gates that see the opposite source (cgq); ic8 the Ic the times were taken at
+    variable cols {rbias ileak g0 p iw q icc mcc ic m ip ilc gc icap mc k n vt sfl theta gam gamd cport cmir pmir tsrc tsr2 tsz kboot cboot cgq tmz ic8}
     # the three temperatures the model interpolates between (C)
     variable temps {-40 27 125}
     # fixed model constants, written into every card (negres_core.va has the same defaults):
@@ -22,13 +27,26 @@ namespace eval dineg::va {
     # softness of the window opening (ku)
     variable fixed {iref 1e-6 kfl 8 hsoft 5e-3 ku 4}
     # fit quality, informative only: worst R12 error of the law over codes 0-15 (%), worst
-    # large-signal error at vd = +-125, +-250 mV (% of the code's full scale)
-    variable info {fit_r12_maxerr fit_ls_maxerr}
-    # the ranges negres_core.va declares: these columns must be > 0, these >= 0
-    variable positive {rbias g0 q icc mcc ic m gc icap mc k n pmir ic8}
-    variable nonneg {ileak iw ip ilc theta gam gamd cport cmir tsrc}
+    # large-signal error at vd = +-125, +-250 mV (% of the code's full scale), worst |Z12| error
+    # of the model's small signal (yac) against the transistors' ac run at 1, 10, 50, 100 MHz
+    # and at the -3 dB edge (%, code 8)
+    variable info {fit_r12_maxerr fit_ls_maxerr fit_ac_maxerr}
+    # the ranges negres_core.va declares: these columns must be > 0, these >= 0, these in -1..1
+    variable positive {rbias g0 q icc mcc ic m gc icap mc k n pmir tsrc tsr2 ic8}
+    variable nonneg {ileak iw ip ilc theta gam gamd cport cmir cboot cgq}
+    variable unit {kboot}
     # the large-signal points of benches/op.spice and their vd (V)
     variable lspoints {i1m250 -0.25 i1m125 -0.125 i1p125 0.125 i1p250 0.25}
+    # the ac run the ac terms are fitted to (code 8, the ac bench's deck): points per decade and
+    # span; the source response is fitted over srcband, Y12 over yband (Hz); the model's |Z12|
+    # is held against the transistors' at acfreqs and at the -3 dB edge (fit_ac_maxerr, and
+    # tests/test_4_hand_va.tcl against the simulated view)
+    variable acrun {ppd 20 fstart 1e5 fstop 1e9}
+    variable srcband {1e5 1e9}
+    variable yband {1e6 5e8}
+    variable acfreqs {1e6 1e7 5e7 1e8}
+    # the agreement the view holds there (|Z12| and the edge, %)
+    variable aclimit 10.0
 }
 proc dineg::va::paramfile {} { return [dineg::path cells negres_core va_params.tsv] }
 
@@ -279,7 +297,7 @@ proc dineg::va::cost_ls {par data vcm ut x} {
 }
 
 # Parameters of one (corner, temp) from its op points. Each op point carries i0 (hand::ops).
-proc dineg::va::fit {ops temp} {
+proc dineg::va::fit {ops temp ac} {
     variable lspoints
     set ut [ut $temp]
     set vcm [dineg::kit::design vcm]
@@ -353,24 +371,16 @@ proc dineg::va::fit {ops temp} {
     dict set par cmir [expr {[cgate [dict get $d M9]] + [cgate [dict get $d M10]] + [dict get $d M9 cdd] + [dict get $d M9 cjd] \
         - [dict get $d M9 cgdol] + [cdrain [dict get $d M1]]}]
     dict set par pmir [expr {[dict get $d M9 gm] / sqrt([dict get $d M9 id])}]
-    # the port capacitance: the gates of C1, C2 (their sources SB move against V1) and the drains
-    # of M4 and M10 (the gates of the follower CF1 and of the bootstrap MB1 see SA follow V1)
+    # the port capacitance: the gates of C1, C2 (their sources SB move against V1: cgq below) and
+    # the drains of M4 and M10 (the gates of the follower CF1 and of the bootstrap MB1 see SA,
+    # which follows V1 below the loop's bandwidth and not above: cboot, fitted below)
     dict set par cport [expr {[cgate [dict get $d M1]] + [cgate [dict get $d M5]] + [cgate [dict get $d M2]] \
         + [cgate [dict get $d M6]] + [cdrain [dict get $d M4]] + [cdrain [dict get $d M10]]}]
-    # the sources' tracking lags with the follower loop: its time constant tsrc (at code 8; the
-    # model scales it as 1/sqrt(Ic)) is what the transistors' port admittance i1/vd at 1 MHz
-    # holds beyond the port capacitance and the mirror pole. At low frequency the model has
-    # Im(i1/vd) = w (cport/2 + gm_EKV(Ie) taum + gmc tau tsrc), gmc = f'(x0), tau = 2 lambda - 1.
-    set w [expr {2 * acos(-1) * 1e6}]
-    set ic8 [expr {max([law_ic $par $i08], 1e-18)}]
-    dict set par ic8 $ic8
-    set taum [expr {[dict get $par cmir] / ([dict get $par pmir] * sqrt($ic8))}]
-    set m8 [model $par $i08 0 $vcm $ut]
-    set gme [expr {-[lindex $m8 1] / 2}]
-    set gmc [expr {$gme / [lindex $m8 4]}]
-    set tau [expr {2 * [lindex $m8 4] - 1}]
-    set rest [expr {[dict get $ops 8 y1im] / $w - [dict get $par cport] / 2 - $gme * $taum}]
-    dict set par tsrc [expr {$tau > 0.05 ? max($rest / ($gmc * $tau), 0.0) : 0.0}]
+    # the ac terms, at code 8: the gates of C1, C2 (part of cport, they see V1 - SB) from the op
+    # point; the loop's tracking, the bootstrap and the mirror's zero fitted to the ac run
+    dict set par cgq [expr {[cgate [dict get $d M1]] + [cgate [dict get $d M5]] + [cgate [dict get $d M2]] + [cgate [dict get $d M6]]}]
+    dict set par ic8 [expr {max([law_ic $par $i08], 1e-18)}]
+    set par [acfit $par $ac $i08 $vcm $ut]
     # how well the model reproduces the transistors (informative)
     set worst 0.0
     foreach {i0 g} $dg {
@@ -389,9 +399,177 @@ proc dineg::va::fit {ops temp} {
     return $par
 }
 
+# ---- The ac terms: the model's small signal about the balance point (vd = 0), and their fit.
+# With the source excursion XB = Ht vd/2, Ht = tau (kboot + (1 - kboot) Q(s)),
+# Q = (1 + tz s)/(1 + t1 s + t1 t2 s^2), and the mirror Hm = (1 + tmz s)/(1 + taum s), the port
+# current i1 = Y12 vd of negres_core.va is
+#   Y12 = -gmc/2 (1 + Ht)(1 + Hm) + s/2 [cport + cgq Ht + cboot (1 - Ht)]
+# (gmc = f'(x0), tau = 2 lambda - 1; the direct half of i1 is -gmc/2 (1 + Ht), the mirrored half
+# the same through Hm). Y12 here is id/vd of the ac bench, id = (i1 - i2)/2.
+
+# The small-signal constants at I0 = i0: the times scaled from code 8 as sqrt(ic8/Ic).
+proc dineg::va::acconst {par i0 vcm ut} {
+    set m [model $par $i0 0 $vcm $ut]
+    set gme [expr {-[lindex $m 1] / 2}]
+    set lam [lindex $m 4]; set ic [lindex $m 3]
+    set sc [expr {sqrt([dict get $par ic8] / $ic)}]
+    return [dict create gmc [expr {$gme / $lam}] tau [expr {2 * $lam - 1}] \
+        taum [expr {[dict get $par cmir] / ([dict get $par pmir] * sqrt($ic))}] tmz [expr {[dict get $par tmz] * $sc}] \
+        t1 [expr {[dict get $par tsrc] * $sc}] t2 [expr {[dict get $par tsr2] * $sc}] tz [expr {[dict get $par tsz] * $sc}] \
+        kboot [dict get $par kboot] cboot [dict get $par cboot] cgq [dict get $par cgq] cport [dict get $par cport]]
+}
+# Y12 (re im, siemens) at frequency f (Hz) from acconst's constants.
+proc dineg::va::yac {k f} {
+    dict with k {}
+    set w [expr {2 * acos(-1) * $f}]
+    set dr [expr {1 - $w * $w * $t1 * $t2}]; set di [expr {$w * $t1}]; set dd [expr {$dr * $dr + $di * $di}]
+    set qr [expr {($dr + $w * $tz * $di) / $dd}]; set qi [expr {($w * $tz * $dr - $di) / $dd}]
+    set hr [expr {$tau * ($kboot + (1 - $kboot) * $qr)}]; set hi [expr {$tau * (1 - $kboot) * $qi}]
+    set md [expr {1 + $w * $w * $taum * $taum}]
+    set mr [expr {(1 + $w * $w * $tmz * $taum) / $md}]; set mi [expr {$w * ($tmz - $taum) / $md}]
+    set ar [expr {1 + $hr}]; set br [expr {1 + $mr}]
+    set pr [expr {$ar * $br - $hi * $mi}]; set pim [expr {$ar * $mi + $hi * $br}]
+    return [list [expr {-$gmc / 2 * $pr - $w * ($cgq - $cboot) / 2 * $hi}] \
+        [expr {-$gmc / 2 * $pim + $w * ($cport + $cgq * $hr + $cboot * (1 - $hr)) / 2}]]
+}
+# |Z12| of the model at the frequencies fs (Hz), I0 = i0.
+proc dineg::va::zac {par i0 vcm ut fs} {
+    set k [acconst $par $i0 $vcm $ut]
+    return [lmap f $fs {lassign [yac $k $f] yr yi; expr {1.0 / hypot($yr, $yi)}}]
+}
+# The squared complex log error of a model value (mr, mi) against a target (tr, ti)
+proc dineg::va::clog2 {mr mi tr ti} {
+    set tt [expr {$tr * $tr + $ti * $ti}]
+    set rr [expr {($mr * $tr + $mi * $ti) / $tt}]; set ri [expr {($mi * $tr - $mr * $ti) / $tt}]
+    return [expr {0.25 * log($rr * $rr + $ri * $ri) ** 2 + atan2($ri, $rr) ** 2}]
+}
+# The loop's tracking against the transistors' source response SA/V1 normalised to its value
+# at the lowest frequency: H = kr + (1 - kr) Q(s), kr = kboot. data: {w re im ...};
+# x = {ln t1, ln t2, tz (ns), kr}.
+proc dineg::va::cost_src {data x} {
+    lassign $x lt1 lt2 tzn kr
+    if {$lt1 < -25.3 || $lt1 > -16.1 || $lt2 < -25.3 || $lt2 > -16.1 || abs($tzn) > 50 || $kr < -1 || $kr > 0.98} { return 1e9 }
+    set t1 [expr {exp($lt1)}]; set t2 [expr {exp($lt2)}]; set tz [expr {$tzn * 1e-9}]
+    set s 0.0
+    foreach {w tr ti} $data {
+        set dr [expr {1 - $w * $w * $t1 * $t2}]; set di [expr {$w * $t1}]; set dd [expr {$dr * $dr + $di * $di}]
+        set qr [expr {($dr + $w * $tz * $di) / $dd}]; set qi [expr {($w * $tz * $dr - $di) / $dd}]
+        set s [expr {$s + [clog2 [expr {$kr + (1 - $kr) * $qr}] [expr {(1 - $kr) * $qi}] $tr $ti]}]
+    }
+    return $s
+}
+# cboot and the mirror's zero against the transistors' Y12. data: {f re im ...};
+# x = {ln cboot, tmz (ns)}.
+proc dineg::va::cost_y {k data x} {
+    lassign $x lcb tmzn
+    if {$lcb < -36.8 || $lcb > -27.6 || abs($tmzn) > 10} { return 1e9 }
+    dict set k cboot [expr {exp($lcb)}]; dict set k tmz [expr {$tmzn * 1e-9}]
+    set s 0.0
+    foreach {f tr ti} $data {
+        lassign [yac $k $f] mr mi
+        set s [expr {$s + [clog2 $mr $mi $tr $ti]}]
+    }
+    return $s
+}
+# |Z12| errors (%) of a curve zm against the transistors' zs, both at the frequencies fs (Hz):
+# at each of acfreqs and at the -3 dB edge (bench ac_edge, against each curve's 100 kHz value).
+# Returns a list {where err ...}: where "1 MHz" .. or "-3 dB edge"; err Inf when an edge lies
+# beyond the sweep.
+proc dineg::va::ac_errors {fs zs zm} {
+    variable acfreqs
+    set out {}
+    foreach f $acfreqs {
+        lappend out "[format %g [expr {$f / 1e6}]] MHz" \
+            [expr {([dineg::bench::ac_at $fs $zm $f] / [dineg::bench::ac_at $fs $zs $f] - 1) * 100}]
+    }
+    set es [dineg::bench::ac_edge $fs $zs 1e5]; set em [dineg::bench::ac_edge $fs $zm 1e5]
+    lappend out "-3 dB edge" [expr {[dict get $es beyond] || [dict get $em beyond] ? Inf : ([dict get $em f3db] / [dict get $es f3db] - 1) * 100}]
+    return $out
+}
+# The worst of ac_errors: {err where}.
+proc dineg::va::ac_worst {fs zs zm} {
+    set worst 0.0; set at ""
+    foreach {w e} [ac_errors $fs $zs $zm] { if {abs($e) >= abs($worst)} { set worst $e; set at $w } }
+    return [list $worst $at]
+}
+# The ac agreement of the view: the errors of ac_errors beyond aclimit (%), each as
+# "<where> <err> %"; empty when the curve holds.
+proc dineg::va::ac_check {fs zs zm} {
+    variable aclimit
+    set bad {}
+    foreach {w e} [ac_errors $fs $zs $zm] {
+        if {!(abs($e) <= $aclimit)} { lappend bad [format "%s %+.1f %%" $w $e] }
+    }
+    return $bad
+}
+# The fit of the ac terms at code 8 (I0 = i0). ac: dict fs mags phs (z12.dat of the ac run),
+# sf sr si (its source response SA/V1). Returns par with tsrc tsr2 tsz kboot cboot tmz and
+# fit_ac_maxerr.
+proc dineg::va::acfit {par ac i0 vcm ut} {
+    variable srcband; variable yband
+    lassign [lmap k {sf sr si} {dict get $ac $k}] sf sr si
+    set r0 [lindex $sr 0]; set i0r [lindex $si 0]; set n0 [expr {$r0 * $r0 + $i0r * $i0r}]
+    if {$r0 <= 0} { error "va fit: the source node does not follow the port at [lindex $sf 0] Hz (SA/V1 = $r0)" }
+    set data {}
+    foreach f $sf r $sr i $si {
+        if {$f < [lindex $srcband 0] || $f > [lindex $srcband 1]} continue
+        # the target normalised to the low-frequency value (complex division)
+        lappend data [expr {2 * acos(-1) * $f}] [expr {($r * $r0 + $i * $i0r) / $n0}] [expr {($i * $r0 - $r * $i0r) / $n0}]
+    }
+    set starts [list [list [expr {log(2e-9)}] [expr {log(0.7e-9)}] -5.0 0.6] [list [expr {log(4e-9)}] [expr {log(0.5e-9)}] -2.0 0.4] \
+        [list [expr {log(1.5e-9)}] [expr {log(1e-9)}] 0.0 0.7]]
+    lassign [multistart [list dineg::va::cost_src $data] $starts {0.3 0.3 1.0 0.1} 3 800] x
+    lassign $x lt1 lt2 tzn kr
+    dict set par tsrc [expr {exp($lt1)}]; dict set par tsr2 [expr {exp($lt2)}]; dict set par tsz [expr {$tzn * 1e-9}]
+    dict set par kboot $kr; dict set par tmz 0.0; dict set par cboot 0.0
+    set k [acconst $par $i0 $vcm $ut]
+    # cboot and tmz: Y12 = 1/Z12 of the run
+    set data {}
+    foreach f [dict get $ac fs] m [dict get $ac mags] p [dict get $ac phs] {
+        if {$f < [lindex $yband 0] || $f > [lindex $yband 1]} continue
+        set ph [expr {$p * acos(-1) / 180}]
+        lappend data $f [expr {cos($ph) / $m}] [expr {-sin($ph) / $m}]
+    }
+    lassign [multistart [list dineg::va::cost_y $k $data] [list [list [expr {log(100e-15)}] 0.0] [list [expr {log(50e-15)}] -1.0]] \
+        {0.3 0.3} 3 800] x
+    lassign $x lcb tmzn
+    dict set par cboot [expr {exp($lcb)}]; dict set par tmz [expr {$tmzn * 1e-9}]
+    set fs [dict get $ac fs]
+    lassign [ac_worst $fs [dict get $ac mags] [zac $par $i0 $vcm $ut $fs]] worst at
+    if {$worst in {Inf -Inf}} { error "va fit: a -3 dB edge of |Z12| lies beyond the ac run ([format %g [lindex $fs end]] Hz)" }
+    dict set par fit_ac_maxerr $worst
+    return $par
+}
+
+# The transistors' ac run of one point for the fit of the ac terms: the ac bench's deck
+# (benches/ac.spice, schematic, code 8, I0 under the design law) written into dir, whose probe
+# lines write the source node's response SA/V1 beside the bench's z12.dat. Returns the deck.
+proc dineg::va::acdeck {dir corner temp} {
+    variable acrun
+    file delete -force $dir; file mkdir $dir
+    file copy -force [dineg::kit::path libs.tech/ngspice/.spiceinit] [file join $dir .spiceinit]
+    set d [dineg::bench::dut sch $corner $dir]
+    lassign [dineg::bench::ibias_nodes [dineg::bench::cellfile sch]] ibp ibn
+    set probes [join {"* the source node's response SA/V1 (tcl/va.tcl: the loop's tracking and the bootstrap)"
+        "let vsrc=v(xdut.sa)/v(v1)" "wrdata src.dat real(vsrc) imag(vsrc)"} \n]
+    set fields [dict create IBP $ibp IBN $ibn CORNERLIBS [dineg::kit::corner_libs $corner] \
+        INCLUDE [dict get $d include] DUT [dict get $d dut] TEMP $temp VDD [dineg::kit::design vdd] \
+        VCM [dineg::kit::design vcm] ILSB [dineg::bench::ilsb $temp ref] CODE 8 PPD [dict get $acrun ppd] \
+        FSTART [dict get $acrun fstart] FSTOP [dict get $acrun fstop] OPS $probes]
+    set deck [file join $dir ac.sp]
+    set fh [open $deck w]; puts -nonewline $fh [dineg::sim::fill [dineg::path benches ac.spice] $fields]; close $fh
+    return $deck
+}
+# The ac run of acdeck: dict fs mags phs (z12.dat) sf sr si (src.dat).
+proc dineg::va::acread {dir} {
+    lassign [dineg::bench::ac_read [file join $dir z12.dat]] fs mags phs
+    lassign [dineg::bench::freq_table [file join $dir src.dat] "source response" {frequency re im}] sf sr si
+    return [dict create fs $fs mags $mags phs $phs sf $sf sr $sr si $si]
+}
+
 # Read va_params.tsv: dict corner -> temp -> params. Any malformed line is an error naming it.
 proc dineg::va::params {{file ""}} {
-    variable cols; variable temps; variable info; variable positive; variable nonneg
+    variable cols; variable temps; variable info; variable positive; variable nonneg; variable unit
     if {$file eq ""} { set file [paramfile] }
     if {![file readable $file]} { error "va view: parameter file $file is missing (run 'make vaparams')" }
     set fh [open $file]; set lines [split [read $fh] \n]; close $fh
@@ -415,6 +593,7 @@ proc dineg::va::params {{file ""}} {
         }
         foreach k $positive { if {[dict get $r $k] <= 0} { error "$file:$n: $k [dict get $r $k] is out of the model's range (> 0)" } }
         foreach k $nonneg { if {[dict get $r $k] < 0} { error "$file:$n: $k [dict get $r $k] is out of the model's range (>= 0)" } }
+        foreach k $unit { if {abs([dict get $r $k]) > 1} { error "$file:$n: $k [dict get $r $k] is out of the model's range (-1..1)" } }
         set c [dict get $r corner]; set t [expr {[dict get $r temp]}]
         if {$t ni [lmap x $temps {expr {$x}}]} { error "$file:$n: corner $c at $t C: the model interpolates between [join $temps {, }] C only" }
         if {[dict exists $out $c $t]} { error "$file:$n: a second row for corner $c at $t C" }
@@ -486,22 +665,28 @@ proc dineg::step::vaparams {argv} {
         "# vt: their threshold where the followers hold the sources; sfl theta: the source floor and the" \
         "# high-overdrive compression, gam gamd the tracking away from balance, fitted to i1 at vd = +-125," \
         "# +-250 mV. cport cmir: port and mirror-node capacitance at code 8 (F), pmir = gm9/sqrt(ID9) at" \
-        "# code 8; tsrc: the lag of the sources' tracking at code 8 (s), from the port admittance at 1 MHz;" \
-        "# ic8: the Ic law at code 8 (A), tsrc's reference." \
+        "# code 8, cgq: the C1/C2 gates within cport (F, they see V1 - SB). From the transistors' ac run at" \
+        "# code 8 (benches/ac.spice, runs/vaparams/ac-*): tsrc tsr2 tsz the follower loop's tracking" \
+        "# Q = (1 + tsz s)/(1 + tsrc s + tsrc tsr2 s^2) (s) and kboot the bootstrap's share of it above the" \
+        "# loop's bandwidth, fitted to the source response SA/V1; cboot (F, port onto its source node) and" \
+        "# tmz (s, the mirror's zero) fitted to Y12; ic8: the Ic law at code 8 (A), the times' reference." \
         "# fit_r12_maxerr: worst R12 error of the model over codes 0-15 (%); fit_ls_maxerr: worst" \
-        "# large-signal error (% of the code's full scale); both for information." \
+        "# large-signal error (% of the code's full scale); fit_ac_maxerr: worst |Z12| error of the model's" \
+        "# small signal at 1, 10, 50, 100 MHz and the -3 dB edge (%, code 8); all for information." \
         "# fixed: [join [lmap {k v} $dineg::va::fixed {string cat $k = $v}] {, }]"]
     lappend lines [join [concat corner temp $cols $dineg::va::info] \t]
     # the fits run in parallel, one process per point (tclsh tcl/flow.tcl vafit), each from the
-    # op points written to runs/vaparams/
+    # op points written to runs/vaparams/ and the point's ac run (runs/vaparams/ac-<corner><temp>)
     set dir [dineg::runs vaparams]
     file delete -force $dir; file mkdir $dir
+    set decks [lmap pt $pts {lassign $pt c t; dineg::va::acdeck [file join $dir ac-$c$t] $c $t}]
+    dineg::hand::run_decks $decks
     set cmds {}
-    foreach pt $pts {
+    foreach pt $pts d $decks {
         lassign $pt c t
         set f [file join $dir $c$t.ops]
         set fh [open $f w]; puts $fh [dict get $ops $pt]; close $fh
-        lappend cmds [list [info nameofexecutable] [dineg::path tcl flow.tcl] vafit -ops $f -temp $t -out $f.par]
+        lappend cmds [list [info nameofexecutable] [dineg::path tcl flow.tcl] vafit -ops $f -ac [file dirname $d] -temp $t -out $f.par]
     }
     foreach r [dineg::pool::run $cmds] pt $pts {
         lassign $pt c t
@@ -512,10 +697,12 @@ proc dineg::step::vaparams {argv} {
         set row [list $c $t]
         foreach k [concat $cols $dineg::va::info] { lappend row [format %.6g [dict get $par $k]] }
         lappend lines [join $row \t]
-        puts [format "%-3s %4s C: EKV k %.1f uA/V^2 n %.3f, vt %.3f V, sfl %.3f V, theta %.3f, gam %.2f/%.2f, Ie law ic %.3g A m %.3g ip %.3g A, Ic law icap %.3g A, cport %.1f fF tsrc %.2f ns; R12 within %+.2f %%, large signal within %+.1f %% FS" \
+        puts [format "%-3s %4s C: EKV k %.1f uA/V^2 n %.3f, vt %.3f V, sfl %.3f V, theta %.3f, gam %.2f/%.2f, Ie law ic %.3g A m %.3g ip %.3g A, Ic law icap %.3g A, cport %.1f fF; loop tsrc %.2f ns tsr2 %.2f ns tsz %+.2f ns, bootstrap kboot %.3f cboot %.1f fF, mirror zero %+.2f ns; R12 within %+.2f %%, large signal within %+.1f %% FS, |Z12| within %+.1f %%" \
             $c $t [expr {[dict get $par k] * 1e6}] [dict get $par n] [dict get $par vt] [dict get $par sfl] [dict get $par theta] \
             [dict get $par gam] [dict get $par gamd] [dict get $par ic] [dict get $par m] [dict get $par ip] [dict get $par icap] \
-            [expr {[dict get $par cport] * 1e15}] [expr {[dict get $par tsrc] * 1e9}] [dict get $par fit_r12_maxerr] [dict get $par fit_ls_maxerr]]
+            [expr {[dict get $par cport] * 1e15}] [expr {[dict get $par tsrc] * 1e9}] [expr {[dict get $par tsr2] * 1e9}] \
+            [expr {[dict get $par tsz] * 1e9}] [dict get $par kboot] [expr {[dict get $par cboot] * 1e15}] [expr {[dict get $par tmz] * 1e9}] \
+            [dict get $par fit_r12_maxerr] [dict get $par fit_ls_maxerr] [dict get $par fit_ac_maxerr]]
     }
     set f [dict get $o out]
     set fh [open $f.tmp w]; puts $fh [join $lines \n]; close $fh
@@ -523,13 +710,14 @@ proc dineg::step::vaparams {argv} {
     puts [format "vaparams: %d points in %.1f s -> %s" [llength $pts] [expr {([clock milliseconds] - $t0) / 1000.0}] $f]
 }
 
-# One point's fit, for vaparams' parallel runs: tclsh tcl/flow.tcl vafit -ops <file> -temp <t>
-# -out <file> (the op points as hand::ops gives them; the parameters written as a Tcl dict)
+# One point's fit, for vaparams' parallel runs: tclsh tcl/flow.tcl vafit -ops <file> -ac <dir>
+# -temp <t> -out <file> (the op points as hand::ops gives them, the folder of the point's ac run;
+# the parameters written as a Tcl dict)
 proc dineg::step::vafit {argv} {
-    set o [dineg::flow::opts $argv [dict create ops "" temp "" out ""]]
-    foreach k {ops temp out} { if {[dict get $o $k] eq ""} { error "vafit: give -$k" } }
+    set o [dineg::flow::opts $argv [dict create ops "" ac "" temp "" out ""]]
+    foreach k {ops ac temp out} { if {[dict get $o $k] eq ""} { error "vafit: give -$k" } }
     set fh [open [dict get $o ops]]; set ops [read $fh]; close $fh
-    set par [dineg::va::fit $ops [dineg::kit::temp [dict get $o temp]]]
+    set par [dineg::va::fit $ops [dineg::kit::temp [dict get $o temp]] [dineg::va::acread [dict get $o ac]]]
     set fh [open [dict get $o out].tmp w]; puts $fh $par; close $fh
     file rename -force [dict get $o out].tmp [dict get $o out]
 }

@@ -166,6 +166,75 @@ test agreement_sweep {
     return "worst [format %+.2f $worst] % at $wat\n[join $rep \n]"
 }
 
+# The Verilog-A view's small signal against the transistors': the ac bench on both views at code 8,
+# every corner and -40/27/125 C; |Z12| within dineg::va::aclimit (10 %) at 1, 10, 50 and 100 MHz
+# and at the -3 dB edge (negres_core.va: the follower loop's tracking, the bootstrap MB1/MB2 as a
+# feed-forward onto the source-tracking node and cboot, the mirror pole and its zero). The
+# simulated view must be the law tcl/va.tcl fitted (yac), the fit's own account must hold too,
+# and the check must fail just past its limit on each side (synthetic curves from tt 27 C's).
+test va_ac_agreement {
+    dineg::kit::require
+    ok sweep -bench ac -views {sch va} -corners {tt ss ff sf fs} -temps {-40 27 125}
+    set pars [dineg::va::params]
+    set bad {}; set worst 0.0; set wat ""; set rows {}
+    foreach c {tt ss ff sf fs} { foreach t {-40 27 125} {
+        lassign [dineg::bench::ac_read [R ac-sch-$c-$t z12.dat]] fs zs
+        lassign [dineg::bench::ac_read [R ac-va-$c-$t z12.dat]] fv zv
+        check {$fs eq $fv} "$c $t C: the two views' ac sweeps are not on the same frequencies"
+        # the simulated view is the law the fit used (up to 1 GHz, the fit's ac run)
+        set zl [dineg::va::zac [dict get $pars $c $t] [expr {8 * [dineg::bench::ilsb $t ref]}] \
+            [dineg::kit::design vcm] [dineg::va::ut $t] $fs]
+        foreach f $fs a $zv b $zl {
+            if {$f <= 1e9} { check {abs($b / $a - 1) < 1e-4} "$c $t C: the va view's |Z12| at [format %g $f] Hz ($a) is not its law's ($b)" }
+        }
+        foreach b [dineg::va::ac_check $fs $zs $zv] { lappend bad "$c $t C: $b" }
+        foreach {w e} [dineg::va::ac_errors $fs $zs $zv] { if {abs($e) > abs($worst)} { set worst $e; set wat "$c $t C $w" } }
+        set fa [dict get $pars $c $t fit_ac_maxerr]
+        check {abs($fa) <= $dineg::va::aclimit} "$c $t C: the fit's own |Z12| error $fa % (va_params.tsv fit_ac_maxerr) is past the limit"
+        if {"$c $t" in {{tt 27} {ss 125} {ff -40}}} {
+            set r [format "%s %4s C:" $c $t]
+            foreach f $dineg::va::acfreqs {
+                append r [format " %g MHz %.2f/%.2f k" [expr {$f / 1e6}] [expr {[dineg::bench::ac_at $fs $zs $f] / 1e3}] [expr {[dineg::bench::ac_at $fs $zv $f] / 1e3}]]
+            }
+            append r [format ", edge %.0f/%.0f MHz (sch/va)" [expr {[dict get [dineg::bench::ac_edge $fs $zs 1e5] f3db] / 1e6}] \
+                [expr {[dict get [dineg::bench::ac_edge $fs $zv 1e5] f3db] / 1e6}]]
+            lappend rows $r
+        }
+    } }
+    check {![llength $bad]} "the va view's |Z12| misses the transistors' by more than $dineg::va::aclimit %:\n[join $bad \n]"
+    # synthetic curves from tt 27 C's transistor curve, just past and just inside the limit on
+    # each side: |Z12| scaled over 40..60 MHz (only the 50 MHz point moves), and the curve
+    # stretched in frequency (the edge moves by the factor, the flat points by little)
+    lassign [dineg::bench::ac_read [R ac-sch-tt-27 z12.dat]] fs zs
+    set f0 [lindex $fs 0]; set f1 [lindex $fs end]
+    foreach {k fails} {1.101 1 0.899 1 1.099 0 0.901 0} {
+        set zm [lmap f $fs z $zs {expr {$f >= 40e6 && $f <= 60e6 ? $z * $k : $z}}]
+        set b [dineg::va::ac_check $fs $zs $zm]
+        set e [dict get [dineg::va::ac_errors $fs $zs $zm] "50 MHz"]
+        check {abs(abs($e) - abs($k - 1) * 100) < 1e-6} "|Z12| x $k over 40..60 MHz: the 50 MHz error is $e %"
+        if {$fails} {
+            check {[llength $b] == 1 && [string match "50 MHz *" [lindex $b 0]]} "|Z12| x $k at 50 MHz: expected a failure naming 50 MHz only, got '[join $b {; }]'"
+        } else {
+            check {![llength $b]} "|Z12| x $k at 50 MHz (inside the limit) failed: [join $b {; }]"
+        }
+    }
+    foreach {k fails} {1.102 1 0.898 1 1.098 0 0.902 0} {
+        set zm [lmap f $fs {dineg::bench::ac_at $fs $zs [expr {min(max($f / $k, $f0), $f1)}]}]
+        set b [dineg::va::ac_check $fs $zs $zm]
+        set e [dict get [dineg::va::ac_errors $fs $zs $zm] "-3 dB edge"]
+        check {abs($e - ($k - 1) * 100) < 0.05} "curve stretched x $k: the edge moved by $e %"
+        if {$fails} {
+            check {[llength $b] == 1 && [string match "-3 dB edge *" [lindex $b 0]]} "curve stretched x $k: expected a failure naming the edge only, got '[join $b {; }]'"
+        } else {
+            check {![llength $b]} "curve stretched x $k (edge inside the limit) failed: [join $b {; }]"
+        }
+    }
+    # a view whose |Z12| never falls 3 dB within the sweep fails at the edge
+    set b [dineg::va::ac_check $fs $zs [lrepeat [llength $fs] [lindex $zs 0]]]
+    check {[llength $b] && [string match -nocase "-3 dB edge *inf*" [lindex $b end]]} "a flat |Z12| passed the edge check: '[join $b {; }]'"
+    return "worst [format %+.1f $worst] % at $wat (limit $dineg::va::aclimit %)\n|Z12| sch/va at code 8:\n[join $rows \n]"
+}
+
 test fault_m1_a_halved_agreement {
     set d [R fault-a-halved]
     set msg [exec $::TCLSH [dineg::path faults m1_a_halved.tcl] $d 2>@1]
@@ -273,6 +342,7 @@ test va_bad_input {
         nan.tsv "ss\t27\t*" {apply {{f} {list [lreplace $f 17 17 nan]}}} "*:*k 'nan' is not a finite number*" \
         short.tsv "ff\t-40\t*" {apply {{f} {list [lrange $f 0 end-1]}}} "*:* fields, expected *" \
         negk.tsv "sf\t125\t*" {apply {{f} {list [lreplace $f 17 17 -1e-4]}}} "*:*k -1e-4 is out of the model's range*" \
+        kboot.tsv "sf\t27\t*" {apply {{f} {list [lreplace $f [expr {2 + [lsearch $dineg::va::cols kboot]}] [expr {2 + [lsearch $dineg::va::cols kboot]}] 1.5]}}} "*:*kboot 1.5 is out of the model's range (-1..1)*" \
         twice.tsv "fs\t27\t*" {apply {{f} {list $f $f}}} "*a second row for corner fs at 27 C*" \
         temp.tsv "fs\t27\t*" {apply {{f} {list [lreplace $f 1 1 85]}}} "*fs at 85 C: the model interpolates between*" \
         header.tsv "corner\t*" {apply {{f} {list [lreplace $f 3 3 ileek]}}} "*header * is not *"]

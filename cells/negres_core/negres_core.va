@@ -40,14 +40,33 @@
 //    negative parts softened by ku.
 //    So  I1 = f(x0 + vd/2 + tauB h F(vd/(2h))),  I4 = f(x0 - vd/2 + tauA h F(-vd/(2h)))
 //    and the slope at the origin is exactly -2 gm_EKV(Ie) whatever theta, sfl, gam, gamd and vt are.
-//  - ac: the mirrored halves (I1 into V1, I3 = I4 into V2) go through the mirror pole
-//    gm9/cmir with gm9 = pmir sqrt(Ic); the sources' excursions (tauB h F, tauA h F) lag with
-//    the follower loop, a pole of time constant tsrc sqrt(Ic(code 8)/Ic) (tsrc fitted to the
-//    transistors' port admittance at 1 MHz, code 8); port capacitance cport from V1 and V2 to
-//    VSS (the gates of C1, C2 and the drains of M4, M10; the followers' gates and the bootstrap
-//    capacitors MB1/MB2 see a source that follows the port and are left out). The loop's
-//    compensation and the bootstrap above its bandwidth are not modelled: an ac view for
-//    hand-over up to some 10 MHz, not for the |Z12| row.
+//  - ac (small signal about the balance point; every term below is a ddt or a state that is
+//    exact at DC, so none of it moves R12 or the I-V):
+//    . the mirrored halves (I1 into V1, I3 = I4 into V2) go through the mirror pole gm9/cmir,
+//      gm9 = pmir sqrt(Ic), and a fitted zero tmz (sign free: negative is the excess phase of
+//      the mirrored path beyond its pole, the composite's internal node and M10);
+//    . the sources' excursions follow the loop as Q(s) = (1 + tsz s)/(1 + tsrc s + tsrc tsr2 s^2)
+//      (the follower loop: FA, GA, SA and the RC compensation, a complex pole pair; tsz sign
+//      free), and the bootstrap capacitors MB1/MB2 carry the port onto the source nodes above
+//      the loop's bandwidth: a feed-forward of the port excursion onto the source-tracking
+//      node, the fraction kboot of the tracking that the bootstrap carries where the loop has
+//      no gain left. Both act on the large-signal excursion, so that the source stops at its
+//      floor at any frequency:
+//        XB = kboot SB0 + (1 - kboot) Q(s) SB0,  SB0 = tauB h F(vd/(2h))
+//      (at DC exactly the large-signal excursion; in small signal tau (kboot + (1 - kboot) Q),
+//      which goes to tau kboot above the loop's bandwidth). The loop's times scale as
+//      sqrt(Ic(code 8)/Ic) (ic8), as the mirror pole does;
+//    . port capacitance cport from V1 and V2 to VSS (the gates of C1, C2 and the drains of M4,
+//      M10); the part of it that is the gates of C1, C2 (cgq) sees V1 - SB, not V1, so it
+//      carries the opposite source's excursion too; cboot from each port onto its own source
+//      node (MB1/MB2 and the follower gates) carries V1 - SA into the port. Both carry the
+//      differential part of the source excursions only (the sources follow their ports in
+//      common mode): no common-mode path, as at DC.
+//    Fitted per corner x temperature at code 8 (tcl/va.tcl): Q and kboot to the transistors'
+//    source-node response SA/V1 (1e5..1e9 Hz), cboot and tmz to their Y12 (1e6..5e8 Hz); cgq
+//    from the op point. Held against the transistors' |Z12| at 1, 10, 50, 100 MHz and its -3 dB
+//    edge at every corner and temperature (tests/test_4_hand_va.tcl, va_ac_agreement), at
+//    code 8; the other codes scale as above and are not held.
 //  - Supply VDD->VSS: 2 I0 (the PMOS sources M14, M15) + I0/2 (M27) + I0 (the level shifters
 //    M22, M23 at I0/2 each) + 4 Ic (the mirror PMOS); the bias diode's I0 flows VDD->IBIAS
 //    through rbias. (At the hot collapse the sources pass less than I0: an upper bound there.)
@@ -61,7 +80,7 @@
 module negres_core_va(V1, V2, IBIAS, VDD, VSS);
     inout V1, V2, IBIAS, VDD, VSS;
     electrical V1, V2, IBIAS, VDD, VSS;
-    electrical NA, NB, XA, XB;
+    electrical NA, NB, PA, QA, PB, QB;
 
     (*type="instance"*) parameter real code = -1 from [-1:15];
     parameter real ilsb = 0.6e-6 from (0:inf);
@@ -102,13 +121,24 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
     parameter real cport_lo = 0 from [0:inf), cport_mid = 0 from [0:inf), cport_hi = 0 from [0:inf);
     parameter real cmir_lo = 0 from [0:inf), cmir_mid = 0 from [0:inf), cmir_hi = 0 from [0:inf);
     parameter real pmir_lo = 0.03 from (0:inf), pmir_mid = 0.03 from (0:inf), pmir_hi = 0.03 from (0:inf);
-    parameter real tsrc_lo = 0 from [0:inf), tsrc_mid = 0 from [0:inf), tsrc_hi = 0 from [0:inf);
-    // the Ic the source lag tsrc was taken at (code 8): tsrc scales as sqrt(ic8/Ic)
+    // the follower loop's tracking Q(s) = (1 + tsz s)/(1 + tsrc s + tsrc tsr2 s^2) at code 8 (s)
+    parameter real tsrc_lo = 1e-9 from (0:inf), tsrc_mid = 1e-9 from (0:inf), tsrc_hi = 1e-9 from (0:inf);
+    parameter real tsr2_lo = 1e-9 from (0:inf), tsr2_mid = 1e-9 from (0:inf), tsr2_hi = 1e-9 from (0:inf);
+    parameter real tsz_lo = 0, tsz_mid = 0, tsz_hi = 0;
+    // the bootstrap: the fraction of the sources' tracking it carries above the loop's bandwidth,
+    // and the capacitance from the port onto the source node (F)
+    parameter real kboot_lo = 0 from [-1:1], kboot_mid = 0 from [-1:1], kboot_hi = 0 from [-1:1];
+    parameter real cboot_lo = 0 from [0:inf), cboot_mid = 0 from [0:inf), cboot_hi = 0 from [0:inf);
+    // the gates of C1, C2 (part of cport) that see the opposite source (F)
+    parameter real cgq_lo = 0 from [0:inf), cgq_mid = 0 from [0:inf), cgq_hi = 0 from [0:inf);
+    // the mirrored path's zero at code 8 (s)
+    parameter real tmz_lo = 0, tmz_mid = 0, tmz_hi = 0;
+    // the Ic the loop's and the mirror's times were taken at (code 8): they scale as sqrt(ic8/Ic)
     parameter real ic8_lo = 1e-6 from (0:inf), ic8_mid = 1e-6 from (0:inf), ic8_hi = 1e-6 from (0:inf);
 
     real tc, ut, nut, rbias, k, n, vt, sfl, theta, gam, gamd, cport, cmir, pmir, is, aa, z;
     real i0, ie, ic, x0, gme, gmc, lam, tau, s0, h, vd, vcm, d1, d4, i1a, i4a, ibal, taum;
-    real u0, ra, rb, taua, taub, tsrc, ic8, taus;
+    real u0, ra, rb, taua, taub, tsrc, tsr2, tsz, kboot, cboot, cgq, tmz, ic8, sc, t1, t2, ua, ub, xa, xb, xd, hd;
 
     analog function real interp3;
         input x, xa, xb, xc, ya, yb, yc;
@@ -215,6 +245,12 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
         cmir = interp3(tc, t_lo, t_mid, t_hi, cmir_lo, cmir_mid, cmir_hi);
         pmir = interp3(tc, t_lo, t_mid, t_hi, pmir_lo, pmir_mid, pmir_hi);
         tsrc = interp3(tc, t_lo, t_mid, t_hi, tsrc_lo, tsrc_mid, tsrc_hi);
+        tsr2 = interp3(tc, t_lo, t_mid, t_hi, tsr2_lo, tsr2_mid, tsr2_hi);
+        tsz = interp3(tc, t_lo, t_mid, t_hi, tsz_lo, tsz_mid, tsz_hi);
+        kboot = interp3(tc, t_lo, t_mid, t_hi, kboot_lo, kboot_mid, kboot_hi);
+        cboot = interp3(tc, t_lo, t_mid, t_hi, cboot_lo, cboot_mid, cboot_hi);
+        cgq = interp3(tc, t_lo, t_mid, t_hi, cgq_lo, cgq_mid, cgq_hi);
+        tmz = interp3(tc, t_lo, t_mid, t_hi, tmz_lo, tmz_mid, tmz_hi);
         ic8 = interp3(tc, t_lo, t_mid, t_hi, ic8_lo, ic8_mid, ic8_hi);
 
         // the bias diode as a resistor from VDD: I0 drawn out of IBIAS flows through it
@@ -265,29 +301,45 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
             + gamd * z * (softplus(-ku * rb) / ku - u0)));
         taua = 1 - (1 - tau) * exp(-(gam * (1 - z) * (softplus(ku * ra) / ku - u0)
             + gamd * z * (softplus(-ku * ra) / ku - u0)));
-        // the sources' excursions, through the follower loop's lag (nodes XB, XA: volts)
-        taus = tsrc * sqrt(ic8 / ic);
-        I(XB) <+ V(XB) - taub * h * ffl(vd / (2 * h), kfl);
-        I(XB) <+ ddt(taus * V(XB));
-        I(XA) <+ V(XA) - taua * h * ffl(-vd / (2 * h), kfl);
-        I(XA) <+ ddt(taus * V(XA));
-        d1 = vd / 2 + V(XB);
-        d4 = -vd / 2 + V(XA);
+        // the sources' excursions: the large-signal ones (ub, ua: volts, at their floor), the
+        // bootstrap's share kboot of them at once and the loop's share through Q(s): nodes
+        // PB = W, QB = t1 dW/dt (volts), t1 t2 W'' + t1 W' + W = (1 - kboot) ub,
+        // XB = W + tsz W' + kboot ub; side A alike
+        sc = sqrt(ic8 / ic);
+        t1 = tsrc * sc;
+        t2 = tsr2 * sc;
+        hd = vd / 2;
+        ub = taub * h * ffl(vd / (2 * h), kfl);
+        ua = taua * h * ffl(-vd / (2 * h), kfl);
+        I(PB) <+ t1 * ddt(V(PB)) - V(QB);
+        I(QB) <+ t2 * ddt(V(QB)) + V(QB) + V(PB) - (1 - kboot) * ub;
+        I(PA) <+ t1 * ddt(V(PA)) - V(QA);
+        I(QA) <+ t2 * ddt(V(QA)) + V(QA) + V(PA) - (1 - kboot) * ua;
+        xb = V(PB) + tsz / tsrc * V(QB) + kboot * ub;
+        xa = V(PA) + tsz / tsrc * V(QA) + kboot * ua;
+        d1 = vd / 2 + xb;
+        d4 = -vd / 2 + xa;
         i1a = fekv(x0 + d1, is, nut, theta) - ibal;
         i4a = fekv(x0 + d4, is, nut, theta) - ibal;
 
         // direct halves: I4 at V1 (M4), I2 = I1 at V2 (M2); mirrored halves through NA (I1 into
-        // V1 by M10) and NB (I3 = I4 into V2 by M12), each a pole gm9/cmir
+        // V1 by M10) and NB (I3 = I4 into V2 by M12), each a pole gm9/cmir and the zero tmz
         taum = cmir / (pmir * sqrt(ic));
         I(NA) <+ V(NA) / rmir - i1a;
         I(NA) <+ ddt(taum * V(NA) / rmir);
         I(NB) <+ V(NB) / rmir - i4a;
         I(NB) <+ ddt(taum * V(NB) / rmir);
-        I(V1, VSS) <+ i4a - V(NA) / rmir;
-        I(V2, VSS) <+ i1a - V(NB) / rmir;
+        I(V1, VSS) <+ i4a - V(NA) / rmir - tmz * sc * ddt(V(NA)) / rmir;
+        I(V2, VSS) <+ i1a - V(NB) / rmir - tmz * sc * ddt(V(NB)) / rmir;
 
-        I(V1, VSS) <+ ddt(cport * V(V1, VSS));
-        I(V2, VSS) <+ ddt(cport * V(V2, VSS));
+        // port capacitance; the gates of C1, C2 see their source (SB = -XB) move too; the
+        // bootstrap (and follower gates) from each port onto its own source node. These carry
+        // the differential part of the source excursions only, xd = (XB - XA)/2 (= XB = -XA in
+        // small signal): the sources follow their ports in common mode, and a common-mode charge
+        // from the floor's asymmetry at large swings would be a common-mode path the cell has not
+        xd = (xb - xa) / 2;
+        I(V1, VSS) <+ ddt(cport * V(V1, VSS) + cgq * xd + cboot * (hd - xd));
+        I(V2, VSS) <+ ddt(cport * V(V2, VSS) - cgq * xd - cboot * (hd - xd));
         I(VDD, VSS) <+ 3.5 * i0 + 4 * ic;
     end
 endmodule
