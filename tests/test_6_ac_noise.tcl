@@ -560,14 +560,19 @@ proc actest::in_at {tag f} {
 # --------------------------------------------------------------------------------------------
 
 test ac_noise_bad_input {
+    # the records other tests left (the va ac sweep of test_4, say) are the baseline: a refused
+    # input must neither add a record nor touch one
+    set snap {}
+    foreach f [lsort [glob -nocomplain [R meas ac-*] [R meas noise-*]]] { lappend snap $f [file mtime $f] [file size $f] }
     foreach b {ac noise} {
         fails {code '16' is out of range} $b -code 16
         fails {unknown corner 'zz'} $b -corner zz
     }
     fails {points per decade '19'} ac -ppd 19
     fails {does not span the reference frequency} ac -fstart 2e5
-    check {![llength [glob -nocomplain [R meas ac-*] [R meas noise-*]]]} \
-        "a bad input left a record: [glob -nocomplain [R meas ac-*] [R meas noise-*]]"
+    set now {}
+    foreach f [lsort [glob -nocomplain [R meas ac-*] [R meas noise-*]]] { lappend now $f [file mtime $f] [file size $f] }
+    check {$now eq $snap} "a bad input left or changed a record:\nbefore $snap\nafter $now"
     return "code 16, corner zz, ppd 19, a sweep without 100 kHz refused; no record"
 }
 
