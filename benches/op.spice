@@ -2,8 +2,7 @@
 * parameters. Same conventions as benches/iv.spice: I0 an ideal source at IBIAS in the direction
 * the cell asks (bench::ibias_nodes), V1/V2 from Vcm +/- vd/2. Per code: the op point of every
 * device (the probe lines echo them), the supply current, the internal nodes of the quad (SA SB:
-* the composites' sources; FA FB: the followers' drains; GA GB: the sinks' gates), the port
-* admittance at 1 MHz, R12 at the origin from a small DC sweep (differential and at each port)
+* the composites' sources; FA FB: the followers' drains; GA GB: the sinks' gates), R12 at the origin from a small DC sweep (differential and at each port)
 * and i1 at four large-signal points.
 @CORNERLIBS@
 @INCLUDE@
@@ -13,7 +12,7 @@
 VDD VDD 0 @VDD@
 IB @IBP@ @IBN@ {i0}
 Vcm CM 0 @VCM@
-Vd D 0 0 ac 1
+Vd D 0 0
 E1 V1 CM D 0 0.5
 E2 V2 CM D 0 -0.5
 .control
@@ -40,14 +39,6 @@ foreach c @CODES@
   echo "@@RES vga_c$c $&vga"
   echo "@@RES vgb_c$c $&vgb"
 @PROBES@
-* the port admittance i1/vd at 1 MHz (differential drive, ac 1 on vd): its imaginary part gives
-* the Verilog-A view its effective port capacitance
-  ac lin 1 1e6 1e6
-  let yac=-i(E1)
-  let yre=real(yac)
-  let yim=imag(yac)
-  echo "@@RES y1re_c$c $&yre"
-  echo "@@RES y1im_c$c $&yim"
 * +-4 mV in 2 mV steps: the central difference at 0 is the slope at the origin
   dc Vd -0.004 0.004 0.002
   let idf=(i(E2)-i(E1))/2

@@ -46,15 +46,9 @@ proc dineg::bench::options {own argv} {
     return $o
 }
 
-# The law of a point's options: its -law, or for a dict built without the option parser
-# (tcl/hand.tcl) Release 1's nexp key: nexp 0 there means "the bench's own I0", the design law.
-proc dineg::bench::law {o} {
-    if {[dict exists $o law]} { return [dineg::law::canon [dict get $o law]] }
-    if {[dict exists $o nexp] && [dict get $o nexp] ne "" && [dict get $o nexp] != 0} {
-        return [dineg::law::canon pow:[dict get $o nexp]]
-    }
-    return ref
-}
+# The law of a point's options, canonical (a dict built without the option parser, as
+# tcl/hand.tcl builds one, names its law too).
+proc dineg::bench::law {o} { return [dineg::law::canon [dict get $o law]] }
 
 # A list of DAC codes, each checked.
 proc dineg::bench::codes {codes} {
@@ -64,10 +58,8 @@ proc dineg::bench::codes {codes} {
     return $cs
 }
 
-# I_LSB at temperature t (C) under a law (tcl/law.tcl; default ref, the design law). A plain
-# number as law is Release 1's exponent n, read as pow:n.
+# I_LSB at temperature t (C) under a law (tcl/law.tcl; default ref, the design law).
 proc dineg::bench::ilsb {t {law ref}} {
-    if {[string is double -strict $law]} { set law pow:$law }
     return [expr {[dineg::kit::design ilsb] * [dineg::law::factor $law $t]}]
 }
 
@@ -117,19 +109,21 @@ proc dineg::bench::measfile {bench o} {
 # Which way I0 flows at IBIAS: "out" (the DAC sinks I0 out of the pin, PMOS bias diode inside:
 # negres_core since the quad redesign) or "in" (I0 pushed into an NMOS bias diode, as the
 # Release 1 core and some design-study candidates). A cell file says so in a comment line
-# "* ibias: in|out"; without one the kit's design constant holds. Returns the nodes of the
-# bench's ideal source "IB <from> <to>": current flows from <from> through the source to <to>.
-proc dineg::bench::ibias_nodes {file} {
+# "* ibias: in|out"; without one the kit's design constant holds. Returns in or out.
+proc dineg::bench::ibias_dir {file} {
     set dir [dineg::kit::design ibias]
     if {[file readable $file]} {
         set fh [open $file]; set x [read $fh]; close $fh
         if {[regexp -line -nocase {^\*\s*ibias:\s*(\S+)} $x -> d]} { set dir [string tolower $d] }
     }
-    switch -- $dir {
-        in  { return {VDD IB} }
-        out { return {IB 0} }
-        default { error "$file: ibias direction '$dir' is neither in nor out" }
-    }
+    if {$dir ni {in out}} { error "$file: ibias direction '$dir' is neither in nor out" }
+    return $dir
+}
+
+# The nodes of the bench's ideal source "IB <from> <to>" for a cell file: current flows from
+# <from> through the source to <to>.
+proc dineg::bench::ibias_nodes {file} {
+    return [dict get {in {VDD IB} out {IB 0}} [ibias_dir $file]]
 }
 
 # A fresh run folder with the deck of one point. fields: the bench's own @KEY@ values;

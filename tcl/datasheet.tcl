@@ -128,14 +128,13 @@ proc dineg::datasheet::grid {meas id view fmt sense {specid ""} {temps ""}} {
 }
 
 # R12 against the code at one temperature, one column per corner; a row only where a record exists.
-proc dineg::datasheet::tuning_table {meas t ilsb} {
-    set law [dineg::law::factor ref $t]
+proc dineg::datasheet::tuning_table {meas t} {
     set o "At $t °C:\n\n| code | I0 (µA) |"
     foreach c [dineg::kit::corner_names] { append o " $c |" }
     append o "\n|---|---|[string repeat ---| [llength [dineg::kit::corner_names]]]\n"
     set nrow 0
     for {set code 1} {$code <= [lindex [dineg::kit::design codes] 1]} {incr code} {
-        set row "| $code | [format %.2f [expr {$code * $ilsb * $law * 1e6}]] |"
+        set row "| $code | [format %.2f [expr {$code * [dineg::bench::ilsb $t] * 1e6}]] |"
         set any 0
         foreach c [dineg::kit::corner_names] {
             set v [m $meas r12_c$code sch $c $t]
@@ -169,11 +168,6 @@ proc dineg::datasheet::rowline {r} {
 # ---- header: the bias and its temperature law ----
 
 # Which way I0 flows at IBIAS, from the schematic the benches simulate (tcl/bench.tcl): out or in.
-proc dineg::datasheet::ibias_dir {} {
-    set nodes [dineg::bench::ibias_nodes [dineg::bench::cellfile sch]]
-    return [expr {$nodes eq {VDD IB} ? "in" : "out"}]
-}
-
 proc dineg::datasheet::num {v} {
     # a minus sign, not a hyphen, in prose
     return [string map {- −} [format %.6g $v]]
@@ -190,7 +184,7 @@ proc dineg::datasheet::header {} {
     append o "a figure without a record prints —. Hand analysis from the operating points, and the reading of these "
     append o "tables against the specification: cells/negres_core/hand.md.\n\n"
     append o "## Bias and its temperature law\n\n"
-    set dir [ibias_dir]
+    set dir [dineg::bench::ibias_dir [dineg::bench::cellfile sch]]
     append o "I0 = code × I_LSB × L(T), I_LSB = [num [expr {$ilsb * 1e6}]] µA at $tnom °C, code 0..15, "
     if {$dir eq "out"} {
         append o "drawn **out of** IBIAS: the DAC sinks I0, and a PMOS diode inside the cell (to VDD) takes it and copies it into the followers. "
@@ -386,7 +380,7 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     append o "\n## Tuning: R12 at the origin against the code\n\n"
     append o "R12 (kΩ, negative), schematic, per temperature with I0 at that temperature (code × I_LSB × L(T)). "
     append o "At 125 °C the slow-NMOS corners run out of headroom at the top codes and |R12| rises again (hand.md).\n"
-    foreach t [dineg::kit::design temps] { append o "\n[tuning_table $meas $t $ilsb]" }
+    foreach t [dineg::kit::design temps] { append o "\n[tuning_table $meas $t]" }
     if {[dict exists $plots r12_code]} { append o "\n!\[R12 against code\](r12_code.png)\n" }
     if {[dict exists $plots r12_temp]} { append o "\n!\[R12 against temperature at code 8\](r12_temp.png)\n" }
     append o "\n### Schematic against extracted layout\n\n"

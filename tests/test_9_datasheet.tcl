@@ -221,10 +221,10 @@ test datasheet_tuning_monotonic {
             lappend meas [list r12_c$code $r sch $c 125]
         }
     }
-    set t [dineg::datasheet::tuning_table $meas 125 [dineg::kit::design ilsb]]
+    set t [dineg::datasheet::tuning_table $meas 125]
     check {[regexp {\| monotonic \| \| yes \| no: rises at code 12 ✗ \| no: rises at code 9 ✗ \| yes \| yes \|} $t]} "monotonic row wrong:\n$t"
     check {[regexp {\| 1 \| 0\.86 \|} $t]} "I0 at code 1, 125 C is not I_LSB x L(125 C):\n$t"
-    set tnone [dineg::datasheet::tuning_table {} 125 [dineg::kit::design ilsb]]
+    set tnone [dineg::datasheet::tuning_table {} 125]
     check {![regexp {monotonic} $tnone] && [regexp {\| — \| — \|} $tnone]} "an empty table claims monotonic:\n$tnone"
     return "fold-back at code 12 and a flat step at code 9 flagged; no records, no claim"
 }
