@@ -10,15 +10,13 @@
 * the MOS capacitors' stamps: tests/test_6_ac_noise.tcl). The bench writes
 * z12.dat (frequency, |Z12| ohm, phase deg); tcl/bench_ac.tcl takes the -3 dB edge and the
 * peaking from that file so the finder can be tested on synthetic curves.
-* I0 is an ideal current source at IBIAS (stand-in for the DAC; its direction from the cell file),
-* I_LSB already scaled to .temp.
+* The code: the bias lines (the top's B0..B3, or an ideal I0 for the core alone; tcl/bench.tcl codelines).
 @CORNERLIBS@
 @INCLUDE@
 .temp @TEMP@
-.param i0={@CODE@*@ILSB@}
 @DUT@
 VDD VDD 0 @VDD@
-IB @IBP@ @IBN@ {i0}
+@BIAS@
 Vcm CM 0 @VCM@
 Vd D 0 0 AC 1
 E1 V1 CM D 0 0.5

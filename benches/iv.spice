@@ -2,15 +2,15 @@
 * V1 and V2 are driven from Vcm +/- vd/2 by two ideal sources (bench only). The sources hold the
 * common mode at mid-rail; R12 is taken from the differential current (i1 - i2)/2, so whatever
 * common-mode current the cell draws (its mismatch, ideally zero) lands in the sources and is
-* reported as icm, and does not enter R12. I0 is an ideal current into IBIAS, drawn from VDD as
-* the DAC will draw it, so isupply counts it. I_LSB is already scaled to .temp by the bench's law.
+* reported as icm, and does not enter R12. The code is set by the bias lines (tcl/bench.tcl codelines): on
+* the top cell, logic-level sources on B0..B3, so isupply counts the whole top (core, reference,
+* DAC); on the core alone (-dut core), an ideal I0 at IBIAS drawn from VDD as the DAC draws it.
 @CORNERLIBS@
 @INCLUDE@
 .temp @TEMP@
-.param i0=1u
 @DUT@
 VDD VDD 0 @VDD@
-IB @IBP@ @IBN@ {i0}
+@BIAS@
 Vcm CM 0 @VCM@
 Vd D 0 0
 E1 V1 CM D 0 0.5
@@ -19,13 +19,14 @@ E2 V2 CM D 0 -0.5
 set num_threads=1
 set numdgt=8
 foreach c @CODES@
-  alterparam i0={$c*@ILSB@}
+  @SETCODE@
   reset
   op
   let isup=-i(VDD)
   let icm=-i(E1)-i(E2)
   echo "@@RES isupply_c$c $&isup"
   echo "@@RES icm_c$c $&icm"
+@OPPROBES@
   dc Vd -@VDMAX@ @VDMAX@ @VDSTEP@
   let id=(i(E2)-i(E1))/2
   let g=deriv(id)

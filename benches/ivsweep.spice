@@ -1,17 +1,16 @@
 * I-V sweep for the agreement of the views (tcl/bench_agree.tcl): the same deck drives the
 * transistors and the Verilog-A view. Conventions of benches/iv.spice: V1 = Vcm + vd/2,
-* V2 = Vcm - vd/2 from ideal sources, I0 an ideal source at IBIAS in the direction the cell asks
-* (tcl/bench.tcl ibias_nodes; the quad's I0 is drawn out of IBIAS), the same for both views.
+* V2 = Vcm - vd/2 from ideal sources, the code set by the bias lines (the top's B0..B3; tcl/bench.tcl
+* codelines), the same for both views.
 * Per code: the DC sweep of vd,
 * i1 written to iv_c<code>.dat, and the slope at the origin at each port (i1 and -i2 against vd)
 * and differentially ((i1 - i2)/2).
 @CORNERLIBS@
 @INCLUDE@
 .temp @TEMP@
-.param i0=1u
 @DUT@
 VDD VDD 0 @VDD@
-IB @IBP@ @IBN@ {i0}
+@BIAS@
 Vcm CM 0 @VCM@
 Vd D 0 0
 E1 V1 CM D 0 0.5
@@ -21,7 +20,7 @@ set num_threads=1
 set numdgt=10
 set wr_vecnames
 foreach c @CODES@
-  alterparam i0={$c*@ILSB@}
+  @SETCODE@
   reset
   dc Vd -@VDMAX@ @VDMAX@ @VDSTEP@
   let i1=-i(E1)

@@ -10,7 +10,7 @@
 .temp @TEMP@
 @DUT@
 VDD VDD 0 @VDD@
-IB @IBP@ @IBN@ @I0@
+@BIAS@
 Vcm CM 0 @VCM@
 Vd D 0 0
 E1 V1 CM D 0 0.5

@@ -20,15 +20,14 @@
 * the hand model with every device's weight: tests/test_6_ac_noise.tcl).
 * An AC run in the same deck gives |Z12| at the same frequency, for the check vn = in_d * |Z12|.
 * The deck writes noise.dat (frequency, in_d A/rtHz, vn V/rtHz, |Z12| ohm); tcl/bench_noise.tcl
-* takes the figures at 1 MHz from it. I0 is an ideal current source at IBIAS (direction from the
-* cell file), I_LSB scaled to .temp.
+* takes the figures at 1 MHz from it. The code: the bias lines (the top's B0..B3, or an ideal I0 for
+* the core alone; tcl/bench.tcl codelines).
 @CORNERLIBS@
 @INCLUDE@
 .temp @TEMP@
-.param i0={@CODE@*@ILSB@}
 @DUT@
 VDD VDD 0 @VDD@
-IB @IBP@ @IBN@ {i0}
+@BIAS@
 Vcm CM 0 @VCM@
 Vd D 0 0 AC 1
 E1 N1 CM D 0 0.5

@@ -1,7 +1,7 @@
 * Transient THD bench: the differential current of the cell driven by a 1 MHz sine.
 * V1 and V2 come from Vcm +/- vd/2 (ideal sources, bench only), vd = @VPK@ V peak. The measured
 * signal is id = (i1 - i2)/2: the cell is a negative resistor driven by a voltage, so its
-* distortion shows in its current. I0 is an ideal current into IBIAS, as in the I-V bench.
+* distortion shows in its current. The code is set as in the I-V bench.
 * The run settles @NSETTLE@ periods, then keeps exactly @NPER@ periods on a fixed step of
 * 1/(@NPP@ f): `linearize` puts the kept window on that uniform grid, @NSAMP@ points (a power
 * of 2). The window ends one step before the last period closes, so the grid holds whole
@@ -10,10 +10,9 @@
 @CORNERLIBS@
 @INCLUDE@
 .temp @TEMP@
-.param i0={@CODE@*@ILSB@}
 @DUT@
 VDD VDD 0 @VDD@
-IB @IBP@ @IBN@ {i0}
+@BIAS@
 Vcm CM 0 @VCM@
 Vd D 0 sin(0 @VPK@ @FREQ@)
 E1 V1 CM D 0 0.5

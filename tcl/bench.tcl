@@ -3,24 +3,33 @@
 # temperature) in its own run folder runs/<name>-<view>-<corner>-<temp>, and writes the
 # figures it measured to runs/meas/<name>-<view>-<corner>-<temp>.tsv for the spec check.
 #
-# Views: sch (cells/negres_core/negres_core.spice, or -cell for a mutant), pex (the RC-extracted
-# layout from `make pex`), va (the Verilog-A view, compiled by OpenVAF into the run folder).
-# I0 is an ideal current at IBIAS (the reference and DAC of Release 2 stand in as a bench
-# element): I0 = code * ilsb(T, law), ilsb = I_LSB (kit design constant, the value at 27 C)
-# times the law's factor (tcl/law.tcl). The option -law picks the law:
+# Two devices under test (option -dut):
+#   top   (default) the top cell dineg_top: the core, the npn13G2 reference ref_dvbe and the
+#         DAC idac4, the code set on B0..B3 by the bench's logic-level sources; I0 and its
+#         temperature law are the circuit's own (tcl/top.tcl). These are the spec's points.
+#   core  negres_core alone with an ideal I0 at IBIAS, I0 = code * ilsb(T, law), ilsb = I_LSB
+#         (kit design constant, the value at 27 C) times the law's factor (tcl/law.tcl): the
+#         hand analysis, the Verilog-A fit and the comparisons of I0 laws. The option -law picks
+#         the law (core only):
 #   -law ref        the design law, alpha * PTAT(T) + (1 - alpha) * CTAT(T) with the kit's design
-#                   alpha (default; its points are the spec's, filed under runs/meas)
+#                   alpha (default), the law the reference is drawn to make
 #   -law mix:<a>    the same mix with another alpha, e.g. mix:1 (pure PTAT), mix:0 (pure CTAT)
 #   -law pow:<n>    (T/300.15 K)^n, n in -4..4, e.g. pow:0 for a constant I0
 #   -nexp <n>       Release 1's spelling of -law pow:<n>, kept so old commands still run
-# Points under any law but ref are comparisons: they are named <bench>-..-<temp>-<law> and
-# filed under runs/meas-laws, never read by the spec check. At 27 C every law gives I_LSB.
+# Core points are named <bench>-..-<temp>-core[-<law>] and filed under runs/meas-core (design
+# law) or runs/meas-laws, never read by the spec check. At 27 C every law gives I_LSB.
+# Views: sch (the schematic netlists; -cell a mutant core, -top a mutant top), pex (the core's
+# RC-extracted layout from `make pex`; the reference and DAC are not laid out yet and stay
+# schematic), va (the Verilog-A view, compiled by OpenVAF into the run folder).
 
 namespace eval dineg::bench {
-    # bench nets for the cell pins
-    variable nets {V1 V1 V2 V2 IBIAS IB VDD VDD VSS 0}
-    # options every bench takes, with defaults
-    variable common {view sch corner tt temp 27 law ref nexp "" cell ""}
+    # bench nets for the pins of the core and of the top cell
+    variable nets {V1 V1 V2 V2 IBIAS IB VDD VDD VSS 0 B0 B0 B1 B1 B2 B2 B3 B3}
+    # options every bench takes, with defaults. dut: top (the top cell dineg_top: core, reference
+    # and DAC, the code on B0..B3; the spec's points) or core (negres_core alone with an ideal I0
+    # under -law; comparisons, the hand analysis and the Verilog-A fit). cell: a mutant core
+    # netlist; top: a mutant top netlist (sch view).
+    variable common {view sch corner tt temp 27 law ref nexp "" cell "" dut top top ""}
 }
 
 # Options of a bench: the common ones and the bench's own, checked.
@@ -28,8 +37,10 @@ proc dineg::bench::options {own argv} {
     variable common
     set o [dineg::flow::opts $argv [dict merge $common $own]]
     dineg::kit::view [dict get $o view]
-    dineg::kit::corner_libs [dict get $o corner]
+    dict set o corner [dineg::kit::corner [dict get $o corner]]
     dineg::kit::temp [dict get $o temp]
+    set dut [dict get $o dut]
+    if {$dut ni {top core}} { error "unknown -dut '$dut' (top: the top cell with its reference and DAC; core: negres_core alone)" }
     # -nexp n (Release 1) is -law pow:n; both at once is ambiguous
     set n [dict get $o nexp]
     if {$n ne ""} {
@@ -43,8 +54,23 @@ proc dineg::bench::options {own argv} {
     dict set o law [dineg::law::canon [dict get $o law]]
     # the law must give a positive I0 at the point's own temperature
     ilsb [dict get $o temp] [dict get $o law]
+    if {$dut eq "top"} {
+        if {[dict get $o law] ne "ref"} {
+            error "-law '[dict get $o law]' sets an ideal I0 for the core alone (-dut core): the top cell's I0 comes from its reference and DAC"
+        }
+        if {[dict get $o top] ne ""} {
+            if {[dict get $o view] ne "sch"} { error "-top (a mutant top netlist) goes with the sch view, not '[dict get $o view]'" }
+            dineg::top::lint [file normalize [dict get $o top]]
+        }
+    } elseif {[dict get $o top] ne ""} {
+        error "-top (a mutant top netlist) goes with -dut top"
+    }
     return $o
 }
+
+# The device under test of a point's options: top or core (a dict built without the option
+# parser, as tcl/hand.tcl builds one, is the core alone).
+proc dineg::bench::dutof {o} { return [expr {[dict exists $o dut] ? [dict get $o dut] : "core"}] }
 
 # The law of a point's options, canonical (a dict built without the option parser, as
 # tcl/hand.tcl builds one, names its law too).
@@ -89,20 +115,25 @@ proc dineg::bench::dut {view corner rundir {cell ""}} {
         dut "Xdut [dineg::wire [dineg::subckt_pins $f negres_core] $nets] negres_core"]
 }
 
-# Name of a point: <bench>-<view>-<corner>-<temp>, with -<law> (mix1.2, pow1.5) under any I0
-# law but the design law
+# Name of a point: <bench>-<view>-<corner>-<temp>, with -core for the core alone and -<law>
+# (mix1.2, pow1.5) under any I0 law but the design law
 proc dineg::bench::tag {bench o} {
     set t $bench-[dict get $o view]-[dict get $o corner]-[dict get $o temp]
+    if {[dutof $o] eq "core"} { append t -core }
+    # a bench run at other than its standard conditions names itself (e.g. the start-up bench's
+    # slow ramp), so it neither overwrites nor stands in for the standard point
+    if {[dict exists $o variant] && [dict get $o variant] ne ""} { append t -[dict get $o variant] }
     set law [law $o]
     if {$law ne "ref"} { append t -[string map {: {}} $law] }
     return $t
 }
 
-# Where a point's figures go: runs/meas, which the spec check reads, for points under the design
-# law; runs/meas-laws for points under another I0 temperature law, which are comparisons (the
-# temperature bench's cross-check) and must never stand in for a spec figure.
+# Where a point's figures go: runs/meas, which the spec check reads, for the top cell's points;
+# runs/meas-core for the core alone under the design law (the bench law that stood in for the
+# reference until Release 2), runs/meas-laws under another I0 temperature law: comparisons that
+# must never stand in for a spec figure.
 proc dineg::bench::measfile {bench o} {
-    set dir [expr {[law $o] ne "ref" ? "meas-laws" : "meas"}]
+    set dir [expr {[law $o] ne "ref" ? "meas-laws" : [dutof $o] eq "core" ? "meas-core" : "meas"}]
     return [dineg::runs $dir [tag $bench $o].tsv]
 }
 
@@ -126,25 +157,73 @@ proc dineg::bench::ibias_nodes {file} {
     return [dict get {in {VDD IB} out {IB 0}} [ibias_dir $file]]
 }
 
-# A fresh run folder with the deck of one point. fields: the bench's own @KEY@ values;
-# CORNERLIBS INCLUDE DUT TEMP VDD VCM ILSB LAW are filled here. Returns the deck path.
+# The top cell as a bench sees it (tcl/top.tcl): the blocks' netlists and the probed copy of
+# the top netlist written into the run folder, or the Verilog-A top (tcl/va.tcl). Same dict as
+# dut.
+proc dineg::bench::topdut {o rundir} {
+    variable nets
+    set view [dict get $o view]
+    if {$view eq "va"} { return [dineg::va::top_dut $rundir [dict get $o corner]] }
+    set files [dict create negres_core [cellfile $view [dict get $o cell]] \
+        ref_dvbe [dineg::top::block_file ref_dvbe] idac4 [dineg::top::block_file idac4]]
+    set topf [expr {[dict get $o top] ne "" ? [file normalize [dict get $o top]] : [dineg::top::file]}]
+    set f [file join $rundir dineg_top.spice]
+    set fh [open $f w]; puts -nonewline $fh [dineg::top::probed $topf $files]; close $fh
+    set inc [join [lmap m [dict keys $files] {string cat ".include " [dict get $files $m]}] \n]
+    return [dict create include "$inc\n.include $f" spiceinit "" \
+        dut "Xdut [dineg::wire [dineg::subckt_pins $f dineg_top] $nets] dineg_top"]
+}
+
+# The bench lines that set the code. Top: the code drives B0..B3 from ideal sources at the
+# supply's logic levels through .param code; core: an ideal I0 = code x I_LSB(T) at IBIAS.
+# Returns {bias <netlist lines> setcode <control line that sets the code to $c> probes <control
+# lines that echo, after an op at code $c, i0_c$c (A) and on the top the supply of each block,
+# isup_<block>_c$c (A, VDD into the block: core, ref, dac)>}.
+proc dineg::bench::codelines {o code ilsb ibp ibn} {
+    if {[dutof $o] eq "core"} {
+        return [dict create bias ".param i0=[expr {$code * $ilsb}]\nIB $ibp $ibn {i0}" \
+            setcode "alterparam i0=\{\$c*$ilsb\}" \
+            probes "let i0x=\$c*$ilsb\necho \"@@RES i0_c\$c \$&i0x\""]
+    }
+    set p "let i0x=i(v.xdut.vpi0)\necho \"@@RES i0_c\$c \$&i0x\""
+    foreach b {core ref dac} {
+        append p "\nlet isx=i(v.xdut.vpx$b)\necho \"@@RES isup_${b}_c\$c \$&isx\""
+    }
+    set vdd [dineg::kit::design vdd]
+    set b ".param code=$code"
+    for {set i 0} {$i < 4} {incr i} {
+        append b "\nVB$i B$i 0 {$vdd*(floor(code/[expr {1 << $i}])-2*floor(code/[expr {2 << $i}]))}"
+    }
+    return [dict create bias $b setcode "alterparam code=\$c" probes $p]
+}
+
+# A fresh run folder with the deck of one point. fields: the bench's own @KEY@ values (CODE,
+# the code the deck starts at, default 0); CORNERLIBS INCLUDE DUT TEMP VDD VCM ILSB LAW IBP IBN
+# BIAS SETCODE OPPROBES are filled here. Returns the deck path.
 proc dineg::bench::deck {bench o fields {mismatch 0}} {
     # the law first: a law that fails at this temperature leaves no run folder behind
     set i [ilsb [dict get $o temp] [law $o]]
     set rundir [dineg::runs [tag $bench $o]]
     file delete -force $rundir
     file mkdir $rundir
-    set d [dut [dict get $o view] [dict get $o corner] $rundir [dict get $o cell]]
+    if {[dutof $o] eq "top"} {
+        set d [topdut $o $rundir]
+    } else {
+        set d [dut [dict get $o view] [dict get $o corner] $rundir [dict get $o cell]]
+    }
     set fh [open [dineg::kit::path libs.tech/ngspice/.spiceinit]]; set init [read $fh]; close $fh
     append init \n[dict get $d spiceinit]\n
     set fh [open [file join $rundir .spiceinit] w]; puts -nonewline $fh $init; close $fh
     set t [dict get $o temp]
     lassign [ibias_nodes [cellfile [expr {[dict get $o view] eq "va" ? "sch" : [dict get $o view]}] [dict get $o cell]]] ibp ibn
+    set code [expr {[dict exists $fields CODE] ? [dict get $fields CODE] : 0}]
+    set cl [codelines $o $code $i $ibp $ibn]
     set all [dict merge [dict create IBP $ibp IBN $ibn \
         CORNERLIBS [dineg::kit::corner_libs [dict get $o corner] $mismatch] \
         INCLUDE [dict get $d include] DUT [dict get $d dut] TEMP $t \
         VDD [dineg::kit::design vdd] VCM [dineg::kit::design vcm] \
-        ILSB $i LAW [law $o]] $fields]
+        ILSB $i LAW [law $o] BIAS [dict get $cl bias] SETCODE [dict get $cl setcode] \
+        OPPROBES [dict get $cl probes]] $fields]
     set text [dineg::sim::fill [dineg::path benches $bench.spice] $all]
     set deck [file join $rundir $bench.sp]
     set fh [open $deck w]; puts -nonewline $fh $text; close $fh

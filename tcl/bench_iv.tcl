@@ -1,5 +1,8 @@
-# I-V bench: R12 at the origin per DAC code, the common-mode current, and the supply.
-# Records r12_c<code> (ohm), isupply_c15 (uA) and, with codes 1 and 15, tuning_ratio.
+# I-V bench: R12 at the origin per DAC code, the common-mode current, I0 and the supply.
+# Records r12_c<code> (ohm), i0_c<code> (uA: on the top the current the DAC sinks out of the
+# core's IBIAS, the core alone its ideal I0), isupply_c15 (uA) with, on the top, its split
+# isup_core_c15, isup_ref_c15, isup_dac_c15 (uA, each block's VDD current), and, with codes 1
+# and 15, tuning_ratio.
 
 namespace eval dineg::bench {}
 
@@ -10,21 +13,31 @@ proc dineg::bench::iv {argv} {
     set cs [codes [dict get $o codes]]
     set deck [deck iv $o [dict create CODES $cs VDMAX 0.25 VDSTEP 0.002]]
     set want {}
-    foreach c $cs { lappend want r12_c$c g12_c$c isupply_c$c icm_c$c }
+    set top [expr {[dutof $o] eq "top"}]
+    set blocks [expr {$top ? {core ref dac} : {}}]
+    foreach c $cs {
+        lappend want r12_c$c g12_c$c isupply_c$c icm_c$c i0_c$c
+        foreach b $blocks { lappend want isup_${b}_c$c }
+    }
     set res [run $deck $want]
     set recs {}
-    foreach c $cs { lappend recs [list r12_c$c [dict get $res r12_c$c]] }
-    if {15 in $cs} { lappend recs [list isupply_c15 [expr {[dict get $res isupply_c15] * 1e6}]] }
+    foreach c $cs { lappend recs [list r12_c$c [dict get $res r12_c$c]] [list i0_c$c [expr {[dict get $res i0_c$c] * 1e6}]] }
+    if {15 in $cs} {
+        lappend recs [list isupply_c15 [expr {[dict get $res isupply_c15] * 1e6}]]
+        foreach b $blocks { lappend recs [list isup_${b}_c15 [expr {[dict get $res isup_${b}_c15] * 1e6}]] }
+    }
     if {1 in $cs && 15 in $cs} {
         set ratio [expr {abs([dict get $res r12_c1] / [dict get $res r12_c15])}]
         dict set res tuning_ratio $ratio
         lappend recs [list tuning_ratio $ratio]
     }
     record iv $o $recs
-    puts "I-V [dict get $o view] [dict get $o corner] [dict get $o temp] C:"
+    puts "I-V [dict get $o view] [dict get $o corner] [dict get $o temp] C[expr {$top ? "" : ", core alone"}]:"
     foreach c $cs {
-        puts [format "  code %2d  R12 %10sohm  supply %7.2f uA  Icm %+.3f uA" $c [dineg::fmt_ohm [dict get $res r12_c$c]] \
-            [expr {[dict get $res isupply_c$c] * 1e6}] [expr {[dict get $res icm_c$c] * 1e6}]]
+        set split [join [lmap b $blocks {format "%s %.2f" $b [expr {[dict get $res isup_${b}_c$c] * 1e6}]}] ", "]
+        puts [format "  code %2d  R12 %10sohm  I0 %6.3f uA  supply %7.2f uA%s  Icm %+.3f uA" $c [dineg::fmt_ohm [dict get $res r12_c$c]] \
+            [expr {[dict get $res i0_c$c] * 1e6}] [expr {[dict get $res isupply_c$c] * 1e6}] \
+            [expr {$split eq "" ? "" : " ($split)"}] [expr {[dict get $res icm_c$c] * 1e6}]]
     }
     if {[dict exists $res tuning_ratio]} { puts [format "  tuning ratio |R12(1)/R12(15)| = %.3f" [dict get $res tuning_ratio]] }
     return $res

@@ -31,8 +31,7 @@ proc dineg::bench::mc {argv} {
     for {set s $seed0} {$s < $seed0 + $n} {incr s} { lappend seeds $s }
     # 0.5 mV steps at the default +-50 mV: 201 points, about 6 ms per seed
     set step [expr {$vdmax / 100.0}]
-    set i0 [expr {$code * [ilsb [dict get $o temp] [law $o]]}]
-    set deck [deck mc $o [dict create SEEDS $seeds I0 $i0 VDMAX $vdmax VDSTEP $step] $mm]
+    set deck [deck mc $o [dict create SEEDS $seeds CODE $code VDMAX $vdmax VDSTEP $step] $mm]
     set t0 [clock milliseconds]
     if {[catch {dineg::sim::run $deck} out]} {
         set msg $out

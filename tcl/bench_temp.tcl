@@ -61,6 +61,38 @@ proc dineg::bench::lawkey {law} {
     return [expr {$kind eq "mix" ? "a[akey $v]" : "n[akey $v]"}]
 }
 
+# The top cell: R12 and I0 over temperature at one code, I0 from the reference and the DAC.
+# Records (temp token "<tmin>..<tmax>"): r12_drift, the worst signed drift of R12 against
+# Tref (the spec row), and i0_tc, I0's worst signed departure from the design law
+# I0(Tref) x law(T)/law(Tref) (%, how well the reference makes the law the core was drawn for).
+# drift.dat in the run folder: T, R12, I0, and the design law's I0, for the datasheet plot.
+proc dineg::bench::temp_top {o code temps iref} {
+    set deck [deck temp_top $o [dict create TEMPS $temps CODE $code VDMAX 0.01 VDSTEP 0.002]]
+    set want {}
+    foreach t $temps { lappend want r12_t$t i0_t$t }
+    set res [run $deck $want]
+    set r12 [lmap t $temps { dict get $res r12_t$t }]
+    set i0 [lmap t $temps { dict get $res i0_t$t }]
+    set tref [lindex $temps $iref]
+    set w [worst_drift $r12 [lindex $r12 $iref]]
+    set i0r [lindex $i0 $iref]
+    if {$i0r <= 0} { error "temp bench: I0 at $tref C is [format %.3g $i0r] A: the reference or the DAC is off" }
+    set law [lmap t $temps { expr {$i0r * [dineg::law::factor ref $t] / [dineg::law::factor ref $tref]} }]
+    set lawerr [dineg::spec::worst absmax [lmap a $i0 b $law { expr {($a / $b - 1) * 100} }]]
+    set fh [open [file join [file dirname $deck] drift.dat] w]
+    puts $fh "# top cell, code $code, [dict get $o view] [dict get $o corner]: T_C R12_ohm I0_A I0_designlaw_A (law from I0 at $tref C)"
+    foreach t $temps r $r12 i $i0 l $law { puts $fh "$t $r $i $l" }
+    close $fh
+    set span "[tcl::mathfunc::min {*}$temps]..[tcl::mathfunc::max {*}$temps]"
+    dineg::spec::record [measfile temp $o] [list \
+        [list r12_drift $w [dict get $o view] [dict get $o corner] $span] \
+        [list i0_tc $lawerr [dict get $o view] [dict get $o corner] $span]]
+    puts "temperature [dict get $o view] [dict get $o corner], top cell, code $code (T: $temps C):"
+    puts "  R12 drift % [join [lmap x [drifts $r12 [lindex $r12 $iref]] { format %+6.2f $x }] { }]  worst [format %+.2f $w]"
+    puts "  I0 uA       [join [lmap x $i0 { format %6.3f [expr {$x * 1e6}] }] { }]  (worst [format %+.2f $lawerr] % from the design law)"
+    return [dict create r12 $r12 i0 $i0 worst $w lawerr $lawerr temps $temps]
+}
+
 proc dineg::bench::temp {argv} {
     variable temp_laws
     set o [options [temp_defaults] $argv]
@@ -72,6 +104,7 @@ proc dineg::bench::temp {argv} {
     set iref -1
     foreach t $temps { if {$t == $tref} { set iref [lsearch -exact $temps $t] } }
     if {$iref < 0} { error "temp bench: reference temperature $tref C (-temp) is not among -temps '$temps'" }
+    if {[dutof $o] eq "top"} { return [temp_top $o $code $temps $iref] }
     # the laws: the alpha grid, the named laws, the design law and the option's own
     set named [concat $temp_laws ref [expr {[law $o] ne "ref" ? [law $o] : ""}]]
     set extra_a {}; set ns {}

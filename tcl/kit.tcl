@@ -5,8 +5,14 @@
 namespace eval dineg::kit {
     variable name ""
     variable root ""
-    # Corner names of this project -> kit library sections. The core only needs the MOS
-    # section; the HBT and RES sections ride along for the reference of a later issue.
+    # Corners. A corner is a triple of kit sections, one from each corner file: MOS (cornerMOSlv:
+    # tt ss ff sf fs), RES (cornerRES: typ wcs bcs), HBT (cornerHBT: typ wcs bcs), written
+    # <mos>_<res>_<hbt> (e.g. ss_bcs_wcs): 5 x 3 x 3 = 45 triples, all of which `make corners` runs.
+    # Five of them carry a short name: the typical triple and the MOS corners each with the RES
+    # and HBT extremes that go with them (slow MOS with worst-case resistor and HBT, fast with
+    # best case, the skewed MOS corners with typical). Between them every corner of each file
+    # appears, at its extremes: this is the set the spec rows are held at and CI runs. A triple
+    # equal to a named corner is that corner (same run folder, same records).
     variable corners {
         tt {mos mos_tt hbt hbt_typ res res_typ}
         ss {mos mos_ss hbt hbt_wcs res res_wcs}
@@ -14,6 +20,8 @@ namespace eval dineg::kit {
         sf {mos mos_sf hbt hbt_typ res res_typ}
         fs {mos mos_fs hbt hbt_typ res res_typ}
     }
+    # each family's corners, as a triple spells them (the kit section is <fam>_<name>)
+    variable family_corners {mos {tt ss ff sf fs} res {typ wcs bcs} hbt {typ wcs bcs}}
     # Design constants of the cell's interface (hand analysis in cells/negres_core/design.md)
     # temps: the temperatures every bench runs at (the brief's -40..125 C range and room)
     # alpha: the design I0 law, I0 = code ilsb (alpha PTAT(T) + (1 - alpha) CTAT(T)) (tcl/law.tcl,
@@ -28,11 +36,13 @@ namespace eval dineg::kit {
     # ilsb: I_LSB at 27 C (every law is normalised there).
     # ibias: I0 is drawn out of the IBIAS pin (the DAC sinks it; a PMOS diode inside the cell)
     variable design {vdd 1.2 vcm 0.6 ilsb 0.6e-6 codes {0 15} temps {-40 27 125} tnom 27 alpha 1.2 ibias out}
-    # The kit file that holds each corner family, and which families this cell loads today:
-    # MOS, and RES for the rhigh zero resistor of the follower loops; HBT rides along for the
-    # reference (Release 2).
+    # The kit file that holds each corner family. Every deck loads all three: the core's rhigh
+    # zero resistors and the reference's rppd come from cornerRES, its npn13G2 from cornerHBT.
     variable libfiles {mos cornerMOSlv.lib hbt cornerHBT.lib res cornerRES.lib}
-    variable loaded {mos res}
+    variable loaded {mos res hbt}
+    # cornerCAP for the top's cap_cmim decoupling: held at its typical section (a decoupling
+    # capacitor's value sets no figure; the brief names MOS, RES and HBT corners only)
+    variable fixedlibs {cornerCAP.lib cap_typ}
 }
 
 # The kit in use: DINEG_KIT from the environment (make KIT=...), default ihp-sg13g2.
@@ -85,20 +95,67 @@ proc dineg::kit::corner_names {} {
     return [dict keys $corners]
 }
 
-# The .lib lines of one corner, or an error naming the corner. mismatch 1 loads the
-# family's _mismatch section (per-instance Pelgrom offsets, drawn anew at each reset).
-proc dineg::kit::corner_libs {corner {mismatch 0}} {
-    variable corners; variable libfiles; variable loaded
-    if {![dict exists $corners $corner]} {
-        error "unknown corner '$corner' (known corners: [join [dict keys $corners] {, }])"
+# Every corner triple, <mos>_<res>_<hbt>, in canonical form (the named ones by their name).
+proc dineg::kit::all_corners {} {
+    variable family_corners
+    set out {}
+    foreach m [dict get $family_corners mos] {
+        foreach r [dict get $family_corners res] {
+            foreach h [dict get $family_corners hbt] { lappend out [corner ${m}_${r}_$h] }
+        }
     }
-    set c [dict get $corners $corner]
+    return $out
+}
+
+# The kit sections of a corner, {mos <section> hbt <section> res <section>}, or an error naming
+# the corner and the part that is wrong.
+proc dineg::kit::corner_sections {corner} {
+    variable corners; variable family_corners
+    if {[dict exists $corners $corner]} { return [dict get $corners $corner] }
+    set syntax "a corner is one of [join [dict keys $corners] {, }] or a triple <mos>_<res>_<hbt> such as ss_bcs_wcs"
+    set parts [split $corner _]
+    set n [llength $parts]
+    if {$n == 1} { error "unknown corner '$corner': $syntax" }
+    if {$n > 3} { error "corner '$corner' has $n parts, a triple has 3: $syntax" }
+    # read in order mos, res, hbt: a part left empty or cut off at the end is missing
+    set miss {}
+    foreach f {MOS RES HBT} p [lrange [concat $parts {"" ""}] 0 2] { if {$p eq ""} { lappend miss $f } }
+    if {[llength $miss]} { error "corner triple '$corner' has a missing part ([join $miss {, }]): $syntax" }
+    set out {}
+    foreach fam {mos res hbt} p $parts {
+        if {$p ni [dict get $family_corners $fam]} {
+            error "unknown [string toupper $fam] corner '$p' in corner '$corner' ([string toupper $fam] corners: [join [dict get $family_corners $fam] {, }])"
+        }
+        dict set out $fam ${fam}_$p
+    }
+    return [dict create mos [dict get $out mos] hbt [dict get $out hbt] res [dict get $out res]]
+}
+
+# The canonical name of a corner: a named corner, or a triple that is none of them.
+proc dineg::kit::corner {corner} {
+    variable corners
+    set s [corner_sections $corner]
+    dict for {name secs} $corners {
+        if {[dict get $secs mos] eq [dict get $s mos] && [dict get $secs res] eq [dict get $s res] \
+            && [dict get $secs hbt] eq [dict get $s hbt]} { return $name }
+    }
+    set t {}
+    foreach fam {mos res hbt} { lappend t [string range [dict get $s $fam] [string length $fam]+1 end] }
+    return [join $t _]
+}
+
+# The .lib lines of one corner, or an error naming the corner. mismatch 1 loads each family's
+# _mismatch section (per-instance Pelgrom offsets, drawn anew at each reset).
+proc dineg::kit::corner_libs {corner {mismatch 0}} {
+    variable libfiles; variable loaded; variable fixedlibs
+    set c [corner_sections $corner]
     set o ""
     foreach fam $loaded {
         set sec [dict get $c $fam]
         if {$mismatch} { append sec _mismatch }
         append o ".lib [dict get $libfiles $fam] $sec\n"
     }
+    dict for {f sec} $fixedlibs { append o ".lib $f $sec\n" }
     return $o
 }
 

@@ -43,7 +43,8 @@ proc dineg::spec::load {file} {
             }
         }
         foreach c [dict get $r corners] {
-            if {$c ni [dineg::kit::corner_names]} { error "$file:$n: row $id: unknown corner '$c'" }
+            if {[catch {dineg::kit::corner $c} canon]} { error "$file:$n: row $id: $canon" }
+            if {$canon ne $c} { error "$file:$n: row $id: corner '$c' is written '$canon' (one name per corner)" }
         }
         lappend rows $r
     }

@@ -552,9 +552,11 @@ proc dineg::va::acdeck {dir corner temp} {
     lassign [dineg::bench::ibias_nodes [dineg::bench::cellfile sch]] ibp ibn
     set probes [join {"* the source node's response SA/V1 (tcl/va.tcl: the loop's tracking and the bootstrap)"
         "let vsrc=v(xdut.sa)/v(v1)" "wrdata src.dat real(vsrc) imag(vsrc)"} \n]
-    set fields [dict create IBP $ibp IBN $ibn CORNERLIBS [dineg::kit::corner_libs $corner] \
+    set ilsb [dineg::bench::ilsb $temp ref]
+    set bias [dict get [dineg::bench::codelines {dut core} 8 $ilsb $ibp $ibn] bias]
+    set fields [dict create BIAS $bias CORNERLIBS [dineg::kit::corner_libs $corner] \
         INCLUDE [dict get $d include] DUT [dict get $d dut] TEMP $temp VDD [dineg::kit::design vdd] \
-        VCM [dineg::kit::design vcm] ILSB [dineg::bench::ilsb $temp ref] CODE 8 PPD [dict get $acrun ppd] \
+        VCM [dineg::kit::design vcm] CODE 8 PPD [dict get $acrun ppd] \
         FSTART [dict get $acrun fstart] FSTOP [dict get $acrun fstop] OPS $probes]
     set deck [file join $dir ac.sp]
     set fh [open $deck w]; puts -nonewline $fh [dineg::sim::fill [dineg::path benches ac.spice] $fields]; close $fh
