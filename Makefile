@@ -1,6 +1,7 @@
-# dineg: `make` characterises negres_core over every MOS corner and -40/27/125 C, signs it off
-# and writes the datasheet; `make test` runs the tests CI runs. One target per flow step; each
-# step is tcl/flow.tcl. Bench points run in parallel over the cores `nproc` gives (JOBS=n to set).
+# dineg: `make` characterises the top cell dineg_top (negres_core, its npn13G2 reference and
+# 4-bit DAC) over the five named corner triples and -40/27/125 C, signs off the core's layout and
+# writes the datasheet; `make test` runs the tests CI runs. One target per flow step; each step is
+# tcl/flow.tcl. Bench points run in parallel over the cores `nproc` gives (JOBS=n to set).
 KIT ?= ihp-sg13g2
 export DINEG_KIT := $(KIT)
 ifdef JOBS
@@ -11,8 +12,8 @@ SWEEP := $(FLOW) sweep
 # mismatch Monte Carlo seeds: CI runs 60, `make mc N=1000` more
 N ?= 60
 
-.PHONY: all cdl layout drc lvs pex lef centroid hand vaparams iv iv-pex thd-pex agree ac thd temp noise mc refshape \
-        datasheet spec explore test clean
+.PHONY: all cdl layout drc lvs pex lef centroid hand vaparams biasparams iv iv-pex thd-pex agree ac thd temp noise mc \
+        startup dac dac-mc corners refshape datasheet spec explore test clean
 
 all: datasheet
 
@@ -35,11 +36,14 @@ centroid: layout
 # hand analysis from operating points: tables per corner, cells/negres_core/hand.md
 hand:
 	$(FLOW) hand
-# Verilog-A parameters from the operating points: cells/negres_core/va_params.tsv
+# Verilog-A parameters from the operating points: cells/negres_core/va_params.tsv (the core)
 vaparams:
 	$(FLOW) vaparams
+# the Verilog-A bias (reference + DAC) fitted to the transistor top: cells/dineg_top/bias_params.tsv
+biasparams:
+	$(FLOW) biasparams
 
-# benches, each over tt ss ff sf fs x -40 27 125 C
+# benches on the top cell, each over the named corners tt ss ff sf fs x -40 27 125 C
 iv:
 	$(SWEEP) -bench iv -views sch -args "-codes {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}"
 # the extracted view: R12 at codes 1, 8, 15 and THD at tt/ss/ff 27 C and tt -40/125 C
@@ -61,6 +65,19 @@ noise:
 	$(SWEEP) -bench noise -views sch
 mc:
 	$(FLOW) mc -n $(N)
+# start-up of the reference: VDD ramps of 1 us (the spec row) and 100 us
+startup:
+	$(SWEEP) -bench startup -views sch
+	$(SWEEP) -bench startup -views sch -args "-tramp 100e-6 -tsettle 40e-6"
+# the DAC transfer at every corner and temperature, and its mismatch Monte Carlo (N seeds)
+dac:
+	$(SWEEP) -bench dac -views sch
+dac-mc:
+	$(FLOW) dac -corner tt -temp 27 -n $(N)
+# every corner triple of the kit's MOS x RES x HBT files (45) x -40/27/125 C: I-V (ratio, R12,
+# I0, supply), THD, drift and start-up, into the datasheet's corner table
+corners:
+	$(FLOW) corners
 # the PTAT and CTAT shapes of the reference from the kit's npn13G2 and rppd (cells/negres_core/ilaw.md)
 refshape:
 	$(FLOW) refshape -corner tt
@@ -69,7 +86,7 @@ refshape:
 explore:
 	$(FLOW) explore -n $(N)
 
-datasheet: iv iv-pex thd-pex agree ac thd temp noise mc drc lvs lef centroid hand
+datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup dac dac-mc corners drc lvs lef centroid hand
 	$(FLOW) datasheet
 	$(FLOW) spec
 spec:

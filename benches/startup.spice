@@ -13,6 +13,10 @@ VDD VDD 0 dc @VDD@ pwl(0 0 @TRAMP@ @VDD@)
 @BITS@
 EV1 V1 0 VDD 0 @VCMFRAC@
 EV2 V2 0 VDD 0 @VCMFRAC@
+* gear integration: under the default trapezoidal rule the probe current into the DAC's diode
+* flips between two values about 1 % apart on alternate samples (a solver artefact, not
+* settling), which would read as a never-settling I0; with gear the end value is the op's
+.options method=gear
 .control
 set num_threads=1
 set numdgt=10

@@ -28,7 +28,7 @@ namespace eval dineg::bench {
     # options every bench takes, with defaults. dut: top (the top cell dineg_top: core, reference
     # and DAC, the code on B0..B3; the spec's points) or core (negres_core alone with an ideal I0
     # under -law; comparisons, the hand analysis and the Verilog-A fit). cell: a mutant core
-    # netlist; top: a mutant top netlist (sch view).
+    # netlist; top: a mutant top netlist (sch view, or the transistor side of the agreement bench).
     variable common {view sch corner tt temp 27 law ref nexp "" cell "" dut top top ""}
 }
 
@@ -59,7 +59,9 @@ proc dineg::bench::options {own argv} {
             error "-law '[dict get $o law]' sets an ideal I0 for the core alone (-dut core): the top cell's I0 comes from its reference and DAC"
         }
         if {[dict get $o top] ne ""} {
-            if {[dict get $o view] ne "sch"} { error "-top (a mutant top netlist) goes with the sch view, not '[dict get $o view]'" }
+            # the transistor top is the schematic one (the va view's agreement bench runs the
+            # mutant as its transistor side); the extracted view has no mutant
+            if {[dict get $o view] eq "pex"} { error "-top (a mutant top netlist) goes with the sch view (or va, as the transistor side of agree), not 'pex'" }
             dineg::top::lint [file normalize [dict get $o top]]
         }
     } elseif {[dict get $o top] ne ""} {
@@ -130,10 +132,12 @@ proc dineg::bench::tag {bench o} {
 
 # Where a point's figures go: runs/meas, which the spec check reads, for the top cell's points;
 # runs/meas-core for the core alone under the design law (the bench law that stood in for the
-# reference until Release 2), runs/meas-laws under another I0 temperature law: comparisons that
-# must never stand in for a spec figure.
+# reference until Release 2), runs/meas-laws under another I0 temperature law, runs/meas-mutant
+# for a mutant netlist (-cell, -top): none may ever stand in for a spec figure.
 proc dineg::bench::measfile {bench o} {
     set dir [expr {[law $o] ne "ref" ? "meas-laws" : [dutof $o] eq "core" ? "meas-core" : "meas"}]
+    # a mutant (-cell, -top: a planted fault) is never the cell the spec holds
+    foreach k {cell top} { if {[dict exists $o $k] && [dict get $o $k] ne ""} { set dir meas-mutant } }
     return [dineg::runs $dir [tag $bench $o].tsv]
 }
 
@@ -155,6 +159,17 @@ proc dineg::bench::ibias_dir {file} {
 # <from> through the source to <to>.
 proc dineg::bench::ibias_nodes {file} {
     return [dict get {in {VDD IB} out {IB 0}} [ibias_dir $file]]
+}
+
+# The instance path of the core in a point's deck: the bench's Xdut itself for the core alone,
+# Xdut's negres_core instance on the top (named as the top netlist names it).
+proc dineg::bench::corepath {o} {
+    if {[dutof $o] eq "core"} { return xdut }
+    set f [expr {[dict exists $o top] && [dict get $o top] ne "" ? [file normalize [dict get $o top]] : [dineg::top::file]}]
+    foreach i [lindex [dineg::top::instances $f] 1] {
+        if {[lindex $i 2] eq "negres_core"} { return xdut.[string tolower [lindex $i 0]] }
+    }
+    error "top netlist '$f': no instance of negres_core"
 }
 
 # The top cell as a bench sees it (tcl/top.tcl): the blocks' netlists and the probed copy of
@@ -197,15 +212,18 @@ proc dineg::bench::codelines {o code ilsb ibp ibn} {
     return [dict create bias $b setcode "alterparam code=\$c" probes $p]
 }
 
-# A fresh run folder with the deck of one point. fields: the bench's own @KEY@ values (CODE,
+# A fresh run folder with the deck of one point (template: benches/<template>.spice, default the
+# bench's own). fields: the bench's own @KEY@ values (CODE,
 # the code the deck starts at, default 0); CORNERLIBS INCLUDE DUT TEMP VDD VCM ILSB LAW IBP IBN
 # BIAS SETCODE OPPROBES are filled here. Returns the deck path.
-proc dineg::bench::deck {bench o fields {mismatch 0}} {
+proc dineg::bench::deck {bench o fields {mismatch 0} {template ""}} {
     # the law first: a law that fails at this temperature leaves no run folder behind
     set i [ilsb [dict get $o temp] [law $o]]
     set rundir [dineg::runs [tag $bench $o]]
     file delete -force $rundir
     file mkdir $rundir
+    # an earlier run's record of this point must not outlive a run that fails on it
+    file delete -force [measfile $bench $o]
     if {[dutof $o] eq "top"} {
         set d [topdut $o $rundir]
     } else {
@@ -224,7 +242,7 @@ proc dineg::bench::deck {bench o fields {mismatch 0}} {
         VDD [dineg::kit::design vdd] VCM [dineg::kit::design vcm] \
         ILSB $i LAW [law $o] BIAS [dict get $cl bias] SETCODE [dict get $cl setcode] \
         OPPROBES [dict get $cl probes]] $fields]
-    set text [dineg::sim::fill [dineg::path benches $bench.spice] $all]
+    set text [dineg::sim::fill [dineg::path benches [expr {$template eq "" ? $bench : $template}].spice] $all]
     set deck [file join $rundir $bench.sp]
     set fh [open $deck w]; puts -nonewline $fh $text; close $fh
     return $deck

@@ -52,10 +52,11 @@ proc dineg::bench::ac_resistors {file} {
 
 # The model instance inside the kit subcircuit of a device of the schematic: the PSP instance
 # N<model> inside a MOS subckt <model>, the r3_cmc instance NR1 inside a resistor subckt.
-proc dineg::bench::ac_inst {dev model} {
+# pfx: the core's instance path in the deck (corepath).
+proc dineg::bench::ac_inst {dev model {pfx xdut}} {
     variable ac_res_models
-    if {[string tolower $model] in $ac_res_models} { return "n.xdut.x[string tolower $dev].nr1" }
-    return "n.xdut.x[string tolower $dev].n[string tolower $model]"
+    if {[string tolower $model] in $ac_res_models} { return "n.$pfx.x[string tolower $dev].nr1" }
+    return "n.$pfx.x[string tolower $dev].n[string tolower $model]"
 }
 
 # Op-point probe lines for the deck (sch view only: the extracted and behavioural views have
@@ -63,7 +64,7 @@ proc dineg::bench::ac_inst {dev model} {
 # MOS device of the simulated cell file, and op_<dev>_pol (+1 NMOS, -1 PMOS) so a reader of
 # op.tsv knows each device's polarity without the netlist; op_<dev>_r, _rbody, _v for every kit
 # resistor (ac_res_quantities).
-proc dineg::bench::ac_probes {view {cell ""}} {
+proc dineg::bench::ac_probes {view {cell ""} {pfx xdut}} {
     variable ac_quantities
     variable ac_res_quantities
     if {$view ne "sch"} { return [list "" {}] }
@@ -73,7 +74,7 @@ proc dineg::bench::ac_probes {view {cell ""}} {
         lassign $d dev model
         foreach {k q} $ac_res_quantities {
             set k op_[string tolower $dev]_$k
-            lappend lines "echo \"@@RES $k \$&@[ac_inst $dev $model]\[$q\]\""
+            lappend lines "echo \"@@RES $k \$&@[ac_inst $dev $model $pfx]\[$q\]\""
             lappend keys $k
         }
     }
@@ -84,7 +85,7 @@ proc dineg::bench::ac_probes {view {cell ""}} {
         lappend keys $k
         foreach q $ac_quantities {
             set k op_[string tolower $dev]_$q
-            lappend lines "echo \"@@RES $k \$&@[ac_inst $dev $model]\[$q\]\""
+            lappend lines "echo \"@@RES $k \$&@[ac_inst $dev $model $pfx]\[$q\]\""
             lappend keys $k
         }
     }
@@ -166,7 +167,7 @@ proc dineg::bench::ac {argv} {
     set code [dineg::kit::code [dict get $o code]]
     lassign [ac_sweep_opts $o] ppd fstart fstop
     set view [dict get $o view]
-    lassign [ac_probes $view [dict get $o cell]] probes opkeys
+    lassign [ac_probes $view [dict get $o cell] [corepath $o]] probes opkeys
     set deck [deck ac $o [dict create CODE $code PPD $ppd FSTART $fstart FSTOP $fstop OPS $probes]]
     set rundir [file dirname $deck]
     set res [run $deck [concat {z12re_100k z12im_100k npoints} $opkeys]]

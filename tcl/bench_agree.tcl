@@ -117,6 +117,22 @@ proc dineg::bench::agree {argv} {
     return [dict create view_agreement $worst at $wat iv_mismatch_fs $ivw]
 }
 
+# The sweep's summary: the worst R12 mismatch between the views per corner, over every code of
+# every temperature the sweep ran (the records of runs/meas), and where.
+proc dineg::bench::agree_summary {views corners temps} {
+    set meas [dineg::spec::measurements [file dirname [measfile agree [dict create view va corner tt temp 27 law ref dut top]]]]
+    set out [list "agreement: worst R12 mismatch per corner (Verilog-A against transistors, every code, [join $temps /] C)"]
+    foreach c $corners {
+        set w ""; set at ""
+        foreach r $meas {
+            lassign $r id v view cc tt
+            if {$id eq "view_agreement" && $cc eq $c && $tt in $temps && ($w eq "" || abs($v) > abs($w))} { set w $v; set at "$tt C" }
+        }
+        lappend out [expr {$w eq "" ? [format "  %-12s not measured" $c] : [format "  %-12s %+6.2f %% at %s" $c $w $at]}]
+    }
+    return [join $out \n]
+}
+
 # Code 0: R12 is infinite, so the views are held as conductances. Returns both views' |G12|
 # at code 0 in % of the transistors' |G12| at code 1 (ports and differential, the largest), and
 # a text saying whether the cell is off (below 1 %) in each view.

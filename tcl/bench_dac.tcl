@@ -18,6 +18,12 @@ namespace eval dineg::bench {
 
 proc dineg::bench::dac_defaults {} { return {n 0 seed0 1} }
 
+# The gate on a 3-sigma figure (k: dnl or inl, v in LSB): 1 when within the limit.
+proc dineg::bench::dac_gate {k v} {
+    variable dac_limits
+    return [expr {abs($v) <= [dict get $dac_limits $k]}]
+}
+
 # DNL and INL of a transfer (I0 per code 0..15, in order) against the endpoint line.
 # Returns {dnl {per code 1..15} inl {per code 0..15} lsb <A> monotonic 0|1}.
 proc dineg::bench::dac_linearity {is} {
@@ -68,6 +74,7 @@ proc dineg::bench::dac {argv} {
         # the seeds in chunks, one deck each, run in parallel over the cores
         set seeds {}
         for {set s $seed0} {$s < $seed0 + $n} {incr s} { lappend seeds $s }
+        file delete -force [measfile dac [dict replace $o variant mc]]
         set nch [expr {max(1, min([dineg::pool::jobs], $n / 5))}]
         set per [expr {($n + $nch - 1) / $nch}]
         set decks {}
@@ -143,7 +150,7 @@ proc dineg::bench::dac {argv} {
         [dict get $out dnl_mean] [dict get $out dnl_sigma] [dict get $out dnl] [dict get $out dnl_max] \
         [dict get $out inl_mean] [dict get $out inl_sigma] [dict get $out inl] [dict get $out inl_max]]
     foreach k {dnl inl} {
-        if {[dict get $out $k] > [dict get $dac_limits $k]} {
+        if {![dac_gate $k [dict get $out $k]]} {
             error [format "dac: %s at 3 sigma %.3f LSB at %s is beyond the %.2f LSB limit" [string toupper $k] [dict get $out $k] $pt [dict get $dac_limits $k]]
         }
     }

@@ -1,8 +1,8 @@
 # I-V bench: R12 at the origin per DAC code, the common-mode current, I0 and the supply.
 # Records r12_c<code> (ohm), i0_c<code> (uA: on the top the current the DAC sinks out of the
-# core's IBIAS, the core alone its ideal I0), isupply_c15 (uA) with, on the top, its split
-# isup_core_c15, isup_ref_c15, isup_dac_c15 (uA, each block's VDD current), and, with codes 1
-# and 15, tuning_ratio.
+# core's IBIAS, the core alone its ideal I0), on the top each block's supply isup_core_c<code>,
+# isup_ref_c<code>, isup_dac_c<code> (uA, its VDD current), isupply_c15 (uA, the whole supply:
+# the spec row) and, with codes 1 and 15, tuning_ratio.
 
 namespace eval dineg::bench {}
 
@@ -21,11 +21,11 @@ proc dineg::bench::iv {argv} {
     }
     set res [run $deck $want]
     set recs {}
-    foreach c $cs { lappend recs [list r12_c$c [dict get $res r12_c$c]] [list i0_c$c [expr {[dict get $res i0_c$c] * 1e6}]] }
-    if {15 in $cs} {
-        lappend recs [list isupply_c15 [expr {[dict get $res isupply_c15] * 1e6}]]
-        foreach b $blocks { lappend recs [list isup_${b}_c15 [expr {[dict get $res isup_${b}_c15] * 1e6}]] }
+    foreach c $cs {
+        lappend recs [list r12_c$c [dict get $res r12_c$c]] [list i0_c$c [expr {[dict get $res i0_c$c] * 1e6}]]
+        foreach b $blocks { lappend recs [list isup_${b}_c$c [expr {[dict get $res isup_${b}_c$c] * 1e6}]] }
     }
+    if {15 in $cs} { lappend recs [list isupply_c15 [expr {[dict get $res isupply_c15] * 1e6}]] }
     if {1 in $cs && 15 in $cs} {
         set ratio [expr {abs([dict get $res r12_c1] / [dict get $res r12_c15])}]
         dict set res tuning_ratio $ratio

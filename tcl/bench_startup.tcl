@@ -28,6 +28,21 @@ proc dineg::bench::settle_time {ts is final band} {
     return $t
 }
 
+# The judgement of one waveform: the settled value (the op at full supply) must be positive and
+# the last sample within the band of it, else the reference did not start (at, the point's name
+# for the message). Returns the settle time (s) from the start of the ramp.
+proc dineg::bench::startup_judge {ts is final at} {
+    variable startup_band
+    if {![llength $is] || [llength $ts] != [llength $is]} { error "startup: the waveform at $at is empty or ragged" }
+    if {$final <= 0} { error "startup: the settled I0 at full supply is [format %.3g $final] A: the reference is off at $at" }
+    set last [lindex $is end]
+    if {abs($last / $final - 1) > $startup_band} {
+        error [format "startup: at %s the reference did not start: I0 is %.4g uA at %.3g us, the settled value %.4g uA" \
+            $at [expr {$last * 1e6}] [expr {[lindex $ts end] * 1e6}] [expr {$final * 1e6}]]
+    }
+    return [settle_time $ts $is $final $startup_band]
+}
+
 # the bit sources of a code at start-up: a set bit follows VDD, a clear one is grounded
 proc dineg::bench::startup_bits {code} {
     set o {}
@@ -59,14 +74,8 @@ proc dineg::bench::startup {argv} {
     set res [run $deck {i0_dc npoints}]
     set dir [file dirname $deck]
     lassign [freq_table [file join $dir i0.dat] "start-up waveform" {time i0 time2 vdd}] ts is - vs
+    set t [startup_judge $ts $is [dict get $res i0_dc] "[dict get $o corner] [dict get $o temp] C"]
     set final [dict get $res i0_dc]
-    if {$final <= 0} { error "startup: the settled I0 at full supply is [format %.3g $final] A: the reference is off at [dict get $o corner] [dict get $o temp] C" }
-    set last [lindex $is end]
-    if {abs($last / $final - 1) > $startup_band} {
-        error [format "startup: at %s %s C the reference did not start: I0 is %.4g uA at %.3g us, the settled value %.4g uA" \
-            [dict get $o corner] [dict get $o temp] [expr {$last * 1e6}] [expr {$tstop * 1e6}] [expr {$final * 1e6}]]
-    }
-    set t [settle_time $ts $is $final $startup_band]
     set us [expr {$t * 1e6}]
     record startup $o [list [list $tag $us] [list i0_final [expr {$final * 1e6}]]]
     puts [format "start-up %s %s %s C, code %d, VDD ramp %g us: I0 within 1 %% of %.4f uA after %.3f us (from the ramp start)" \

@@ -67,7 +67,7 @@ proc dineg::bench::lawkey {law} {
 # I0(Tref) x law(T)/law(Tref) (%, how well the reference makes the law the core was drawn for).
 # drift.dat in the run folder: T, R12, I0, and the design law's I0, for the datasheet plot.
 proc dineg::bench::temp_top {o code temps iref} {
-    set deck [deck temp_top $o [dict create TEMPS $temps CODE $code VDMAX 0.01 VDSTEP 0.002]]
+    set deck [deck temp $o [dict create TEMPS $temps CODE $code VDMAX 0.01 VDSTEP 0.002] 0 temp_top]
     set want {}
     foreach t $temps { lappend want r12_t$t i0_t$t }
     set res [run $deck $want]
@@ -104,7 +104,14 @@ proc dineg::bench::temp {argv} {
     set iref -1
     foreach t $temps { if {$t == $tref} { set iref [lsearch -exact $temps $t] } }
     if {$iref < 0} { error "temp bench: reference temperature $tref C (-temp) is not among -temps '$temps'" }
-    if {[dutof $o] eq "top"} { return [temp_top $o $code $temps $iref] }
+    if {[dutof $o] eq "top"} {
+        foreach {k v} [temp_defaults] {
+            if {$k in {amin amax astep} && [dict get $o $k] != $v} {
+                error "temp bench: the alpha grid (-amin -amax -astep) compares ideal I0 laws on the core alone (-dut core); the top cell's law is its reference's"
+            }
+        }
+        return [temp_top $o $code $temps $iref]
+    }
     # the laws: the alpha grid, the named laws, the design law and the option's own
     set named [concat $temp_laws ref [expr {[law $o] ne "ref" ? [law $o] : ""}]]
     set extra_a {}; set ns {}

@@ -1,10 +1,14 @@
-# datasheet.tcl: datasheet/negres_core.md from the measurement records and sign-off summaries
-# under runs/, and its plots (tcl/plot.tcl). One table per spec row over corner x temperature
-# with the worst case in bold; the schematic and the extracted layout side by side at every point
-# the extracted view was measured. Every constant it prints (supply, I_LSB, the I0 law) comes from
-# tcl/kit.tcl and tcl/law.tcl, never from this file. Only points that have records appear in the
-# side-by-side tables; a missing figure prints "—". Run times are left out so the file changes only
-# when a figure does.
+# datasheet.tcl: datasheet/negres_core.md (the file keeps its Release 1 name) from the measurement
+# records and sign-off summaries under runs/, and its plots (tcl/plot.tcl). The product it
+# describes is the top cell dineg_top: the core negres_core, its npn13G2 reference ref_dvbe, the
+# 4-bit DAC idac4 and the decoupling cap_cmim, the code on B0..B3; every spec figure is the top's
+# (runs/meas). One table per spec row over corner x temperature with the worst case in bold; the
+# schematic and the extracted layout side by side at every point the extracted view was measured;
+# the temperature, start-up, DAC, supply-split and corner-triple sections from the benches of
+# Release 2. Every constant it prints (supply, I_LSB, the I0 law, the DAC's limits) comes from
+# tcl/kit.tcl, tcl/law.tcl and the benches, never from this file. Only points that have records
+# appear in the side-by-side tables; a missing figure prints "—", so a partial run still writes a
+# datasheet. Run times are left out so the file changes only when a figure does.
 
 namespace eval dineg::datasheet {}
 
@@ -17,13 +21,26 @@ proc dineg::datasheet::summary {step} {
     return $d
 }
 
-# measurement lookup: id view corner temp -> value or ""
+# measurement lookup: id view corner temp -> value or "" (the first record of that key, as the
+# files are read in order). An index of the last record list is kept: the corner-triple table
+# looks up hundreds of figures in thousands of records.
+namespace eval dineg::datasheet {
+    variable idxsrc ""
+    variable idx {}
+}
 proc dineg::datasheet::m {meas id view corner {temp 27}} {
-    foreach r $meas {
-        lassign $r i v vw c t
-        if {$i eq $id && $vw eq $view && $c eq $corner && $t eq $temp} { return $v }
+    variable idxsrc; variable idx
+    if {$idxsrc ne $meas} {
+        set idx {}
+        foreach r $meas {
+            lassign $r i v vw c t
+            set k [list $i $vw $c $t]
+            if {![dict exists $idx $k]} { dict set idx $k $v }
+        }
+        set idxsrc $meas
     }
-    return ""
+    set k [list $id $view $corner $temp]
+    return [expr {[dict exists $idx $k] ? [dict get $idx $k] : ""}]
 }
 
 proc dineg::datasheet::kohm {v} {
@@ -127,34 +144,56 @@ proc dineg::datasheet::grid {meas id view fmt sense {specid ""} {temps ""}} {
     return $o
 }
 
-# R12 against the code at one temperature, one column per corner; a row only where a record exists.
+# R12 against the code at one temperature, one column per corner, and beside it I0, the current
+# the DAC sinks out of the core at that code (i0_c<code>, µA), one column per corner; "I0 design"
+# is code x I_LSB x L(T). A row only where a record exists.
 proc dineg::datasheet::tuning_table {meas t} {
-    set o "At $t °C:\n\n| code | I0 (µA) |"
-    foreach c [dineg::kit::corner_names] { append o " $c |" }
-    append o "\n|---|---|[string repeat ---| [llength [dineg::kit::corner_names]]]\n"
+    set cs [dineg::kit::corner_names]
+    set n [llength $cs]
+    set top [lindex [dineg::kit::design codes] 1]
+    set o "At $t °C:\n\n| code | I0 design (µA) |"
+    foreach c $cs { append o " $c |" }
+    foreach c $cs { append o " I0 $c |" }
+    append o "\n|---|---|[string repeat ---| [expr {2 * $n}]]\n"
     set nrow 0
-    for {set code 1} {$code <= [lindex [dineg::kit::design codes] 1]} {incr code} {
+    for {set code 1} {$code <= $top} {incr code} {
         set row "| $code | [format %.2f [expr {$code * [dineg::bench::ilsb $t] * 1e6}]] |"
         set any 0
-        foreach c [dineg::kit::corner_names] {
+        foreach c $cs {
             set v [m $meas r12_c$code sch $c $t]
             if {$v ne ""} { set any 1 }
             append row " [kohm $v] |"
         }
+        foreach c $cs {
+            set v [m $meas i0_c$code sch $c $t]
+            if {$v ne ""} { set any 1 }
+            append row " [f %.3f $v] |"
+        }
         if {$any} { append o "$row\n"; incr nrow }
     }
-    if {!$nrow} { append o "| — | — |[string repeat " — |" [llength [dineg::kit::corner_names]]]\n"; return $o }
-    # |R12| must fall with every code step; the first step where it rises is named
+    if {!$nrow} { append o "| — | — |[string repeat " — |" [expr {2 * $n}]]\n"; return $o }
+    # |R12| must fall with every code step, and I0 rise; the first step where either turns is named
     set row "| monotonic | |"
-    foreach c [dineg::kit::corner_names] {
+    foreach c $cs {
         set prev ""; set bad ""
-        for {set code 1} {$code <= [lindex [dineg::kit::design codes] 1]} {incr code} {
+        for {set code 1} {$code <= $top} {incr code} {
             set v [m $meas r12_c$code sch $c $t]
             if {$v eq ""} continue
             if {$prev ne "" && abs($v) >= abs($prev) && $bad eq ""} { set bad $code }
             set prev $v
         }
         append row [expr {$bad eq "" ? " yes |" : " no: rises at code $bad ✗ |"}]
+    }
+    foreach c $cs {
+        set prev ""; set bad ""; set seen 0
+        for {set code 1} {$code <= $top} {incr code} {
+            set v [m $meas i0_c$code sch $c $t]
+            if {$v eq ""} continue
+            incr seen
+            if {$prev ne "" && $v <= $prev && $bad eq ""} { set bad $code }
+            set prev $v
+        }
+        append row [expr {$seen < 2 ? " — |" : $bad eq "" ? " yes |" : " no: falls at code $bad ✗ |"}]
     }
     append o "$row\n"
     return $o
@@ -165,34 +204,81 @@ proc dineg::datasheet::rowline {r} {
     return "Brief: [dict get $r sense] [dict get $r brief]$u; limit in force: [dict get $r limit]$u ([dict get $r class]); [dict get $r conditions]; bench `[dict get $r bench]`, view [dict get $r view]."
 }
 
-# ---- header: the bias and its temperature law ----
+# ---- header: the product, the bias and its temperature law, the pins ----
 
-# Which way I0 flows at IBIAS, from the schematic the benches simulate (tcl/bench.tcl): out or in.
+# A number in prose: a minus sign, not a hyphen.
 proc dineg::datasheet::num {v} {
-    # a minus sign, not a hyphen, in prose
     return [string map {- −} [format %.6g $v]]
 }
 
-proc dineg::datasheet::header {} {
+# The named corners as kit sections: "tt (MOS tt, RES typ, HBT typ), ...".
+proc dineg::datasheet::corner_words {} {
+    set out {}
+    foreach c [dineg::kit::corner_names] {
+        set s [dineg::kit::corner_sections $c]
+        set w {}
+        foreach fam {mos res hbt} { lappend w "[string toupper $fam] [string range [dict get $s $fam] [string length $fam]+1 end]" }
+        lappend out "$c ([join $w {, }])"
+    }
+    return [join $out {, }]
+}
+
+# The top cell's netlist as {pins {..} insts {{name nodes model params} ..}}.
+proc dineg::datasheet::topcell {} {
+    lassign [dineg::top::instances [dineg::top::file]] pins insts
+    return [dict create pins $pins insts $insts]
+}
+
+# The pin names of a block instance's model, in its node order; "" for a kit device.
+proc dineg::datasheet::block_pins {model} {
+    if {[catch {dineg::top::block_file $model} f]} { return "" }
+    return [dineg::subckt_pins $f $model]
+}
+
+# What each block of the top does.
+proc dineg::datasheet::block_role {model params} {
+    switch -- $model {
+        negres_core { return "the floating negative resistor: R12 between V1 and V2, set by the bias current I0 it draws out of IBIAS" }
+        ref_dvbe    { return "npn13G2 ΔVbe reference: sources I_LSB(T) = I_LSB × L(T) into IREF" }
+        idac4       { return "4-bit binary current-steering DAC: copies I_LSB and sinks I0 = code × I_LSB(T) out of the core's IBIAS" }
+        cap_cmim    { return "VDD decoupling, MIM capacitor ([join $params {, }])" }
+        default     { return "—" }
+    }
+}
+
+proc dineg::datasheet::header {meas} {
     set ilsb [dineg::kit::design ilsb]
     set tnom [dineg::kit::design tnom]
+    set vdd [dineg::kit::design vdd]
     set a [dineg::law::design_alpha]
     set b [expr {1.0 - $a}]
-    set o "Kit ihp-sg13g2 (cornerMOSlv: [join [dineg::kit::corner_names] { }]), ngspice 45, OpenVAF, Magic 8.3, KLayout 0.30. "
-    append o "Supply [dineg::kit::design vdd] V, common mode [dineg::kit::design vcm] V, at [join [dineg::kit::design temps] {, }] °C. "
+    set tc [topcell]
+    set o "Kit ihp-sg13g2, corners as MOS/RES/HBT section triples: [corner_words]; ngspice 45, OpenVAF, Magic 8.3, KLayout 0.30. "
+    append o "Supply $vdd V, common mode [dineg::kit::design vcm] V, at [join [dineg::kit::design temps] {, }] °C. "
     append o "In the tables the worst case of each figure is **bold** and a value outside the limit in force is marked ✗; "
-    append o "a figure without a record prints —. Hand analysis from the operating points, and the reading of these "
+    append o "a figure without a record prints —. Hand analysis of the core from the operating points, and the reading of these "
     append o "tables against the specification: cells/negres_core/hand.md.\n\n"
-    append o "## Bias and its temperature law\n\n"
-    set dir [dineg::bench::ibias_dir [dineg::bench::cellfile sch]]
-    append o "I0 = code × I_LSB × L(T), I_LSB = [num [expr {$ilsb * 1e6}]] µA at $tnom °C, code 0..15, "
-    if {$dir eq "out"} {
-        append o "drawn **out of** IBIAS: the DAC sinks I0, and a PMOS diode inside the cell (to VDD) takes it and copies it into the followers. "
-    } else {
-        append o "pushed **into** IBIAS, onto an NMOS bias diode inside the cell. "
+    append o "## Product\n\n"
+    append o "The product is the top cell **dineg_top** (cells/dineg_top/dineg_top.spice): a tunable floating negative resistor "
+    append o "between V1 and V2 with its own bias, set by a 4-bit code on B0..B3. Every figure of this datasheet is the top cell's "
+    append o "(records under runs/meas), I0 and its temperature law being the circuit's own. Its blocks:\n\n"
+    set rows {}
+    foreach i [dict get $tc insts] {
+        lassign $i name nodes model params
+        lappend rows [list $name $model [join $nodes { }] [block_role $model $params]]
     }
-    append o "Until the DAC and reference of Release 2, the benches draw I0 with an ideal current source that follows the same law.\n\n"
-    append o "L(T) = α·PTAT(T) + β·CTAT(T), α + β = 1: the mix the npn13G2 ΔVbe reference makes, with both currents "
+    append o [table {instance cell nets role} $rows]
+    append o "\n## Bias and its temperature law\n\n"
+    set dir [dineg::bench::ibias_dir [dineg::bench::cellfile sch]]
+    append o "I0 = code × I_LSB × L(T), I_LSB = [num [expr {$ilsb * 1e6}]] µA at $tnom °C, code 0..15 = B0 + 2·B1 + 4·B2 + 8·B3. "
+    append o "The npn13G2 ΔVbe reference (ref_dvbe) sources I_LSB(T) into IREF; the DAC (idac4) copies it into binary-weighted sinks and, "
+    if {$dir eq "out"} {
+        append o "at the code, draws I0 **out of** IBIAS, the core's bias node: the DAC sinks I0, and a PMOS diode inside the core (to VDD) takes it and copies it into the followers. "
+    } else {
+        append o "at the code, pushes I0 **into** IBIAS, onto an NMOS bias diode inside the core. "
+    }
+    append o "IBIAS and IREF are internal nets of the top cell, not pins.\n\n"
+    append o "L(T) = α·PTAT(T) + β·CTAT(T), α + β = 1: the mix the npn13G2 ΔVbe reference is drawn to make, with both currents "
     append o "normalised to 1 at $tnom °C (PTAT = ΔVbe/R1, CTAT = Vbe/R2, rppd resistors). "
     append o "**Design α = [num $a], β = [num $b]** (tcl/kit.tcl)"
     if {$b < 0} {
@@ -201,37 +287,72 @@ proc dineg::datasheet::header {} {
         append o ". "
     }
     append o "The PTAT and CTAT shapes are closed forms that tcl/law.tcl fits to the kit's devices (refshape bench, hbt_typ, res_typ). "
-    append o "cells/negres_core/ilaw.md derives α from K(T) of the core.\n\n"
+    append o "cells/negres_core/ilaw.md derives α from K(T) of the core. The last column is the I0 the top cell makes at code 8, tt "
+    append o "(I–V bench); the temperature section below holds it against the law at every corner.\n\n"
     set codes [list 1 [expr {([lindex [dineg::kit::design codes] 1] + 1) / 2}] [lindex [dineg::kit::design codes] 1]]
     set head {"T (°C)" PTAT CTAT L(T)}
     foreach c $codes { lappend head "I0 at code $c (µA)" }
+    lappend head "I0 at code 8, tt, measured (µA)"
     set rows {}
     foreach t [lsort -real -unique [concat [dineg::kit::design temps] $tnom]] {
         set l [dineg::law::factor ref $t]
         set r [list $t [format %.4f [dineg::law::ptat $t]] [format %.4f [dineg::law::ctat $t]] [format %.4f $l]]
         foreach c $codes { lappend r [format %.2f [expr {$c * $ilsb * $l * 1e6}]] }
+        lappend r [f %.3f [m $meas i0_c8 sch tt $t]]
         lappend rows $r
     }
     append o [table $head $rows]
+
     append o "\n## Pins\n\n"
+    append o "The pins of dineg_top, in its subckt order. The code is code = B0 + 2·B1 + 4·B2 + 8·B3: B0..B3 are $vdd V CMOS logic "
+    append o "inputs (each drives a DAC switch gate and a local inverter), logic 0 = VSS, logic 1 = VDD; they have no pull resistor, "
+    append o "so every bit must be driven. Code 0 sinks no I0 and leaves the core unbiased.\n\n"
     set rows {}
-    foreach p [dineg::subckt_pins [dineg::bench::cellfile sch] negres_core] {
-        switch -- [string toupper $p] {
-            V1 - V2 { set fn "terminal of the floating negative resistor; the common mode ([dineg::kit::design vcm] V) is held by the circuit around it" }
-            IBIAS {
-                if {$dir eq "out"} {
-                    set fn "bias: I0 flows **out of** the pin into the DAC, which sinks it; inside, a PMOS diode to VDD"
-                } else {
-                    set fn "bias: I0 flows into the pin; inside, an NMOS diode to VSS"
-                }
-            }
-            VDD { set fn "[dineg::kit::design vdd] V supply" }
+    foreach p [dict get $tc pins] {
+        set P [string toupper $p]
+        switch -glob -- $P {
+            V1 - V2 { set fn "terminal of the floating negative resistor; the common mode ([dineg::kit::design vcm] V) is held by the circuit around it (the cell has no common-mode path)" }
+            VDD { set fn "$vdd V supply: core, reference and DAC" }
             VSS { set fn "ground, substrate" }
+            B[0-9] {
+                set k [string range $P 1 end]
+                set fn [format "code bit %d (weight %d: adds %s µA × L(T) to I0), %s V CMOS input: 0 = VSS, 1 = VDD" \
+                    $k [expr {1 << $k}] [num [expr {(1 << $k) * $ilsb * 1e6}]] $vdd]
+            }
             default { set fn "—" }
         }
         lappend rows [list $p $fn]
     }
     append o [table {pin function} $rows]
+    # internal nets between the blocks: every net of an instance that is not a pin
+    set joins {}
+    foreach i [dict get $tc insts] {
+        lassign $i name nodes model
+        set bp [block_pins $model]
+        foreach n $nodes p $bp {
+            if {$n eq "" || [string toupper $n] in [string toupper [dict get $tc pins]]} continue
+            dict lappend joins $n "$name.[expr {$p eq "" ? "?" : $p}] ($model)"
+        }
+    }
+    if {[dict size $joins]} {
+        append o "\nInternal nets (not pins):\n\n"
+        set rows {}
+        dict for {n js} $joins {
+            switch -- [string toupper $n] {
+                IBIAS {
+                    if {$dir eq "out"} {
+                        set fn "the core's bias: I0 flows **out of** the core into the DAC, which sinks it; inside the core, a PMOS diode to VDD"
+                    } else {
+                        set fn "the core's bias: I0 flows into the core; inside, an NMOS diode to VSS"
+                    }
+                }
+                IREF { set fn "I_LSB(T) from the reference into the DAC's reference diode" }
+                default { set fn "—" }
+            }
+            lappend rows [list $n $fn [join $js {, }]]
+        }
+        append o [table {net function joins} $rows]
+    }
     return $o
 }
 
@@ -289,58 +410,57 @@ proc dineg::datasheet::bw_views {meas} {
         "peaking, schematic (dB)" "peaking, extracted (dB)"} $rows]
 }
 
-# ---- temperature ----
+# ---- temperature (the temp bench on the top cell) ----
 
-# The worst drift per corner under the design law (the spec row), a constant I0, pure PTAT, and
-# the best alpha of the bench's grid with its drift.
+# The span of the drift row as numbers: {tlo thi}.
+proc dineg::datasheet::span {} {
+    set sp [dict get [dineg::spec::row r12_drift] temps]
+    if {![regexp {^(-?[0-9.]+)\.\.(-?[0-9.]+)$} $sp -> lo hi]} { error "spec row r12_drift: temps '$sp' is not a span lo..hi" }
+    return [list $lo $hi]
+}
+
+# The value of a column of a corner's temperature data at temperature t, or "".
+proc dineg::datasheet::at_temp {d key t} {
+    if {$d eq ""} { return "" }
+    foreach tt [dict get $d T] v [dict get $d $key] { if {$tt == $t} { return $v } }
+    return ""
+}
+
+# Per corner: the worst R12 drift (the spec row), I0's worst departure from the design law, and
+# R12 and I0 at the ends of the span and at tnom (drift.dat). "not measured" when no corner has
+# either a record or a file.
 proc dineg::datasheet::drift_table {meas} {
     set r [dineg::spec::row r12_drift]
-    set span [dict get $r temps]
+    set sp [dict get $r temps]
     set view [dict get $r view]
-    set a [num [dineg::law::design_alpha]]
+    lassign [span] tlo thi
+    set tnom [dineg::kit::design tnom]
+    set ts [list $tlo $tnom $thi]
     set rows {}; set keys {}; set any 0
     foreach c [dineg::kit::corner_names] {
-        set v {}
-        foreach id {r12_drift r12_drift_n0 r12_drift_a1 abest r12_drift_best} { lappend v [m $meas $id $view $c $span] }
-        lassign $v d n0 a1 ab db
-        if {[join $v ""] ne ""} { set any 1 }
-        lappend rows [list $c "[f %+.2f $d][missmark r12_drift $d]" [f %+.2f $n0] [f %+.2f $a1] [f %.2f $ab] [f %+.2f $db]]
+        set d [m $meas r12_drift $view $c $sp]; set e [m $meas i0_tc $view $c $sp]
+        set dd [dineg::plot::top_temp $c]
+        if {"$d$e" ne "" || $dd ne ""} { set any 1 }
+        set row [list $c "[f %+.2f $d][missmark r12_drift $d]" [f %+.2f $e]]
+        foreach t $ts { lappend row [kohm [at_temp $dd r12 $t]] }
+        foreach t $ts { set v [at_temp $dd i0 $t]; lappend row [f %.3f [expr {$v eq "" ? "" : $v * 1e6}]] }
+        lappend rows $row
         lappend keys $d
     }
-    if {!$any} { return "not measured\n" }
+    if {!$any} { return "not measured (`make temp`)\n" }
     set rows [boldworst $rows 1 $keys absmax]
-    return [table [list corner "design law, α = $a (the spec row)" "constant I0 (uncompensated)" \
-        "pure PTAT (α = 1)" "best α of the grid" "drift at best α"] $rows]
+    set head [list corner "R12 drift (%)" "I0 against the design law (%)"]
+    foreach t $ts { lappend head "R12 at $t °C (kΩ)" }
+    foreach t $ts { lappend head "I0 at $t °C (µA)" }
+    return [table $head $rows]
 }
 
-# The alpha that minimises the worst drift over the corners whose grid files exist
-# (runs/temp-<view>-<corner>-<tnom>/drift_grid.dat): {alpha drift corners} or "".
-proc dineg::datasheet::corner_minimax {} {
-    set view [dict get [dineg::spec::row r12_drift] view]
-    set worst {}; set cs {}
-    foreach c [dineg::kit::corner_names] {
-        set f [dineg::runs temp-$view-$c-[dineg::kit::design tnom] drift_grid.dat]
-        if {![file readable $f]} continue
-        lappend cs $c
-        lassign [dineg::plot::table $f] - rows
-        foreach row $rows {
-            lassign $row al d
-            set k [format %.6g $al]
-            if {![dict exists $worst $k] || abs($d) > abs([dict get $worst $k])} { dict set worst $k $d }
-        }
-    }
-    if {![llength $cs]} { return "" }
-    set best ""
-    dict for {k d} $worst { if {$best eq "" || abs($d) < abs([dict get $worst $best])} { set best $k } }
-    return [list $best [dict get $worst $best] $cs]
-}
-
-# Drift (%) against tnom per temperature under the design law, per corner (the temp bench's
-# drift.dat): one row per corner that has the file; "" when none has.
+# Drift (%) of R12 against tnom per temperature, per corner (the temp bench's drift.dat): one row
+# per corner that has the file; "" when none has.
 proc dineg::datasheet::drift_by_temp {} {
     set temps {}; set byc {}
     foreach c [dineg::kit::corner_names] {
-        set d [dineg::plot::drift_curve $c [dineg::law::design_alpha]]
+        set d [dineg::plot::drift_curve $c]
         if {$d eq ""} continue
         dict set byc $c $d
         foreach {t -} $d { if {$t ni $temps} { lappend temps $t } }
@@ -360,15 +480,131 @@ proc dineg::datasheet::drift_by_temp {} {
     return [table [concat corner [lmap t $temps { string cat "$t °C" }]] $rows]
 }
 
+# ---- supply split, DAC, corner triples ----
+
+# The supply at code 15 split by block (VDD into each: the core, which I0 enters through, the
+# reference and the DAC), at every point with any of the records; the worst total in bold.
+proc dineg::datasheet::supply_split {meas} {
+    set ids {isupply_c15 isup_core_c15 isup_ref_c15 isup_dac_c15}
+    set pts [points $meas $ids sch]
+    if {![llength $pts]} { return "not measured (`make iv`)\n" }
+    set rows {}; set keys {}
+    foreach p $pts {
+        lassign $p c t
+        lassign [lmap id $ids { m $meas $id sch $c $t }] tot core ref dac
+        lappend rows [list $c $t "[f %.1f $tot][missmark isupply_c15 $tot]" [f %.1f $core] [f %.2f $ref] [f %.2f $dac]]
+        lappend keys $tot
+    }
+    set rows [boldworst $rows 2 $keys max]
+    return [table {corner "T (°C)" "total (µA)" "core (µA)" "reference (µA)" "DAC (µA)"} $rows]
+}
+
+# The DAC's transfer figures at every point the dac bench ran, and a last row with the worst of
+# each (and where). No bold: the worst row names them.
+proc dineg::datasheet::dac_table {meas} {
+    variable ::dineg::bench::dac_limits
+    set ids {dac_ilsb dac_gain dac_dnl dac_inl dac_monotonic}
+    set pts [points $meas $ids sch]
+    if {![llength $pts]} { return "not measured (`make dac`)\n" }
+    set rows {}
+    set w {}
+    foreach p $pts {
+        lassign $p c t
+        lassign [lmap id $ids { m $meas $id sch $c $t }] lsb gain dnl inl mono
+        set row [list $c $t [f %.4f $lsb] [f %+.2f $gain]]
+        foreach {k v} [list dnl $dnl inl $inl] {
+            lappend row "[f %+.4f $v][expr {$v ne "" && abs($v) > [dict get $dac_limits $k] ? " ✗" : ""}]"
+        }
+        lappend row [expr {$mono eq "" ? "—" : $mono ? "yes" : "no ✗"}]
+        lappend rows $row
+        foreach {k v sense} [list lsblo $lsb min lsbhi $lsb max gain $gain absmax dnl $dnl absmax inl $inl absmax] {
+            if {$v eq ""} continue
+            if {![dict exists $w $k] || [dineg::spec::worst $sense [list [lindex [dict get $w $k] 0] $v]] ne [lindex [dict get $w $k] 0]} {
+                dict set w $k [list $v "$c/$t"]
+            }
+        }
+    }
+    set wr [list worst ""]
+    if {[dict exists $w lsblo]} {
+        lappend wr [format "%.4f..%.4f" [lindex [dict get $w lsblo] 0] [lindex [dict get $w lsbhi] 0]]
+    } else { lappend wr — }
+    foreach {k fmt} {gain %+.2f dnl %+.4f inl %+.4f} {
+        lappend wr [expr {[dict exists $w $k] ? "[format $fmt [lindex [dict get $w $k] 0]] at [lindex [dict get $w $k] 1]" : "—"}]
+    }
+    set nmono [llength [lmap p $pts { expr {[m $meas dac_monotonic sch {*}$p] eq "0" ? 1 : [continue]} }]]
+    lappend wr [expr {$nmono ? "$nmono not monotonic" : "all monotonic"}]
+    lappend rows $wr
+    return [table {corner "T (°C)" "I_LSB (µA)" "gain (%)" "DNL (LSB)" "INL (LSB)" monotonic} $rows]
+}
+
+# The DAC's mismatch Monte Carlo at tt, tnom: 3-sigma DNL and INL against the DAC bench's limits.
+proc dineg::datasheet::dac_mc_table {meas} {
+    variable ::dineg::bench::dac_limits
+    set tnom [dineg::kit::design tnom]
+    set n [m $meas dac_mc_n sch tt $tnom]
+    set d [m $meas dac_dnl3s sch tt $tnom]; set i [m $meas dac_inl3s sch tt $tnom]
+    if {"$n$d$i" eq ""} { return "not measured (`make dac-mc`)\n" }
+    set rows {}
+    foreach {what v k} [list "DNL (worst code of each seed), mean + 3 sigma" $d dnl "INL (worst code of each seed), mean + 3 sigma" $i inl] {
+        set lim [dict get $dac_limits $k]
+        lappend rows [list $what [expr {$n eq "" ? "—" : int($n)}] "[f %.4f $v][expr {$v ne "" && $v > $lim ? " ✗" : ""}]" \
+            "max $lim" [expr {$v eq "" ? "—" : $v <= $lim ? "holds" : "misses"}]]
+    }
+    return [table {figure runs "value (LSB)" "limit (LSB)" status} $rows]
+}
+
+# Every corner triple of the kit (tcl/kit.tcl, `make corners`): the tuning ratio at its worst
+# (lowest) over the temperatures and where, R12 and I0 at code 8 at tnom, the supply at code 15
+# at its worst (highest). The five named corners carry their name beside the triple. Returns
+# {table ntriples-without-a-record}, or "" when no triple beyond the named corners has a record.
+proc dineg::datasheet::corner_table {meas} {
+    set temps [dineg::kit::design temps]
+    set tnom [dineg::kit::design tnom]
+    set named [dineg::kit::corner_names]
+    set all [dineg::kit::all_corners]
+    set ids {tuning_ratio r12_c8 i0_c8 isupply_c15}
+    set has {}
+    foreach c $all {
+        foreach t $temps { foreach id $ids { if {[m $meas $id sch $c $t] ne ""} { dict set has $c 1 } } }
+    }
+    if {![llength [lmap c [dict keys $has] { expr {$c in $named ? [continue] : $c} }]]} { return "" }
+    set rows {}; set keys {}
+    foreach c $all {
+        set secs [dineg::kit::corner_sections $c]
+        set triple [join [lmap fam {mos res hbt} { string range [dict get $secs $fam] [string length $fam]+1 end }] _]
+        set name [expr {$c in $named ? "$triple ($c)" : $triple}]
+        set rs {}; set ss {}
+        foreach t $temps {
+            set v [m $meas tuning_ratio sch $c $t]; if {$v ne ""} { lappend rs [list $v $t] }
+            set v [m $meas isupply_c15 sch $c $t]; if {$v ne ""} { lappend ss [list $v $t] }
+        }
+        set r ""; set rt ""; set s ""; set st ""
+        if {[llength $rs]} { lassign [lindex [lsort -real -index 0 $rs] 0] r rt }
+        if {[llength $ss]} { lassign [lindex [lsort -real -index 0 $ss] end] s st }
+        lappend rows [list $name "[f %.3f $r][missmark tuning_ratio $r]" [expr {$rt eq "" ? "—" : $rt}] \
+            [kohm [m $meas r12_c8 sch $c $tnom]] [f %.3f [m $meas i0_c8 sch $c $tnom]] \
+            "[f %.1f $s][missmark isupply_c15 $s]" [expr {$st eq "" ? "—" : $st}] "[llength $rs] of [llength $temps]"]
+        lappend keys $r
+    }
+    set rows [boldworst $rows 1 $keys min]
+    return [list [table [list "corner MOS_RES_HBT" "tuning ratio, lowest" "at (°C)" "R12 at code 8, $tnom °C (kΩ)" \
+        "I0 at code 8, $tnom °C (µA)" "supply at code 15, highest (µA)" "at (°C)" "temperatures measured"] $rows] [expr {[llength $all] - [dict size $has]}]]
+}
+
+# A plot's link when it was made, else "".
+proc dineg::datasheet::img {plots name alt} {
+    if {![dict exists $plots $name]} { return "" }
+    return "\n!\[$alt\]($name.png)\n"
+}
+
 proc dineg::datasheet::write {file {plotdir ""}} {
     set meas [dineg::spec::measurements [dineg::runs meas]]
     if {$plotdir eq ""} { set plotdir [file dirname $file] }
     set plots [dineg::plot::all $meas $plotdir]
-    set ilsb [dineg::kit::design ilsb]
     set tnom [dineg::kit::design tnom]
-    set o "# negres_core — tunable floating negative resistor, IHP SG13G2\n\n"
+    set o "# dineg_top — tunable floating negative resistor with its bias, IHP SG13G2\n\n"
     append o "Generated by `make` (tcl/datasheet.tcl) from the runs under runs/; do not edit by hand.\n\n"
-    append o [header]
+    append o [header $meas]
 
     append o "\n## Specification\n\n| figure | class | brief | limit | status | worst | where |\n|---|---|---|---|---|---|---|\n"
     foreach s [dineg::spec::status [dineg::runs meas]] {
@@ -378,14 +614,14 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     }
 
     append o "\n## Tuning: R12 at the origin against the code\n\n"
-    append o "R12 (kΩ, negative), schematic, per temperature with I0 at that temperature (code × I_LSB × L(T)). "
-    append o "At 125 °C the slow-NMOS corners run out of headroom at the top codes and |R12| rises again (hand.md).\n"
+    append o "R12 (kΩ, negative) at the origin, schematic, per corner, with the code on B0..B3; beside it I0 (µA), the current the DAC "
+    append o "sinks out of the core at that code, per corner (\"I0 design\" is code × I_LSB × L(T)). The monotonic row names the first code "
+    append o "at which \\|R12\\| stops falling or I0 stops rising.\n"
     foreach t [dineg::kit::design temps] { append o "\n[tuning_table $meas $t]" }
-    if {[dict exists $plots r12_code]} { append o "\n!\[R12 against code\](r12_code.png)\n" }
-    if {[dict exists $plots r12_temp]} { append o "\n!\[R12 against temperature at code 8\](r12_temp.png)\n" }
+    append o [img $plots r12_code "R12 against code"]
     append o "\n### Schematic against extracted layout\n\n"
-    append o "R12 (kΩ) at codes 1, 8 and 15 at every point where the extracted view (RC extraction of the layout, bench `iv`, view pex) was measured; "
-    append o "difference = R12(extracted) / R12(schematic) − 1.\n\n"
+    append o "R12 (kΩ) at codes 1, 8 and 15 at every point where the extracted view (the core's RC-extracted layout in the top cell, "
+    append o "reference and DAC schematic; bench `iv`, view pex) was measured; difference = R12(extracted) / R12(schematic) − 1.\n\n"
     append o [r12_views $meas {1 8 15}]
     append o "\n### Tuning ratio \\|R12(1)/R12(15)\\|\n\n[rowline [dineg::spec::row tuning_ratio]]\n\n"
     append o [grid $meas tuning_ratio sch %.3f min tuning_ratio]
@@ -395,13 +631,13 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     append o [grid $meas view_agreement va %+.2f absmax view_agreement]
     append o "\nWorst I–V mismatch over the ±250 mV sweep (% of full scale):\n\n"
     append o [grid $meas iv_mismatch_fs va %.2f max]
-    if {[dict exists $plots iv_views]} { append o "\n!\[I-V of both views\](iv_views.png)\n" }
+    append o [img $plots iv_views "I-V of both views"]
 
     append o "\n## Impedance: \\|Z12\\| bandwidth at code 8\n\n[rowline [dineg::spec::row bw_z12]]\n\n"
     append o "Extracted layout (MHz), the spec row:\n\n[grid $meas bw_z12 pex %.1f min bw_z12]"
     append o "\nSchematic against extracted layout: the −3 dB edge and the peaking of \\|Z12\\| over its 100 kHz value "
     append o "(0 dB: no peaking), at every point either view was measured:\n\n[bw_views $meas]"
-    if {[dict exists $plots z12]} { append o "\n!\[|Z12| against frequency\](z12.png)\n" }
+    append o [img $plots z12 "|Z12| against frequency"]
 
     append o "\n## Linearity: THD at 250 mVpp, 1 MHz, code 8\n\n[rowline [dineg::spec::row thd]]\n\n"
     append o "THD (%), harmonics 2..9, coherent FFT in Tcl, schematic:\n\n[grid $meas thd sch %.3f max thd]"
@@ -410,22 +646,47 @@ proc dineg::datasheet::write {file {plotdir ""}} {
 
     set a [num [dineg::law::design_alpha]]
     append o "\n## Temperature: R12 drift at code 8, [dict get [dineg::spec::row r12_drift] temps] °C\n\n[rowline [dineg::spec::row r12_drift]]\n\n"
-    append o "Worst drift of R12 against $tnom °C (%, signed: the end of largest magnitude) per I0 law: the design law "
-    append o "L(T) = α·PTAT + (1 − α)·CTAT with α = $a (the spec row), a constant I0 (the cell without compensation), "
-    append o "pure PTAT (α = 1), and the α of the temperature bench's grid that minimises the worst drift at that corner:\n\n"
+    append o "Worst drift of R12 against $tnom °C (%, signed: the end of largest magnitude), I0 from the top cell's own reference "
+    append o "and DAC; I0's worst departure from the design law L(T) (α = $a) drawn through its $tnom °C value (%, how closely "
+    append o "the reference makes the law the core was drawn for); R12 and I0 at the ends of the span and at $tnom °C (temp bench, drift.dat):\n\n"
     append o [drift_table $meas]
-    set mm [corner_minimax]
-    if {$mm ne ""} {
-        lassign $mm ab db cs
-        append o [format "\nOver %s the worst drift is smallest at α = %s (%+.2f %%), from the bench's α grids (drift_grid.dat).\n" \
-            [expr {[llength $cs] == [llength [dineg::kit::corner_names]] ? "the [llength $cs] corners" : "corners [join $cs {, }]"}] $ab $db]
-    }
     set bt [drift_by_temp]
-    if {$bt ne ""} { append o "\nDrift (%) against $tnom °C per temperature under the design law (α = $a):\n\n$bt" }
-    if {[dict exists $plots drift]} { append o "\n!\[R12 drift against temperature\](drift.png)\n" }
+    if {$bt ne ""} { append o "\nDrift of R12 (%) against $tnom °C per temperature:\n\n$bt" }
+    append o [img $plots r12_temp "R12 against temperature at code 8"]
+    append o [img $plots i0_temp "I0 against temperature at code 8"]
+    append o [img $plots drift "R12 drift against temperature"]
+
+    set rs [dineg::spec::row ref_startup]
+    append o "\n## Bias reference start-up\n\n[rowline $rs]\n\n"
+    append o "Time (µs) from the start of a [num [expr {$dineg::bench::startup_ramp * 1e6}]] µs VDD ramp (0 to [dineg::kit::design vdd] V) "
+    append o "until I0 at code 8 stays within [num [expr {$dineg::bench::startup_band * 100}]] % of its settled value:\n\n"
+    append o [grid $meas ref_startup sch %.2f max ref_startup]
+    append o "\nThe same after a 100 µs ramp (time from the ramp start, the ramp included), where measured:\n\n"
+    set pts [points $meas startup_100us sch]
+    if {![llength $pts]} {
+        append o "not measured (`make startup`)\n"
+    } else {
+        append o [table {corner "T (°C)" "start-up, 100 µs ramp (µs)"} [lmap p $pts { list {*}$p [f %.1f [m $meas startup_100us sch {*}$p]] }]]
+    }
+    append o "\nSettled I0 at code 8 (µA, the operating point at full supply):\n\n[grid $meas i0_final sch %.3f max]"
+    append o [img $plots startup "I0 after the VDD ramp"]
+
+    append o "\n## DAC: I0 against the code\n\n"
+    append o "I0 is the current idac4 sinks out of the core at the code on B0..B3 (dac bench, a fresh operating point per code). "
+    append o "LSB = (I0(15) − I0(0)) / 15; DNL and INL (LSB, the worst code, signed) against the endpoint line; gain = I0(15) against "
+    append o "15 × I_LSB × L(T) of the design. Limits of the DAC (not rows of the brief): \\|DNL\\| and \\|INL\\| at most "
+    append o "[dict get $dineg::bench::dac_limits dnl] and [dict get $dineg::bench::dac_limits inl] LSB at 3 sigma, monotonic at every point.\n\n"
+    append o [dac_table $meas]
+    append o [img $plots dac_code "I0 against the code"]
+    append o "\n### Mismatch Monte Carlo, tt $tnom °C\n\n"
+    append o "The worst \\|DNL\\| and \\|INL\\| of each mismatch seed (MOS, RES and HBT mismatch sections), their mean + 3 sigma:\n\n"
+    append o [dac_mc_table $meas]
+    append o [img $plots dac_mc "DNL and INL per code over the mismatch seeds"]
 
     append o "\n## Supply current at code 15\n\n[rowline [dineg::spec::row isupply_c15]]\n\n"
-    append o "Supply (µA), I0 included:\n\n[grid $meas isupply_c15 sch %.1f max isupply_c15]"
+    append o "Supply (µA), the whole top cell, I0 included:\n\n[grid $meas isupply_c15 sch %.1f max isupply_c15]"
+    append o "\nSplit by block (µA, each block's current from VDD; I0 enters through the core's supply and leaves through the DAC to VSS):\n\n"
+    append o [supply_split $meas]
 
     append o "\n## Noise at V1–V2, 1 MHz, code 8\n\n[rowline [dineg::spec::row noise]]\n\n"
     append o "Differential noise voltage (nV/√Hz): the short-circuit noise current referred through \\|Z12\\| (method in benches/noise.spice):\n\n"
@@ -437,11 +698,26 @@ proc dineg::datasheet::write {file {plotdir ""}} {
         append o "not measured\n"
     } else {
         append o "| runs | mean (mV) | sigma (mV) | \\|mean\\| + 3 sigma (mV) |\n|---|---|---|---|\n"
-        append o [format "| %d | %+.3f | %.3f | %.3f%s |\n" [expr {int($n)}] [m $meas zc_mean sch tt] [m $meas zc_sigma sch tt] \
-            [m $meas zc_offset sch tt] [missmark zc_offset [m $meas zc_offset sch tt]]]
+        append o [format "| %d | %s | %s | %s%s |\n" [expr {int($n)}] [f %+.3f [m $meas zc_mean sch tt]] [f %.3f [m $meas zc_sigma sch tt]] \
+            [f %.3f [m $meas zc_offset sch tt]] [missmark zc_offset [m $meas zc_offset sch tt]]]
+    }
+
+    append o "\n## Corners: every MOS × RES × HBT triple\n\n"
+    append o "The spec rows are held at the five named triples above; `make corners` runs the I–V bench at all "
+    append o "[llength [dineg::kit::all_corners]] triples of the kit's corner files (MOS [join [dict get $dineg::kit::family_corners mos] /], "
+    append o "RES [join [dict get $dineg::kit::family_corners res] /], HBT [join [dict get $dineg::kit::family_corners hbt] /]) "
+    append o "at [join [dineg::kit::design temps] {, }] °C. Limits marked as in the spec rows (tuning ratio, supply).\n\n"
+    set ct [corner_table $meas]
+    if {$ct eq ""} {
+        append o "Not measured beyond the five named corners: run `make corners`.\n"
+    } else {
+        lassign $ct tab nmiss
+        append o $tab
+        if {$nmiss} { append o "\n$nmiss of [llength [dineg::kit::all_corners]] triples have no record yet: run `make corners`.\n" }
     }
 
     append o "\n## Sign-off\n\n"
+    append o "Layout sign-off of the core negres_core (the reference, the DAC and the top cell are not laid out yet).\n\n"
     set drc [summary drc]; set lvs [summary lvs]; set cc [summary centroid]; set sz [size]
     append o "| check | result |\n|---|---|\n"
     append o "| DRC, kit KLayout deck, main + extra rules, no density | [expr {[dict exists $drc violations] ? "[dict get $drc violations] violations" : "not run"}] |\n"
@@ -453,9 +729,9 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     }
     if {$sz ne ""} {
         lassign $sz w h
-        append o [format "| cell size (LEF) | %s µm × %s µm = %.1f µm² |\n" $w $h [expr {$w * $h}]]
+        append o [format "| core cell size (LEF) | %s µm × %s µm = %.1f µm² |\n" $w $h [expr {$w * $h}]]
     } else {
-        append o "| cell size (LEF) | — |\n"
+        append o "| core cell size (LEF) | — |\n"
     }
     file mkdir [file dirname $file]
     set fh [open $file w]; puts -nonewline $fh $o; close $fh

@@ -45,13 +45,14 @@ proc dineg::explore::run {cand n} {
     set root [dineg::runs explore $cand]
     ::file delete -force $root
     ::file mkdir $root
-    set cell [list -cell $f]
+    # the candidates are cores: each runs alone under the same ideal I0 law (-dut core)
+    set cell [list -cell $f -dut core]
     set steps [list \
         [list sweep -bench iv -views sch -args [concat $cell -codes {{1 8 15}}]] \
         [list sweep -bench thd -views sch -args $cell] \
         [list sweep -bench ac -views sch -args $cell] \
         [list sweep -bench temp -views sch -temps 27 -args $cell] \
-        [list mc -cell $f -n $n]]
+        [list mc -cell $f -dut core -n $n]]
     set log {}
     foreach s $steps {
         lassign [flow $root {*}$s] st out
@@ -60,7 +61,8 @@ proc dineg::explore::run {cand n} {
         if {$st} { append log "explore $cand: step [lrange $s 0 2] failed\n" }
     }
     set fh [open [::file join $root explore.log] w]; puts $fh $log; close $fh
-    return [dineg::spec::measurements [::file join $root meas]]
+    # a candidate is filed as a mutant of the cell (tcl/bench.tcl measfile), never as the spec's
+    return [dineg::spec::measurements [::file join $root meas-mutant]]
 }
 
 # Worst of one figure per corner (over its temperatures) and overall, with the place.

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # flow.tcl: one entry point per flow step; the Makefile calls it, so does the test runner.
 #   tclsh tcl/flow.tcl <step> ?-option value ...?
-# Steps: cdl layout drc lvs pex lef centroid sweep datasheet spec, and one per bench (tcl/bench_<name>.tcl):
+# Steps: cdl layout drc lvs pex lef centroid sweep corners datasheet spec, and one per bench (tcl/bench_<name>.tcl):
 #   tclsh tcl/flow.tcl <bench> -view sch|pex|va -corner tt -temp 27 ...   one point
 #   tclsh tcl/flow.tcl sweep -bench <bench> -views .. -corners .. -temps ..  all points, in parallel
 # Every step checks the kit and its inputs before it writes anything.
@@ -154,7 +154,7 @@ proc dineg::flow::sweep {argv} {
     foreach v [dict get $o views] {
         dineg::kit::view $v
         foreach c [dict get $o corners] {
-            dineg::kit::corner_libs $c
+            set c [dineg::kit::corner $c]
             foreach t [dict get $o temps] {
                 dineg::kit::temp $t
                 lappend cmds [list [info nameofexecutable] [dineg::path tcl flow.tcl] $b -view $v -corner $c -temp $t {*}[dict get $o args]]
@@ -170,7 +170,29 @@ proc dineg::flow::sweep {argv} {
     }
     puts [format "sweep %s: %d points in %.1f s on %d jobs" $b [llength $cmds] \
         [expr {([clock milliseconds] - $t0) / 1000.0}] [dineg::pool::jobs]]
+    # a bench may summarise its sweep (e.g. agree: the worst mismatch per corner)
+    if {[info procs ::dineg::bench::${b}_summary] ne ""} {
+        puts [dineg::bench::${b}_summary [dict get $o views] [lmap c [dict get $o corners] {dineg::kit::corner $c}] [dict get $o temps]]
+    }
     if {[llength $bad]} { error "sweep $b: [llength $bad] point(s) failed:\n  [join $bad "\n  "]" }
+}
+
+# Every corner triple of the kit (MOS x RES x HBT, 45) through the benches whose figures move
+# with the RES and HBT sections (through I0): the I-V bench at -40/27/125 C (R12 per code, the
+# tuning ratio, I0 and the supply), THD at the same points, the temperature bench (drift over
+# -40..125 C) and the reference's start-up: the datasheet's corner table. -benches picks some.
+proc dineg::flow::corners {argv} {
+    set o [opts $argv [dict create temps [dineg::kit::design temps] benches {iv thd temp startup}]]
+    set all [dineg::kit::all_corners]
+    foreach b [dict get $o benches] {
+        switch -- $b {
+            iv      { sweep [list -bench iv -views sch -corners $all -temps [dict get $o temps] -args {-codes {1 8 15}}] }
+            thd     -
+            startup { sweep [list -bench $b -views sch -corners $all -temps [dict get $o temps]] }
+            temp    { sweep [list -bench temp -views sch -corners $all -temps 27] }
+            default { error "corners: bench '$b' is not one of iv, thd, temp, startup" }
+        }
+    }
 }
 
 proc dineg::flow::spec {argv} {
@@ -193,7 +215,7 @@ proc dineg::flow::summary {dir kv} {
 }
 
 proc dineg::flow::main {argv} {
-    set steps {cdl layout drc lvs pex lef centroid sweep datasheet spec}
+    set steps {cdl layout drc lvs pex lef centroid sweep corners datasheet spec}
     # steps the library adds (tcl/hand.tcl, tcl/va.tcl, ...) live in namespace dineg::step
     set more [lmap p [info procs ::dineg::step::*] {namespace tail $p}]
     set benches [dineg::bench::names]

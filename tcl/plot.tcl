@@ -7,8 +7,9 @@ namespace eval dineg::plot {
     variable term {set terminal pngcairo size 720,440 font ",10"}
 }
 
-# Read a whitespace table -> {names rows}. Column names come from the last "# ..." line before
-# the data, or from a first line of words (a header as ngspice's wrdata or a bench writes it).
+# Read a whitespace table -> {names rows}. Column names come from a line of words without a
+# number before the data (a header as a bench writes it, e.g. the DAC bench's "code s0"), else
+# from the last "# ..." line before the data (its words, comment text included).
 proc dineg::plot::table {f} {
     set fh [open $f]; set lines [split [read $fh] \n]; close $fh
     set names {}; set rows {}
@@ -20,9 +21,9 @@ proc dineg::plot::table {f} {
             continue
         }
         set t [regexp -all -inline {\S+} $l]
-        set num 1
-        foreach v $t { if {![string is double -strict $v]} { set num 0 } }
-        if {!$num && ![llength $rows] && ![llength $names]} { set names $t; continue }
+        set num 1; set anynum 0
+        foreach v $t { if {[string is double -strict $v]} { set anynum 1 } else { set num 0 } }
+        if {!$anynum && ![llength $rows]} { set names $t; continue }
         if {!$num} { error "plot data '$f': not a number in '$l'" }
         lappend rows $t
     }
@@ -53,13 +54,18 @@ proc dineg::plot::gnuplot {dir name script png} {
     return $png
 }
 
+# The plots, in the order the datasheet shows them; each is a proc of that name here.
+proc dineg::plot::names {} {
+    return {r12_code r12_temp i0_temp drift z12 iv_views startup dac_code dac_mc}
+}
+
 # All plots; returns a dict name -> png for those made.
 proc dineg::plot::all {meas outdir} {
     set work [dineg::runs plots]
     file delete -force $work; file mkdir $work
     file mkdir $outdir
     set made {}
-    foreach p {r12_code r12_temp z12 iv_views drift} {
+    foreach p [names] {
         set png [$p $meas $work [file join $outdir $p.png]]
         if {$png ne ""} { dict set made $p $png }
     }
@@ -128,17 +134,46 @@ set xlabel 'V1 - V2 (mV)'; set ylabel 'i1 (uA)'
 plot [join $plots {, }]" $png]
 }
 
-# The temperature bench's drift.dat of one corner (schematic, run at the kit's tnom), or "".
-proc dineg::plot::drift_file {corner} {
-    set f [dineg::runs temp-sch-$corner-[dineg::kit::design tnom] drift.dat]
-    return [expr {[file readable $f] ? $f : ""}]
+# ---- temperature (the temp bench on the top cell) ----
+
+# The top cell's temperature data of one corner (schematic, run at the kit's tnom): the temp
+# bench's drift.dat, columns T_C R12_ohm I0_A I0_designlaw_A, in the deck's run folder
+# runs/temp_top-sch-<corner>-<tnom> (or runs/temp-sch-<corner>-<tnom>). A drift.dat without
+# those columns (the core alone's law grid) is not the top's and is passed over. Returns
+# {file f T {..} r12 {..} i0 {..} law {..}} (ohm, A), or "" when the corner has none.
+proc dineg::plot::top_temp {corner} {
+    set tnom [dineg::kit::design tnom]
+    foreach d [list temp_top-sch-$corner-$tnom temp-sch-$corner-$tnom] {
+        set f [dineg::runs $d drift.dat]
+        if {![file readable $f]} continue
+        lassign [table $f] names rows
+        set k [lsearch -exact $names T_C]
+        if {$k < 0} continue
+        set cols {}
+        foreach {key col} {r12 R12_ohm i0 I0_A law I0_designlaw_A} {
+            set i [lsearch -exact $names $col]
+            if {$i < 0} break
+            dict set cols $key [expr {$i - $k}]
+        }
+        if {[dict size $cols] < 3} continue
+        set out [dict create file $f T [lmap r $rows { lindex $r 0 }]]
+        dict for {key i} $cols {
+            set v {}
+            foreach r $rows {
+                if {$i >= [llength $r]} { error "plot data '$f': row '$r' has no column [expr {$i + 1}]" }
+                lappend v [lindex $r $i]
+            }
+            dict set out $key $v
+        }
+        return $out
+    }
+    return ""
 }
 
-# The column of a law in drift.dat's names (T_C n=0 a=1 a=1.2 ...): a=<alpha> for a number,
-# n=<n> for "n<n>"; -1 when absent. alpha is written as the bench writes it (%.6g).
-proc dineg::plot::law_col {names law} {
-    if {[string match n* $law]} { set key n=[format %.6g [string range $law 1 end]] } else { set key a=[format %.6g $law] }
-    return [lsearch -exact $names $key]
+# The temperature file of one corner, or "".
+proc dineg::plot::drift_file {corner} {
+    set d [top_temp $corner]
+    return [expr {$d eq "" ? "" : [dict get $d file]}]
 }
 
 # The row of drift.dat at the reference temperature (tnom): its index, or an error naming the file.
@@ -151,83 +186,224 @@ proc dineg::plot::ref_row {f rows} {
     error "plot data '$f': no row at [dineg::kit::design tnom] C, the reference of the drift"
 }
 
-# Drift (%) against tnom per temperature of one corner under a law (an alpha, or n<n>): a flat
-# list {T drift T drift ...}, or "" when the corner's drift.dat or the law's column is missing.
-proc dineg::plot::drift_curve {corner law} {
-    set f [drift_file $corner]
-    if {$f eq ""} { return "" }
-    lassign [table $f] names rows
-    set k [law_col $names $law]
-    if {$k < 0} { return "" }
-    set i0 [ref_row $f $rows]
-    set ref [lindex $rows $i0 $k]
+# Drift (%) of R12 against tnom per temperature of one corner: a flat list {T drift T drift ...},
+# or "" when the corner has no temperature data.
+proc dineg::plot::drift_curve {corner} {
+    set d [top_temp $corner]
+    if {$d eq ""} { return "" }
+    set i0 [ref_row [dict get $d file] [lmap t [dict get $d T] { list $t }]]
+    set ref [lindex [dict get $d r12] $i0]
     set out {}
-    foreach r $rows { lappend out [lindex $r 0] [expr {([lindex $r $k] / $ref - 1) * 100}] }
+    foreach t [dict get $d T] r [dict get $d r12] { lappend out $t [expr {($r / $ref - 1) * 100}] }
     return $out
 }
 
-# |R12| against temperature at code 8 under the design law, one curve per corner (the temp
-# bench's drift.dat, column a=<design alpha>).
-proc dineg::plot::r12_temp {meas work png} {
-    set a [dineg::law::design_alpha]
-    set plots {}; set ts {}
+# The corners with temperature data, and the temperatures they span: {corners {..} tlo thi}.
+proc dineg::plot::temp_corners {} {
+    set cs {}; set ts {}
     foreach c [dineg::kit::corner_names] {
-        set f [drift_file $c]
-        if {$f eq ""} continue
-        lassign [table $f] names rows
-        set k [law_col $names $a]
-        if {$k < 0} continue
-        dat $work/r12t_$c.dat [lmap r $rows { list [lindex $r 0] [expr {abs([lindex $r $k]) / 1e3}] }]
-        foreach r $rows { lappend ts [lindex $r 0] }
+        set d [top_temp $c]
+        if {$d eq ""} continue
+        lappend cs $c
+        lappend ts {*}[dict get $d T]
+    }
+    if {![llength $cs]} { return "" }
+    return [list $cs [tcl::mathfunc::min {*}$ts] [tcl::mathfunc::max {*}$ts]]
+}
+
+# |R12| against temperature at code 8, one curve per corner: I0 from the reference and the DAC.
+proc dineg::plot::r12_temp {meas work png} {
+    set tc [temp_corners]
+    if {$tc eq ""} { return "" }
+    lassign $tc cs tlo thi
+    set plots {}
+    foreach c $cs {
+        set d [top_temp $c]
+        dat $work/r12t_$c.dat [lmap t [dict get $d T] r [dict get $d r12] { list $t [expr {abs($r) / 1e3}] }]
         lappend plots "'$work/r12t_$c.dat' using 1:2 with linespoints title '$c'"
     }
-    if {![llength $plots]} { return "" }
-    set b [expr {1.0 - $a}]
-    set tlo [tcl::mathfunc::min {*}$ts]; set thi [tcl::mathfunc::max {*}$ts]
-    return [gnuplot $work r12_temp "set title '|R12| at code 8 against temperature, schematic, I0 law α = [format %.6g $a], β = [format %.6g $b]'
+    return [gnuplot $work r12_temp "set title '|R12| at code 8 against temperature, dineg_top, schematic' noenhanced
 set xlabel 'temperature (C)'; set ylabel '|R12| (kOhm)'; set xrange \[[expr {$tlo - 5}]:[expr {$thi + 5}]\]
 plot [join $plots {, }]" $png]
 }
 
-# R12 drift against temperature at tt, code 8, per I0 law: the columns drift.dat has (n=0 the
-# constant I0, a=1 pure PTAT, the design alpha, the grid's best alpha), each named for what it is.
+# I0 at code 8 against temperature, one curve per corner, beside the design law drawn through
+# that corner's I0 at tnom (dashed), and on the right I0's departure from that law (%): how
+# closely the reference makes the law the core wants.
+proc dineg::plot::i0_temp {meas work png} {
+    set tc [temp_corners]
+    if {$tc eq ""} { return "" }
+    lassign $tc cs tlo thi
+    set left {}; set right {}; set k 0
+    foreach c $cs {
+        incr k
+        set d [top_temp $c]
+        dat $work/i0t_$c.dat [lmap t [dict get $d T] i [dict get $d i0] l [dict get $d law] {
+            list $t [expr {$i * 1e6}] [expr {$l * 1e6}] [expr {($i / $l - 1) * 100}]
+        }]
+        lappend left "'$work/i0t_$c.dat' using 1:2 with points pt 7 ps 0.6 lc $k title '$c'"
+        lappend left "'$work/i0t_$c.dat' using 1:3 with lines dt 2 lc $k notitle"
+        lappend right "'$work/i0t_$c.dat' using 1:4 with linespoints pt 7 ps 0.6 lc $k title '$c'"
+    }
+    set a [dineg::law::design_alpha]
+    set tn [dineg::kit::design tnom]
+    return [gnuplot $work i0_temp "set multiplot layout 1,2 title 'I0 at code 8 against temperature, dineg_top, schematic; design law α = [format %.6g $a] through I0 at $tn C' noenhanced
+set key top left inside
+set xlabel 'temperature (C)'; set xrange \[[expr {$tlo - 5}]:[expr {$thi + 5}]\]
+set title 'I0 (points) and the design law (dashed)'; set ylabel 'I0 (uA)'
+plot [join $left {, }]
+set title 'I0 against the design law'; set ylabel 'I0 / law - 1 (%)'
+plot [join $right {, }]
+unset multiplot" $png]
+}
+
+# R12 drift against tnom at code 8, one curve per corner, with the spec row's limit dotted.
 proc dineg::plot::drift {meas work png} {
-    set f [drift_file tt]
-    if {$f eq ""} { return "" }
-    lassign [table $f] names rows
-    set i0 [ref_row $f $rows]
-    set out {}
-    foreach r $rows {
-        set o [list [lindex $r 0]]
-        for {set k 1} {$k < [llength $r]} {incr k} {
-            lappend o [expr {([lindex $r $k] / [lindex $rows $i0 $k] - 1) * 100}]
-        }
-        lappend out $o
-    }
-    dat $work/drift.dat $out
-    # the best alpha from the tt record, when there is one; the header line names it too
-    set best [dineg::datasheet::m $meas abest sch tt [dict get [dineg::spec::row r12_drift] temps]]
-    set fh [open $f]; set x [read $fh]; close $fh
-    if {$best eq ""} { regexp {best alpha ([-0-9.eE+]+)} $x -> best }
-    set ad [format %.6g [dineg::law::design_alpha]]
+    set tc [temp_corners]
+    if {$tc eq ""} { return "" }
+    lassign $tc cs tlo thi
     set plots {}
-    for {set k 1} {$k < [llength $names]} {incr k} {
-        set nm [lindex $names $k]
-        set what {}
-        if {$nm eq "n=0"} { lappend what "constant I0" } elseif {[string match n=* $nm]} { lappend what "(T/300.15 K)^[string range $nm 2 end]" }
-        if {$nm eq "a=1"} { lappend what "pure PTAT" }
-        if {$nm eq "a=$ad"} { lappend what "design" }
-        if {$best ne "" && [string match a=* $nm] && [string range $nm 2 end] == $best} { lappend what "best" }
-        set t [expr {[string match a=* $nm] ? "α = [string range $nm 2 end]" : $nm}]
-        if {[llength $what]} { append t " ([join $what {, }])" }
-        lappend plots "'$work/drift.dat' using 1:[expr {$k + 1}] with linespoints title '$t'"
+    foreach c $cs {
+        dat $work/drift_$c.dat [lmap {t d} [drift_curve $c] { list $t $d }]
+        lappend plots "'$work/drift_$c.dat' using 1:2 with linespoints title '$c'"
     }
-    # the spec row's limit as dotted lines over the temperatures the bench ran
     set lim [dict get [dineg::spec::row r12_drift] limit]
-    set ts [lmap r $rows { lindex $r 0 }]
-    set tlo [tcl::mathfunc::min {*}$ts]; set thi [tcl::mathfunc::max {*}$ts]
-    return [gnuplot $work drift "set title 'R12 drift against [dineg::kit::design tnom] C, code 8, tt, schematic, I0 = α PTAT + (1 - α) CTAT'
+    return [gnuplot $work drift "set title 'R12 drift against [dineg::kit::design tnom] C at code 8, dineg_top, schematic; dotted: the limit ±$lim %' noenhanced
 set xlabel 'temperature (C)'; set ylabel 'drift (%)'; set xrange \[[expr {$tlo - 5}]:[expr {$thi + 5}]\]
+set yrange \[[expr {-1.2 * $lim}]:[expr {1.2 * $lim}]\]
 set arrow from $tlo,$lim to $thi,$lim nohead dt 3; set arrow from $tlo,-$lim to $thi,-$lim nohead dt 3
 plot [join $plots {, }]" $png]
+}
+
+# ---- start-up of the reference ----
+
+# The start-up bench's waveform of a point (time I0 time VDD; wrdata, no header): {t_us i0_uA vdd}
+# rows, or "" when the run folder has none. variant: "" (the 1 us ramp) or e.g. ramp100us.
+proc dineg::plot::startup_wave {corner temp {variant ""}} {
+    set f [dineg::runs startup-sch-$corner-$temp[expr {$variant eq "" ? "" : "-$variant"}] i0.dat]
+    if {![file readable $f]} { return "" }
+    lassign [table $f] - rows
+    return [lmap r $rows {
+        if {[llength $r] < 4} { error "plot data '$f': row '$r' is not time I0 time VDD" }
+        list [expr {[lindex $r 0] * 1e6}] [expr {[lindex $r 1] * 1e6}] [lindex $r 3]
+    }]
+}
+
+# The point of the slowest start-up among the records (view sch, named corners): {corner temp
+# value}, or "".
+proc dineg::plot::startup_worst {meas} {
+    set w ""
+    foreach p [dineg::datasheet::points $meas ref_startup sch] {
+        lassign $p c t
+        set v [dineg::datasheet::m $meas ref_startup sch $c $t]
+        if {$w eq "" || $v > [lindex $w 2]} { set w [list $c $t $v] }
+    }
+    return $w
+}
+
+# I0 (code 8) after the 1 us VDD ramp at tt 27 C and at the slowest point measured, VDD on the
+# right axis; a dotted line at each one's settling time (the ref_startup record).
+proc dineg::plot::startup {meas work png} {
+    set tnom [dineg::kit::design tnom]
+    set pts [list [list tt $tnom]]
+    set w [startup_worst $meas]
+    if {$w ne "" && [lrange $w 0 1] ne [list tt $tnom]} { lappend pts [lrange $w 0 1] }
+    set plots {}; set arrows {}; set settles {}; set k 0
+    foreach p $pts {
+        lassign $p c t
+        set rows [startup_wave $c $t]
+        if {$rows eq ""} continue
+        incr k
+        dat $work/startup_${c}_$t.dat $rows
+        set ts [dineg::datasheet::m $meas ref_startup sch $c $t]
+        set title "$c $t C"
+        if {$ts ne ""} {
+            append title [format ", settled in %.2f us" $ts]
+            lappend arrows "set arrow from $ts,graph 0 to $ts,graph 1 nohead dt 3 lc $k"
+            lappend settles $ts
+        }
+        lappend plots "'$work/startup_${c}_$t.dat' using 1:2 with lines lw 2 lc $k title 'I0, $title'"
+        # the ramp is the same at every point: drawn once
+        if {$k == 1} { lappend plots "'$work/startup_${c}_$t.dat' using 1:3 axes x1y2 with lines dt 2 lc rgb 'gray40' title 'VDD (right axis)'" }
+    }
+    if {![llength $plots]} { return "" }
+    # the window: the settling with room after it, not the whole run
+    set tmax [expr {max(5.0, 2.5 * [tcl::mathfunc::max 0 {*}$settles])}]
+    return [gnuplot $work startup "set title 'I0 at code 8 after a 1 us VDD ramp from 0 V, dineg_top, schematic; dotted: settled within 1 %' noenhanced
+set key below
+set xlabel 'time from the ramp start (us)'; set ylabel 'I0 (uA)'; set y2label 'VDD (V)'; set y2tics; set ytics nomirror
+set xrange \[0:$tmax\]; set y2range \[0:[expr {[dineg::kit::design vdd] * 1.25}]\]
+[join $arrows \n]
+plot [join $plots {, }]" $png]
+}
+
+# ---- the DAC ----
+
+# The DAC bench's transfer file of a point: {names rows} (code, I0 per seed in A), or "".
+# variant: "" (the plain section) or mc (the mismatch run: its first chunk's folder holds it).
+proc dineg::plot::dac_file {corner temp {variant ""}} {
+    set dirs [expr {$variant eq "" ? [list dac-sch-$corner-$temp] : [list dac-sch-$corner-$temp-${variant}0 dac-sch-$corner-$temp-$variant]}]
+    foreach d $dirs {
+        set f [dineg::runs $d i0.dat]
+        if {![file readable $f]} continue
+        lassign [table $f] names rows
+        if {[lindex $names 0] ne "code" || [llength $rows] != 16} { error "plot data '$f': not a DAC transfer (code, I0 per seed at codes 0..15)" }
+        if {$variant ne "" && [llength $names] < 3} continue
+        return [list $names $rows]
+    }
+    return ""
+}
+
+# I0 against the code at the named corners, 27 C, with the ideal code x I_LSB dashed.
+proc dineg::plot::dac_code {meas work png} {
+    set tnom [dineg::kit::design tnom]
+    set plots {}
+    foreach c [dineg::kit::corner_names] {
+        set d [dac_file $c $tnom]
+        if {$d eq ""} continue
+        dat $work/dac_$c.dat [lmap r [lindex $d 1] { list [lindex $r 0] [expr {[lindex $r 1] * 1e6}] }]
+        lappend plots "'$work/dac_$c.dat' using 1:2 with linespoints title '$c'"
+    }
+    if {![llength $plots]} { return "" }
+    set lsb [expr {[dineg::kit::design ilsb] * 1e6}]
+    lappend plots "x * $lsb with lines dt 2 lc rgb 'gray40' title 'code x [format %.6g $lsb] uA'"
+    return [gnuplot $work dac_code "set title 'I0 against the code on B0..B3, $tnom C, dineg_top, schematic' noenhanced
+set key top left inside
+set xlabel 'code'; set ylabel 'I0 (uA)'; set xrange \[-0.5:15.5\]; set xtics 0,1,15
+plot [join $plots {, }]" $png]
+}
+
+# DNL and INL per code of every mismatch seed at tt 27 C (the dac-mc run), the 3-sigma limits
+# of the DAC bench dotted.
+proc dineg::plot::dac_mc {meas work png} {
+    set tnom [dineg::kit::design tnom]
+    set d [dac_file tt $tnom mc]
+    if {$d eq ""} { return "" }
+    lassign $d names rows
+    set ns [expr {[llength $names] - 1}]
+    set dnl {}; set inl {}
+    for {set s 1} {$s <= $ns} {incr s} {
+        set lin [dineg::bench::dac_linearity [lmap r $rows { lindex $r $s }]]
+        lappend dnl [concat NaN [dict get $lin dnl]]
+        lappend inl [dict get $lin inl]
+    }
+    set out {}
+    for {set c 0} {$c < 16} {incr c} {
+        set o [list $c]
+        foreach x $dnl { lappend o [lindex $x $c] }
+        foreach x $inl { lappend o [lindex $x $c] }
+        lappend out $o
+    }
+    dat $work/dac_mc.dat $out
+    set lim [dict get $dineg::bench::dac_limits dnl]
+    set liminl [dict get $dineg::bench::dac_limits inl]
+    return [gnuplot $work dac_mc "set multiplot layout 1,2 title 'DAC linearity per code, $ns mismatch seeds, tt $tnom C, schematic; dotted: the 3-sigma limits' noenhanced
+set xlabel 'code'; set xrange \[-0.5:15.5\]; set key off
+set ylabel 'DNL (LSB)'; set yrange \[[expr {-1.2 * $lim}]:[expr {1.2 * $lim}]\]
+set arrow 1 from -0.5,$lim to 15.5,$lim nohead dt 3; set arrow 2 from -0.5,-$lim to 15.5,-$lim nohead dt 3
+plot for \[k=2:[expr {$ns + 1}]\] '$work/dac_mc.dat' using 1:k with points pt 7 ps 0.4 lc rgb '#304080c0' notitle
+set ylabel 'INL (LSB)'; set yrange \[[expr {-1.2 * $liminl}]:[expr {1.2 * $liminl}]\]
+set arrow 1 from -0.5,$liminl to 15.5,$liminl nohead dt 3; set arrow 2 from -0.5,-$liminl to 15.5,-$liminl nohead dt 3
+plot for \[k=[expr {$ns + 2}]:[expr {2 * $ns + 1}]\] '$work/dac_mc.dat' using 1:k with points pt 7 ps 0.4 lc rgb '#30c04040' notitle
+unset multiplot" $png]
 }

@@ -14,9 +14,26 @@ test nokit_every_step {
 }
 
 test bad_corner {
-    fails {unknown corner 'mos_zz'} iv -corner mos_zz
+    fails {unknown corner 'zz'} iv -corner zz
     fails {unknown corner 'TT'} iv -corner TT
-    check {![llength [glob -nocomplain [R meas *]]]} "a result was written for an unknown corner"
+    # corner triples <mos>_<res>_<hbt>: an unknown part of each family, a missing part, too many
+    fails {unknown MOS corner 'zz' in corner 'zz_typ_typ'} iv -corner zz_typ_typ
+    fails {unknown RES corner 'xyz' in corner 'ss_xyz_typ' \(RES corners: typ, wcs, bcs\)} iv -corner ss_xyz_typ
+    fails {unknown HBT corner 'q' in corner 'ff_bcs_q' \(HBT corners: typ, wcs, bcs\)} iv -corner ff_bcs_q
+    fails {corner triple 'ss_wcs' has a missing part \(HBT\)} iv -corner ss_wcs
+    fails {corner triple 'ss__bcs' has a missing part \(RES\)} iv -corner ss__bcs
+    fails {corner triple '_wcs_bcs' has a missing part \(MOS\)} iv -corner _wcs_bcs
+    fails {corner 'tt_typ_typ_typ' has 4 parts} iv -corner tt_typ_typ_typ
+    fails {unknown RES corner 'hot'} sweep -bench iv -corners {tt ss_hot_typ}
+    check {![llength [glob -nocomplain [R meas *] [R iv-*]]]} "a result or a run folder was written for an unknown corner"
+    # a good triple loads the three sections it names; a triple that spells a named corner is it
+    check {[dineg::kit::corner_libs ss_bcs_wcs] eq ".lib cornerMOSlv.lib mos_ss\n.lib cornerRES.lib res_bcs\n.lib cornerHBT.lib hbt_wcs\n.lib cornerCAP.lib cap_typ\n"} \
+        "ss_bcs_wcs loads [dineg::kit::corner_libs ss_bcs_wcs]"
+    check {[dineg::kit::corner ss_wcs_wcs] eq "ss" && [dineg::kit::corner tt_typ_typ] eq "tt" && [dineg::kit::corner ff_wcs_bcs] eq "ff_wcs_bcs"} "canonical corner names"
+    set all [dineg::kit::all_corners]
+    check {[llength $all] == 45 && [llength [lsort -unique $all]] == 45} "[llength $all] corner triples, not 45 distinct"
+    foreach c [dineg::kit::corner_names] { check {$c in $all} "named corner $c is not among the 45 triples" }
+    return "unknown MOS/RES/HBT parts, missing parts and a 4-part corner refused by name; 45 triples"
 }
 
 test bad_code {

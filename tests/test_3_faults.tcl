@@ -72,3 +72,47 @@ test centroid_limit_both_ways {
     check {[string match "*right neighbour*not a dummy*" $out]} "a missing dummy should be named:\n$out"
     return "offset $u pitch passes, $o pitch fails; a signal gate at a row end fails"
 }
+
+# The bias chain's faults (Release 2), each planted in a copy of the top netlist in its own run
+# folder and simulated under its own run root: an opened DAC output must fail the tuning-ratio
+# row, a code bit stuck at zero the code sweep of R12 against the Verilog-A view.
+proc t3_record {file id} {
+    set fh [open $file]; set x [read $fh]; close $fh
+    if {![regexp -line "^$id\t(\\S+)\t" $x -> v]} { error "$file has no record $id" }
+    return $v
+}
+
+test fault_dac_open_ratio {
+    set d [R fault-dac-open]
+    set msg [exec $::TCLSH [dineg::path faults dac_open.tcl] $d 2>@1]
+    set env [list DINEG_RUNS $d/runs]
+    ok -env $env iv -corner tt -temp 27 -codes {1 8 15} -top $d/mutant_top.spice
+    set r [t3_record $d/runs/meas-mutant/iv-sch-tt-27.tsv tuning_ratio]
+    check {![dineg::spec::hold tuning_ratio $r]} "the tuning-ratio row holds the opened DAC's ratio $r"
+    check {![llength [glob -nocomplain $d/runs/meas/*]]} "the mutant filed a record where the spec check reads"
+    # the same point on the intact top meets the row
+    ok -env $env iv -corner tt -temp 27 -codes {1 8 15}
+    set g [t3_record $d/runs/meas/iv-sch-tt-27.tsv tuning_ratio]
+    check {[dineg::spec::hold tuning_ratio $g]} "the intact top's ratio $g misses the row"
+    return "$msg
+tuning ratio [format %.3f $r] (row: min 3.5, missed); intact [format %.3f $g]"
+}
+
+test fault_bit3_stuck_agreement {
+    set d [R fault-bit3-stuck]
+    set msg [exec $::TCLSH [dineg::path faults bit3_stuck.tcl] $d 2>@1]
+    set out [fails {view agreement: R12 mismatch} -env [list DINEG_RUNS $d/runs] agree -view va -corner tt -temp 27 -top $d/mutant_top.spice]
+    # codes 0..7 never set B3 and agree; 8..15 lose eight units in the transistors only
+    set rep {}
+    foreach code {1 7 8 15} {
+        check {[regexp "code +$code +R12 sch\\s+\\S+ k\\s+va: port1\\s+(\\S+) %" $out -> e]} "no code $code line:\n$out"
+        if {$code < 8} {
+            check {abs($e) < 5.0} "code $code (B3 clear) disagrees by $e %"
+        } else {
+            check {abs($e) > 5.0} "code $code (B3 set) agrees within $e %"
+        }
+        lappend rep "code $code [format %+.1f $e] %"
+    }
+    return "$msg
+[join $rep {, }]"
+}

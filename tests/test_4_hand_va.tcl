@@ -147,7 +147,8 @@ test agreement_sweep {
         set b [agree_block $out $c $t]
         check {[regexp "code +$code  R12 sch\\s+(\\S+) k\\s+va: port1\\s+(\\S+) %" $b -> rs e]} "no code $code line at $c $t:\n$b"
         set par [dict get [dineg::va::params] $c $t]
-        set i0 [expr {$code * [dineg::bench::ilsb $t ref]}]
+        # the Verilog-A top's I0: code x the bias model's I_LSB at this corner (bias_params.tsv)
+        set i0 [expr {$code * [dineg::va::bias::ilsb [dineg::va::bias::row $c] $t]}]
         set rlaw [expr {1.0 / [lindex [dineg::va::model $par $i0 0 [dineg::kit::design vcm] [dineg::va::ut $t]] 1]}]
         set rva [expr {$rs * 1e3 * (1 + $e / 100.0)}]
         check {abs($rva / $rlaw - 1) < 2e-3} "$c $t code $code: VA R12 ($rva) is not the model law's ($rlaw)"
@@ -182,7 +183,7 @@ test va_ac_agreement {
         lassign [dineg::bench::ac_read [R ac-va-$c-$t z12.dat]] fv zv
         check {$fs eq $fv} "$c $t C: the two views' ac sweeps are not on the same frequencies"
         # the simulated view is the law the fit used (up to 1 GHz, the fit's ac run)
-        set zl [dineg::va::zac [dict get $pars $c $t] [expr {8 * [dineg::bench::ilsb $t ref]}] \
+        set zl [dineg::va::zac [dict get $pars $c $t] [expr {8 * [dineg::va::bias::ilsb [dineg::va::bias::row $c] $t]}] \
             [dineg::kit::design vcm] [dineg::va::ut $t] $fs]
         foreach f $fs a $zv b $zl {
             if {$f <= 1e9} { check {abs($b / $a - 1) < 1e-4} "$c $t C: the va view's |Z12| at [format %g $f] Hz ($a) is not its law's ($b)" }
@@ -262,13 +263,15 @@ test agreement_gate_edges {
 # VDD) and the mirrors M9-M12.
 test supply_against_branches {
     dineg::kit::require
-    # codes 1 8 15 (the I-V bench's own set), so the records the spec check reads stay whole
-    set out [ok iv -view sch -corner tt -temp 27 -codes {1 8 15}]
+    # the core alone: its supply against the sum of its branches from the op bench
+    # codes 1 8 15 (the I-V bench's own set)
+    set out [ok iv -view sch -corner tt -temp 27 -codes {1 8 15} -dut core]
     set ops [dineg::hand::op tt 27 {8 15}]
     set rep {}
     foreach c {8 15} {
         check {[regexp "code +$c +R12 \[^\n\]*supply +(\[0-9.\]+) uA" $out -> isup]} "no supply at code $c:\n$out"
         set isup [expr {$isup * 1e-6}]
+        dict set core $c $isup
         set d [dict get $ops $c dev]
         set i0 [dict get $d M13 id]
         set src 0.0; foreach m {M14 M15 M27 M22 M23} { set src [expr {$src + [dict get $d $m id]}] }
@@ -281,7 +284,19 @@ test supply_against_branches {
             [expr {$src + $pm}] "without I0" [expr {2 * $sum}] "2x"] {
             check {abs($isup / $alt - 1) > 0.01} "code $c: supply also matches $what: the check cannot tell it"
         }
-        lappend rep [format "code %d: %.2f uA (iv) vs %.2f uA (M13 + M14, M15, M27, M22, M23 + M9..M12)" $c [expr {$isup * 1e6}] [expr {$sum * 1e6}]]
+        lappend rep [format "core code %d: %.2f uA (iv) vs %.2f uA (M13 + M14, M15, M27, M22, M23 + M9..M12)" $c [expr {$isup * 1e6}] [expr {$sum * 1e6}]]
+    }
+    # the top cell: its supply is the sum of the blocks' (each block's own VDD probe), the core's
+    # part is the core alone's at the same code (the top's I0 is the reference's, within 1 % of
+    # the design law at 27 C), and the reference's is the sum of its own branches at 27 C
+    set out [ok iv -view sch -corner tt -temp 27 -codes {1 8 15}]
+    foreach c {8 15} {
+        check {[regexp "code +$c +R12 \[^\n\]*supply +(\[0-9.\]+) uA \\(core (\[0-9.\]+), ref (\[0-9.\]+), dac (\[0-9.\]+)\\)" $out -> tot co re da]} \
+            "no supply split at code $c:\n$out"
+        check {abs(($co + $re + $da) / $tot - 1) < 1e-3} "code $c: the blocks' supplies $co + $re + $da uA are not the total $tot uA"
+        check {abs($co * 1e-6 / [dict get $core $c] - 1) < 0.01} "code $c: the top's core supply $co uA is not the core alone's [expr {[dict get $core $c] * 1e6}] uA"
+        check {abs(($co + $re) / $tot - 1) > 0.01 && abs($co / $tot - 1) > 0.01} "code $c: the split cannot tell a missing block"
+        lappend rep [format "top code %d: %.2f uA = core %.2f + ref %.2f + dac %.2f" $c $tot $co $re $da]
     }
     return [join $rep "; "]
 }

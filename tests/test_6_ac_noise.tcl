@@ -715,9 +715,9 @@ test ac_op_probes {
     foreach f [lsort [glob -nocomplain [dineg::path cells negres_core explore *.spice]]] {
         set c [file rootname [file tail $f]]
         set root [R cand $c]
-        lassign [flow -env [dict create DINEG_RUNS $root] ac -cell $f] st out
+        lassign [flow -env [dict create DINEG_RUNS $root] ac -cell $f -dut core] st out
         if {$st} { error "ac -cell $f failed: $out" }
-        set n [actest::probes_match [actest::op ac-sch-tt-27 $root] $f]
+        set n [actest::probes_match [actest::op ac-sch-tt-27-core $root] $f]
         lappend rep "$c: $n devices"
     }
     check {[actest::meas ac-sch-tt-27] eq $before} "a candidate's run changed this run's record ac-sch-tt-27"

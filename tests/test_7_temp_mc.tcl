@@ -46,14 +46,17 @@ test temp_mc_bad_input {
     fails {unknown corner 'zz'} temp -corner zz
     fails {code '16' is out of range} temp -code 16
     fails {reference temperature 30 C} temp -temp 30
-    # the alpha grid and the law: a bad grid, or a law that drives I0 to zero inside -40..125 C
-    fails {-amin 'x' is not a number} temp -amin x
-    fails {-astep 0.001 over -1..3 gives 4001 laws} temp -astep 0.001
-    fails {-amax -1 is below -amin 3} temp -amin 3 -amax -1
-    fails {I0 law 'mix:-2' gives a current of .* at 125 C: not positive} temp -amin -2
-    fails {I0 law 'bogus' is not understood} temp -law bogus
-    check {![llength [glob -nocomplain [R meas mc-*] [R meas temp-*] [R meas-laws temp-*]]]} \
-        "a bad input left a record: [glob -nocomplain [R meas *] [R meas-laws *]]"
+    # the alpha grid and the law (the core alone): a bad grid, or a law that drives I0 to zero
+    # inside -40..125 C; on the top cell the law is the reference's and a grid is refused
+    fails {-amin 'x' is not a number} temp -amin x -dut core
+    fails {-astep 0.001 over -1..3 gives 4001 laws} temp -astep 0.001 -dut core
+    fails {-amax -1 is below -amin 3} temp -amin 3 -amax -1 -dut core
+    fails {I0 law 'mix:-2' gives a current of .* at 125 C: not positive} temp -amin -2 -dut core
+    fails {I0 law 'bogus' is not understood} temp -law bogus -dut core
+    fails {alpha grid .* core alone} temp -amin 0
+    fails {-law 'pow:0' sets an ideal I0 for the core alone} temp -law pow:0
+    check {![llength [glob -nocomplain [R meas mc-*] [R meas temp-*] [R meas-laws temp-*] [R meas-core temp-*]]]} \
+        "a bad input left a record: [glob -nocomplain [R meas *] [R meas-laws *] [R meas-core *]]"
     # a seed whose crossing lies outside the sweep is named, and the run records nothing (the
     # quad core's offsets, sigma about 2 mV, mostly fit inside +-3 mV: the sweep is 2.1 mV)
     fails {no zero crossing .* for seed\(s\) [0-9]} mc -n 10 -vdmax 0.0021
@@ -81,25 +84,26 @@ test temp_gates_and_drift_pick {
 test temp_sweep_against_iv {
     set t0 [clock milliseconds]
     set corners {tt ss ff sf fs}
-    set out [ok sweep -bench temp -views sch -corners $corners -temps 27]
+    # the core alone under ideal I0 laws (the comparison the design alpha was drawn from)
+    set out [ok sweep -bench temp -views sch -corners $corners -temps 27 -args {-dut core}]
     set ts [expr {([clock milliseconds] - $t0) / 1000.0}]
     regexp {sweep temp: [^\n]*} $out sweepline
     set ad [t7_adesign]
     # R12 from the I-V bench at the same corners and temperatures, at a constant I0 (pow:0) and
-    # under the design law (the default: its records are the spec's, under runs/meas)
+    # under the design law (the core alone: runs/meas-core, never the spec's)
     set ivr {}
     foreach law {pow:0 ref} lname [list n=0 $ad] {
-        ok sweep -bench iv -views sch -corners $corners -temps {-40 27 125} -args [list -law $law]
+        ok sweep -bench iv -views sch -corners $corners -temps {-40 27 125} -args [list -law $law -dut core]
         foreach c $corners { foreach t {-40 27 125} {
-            set f [dineg::bench::measfile iv [dict create view sch corner $c temp $t law $law]]
-            check {[string match [expr {$law eq "ref" ? "*/meas/*" : "*/meas-laws/*"}] $f]} "iv under law $law is filed as $f"
+            set f [dineg::bench::measfile iv [dict create view sch corner $c temp $t law $law dut core]]
+            check {[string match [expr {$law eq "ref" ? "*/meas-core/*" : "*/meas-laws/*"}] $f]} "iv under law $law is filed as $f"
             dict set ivr $lname $c $t [t7_meas $f r12_c8]
         } }
     }
     set rep {}; set worstdev 0; set wdat ""
     set spec {}
     foreach c $corners {
-        set f [R temp-sch-$c-27 drift.dat]
+        set f [R temp-sch-$c-27-core drift.dat]
         set laws [t7_header $f]
         set rows [t7_table $f]
         set temps [lmap r $rows { lindex $r 0 }]
@@ -125,7 +129,7 @@ test temp_sweep_against_iv {
             set prev $a
         }
         # the records against a drift computed here from drift.dat
-        set m [R meas temp-sch-$c-27.tsv]
+        set m [R meas-core temp-sch-$c-27-core.tsv]
         foreach lname [list n=0 a=1 $ad] id {r12_drift_n0 r12_drift_a1 r12_drift} {
             set col [t7_col $laws $lname $f]
             set rs [lmap r $rows { lindex $r $col }]
@@ -141,7 +145,7 @@ test temp_sweep_against_iv {
         foreach lname [list n=0 a=1 $ad] {
             check {abs($db) <= abs([dict get $spec $c $lname]) + 1e-9} "$c: drift at abest=$ab ($db) is worse than at $lname ([dict get $spec $c $lname])"
         }
-        set grid [t7_table [R temp-sch-$c-27 drift_grid.dat]]
+        set grid [t7_table [R temp-sch-$c-27-core drift_grid.dat]]
         set absg [lmap g $grid { expr {abs([lindex $g 1])} }]
         check {abs(abs($db) - [tcl::mathfunc::min {*}$absg]) < 1e-3} "$c: |drift| at abest $db is not the grid's minimum [tcl::mathfunc::min {*}$absg]"
         check {[llength $grid] >= 41 && [lindex $grid 0 0] <= -1 && [lindex $grid end 0] >= 3} "$c: alpha grid is not -1..3 by 0.1 or finer"
@@ -219,8 +223,8 @@ test law_closed_forms_against_kit {
     set a [dineg::kit::design alpha]
     # codes 1 8 15 (the I-V bench's own set), so the records the spec check reads stay whole
     foreach t {-40 125} {
-        ok iv -temp $t -codes {1 8 15}
-        set fh [open [R iv-sch-tt-$t iv.sp]]; set deck [read $fh]; close $fh
+        ok iv -temp $t -codes {1 8 15} -dut core
+        set fh [open [R iv-sch-tt-$t-core iv.sp]]; set deck [read $fh]; close $fh
         check {[regexp {alterparam i0=\{\$c\*(\S+)\}} $deck -> il]} "iv deck at $t C has no I0 line"
         set r [lindex $rows [lsearch -index 0 -exact $rows $t]]
         set want [expr {[dineg::kit::design ilsb] * ($a * [lindex $r 1] + (1 - $a) * [lindex $r 2])}]

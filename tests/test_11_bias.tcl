@@ -1,0 +1,282 @@
+# The bias chain of Release 2: the npn13G2 reference ref_dvbe, the DAC idac4 and the top cell
+# dineg_top. Each figure against another bench or a hand number, each gate just past its limit
+# on each side, and bad input of the top refused by name before anything is written.
+
+# Helpers of this file only: a record of a meas file, and a whitespace table without # lines.
+proc t11_meas {file id} {
+    if {![file readable $file]} { error "no record file $file" }
+    set fh [open $file]; set x [read $fh]; close $fh
+    if {![regexp -line "^$id\t(\\S+)\t" $x -> v]} { error "$file has no record '$id'" }
+    return $v
+}
+proc t11_table {file} {
+    set fh [open $file]; set rows {}
+    foreach l [split [read $fh] \n] {
+        if {[string trim $l] eq "" || [string index $l 0] eq "#" || ![string is double -strict [lindex $l 0]]} continue
+        lappend rows [regexp -all -inline {\S+} $l]
+    }
+    close $fh
+    return $rows
+}
+proc t11_case {name} { return [file join $::here cases $name] }
+
+test top_netlist_bad_input {
+    fails {pin B2 is left open \(no instance connects to it\)} iv -top [t11_case top_b2_open.spice]
+    fails {instance XDAC of idac4 has 7 nodes, idac4 has 8 pins} iv -top [t11_case top_badcount.spice]
+    fails {no instance of ref_dvbe} iv -top [t11_case top_noref.spice]
+    fails {top netlist '[^']*nosuch.spice' is not readable} iv -top [R nosuch.spice]
+    fails {-top \(a mutant top netlist\) goes with the sch view} iv -view pex -top [t11_case top_b2_open.spice]
+    fails {-top \(a mutant top netlist\) goes with -dut top} iv -dut core -top [t11_case top_b2_open.spice]
+    fails {unknown -dut 'chip'} iv -dut chip
+    fails {-law 'pow:0' sets an ideal I0 for the core alone} iv -law pow:0
+    fails {startup: code 0 sinks no I0} startup -code 0
+    fails {startup: -tramp 'x' is not a time} startup -tramp x
+    fails {startup: the start-up of the reference needs the top cell} startup -dut core
+    fails {dac: seed count -n '-1'} dac -n -1
+    fails {dac: the DAC is part of the top cell} dac -dut core
+    check {![llength [glob -nocomplain [R meas *] [R meas-mutant *] [R iv-*] [R startup-*] [R dac-*]]]} \
+        "a refused top left a record or a run folder: [glob -nocomplain [R meas *] [R meas-mutant *] [R iv-*] [R startup-*] [R dac-*]]"
+    # the good top passes its own check: every pin used, each block once, nodes counted
+    set insts [dineg::top::lint [dineg::top::file]]
+    check {[lsort [lmap i $insts {lindex $i 2}]] eq {cap_cmim idac4 negres_core ref_dvbe}} "top instances: $insts"
+    return "open code pin, short instance, missing block, unreadable file, -top with pex/core, -dut chip, -law on the top, bad start-up and DAC options refused"
+}
+
+# The probed copy the benches simulate is the top: the same instances, the blocks' VDD behind
+# 0 V probes, the core's IBIAS behind vpi0, the core rewired by pin name onto the included file
+test top_probed_copy {
+    set files [dict create negres_core [dineg::path cells negres_core negres_core.spice] \
+        ref_dvbe [dineg::top::block_file ref_dvbe] idac4 [dineg::top::block_file idac4]]
+    set x [dineg::top::probed [dineg::top::file] $files]
+    foreach l {{vpxcore VDD VDD_xcore 0} {vpi0 IBIAS_xcore IBIAS 0} {XCORE V1 V2 IBIAS_xcore VDD_xcore VSS negres_core}
+               {vpxref VDD VDD_xref 0} {XREF IREF VDD_xref VSS ref_dvbe} {vpxdac VDD VDD_xdac 0}
+               {XDAC IREF IBIAS B0 B1 B2 B3 VDD_xdac VSS idac4} {XCDEC VDD VSS cap_cmim w=25u l=25u m=2}} {
+        check {[regexp -line "^[string map {. \\.} $l]\\s*$" $x]} "probed copy has no line '$l':\n$x"
+    }
+    # a netlist whose core pins come in another order (as an extractor may write them)
+    set f [R probed/core_reordered.spice]
+    file mkdir [file dirname $f]
+    set fh [open $f w]; puts $fh ".subckt negres_core VSS IBIAS V2 VDD V1\n.ends"; close $fh
+    set y [dineg::top::probed [dineg::top::file] [dict replace $files negres_core $f]]
+    check {[regexp -line {^XCORE VSS IBIAS_xcore V2 VDD_xcore V1 negres_core\s*$} $y]} "core not rewired by pin name:\n$y"
+    return "probes on each block's VDD and the core's IBIAS; the core rewired by pin name"
+}
+
+# The I-V bench's I0 and supply split on the top against the DAC bench (another deck: V1, V2 held
+# by plain sources, a fresh op per code) and the core alone at the same I0.
+test dac_transfer_corners {
+    set out [ok sweep -bench dac -views sch]
+    regexp {sweep dac: [^\n]*} $out line
+    set rep {}
+    foreach c [dineg::kit::corner_names] {
+        foreach t {-40 27 125} {
+            set m [R meas dac-sch-$c-$t.tsv]
+            check {[t11_meas $m dac_monotonic] == 1} "$c $t C: the DAC is not monotonic"
+            set dnl [t11_meas $m dac_dnl]; set inl [t11_meas $m dac_inl]
+            check {abs($dnl) < 0.05 && abs($inl) < 0.05} "$c $t C: nominal DNL $dnl, INL $inl LSB (no mismatch: a few 1e-3 at most)"
+            # DNL and INL from the bench's own i0.dat, recomputed here
+            set rows [t11_table [R dac-sch-$c-$t i0.dat]]
+            check {[llength $rows] == 16} "$c $t C: i0.dat holds [llength $rows] codes"
+            set is [lmap r $rows {lindex $r 1}]
+            set lsb [expr {([lindex $is 15] - [lindex $is 0]) / 15.0}]
+            set wd 0.0; set wi 0.0
+            for {set k 1} {$k < 16} {incr k} {
+                set d [expr {([lindex $is $k] - [lindex $is $k-1]) / $lsb - 1}]
+                set i [expr {([lindex $is $k] - [lindex $is 0]) / $lsb - $k}]
+                if {abs($d) > abs($wd)} { set wd $d }
+                if {abs($i) > abs($wi)} { set wi $i }
+            }
+            check {abs($wd - $dnl) < 1e-6 && abs($wi - $inl) < 1e-6} "$c $t C: recorded DNL/INL $dnl/$inl, recomputed $wd/$wi"
+            check {abs([t11_meas $m dac_ilsb] * 1e-6 / $lsb - 1) < 1e-6} "$c $t C: dac_ilsb is not the endpoint LSB"
+            dict set lsbs $c $t $lsb
+        }
+        # I_LSB over temperature: the reference's law, I0(T)/I0(27) = law(T) within 1 %
+        foreach t {-40 125} {
+            set r [expr {[dict get $lsbs $c $t] / [dict get $lsbs $c 27]}]
+            set want [dineg::law::factor ref $t]
+            check {abs($r / $want - 1) < 0.01} "$c: I_LSB($t C)/I_LSB(27 C) = $r, the design law gives $want"
+        }
+        lappend rep [format "%s LSB %.4f/%.4f/%.4f uA" $c {*}[lmap t {-40 27 125} {expr {[dict get $lsbs $c $t] * 1e6}}]]
+    }
+    # the I-V bench (the core's I0 through a +-250 mV sweep deck, alterparam and reset per code)
+    # gives the same I0 at codes 1, 8, 15 at tt 27 C, and its supply split sums to its total
+    ok iv -corner tt -temp 27 -codes {1 8 15}
+    set rows [t11_table [R dac-sch-tt-27 i0.dat]]
+    foreach code {1 8 15} {
+        set a [expr {[t11_meas [R meas iv-sch-tt-27.tsv] i0_c$code] * 1e-6}]
+        set b [lindex $rows $code 1]
+        check {abs($a / $b - 1) < 1e-3} "tt 27 C code $code: I0 $a A (iv) against $b A (dac)"
+    }
+    # against the design: I_LSB at tt 27 C is the kit's 0.6 uA within 2 % (the rppd corner moves
+    # it by about 10 %, the reason the named corners differ)
+    check {abs([dict get $lsbs tt 27] / [dineg::kit::design ilsb] - 1) < 0.02} "tt 27 C: I_LSB [dict get $lsbs tt 27] A, the design 0.6 uA"
+    return "$line\n[join $rep \n]"
+}
+
+test dac_linearity_edges {
+    # an ideal transfer, one step 0.5 LSB long (DNL +0.5 there, and the endpoint line moves), a
+    # step going back (not monotonic), and no transfer at all
+    set ideal {}; for {set k 0} {$k < 16} {incr k} { lappend ideal [expr {$k * 1e-6}] }
+    set l [dineg::bench::dac_linearity $ideal]
+    check {abs([dineg::spec::worst absmax [dict get $l dnl]]) < 1e-9 && [dict get $l monotonic]} "ideal transfer: $l"
+    set long $ideal
+    for {set k 8} {$k < 16} {incr k} { lset long $k [expr {($k + 0.5) * 1e-6}] }
+    set l [dineg::bench::dac_linearity $long]
+    set lsb [expr {15.5e-6 / 15}]
+    set want [expr {1.5e-6 / $lsb - 1}]
+    check {abs([lindex [dict get $l dnl] 7] - $want) < 1e-9} "DNL at 7 -> 8: [lindex [dict get $l dnl] 7], expected $want"
+    check {[lindex [dict get $l inl] 0] == 0 && abs([lindex [dict get $l inl] 15]) < 1e-9} "the endpoint INL is not zero at the ends"
+    set back $ideal; lset back 8 6.5e-6
+    check {![dict get [dineg::bench::dac_linearity $back] monotonic]} "a step back was not seen"
+    check {[catch {dineg::bench::dac_linearity [lrepeat 16 1e-6]} msg] && [string match "*no transfer*" $msg]} "flat transfer: $msg"
+    check {[catch {dineg::bench::dac_linearity {1 2 3}} msg] && [string match "*16 codes*" $msg]} "short transfer: $msg"
+    # the 3-sigma gate on each side of 0.5 LSB, for both figures
+    foreach k {dnl inl} {
+        foreach {v want} {0.499 1 0.501 0 -0.501 0 0 1} {
+            check {[dineg::bench::dac_gate $k $v] == $want} "$k gate at $v LSB gave [dineg::bench::dac_gate $k $v]"
+        }
+    }
+    return "DNL of a 1.5-LSB step [format %.4f $want] LSB; a step back and a flat transfer seen; gates at 0.499/0.501 LSB"
+}
+
+# 60 seeds of the mismatch sections: the 3-sigma DNL and INL against the limit, and the spread of
+# the 7 -> 8 step against Pelgrom by hand (the unit's gm/ID from the op point, A_VT of the kit's
+# lv NMOS 3.9 mV um as cells/idac4/design.md measured it, sigma(step) = sqrt(15) sigma_unit: the
+# eight MSB units against the seven others)
+test dac_mismatch_against_pelgrom {
+    dineg::kit::require
+    set out [ok dac -corner tt -temp 27 -n 60]
+    set m [R meas dac-sch-tt-27-mc.tsv]
+    set d3 [t11_meas $m dac_dnl3s]; set i3 [t11_meas $m dac_inl3s]
+    check {[t11_meas $m dac_mc_n] == 60} "not 60 seeds"
+    check {$d3 > 0 && $d3 <= 0.5 && $i3 > 0 && $i3 <= 0.5} "3-sigma DNL $d3, INL $i3 LSB (limit 0.5)"
+    # the per-seed transfers the bench wrote, in the chunks' run folders
+    set steps {}
+    foreach f [glob [R dac-sch-tt-27-mc* i0.dat]] {
+        set rows [t11_table $f]
+        set ns [expr {[llength [lindex $rows 0]] - 1}]
+        for {set s 1} {$s <= $ns} {incr s} {
+            set is [lmap r $rows {lindex $r $s}]
+            set lsb [expr {([lindex $is 15] - [lindex $is 0]) / 15.0}]
+            lappend steps [expr {([lindex $is 8] - [lindex $is 7]) / $lsb - 1}]
+        }
+    }
+    check {[llength $steps] == 60} "[llength $steps] seeds in the i0.dat files"
+    set mean [expr {[tcl::mathop::+ {*}$steps] / 60.0}]
+    set ss 0.0; foreach x $steps { set ss [expr {$ss + ($x - $mean) ** 2}] }
+    set sig [expr {sqrt($ss / 59)}]
+    # the unit's gm/ID at I_LSB from the op point of the top (the DAC's reference diode XMR)
+    set dir [R t11-op]; file delete -force $dir; file mkdir $dir
+    set cell [dineg::netlist::read [dineg::top::block_file idac4] idac4]
+    foreach dv [dict get $cell devices] { if {[dict get $dv name] eq "MR"} { set w [dict get $dv w]; set l [dict get $dv l] } }
+    set deck [dineg::sim::deck $dir [t11_case t11_unit_op.spice] [dict create LIBS [dineg::kit::corner_libs tt] \
+        W $w L $l I [dineg::kit::design ilsb]]]
+    set op [dineg::sim::parse [dineg::sim::run $deck] {gm id} $deck]
+    set gmid [expr {[dict get $op gm] / [dict get $op id]}]
+    set su [expr {$gmid * 3.9e-3 / sqrt($w * 1e6 * $l * 1e6)}]
+    set hand [expr {sqrt(15) * $su}]
+    check {$sig / $hand > 0.6 && $sig / $hand < 1.5} "sigma of the 7 -> 8 step [format %.4f $sig] LSB against Pelgrom [format %.4f $hand] LSB"
+    return [format "3-sigma DNL %.3f, INL %.3f LSB; sigma(7 -> 8) %.4f LSB, Pelgrom %.4f LSB (gm/ID %.1f /V, sigma_unit %.2f %%)" \
+        $d3 $i3 $sig $hand $gmid [expr {$su * 100}]]
+}
+
+# The temperature bench on the top against the I-V bench (its records at -40/27/125 C, another
+# deck: .temp per run, alterparam and reset per code), its drift record against drift.dat, and
+# I0 against the design law the core was drawn for.
+test temp_top_against_iv {
+    set out [ok sweep -bench temp -views sch -temps 27]
+    # the I-V records of the named corners (test_2 leaves them; made here when run alone)
+    foreach c [dineg::kit::corner_names] { foreach t {-40 27 125} {
+        if {![file exists [R meas iv-sch-$c-$t.tsv]]} { ok sweep -bench iv -views sch -args {-codes {1 8 15}}; break }
+    } }
+    set rep {}; set worst 0.0
+    foreach c [dineg::kit::corner_names] {
+        set rows [t11_table [R temp-sch-$c-27 drift.dat]]
+        set ts [lmap r $rows {lindex $r 0}]
+        check {[lindex $ts 0] == -40 && [lindex $ts end] == 125 && [llength $ts] >= 8} "$c: drift.dat temperatures $ts"
+        set r27 [lindex $rows [lsearch -exact $ts 27] 1]
+        set i27 [lindex $rows [lsearch -exact $ts 27] 2]
+        foreach t {-40 27 125} {
+            set r [lindex $rows [lsearch -exact $ts $t]]
+            set riv [t11_meas [R meas iv-sch-$c-$t.tsv] r12_c8]
+            set iiv [expr {[t11_meas [R meas iv-sch-$c-$t.tsv] i0_c8] * 1e-6}]
+            check {abs([lindex $r 1] / $riv - 1) < 5e-3} "$c $t C: R12 [lindex $r 1] (temp) against $riv (iv)"
+            check {abs([lindex $r 2] / $iiv - 1) < 1e-3} "$c $t C: I0 [lindex $r 2] (temp) against $iiv (iv)"
+            set law [expr {$i27 * [dineg::law::factor ref $t]}]
+            check {abs([lindex $r 2] / $law - 1) < 0.01} "$c $t C: I0 [lindex $r 2] A off the design law's $law A by more than 1 %"
+        }
+        set w 0.0
+        foreach r $rows { set d [expr {([lindex $r 1] / $r27 - 1) * 100}] ; if {abs($d) > abs($w)} { set w $d } }
+        set rec [t11_meas [R meas temp-sch-$c-27.tsv] r12_drift]
+        check {abs($rec - $w) < 1e-6} "$c: r12_drift recorded $rec, from drift.dat $w"
+        if {abs($w) > abs($worst)} { set worst $w }
+        lappend rep [format "%s %+.2f %%" $c $w]
+    }
+    return "r12_drift [join $rep {, }]; temp and iv benches agree on R12 and I0 at -40/27/125 C"
+}
+
+# The start-up judgement on synthetic waveforms (each side of the band; a reference that never
+# starts), then the bench at every named corner and temperature: every point starts, and its
+# settle time is read back from the waveform the bench wrote.
+test startup_every_corner {
+    set ts {}; set is {}
+    for {set k 0} {$k <= 100} {incr k} { lappend ts [expr {$k * 1e-7}]; lappend is [expr {$k < 30 ? 0 : 1e-6 * (1 - 0.02 * exp(-($k - 30) / 5.0))}] }
+    set t [dineg::bench::settle_time $ts $is 1e-6 0.01]
+    set want [expr {(30 + ceil(5 * log(2))) * 1e-7}]
+    check {abs($t - $want) < 1e-12} "settle time $t, expected $want"
+    check {abs([dineg::bench::startup_judge $ts $is 1e-6 synth] - $t) < 1e-15} "judge and settle_time disagree"
+    check {[catch {dineg::bench::startup_judge $ts [lrepeat 101 1e-9] 1e-6 synth} msg] && [string match "*did not start*" $msg]} "a dead start: $msg"
+    check {[catch {dineg::bench::startup_judge $ts $is 0 synth} msg] && [string match "*reference is off*" $msg]} "a zero op: $msg"
+    set late [lreplace $is end end 1.011e-6]
+    check {[catch {dineg::bench::startup_judge $ts $late 1e-6 synth} msg]} "last sample 1.1 % off was taken as started"
+    set ok [lreplace $is end end 1.009e-6]
+    check {![catch {dineg::bench::startup_judge $ts $ok 1e-6 synth}]} "last sample 0.9 % off was refused"
+    set out [ok sweep -bench startup -views sch]
+    regexp {sweep startup: [^\n]*} $out line
+    set rep {}
+    foreach c [dineg::kit::corner_names] {
+        foreach t {-40 27 125} {
+            set rec [t11_meas [R meas startup-sch-$c-$t.tsv] ref_startup]
+            set rows [t11_table [R startup-sch-$c-$t i0.dat]]
+            set final [expr {[t11_meas [R meas startup-sch-$c-$t.tsv] i0_final] * 1e-6}]
+            set mine [dineg::bench::settle_time [lmap r $rows {lindex $r 0}] [lmap r $rows {lindex $r 1}] $final 0.01]
+            check {abs($mine * 1e6 - $rec) < 1e-6} "$c $t C: ref_startup $rec us, from i0.dat [expr {$mine * 1e6}] us"
+            check {$rec > 1.0 && $rec < 20.0} "$c $t C: start-up $rec us is not after the 1 us ramp and inside the window"
+            # the settled I0 is the I-V bench's at code 8 (another deck)
+            set iiv [t11_meas [R meas iv-sch-$c-$t.tsv] i0_c8]
+            check {abs($final * 1e6 / $iiv - 1) < 2e-3} "$c $t C: settled I0 [expr {$final * 1e6}] uA, iv bench $iiv uA"
+            lappend rep "$c/$t [format %.2f $rec]"
+        }
+    }
+    # the slow ramp: the reference follows the supply and is there before the ramp ends
+    ok startup -corner tt -temp 27 -tramp 100e-6 -tsettle 40e-6
+    set slow [t11_meas [R meas startup-sch-tt-27-ramp100us.tsv] startup_100us]
+    check {$slow > 50 && $slow < 110} "100 us ramp: settled at $slow us"
+    return "$line\nref_startup (us): [join $rep {, }]; 100 us ramp at tt 27 C: $slow us"
+}
+
+# The Verilog-A bias (reference + DAC) fitted from the transistor top: the committed parameters
+# regenerate from the netlists as they stand (a changed reference or DAC shows here), the view's
+# I0 and block supplies match the transistors' at a point the fit did not see (code 4), and a
+# corner without a row is refused by name with the remedy.
+test bias_params_regenerate {
+    set f [R bias_params.tsv]
+    ok biasparams -out $f
+    set rows {}
+    foreach file [list [dineg::va::bias::paramfile] $f] {
+        set fh [open $file]; set x [read $fh]; close $fh
+        lappend rows [lmap l [split [string trim $x] \n] {expr {[string index $l 0] eq "#" ? [continue] : $l}}]
+    }
+    check {[lindex $rows 0] eq [lindex $rows 1]} "bias_params.tsv does not regenerate (run make biasparams):\n[join [lindex $rows 0] \n]\n--\n[join [lindex $rows 1] \n]"
+    set rep {}
+    foreach {c t} {tt 27 ss -40 ff 125} {
+        foreach v {sch va} { ok iv -view $v -corner $c -temp $t -codes {4} }
+        foreach id {i0_c4 isup_ref_c4 isup_dac_c4} lim {2e-3 0.02 0.02} {
+            set a [t11_meas [R meas iv-sch-$c-$t.tsv] $id]; set b [t11_meas [R meas iv-va-$c-$t.tsv] $id]
+            check {abs($b / $a - 1) < $lim} "$c $t C: $id va $b against sch $a"
+        }
+        lappend rep [format "%s/%s I0(4) %.4f/%.4f uA" $c $t [t11_meas [R meas iv-sch-$c-$t.tsv] i0_c4] [t11_meas [R meas iv-va-$c-$t.tsv] i0_c4]]
+    }
+    fails {corner 'ss_bcs_wcs' has no row in .*biasparams -corners ss_bcs_wcs} iv -view va -corner ss_bcs_wcs -codes {8}
+    return "regenerates identically; sch/va [join $rep {, }]"
+}

@@ -1,50 +1,76 @@
 # dineg
 
 A tunable floating negative resistor for IHP SG13G2 that a designer can drop into a deck and
-trust, in two views that must agree: transistors and Verilog-A. The core is Ercan's self-cascode
-floating negative resistor (`cells/negres_core`), drawn since issue 6 as a threshold-cancelling
-quad: four self-cascode composites in `sg13_lv_nmos` (top M1–M4 over bottom M5–M8) whose sources
-are held one VGS below the opposite port by two composite followers in compensated
-flipped-voltage-follower loops, with `sg13_lv_pmos` mirror loads, on one 1.2 V supply with the
-common mode at mid-rail. It is linear in the square law for |vd| < Vov0 and floating (i1 = −i2)
-by construction: R12 ≈ −[8·kn·a/(a+1)·W/L·I0]^−1/2, tuned by I0 = code × 0.6 µA × law(T) drawn
-out of IBIAS, where law(T) = α·PTAT + (1 − α)·CTAT is the mix the npn13G2 ΔVbe reference of
-Release 2 will make (`tcl/law.tcl`, `cells/negres_core/ilaw.md`). Why a quad:
-`cells/negres_core/explore.md` (the design study). Tcl drives everything: deck generation,
-ngspice batch runs, measure parsing, Magic layout, sign-off and the datasheet.
+trust, in two views that must agree: transistors and Verilog-A. The product is the top cell
+`cells/dineg_top` (pins V1 V2 VDD VSS B0..B3): Ercan's self-cascode floating negative resistor
+with its own bias, on one 1.2 V supply with the common mode at mid-rail.
 
-State (Release 1 content, release not cut): the core with its hand analysis from operating points,
-its Verilog-A view (OpenVAF) and every core bench (I–V, AC impedance, transient THD, temperature,
-noise, mismatch Monte Carlo) over the five MOS corners and −40/27/125 °C, its common-centroid
-layout (DRC, LVS, RC extraction, LEF, a centroid check) and the design study. The bias
-(npn13G2 ΔVbe reference, 4-bit DAC, serial register) comes in Release 2; until then I0 is an
-ideal bench current following the reference's PTAT/CTAT law. Figures not yet met stand in the
-OPEN FIGURES list that `make test` prints, with their worst value and where.
+- `cells/negres_core`: the core, drawn since issue 6 as a threshold-cancelling quad: four
+  self-cascode composites in `sg13_lv_nmos` (top M1–M4 over bottom M5–M8) whose sources are held
+  one VGS below the opposite port by two composite followers in compensated flipped-voltage-follower
+  loops, with `sg13_lv_pmos` mirror loads. It is linear in the square law for |vd| < Vov0 and
+  floating (i1 = −i2) by construction: R12 ≈ −[8·kn·a/(a+1)·W/L·I0]^−1/2. Why a quad:
+  `cells/negres_core/explore.md` (the design study).
+- `cells/ref_dvbe`: the npn13G2 ΔVbe reference with rppd resistors (Release 2). It makes
+  I_LSB(T) = 0.6 µA·(1.2·PTAT − 0.2·CTAT), the law that cancels the mobility drift of R12
+  (`tcl/law.tcl`, `cells/negres_core/ilaw.md`), with two OTA loops and a start-up circuit
+  (`cells/ref_dvbe/design.md`).
+- `cells/idac4`: the 4-bit binary current-steering DAC: I0 = code × I_LSB sunk out of the core's
+  IBIAS, code = B0 + 2·B1 + 4·B2 + 8·B3 at 1.2 V logic levels (`cells/idac4/design.md`).
+- `cap_cmim` decoupling on VDD. The serial register that drives B0..B3 is the next issue.
+
+Tcl drives everything: deck generation, ngspice batch runs, measure parsing, Magic layout,
+sign-off, the comparison of the two views and the datasheet.
+
+State (Release 2 content, release not cut): every bench runs the top cell with the code on
+B0..B3, so the whole chain from the code pins through the reference and the DAC to R12 is
+exercised: I–V, AC impedance, transient THD, temperature, noise, mismatch Monte Carlo, the
+reference's start-up and the DAC's transfer and mismatch, over the five named corner triples
+(MOS × RES × HBT; `make corners` runs all 45) and −40/27/125 °C. The Verilog-A view of the top
+(`negres_core.va` + `cells/dineg_top/dineg_bias.va`) takes the code from B0..B3 and the
+reference's temperature law, with its parameters fitted per corner. The core is laid out
+(common centroid, DRC, LVS, RC extraction, LEF; the extracted view runs inside the top with the
+reference and DAC still schematic); the reference and the DAC are laid out in Release 3. Figures
+not yet met stand in the OPEN FIGURES list that `make test` prints, with their worst value and
+where.
 
 ## Two commands
 
-    make          # characterise (every bench, every corner x temperature, schematic, extracted
-                  # layout and Verilog-A), hand analysis, sign off (layout, DRC, LVS, RC
-                  # extraction, LEF) and write datasheet/negres_core.md with its plots
+    make          # characterise the top cell (every bench, every named corner x temperature,
+                  # schematic, extracted core and Verilog-A), hand analysis, sign off the core's
+                  # layout (DRC, LVS, RC extraction, LEF) and write datasheet/negres_core.md
+                  # with its plots
     make test     # every test CI runs; ends with OPEN FIGURES and "N passed, N failed"
 
 `make KIT=<kit>` selects the process kit (default ihp-sg13g2); any other stops with an error
 naming it. `JOBS=n` sets how many bench points run at once (default: `nproc`). One step at a
-time: `make cdl layout drc lvs pex lef centroid hand vaparams iv iv-pex thd-pex agree ac thd temp
-noise mc refshape datasheet spec` (`make mc N=1000` for a longer Monte Carlo), the design study
-`make explore` (every candidate core through the benches, into `cells/negres_core/explore.md`), or
-one point: `tclsh tcl/flow.tcl <bench> -view sch|pex|va -corner tt|ss|ff|sf|fs -temp 27
-[-law ref|mix:<alpha>|pow:<n>] [-cell <netlist>]`, or all points of a bench:
-`tclsh tcl/flow.tcl sweep -bench <bench> -views .. -corners .. -temps ..`.
+time: `make cdl layout drc lvs pex lef centroid hand vaparams biasparams iv iv-pex thd-pex agree
+ac thd temp noise mc startup dac dac-mc corners refshape datasheet spec` (`make mc N=1000` or
+`make dac-mc N=1000` for a longer Monte Carlo), the design study `make explore` (every candidate
+core through the benches, into `cells/negres_core/explore.md`), or one point:
+`tclsh tcl/flow.tcl <bench> -view sch|pex|va -corner <corner> -temp 27 [-code 8]`, or all points
+of a bench: `tclsh tcl/flow.tcl sweep -bench <bench> -views .. -corners .. -temps ..`.
+
+A corner is one of the five named triples `tt ss ff sf fs` (MOS/RES/HBT sections tt/typ/typ,
+ss/wcs/wcs, ff/bcs/bcs, sf/typ/typ, fs/typ/typ: every corner of each kit file, at its extremes;
+the set the spec rows are held at and CI runs) or any triple `<mos>_<res>_<hbt>`, such as
+`ss_bcs_wcs` (MOS tt ss ff sf fs from cornerMOSlv, RES typ wcs bcs from cornerRES, HBT typ wcs
+bcs from cornerHBT). Benches run the top cell by default; `-dut core` runs the core alone with
+an ideal I0 under `-law ref|mix:<alpha>|pow:<n>` (the comparisons the I0 law was drawn from, the
+hand analysis and the Verilog-A fit), `-cell <netlist>` a mutant core and `-top <netlist>` a mutant
+top (planted faults; their records never reach the spec check).
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `spec/spec.tsv` | the specification table: every row of the brief, brief figure beside the limit in force; the open-figures list is computed from it |
+| `cells/dineg_top/` | `dineg_top.spice` (the top cell: core, reference, DAC, decoupling), `dineg_bias.va` (the Verilog-A reference + DAC) with `bias_params.tsv` (its parameters per corner, fitted from the transistor top by `make biasparams`) |
+| `cells/ref_dvbe/` | `ref_dvbe.spice` (the npn13G2 ΔVbe reference), `design.md` (hand analysis, loop stability, start-up) |
+| `cells/idac4/` | `idac4.spice` (the 4-bit current-steering DAC), `design.md` (Pelgrom sizing, compliance, switching) |
 | `cells/negres_core/` | `negres_core.spice` (schematic, LVS source), `negres_core.va` (Verilog-A view) with `va_params.tsv` (its parameters per corner, generated from op points), `design.md` (design note), `hand.md` (hand analysis from op points, generated below its marker), `ilaw.md` (the I0 temperature law by hand), `explore.md` with `explore/` (the design study and its candidate netlists), `layout.tcl` (Magic generator), `negres_core.lef` |
-| `benches/` | one ngspice bench template per measurement (`iv`, `ivsweep`, `op`, `ac`, `thd`, `temp`, `noise`, `mc`) |
-| `tcl/` | the library: `kit.tcl` (kit, corners, inputs), `netlist.tcl` (parameter expansion, CDL), `sim.tcl` (decks, runs, parsing), `law.tcl` (the PTAT/CTAT I0 law), `bench.tcl` (what every bench shares) and one `bench_<name>.tcl` per bench, `pool.tcl` (parallel points), `hand.tcl` (hand analysis from op points), `va.tcl` (the Verilog-A view), `explore.tcl` (the design study), `fft.tcl`, `spec.tcl`, `brief.tcl` (the brief's rows, for the spec test), `datasheet.tcl`, `plot.tcl`, `flow.tcl` (the steps) |
+| `benches/` | one ngspice bench template per measurement (`iv`, `ivsweep`, `op`, `ac`, `thd`, `temp`, `temp_top`, `noise`, `mc`, `startup`, `dac`, `refshape`) |
+| `tcl/` | the library: `kit.tcl` (kit, corner triples, inputs), `top.tcl` (the top cell as the benches simulate it: its check, the probed copy), `netlist.tcl` (parameter expansion, CDL), `sim.tcl` (decks, runs, parsing), `law.tcl` (the PTAT/CTAT I0 law), `bench.tcl` (what every bench shares) and one `bench_<name>.tcl` per bench (`startup`, `dac` new in Release 2), `pool.tcl` (parallel points), `hand.tcl` (hand analysis from op points), `va.tcl` (the Verilog-A view of the core), `va_top.tcl` (of the top: the bias model and its fit), `explore.tcl` (the design study), `fft.tcl`, `spec.tcl`, `brief.tcl` (the brief's rows, for the spec test), `datasheet.tcl`, `plot.tcl`, `flow.tcl` (the steps) |
 | `signoff/` | DRC and LVS drivers over the kit's KLayout decks, Magic scripts for RC extraction and LEF |
 | `faults/` | planted faults: each mutates a copy in its own run folder |
 | `tests/` | `run.tcl` and its tests; `tests/cases/` inputs the project writes |
