@@ -13,7 +13,7 @@ SWEEP := $(FLOW) sweep
 N ?= 60
 
 .PHONY: all cdl layout drc lvs pex lef centroid hand vaparams biasparams iv iv-pex thd-pex agree ac thd temp noise mc \
-        startup dac dac-mc corners refshape datasheet spec explore test clean
+        startup loopgain dac dac-mc corners refshape datasheet spec explore test clean
 
 all: datasheet
 
@@ -69,6 +69,9 @@ mc:
 startup:
 	$(SWEEP) -bench startup -views sch
 	$(SWEEP) -bench startup -views sch -args "-tramp 100e-6 -tsettle 40e-6"
+# the reference's two loops (PTAT, CTAT): loop gain, unity-gain frequency, phase margin
+loopgain:
+	$(SWEEP) -bench loopgain -views sch
 # the DAC transfer at every corner and temperature, and its mismatch Monte Carlo (N seeds)
 dac:
 	$(SWEEP) -bench dac -views sch
@@ -86,7 +89,7 @@ refshape:
 explore:
 	$(FLOW) explore -n $(N)
 
-datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup dac dac-mc corners drc lvs lef centroid hand
+datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc corners drc lvs lef centroid hand
 	$(FLOW) datasheet
 	$(FLOW) spec
 spec:

@@ -8,7 +8,8 @@
 # the worst |DNL| and |INL| of each seed, their mean and sigma, and |mean| + 3 sigma.
 # Records: dac_dnl, dac_inl (LSB, worst signed), dac_monotonic (1/0), dac_ilsb (uA), dac_gain
 # (%, I0(15) against 15 x the design I_LSB at the temperature) for -n 0; dac_dnl3s, dac_inl3s
-# (LSB) for -n N, filed under the point's name with -mc. Files: i0.dat (code, I0 per seed).
+# (LSB) and dac_lsb_sigma (%, the spread of I_LSB: a gain error) for -n N, filed under the
+# point's name with -mc. Files: i0.dat (code, I0 per seed).
 # The gate: the issue's limits below, on the nominal monotonicity and on the 3-sigma figures.
 
 namespace eval dineg::bench {
@@ -125,14 +126,21 @@ proc dineg::bench::dac {argv} {
         if {![dict get $lin monotonic]} { error "dac: the transfer at $pt is not monotonic" }
         return [dict create is $is dnl $dnl inl $inl gain $gain]
     }
-    set wd {}; set wi {}
+    set wd {}; set wi {}; set lsbs {}
     foreach s $seeds {
         set is {}
         for {set c 0} {$c < 16} {incr c} { lappend is [dict get $res s${s}_c$c] }
         set lin [dac_linearity $is]
         lappend wd [dineg::spec::worst absmax [dict get $lin dnl]]
         lappend wi [dineg::spec::worst absmax [dict get $lin inl]]
+        lappend lsbs [dict get $lin lsb]
     }
+    # the spread of I_LSB itself (the reference's offsets and the DAC's reference diode): a gain
+    # error of the whole transfer, which moves R12 by half of it and no DNL or INL
+    set lm [expr {[tcl::mathop::+ {*}$lsbs] / double($n)}]
+    set ls 0.0
+    foreach x $lsbs { set ls [expr {$ls + ($x - $lm) ** 2}] }
+    set lsig [expr {$n > 1 ? sqrt($ls / ($n - 1)) / $lm * 100 : 0.0}]
     set out {}
     foreach k {dnl inl} v [list $wd $wi] {
         set a [lmap x $v {expr {abs($x)}}]
@@ -144,11 +152,12 @@ proc dineg::bench::dac {argv} {
         dict set out ${k}_mean $mean; dict set out ${k}_sigma $sig
         dict set out ${k}_max [tcl::mathfunc::max {*}$a]
     }
-    record dac $o [list [list dac_dnl3s [dict get $out dnl]] [list dac_inl3s [dict get $out inl]] [list dac_mc_n $n]]
+    record dac $o [list [list dac_dnl3s [dict get $out dnl]] [list dac_inl3s [dict get $out inl]] [list dac_mc_n $n] \
+        [list dac_lsb_sigma $lsig]]
     puts [format "DAC mismatch %s, %d seeds from %d: worst |DNL| mean %.4f sigma %.4f -> 3 sigma %.4f LSB (largest %.4f);\
- worst |INL| mean %.4f sigma %.4f -> 3 sigma %.4f LSB (largest %.4f)" $pt $n $seed0 \
+ worst |INL| mean %.4f sigma %.4f -> 3 sigma %.4f LSB (largest %.4f); I_LSB sigma %.2f %%" $pt $n $seed0 \
         [dict get $out dnl_mean] [dict get $out dnl_sigma] [dict get $out dnl] [dict get $out dnl_max] \
-        [dict get $out inl_mean] [dict get $out inl_sigma] [dict get $out inl] [dict get $out inl_max]]
+        [dict get $out inl_mean] [dict get $out inl_sigma] [dict get $out inl] [dict get $out inl_max] $lsig]
     foreach k {dnl inl} {
         if {![dac_gate $k [dict get $out $k]]} {
             error [format "dac: %s at 3 sigma %.3f LSB at %s is beyond the %.2f LSB limit" [string toupper $k] [dict get $out $k] $pt [dict get $dac_limits $k]]

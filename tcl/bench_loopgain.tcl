@@ -158,13 +158,13 @@ proc dineg::bench::loopgain_figures {fs mags phs what} {
     set a0 [lindex $mags 0]
     set shift [expr {360.0 * round([lindex $phs 0] / 360.0)}]
     set ph [lmap p $phs {expr {$p - $shift}}]
-    if {abs([lindex $ph 0]) > 10} {
-        error [format "loopgain: %s: the loop gain's phase at %g Hz is %.1f deg, not 0: the break does not see negative feedback" $what [lindex $fs 0] [lindex $ph 0]]
-    }
     set k10 0
     while {$k10 < $n - 1 && [lindex $fs $k10] < 10 * [lindex $fs 0] * 0.999} { incr k10 }
     if {abs([lindex $mags $k10] - $a0) > 0.1} {
         error [format "loopgain: %s: the gain is not flat at %g Hz (%.2f dB, %.2f dB at %g Hz): no DC value" $what [lindex $fs 0] $a0 [lindex $mags $k10] [lindex $fs $k10]]
+    }
+    if {abs([lindex $ph 0]) > 10} {
+        error [format "loopgain: %s: the loop gain's phase at %g Hz is %.1f deg, not 0: the break does not see negative feedback" $what [lindex $fs 0] [lindex $ph 0]]
     }
     if {$a0 <= 0} { error [format "loopgain: %s: the loop gain at DC is %.2f dB: no unity-gain crossing" $what $a0] }
     set ugf ""; set pm ""; set gm ""; set fgm ""

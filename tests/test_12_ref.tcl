@@ -27,6 +27,19 @@ proc t12_mutant {name map} {
     return $f
 }
 
+# T = a0 / prod over ps of (1 + jf/p), sampled as the bench samples (20 per decade, 0.1 Hz to
+# 10 GHz), the phase shifted by shift deg: {freqs gains(dB) phases(deg)}
+proc t12_sample {ps a0 {shift 0}} {
+    set fs {}; set ms {}; set phs {}
+    for {set k 0} {$k <= 220} {incr k} {
+        set f [expr {0.1 * 10 ** ($k / 20.0)}]
+        set m [expr {20 * log10($a0)}]; set p $shift
+        foreach q $ps { set m [expr {$m - 10 * log10(1 + ($f / $q) ** 2)}]; set p [expr {$p - atan($f / $q) * 180 / acos(-1)}] }
+        lappend fs $f; lappend ms $m; lappend phs $p
+    }
+    return [list $fs $ms $phs]
+}
+
 # Refused before anything is written: the records and run folders other tests left are the
 # baseline and stay as they were.
 test lg_bad_input {
@@ -36,7 +49,7 @@ test lg_bad_input {
     fails {view 'va': the Verilog-A bias [^ ]* has no loops} loopgain -view va
     fails {unknown corner 'xx'} loopgain -corner xx
     fails {unknown corner 'xx'} sweep -bench loopgain -views sch -corners xx
-    fails {-law 'pow:0' sets the core's ideal I0} loopgain -dut core -law pow:0
+    fails {-law '[^']*' sets the core's ideal I0} loopgain -dut core -law pow:0
     fails {-cell \(a mutant core netlist\) does not reach the reference} loopgain -cell [dineg::path cells negres_core negres_core.spice]
     fails {reference netlist '[^']*nosuch.spice' \(-ref\) is not readable} loopgain -ref [R nosuch.spice]
     # a reference the break cannot be made in: the device, or the net of its drain, named
@@ -67,45 +80,35 @@ test lg_gate_edges {
     check {[dineg::bench::loopgain_gate 44.9] == 0} "44.9 deg passed the gate"
     check {[dineg::bench::loopgain_gate 45.1] == 1} "45.1 deg failed the gate"
     check {[dineg::bench::loopgain_gate 45] == 1} "45 deg failed the gate"
-    check {[catch {dineg::bench::loopgain_gate x} msg] && [string match "*not a number*" $msg]} "a non-number: $msg"
-    # T = A0 / (1 + jf/p)^n sampled as the bench samples (20 per decade from 0.1 Hz to 10 GHz)
-    set poles {f ps a0} {
-        set m [expr {20 * log10($a0)}]; set p 0.0
-        foreach q $ps { set m [expr {$m - 10 * log10(1 + ($f / $q) ** 2)}]; set p [expr {$p - atan($f / $q) * 180 / acos(-1)}] }
-        return [list $m $p]
-    }
-    set sample {ps a0 {shift 0}} {
-        set fs {}; set ms {}; set phs {}
-        for {set k 0} {$k <= 220} {incr k} {
-            set f [expr {0.1 * 10 ** ($k / 20.0)}]
-            lassign [apply $::t12_poles $f $ps $a0] m p
-            lappend fs $f; lappend ms $m; lappend phs [expr {$p + $shift}]
-        }
-        return [list $fs $ms $phs]
-    }
-    set ::t12_poles $poles
+    set e [catch {dineg::bench::loopgain_gate x} msg]
+    check {$e && [string match "*not a number*" $msg]} "a non-number: $msg"
+    # T = A0 / prod (1 + jf/p) sampled as the bench samples (t12_sample)
     # two poles, the second at the unity-gain frequency: PM = 135 - atan(sqrt(A0^2/2 - 1)) deg
     set a0 1000.0; set fu 1e5
     set p1 [expr {$fu / sqrt($a0 ** 2 / 2 - 1)}]
-    set f [dineg::bench::loopgain_figures {*}[apply $sample [list $p1 $fu] $a0] two-pole]
+    set f [dineg::bench::loopgain_figures {*}[t12_sample [list $p1 $fu] $a0] two-pole]
     set pm2 [expr {135 - atan(sqrt($a0 ** 2 / 2 - 1)) * 180 / acos(-1)}]
     check {abs([dict get $f pm] - $pm2) < 0.3 && abs([dict get $f ugf] / $fu - 1) < 0.02 && abs([dict get $f a0] - 60) < 1e-3} "two-pole: $f, expected PM $pm2 at $fu Hz"
     check {[dict get $f gm] eq ""} "two-pole: a gain margin without a phase crossover: $f"
+    set two $f
     # three equal poles, A0 = 4: phase crossover at sqrt(3) p, GM = 20 log10(8/4) = 6.02 dB;
     # unity gain at x = sqrt(4^(2/3) - 1) p, PM = 180 - 3 atan(x)
     set p 1e5
-    set f [dineg::bench::loopgain_figures {*}[apply $sample [list $p $p $p] 4.0 -360] three-pole]
+    set f [dineg::bench::loopgain_figures {*}[t12_sample [list $p $p $p] 4.0 -360] three-pole]
     set x [expr {sqrt(4 ** (2 / 3.0) - 1)}]
     set pm3 [expr {180 - 3 * atan($x) * 180 / acos(-1)}]
     check {abs([dict get $f pm] - $pm3) < 0.3 && abs([dict get $f ugf] / ($x * $p) - 1) < 0.02} "three-pole: $f, expected PM $pm3 at [expr {$x * $p}] Hz"
     check {abs([dict get $f gm] - 20 * log10(2)) < 0.1 && abs([dict get $f fgm] / (sqrt(3) * $p) - 1) < 0.02} "three-pole: $f, expected GM 6.02 dB at [expr {sqrt(3) * $p}] Hz"
     check {![dineg::bench::loopgain_gate [dict get $f pm]]} "three-pole PM [dict get $f pm] deg passed the gate"
+    set three $f
     # positive feedback (phase 180 deg at DC), no gain at DC, a pole below the first frequency
-    check {[catch {dineg::bench::loopgain_figures {*}[apply $sample [list 1e3] 100.0 180] pos} msg] && [string match "*negative feedback*" $msg]} "positive feedback: $msg"
-    check {[catch {dineg::bench::loopgain_figures {*}[apply $sample [list 1e3] 0.5] low} msg] && [string match "*no unity-gain crossing*" $msg]} "no DC gain: $msg"
-    check {[catch {dineg::bench::loopgain_figures {*}[apply $sample [list 0.05] 100.0] early} msg] && [string match "*not flat*" $msg]} "a pole below 0.1 Hz: $msg"
+    foreach {what ps a0 shift want} {"positive feedback" 1e3 100.0 180 "*negative feedback*" "no gain at DC" 1e3 0.5 0 "*no unity-gain crossing*"
+                                     "a pole below 0.1 Hz" 0.05 100.0 0 "*not flat*"} {
+        set e [catch {dineg::bench::loopgain_figures {*}[t12_sample $ps $a0 $shift] $what} msg]
+        check {$e && [string match $want $msg]} "$what: [expr {$e ? $msg : "passed"}]"
+    }
     return [format "gate: 44.9 fails, 45/45.1 pass; two-pole PM %.2f deg (exact %.2f); three-pole PM %.2f (exact %.2f), GM %.2f dB (exact 6.02)" \
-        [dict get [dineg::bench::loopgain_figures {*}[apply $sample [list $p1 $fu] $a0] two-pole] pm] $pm2 [dict get $f pm] $pm3 [dict get $f gm]]
+        [dict get $two pm] $pm2 [dict get $three pm] $pm3 [dict get $three gm]]
 }
 
 # A planted fault that misses the gate: the CTAT loop's compensation cut from 4 PMOS caps to 1 (its

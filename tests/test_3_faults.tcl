@@ -85,13 +85,13 @@ proc t3_record {file id} {
 test fault_dac_open_ratio {
     set d [R fault-dac-open]
     set msg [exec $::TCLSH [dineg::path faults dac_open.tcl] $d 2>@1]
-    set env [list DINEG_RUNS $d/runs]
-    ok -env $env iv -corner tt -temp 27 -codes {1 8 15} -top $d/mutant_top.spice
+    set renv [list DINEG_RUNS $d/runs]
+    ok -env $renv iv -corner tt -temp 27 -codes {1 8 15} -top $d/mutant_top.spice
     set r [t3_record $d/runs/meas-mutant/iv-sch-tt-27.tsv tuning_ratio]
     check {![dineg::spec::hold tuning_ratio $r]} "the tuning-ratio row holds the opened DAC's ratio $r"
     check {![llength [glob -nocomplain $d/runs/meas/*]]} "the mutant filed a record where the spec check reads"
     # the same point on the intact top meets the row
-    ok -env $env iv -corner tt -temp 27 -codes {1 8 15}
+    ok -env $renv iv -corner tt -temp 27 -codes {1 8 15}
     set g [t3_record $d/runs/meas/iv-sch-tt-27.tsv tuning_ratio]
     check {[dineg::spec::hold tuning_ratio $g]} "the intact top's ratio $g misses the row"
     return "$msg
