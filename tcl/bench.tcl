@@ -222,8 +222,9 @@ proc dineg::bench::deck {bench o fields {mismatch 0} {template ""}} {
     set rundir [dineg::runs [tag $bench $o]]
     file delete -force $rundir
     file mkdir $rundir
-    # an earlier run's record of this point must not outlive a run that fails on it
-    file delete -force [measfile $bench $o]
+    # an earlier run's record of this point must not outlive a run that fails on it (a run that
+    # records nothing by design, such as the Monte Carlo's plain-section check, says norecord)
+    if {![dict exists $o norecord]} { file delete -force [measfile $bench $o] }
     if {[dutof $o] eq "top"} {
         set d [topdut $o $rundir]
     } else {

@@ -31,7 +31,8 @@ proc dineg::bench::mc {argv} {
     for {set s $seed0} {$s < $seed0 + $n} {incr s} { lappend seeds $s }
     # 0.5 mV steps at the default +-50 mV: 201 points, about 6 ms per seed
     set step [expr {$vdmax / 100.0}]
-    set deck [deck mc $o [dict create SEEDS $seeds CODE $code VDMAX $vdmax VDSTEP $step] $mm]
+    # the plain section is a check of the bench itself: it records nothing and keeps the record
+    set deck [deck mc [expr {$mm ? $o : [dict replace $o norecord 1]}] [dict create SEEDS $seeds CODE $code VDMAX $vdmax VDSTEP $step] $mm]
     set t0 [clock milliseconds]
     if {[catch {dineg::sim::run $deck} out]} {
         set msg $out

@@ -52,7 +52,9 @@ proc need_pex {} {
     ok cdl; ok layout; ok pex
 }
 
-set files [lsort [glob -directory $here test_*.tcl]]
+# in the order of their numbers (test_2 before test_10): bad-input tests that hold "nothing was
+# written" run before any bench has written
+set files [lsort -dictionary [glob -directory $here test_*.tcl]]
 if {[llength $argv]} {
     set files [lmap f $files {expr {[file rootname [file tail $f]] in $argv ? $f : [continue]}}]
     if {![llength $files]} { error "no test file named [join $argv {, }]" }

@@ -138,17 +138,17 @@ test lg_corners_temps {
             set m [R meas loopgain-sch-$c-$t.tsv]
             set row "$c/$t"
             foreach loop {ptat ctat} {
-                foreach k {a0 ugf pm} { set v($k) [t12_meas $m ref_${k}_$loop] }
-                check {$v(pm) >= 45} "$c $t C: $loop phase margin $v(pm) deg"
+                foreach k {a0 ugf pm} { set lgv($k) [t12_meas $m ref_${k}_$loop] }
+                check {$lgv(pm) >= 45} "$c $t C: $loop phase margin $lgv(pm) deg"
                 lassign [dineg::bench::freq_table [R loopgain-sch-$c-$t loop_$loop.dat] $loop {f m p}] fs ms ps
                 set f [dineg::bench::loopgain_figures $fs $ms $ps "$loop $c $t"]
                 foreach k {a0 ugf pm} {
-                    check {abs([dict get $f $k] - $v($k)) <= 1e-6 * abs($v($k))} "$c $t C: $loop $k recorded $v($k), from loop_$loop.dat [dict get $f $k]"
+                    check {abs([dict get $f $k] - $lgv($k)) <= 1e-6 * abs($lgv($k))} "$c $t C: $loop $k recorded $lgv($k), from loop_$loop.dat [dict get $f $k]"
                 }
                 lassign [dict get {ptat {30 55} ctat {45 75}} $loop] lo hi
-                check {$v(a0) > $lo && $v(a0) < $hi && $v(ugf) > 1e5 && $v(ugf) < 2e6} "$c $t C: $loop A0 $v(a0) dB, UGF $v(ugf) Hz out of the hand range"
-                if {$v(pm) < [lindex [dict get $worst $loop] 0]} { dict set worst $loop [list $v(pm) "$c $t C"] }
-                append row [format "  %s %.1f dB %.0f kHz %.1f deg" $loop $v(a0) [expr {$v(ugf) / 1e3}] $v(pm)]
+                check {$lgv(a0) > $lo && $lgv(a0) < $hi && $lgv(ugf) > 1e5 && $lgv(ugf) < 2e6} "$c $t C: $loop A0 $lgv(a0) dB, UGF $lgv(ugf) Hz out of the hand range"
+                if {$lgv(pm) < [lindex [dict get $worst $loop] 0]} { dict set worst $loop [list $lgv(pm) "$c $t C"] }
+                append row [format "  %s %.1f dB %.0f kHz %.1f deg" $loop $lgv(a0) [expr {$lgv(ugf) / 1e3}] $lgv(pm)]
             }
             lappend rows $row
         }

@@ -1,11 +1,12 @@
 # ref_dvbe: ΔVbe bias reference for the floating negative resistor
 
 `cells/ref_dvbe/ref_dvbe.spice`, `.subckt ref_dvbe IREF VDD VSS` plus named parameters. IREF **sources**
-I_REF(T) = 0.6 µA·(1.2·PTAT(T) − 0.2·CTAT(T)) into the DAC's reference unit, an `sg13_lv_nmos w=2u
-l=4u` diode. This is tcl/law.tcl's law with α = 1.2 (kit.tcl's design α). The target law factors at
+I_REF(T) = 0.6 µA·(1.2·PTAT(T) − 0.2·CTAT(T)) into the DAC's reference unit, an `sg13_lv_nmos`
+diode (w=1u l=8u as idac4 draws it; the design-time tables of sections 3 and 4 were taken with a
+2u/4u diode, which sits about 0.1 V lower). This is tcl/law.tcl's law with α = 1.2 (kit.tcl's design α). The target law factors at
 tt/typ/typ are 0.7035 at −40 °C, 1 at 27 °C and 1.4279 at 125 °C. Supply: 1.2 V single, VSS = 0.
-ngspice 45, IHP SG13G2 open PDK. The benches are in `runs/helper-ref/` and are not committed (list
-in section 7).
+ngspice 45, IHP SG13G2 open PDK. Sections 3 to 5 are the design-time record; the project's
+benches re-measure the figures that matter on every run (section 7).
 
 ## 1. Topology
 
@@ -152,7 +153,7 @@ and 1.4279. MOS/RES/HBT are the cornerMOSlv/cornerRES/cornerHBT sections. Bench:
   the law error into the diode stays at or below 0.14 %.
 
 **Saturation margin** (vds − vdsat from PSP's `vsat` output, mV; VDD = 1.2 V unless noted; −40/27/125 °C;
-bench `sat.py`, full table `runs/helper-ref/sat_all.txt`).
+design-time script, not kept).
 
 | device | role | tt | ss | ff | sf | fs | tt @1.1 V | ss @1.1 V |
 |---|---|---|---|---|---|---|---|---|
@@ -186,7 +187,7 @@ Conditions:
 - The load is the DAC unit diode.
 - t(1 %) is the time from the start of the ramp to the last instant when |I_REF − I_final| > 1 %.
   I_final is the mean over the last 10 % of the run.
-- Bench: `tran.py`; results in `runs/helper-ref/tran_all.txt`.
+- Design-time script; the project's start-up bench re-measures it (section 7).
 
 The reference started every time (42 runs).
 
@@ -268,10 +269,23 @@ final approach is smooth: no ringing is visible after the large-signal phase.
   0.25..0.6 pF with no start-up gain. No bench needs cornerCAP for the final cell, although the
   benches load it.
 
-## 7. Benches (runs/helper-ref/, not committed)
+## 7. Where the project re-measures these figures
 
-`dc.py` (check 1), `sat.py` (saturation table), `sut.py` (start-up leakage, with `nost.spice`),
-`tran.py` (check 2), `runloops.sh` + `loop.tpl` + `mkvar.py` (check 3, Tian), `mir.sp`/`mir2.sp`
-(NMOS mirror variants), `tian.sp` (method check). Each run folder has the kit's `.spiceinit`. Runs
-use `PDK=ihp-sg13g2`, `OMP_NUM_THREADS=1` and `set num_threads=1`, with at most 4 ngspice
-processes in parallel.
+Each is a bench of the flow, run by `make` and, at the five named corner triples and
+−40/27/125 °C, by `make test`:
+
+| figure | bench (`tclsh tcl/flow.tcl ...`) | test |
+|---|---|---|
+| I_REF(T) against the design law, through the DAC | `temp` on the top (record `i0_tc`), `dac` (`dac_ilsb` per corner and temperature) | `temp_top_against_iv`, `dac_transfer_corners` (I_LSB(T)/I_LSB(27) = law within 1 %) |
+| start-up, 1 µs and 100 µs ramps | `startup` (`ref_startup`, `startup_100us`; gear integration, see below) | `startup_every_corner` |
+| loop gain, unity-gain frequency, phase margin of both loops | `loopgain` (Tian's method on a bench copy of this netlist) | `tests/test_12_ref.tcl` (PM ≥ 45° everywhere, DC gain against gm·R by hand) |
+| the reference's supply current | `iv` on the top (`isup_ref_c<code>`) | `supply_against_branches` |
+| mismatch (the spread of I_LSB) | `dac -n 60` (`dac_lsb_sigma`) | `dac_mismatch_against_pelgrom` |
+
+The start-up bench integrates with gear: under the default trapezoidal rule the current into the
+DAC's diode flips between two values about 1 % apart on alternate samples, a solver artefact
+that read as a 0.5..1.6 % end drift in the design-time runs of section 4 (the "transient differs
+from the op by 0.6 %" above is the same artefact).
+
+The design-time scripts (DC and saturation tables, line and compliance sweeps, start-up leakage,
+mirror variants) are not kept; their numbers above are the record of the choices they drove.
