@@ -499,6 +499,28 @@ proc dineg::datasheet::supply_split {meas} {
     return [table {corner "T (°C)" "total (µA)" "core (µA)" "reference (µA)" "DAC (µA)"} $rows]
 }
 
+# The reference's two loops (loopgain bench): DC loop gain, unity-gain frequency and phase margin
+# of the PTAT and CTAT loops at every point measured; a margin under the bench's floor marked ✗.
+proc dineg::datasheet::loop_table {meas} {
+    set ids {ref_a0_ptat ref_ugf_ptat ref_pm_ptat ref_a0_ctat ref_ugf_ctat ref_pm_ctat}
+    set pts [points $meas $ids sch]
+    if {![llength $pts]} { return "not measured (`make loopgain`)\n" }
+    set rows {}
+    foreach p $pts {
+        lassign $p c t
+        set row [list $c $t]
+        foreach l {ptat ctat} {
+            set pm [m $meas ref_pm_$l sch $c $t]
+            set ugf [m $meas ref_ugf_$l sch $c $t]
+            lappend row [f %.1f [m $meas ref_a0_$l sch $c $t]] [f %.3g [expr {$ugf eq "" ? "" : $ugf / 1e6}]] \
+                "[f %.1f $pm][expr {$pm ne "" && ![dineg::bench::loopgain_gate $pm] ? " ✗" : ""}]"
+        }
+        lappend rows $row
+    }
+    return [table {corner "T (°C)" "PTAT loop gain (dB)" "PTAT unity gain (MHz)" "PTAT phase margin (°)" \
+        "CTAT loop gain (dB)" "CTAT unity gain (MHz)" "CTAT phase margin (°)"} $rows]
+}
+
 # The DAC's transfer figures at every point the dac bench ran, and a last row with the worst of
 # each (and where). No bold: the worst row names them.
 proc dineg::datasheet::dac_table {meas} {
@@ -513,7 +535,7 @@ proc dineg::datasheet::dac_table {meas} {
         lassign [lmap id $ids { m $meas $id sch $c $t }] lsb gain dnl inl mono
         set row [list $c $t [f %.4f $lsb] [f %+.2f $gain]]
         foreach {k v} [list dnl $dnl inl $inl] {
-            lappend row "[f %+.4f $v][expr {$v ne "" && abs($v) > [dict get $dac_limits $k] ? " ✗" : ""}]"
+            lappend row "[f %+.4f $v][expr {$v ne "" && ![dineg::bench::dac_gate $k $v] ? " ✗" : ""}]"
         }
         lappend row [expr {$mono eq "" ? "—" : $mono ? "yes" : "no ✗"}]
         lappend rows $row
@@ -547,48 +569,76 @@ proc dineg::datasheet::dac_mc_table {meas} {
     set rows {}
     foreach {what v k} [list "DNL (worst code of each seed), mean + 3 sigma" $d dnl "INL (worst code of each seed), mean + 3 sigma" $i inl] {
         set lim [dict get $dac_limits $k]
-        lappend rows [list $what [expr {$n eq "" ? "—" : int($n)}] "[f %.4f $v][expr {$v ne "" && $v > $lim ? " ✗" : ""}]" \
-            "max $lim" [expr {$v eq "" ? "—" : $v <= $lim ? "holds" : "misses"}]]
+        lappend rows [list $what [expr {$n eq "" ? "—" : int($n)}] "[f %.4f $v][expr {$v ne "" && ![dineg::bench::dac_gate $k $v] ? " ✗" : ""}]" \
+            "max $lim" [expr {$v eq "" ? "—" : [dineg::bench::dac_gate $k $v] ? "holds" : "misses"}]]
     }
-    return [table {figure runs "value (LSB)" "limit (LSB)" status} $rows]
+    # the spread of I_LSB over the seeds: a gain error of the whole transfer, no DNL or INL
+    set ls [m $meas dac_lsb_sigma sch tt $tnom]
+    if {$ls ne ""} { lappend rows [list "I_LSB spread, sigma (%)" [expr {$n eq "" ? "—" : int($n)}] [f %.2f $ls] — —] }
+    return [table {figure runs value "limit (LSB)" status} $rows]
 }
 
-# Every corner triple of the kit (tcl/kit.tcl, `make corners`): the tuning ratio at its worst
-# (lowest) over the temperatures and where, R12 and I0 at code 8 at tnom, the supply at code 15
-# at its worst (highest). The five named corners carry their name beside the triple. Returns
+# The worst of a figure over the temperatures at one point: {value temp} under sense, or {"" ""}.
+proc dineg::datasheet::worst_over {meas id c temps sense} {
+    set w ""; set at ""
+    foreach t $temps {
+        set v [m $meas $id sch $c $t]
+        if {$v eq ""} continue
+        if {$w eq "" || [dineg::spec::worst $sense [list $w $v]] ne $w} { set w $v; set at $t }
+    }
+    return [list $w $at]
+}
+
+# Every corner triple of the kit (tcl/kit.tcl, `make corners`: the I-V, THD, temperature and
+# start-up benches): per triple the tuning ratio at its worst (lowest) over the temperatures,
+# R12 and I0 at code 8 at tnom, the supply at code 15 and the THD at their worst (highest), the
+# R12 drift and the slowest start-up, each worst with the temperature it is at. The five named
+# corners carry their name beside the triple; the lowest tuning ratio is bold. Returns
 # {table ntriples-without-a-record}, or "" when no triple beyond the named corners has a record.
 proc dineg::datasheet::corner_table {meas} {
     set temps [dineg::kit::design temps]
     set tnom [dineg::kit::design tnom]
+    set sp [dict get [dineg::spec::row r12_drift] temps]
     set named [dineg::kit::corner_names]
     set all [dineg::kit::all_corners]
-    set ids {tuning_ratio r12_c8 i0_c8 isupply_c15}
     set has {}
     foreach c $all {
-        foreach t $temps { foreach id $ids { if {[m $meas $id sch $c $t] ne ""} { dict set has $c 1 } } }
+        foreach t [concat $temps [list $sp]] {
+            foreach id {tuning_ratio r12_c8 i0_c8 isupply_c15 thd ref_startup r12_drift} {
+                if {[m $meas $id sch $c $t] ne ""} { dict set has $c 1 }
+            }
+        }
     }
     if {![llength [lmap c [dict keys $has] { expr {$c in $named ? [continue] : $c} }]]} { return "" }
-    set rows {}; set keys {}
+    set rows {}; set keys {}; set ats {}
     foreach c $all {
         set secs [dineg::kit::corner_sections $c]
         set triple [join [lmap fam {mos res hbt} { string range [dict get $secs $fam] [string length $fam]+1 end }] _]
-        set name [expr {$c in $named ? "$triple ($c)" : $triple}]
-        set rs {}; set ss {}
-        foreach t $temps {
-            set v [m $meas tuning_ratio sch $c $t]; if {$v ne ""} { lappend rs [list $v $t] }
-            set v [m $meas isupply_c15 sch $c $t]; if {$v ne ""} { lappend ss [list $v $t] }
+        set row [list [expr {$c in $named ? "$triple ($c)" : $triple}]]
+        set at {}
+        lassign [worst_over $meas tuning_ratio $c $temps min] r rt
+        lappend row "[f %.3f $r][missmark tuning_ratio $r]"; lappend at 1 $rt
+        lappend row [kohm [m $meas r12_c8 sch $c $tnom]] [f %.3f [m $meas i0_c8 sch $c $tnom]]
+        foreach {id fmt sense col} {isupply_c15 %.1f max 4 thd %.3f max 5} {
+            lassign [worst_over $meas $id $c $temps $sense] v vt
+            lappend row "[f $fmt $v][missmark $id $v]"; lappend at $col $vt
         }
-        set r ""; set rt ""; set s ""; set st ""
-        if {[llength $rs]} { lassign [lindex [lsort -real -index 0 $rs] 0] r rt }
-        if {[llength $ss]} { lassign [lindex [lsort -real -index 0 $ss] end] s st }
-        lappend rows [list $name "[f %.3f $r][missmark tuning_ratio $r]" [expr {$rt eq "" ? "—" : $rt}] \
-            [kohm [m $meas r12_c8 sch $c $tnom]] [f %.3f [m $meas i0_c8 sch $c $tnom]] \
-            "[f %.1f $s][missmark isupply_c15 $s]" [expr {$st eq "" ? "—" : $st}] "[llength $rs] of [llength $temps]"]
-        lappend keys $r
+        set d [m $meas r12_drift sch $c $sp]
+        lappend row "[f %+.2f $d][missmark r12_drift $d]"
+        lassign [worst_over $meas ref_startup $c $temps max] v vt
+        lappend row "[f %.2f $v][missmark ref_startup $v]"; lappend at 7 $vt
+        lappend rows $row; lappend keys $r; lappend ats $at
     }
     set rows [boldworst $rows 1 $keys min]
-    return [list [table [list "corner MOS_RES_HBT" "tuning ratio, lowest" "at (°C)" "R12 at code 8, $tnom °C (kΩ)" \
-        "I0 at code 8, $tnom °C (µA)" "supply at code 15, highest (µA)" "at (°C)" "temperatures measured"] $rows] [expr {[llength $all] - [dict size $has]}]]
+    # the temperature of each worst after the (bold) value
+    set i 0
+    foreach at $ats {
+        foreach {col t} $at { if {$t ne ""} { lset rows $i $col "[lindex $rows $i $col] ($t °C)" } }
+        incr i
+    }
+    return [list [table [list "corner MOS_RES_HBT" "tuning ratio, lowest" "R12 at code 8, $tnom °C (kΩ)" \
+        "I0 at code 8, $tnom °C (µA)" "supply at code 15, highest (µA)" "THD, highest (%)" "R12 drift, $sp °C (%)" \
+        "start-up, slowest (µs)"] $rows] [expr {[llength $all] - [dict size $has]}]]
 }
 
 # A plot's link when it was made, else "".
@@ -670,6 +720,11 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     }
     append o "\nSettled I0 at code 8 (µA, the operating point at full supply):\n\n[grid $meas i0_final sch %.3f max]"
     append o [img $plots startup "I0 after the VDD ramp"]
+    append o "\n### Loop stability of the reference\n\n"
+    append o "The reference alone (with the DAC's reference diode as its load), each loop broken at its OTA's output by Tian's method "
+    append o "(loopgain bench, cells/ref_dvbe/design.md): loop gain at DC, unity-gain frequency, phase margin; floor "
+    append o "[num $dineg::bench::loopgain_pm_min]° of phase margin.\n\n"
+    append o [loop_table $meas]
 
     append o "\n## DAC: I0 against the code\n\n"
     append o "I0 is the current idac4 sinks out of the core at the code on B0..B3 (dac bench, a fresh operating point per code). "
@@ -679,7 +734,8 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     append o [dac_table $meas]
     append o [img $plots dac_code "I0 against the code"]
     append o "\n### Mismatch Monte Carlo, tt $tnom °C\n\n"
-    append o "The worst \\|DNL\\| and \\|INL\\| of each mismatch seed (MOS, RES and HBT mismatch sections), their mean + 3 sigma:\n\n"
+    append o "The worst \\|DNL\\| and \\|INL\\| of each mismatch seed (MOS, RES and HBT mismatch sections), their mean + 3 sigma (LSB), "
+    append o "and the spread of I_LSB itself, a gain error of the whole transfer (the reference's offsets and the DAC's reference diode):\n\n"
     append o [dac_mc_table $meas]
     append o [img $plots dac_mc "DNL and INL per code over the mismatch seeds"]
 
@@ -703,10 +759,12 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     }
 
     append o "\n## Corners: every MOS × RES × HBT triple\n\n"
-    append o "The spec rows are held at the five named triples above; `make corners` runs the I–V bench at all "
+    append o "The spec rows are held at the five named triples above; `make corners` runs the I–V, THD and start-up benches at all "
     append o "[llength [dineg::kit::all_corners]] triples of the kit's corner files (MOS [join [dict get $dineg::kit::family_corners mos] /], "
     append o "RES [join [dict get $dineg::kit::family_corners res] /], HBT [join [dict get $dineg::kit::family_corners hbt] /]) "
-    append o "at [join [dineg::kit::design temps] {, }] °C. Limits marked as in the spec rows (tuning ratio, supply).\n\n"
+    append o "at [join [dineg::kit::design temps] {, }] °C and the temperature bench over [dict get [dineg::spec::row r12_drift] temps] °C. "
+    append o "Each figure at its worst over the temperatures, the temperature in brackets; a value outside its spec row's limit is marked ✗, "
+    append o "the lowest tuning ratio is bold.\n\n"
     set ct [corner_table $meas]
     if {$ct eq ""} {
         append o "Not measured beyond the five named corners: run `make corners`.\n"

@@ -177,13 +177,16 @@ proc dineg::flow::sweep {argv} {
     if {[llength $bad]} { error "sweep $b: [llength $bad] point(s) failed:\n  [join $bad "\n  "]" }
 }
 
-# Every corner triple of the kit (MOS x RES x HBT, 45) through the benches whose figures move
-# with the RES and HBT sections (through I0): the I-V bench at -40/27/125 C (R12 per code, the
-# tuning ratio, I0 and the supply), THD at the same points, the temperature bench (drift over
-# -40..125 C) and the reference's start-up: the datasheet's corner table. -benches picks some.
+# Every other corner triple of the kit (MOS x RES x HBT: the 40 beside the five named) through
+# the benches whose figures move with the RES and HBT sections (through I0): the I-V bench at
+# -40/27/125 C (R12 per code, the tuning ratio, I0 and the supply), THD at the same points, the
+# temperature bench (drift over -40..125 C) and the reference's start-up: the datasheet's corner
+# table, and points the spec check holds as well. -benches picks some.
 proc dineg::flow::corners {argv} {
     set o [opts $argv [dict create temps [dineg::kit::design temps] benches {iv thd temp startup}]]
-    set all [dineg::kit::all_corners]
+    # the named triples are the spec's own points, which the benches' own targets run (the I-V
+    # bench there at every code): left out here, so their records are never cut to codes 1 8 15
+    set all [lmap c [dineg::kit::all_corners] {expr {$c in [dineg::kit::corner_names] ? [continue] : $c}}]
     foreach b [dict get $o benches] {
         switch -- $b {
             iv      { sweep [list -bench iv -views sch -corners $all -temps [dict get $o temps] -args {-codes {1 8 15}}] }

@@ -137,13 +137,13 @@ plot [join $plots {, }]" $png]
 # ---- temperature (the temp bench on the top cell) ----
 
 # The top cell's temperature data of one corner (schematic, run at the kit's tnom): the temp
-# bench's drift.dat, columns T_C R12_ohm I0_A I0_designlaw_A, in the deck's run folder
-# runs/temp_top-sch-<corner>-<tnom> (or runs/temp-sch-<corner>-<tnom>). A drift.dat without
-# those columns (the core alone's law grid) is not the top's and is passed over. Returns
+# bench's drift.dat, columns T_C R12_ohm I0_A I0_designlaw_A, in the point's run folder
+# runs/temp-sch-<corner>-<tnom> (runs/temp_top-sch-... in the first Release 2 runs). A drift.dat
+# without those columns (the core alone's law grid) is not the top's and is passed over. Returns
 # {file f T {..} r12 {..} i0 {..} law {..}} (ohm, A), or "" when the corner has none.
 proc dineg::plot::top_temp {corner} {
     set tnom [dineg::kit::design tnom]
-    foreach d [list temp_top-sch-$corner-$tnom temp-sch-$corner-$tnom] {
+    foreach d [list temp-sch-$corner-$tnom temp_top-sch-$corner-$tnom] {
         set f [dineg::runs $d drift.dat]
         if {![file readable $f]} continue
         lassign [table $f] names rows

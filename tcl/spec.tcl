@@ -116,9 +116,20 @@ proc dineg::spec::points {r} {
     return $out
 }
 
+# Whether a measured point counts for a row: a point the row names, or any other corner triple
+# of the kit at one of the row's temperatures (make corners measures all 45): the row holds at
+# every corner, its own list is the set that must be measured.
+proc dineg::spec::counts {r corner temp} {
+    if {"$corner/$temp" in [points $r]} { return 1 }
+    if {$temp ni [dict get $r temps]} { return 0 }
+    if {[catch {dineg::kit::corner $corner} canon] || $canon ne $corner} { return 0 }
+    return 1
+}
+
 # Status of every row: list of {row state text worst place}; state is met, open or miss.
 # A row is met only when measured at every point it names and met at each; it is a miss
-# when any point misses. worst/place: the worst value under the row's sense, and where.
+# when any point that counts (counts) misses. worst/place: the worst value under the row's
+# sense over every point that counts, and where.
 proc dineg::spec::status {measdir} {
     variable rows
     set meas [measurements $measdir]
@@ -130,25 +141,26 @@ proc dineg::spec::status {measdir} {
             lassign $m mid v view corner temp
             if {$mid ne $id || $view ne [dict get $r view]} continue
             set p "$corner/$temp"
-            if {$p ni [points $r]} continue
+            if {![counts $r $corner $temp]} continue
             lappend seen $p
             lappend vals $v; dict lappend at $v $p
             if {![hold $id $v]} { incr nmiss }
         }
         set missing {}
         foreach p [points $r] { if {$p ni $seen} { lappend missing $p } }
+        set extra [llength [lmap p $seen {expr {$p in [points $r] ? [continue] : $p}}]]
         set w [worst [dict get $r sense] $vals]
         set place [expr {$w eq "" ? "" : [lindex [dict get $at $w] 0]}]
         set u [unitsfx $r]
         set lim "[dict get $r sense] [dict get $r limit]$u"
         if {$nmiss} {
-            lappend out [list $r miss "worst [format %.4g $w]$u at $place, missed at $nmiss of [llength $seen] points (limit $lim)" $w $place]
+            lappend out [list $r miss "worst [format %.4g $w]$u at $place, missed at $nmiss of [llength $seen] points[xtra $extra] (limit $lim)" $w $place]
         } elseif {![llength $seen]} {
             lappend out [list $r open "not measured yet" "" ""]
         } elseif {[llength $missing]} {
             lappend out [list $r open "worst [format %.4g $w]$u at $place over [llength $seen] points; not measured at [join $missing {, }]" $w $place]
         } else {
-            lappend out [list $r met "worst [format %.4g $w]$u at $place over [llength $seen] points" $w $place]
+            lappend out [list $r met "worst [format %.4g $w]$u at $place over [llength $seen] points[xtra $extra]" $w $place]
         }
     }
     return $out
@@ -171,6 +183,8 @@ proc dineg::spec::print_open {measdir {ch stdout}} {
     puts $ch "  ($nopen open of [llength $st]; release $release; binding misses $nmiss)"
     return $nmiss
 }
+
+proc dineg::spec::xtra {n} { return [expr {$n ? " ($n at other corner triples)" : ""}] }
 
 proc dineg::spec::unitsfx {r} {
     set u [dict get $r unit]

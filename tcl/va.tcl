@@ -569,13 +569,12 @@ proc dineg::va::acread {dir} {
     return [dict create fs $fs mags $mags phs $phs sf $sf sr $sr si $si]
 }
 
-# Read va_params.tsv: dict corner -> temp -> params. Any malformed line is an error naming it.
-proc dineg::va::params {{file ""}} {
-    variable cols; variable temps; variable info; variable positive; variable nonneg; variable unit
-    if {$file eq ""} { set file [paramfile] }
-    if {![file readable $file]} { error "va view: parameter file $file is missing (run 'make vaparams')" }
+# The rows of a parameter table (va_params.tsv, bias_params.tsv): a header line that must be
+# head, then tab-separated rows of as many fields, every field but the text columns (text) a
+# finite number, and each of the columns in positive above 0, in nonneg at 0 or above. Any
+# malformed line is an error naming file:line. Returns a list of {line-number row-dict}.
+proc dineg::va::table_rows {file head text positive nonneg} {
     set fh [open $file]; set lines [split [read $fh] \n]; close $fh
-    set head [concat corner temp $cols $info]
     set out {}; set n 0; set seen 0
     foreach l $lines {
         incr n
@@ -585,23 +584,36 @@ proc dineg::va::params {{file ""}} {
             if {$f ne $head} { error "$file:$n: header '[join $f { }]' is not '[join $head { }]'" }
             set seen 1; continue
         }
-        if {[llength $f] != [llength $head]} { error "$file:$n: [llength $f] fields, expected [llength $head]" }
+        if {[llength $f] != [llength $head]} { error "$file:$n: [llength $f] fields, expected [llength $head] ([join $head { }])" }
         set r {}
         foreach k $head v $f {
-            if {$k ni {corner} && (![string is double -strict $v] || [regexp -nocase {nan|inf} $v])} {
+            if {$k ni $text && (![string is double -strict $v] || [regexp -nocase {nan|inf} $v])} {
                 error "$file:$n: $k '$v' is not a finite number"
             }
             dict set r $k $v
         }
         foreach k $positive { if {[dict get $r $k] <= 0} { error "$file:$n: $k [dict get $r $k] is out of the model's range (> 0)" } }
         foreach k $nonneg { if {[dict get $r $k] < 0} { error "$file:$n: $k [dict get $r $k] is out of the model's range (>= 0)" } }
+        lappend out [list $n $r]
+    }
+    if {!$seen} { error "$file: no header line (expected '[join $head { }]')" }
+    return $out
+}
+
+# Read va_params.tsv: dict corner -> temp -> params. Any malformed line is an error naming it.
+proc dineg::va::params {{file ""}} {
+    variable cols; variable temps; variable info; variable positive; variable nonneg; variable unit
+    if {$file eq ""} { set file [paramfile] }
+    if {![file readable $file]} { error "va view: parameter file $file is missing (run 'make vaparams')" }
+    set out {}
+    foreach nr [table_rows $file [concat corner temp $cols $info] corner $positive $nonneg] {
+        lassign $nr n r
         foreach k $unit { if {abs([dict get $r $k]) > 1} { error "$file:$n: $k [dict get $r $k] is out of the model's range (-1..1)" } }
         set c [dict get $r corner]; set t [expr {[dict get $r temp]}]
         if {$t ni [lmap x $temps {expr {$x}}]} { error "$file:$n: corner $c at $t C: the model interpolates between [join $temps {, }] C only" }
         if {[dict exists $out $c $t]} { error "$file:$n: a second row for corner $c at $t C" }
         dict set out $c $t $r
     }
-    if {!$seen} { error "$file: no header line (expected '[join $head { }]')" }
     dict for {c byt} $out {
         foreach t $temps {
             if {![dict exists $byt [expr {$t}]]} { error "$file: corner $c has no row at $t C" }

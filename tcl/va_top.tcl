@@ -47,35 +47,16 @@ proc dineg::va::bias::params {{file ""}} {
     variable cols; variable info; variable positive; variable nonneg
     if {$file eq ""} { set file [paramfile] }
     if {![file readable $file]} { error "bias view: parameter file $file is missing (run 'make biasparams')" }
-    set fh [open $file]; set lines [split [read $fh] \n]; close $fh
-    set head [concat corner $cols $info]
-    set out {}; set n 0; set seen 0
-    foreach l $lines {
-        incr n
-        if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
-        set f [split $l \t]
-        if {!$seen} {
-            if {$f ne $head} { error "$file:$n: header '[join $f { }]' is not '[join $head { }]'" }
-            set seen 1; continue
-        }
-        if {[llength $f] != [llength $head]} { error "$file:$n: [llength $f] fields, expected [llength $head] ([join $head { }])" }
-        set r {}
-        foreach k $head v $f {
-            if {$k ne "corner" && (![string is double -strict $v] || [regexp -nocase {nan|inf} $v])} {
-                error "$file:$n: $k '$v' is not a finite number"
-            }
-            dict set r $k $v
-        }
+    set out {}
+    foreach nr [dineg::va::table_rows $file [concat corner $cols $info] corner $positive $nonneg] {
+        lassign $nr n r
         set c [dict get $r corner]
         if {[catch {dineg::kit::corner $c} canon]} { error "$file:$n: $canon" }
         if {$canon ne $c} { error "$file:$n: corner '$c' is written '$canon' (one name per corner)" }
-        foreach k $positive { if {[dict get $r $k] <= 0} { error "$file:$n: $k [dict get $r $k] is out of the model's range (> 0)" } }
-        foreach k $nonneg { if {[dict get $r $k] < 0} { error "$file:$n: $k [dict get $r $k] is out of the model's range (>= 0)" } }
         if {abs([dict get $r alpha]) > $dineg::law::amax} { error "$file:$n: alpha [dict get $r alpha] is out of the model's range (-$dineg::law::amax..$dineg::law::amax)" }
         if {[dict exists $out $c]} { error "$file:$n: a second row for corner $c" }
         dict set out $c $r
     }
-    if {!$seen} { error "$file: no header line (expected '[join $head { }]')" }
     return $out
 }
 

@@ -122,6 +122,19 @@ test open_figures_names_worst_and_place {
             thd          { check {$state eq "open" && [string match "*not measured at*" $text]} "thd: $state $text" }
         }
     }
+    # a corner triple beyond the row's own list counts too: a miss there makes the row a miss
+    # and names it; a met one joins the count; a point at a temperature the row does not name,
+    # or at a corner the kit does not have, does not count
+    dineg::spec::record $d/c.tsv [list [list isupply_c15 151 sch ss_bcs_typ 125] [list isupply_c15 120 sch tt_bcs_typ -40] \
+        [list isupply_c15 200 sch tt 85] [list isupply_c15 200 sch zz 27] [list isupply_c15 200 sch ss_wcs_wcs 27]]
+    foreach s [dineg::spec::status $d] {
+        lassign $s r state text w place
+        if {[dict get $r id] eq "isupply_c15"} {
+            check {$state eq "miss" && $w == 151 && $place eq "ss_bcs_typ/125" && [string match "*missed at 1 of 17 points (2 at other corner triples)*" $text]} \
+                "supply with a miss at a cross triple: $state $text"
+        }
+    }
+    file delete $d/c.tsv
     set fh [open $d/b.tsv w]; puts $fh "thd\t0.5\tsch"; close $fh
     check {[catch {dineg::spec::status $d} msg] && [string match "*b.tsv*malformed*" $msg]} "a malformed record was not refused: $msg"
 }

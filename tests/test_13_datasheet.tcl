@@ -69,31 +69,40 @@ proc dstest::synth {root} {
         ref_startup 3.28 tt 27  ref_startup 3.40 tt -40  ref_startup 3.46 ss -40  ref_startup 1.90 ff 125
         i0_final 4.8045 tt 27  startup_100us 83.6 tt 27
     } { lappend recs [list $id $v sch $c $t] }
+    # the reference's loops: tt 27 C stable, ss -40 C the CTAT loop under the phase-margin floor
+    foreach {c t a0p ugp pmp a0c ugc pmc} {tt 27 62.1 1.25e6 71.3 55.0 2.5e6 58.2  ss -40 63.0 0.9e6 74.0 56.1 3.1e6 40.5} {
+        foreach id {ref_a0_ptat ref_ugf_ptat ref_pm_ptat ref_a0_ctat ref_ugf_ctat ref_pm_ctat} v [list $a0p $ugp $pmp $a0c $ugc $pmc] {
+            lappend recs [list $id $v sch $c $t]
+        }
+    }
     # DAC: tt 27 clean; ss 125 a DNL beyond the limit and not monotonic; Monte Carlo at tt 27
     # with the INL beyond the limit
     foreach {id v c t} {
         dac_ilsb 0.6005 tt 27  dac_gain 0.09 tt 27  dac_dnl 0.0001 tt 27  dac_inl 0.0004 tt 27  dac_monotonic 1 tt 27
         dac_ilsb 0.55 ss 125  dac_gain -9.5 ss 125  dac_dnl -0.62 ss 125  dac_inl 0.3 ss 125  dac_monotonic 0 ss 125
-        dac_dnl3s 0.143 tt 27  dac_inl3s 0.62 tt 27  dac_mc_n 60 tt 27
+        dac_dnl3s 0.143 tt 27  dac_inl3s 0.62 tt 27  dac_mc_n 60 tt 27  dac_lsb_sigma 1.234 tt 27
     } { lappend recs [list $id $v sch $c $t] }
     # corner triples beyond the named ones: ss_bcs_wcs at every temperature (its ratio at 125 C
-    # the worst of all, a miss), ff_wcs_typ at 27 C only
-    foreach {c t r rs i s} {
-        ss_bcs_wcs -40 4.95 -47000 3.06 54.1  ss_bcs_wcs 27 4.51 -12030 4.355 75.3  ss_bcs_wcs 125 2.100 -12800 6.2 98.0
-        ff_wcs_typ 27 5.40 -10050 5.33 151.0
+    # the worst of all, a miss; THD a miss at -40 C, start-up a miss at 125 C, its drift),
+    # ff_wcs_typ at 27 C only (the supply a miss)
+    foreach {c t r rs i s thd su} {
+        ss_bcs_wcs -40 4.95 -47000 3.06 54.1 1.25 3.1  ss_bcs_wcs 27 4.51 -12030 4.355 75.3 0.4 3.2
+        ss_bcs_wcs 125 2.100 -12800 6.2 98.0 0.6 3.9   ff_wcs_typ 27 5.40 -10050 5.33 151.0 - -
     } {
         lappend recs [list tuning_ratio $r sch $c $t] [list isupply_c15 $s sch $c $t]
         if {$t == 27} { lappend recs [list r12_c8 $rs sch $c $t] [list i0_c8 $i sch $c $t] }
+        if {$thd ne "-"} { lappend recs [list thd $thd sch $c $t] [list ref_startup $su sch $c $t] }
     }
+    lappend recs [list r12_drift 8.1 sch ss_bcs_wcs $span]
     set byfile {}
     foreach r $recs { dict lappend byfile [lindex $r 2]-[lindex $r 3]-[lindex $r 4] $r }
     dict for {k rs} $byfile { dineg::spec::record [file join $root meas synth-$k.tsv] $rs }
     # drift.dat of the top (T, R12, I0, I0 under the design law) at tt, ss, ff in the bench's
-    # folder temp_top-..., at sf in temp-...; fs has only a core alone's law-grid drift.dat, which
-    # is not the top's. R12 = -11000 k (1 + 0.04 (dT/100 K)^2); I0 = 4.8 uA k L(T) (1 + e dT/100 K)
+    # folder temp-sch-..., at sf in the first Release 2 runs' temp_top-sch-...; fs has only a core
+    # alone's law-grid drift.dat, which is not the top's. R12 = -11000 k (1 + 0.04 (dT/100 K)^2); I0 = 4.8 uA k L(T) (1 + e dT/100 K)
     set ts {-40 -20 0 27 50 75 100 125}
     foreach c {tt ss ff sf} k {1.0 1.04 0.97 1.01} e {0 0.003 -0.001 0} {
-        set dir [expr {$c eq "sf" ? "temp-sch-$c-27" : "temp_top-sch-$c-27"}]
+        set dir [expr {$c eq "sf" ? "temp_top-sch-$c-27" : "temp-sch-$c-27"}]
         file mkdir [file join $root $dir]
         set fh [open [file join $root $dir drift.dat] w]
         puts $fh "# top cell, code 8, sch $c: T_C R12_ohm I0_A I0_designlaw_A (law from I0 at 27 C)"
@@ -203,7 +212,7 @@ test datasheet_synthetic {
     set r [dstest::row $s ss]
     check {[lrange $r 0 2] eq {ss {**-12.30 ✗**} +0.45} && [lindex $r 4] eq "-11.440"} "temperature ss (negative, a miss, the worst): $r"
     set r [dstest::row $s sf]
-    check {[lrange $r 0 2] eq {sf +7.38 —} && [lindex $r 4] eq "-11.110"} "temperature sf (drift only; drift.dat in temp-sch-sf-27): $r"
+    check {[lrange $r 0 2] eq {sf +7.38 —} && [lindex $r 4] eq "-11.110"} "temperature sf (drift only; drift.dat in temp_top-sch-sf-27): $r"
     check {[dstest::row $s fs] eq {fs — — — — — — — —}} "temperature fs (no record, only the core's law grid): [dstest::row $s fs]"
     # drift per temperature from drift.dat: +0.04 % x (dT/100 K)^2
     set r [dstest::row $s {tt +1.80}]
@@ -219,6 +228,9 @@ test datasheet_synthetic {
     check {[dstest::row $s ff] eq {ff — — 1.90}} "start-up ff (inside the limit): [dstest::row $s ff]"
     check {[dstest::row $s {tt 27 83.6}] eq {tt 27 83.6} && [regexp -all -line {^\| [a-z]+ \| -?[0-9]+ \| [0-9.]+ \|$} $s] == 1} \
         "100 us ramp: not one row, tt 27 C: [dstest::row $s {tt 27}]"
+    set s [dstest::section $x "### Loop stability of the reference"]
+    check {[dstest::row $s {tt 27}] eq {tt 27 62.1 1.25 71.3 55.0 2.5 58.2}} "loop gain tt 27: [dstest::row $s {tt 27}]"
+    check {[dstest::row $s {ss -40}] eq {ss -40 63.0 0.9 74.0 56.1 3.1 {40.5 ✗}}} "loop gain ss -40 (CTAT under the floor): [dstest::row $s {ss -40}]"
     # DAC: the figures per point, the misses marked, the worst row; the Monte Carlo against 0.5 LSB
     set s [dstest::section $x "## DAC"]
     check {[dstest::row $s {tt 27}] eq {tt 27 0.6005 +0.09 +0.0001 +0.0004 yes}} "DAC tt 27: [dstest::row $s {tt 27}]"
@@ -230,6 +242,8 @@ test datasheet_synthetic {
     check {[lrange $r 1 end] eq {60 0.1430 {max 0.5} holds}} "DAC MC DNL: $r"
     set r [dstest::row $s [list "INL (worst code of each seed), mean + 3 sigma"]]
     check {[lrange $r 1 end] eq {60 {0.6200 ✗} {max 0.5} misses}} "DAC MC INL: $r"
+    set r [dstest::row $s [list "I_LSB spread, sigma (%)"]]
+    check {[lrange $r 1 end] eq {60 1.23 — —}} "DAC MC I_LSB spread: $r"
     # supply: the split where measured, the worst total bold and a miss
     set s [dstest::section $x "## Supply current"]
     check {[dstest::row $s {tt 27}] eq {tt 27 75.9 66.0 7.16 2.74}} "supply split tt 27: [dstest::row $s {tt 27}]"
@@ -237,11 +251,13 @@ test datasheet_synthetic {
     # corners: every triple a row; the named ones by their name; the worst ratio bold and where
     set s [dstest::section $x "## Corners"]
     check {[regexp -all -line {^\| [a-z]+_[a-z]+_[a-z]+( \([a-z]+\))? \|} $s] == 45} "the corner table has not 45 triples"
-    check {[dstest::row $s ss_bcs_wcs] eq {ss_bcs_wcs {**2.100 ✗**} 125 -12.030 4.355 98.0 125 {3 of 3}}} "triple ss_bcs_wcs: [dstest::row $s ss_bcs_wcs]"
-    check {[dstest::row $s ff_wcs_typ] eq {ff_wcs_typ 5.400 27 -10.050 5.330 {151.0 ✗} 27 {1 of 3}}} "triple ff_wcs_typ: [dstest::row $s ff_wcs_typ]"
-    check {[dstest::row $s {{tt_typ_typ (tt)}}] eq {{tt_typ_typ (tt)} 4.937 27 -11.000 4.805 75.9 27 {1 of 3}}} "named triple tt: [dstest::row $s {{tt_typ_typ (tt)}}]"
-    check {[dstest::row $s fs_bcs_bcs] eq {fs_bcs_bcs — — — — — — {0 of 3}}} "a triple without records: [dstest::row $s fs_bcs_bcs]"
-    check {[string first "40 of 45 triples have no record yet: run `make corners`" $s] >= 0} "the corner table does not count the triples not run"
+    check {[dstest::row $s ss_bcs_wcs] eq {ss_bcs_wcs {**2.100 ✗** (125 °C)} -12.030 4.355 {98.0 (125 °C)} {1.250 ✗ (-40 °C)} +8.10 {3.90 ✗ (125 °C)}}} \
+        "triple ss_bcs_wcs: [dstest::row $s ss_bcs_wcs]"
+    check {[dstest::row $s ff_wcs_typ] eq {ff_wcs_typ {5.400 (27 °C)} -10.050 5.330 {151.0 ✗ (27 °C)} — — —}} "triple ff_wcs_typ: [dstest::row $s ff_wcs_typ]"
+    check {[dstest::row $s {{tt_typ_typ (tt)}}] eq {{tt_typ_typ (tt)} {4.937 (27 °C)} -11.000 4.805 {75.9 (27 °C)} {0.957 (-40 °C)} +7.20 {3.40 ✗ (-40 °C)}}} \
+        "named triple tt: [dstest::row $s {{tt_typ_typ (tt)}}]"
+    check {[dstest::row $s fs_bcs_bcs] eq {fs_bcs_bcs — — — — — — —}} "a triple without records: [dstest::row $s fs_bcs_bcs]"
+    check {[string first "39 of 45 triples have no record yet: run `make corners`" $s] >= 0} "the corner table does not count the triples not run"
     # missing sections print "not measured" / "—"
     check {[string first "## Noise" $x] >= 0 && [string first "not measured" [dstest::section $x "## Noise"]] >= 0} "noise without records is not 'not measured'"
     check {[lindex [dstest::row $x [list "LVS, kit KLayout deck against the CDL of negres_core.spice"]] 1] eq "not run"} "LVS without a summary is not 'not run'"
@@ -276,7 +292,8 @@ test datasheet_empty {
     set fh [open $root/ds/negres_core.md]; set x [read $fh]; close $fh
     foreach {h what} {"## Temperature" "not measured (`make temp`)" "## Bias reference start-up" "not measured (`make startup`)"
                       "## DAC" "not measured (`make dac`)" "### Mismatch Monte Carlo" "not measured (`make dac-mc`)"
-                      "## Supply current" "not measured (`make iv`)" "## Corners" "run `make corners`"} {
+                      "## Supply current" "not measured (`make iv`)" "## Corners" "run `make corners`"
+                      "### Loop stability of the reference" "not measured (`make loopgain`)"} {
         check {[string first $what [dstest::section $x $h]] >= 0} "section '$h' without records lacks '$what'"
     }
     check {[dstest::row [dstest::section $x "## Bias reference start-up"] tt] eq ""} "start-up table without records"
@@ -297,7 +314,7 @@ test datasheet_full {
     check {[string match "# dineg_top — *" $x]} "the datasheet's title is not the top cell's"
     foreach s {"## Product" "## Bias and its temperature law" "## Pins" "## Specification" "### Schematic against extracted layout"
                "### Tuning ratio" "## View agreement" "## Impedance" "## Linearity" "## Temperature"
-               "## Bias reference start-up" "## DAC" "### Mismatch Monte Carlo" "## Supply current" "## Noise"
+               "## Bias reference start-up" "### Loop stability of the reference" "## DAC" "### Mismatch Monte Carlo" "## Supply current" "## Noise"
                "## Zero-crossing offset" "## Corners" "## Sign-off"} {
         check {[string first $s $x] >= 0} "datasheet lacks '$s'"
     }
