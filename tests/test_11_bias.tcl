@@ -20,7 +20,13 @@ proc t11_table {file} {
 }
 proc t11_case {name} { return [file join $::here cases $name] }
 
+proc t11_written {} {
+    return [lsort [glob -nocomplain [R meas *] [R meas-mutant *] [R iv-*] [R startup-*] [R dac-*] [R agree-*]]]
+}
+
 test top_netlist_bad_input {
+    # what earlier tests wrote stays; a refused input adds nothing and removes nothing
+    set before [t11_written]
     fails {pin B2 is left open \(no instance connects to it\)} iv -top [t11_case top_b2_open.spice]
     fails {instance XDAC of idac4 has 7 nodes, idac4 has 8 pins} iv -top [t11_case top_badcount.spice]
     fails {no instance of ref_dvbe} iv -top [t11_case top_noref.spice]
@@ -34,8 +40,8 @@ test top_netlist_bad_input {
     fails {startup: the start-up of the reference needs the top cell} startup -dut core
     fails {dac: seed count -n '-1'} dac -n -1
     fails {dac: the DAC is part of the top cell} dac -dut core
-    check {![llength [glob -nocomplain [R meas *] [R meas-mutant *] [R iv-*] [R startup-*] [R dac-*]]]} \
-        "a refused top left a record or a run folder: [glob -nocomplain [R meas *] [R meas-mutant *] [R iv-*] [R startup-*] [R dac-*]]"
+    set after [t11_written]
+    check {$after eq $before} "a refused top changed the records or run folders: [lmap f $after {expr {$f in $before ? [continue] : $f}}]"
     # the good top passes its own check: every pin used, each block once, nodes counted
     set insts [dineg::top::lint [dineg::top::file]]
     check {[lsort [lmap i $insts {lindex $i 2}]] eq {cap_cmim idac4 negres_core ref_dvbe}} "top instances: $insts"

@@ -36,10 +36,11 @@ where.
 
 ## Two commands
 
-    make          # characterise the top cell (every bench, every named corner x temperature,
-                  # schematic, extracted core and Verilog-A), hand analysis, sign off the core's
-                  # layout (DRC, LVS, RC extraction, LEF) and write datasheet/negres_core.md
-                  # with its plots
+    make          # characterise the top cell (every bench at every named corner x temperature,
+                  # schematic, extracted core and Verilog-A; I-V, THD, drift and start-up at all
+                  # 45 corner triples), hand analysis, sign off the core's layout (DRC, LVS, RC
+                  # extraction, LEF) and write datasheet/negres_core.md with its plots
+                  # (about 18 min on 8 cores)
     make test     # every test CI runs; ends with OPEN FIGURES and "N passed, N failed"
 
 `make KIT=<kit>` selects the process kit (default ihp-sg13g2); any other stops with an error
@@ -55,7 +56,9 @@ A corner is one of the five named triples `tt ss ff sf fs` (MOS/RES/HBT sections
 ss/wcs/wcs, ff/bcs/bcs, sf/typ/typ, fs/typ/typ: every corner of each kit file, at its extremes;
 the set the spec rows are held at and CI runs) or any triple `<mos>_<res>_<hbt>`, such as
 `ss_bcs_wcs` (MOS tt ss ff sf fs from cornerMOSlv, RES typ wcs bcs from cornerRES, HBT typ wcs
-bcs from cornerHBT). Benches run the top cell by default; `-dut core` runs the core alone with
+bcs from cornerHBT). A spec row must be measured at its named triples; any other triple that was
+measured counts as well, so after `make` the OPEN FIGURES name the worst of all 45. Benches run
+the top cell by default; `-dut core` runs the core alone with
 an ideal I0 under `-law ref|mix:<alpha>|pow:<n>` (the comparisons the I0 law was drawn from, the
 hand analysis and the Verilog-A fit), `-cell <netlist>` a mutant core and `-top <netlist>` a mutant
 top (planted faults; their records never reach the spec check).
