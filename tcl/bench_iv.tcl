@@ -8,10 +8,15 @@ namespace eval dineg::bench {}
 
 proc dineg::bench::iv_defaults {} { return {codes {1 8 15}} }
 
+# R12 is the slope at the origin, taken from a sweep of +-10 mV in 2 mV steps: the derivative at 0
+# uses the neighbouring points only, so a wider sweep gives the same figure to every printed digit
+# (checked: R12 at code 1, pex tt -40 C, -42094.7 ohm from both); a +-250 mV sweep of the extracted
+# core with the resized reference did not converge at its first point (pex tt -40 C, code 8), and
+# the wide I-V curve is the agreement bench's (benches/ivsweep.spice), not this one's.
 proc dineg::bench::iv {argv} {
     set o [options [iv_defaults] $argv]
     set cs [codes [dict get $o codes]]
-    set deck [deck iv $o [dict create CODES $cs VDMAX 0.25 VDSTEP 0.002]]
+    set deck [deck iv $o [dict create CODES $cs VDMAX 0.01 VDSTEP 0.002]]
     set want {}
     set top [expr {[dutof $o] eq "top"}]
     set blocks [expr {$top ? {core ref dac} : {}}]

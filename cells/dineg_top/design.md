@@ -28,12 +28,15 @@ estimates beside them say what they should be.
   about −9 % (res_wcs) and +11 % (res_bcs), so R12 moves by about +4.8 % and −5.1 %; the MOS and
   HBT corners move it by under 0.3 %. The DAC adds no gain error of its own (cascoded units: under
   0.5 % over V(IOUT) 0.45..0.85 V).
-- **The temperature law.** The reference makes the law the core was drawn for within 0.15 %
+- **The temperature law.** The reference makes the law the core was drawn for within 0.2 %
   (the temperature bench's `i0_tc`; the Verilog-A bias fit's `fit_law_maxerr` in
   `bias_params.tsv`), so the top's drift is the core's own under the design law.
 - **Mismatch.** I_LSB's spread from the reference's offsets and the DAC's reference diode is a
-  gain error of the whole transfer (`dac_lsb_sigma`): 1 mV of OTA offset is 1.8 % of I_LSB
-  (ΔVbe = 55 mV). DNL and INL come from the units alone: σ(7 → 8) = √15·σ_unit with
+  gain error of the whole transfer (`dac_lsb_sigma`): 8.3 % (σ), so R12 spreads by about 4 % (σ)
+  from part to part at every code. The kit draws an npn's mismatch once per instance, whatever its
+  m, so the reference's single Q1 against one Q2 instance puts 3.8 mV on the 55 mV ΔVbe
+  (`cells/ref_dvbe/design.md` section 8); a resize with 6 + 96 separate npn units gives 2.8 % and
+  is drawn (`cells/ref_dvbe/explore/ref_dvbe_mm.spice`), not adopted yet (the solver, section 8). DNL and INL come from the units alone: σ(7 → 8) = √15·σ_unit with
   σ_unit = (gm/ID)·A_VT/√(WL) = 10.6 /V × 3.9 mV·µm / √8 µm = 1.46 %, so 3σ = 0.17 LSB against
   the 0.5 LSB limit (the Monte Carlo: 0.14 LSB, `dac_mismatch_against_pelgrom`).
 
@@ -41,8 +44,9 @@ estimates beside them say what they should be.
 
 At code 15 the core takes about 8.4·I0 + its mirror currents (76 µA at tt 27 °C), the reference
 about 7.2 µA (5.6..9.5 µA over corners and temperature), and the DAC 2·I_LSB for its cascode bias
-(1.3 µA; at code 0 it steers every unit to VDD: 17·I_LSB). The whole top reads 85.9 µA at tt
-27 °C; the worst corner is in the datasheet's supply table against the 150 µA row.
+(1.3 µA; at code 0 it steers every unit to VDD: 17·I_LSB). The whole top reads about 85 µA at tt
+27 °C; the worst corner (ff, res_bcs, 125 °C: the most I0) is in the datasheet's supply table
+against the 150 µA row.
 
 ## 4. Decoupling
 
@@ -61,10 +65,11 @@ TopMetal1 and costs no area under it.
   at 125 °C, which is short already.
 - **Tuning ratio at ss and sf, 125 °C.** The core's headroom at code 15 hot (issue 6, hand.md):
   unchanged by the bias chain, a little better at ss (res_wcs gives less I0).
-- **Start-up 3.3 µs against the 2 µs stretch row.** Both loops settle with a time constant of
-  about 0.5 µs after the start-up circuit fires near the end of the 1 µs ramp; 1 % takes about
-  4.6 of them. Twice the loop bandwidth (more OTA current: over the reference's 10 µA budget at
-  ff 125 °C, or a lead-lag compensation of the CTAT loop) would meet it.
+- **Start-up 2.3..3.7 µs against the 2 µs stretch row.** Both loops settle with a time constant of
+  about 0.5 µs after the start-up circuit fires near the end of the 1 µs ramp; 1 % takes about 4.6
+  of them. Twice the loop bandwidth (more OTA current, within the reference's 10 µA budget only by
+  taking it from the bias branch, or a lead-lag compensation of the CTAT loop) would meet it; the
+  mismatch resize above slows it further (3.9..5.2 µs).
 - **Code 0 is not off.** The DAC gives no current at code 0 (76 pA), and the core's composites
   still conduct (issue 6's note): a floor current in the DAC, or a pull-down at the core's sink
   gates, is for the register issue to decide with the user.

@@ -5,8 +5,10 @@ I_REF(T) = 0.6 µA·(1.2·PTAT(T) − 0.2·CTAT(T)) into the DAC's reference uni
 diode (w=1u l=8u as idac4 draws it; the design-time tables of sections 3 and 4 were taken with a
 2u/4u diode, which sits about 0.1 V lower). This is tcl/law.tcl's law with α = 1.2 (kit.tcl's design α). The target law factors at
 tt/typ/typ are 0.7035 at −40 °C, 1 at 27 °C and 1.4279 at 125 °C. Supply: 1.2 V single, VSS = 0.
-ngspice 45, IHP SG13G2 open PDK. Sections 3 to 5 are the design-time record; the project's
-benches re-measure the figures that matter on every run (section 7).
+ngspice 45, IHP SG13G2 open PDK. Sections 1 to 6 are the design-time record; the project's benches
+re-measure the figures that matter on every run (section 7). **Section 8: the top's Monte Carlo
+found σ(I_LSB) = 8.3 %; its cause and a resize to 2.8 % (`explore/ref_dvbe_mm.spice`), not adopted
+yet.**
 
 ## 1. Topology
 
@@ -261,10 +263,8 @@ final approach is smooth: no ringing is visible after the large-signal phase.
   investigated.
 - **Absolute I_REF.** It follows rppd's sheet corner (±10 %), so a trim would be needed if the
   absolute value matters. Mirror ratios are integer unit multiples throughout.
-- **Mismatch.** No mismatch or Monte Carlo was run. Unit sizes:
-  - PMOS 0.5/10 µm (15 units per branch);
-  - OTA input bottoms 2/10 µm.
-  The 8:1 ΔVbe is 55 mV, so 1 mV of OTA offset is 1.8 % of I_REF.
+- **Mismatch.** Not run at design time; the top's Monte Carlo later found σ(I_LSB) = 8.3 % (section
+  8, with a resize that is not adopted yet).
 - **cap_cmim not used.** A Miller cap_cmim (VC to C) was tried and rejected: PM 32..62° at
   0.25..0.6 pF with no start-up gain. No bench needs cornerCAP for the final cell, although the
   benches load it.
@@ -289,3 +289,71 @@ from the op by 0.6 %" above is the same artefact).
 
 The design-time scripts (DC and saturation tables, line and compliance sweeps, start-up leakage,
 mirror variants) are not kept; their numbers above are the record of the choices they drove.
+
+## 8. Mismatch: the finding and a resize (candidate, not adopted)
+
+**The finding.** The DAC bench's Monte Carlo on the top cell (`tclsh tcl/flow.tcl dac -corner tt -temp 27
+-n 60`, which now records `dac_lsb_sigma`) gave σ(I_LSB) = 8.3 % with the first sizing: a gain error of
+the whole DAC, R12 ±12 % at 3σ from one part to the next. A hand budget of the MOS offsets gave 3..5 %.
+The rest came from the kit's mismatch model, read from its files:
+
+- **npn13G2**: the emitter area is drawn `agauss(1, 0.1)` once per X-instance. It does not depend on
+  Nx, and `m=` does not average it: σ(Vbe) = 2.68 mV for any one instance (a 200-seed MC of one device).
+  Q1 (one unit) against Q2 (`m=8`, one draw) put σ(ΔVbe) = 3.8 mV on 55 mV: 6.9 % of IP.
+- **lv MOS**: dW = 4 nm and dL = 2 nm are drawn once per instance, not scaled by `m`: on 0.5 µm wide
+  units that is a 0.8 % β spread, most of each PMOS unit's mismatch. ΔVT: A_VT = 3.9 mV·µm (NMOS),
+  2.2 mV·µm (PMOS).
+
+**The budget** of the cell in use ("first sizing") and of the candidate `explore/ref_dvbe_mm.spice`
+("resized"), each device's share of σ(I_REF)/I_REF at tt 27 °C: |∂I_REF/∂V| from a ±0.1 mV source in
+series with the device's gate (base, resistor end), times that device's σ(V) from a one-device Monte
+Carlo at its own geometry and current; the quadrature sum against a 64-seed Monte Carlo of the
+reference alone (design-time scripts, not kept):
+
+| device | first sizing | resized |
+|---|---|---|
+| Q1 (npn; 1 unit → 6 separate units) | 5.74 % | 1.70 % |
+| Q2 (npn; `m=8` → 96 separate units) | 5.82 % | 0.45 % |
+| XMN1 / XMN2, OTA1 input pair (2/10 → 4/20 µm) | 1.75 / 1.79 % | 0.63 / 0.61 % |
+| XML1 / XML2, OTA1 load (PMOS unit 0.5/10 → 1/10 µm) | 1.33 / 1.30 % | 0.57 / 0.61 % |
+| XMPB, PTAT branch PMOS | 1.31 % | 0.61 % |
+| XMPO, PTAT output copy | 0.92 % | 0.56 % |
+| XR1 | 0.41 % | 0.35 % |
+| XMND / XMNO, CTAT sink (0.5/20 → 1/40 µm) | 0.28 / 0.31 % | 0.15 / 0.15 % |
+| **quadrature sum** | **8.93 %** | **2.35 %** |
+| **Monte Carlo, reference alone** | **8.76 %** | **2.31 %** |
+
+On the top, with the DAC's reference diode (1.4 % by Pelgrom: 1×8 µm at gm/ID 10.6 /V) and the
+average of its 15 units (0.36 %): σ(I_LSB) = √(2.31² + 1.4² + 0.36²) = 2.7 % by hand, **2.76 %** from the
+DAC bench's 60 seeds with the candidate in place (8.3 % with the cell in use).
+
+**The candidate's changes** (every one in its header):
+- Q1 = 6 and Q2 = 96 separate npn13G2 Nx=1 instances: area ratio 16, ΔVbe = 73 mV at 27 °C, so every
+  OTA1 and PTAT-mirror offset also weighs 1.33× less. Q2 is not made larger: at about 16 nA per unit the
+  collector–substrate leakage of the Q2 units (about 80 pA each at 125 °C) bends the PTAT current (192
+  units: +0.6 % at the law's ends after the best α; 96: +0.3 %).
+- R1 = rppd 0.5 × 94.71 µm, R2 = 0.5 × 850.7 µm: I_REF(27 °C) = 0.600 µA and α back at 1.2 (Q1 now runs
+  six times less dense, Vbe1 = 0.629 V and a steeper CTAT).
+- PMOS unit 1/10 µm (was 0.5/10), OTA1 input pair 4/20 µm (OTA2 keeps 2/10 µm: at the larger size node C's
+  pole cut the CTAT loop's phase margin to 45°), CTAT sink bottoms 1/40 µm.
+- The OTA tails and the bias diode XMT1, XMT2, XMNB are 2 µm long, not 10: V(A) is 50..65 mV lower at the
+  sparser Q1, and a 10 µm XMT1 kept only 7 mV of Vds − Vdsat at sf 125 °C (34 mV at 2 µm; 44..54 mV at the
+  other corners, vds − vdsat from PSP's `vsat` output).
+
+**What the resize costs**, measured by the project's benches with the candidate in place:
+- **Start-up**: 3.9..5.2 µs after the 1 µs ramp (first sizing 2.3..3.5 µs), against the 2 µs stretch row.
+  The doubled gate capacitance on VP (wider PMOS units, larger OTA1 inputs) slows both loops' settling.
+  A faster OTA1 (more tail current) or a start-up that presets VC are the next things to try.
+- **Loop gain**: PTAT PM 62..65°, CTAT PM 55..65° (first sizing 71..73° and 58..69°); the PTAT loop's gain
+  margin falls from 24..36 dB to 11..12 dB (a complex zero pair near 1 MHz).
+- **The law**: I0 within +0.5 % of the design law at every named corner (first sizing +0.17 %).
+- **Area**: 102 npn units instead of 9 instances; the npn array of Release 3's layout.
+
+**Why it is not adopted in this issue.** With 102 npn instances on the two nodes B and A, ngspice's
+default SPARSE solver fills in: one step of the RC-extracted top's THD transient took about 0.3 s
+(2 µs of the 11 µs run did not finish in two minutes, where the whole run takes 43 s with the cell in
+use), and the I–V bench's ±250 mV sweep of the extracted top did not converge at tt −40 °C. KLU
+(`.options klu`) runs the same transient in 8 s, but fails the top's operating point at ss −40 °C.
+The next step: a solver strategy for the array (KLU with a gmin or source-stepping start, or fewer
+instances of a few units each: 24 Q2 instances of `m=4` still give 24 draws, about 2.6 % in all),
+then the candidate replaces `ref_dvbe.spice` and `make biasparams` refits the bias view.
