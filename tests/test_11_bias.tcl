@@ -276,7 +276,8 @@ test bias_params_regenerate {
     check {[lindex $rows 0] eq [lindex $rows 1]} "bias_params.tsv does not regenerate (run make biasparams):\n[join [lindex $rows 0] \n]\n--\n[join [lindex $rows 1] \n]"
     set rep {}
     foreach {c t} {tt 27 ss -40 ff 125} {
-        foreach v {sch va} { ok iv -view $v -corner $c -temp $t -codes {4} }
+        # codes 1 8 15 with 4: the records the spec check reads (ratio, supply) stay whole
+        foreach v {sch va} { ok iv -view $v -corner $c -temp $t -codes {1 4 8 15} }
         foreach id {i0_c4 isup_ref_c4 isup_dac_c4} lim {2e-3 0.02 0.02} {
             set a [t11_meas [R meas iv-sch-$c-$t.tsv] $id]; set b [t11_meas [R meas iv-va-$c-$t.tsv] $id]
             check {abs($b / $a - 1) < $lim} "$c $t C: $id va $b against sch $a"
