@@ -161,11 +161,17 @@ proc dineg::bench::ibias_nodes {file} {
     return [dict get {in {VDD IB} out {IB 0}} [ibias_dir $file]]
 }
 
+# The top netlist a point simulates: its mutant (-top), or the cell's.
+proc dineg::bench::topfile {o} {
+    if {[dict exists $o top] && [dict get $o top] ne ""} { return [file normalize [dict get $o top]] }
+    return [dineg::top::file]
+}
+
 # The instance path of the core in a point's deck: the bench's Xdut itself for the core alone,
 # Xdut's negres_core instance on the top (named as the top netlist names it).
 proc dineg::bench::corepath {o} {
     if {[dutof $o] eq "core"} { return xdut }
-    set f [expr {[dict exists $o top] && [dict get $o top] ne "" ? [file normalize [dict get $o top]] : [dineg::top::file]}]
+    set f [topfile $o]
     foreach i [lindex [dineg::top::instances $f] 1] {
         if {[lindex $i 2] eq "negres_core"} { return xdut.[string tolower [lindex $i 0]] }
     }
@@ -181,9 +187,8 @@ proc dineg::bench::topdut {o rundir} {
     if {$view eq "va"} { return [dineg::va::top_dut $rundir [dict get $o corner]] }
     set files [dict create negres_core [cellfile $view [dict get $o cell]] \
         ref_dvbe [dineg::top::block_file ref_dvbe] idac4 [dineg::top::block_file idac4]]
-    set topf [expr {[dict get $o top] ne "" ? [file normalize [dict get $o top]] : [dineg::top::file]}]
     set f [file join $rundir dineg_top.spice]
-    set fh [open $f w]; puts -nonewline $fh [dineg::top::probed $topf $files]; close $fh
+    set fh [open $f w]; puts -nonewline $fh [dineg::top::probed [topfile $o] $files]; close $fh
     set inc [join [lmap m [dict keys $files] {string cat ".include " [dict get $files $m]}] \n]
     return [dict create include "$inc\n.include $f" spiceinit "" \
         dut "Xdut [dineg::wire [dineg::subckt_pins $f dineg_top] $nets] dineg_top"]

@@ -14,9 +14,8 @@ namespace eval dineg::top {
     variable cell dineg_top
     # the blocks of the top: model -> its schematic netlist (cells/<block>/<block>.spice)
     variable blocks {negres_core negres_core ref_dvbe ref_dvbe idac4 idac4}
-    # the pins the top must have, in order, and the ones that carry the code
+    # the pins the top must have
     variable pins {V1 V2 VDD VSS B0 B1 B2 B3}
-    variable bits {B0 B1 B2 B3}
 }
 
 proc dineg::top::file {} { return [dineg::path cells dineg_top dineg_top.spice] }
