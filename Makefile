@@ -1,7 +1,8 @@
 # dineg: `make` characterises the top cell dineg_top (negres_core, its npn13G2 reference and
-# 4-bit DAC) over the five named corner triples and -40/27/125 C, signs off the core's layout and
-# writes the datasheet; `make test` runs the tests CI runs. One target per flow step; each step is
-# tcl/flow.tcl. Bench points run in parallel over the cores `nproc` gives (JOBS=n to set).
+# 4-bit DAC; the code also loaded through the tuning register tune_reg) over the five named corner
+# triples and -40/27/125 C, signs off the core's layout and writes the datasheet; `make test` runs
+# the tests CI runs. One target per flow step; each step is tcl/flow.tcl. Bench points run in
+# parallel over the cores `nproc` gives (JOBS=n to set).
 KIT ?= ihp-sg13g2
 export DINEG_KIT := $(KIT)
 ifdef JOBS
@@ -13,7 +14,7 @@ SWEEP := $(FLOW) sweep
 N ?= 60
 
 .PHONY: all cdl layout drc lvs pex lef centroid hand vaparams biasparams iv iv-pex thd-pex agree ac thd temp noise mc \
-        startup loopgain dac dac-mc corners refshape datasheet spec explore test clean
+        startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial datasheet spec explore test clean
 
 all: datasheet
 
@@ -77,6 +78,19 @@ dac:
 	$(SWEEP) -bench dac -views sch
 dac-mc:
 	$(FLOW) dac -corner tt -temp 27 -n $(N)
+# the tuning register (cells/tune_reg): its stand-alone Icarus test; R12 after a serial load of
+# codes 1, 8, 15 through the co-simulated register (Verilator, d_cosim) against the code on the
+# pins; a code change under a 1 MHz signal; the agreement with the Verilog-A view given each word's
+# code, every code
+WORDS := 0000 0001 0010 0011 0100 0101 0110 0111 1000 1001 1010 1011 1100 1101 1110 1111
+reg-test:
+	$(FLOW) regtest
+load:
+	$(SWEEP) -bench load -views sch
+codeswitch:
+	$(SWEEP) -bench codeswitch -views sch
+agree-serial:
+	$(SWEEP) -bench agree -views va -args "-words {$(WORDS)}"
 # every corner triple of the kit's MOS x RES x HBT files (45) x -40/27/125 C: I-V (ratio, R12,
 # I0, supply), THD, drift and start-up, into the datasheet's corner table
 corners:
@@ -89,7 +103,7 @@ refshape:
 explore:
 	$(FLOW) explore -n $(N)
 
-datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc corners drc lvs lef centroid hand
+datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial corners drc lvs lef centroid hand
 	$(FLOW) datasheet
 	$(FLOW) spec
 spec:

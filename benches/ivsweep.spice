@@ -3,7 +3,7 @@
 * V2 = Vcm - vd/2 from ideal sources, the code set by the bias lines (the top's B0..B3; tcl/bench.tcl
 * codelines), the same for both views.
 * Per code: the DC sweep of vd,
-* i1 written to iv_c<code>.dat, and the slope at the origin at each port (i1 and -i2 against vd)
+* i1 and the differential current idf = (i1 - i2)/2 written to iv_c<code>.dat (vd i1 vd idf), and the slope at the origin at each port (i1 and -i2 against vd)
 * and differentially ((i1 - i2)/2).
 @CORNERLIBS@
 @INCLUDE@
@@ -35,7 +35,7 @@ foreach c @CODES@
   echo "@@RES g12p1_c$c $&g12p1"
   echo "@@RES g12p2_c$c $&g12p2"
   echo "@@RES g12_c$c $&g12"
-  wrdata iv_c{$c}.dat i1
+  wrdata iv_c{$c}.dat i1 idf
 end
 echo "@@END"
 .endc

@@ -13,13 +13,14 @@
 
 namespace eval dineg::bench {}
 
-proc dineg::bench::agree_defaults {} { return {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}} }
+proc dineg::bench::agree_defaults {} { return {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} words "" rtl "" cosim ""} }
 
 # The gate: the spec row's own check (dineg::spec::hold), 1 when the mismatch (%) is within it.
 proc dineg::bench::agree_gate {mismatch} { return [dineg::spec::hold view_agreement $mismatch] }
 
-# One view's sweep files -> dict code -> {vd list, i1 list}.
-proc dineg::bench::agree_curves {dir codes} {
+# One view's sweep files -> dict code -> {vd list, i1 list}; col 3 takes the differential
+# current idf instead of i1 (the file's columns: vd i1 vd idf).
+proc dineg::bench::agree_curves {dir codes {col 1}} {
     set out {}
     foreach c $codes {
         set f [file join $dir iv_c$c.dat]
@@ -27,7 +28,7 @@ proc dineg::bench::agree_curves {dir codes} {
         set fh [open $f]; set lines [split [string trim [read $fh]] \n]; close $fh
         set vs {}; set is {}
         foreach l [lrange $lines 1 end] {
-            lassign $l v i
+            set v [lindex $l 0]; set i [lindex $l $col]
             if {![string is double -strict $v] || ![string is double -strict $i]} { error "agree: $f: malformed line '$l'" }
             lappend vs $v; lappend is $i
         }
@@ -55,6 +56,8 @@ proc dineg::bench::agree {argv} {
     if {[dict get $o view] ne "va"} {
         error "agree compares the Verilog-A view against the transistors: use -view va (got '[dict get $o view]')"
     }
+    if {[dict get $o words] ne ""} { return [agree_serial $o] }
+    foreach k {rtl cosim} { if {[dict get $o $k] ne ""} { error "agree: -$k goes with -words (the register's serial load)" } }
     set cs [lsort -integer -unique [codes [dict get $o codes]]]
     if {0 in $cs && 1 ni $cs} { error "agree: code 0 is held against code 1: give code 1 too" }
     set fields [dict create CODES $cs VDMAX 0.25 VDSTEP 0.002]
@@ -70,21 +73,7 @@ proc dineg::bench::agree {argv} {
     file delete -force $dir; file mkdir $dir
     foreach v {sch va} { agree_write [file join $dir iv_$v.dat] $cs [dict get $curves $v] }
 
-    # R12 per code and port; the gate takes the ports, the differential is printed beside
-    set worst 0.0; set wat ""; set lines {}
-    foreach c $cs {
-        if {$c == 0} continue
-        set row {}
-        foreach k {g12p1 g12p2 g12} {
-            set rs [expr {1.0 / [dict get $res sch ${k}_c$c]}]
-            set rv [expr {1.0 / [dict get $res va ${k}_c$c]}]
-            set e [expr {($rv / $rs - 1.0) * 100}]
-            lappend row $rs $e
-            if {$k ne "g12" && abs($e) > abs($worst)} { set worst $e; set wat "code $c port [string index $k end]" }
-        }
-        lappend lines [format "  code %2d  R12 sch %9.3f k  va: port1 %+6.2f %%  port2 %+6.2f %%  diff %+6.2f %%" $c \
-            [expr {[lindex $row 4] / 1e3}] [lindex $row 1] [lindex $row 3] [lindex $row 5]]
-    }
+    lassign [agree_r12 $res $cs] worst wat lines
     # the I-V curves, in % of each code's full scale
     set ivw 0.0; set ivat ""
     foreach c $cs {
@@ -117,16 +106,100 @@ proc dineg::bench::agree {argv} {
     return [dict create view_agreement $worst at $wat iv_mismatch_fs $ivw]
 }
 
+# R12 per code and port of both views' conductances (res: view -> g12p1_c<code> g12p2_c<code>
+# g12_c<code>); the gate takes the ports, the differential is printed beside. Code 0 is left to
+# agree_code0. labels: dict code -> the text that leads its line (default "code <c>").
+# Returns {worst (%, signed) where lines}.
+proc dineg::bench::agree_r12 {res cs {labels {}}} {
+    set worst 0.0; set wat ""; set lines {}
+    foreach c $cs {
+        if {$c == 0} continue
+        set row {}
+        foreach k {g12p1 g12p2 g12} {
+            set rs [expr {1.0 / [dict get $res sch ${k}_c$c]}]
+            set rv [expr {1.0 / [dict get $res va ${k}_c$c]}]
+            set e [expr {($rv / $rs - 1.0) * 100}]
+            lappend row $rs $e
+            if {$k ne "g12" && abs($e) > abs($worst)} { set worst $e; set wat "code $c port [string index $k end]" }
+        }
+        set lead [expr {[dict exists $labels $c] ? [dict get $labels $c] : [format "code %2d" $c]}]
+        lappend lines [format "  %s  R12 sch %9.3f k  va: port1 %+6.2f %%  port2 %+6.2f %%  diff %+6.2f %%" $lead \
+            [expr {[lindex $row 4] / 1e3}] [lindex $row 1] [lindex $row 3] [lindex $row 5]]
+    }
+    return [list $worst $wat $lines]
+}
+
+# Agreement through the serial load (-words): the transistor top takes each word through the
+# tuning register (the serial-load deck of tcl/bench_load.tcl: shifted in, loaded, settled, R12 at
+# the origin from vd held at -2 and +2 mV, each port and differentially); the Verilog-A top takes
+# the word's code as its code parameter (dineg_bias.va code=, its B0..B3 held low: the pins say
+# nothing), R12 from the same +-2 mV about the origin. The gate is the view-agreement row's limit,
+# at each port, every word; code 0 as in the plain sweep (printed: off, and far from settled in the
+# hold, so its conductance through the register reads below the DC one). B0..B3 are read back after each load:
+# a word that the register presents as another code is named. Records view_agreement_serial (%,
+# signed) and serial_readback_errors. The words must name distinct codes.
+proc dineg::bench::agree_serial {o} {
+    set words [dict get $o words]
+    set codes [dineg::reg::codes $words]
+    if {[llength [lsort -unique $codes]] != [llength $codes]} { error "agree: -words '$words' name a code twice" }
+    if {0 in $codes && 1 ni $codes} { error "agree: code 0 is held against code 1: give the word [dineg::reg::code_word 1] too" }
+    set cs [lsort -integer $codes]
+    set vd [dict get $dineg::bench::load_timing vd]
+    set so [dict replace $o view sch variant serial norecord 1]
+    lassign [load_deck agree $so $words] tdeck windows b keys
+    # the Verilog-A top: the code as a parameter, the pins low
+    set vo [dict replace $o variant serial codeparam 1]
+    set bias ".param code=[lindex $cs 0]"
+    for {set i 0} {$i < 4} {incr i} { append bias "\nVB$i B$i 0 0" }
+    set vdeck [deck ivsweep $vo [dict create CODES $cs VDMAX $vd VDSTEP $vd BIAS $bias SETCODE "alterparam code=\$c"]]
+    lassign [load_run $tdeck $windows $keys] rs secs
+    set want {}
+    foreach c $cs { lappend want g12p1_c$c g12p2_c$c g12_c$c }
+    set res [dict create va [dineg::sim::parse [lindex [dineg::hand::run_decks [list $vdeck] 1] 0] $want $vdeck]]
+    set labels {}
+    foreach r $rs {
+        set c [dict get $r code]
+        foreach k {g12p1 g12p2 g12} { dict set res sch ${k}_c$c [dict get $r $k] }
+        dict set labels $c [format "word %s code %2d read %s" [dict get $r word] $c [dineg::reg::code_word [dict get $r read]]]
+    }
+    lassign [agree_r12 $res $cs $labels] worst wat lines
+    set bad [load_readback $rs]
+    # settled, as the serial-load bench holds it (code 0, off, is not held)
+    set sworst 0.0; set sat ""
+    foreach r $rs { if {[dict get $r code] && [dict get $r settle] > $sworst} { set sworst [dict get $r settle]; set sat "word [dict get $r word]" } }
+    set recs [list [list view_agreement_serial $worst] [list serial_readback_errors [llength $bad]]]
+    set code0 ""
+    if {0 in $cs} { set code0 [agree_code0 $res] }
+    record agree [dict replace $o variant serial] $recs
+    puts "Agreement through the serial load: the transistor top loaded by tune_reg (d_cosim), the Verilog-A top given each word's code, [dict get $o corner] [dict get $o temp] C:"
+    puts [join $lines \n]
+    if {$code0 ne ""} { puts [string map [list "  code  0 " "  [dict get $labels 0] "] [dict get $code0 text]] }
+    puts [format "  worst R12 mismatch %+.2f %% at %s; co-simulation %.1f s for %d loads" $worst $wat $secs [llength $rs]]
+    set fails {}
+    if {![agree_gate $worst]} {
+        lappend fails [format "view agreement: R12 mismatch %+.2f %% at %s (%s %s C) is beyond the %s %% limit" \
+            $worst $wat [dict get $o corner] [dict get $o temp] [dict get [dineg::spec::row view_agreement] limit]]
+    }
+    if {[llength $bad]} { lappend fails "readback: [join $bad {, }]" }
+    if {![load_settled $sworst]} { lappend fails [format "R12 not settled: the halves of a hold differ by %.4f %% at %s" $sworst $sat] }
+    if {[llength $fails]} { error "agreement through the serial load: [join $fails {; }]" }
+    return [dict create view_agreement_serial $worst at $wat]
+}
+
 # The sweep's summary: the worst R12 mismatch between the views per corner, over every code of
-# every temperature the sweep ran (the records of runs/meas), and where.
-proc dineg::bench::agree_summary {views corners temps} {
+# every temperature the sweep ran (the records of runs/meas), and where; with -words in the
+# sweep's bench arguments, the agreement through the serial load.
+proc dineg::bench::agree_summary {views corners temps {args ""}} {
     set meas [dineg::spec::measurements [file dirname [measfile agree [dict create view va corner tt temp 27 law ref dut top]]]]
-    set out [list "agreement: worst R12 mismatch per corner (Verilog-A against transistors, every code, [join $temps /] C)"]
+    set serial [expr {[llength $args] % 2 == 0 && [dict exists $args -words] && [dict get $args -words] ne ""}]
+    set id [expr {$serial ? "view_agreement_serial" : "view_agreement"}]
+    set how [expr {$serial ? "the words through the serial load" : "every code on B0..B3"}]
+    set out [list "agreement: worst R12 mismatch per corner (Verilog-A against transistors, $how, [join $temps /] C)"]
     foreach c $corners {
         set w ""; set at ""
         foreach r $meas {
-            lassign $r id v view cc tt
-            if {$id eq "view_agreement" && $cc eq $c && $tt in $temps && ($w eq "" || abs($v) > abs($w))} { set w $v; set at "$tt C" }
+            lassign $r rid v view cc tt
+            if {$rid eq $id && $cc eq $c && $tt in $temps && ($w eq "" || abs($v) > abs($w))} { set w $v; set at "$tt C" }
         }
         lappend out [expr {$w eq "" ? [format "  %-12s not measured" $c] : [format "  %-12s %+6.2f %% at %s" $c $w $at]}]
     }
@@ -148,4 +221,10 @@ proc dineg::bench::agree_code0 {res} {
     dict set out text [format "  code  0  R12 infinite, held as |G12| in %% of code 1: %s; views differ by %.3f %% of G12(1)" \
         [join $say {, }] [expr {abs([dict get $out va] - [dict get $out sch])}]]
     return $out
+}
+
+# A sweep through the serial load builds the register once, before its points start.
+proc dineg::bench::agree_prepare {args} {
+    set o [dineg::flow::opts $args [dict merge $dineg::bench::common [agree_defaults]]]
+    if {[dict get $o words] ne ""} { dineg::reg::build [dict get $o rtl] }
 }

@@ -739,6 +739,8 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     append o [dac_mc_table $meas]
     append o [img $plots dac_mc "DNL and INL per code over the mismatch seeds"]
 
+    append o [reg_section $meas $plots]
+
     append o "\n## Supply current at code 15\n\n[rowline [dineg::spec::row isupply_c15]]\n\n"
     append o "Supply (µA), the whole top cell, I0 included:\n\n[grid $meas isupply_c15 sch %.1f max isupply_c15]"
     append o "\nSplit by block (µA, each block's current from VDD; I0 enters through the core's supply and leaves through the DAC to VSS):\n\n"

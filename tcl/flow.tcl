@@ -162,6 +162,8 @@ proc dineg::flow::sweep {argv} {
             }
         }
     }
+    # a bench may prepare what its points share (e.g. load: the register's build)
+    if {[info procs ::dineg::bench::${b}_prepare] ne ""} { dineg::bench::${b}_prepare {*}[dict get $o args] }
     set t0 [clock milliseconds]
     set bad {}
     foreach r [dineg::pool::run $cmds] p $pts {
@@ -172,7 +174,7 @@ proc dineg::flow::sweep {argv} {
         [expr {([clock milliseconds] - $t0) / 1000.0}] [dineg::pool::jobs]]
     # a bench may summarise its sweep (e.g. agree: the worst mismatch per corner)
     if {[info procs ::dineg::bench::${b}_summary] ne ""} {
-        puts [dineg::bench::${b}_summary [dict get $o views] [lmap c [dict get $o corners] {dineg::kit::corner $c}] [dict get $o temps]]
+        puts [dineg::bench::${b}_summary [dict get $o views] [lmap c [dict get $o corners] {dineg::kit::corner $c}] [dict get $o temps] [dict get $o args]]
     }
     if {[llength $bad]} { error "sweep $b: [llength $bad] point(s) failed:\n  [join $bad "\n  "]" }
 }

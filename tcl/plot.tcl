@@ -56,7 +56,7 @@ proc dineg::plot::gnuplot {dir name script png} {
 
 # The plots, in the order the datasheet shows them; each is a proc of that name here.
 proc dineg::plot::names {} {
-    return {r12_code r12_temp i0_temp drift z12 iv_views startup dac_code dac_mc}
+    return {r12_code r12_temp i0_temp drift z12 iv_views startup dac_code dac_mc serial_load}
 }
 
 # All plots; returns a dict name -> png for those made.
@@ -405,5 +405,63 @@ plot for \[k=2:[expr {$ns + 1}]\] '$work/dac_mc.dat' using 1:k with points pt 7 
 set ylabel 'INL (LSB)'; set yrange \[[expr {-1.2 * $liminl}]:[expr {1.2 * $liminl}]\]
 set arrow 1 from -0.5,$liminl to 15.5,$liminl nohead dt 3; set arrow 2 from -0.5,-$liminl to 15.5,-$liminl nohead dt 3
 plot for \[k=[expr {$ns + 2}]:[expr {2 * $ns + 1}]\] '$work/dac_mc.dat' using 1:k with points pt 7 ps 0.4 lc rgb '#30c04040' notitle
+unset multiplot" $png]
+}
+
+# ---- the tuning register ----
+
+# The serial load's timing diagram: the load bench's waveform at tt 27 C (runs/load-sch-tt-27/
+# wave.dat: time, SDI, SCLK, LOAD, RSTN, B0..B3, I0) from the power-up reset through the first
+# word's load, each logic signal a lane, and below them I0, the current the DAC sinks from the
+# core: the code reaching the analog side.
+proc dineg::plot::serial_load {meas work png} {
+    set tnom [dineg::kit::design tnom]
+    set f [dineg::runs load-sch-tt-$tnom wave.dat]
+    if {![file readable $f]} { return "" }
+    lassign [table $f] names rows
+    set want {time v(SDI) v(SCLK) v(LOAD) v(RSTN) v(B0) v(B1) v(B2) v(B3) i0t}
+    if {[string tolower $names] ne [string tolower $want]} { error "plot data '$f': columns '$names', not '$want'" }
+    # the first load's LOAD edge: the schedule's, whatever the word
+    lassign [dineg::bench::load_schedule 0000] wins
+    set tl [dict get [lindex $wins 0] tl]
+    set tmax [expr {($tl + 0.6e-6) * 1e6}]
+    set vdd [dineg::kit::design vdd]
+    # lanes from the top: RSTN SCLK SDI LOAD B3 B2 B1 B0, each 0..1 at its own offset
+    set lanes {RSTN 4 SCLK 2 SDI 1 LOAD 3 B3 8 B2 7 B1 6 B0 5}
+    set out {}
+    foreach r $rows {
+        set t [expr {[lindex $r 0] * 1e6}]
+        if {$t > $tmax} break
+        set o [list $t]
+        set k 0
+        foreach {n col} $lanes {
+            lappend o [expr {[lindex $r $col] / $vdd + 1.5 * (7 - $k)}]
+            incr k
+        }
+        lappend o [expr {[lindex $r 9] * 1e6}]
+        lappend out $o
+        set last $r
+    }
+    # the word loaded: the outputs at the end of the window
+    set word [dineg::reg::code_word [dineg::reg::readback [lrange $last 5 8]]]
+    # I0's axis from its settled values before and after the load: the spikes of charge the DAC's
+    # switches inject at each edge run off it
+    set iset 0.0
+    foreach r $out { if {abs([lindex $r 0] - ($tl * 1e6 - 0.02)) < 0.02 || $r eq [lindex $out end]} { set iset [expr {max($iset, [lindex $r end])}] } }
+    set ymax [expr {max(1.6 * $iset, 0.1)}]
+    dat $work/serial_load.dat $out
+    set ytics [join [lmap {n col} $lanes {format "'%s' %g" $n [expr {1.5 * (7 - [lsearch [dict keys $lanes] $n]) + 0.5}]}] ", "]
+    set plots [join [lmap i {2 3 4 5 6 7 8 9} {format "'%s' using 1:%d with lines lw 2 lc rgb '%s' notitle" $work/serial_load.dat $i [expr {$i <= 5 ? "#2050a0" : "#b03020"}]}] ", "]
+    return [gnuplot $work serial_load "set multiplot title 'Serial load of word $word after the power-up reset (code [dineg::reg::code_word $dineg::reg::reset_code]), tune_reg (d_cosim) into dineg_top, tt $tnom C' noenhanced
+set lmargin 10; set rmargin 4
+set origin 0,0.34; set size 1,0.60
+set xrange \[0:$tmax\]; set format x ''; unset xlabel
+set yrange \[-0.3:12\]; set ytics ($ytics); set grid xtics
+set key off
+plot $plots
+set origin 0,0.02; set size 1,0.34
+set format x '%g'; set xlabel 'time (us)'
+set ylabel 'I0 (uA)'; set yrange \[[expr {-0.25 * $ymax}]:$ymax\]; set ytics [format %.1g [expr {$ymax / 3}]]
+plot '$work/serial_load.dat' using 1:10 with lines lw 2 lc rgb '#208040' notitle
 unset multiplot" $png]
 }

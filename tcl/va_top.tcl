@@ -207,7 +207,8 @@ proc dineg::va::compile {src rundir name} {
 
 # The Verilog-A top for a bench: compile both models into rundir, write their cards and the
 # wrapper subckt dineg_top; returns {include .. spiceinit .. dut ..} as dineg::bench::topdut.
-proc dineg::va::top_dut {rundir corner {file ""}} {
+# codeparam 1: both bias instances take code={code} (a .param of the deck) and ignore B0..B3.
+proc dineg::va::top_dut {rundir corner {file ""} {codeparam 0}} {
     set corner [dineg::kit::corner $corner]
     set cc [core_corner $corner]
     # the bias card first: a missing row stops the point before anything is compiled
@@ -223,14 +224,16 @@ proc dineg::va::top_dut {rundir corner {file ""}} {
     append o "* and dineg_bias_va (card nbva_$corner; part=1 the reference's supply, part=2 the DAC), with\n"
     append o "* the probes of the transistor top's probed copy: vpi0 (I0 out of the core's IBIAS), vp<block>\n"
     append o "* (each block's supply, VDD into the block)\n"
+    if {$codeparam} { append o "* the bias takes its code from the deck's .param code; B0..B3 are not read\n" }
     append o ".subckt dineg_top V1 V2 VDD VSS B0 B1 B2 B3\n"
     append o "vpxcore VDD VDD_xcore 0\n"
     append o "vpi0 IBIAS_xcore IBIAS 0\n"
     append o "Nxcore V1 V2 IBIAS_xcore VDD_xcore VSS nrva_$cc\n"
     append o "vpxref VDD VDD_xref 0\n"
-    append o "Nxref IBIAS B0 B1 B2 B3 VDD_xref VSS nbva_$corner part=1\n"
+    set cp [expr {$codeparam ? " code={code}" : ""}]
+    append o "Nxref IBIAS B0 B1 B2 B3 VDD_xref VSS nbva_$corner part=1$cp\n"
     append o "vpxdac VDD VDD_xdac 0\n"
-    append o "Nxdac IBIAS B0 B1 B2 B3 VDD_xdac VSS nbva_$corner part=2\n"
+    append o "Nxdac IBIAS B0 B1 B2 B3 VDD_xdac VSS nbva_$corner part=2$cp\n"
     append o ".ends dineg_top\n"
     set fh [open $w w]; puts -nonewline $fh $o; close $fh
     return [dict create include "[dict get $core include]\n.include $bmod\n.include $w" \

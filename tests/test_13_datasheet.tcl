@@ -94,6 +94,14 @@ proc dstest::synth {root} {
         if {$thd ne "-"} { lappend recs [list thd $thd sch $c $t] [list ref_startup $su sch $c $t] }
     }
     lappend recs [list r12_drift 8.1 sch ss_bcs_wcs $span]
+    # through the tuning register: the serial load at tt 27 (inside) and ss 125 (a miss and a word
+    # read back wrong), the code change at tt 27, the agreement through the serial load at tt 27
+    foreach {id v c t} {
+        r12_serial_c1 -39211 tt 27  r12_serial_c8 -11020 tt 27  r12_serial_c15 -7861 tt 27  load_vs_pins 0.021 tt 27
+        load_readback_errors 0 tt 27  load_vs_pins -1.3 ss 125  load_readback_errors 1 ss 125
+        switch_land 0.002 tt 27  switch_line 0.66 tt 27  switch_sep 27.1 tt 27  switch_settle_ns 51 tt 27  switch_glitch 52.4 tt 27
+    } { lappend recs [list $id $v sch $c $t] }
+    lappend recs [list view_agreement_serial -0.37 va tt 27]
     set byfile {}
     foreach r $recs { dict lappend byfile [lindex $r 2]-[lindex $r 3]-[lindex $r 4] $r }
     dict for {k rs} $byfile { dineg::spec::record [file join $root meas synth-$k.tsv] $rs }
@@ -144,6 +152,20 @@ proc dstest::synth {root} {
     puts $fh "# I0 (A) per code, tt 27 C, mismatch seeds 1..5\ncode s1 s2 s3 s4 s5"
     for {set code 0} {$code < 16} {incr code} {
         puts $fh "$code [join [lmap s {1 2 3 4 5} { expr {$code * 0.6e-6 * (1 + 0.002 * $s * (($code % 3) - 1))} }]]"
+    }
+    close $fh
+    # the load bench's waveform at tt 27: the reset (code 8), then word 0101 at the first LOAD
+    lassign [dineg::bench::load_schedule 0101] wins
+    set tl [dict get [lindex $wins 0] tl]
+    file mkdir [file join $root load-sch-tt-27]
+    set fh [open [file join $root load-sch-tt-27 wave.dat] w]
+    puts $fh " time v(SDI) v(SCLK) v(LOAD) v(RSTN) v(B0) v(B1) v(B2) v(B3) i0t"
+    for {set i 0} {$i <= 200} {incr i} {
+        set t [expr {$i * 10e-9}]
+        set code [expr {$t < 20e-9 ? 0 : $t < $tl ? 8 : 5}]
+        set bits [lmap k {0 1 2 3} {expr {1.2 * (($code >> $k) & 1)}}]
+        puts $fh [join [list $t 0 [expr {$i % 10 < 5 ? 0 : 1.2}] [expr {$t >= $tl && $t < $tl + 100e-9 ? 1.2 : 0}] \
+            [expr {$t >= 20e-9 && $t < 120e-9 ? 0 : 1.2}] {*}$bits [expr {$code * 0.6e-6}]]]
     }
     close $fh
     file mkdir [file join $root drc]
@@ -258,18 +280,36 @@ test datasheet_synthetic {
         "named triple tt: [dstest::row $s {{tt_typ_typ (tt)}}]"
     check {[dstest::row $s fs_bcs_bcs] eq {fs_bcs_bcs — — — — — — —}} "a triple without records: [dstest::row $s fs_bcs_bcs]"
     check {[string first "39 of 45 triples have no record yet: run `make corners`" $s] >= 0} "the corner table does not count the triples not run"
+    # the tuning register: the interface from tcl/reg.tcl and the view's bridges, the benches
+    # through it from their records, the miss and the wrong readback marked
+    set s [dstest::section $x "## Tuning register and serial load"]
+    set lv [dineg::reg::levels]
+    check {[string match "*low below [dict get $lv in_low] V, high above [dict get $lv in_high] V*" [lindex [dstest::row $s SDI] 2]]} "SDI levels: [dstest::row $s SDI]"
+    check {[lrange [dstest::row $s {B0..B3}] 0 2] eq {B0..B3 {out, to dineg_top} {0 / 1.2 V, 1 ns edges}}} "B0..B3: [dstest::row $s {B0..B3}]"
+    check {[dstest::row $s {{SDI setup before the rising SCLK edge}}] eq {{SDI setup before the rising SCLK edge} {50 ns}}} "setup: [dstest::row $s {{SDI setup before the rising SCLK edge}}]"
+    check {[string first "**Reset code $dineg::reg::reset_code ([dineg::reg::code_word $dineg::reg::reset_code])**" $s] >= 0} "the reset code is not given"
+    set s [dstest::section $x "### R12 after a serial load"]
+    check {[dstest::row $s {tt 27}] eq {tt 27 -39.211 -11.020 -7.861 +0.021 0}} "serial load tt 27: [dstest::row $s {tt 27}]"
+    check {[dstest::row $s {ss 125}] eq {ss 125 — — — {**-1.300 ✗**} {1 ✗}}} "serial load ss 125: [dstest::row $s {ss 125}]"
+    set s [dstest::section $x "### Code change under"]
+    check {[dstest::row $s {tt 27}] eq {tt 27 0.002 0.66 27.1 51 52.4}} "code change tt 27: [dstest::row $s {tt 27}]"
+    set s [dstest::section $x "### Agreement through the serial load"]
+    check {[dstest::row $s tt] eq {tt — -0.37 —}} "agreement through the serial load: [dstest::row $s tt]"
     # missing sections print "not measured" / "—"
     check {[string first "## Noise" $x] >= 0 && [string first "not measured" [dstest::section $x "## Noise"]] >= 0} "noise without records is not 'not measured'"
     check {[lindex [dstest::row $x [list "LVS, kit KLayout deck against the CDL of negres_core.spice"]] 1] eq "not run"} "LVS without a summary is not 'not run'"
     check {[lindex [dstest::row $x [list "DRC, kit KLayout deck, main + extra rules, no density"]] 1] eq "0 violations"} "DRC summary not read"
     # plots: made from the data files, linked; none without its data
-    foreach p {drift r12_temp i0_temp startup dac_code dac_mc} {
+    foreach p {drift r12_temp i0_temp startup dac_code dac_mc serial_load} {
         check {[file exists $root/ds/$p.png] && [file size $root/ds/$p.png] > 5000} "$p.png is missing or too small to be a plot"
         check {[string first "($p.png)" $x] >= 0} "$p.png is not linked"
     }
     foreach p {z12 iv_views r12_code} { check {![file exists $root/ds/$p.png] && [string first "($p.png)" $x] < 0} "$p.png made without its data" }
     set gp {}
-    foreach p {drift r12_temp i0_temp startup dac_code dac_mc} { set fh [open $root/plots/$p.gp]; dict set gp $p [read $fh]; close $fh }
+    foreach p {drift r12_temp i0_temp startup dac_code dac_mc serial_load} { set fh [open $root/plots/$p.gp]; dict set gp $p [read $fh]; close $fh }
+    check {[string first "Serial load of word 0101 after the power-up reset (code 1000)" [dict get $gp serial_load]] >= 0} "timing diagram: not the word the waveform loads"
+    set fh [open $root/plots/serial_load.dat]; set sl [split [string trim [read $fh]] \n]; close $fh
+    check {[llength $sl] > 100 && abs([lindex $sl end end] - 3.0) < 1e-9} "timing diagram data: I0 after the load is [lindex $sl end end] uA, the waveform's 3.0"
     foreach p {drift r12_temp} {
         check {[regexp -all {title '(tt|ss|ff|sf|fs)'} [dict get $gp $p]] == 4} "$p plot: not the 4 corners with the top's drift.dat"
     }
@@ -280,7 +320,7 @@ test datasheet_synthetic {
         "start-up plot: not tt 27 C and the slowest point, ss -40 C"
     check {[regexp -all {title '(tt|ss|ff|sf|fs)'} [dict get $gp dac_code]] == 3} "DAC plot: not the 3 corners with a transfer"
     check {[string first "5 mismatch seeds" [dict get $gp dac_mc]] >= 0} "DAC Monte Carlo plot: not the 5 seeds"
-    return "top cell's pins, I0 beside R12, temperature, start-up, DAC, supply split and 45 triples from records; 6 plots"
+    return "top cell's pins, I0 beside R12, temperature, start-up, DAC, register, supply split and 45 triples from records; 7 plots"
 }
 
 # A run root without a record or a data file: every section is still written, each figure "—"
@@ -293,7 +333,9 @@ test datasheet_empty {
     foreach {h what} {"## Temperature" "not measured (`make temp`)" "## Bias reference start-up" "not measured (`make startup`)"
                       "## DAC" "not measured (`make dac`)" "### Mismatch Monte Carlo" "not measured (`make dac-mc`)"
                       "## Supply current" "not measured (`make iv`)" "## Corners" "run `make corners`"
-                      "### Loop stability of the reference" "not measured (`make loopgain`)"} {
+                      "### Loop stability of the reference" "not measured (`make loopgain`)"
+                      "### R12 after a serial load" "not measured (`make load`)" "### Code change under" "not measured (`make codeswitch`)"
+                      "### Agreement through the serial load" "not measured"} {
         check {[string first $what [dstest::section $x $h]] >= 0} "section '$h' without records lacks '$what'"
     }
     check {[dstest::row [dstest::section $x "## Bias reference start-up"] tt] eq ""} "start-up table without records"
@@ -315,7 +357,8 @@ test datasheet_full {
     foreach s {"## Product" "## Bias and its temperature law" "## Pins" "## Specification" "### Schematic against extracted layout"
                "### Tuning ratio" "## View agreement" "## Impedance" "## Linearity" "## Temperature"
                "## Bias reference start-up" "### Loop stability of the reference" "## DAC" "### Mismatch Monte Carlo" "## Supply current" "## Noise"
-               "## Zero-crossing offset" "## Corners" "## Sign-off"} {
+               "## Zero-crossing offset" "## Corners" "## Sign-off" "## Tuning register and serial load" "### R12 after a serial load"
+               "### Code change under" "### Agreement through the serial load"} {
         check {[string first $s $x] >= 0} "datasheet lacks '$s'"
     }
     # the I-V sweep on the top cell: R12 and the I0 the DAC sinks at every corner, 27 C, code 8,
@@ -368,6 +411,14 @@ test plot_bad_data {
     set fh [open $f w]; puts $fh "# T_C n=0 a=1\n-40 -9000 -10000\n125 -14000 -12000"; close $fh
     lassign [dineg::plot::table $f] - rows
     check {[catch {dineg::plot::ref_row $f $rows} msg] && [string match "*bad.dat*no row at 27*" $msg]} "drift data without 27 C not refused: $msg"
+    # the load bench's waveform with a column missing is named, not drawn as the timing diagram
+    set root [R ds-badwave]
+    file mkdir $root/load-sch-tt-27
+    set fh [open $root/load-sch-tt-27/wave.dat w]; puts $fh " time v(SDI) v(SCLK) v(LOAD) v(B0) v(B1) v(B2) v(B3) i0t\n0 0 0 0 0 0 0 1.2 4.8e-6"; close $fh
+    set saved $::env(DINEG_RUNS); set ::env(DINEG_RUNS) $root
+    set st [catch {dineg::plot::serial_load {} $root $root/serial_load.png} msg]
+    set ::env(DINEG_RUNS) $saved
+    check {$st && [string match "*wave.dat*columns*" $msg]} "a waveform without RSTN not refused: $msg"
     fails {tool .gnuplot. is missing} -env {PATH /nonexistent} datasheet -out [R ds-nognuplot/x.md]
     check {![file exists [R ds-nognuplot/x.md]]} "a datasheet was written without its plots"
 }

@@ -2,15 +2,16 @@
 # leaves no result behind that could pass for a valid one.
 
 test nokit_every_step {
-    foreach step {cdl layout drc lvs pex lef iv datasheet spec} {
+    set steps {cdl layout drc lvs pex lef iv datasheet spec regtest load codeswitch}
+    foreach step $steps {
         fails {kit 'nokit' is not installed} -env {DINEG_KIT nokit} $step
     }
-    check {![file exists [R meas]] && ![file exists [R cdl]] && ![file exists [R layout]]} \
+    check {![file exists [R meas]] && ![file exists [R cdl]] && ![file exists [R layout]] && ![file exists [R cosim]] && ![file exists [R regtest]]} \
         "a step wrote results although the kit was missing"
     # the Makefile's way in: make KIT=nokit
     set st [catch {exec make -s -C [dineg::path] KIT=nokit cdl 2>@1} out]
     check {$st && [string match "*kit 'nokit' is not installed*" $out]} "make KIT=nokit did not stop on the kit: $out"
-    return "9 steps and make refuse kit 'nokit'"
+    return "[llength $steps] steps and make refuse kit 'nokit'"
 }
 
 test bad_corner {

@@ -28,6 +28,10 @@
 //    sources into the DAC's reference diode).
 //    iqref and iqdac are the transistor top's block supply currents (code 15) at t_lo, t_mid,
 //    t_hi, interpolated piecewise-linearly in temperature, held outside.
+//  - Instance parameter code: -1 (default) reads the code from B0..B3 as above; 0..15 sets it
+//    directly and the pins are ignored: the agreement bench through the serial register
+//    (tcl/bench_agree.tcl -words) gives the Verilog-A view the code of the register's word this
+//    way, while the transistor top takes the same word through the register's pins.
 //  - Instance parameter part: 0 the whole bias (reference and DAC), 1 the reference's supply
 //    only, 2 the DAC only (sink, dump and its bias). The top wrapper uses 1 and 2 on two
 //    instances, each behind its own VDD probe, so a bench reads the supply of each block as on
@@ -40,6 +44,7 @@ module dineg_bias_va(IBIAS, B0, B1, B2, B3, VDD, VSS);
     electrical IBIAS, B0, B1, B2, B3, VDD, VSS;
 
     (*type="instance"*) parameter real part = 0 from [0:2];
+    (*type="instance"*) parameter real code = -1 from [-1:15];
     // the fitted law: I_LSB at 27 C (A) and the PTAT share alpha
     parameter real ilsb = 0.6e-6 from (0:inf);
     parameter real alpha = 1.2 from [-10:10];
@@ -62,7 +67,7 @@ module dineg_bias_va(IBIAS, B0, B1, B2, B3, VDD, VSS);
     parameter real vsm = 0.02 from (0:inf);
     parameter real vsat = 0.05 from (0:inf);
 
-    real tc, x, rn, ptat, ctat, kc, ilaw, code, i0, iqr, iqd;
+    real tc, x, rn, ptat, ctat, kc, ilaw, cd, i0, iqr, iqd;
 
     analog function real interp3;
         input x, xa, xb, xc, ya, yb, yc;
@@ -94,13 +99,16 @@ module dineg_bias_va(IBIAS, B0, B1, B2, B3, VDD, VSS);
         ilaw = ilsb * (alpha * ptat + (1 - alpha) * ctat) * kc;
         iqr = interp3(tc, t_lo, t_mid, t_hi, iqref_lo, iqref_mid, iqref_hi);
         iqd = interp3(tc, t_lo, t_mid, t_hi, iqdac_lo, iqdac_mid, iqdac_hi);
-        code = bit(V(B0, VSS), vth, vsm) + 2 * bit(V(B1, VSS), vth, vsm)
-             + 4 * bit(V(B2, VSS), vth, vsm) + 8 * bit(V(B3, VSS), vth, vsm);
-        i0 = code * ilaw;
+        if (code >= 0)
+            cd = floor(code + 0.5);
+        else
+            cd = bit(V(B0, VSS), vth, vsm) + 2 * bit(V(B1, VSS), vth, vsm)
+               + 4 * bit(V(B2, VSS), vth, vsm) + 8 * bit(V(B3, VSS), vth, vsm);
+        i0 = cd * ilaw;
         if (part < 0.5 || part > 1.5) begin
             // the DAC: the sink, the dumped units, its bias
             I(IBIAS, VSS) <+ i0 * tanh(V(IBIAS, VSS) / vsat);
-            I(VDD, VSS) <+ (15 - code) * ilaw + iqd;
+            I(VDD, VSS) <+ (15 - cd) * ilaw + iqd;
         end
         if (part < 1.5) begin
             // the reference

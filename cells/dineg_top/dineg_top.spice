@@ -13,9 +13,10 @@
 *                TopMetal1, over the blocks, and holds VDD against the DAC's switching and the
 *                reference's start-up current
 *
-* Pins: V1 V2 (the negative resistor), VDD VSS (1.2 V supply), B0..B3 (the code; the serial
-* register that drives them comes with the next issue). The common mode of V1/V2 is the user's
-* circuit's to hold at mid-rail: the cell has no common-mode path of its own.
+* Pins: V1 V2 (the negative resistor), VDD VSS (1.2 V supply), B0..B3 (the code, 1.2 V logic,
+* from the serial tuning register cells/tune_reg, which the benches co-simulate in front of these
+* pins). The common mode of V1/V2 is the user's circuit's to hold at mid-rail: the cell has no
+* common-mode path of its own.
 .subckt dineg_top V1 V2 VDD VSS B0 B1 B2 B3
 XCORE V1 V2 IBIAS VDD VSS negres_core
 XREF  IREF VDD VSS ref_dvbe

@@ -17,7 +17,14 @@ with its own bias, on one 1.2 V supply with the common mode at mid-rail.
   (`cells/ref_dvbe/design.md`).
 - `cells/idac4`: the 4-bit binary current-steering DAC: I0 = code × I_LSB sunk out of the core's
   IBIAS, code = B0 + 2·B1 + 4·B2 + 8·B3 at 1.2 V logic levels (`cells/idac4/design.md`).
-- `cap_cmim` decoupling on VDD. The serial register that drives B0..B3 is the next issue.
+- `cap_cmim` decoupling on VDD.
+- `cells/tune_reg`: the tuning register that drives B0..B3, a 4-bit serial-in, parallel-out
+  register with a load strobe (SDI, SCLK, LOAD, RSTN; MSB first, outputs change on the rising
+  LOAD only, reset to code 8; `cells/tune_reg/design.md`). Its RTL is tested stand-alone in Icarus
+  Verilog (`make reg-test`) and co-simulated in ngspice in front of the top: d_cosim with
+  Verilator (`ngspice vlnggen`, built by the flow at run time into runs/, never committed) between
+  XSPICE bridges at 1.2 V, with the silent failures of d_cosim (a library that does not load, a
+  port order Verilator changed, outputs that never move) each stopping the run.
 
 Tcl drives everything: deck generation, ngspice batch runs, measure parsing, Magic layout,
 sign-off, the comparison of the two views and the datasheet.
@@ -26,7 +33,10 @@ State (Release 2 content, release not cut): every bench runs the top cell with t
 B0..B3, so the whole chain from the code pins through the reference and the DAC to R12 is
 exercised: I–V, AC impedance, transient THD, temperature, noise, mismatch Monte Carlo, the
 reference's start-up and the DAC's transfer and mismatch, over the five named corner triples
-(MOS × RES × HBT; `make corners` runs all 45) and −40/27/125 °C. The Verilog-A view of the top
+(MOS × RES × HBT; `make corners` runs all 45) and −40/27/125 °C. Three benches load the code
+through the co-simulated register instead: R12 after a serial load of codes 1, 8, 15 against the
+code on the pins (`load`), a code change under a 1 MHz signal (`codeswitch`), and the agreement
+with the Verilog-A view given each word's code (`agree -words`, every code). The Verilog-A view of the top
 (`negres_core.va` + `cells/dineg_top/dineg_bias.va`) takes the code from B0..B3 and the
 reference's temperature law, with its parameters fitted per corner. The core is laid out
 (common centroid, DRC, LVS, RC extraction, LEF; the extracted view runs inside the top with the
@@ -38,15 +48,17 @@ where.
 
     make          # characterise the top cell (every bench at every named corner x temperature,
                   # schematic, extracted core and Verilog-A; I-V, THD, drift and start-up at all
-                  # 45 corner triples), hand analysis, sign off the core's layout (DRC, LVS, RC
-                  # extraction, LEF) and write datasheet/negres_core.md with its plots
-                  # (about 18 min on 8 cores)
+                  # 45 corner triples; the register's Icarus test and the benches through the
+                  # co-simulated register), hand analysis, sign off the core's layout (DRC, LVS,
+                  # RC extraction, LEF) and write datasheet/negres_core.md with its plots
+                  # (about 20 min on 8 cores)
     make test     # every test CI runs; ends with OPEN FIGURES and "N passed, N failed"
 
 `make KIT=<kit>` selects the process kit (default ihp-sg13g2); any other stops with an error
 naming it. `JOBS=n` sets how many bench points run at once (default: `nproc`). One step at a
 time: `make cdl layout drc lvs pex lef centroid hand vaparams biasparams iv iv-pex thd-pex agree
-ac thd temp noise mc startup loopgain dac dac-mc corners refshape datasheet spec` (`make mc N=1000` or
+ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial corners
+refshape datasheet spec` (`make mc N=1000` or
 `make dac-mc N=1000` for a longer Monte Carlo), the design study `make explore` (every candidate
 core through the benches, into `cells/negres_core/explore.md`), or one point:
 `tclsh tcl/flow.tcl <bench> -view sch|pex|va -corner <corner> -temp 27 [-code 8]`, or all points
@@ -70,10 +82,11 @@ top (planted faults; their records never reach the spec check).
 | `spec/spec.tsv` | the specification table: every row of the brief, brief figure beside the limit in force; the open-figures list is computed from it |
 | `cells/dineg_top/` | `dineg_top.spice` (the top cell: core, reference, DAC, decoupling), `dineg_bias.va` (the Verilog-A reference + DAC) with `bias_params.tsv` (its parameters per corner, fitted from the transistor top by `make biasparams`) |
 | `cells/ref_dvbe/` | `ref_dvbe.spice` (the npn13G2 ΔVbe reference), `design.md` (hand analysis, loop stability, start-up, the mismatch budget), `explore/ref_dvbe_mm.spice` (a candidate resized for mismatch, not adopted yet: design.md section 8) |
+| `cells/tune_reg/` | `tune_reg.v` (the RTL of the tuning register), `tune_reg_tb.v` (its stand-alone Icarus test), `tune_reg_cosim.spice` (the co-simulation view: d_cosim between 1.2 V bridges, ports in Verilator's order), `design.md` (behaviour, reset code, timing, verification) |
 | `cells/idac4/` | `idac4.spice` (the 4-bit current-steering DAC), `design.md` (Pelgrom sizing, compliance, switching) |
 | `cells/negres_core/` | `negres_core.spice` (schematic, LVS source), `negres_core.va` (Verilog-A view) with `va_params.tsv` (its parameters per corner, generated from op points), `design.md` (design note), `hand.md` (hand analysis from op points, generated below its marker), `ilaw.md` (the I0 temperature law by hand), `explore.md` with `explore/` (the design study and its candidate netlists), `layout.tcl` (Magic generator), `negres_core.lef` |
-| `benches/` | one ngspice bench template per measurement (`iv`, `ivsweep`, `op`, `ac`, `thd`, `temp`, `temp_top`, `noise`, `mc`, `startup`, `loopgain`, `dac`, `refshape`) |
-| `tcl/` | the library: `kit.tcl` (kit, corner triples, inputs), `top.tcl` (the top cell as the benches simulate it: its check, the probed copy), `netlist.tcl` (parameter expansion, CDL), `sim.tcl` (decks, runs, parsing), `law.tcl` (the PTAT/CTAT I0 law), `bench.tcl` (what every bench shares) and one `bench_<name>.tcl` per bench (`startup`, `loopgain`, `dac` new in Release 2), `pool.tcl` (parallel points), `hand.tcl` (hand analysis from op points), `va.tcl` (the Verilog-A view of the core), `va_top.tcl` (of the top: the bias model and its fit), `explore.tcl` (the design study), `fft.tcl`, `spec.tcl`, `brief.tcl` (the brief's rows, for the spec test), `datasheet.tcl`, `plot.tcl`, `flow.tcl` (the steps) |
+| `benches/` | one ngspice bench template per measurement (`iv`, `ivsweep`, `op`, `ac`, `thd`, `temp`, `temp_top`, `noise`, `mc`, `startup`, `loopgain`, `dac`, `refshape`, `load`, `codeswitch`) |
+| `tcl/` | the library: `kit.tcl` (kit, corner triples, inputs), `top.tcl` (the top cell as the benches simulate it: its check, the probed copy), `netlist.tcl` (parameter expansion, CDL), `sim.tcl` (decks, runs, parsing), `law.tcl` (the PTAT/CTAT I0 law), `bench.tcl` (what every bench shares) and one `bench_<name>.tcl` per bench (`startup`, `loopgain`, `dac` new in Release 2; `load`, `codeswitch` through the register), `reg.tcl` (the register: words, the Icarus test, the Verilator build, the co-simulation's guards, the serial stimulus), `pool.tcl` (parallel points), `hand.tcl` (hand analysis from op points), `va.tcl` (the Verilog-A view of the core), `va_top.tcl` (of the top: the bias model and its fit), `explore.tcl` (the design study), `fft.tcl`, `spec.tcl`, `brief.tcl` (the brief's rows, for the spec test), `datasheet.tcl` with `datasheet_reg.tcl` (the register's section), `plot.tcl`, `flow.tcl` (the steps) |
 | `signoff/` | DRC and LVS drivers over the kit's KLayout decks, Magic scripts for RC extraction and LEF |
 | `faults/` | planted faults: each mutates a copy in its own run folder |
 | `tests/` | `run.tcl` and its tests; `tests/cases/` inputs the project writes |
@@ -84,7 +97,8 @@ top (planted faults; their records never reach the spec check).
 
 IHP SG13G2 open PDK 0.3.0 under `$PDK_ROOT` (`ihp-sg13g2`), ngspice 45 (PSP 103 through OSDI),
 Magic 8.3.629, KLayout 0.30.8 (kit decks `run_drc.py`, `run_lvs.py`, through `$PYTHON_EXE`),
-OpenVAF, tclsh 8.6.16, gnuplot 6 (Debian `gnuplot-nox`, which `.ci/run` installs) for the
+OpenVAF, Icarus Verilog 13 (iverilog, vvp), Verilator 5.046 with ngspice's `vlnggen` and g++ (the
+register's co-simulation library), tclsh 8.6.16 with tcllib (sha256), gnuplot 6 (Debian `gnuplot-nox`, which `.ci/run` installs) for the
 plots. Every ngspice run is one thread in its own folder under `runs/` with the kit's
 `.spiceinit`; `PDK` is set to `ihp-sg13g2` by the flow; bench points run in parallel, one process
 each. No package beyond these is used.

@@ -17,8 +17,9 @@ estimates beside them say what they should be.
 - **V1, V2**: the negative resistor. The user's circuit holds their common mode at mid-rail; the
   cell has no common-mode path.
 - **B0..B3**: the code, 1.2 V CMOS levels (the DAC's own inverters take them: gate load only,
-  no static current). code = B0 + 2·B1 + 4·B2 + 8·B3. The serial register that drives them is the
-  next issue.
+  no static current). code = B0 + 2·B1 + 4·B2 + 8·B3. They are driven by the serial tuning
+  register tune_reg (cells/tune_reg/design.md: SDI, SCLK, LOAD, RSTN; reset to code 8), which the
+  load, codeswitch and agree -words benches co-simulate in front of them.
 - **VDD, VSS**: 1.2 V.
 
 ## 2. The bias chain by hand
@@ -72,4 +73,6 @@ TopMetal1 and costs no area under it.
   mismatch resize above slows it further (3.9..5.2 µs).
 - **Code 0 is not off.** The DAC gives no current at code 0 (76 pA), and the core's composites
   still conduct (issue 6's note): a floor current in the DAC, or a pull-down at the core's sink
-  gates, is for the register issue to decide with the user.
+  gates, is for the user to decide. The register does not lean on code 0: it resets to code 8,
+  and its design note says why a designer should not take code 0 for "off" (through the serial
+  load its residual conductance is still far from settled microseconds after the load).
