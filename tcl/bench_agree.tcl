@@ -134,10 +134,11 @@ proc dineg::bench::agree_r12 {res cs {labels {}}} {
 # the origin from vd held at -2 and +2 mV, each port and differentially); the Verilog-A top takes
 # the word's code as its code parameter (dineg_bias.va code=, its B0..B3 held low: the pins say
 # nothing), R12 from the same +-2 mV about the origin. The gate is the view-agreement row's limit,
-# at each port, every word; code 0 as in the plain sweep (printed: off, and far from settled in the
-# hold, so its conductance through the register reads below the DC one). B0..B3 are read back after each load:
-# a word that the register presents as another code is named. Records view_agreement_serial (%,
-# signed) and serial_readback_errors. The words must name distinct codes.
+# at each port, every word; code 0 as in the plain sweep (printed: off, and far from settled in
+# the hold, so its conductance through the register reads below the DC one). B0..B3 are read back
+# after each load: a word that the register presents as another code is named. Records
+# view_agreement_serial (%, signed) and serial_readback_errors. The words must name distinct
+# codes.
 proc dineg::bench::agree_serial {o} {
     set words [dict get $o words]
     set codes [dineg::reg::codes $words]
@@ -164,9 +165,8 @@ proc dineg::bench::agree_serial {o} {
     }
     lassign [agree_r12 $res $cs $labels] worst wat lines
     set bad [load_readback $rs]
-    # settled, as the serial-load bench holds it (code 0, off, is not held)
-    set sworst 0.0; set sat ""
-    foreach r $rs { if {[dict get $r code] && [dict get $r settle] > $sworst} { set sworst [dict get $r settle]; set sat "word [dict get $r word]" } }
+    # settled, as the serial-load bench holds it
+    lassign [load_worst_settle $rs] sworst sat
     set recs [list [list view_agreement_serial $worst] [list serial_readback_errors [llength $bad]]]
     set code0 ""
     if {0 in $cs} { set code0 [agree_code0 $res] }
@@ -189,9 +189,9 @@ proc dineg::bench::agree_serial {o} {
 # The sweep's summary: the worst R12 mismatch between the views per corner, over every code of
 # every temperature the sweep ran (the records of runs/meas), and where; with -words in the
 # sweep's bench arguments, the agreement through the serial load.
-proc dineg::bench::agree_summary {views corners temps {args ""}} {
+proc dineg::bench::agree_summary {views corners temps {bargs ""}} {
     set meas [dineg::spec::measurements [file dirname [measfile agree [dict create view va corner tt temp 27 law ref dut top]]]]
-    set serial [expr {[llength $args] % 2 == 0 && [dict exists $args -words] && [dict get $args -words] ne ""}]
+    set serial [expr {[llength $bargs] % 2 == 0 && [dict exists $bargs -words] && [dict get $bargs -words] ne ""}]
     set id [expr {$serial ? "view_agreement_serial" : "view_agreement"}]
     set how [expr {$serial ? "the words through the serial load" : "every code on B0..B3"}]
     set out [list "agreement: worst R12 mismatch per corner (Verilog-A against transistors, $how, [join $temps /] C)"]
@@ -224,7 +224,4 @@ proc dineg::bench::agree_code0 {res} {
 }
 
 # A sweep through the serial load builds the register once, before its points start.
-proc dineg::bench::agree_prepare {args} {
-    set o [dineg::flow::opts $args [dict merge $dineg::bench::common [agree_defaults]]]
-    if {[dict get $o words] ne ""} { dineg::reg::build [dict get $o rtl] }
-}
+proc dineg::bench::agree_prepare {args} { reg_prepare [agree_defaults] $args 1 }

@@ -235,7 +235,4 @@ proc dineg::bench::interp_onto {x y xs} {
     return $out
 }
 
-proc dineg::bench::codeswitch_prepare {args} {
-    set o [dineg::flow::opts $args [dict merge $dineg::bench::common [codeswitch_defaults]]]
-    dineg::reg::build [dict get $o rtl]
-}
+proc dineg::bench::codeswitch_prepare {args} { reg_prepare [codeswitch_defaults] $args }

@@ -181,6 +181,16 @@ proc dineg::bench::load_settled {s} {
     return [expr {$s <= [dict get $load_limits settle]}]
 }
 
+# The worst early/late difference of a run's results over the codes that have an R12 (code 0,
+# off, is not held): {value (%) "word <w>"}.
+proc dineg::bench::load_worst_settle {rs} {
+    set w 0.0; set at ""
+    foreach r $rs {
+        if {[dict get $r code] && [dict get $r settle] > $w} { set w [dict get $r settle]; set at "word [dict get $r word]" }
+    }
+    return [list $w $at]
+}
+
 # Readback failures of a run's results: a list of "word w read back as <word>" texts.
 proc dineg::bench::load_readback {rs} {
     set bad {}
@@ -204,9 +214,11 @@ proc dineg::bench::load {argv} {
     lassign [load_run $deck $windows $keys] rs secs
     set pins [run $ref [concat [lmap c $cs {string cat g12_c $c}] [lmap c $cs {string cat i0_c $c}]]]
 
-    set fails [load_readback $rs]
+    set bad [load_readback $rs]
+    set fails $bad
     # code 0 has no R12 (the cell is off, and settles far slower than the hold): printed, not held
-    set worst 0.0; set wat ""; set sworst 0.0; set sat ""; set lines {}
+    set worst 0.0; set wat ""; set lines {}
+    lassign [load_worst_settle $rs] sworst sat
     foreach r $rs {
         set c [dict get $r code]
         set gp [dict get $pins g12_c$c]
@@ -217,21 +229,20 @@ proc dineg::bench::load {argv} {
             lappend es $e
             if {$c && abs($e) > abs($worst)} { set worst $e; set wat "word [dict get $r word] ([string map {g12p port g12 diff} $g])" }
         }
-        if {$c && [dict get $r settle] > $sworst} { set sworst [dict get $r settle]; set sat "word [dict get $r word]" }
         lappend lines [format "  word %s  code %2d  read %s  R12 %10sohm (pins %10sohm)  port1 %+6.3f %%  port2 %+6.3f %%  diff %+6.3f %%  I0 %.3f uA (pins %.3f)  settled to %.4f %%%s" \
             [dict get $r word] $c [dineg::reg::code_word [dict get $r read]] [dineg::fmt_ohm [expr {1.0 / [dict get $r g12]}]] \
             [dineg::fmt_ohm [expr {1.0 / $gp}]] {*}$es [expr {[dict get $r i0] * 1e6}] [expr {[dict get $pins i0_c$c] * 1e6}] \
             [dict get $r settle] [expr {$c ? "" : " (code 0: off, not held)"}]]
     }
-    if {!([load_gate $worst])} { lappend fails [format "R12 through the register differs from the pins' by %+.3f %% at %s (limit %s %%)" $worst $wat [dict get $load_limits pins]] }
+    if {![load_gate $worst]} { lappend fails [format "R12 through the register differs from the pins' by %+.3f %% at %s (limit %s %%)" $worst $wat [dict get $load_limits pins]] }
     if {![load_settled $sworst]} { lappend fails [format "R12 not settled: the halves of a hold differ by %.4f %% at %s (limit %s %%)" $sworst $sat [dict get $load_limits settle]] }
+    # R12 per code: the first word of that code
     set recs {}
     foreach c $cs {
-        foreach r $rs {
-            if {[dict get $r code] == $c && [dict get $r g12] != 0} { lappend recs [list r12_serial_c$c [expr {1.0 / [dict get $r g12]}]]; break }
-        }
+        set r [lindex $rs [lsearch -exact [lmap r $rs {dict get $r code}] $c]]
+        lappend recs [list r12_serial_c$c [expr {1.0 / [dict get $r g12]}]]
     }
-    lappend recs [list load_vs_pins $worst] [list load_readback_errors [llength [load_readback $rs]]] [list load_settle $sworst]
+    lappend recs [list load_vs_pins $worst] [list load_readback_errors [llength $bad]] [list load_settle $sworst]
     record load $o $recs
     puts "Serial load [dict get $o view] [dict get $o corner] [dict get $o temp] C through tune_reg (d_cosim, [file tail [dict get $b dir]]), against the code on the pins:"
     puts [join $lines \n]
@@ -241,8 +252,11 @@ proc dineg::bench::load {argv} {
     return [dict create results $rs worst $worst seconds $secs]
 }
 
-# A sweep builds the register once, before its points start (each point would otherwise build it).
-proc dineg::bench::load_prepare {args} {
-    set o [dineg::flow::opts $args [dict merge $dineg::bench::common [load_defaults]]]
-    dineg::reg::build [dict get $o rtl]
+# A sweep through the register builds it once, before its points start (each point would
+# otherwise build it): the benches' <bench>_prepare hooks. bargs: the sweep's bench arguments,
+# defaults the bench's; with words 1 only when -words is given (agree).
+proc dineg::bench::reg_prepare {defaults bargs {words 0}} {
+    set o [dineg::flow::opts $bargs [dict merge $dineg::bench::common $defaults]]
+    if {!$words || [dict get $o words] ne ""} { dineg::reg::build [dict get $o rtl] }
 }
+proc dineg::bench::load_prepare {args} { reg_prepare [load_defaults] $args }

@@ -92,5 +92,17 @@ proc dineg::datasheet::switch_table {meas} {
         lappend keys $line
     }
     set rows [boldworst $rows 3 $keys max]
-    return [table {corner "T (°C)" "against the pins' run (%)" "against the DC line (%)" "nearest other code's line (%)" "slowest switch (ns)" "largest difference while switching (%)"} $rows]
+    set o [table {corner "T (°C)" "against the pins' run (%)" "against the DC line (%)" "nearest other code's line (%)" "slowest switch (ns)" "largest difference while switching (%)"} $rows]
+    # where two codes' lines lie closer than the line gate, that gate cannot tell them apart
+    set lim [dict get $dineg::bench::switch_limits line]
+    set close [lmap p $pts {
+        set v [m $meas switch_sep sch {*}$p]
+        expr {$v ne "" && $v < $lim ? [join $p /] : [continue]}
+    }]
+    if {[llength $close]} {
+        append o "\nAt [join $close {, }] °C another code's line lies within the line gate ([num $lim] %): two of the run's codes "
+        append o "have nearly the same \\|R12\\| there (hot, \\|R12\\| at code 15 comes close to code 8's: the tuning tables above), so only "
+        append o "the pins' run and the readback tell those codes apart.\n"
+    }
+    return $o
 }

@@ -100,6 +100,7 @@ proc dstest::synth {root} {
         r12_serial_c1 -39211 tt 27  r12_serial_c8 -11020 tt 27  r12_serial_c15 -7861 tt 27  load_vs_pins 0.021 tt 27
         load_readback_errors 0 tt 27  load_vs_pins -1.3 ss 125  load_readback_errors 1 ss 125
         switch_land 0.002 tt 27  switch_line 0.66 tt 27  switch_sep 27.1 tt 27  switch_settle_ns 51 tt 27  switch_glitch 52.4 tt 27
+        switch_land 0.003 ss 125  switch_line 3.26 ss 125  switch_sep 2.9 ss 125  switch_settle_ns 133 ss 125  switch_glitch 41.1 ss 125
     } { lappend recs [list $id $v sch $c $t] }
     lappend recs [list view_agreement_serial -0.37 va tt 27]
     set byfile {}
@@ -293,6 +294,8 @@ test datasheet_synthetic {
     check {[dstest::row $s {ss 125}] eq {ss 125 — — — {**-1.300 ✗**} {1 ✗}}} "serial load ss 125: [dstest::row $s {ss 125}]"
     set s [dstest::section $x "### Code change under"]
     check {[dstest::row $s {tt 27}] eq {tt 27 0.002 0.66 27.1 51 52.4}} "code change tt 27: [dstest::row $s {tt 27}]"
+    check {[dstest::row $s {ss 125}] eq {ss 125 0.003 **3.26** 2.9 133 41.1}} "code change ss 125: [dstest::row $s {ss 125}]"
+    check {[string first "At ss/125 °C another code's line lies within the line gate" $s] >= 0 && [string first "tt/27" $s] < 0} "the points where the line gate cannot tell codes apart are not named"
     set s [dstest::section $x "### Agreement through the serial load"]
     check {[dstest::row $s tt] eq {tt — -0.37 —}} "agreement through the serial load: [dstest::row $s tt]"
     # missing sections print "not measured" / "—"

@@ -112,18 +112,16 @@ test cosim_guards {
     return "missing library (before the run and in ngspice's log), Verilator's port order (SCLK LOAD RSTN SDI), default bridge levels and stuck outputs each stop the run"
 }
 
-# R12 through the serial load at codes 1, 8, 15, every named corner at 27 C and the extremes of
-# temperature at tt, against the I-V bench's own records (tests/test_2_flow.tcl wrote them; run
-# here when this file runs alone): within 1 %.
+# R12 through the serial load at codes 1, 8, 15, at typical and the slow and fast extremes at
+# both ends of temperature, against the I-V bench's own records (tests/test_2_flow.tcl wrote
+# them; run here when this file runs alone): within 1 %.
 test load_against_iv_bench {
-    set pts {}
-    foreach c [dineg::kit::corner_names] { lappend pts $c 27 }
-    lappend pts tt -40 tt 125
+    set pts {tt 27 ss -40 ss 125 ff -40 ff 125}
     set need {}
     foreach {c t} $pts { if {![file exists [R meas iv-sch-$c-$t.tsv]]} { lappend need $c/$t } }
     foreach p $need { lassign [split $p /] c t; ok iv -corner $c -temp $t -codes {1 8 15} }
-    set out [ok sweep -bench load -views sch -corners [dineg::kit::corner_names] -temps 27]
-    append out [ok sweep -bench load -views sch -corners tt -temps {-40 125}]
+    set out [ok sweep -bench load -views sch -corners tt -temps 27]
+    append out [ok sweep -bench load -views sch -corners {ss ff} -temps {-40 125}]
     set worst 0.0; set wat ""; set rep {}
     foreach {c t} $pts {
         foreach code {1 8 15} {

@@ -397,6 +397,94 @@ The worst \|DNL\| and \|INL\| of each mismatch seed (MOS, RES and HBT mismatch s
 
 ![DNL and INL per code over the mismatch seeds](dac_mc.png)
 
+## Tuning register and serial load
+
+The code reaches B0..B3 through tune_reg (cells/tune_reg: the RTL and its design note), a 4-bit serial-in, parallel-out register with a load strobe. It has no transistor view yet: the benches co-simulate its RTL (Verilator through ngspice's d_cosim, built at run time) between bridges at the top's 1.2 V levels (cells/tune_reg/tune_reg_cosim.spice).
+
+| pin | direction | level | function |
+|---|---|---|---|
+| SDI | in | 1.2 V CMOS: low below 0.36 V, high above 0.84 V | serial data, most significant bit first, sampled on the rising SCLK edge |
+| SCLK | in | 1.2 V CMOS: low below 0.36 V, high above 0.84 V | shift clock: each rising edge shifts SDI into the shift register |
+| LOAD | in | 1.2 V CMOS: low below 0.36 V, high above 0.84 V | its rising edge copies the shift register to B3..B0; the outputs change on no other edge, so SCLK may run while LOAD is low |
+| RSTN | in | 1.2 V CMOS: low below 0.36 V, high above 0.84 V | asynchronous reset, active low: the shift register and B3..B0 go to the reset code |
+| B0..B3 | out, to dineg_top | 0 / 1.2 V, 1 ns edges | the code, B0 + 2·B1 + 4·B2 + 8·B3 |
+
+Timing assumed at the pins (the RTL has no timing of its own; every bench drives exactly this, and a gate-level register must meet it):
+
+| parameter | minimum |
+|---|---|
+| SCLK period (at most 10 MHz) | 100 ns |
+| SDI setup before the rising SCLK edge | 50 ns |
+| SDI hold after the rising SCLK edge | 50 ns |
+| LOAD rising after the last falling SCLK edge | 50 ns |
+| LOAD high | 100 ns |
+| RSTN low (after VDD is up) | 100 ns |
+| edges (10–90 %) | 1 ns |
+
+**Reset code 8 (1000)**: mid code. Every row held at mid code (bandwidth, THD, drift) is characterised there, R12 sits mid-range and the supply is about half of code 15's, so a part powered up before its first load is a known, moderate negative resistor. A word of n < 4 bits shifts the register by n only: LOAD then gives ((shift register before) << n | word) mod 16; after a reset, a 3-bit word loads itself.
+
+![Serial load timing](serial_load.png)
+
+### R12 after a serial load
+
+Each word shifted in and loaded through the register, R12 at the origin once settled (load bench: vd held at ±2 mV, as the I–V bench's slope), against the same point with the code on the pins (the I–V bench's deck); the gate is 1 % at each port and differentially, and every word must read back on B0..B3.
+
+| corner | T (°C) | R12 code 1 (kΩ) | code 8 | code 15 | through the register against the pins, worst (%) | words read back wrong |
+|---|---|---|---|---|---|---|
+| tt | -40 | -42.151 | -11.190 | -7.847 | -0.034 | 0 |
+| tt | 27 | -39.211 | -11.020 | -7.861 | -0.001 | 0 |
+| tt | 125 | -50.688 | -11.815 | -10.626 | -0.016 | 0 |
+| ss | -40 | -47.005 | -12.281 | -8.603 | **-0.039** | 0 |
+| ss | 27 | -43.735 | -12.029 | -8.659 | -0.017 | 0 |
+| ss | 125 | -45.136 | -12.849 | -18.759 | -0.011 | 0 |
+| ff | -40 | -37.173 | -10.121 | -7.134 | -0.024 | 0 |
+| ff | 27 | -39.477 | -10.041 | -7.189 | -0.030 | 0 |
+| ff | 125 | -42.114 | -10.853 | -8.333 | +0.007 | 0 |
+| sf | -40 | -42.560 | -11.297 | -7.936 | -0.028 | 0 |
+| sf | 27 | -39.693 | -11.123 | -7.992 | -0.012 | 0 |
+| sf | 125 | -45.611 | -11.939 | -16.895 | -0.021 | 0 |
+| fs | -40 | -41.583 | -11.070 | -7.761 | -0.034 | 0 |
+| fs | 27 | -39.546 | -10.911 | -7.769 | -0.001 | 0 |
+| fs | 125 | -49.141 | -11.707 | -8.947 | -0.009 | 0 |
+
+### Code change under a 1 MHz signal
+
+A 250 mVpp differential sine runs while the reset code, then the words 1111, 0001 are loaded, every 5 periods, each LOAD at a peak (codeswitch bench). After 2 periods each code's stretch is held against the same run with the code on the pins (gate 1 % of its full scale) and against the code's DC I–V line with the cell's capacitance taken out (gate 5 %); the nearest other code's line shows how far a wrong landing would read. Settling: from the rising LOAD until the run stays within the first gate.
+
+| corner | T (°C) | against the pins' run (%) | against the DC line (%) | nearest other code's line (%) | slowest switch (ns) | largest difference while switching (%) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 0.003 | 1.28 | 28.1 | 68 | 34.1 |
+| tt | 27 | 0.002 | 0.66 | 27.1 | 51 | 52.4 |
+| tt | 125 | 0.002 | **3.26** | 2.9 | 133 | 41.1 |
+| ss | -40 | 0.004 | 1.56 | 27.3 | 72 | 34.8 |
+| ss | 27 | 0.002 | 1.59 | 19.8 | 205 | 31.1 |
+| ss | 125 | 0.002 | 1.40 | 21.3 | 163 | 33.7 |
+| ff | -40 | 0.003 | 0.98 | 28.0 | 62 | 35.2 |
+| ff | 27 | 0.002 | 0.82 | 27.5 | 62 | 42.5 |
+| ff | 125 | 0.002 | 1.78 | 13.8 | 105 | 47.0 |
+| sf | -40 | 0.003 | 1.26 | 27.8 | 68 | 33.5 |
+| sf | 27 | 0.003 | 1.35 | 23.1 | 175 | 37.5 |
+| sf | 125 | 0.002 | 1.40 | 18.3 | 145 | 37.5 |
+| fs | -40 | 0.002 | 1.27 | 28.1 | 68 | 36.7 |
+| fs | 27 | 0.002 | 0.75 | 27.8 | 66 | 39.7 |
+| fs | 125 | 0.002 | 1.99 | 13.5 | 117 | 44.0 |
+
+At tt/125 °C another code's line lies within the line gate (5 %): two of the run's codes have nearly the same \|R12\| there (hot, \|R12\| at code 15 comes close to code 8's: the tuning tables above), so only the pins' run and the readback tell those codes apart.
+
+### Agreement through the serial load
+
+Brief: absmax 5 %; limit in force: 5 % (binding); codes 0..15 on B0..B3, every corner, R12 at both ports, DC sweep +-250 mV, 1.2 V, top cell against its Verilog-A view; bench `agree`, view va.
+
+The transistor top loaded word by word through the register, the Verilog-A top given each word's code as its code parameter (agree -words, every code): worst R12 mismatch (%, either port, codes 1..15):
+
+| corner | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt | +0.07 | +0.01 | +0.66 |
+| ss | +0.09 | -0.10 | **+2.00** |
+| ff | +0.06 | +1.63 | -1.87 |
+| sf | +0.04 | -0.03 | +0.19 |
+| fs | -0.03 | +0.10 | -0.48 |
+
 ## Supply current at code 15
 
 Brief: max 150 uA; limit in force: 150 uA (binding); code 15, 1.2 V, Vcm 0.6 V, whole top cell: core, reference and DAC; bench `iv`, view sch.

@@ -87,16 +87,21 @@ A load takes 4 × 100 ns + 50 ns + 100 ns = 550 ns at the pins.
   explicit levels (XSPICE's defaults are 3.3 V). Each is proven by a test (tests/test_9_reg.tcl).
 - **Through the register** (the benches read B0..B3 back after every load):
   - `load`: R12 at the origin after a serial load of 0001, 1000, 1111, against the same point with
-    the code on the pins: within 0.04 % at every point measured (gate 1 %). About 1.1 s of ngspice
-    a load at tt 27 °C (the whole top, gear integration, 20 ns steps).
+    the code on the pins: within 0.04 % at every named corner and temperature (gate 1 %). About
+    1.1 s of ngspice a load at tt 27 °C on its own (the whole top, gear integration, 20 ns steps;
+    1.3–2.6 s with eight points running at once).
   - `codeswitch`: 250 mVpp at 1 MHz across V1–V2 while 1111 then 0001 are loaded, each at a peak:
-    the run lands on the same run with the code on the pins within 0.01 % (gate 1 %) and on the
-    code's DC I–V line within 1.6 % (gate 5 %; the nearest other code's line is 18 % or more away)
-    within 30–190 ns of the rising LOAD; no latch.
+    the run lands on the same run with the code on the pins within 0.004 % (gate 1 %), and on the
+    code's DC I–V line within 3.3 % (tt 125 °C; 2 % elsewhere; gate 5 %), 50–205 ns after the
+    rising LOAD; no latch at any named corner or temperature. The DC line departs from the 1 MHz
+    trace by the cell's own dynamics (the departure is periodic and the same with the code on the
+    pins), and at tt 125 °C codes 8 and 15 lie within 3 % of each other, so there only the pins'
+    run and the readback tell the codes apart.
   - `agree -words`: the transistor top loaded word by word, the Verilog-A top given each word's
     code as its code parameter (dineg_bias.va `code`): the view-agreement row through the serial
-    load, every code. The planted fault `faults/reg_b3_stuck.tcl` (B3 tied to 0 at the register's
-    output) reads codes 8..15 back as 0..7 and disagrees by 34–93 % there, agreeing at 1..7.
+    load, every code, worst +2.0 % (ss 125 °C, as with the code on the pins). The planted fault
+    `faults/reg_b3_stuck.tcl` (B3 tied to 0 at the register's output) reads codes 8..15 back as
+    0..7 and disagrees by 34–93 % there, agreeing at 1..7.
 
 ## 5. Not done here
 
