@@ -114,13 +114,12 @@ proc dineg::bench::codeswitch {argv} {
     if {$periods <= $switch_settle} { error "codeswitch: -periods $periods leaves no stretch after the $switch_settle periods a switch may take" }
     lassign [codeswitch_schedule [dict get $o words] $f $periods] segs tstop
     lassign [load_reg $o] reginc b
+    # B0..B3 read at the end of each stretch, before the next word's shift
     set meas {}; set keys {}; set k 0
     foreach s $segs {
         incr k
-        for {set i 0} {$i < 4} {incr i} {
-            lappend meas [format "meas tran s%d_b%d find v(B%d) at=%.9e" $k $i $i [expr {[dict get $s t1] - [dineg::reg::lead_time] - 5e-9}]] "echo \"@@RES s${k}_b$i \$&s${k}_b$i\""
-            lappend keys s${k}_b$i
-        }
+        lassign [pins_meas s$k [expr {[dict get $s t1] - [dineg::reg::lead_time] - 5e-9}]] l ks
+        lappend meas {*}$l; lappend keys {*}$ks
     }
     set loads [lmap s [lrange $segs 1 end] {list [dict get $s word] [dict get $s t0]}]
     set common [dict create VPP [dict get $o vpp] VPK $vpk FREQ $f MEAS [join $meas \n] TSTEP [dict get $o tstep] \
@@ -146,7 +145,7 @@ proc dineg::bench::codeswitch {argv} {
     dineg::reg::check_log $text $deck
     set res [dineg::sim::parse $text $keys $deck]
     set reads {}; set k 0
-    foreach s $segs { incr k; lappend reads [dineg::reg::readback [lmap i {0 1 2 3} {dict get $res s${k}_b$i}]] }
+    foreach s $segs { incr k; lappend reads [pins_read $res s$k] }
     dineg::reg::check_stuck $reads [lmap s $segs {dict get $s code}] [lmap s $segs {dict get $s word}]
     foreach d [list $pdeck $ref] t [dineg::hand::run_decks [list $pdeck $ref] 1] { dineg::sim::parse $t {} $d }
     set lines {}

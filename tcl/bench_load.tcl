@@ -45,10 +45,7 @@ proc dineg::bench::load_check {b o} {
 # against -cosim (default the cell's co-simulation view). Returns {lines build}.
 proc dineg::bench::load_reg {o} {
     set b [dineg::reg::build [dict get $o rtl]]
-    set view [expr {[dict get $o cosim] eq "" ? [dineg::reg::view] : [file normalize [dict get $o cosim]]}]
-    dineg::reg::check_ports $view $b
-    dineg::reg::levels $view
-    return [list "[dineg::reg::model_line [dict get $b so]]\n.include $view" $b]
+    return [list [dineg::reg::include $b [dict get $o cosim]] $b]
 }
 
 # The schedule of a run of words: one dict per word (word code tl: the rising LOAD; m0 m1 m2: the
@@ -86,7 +83,7 @@ proc dineg::bench::load_vd {windows} {
 
 # The measurements of a schedule: per word k, the averages of i1, mi2 and idf over each half of
 # each hold (w<k>_<i>_<m|p><e|l>), I0 over the late +vd half (w<k>_i0) and B0..B3 at tread
-# (w<k>_b<i>). Returns {lines keys}.
+# (pins_meas w<k>). Returns {lines keys}.
 proc dineg::bench::load_meas {windows} {
     set o {}; set keys {}
     set k 0
@@ -106,12 +103,25 @@ proc dineg::bench::load_meas {windows} {
             lappend o [format "meas tran %s avg %s from=%.9e to=%.9e" $n $v $a $b] "echo \"@@RES $n \$&$n\""
             lappend keys $n
         }
-        for {set i 0} {$i < 4} {incr i} {
-            lappend o [format "meas tran w%d_b%d find v(B%d) at=%.9e" $k $i $i [dict get $w tread]] "echo \"@@RES w${k}_b$i \$&w${k}_b$i\""
-            lappend keys w${k}_b$i
-        }
+        lassign [pins_meas w$k [dict get $w tread]] l ks
+        lappend o {*}$l; lappend keys {*}$ks
     }
     return [list [join $o \n] $keys]
+}
+
+# B0..B3 read at time t (s) by measurements named <tag>_b0..3: {lines keys}.
+proc dineg::bench::pins_meas {tag t} {
+    set o {}; set keys {}
+    for {set i 0} {$i < 4} {incr i} {
+        lappend o [format "meas tran %s_b%d find v(B%d) at=%.9e" $tag $i $i $t] "echo \"@@RES ${tag}_b$i \$&${tag}_b$i\""
+        lappend keys ${tag}_b$i
+    }
+    return [list $o $keys]
+}
+
+# The code those measurements read back (dineg::reg::readback).
+proc dineg::bench::pins_read {res tag} {
+    return [dineg::reg::readback [lmap i {0 1 2 3} {dict get $res ${tag}_b$i}]]
 }
 
 # The deck of a run of words on the transistor top through the register, in the folder of
@@ -137,7 +147,7 @@ proc dineg::bench::load_results {res windows} {
     foreach w $windows {
         incr k
         set r [dict create word [dict get $w word] code [dict get $w code] i0 [dict get $res w${k}_i0]]
-        dict set r read [dineg::reg::readback [lmap i {0 1 2 3} {dict get $res w${k}_b$i}]]
+        dict set r read [pins_read $res w$k]
         foreach {g i} {g12p1 i1 g12p2 mi2 g12 idf} {
             dict set r $g [expr {([dict get $res w${k}_${i}_pl] - [dict get $res w${k}_${i}_ml]) / $dv}]
             dict set r ${g}_early [expr {([dict get $res w${k}_${i}_pe] - [dict get $res w${k}_${i}_me]) / $dv}]

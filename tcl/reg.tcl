@@ -99,7 +99,8 @@ proc dineg::reg::icarus {rtlfile dir {tbfile ""}} {
     file delete -force $dir; file mkdir $dir
     set bin [file join $dir tune_reg_tb.vvp]
     if {[catch {exec $iv -g2012 -o $bin $tbfile $rtlfile 2>@1} out]} { error "reg-test: iverilog failed on $rtlfile: [string trim $out]" }
-    set st [catch {exec $vvp -n $bin 2>@1} out]
+    # vvp's exit status says nothing of the checks: its output does (tb_result)
+    catch {exec $vvp -n $bin 2>@1} out
     set fh [open [file join $dir tb.log] w]; puts $fh $out; close $fh
     return [tb_result $out $rtlfile]
 }
@@ -187,7 +188,8 @@ proc dineg::reg::build {{rtlfile ""}} {
         file copy $rtlfile [file join $tmp $cell.v]
         set here [pwd]
         cd $tmp
-        set st [catch {exec $ng vlnggen $cell.v >& build.log} out]
+        # vlnggen ends with status 0 whether or not it built: the library is the judge
+        catch {exec $ng vlnggen $cell.v >& build.log}
         cd $here
         if {![file exists [file join $tmp $cell.so]]} {
             set fh [open [file join $tmp build.log]]; set log [string trim [read $fh]]; close $fh
@@ -261,18 +263,14 @@ proc dineg::reg::check_log {text deck} {
     }
 }
 
-# The include lines of the register for a deck in rundir: the view and the model of its library.
-proc dineg::reg::include {rundir b {viewfile ""}} {
+# The deck lines of the register: the model of the built library b and the co-simulation view
+# (default the cell's), its d_cosim ports held against the build and its bridges' levels checked.
+proc dineg::reg::include {b {viewfile ""}} {
     if {$viewfile eq ""} { set viewfile [view] }
     set viewfile [file normalize $viewfile]
     check_ports $viewfile $b
     levels $viewfile
-    set f [file join $rundir tune_reg_model.spice]
-    set fh [open $f w]
-    puts $fh "* the Verilog model of tune_reg, built by the flow (tcl/reg.tcl) from [file tail [dict get $b dir]]"
-    puts $fh [model_line [dict get $b so]]
-    close $fh
-    return ".include $f\n.include $viewfile"
+    return "[model_line [dict get $b so]]\n.include $viewfile"
 }
 
 # ---- the serial stimulus ----
@@ -292,9 +290,8 @@ proc dineg::reg::pwl {edges v0} {
     return [join [lmap {a b} $o {format "%.9e %.6g" $a $b}] " "]
 }
 
-# How long a load takes from its first SDI edge to the rising LOAD edge, and after it.
+# How long a load takes from its first SDI edge to the rising LOAD edge.
 proc dineg::reg::lead_time {} { variable nbits; return [expr {$nbits * [t tclk] + [t tlead]}] }
-proc dineg::reg::tail_time {} { return [t tload] }
 # The reset pulse's end.
 proc dineg::reg::reset_end {} { return [expr {[t trst0] + [t trst] + [t tedge]}] }
 
