@@ -14,7 +14,7 @@ SWEEP := $(FLOW) sweep
 N ?= 60
 
 .PHONY: all cdl layout drc lvs pex lef centroid hand vaparams biasparams iv iv-pex thd-pex agree ac thd temp noise mc \
-        startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial datasheet spec explore test clean
+        startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial opcheck datasheet spec explore test clean
 
 all: datasheet
 
@@ -73,6 +73,10 @@ startup:
 # the reference's two loops (PTAT, CTAT): loop gain, unity-gain frequency, phase margin
 loopgain:
 	$(SWEEP) -bench loopgain -views sch
+# one operating point per code: a fresh op, the walks from code 0 and from code 15 and the end of a
+# power-up agree within 0.1 % on I0 and each block's supply, every code (not in the datasheet yet)
+opcheck:
+	$(SWEEP) -bench opcheck -views sch
 # the DAC transfer at every corner and temperature, and its mismatch Monte Carlo (N seeds)
 dac:
 	$(SWEEP) -bench dac -views sch

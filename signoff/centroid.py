@@ -12,13 +12,15 @@
 #         devices whose terminals all sit on one net, so these are the dummies; G S D are the nets
 #         of its gate and its two diffusion sides, probed here on the GDS with a plain connectivity
 #         (diffusion, poly, contacts, metal1..metal3, pin labels), so the check can see that a
-#         dummy is tied to VSS (nmos) or VDD (pmos) and not to a signal.
+#         dummy is tied to VSS (nmos) or VDD (pmos) and not to a signal. The isolated p-well of
+#         the composites has no label: the net of the p+ diffusion inside the nBuLay (its tie
+#         ring, the only p+ there) is named VBW.
 # Nothing here trusts what the layout generator says about itself: positions come from the gate
 # shapes, identities from the connectivity.
 import sys
 import klayout.db as db
 
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+ACTIV, GATPOLY, CONT, NWELL, PSD, NBULAY = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0), (32, 0)
 METALS = [(8, 0), (10, 0), (30, 0)]          # Metal1..Metal3
 VIAS = [(19, 0), (29, 0)]                    # Via1, Via2
 PIN_TEXT = [(8, 25), (10, 25), (30, 25)]     # label (text) purpose of Metal1..Metal3
@@ -104,11 +106,20 @@ def main(gds, lvsdb, topname, out):
             l2n.connect(mets[i], txt)
     l2n.extract_netlist()
 
+    # the isolated well's tie net: p+ diffusion under nBuLay
+    wellnets = set()
+    for p in (activ & region(PSD) & region(NBULAY)).each():
+        n = l2n.probe_net(l_sd, p.bbox().to_dtype(ly.dbu).center())
+        if n is not None and not n.name:
+            wellnets.add(n.expanded_name())
+
     def netname(layer, x, y):
         n = l2n.probe_net(layer, db.DPoint(x, y))
         if n is None:
             return "-"
-        return n.name if n.name else n.expanded_name()
+        if n.name:
+            return n.name
+        return "VBW" if n.expanded_name() in wellnets else n.expanded_name()
 
     dbu = ly.dbu
     taken = [False] * len(fingers)

@@ -7,7 +7,8 @@
 #   - the largest distance between two member centroids must not exceed one finger pitch, the
 #     smallest gate-to-gate distance in the group's row(s);
 #   - in every row of the group, the gates right next to the group's span at both ends must be
-#     dummies: gates with no device, whose gate and diffusions are all on VSS (nmos) or VDD (pmos).
+#     dummies: gates with no device, whose gate and diffusions are all on VSS or the isolated
+#     well's VBW (nmos) or VDD (pmos).
 # A synthetic finger table (same columns) can be checked as it is, to prove the limit both ways.
 
 namespace eval dineg::centroid {
@@ -43,10 +44,13 @@ proc dineg::centroid::yspan {r} {
     return [list [expr {[dict get $r y] - $h}] [expr {[dict get $r y] + $h}]]
 }
 
+# a dummy: gate and both sides on the ring net of its well: VDD (pmos), VSS (nmos on the
+# substrate) or VBW (nmos in the composites' isolated p-well)
 proc dineg::centroid::is_dummy {r} {
     if {[dict get $r kind] ne "other"} { return 0 }
-    set s [expr {[dict get $r type] eq "p" ? "VDD" : "VSS"}]
-    return [expr {[dict get $r g] eq $s && [dict get $r sl] eq $s && [dict get $r sr] eq $s}]
+    set ok [expr {[dict get $r type] eq "p" ? {VDD} : {VSS VBW}}]
+    set s [dict get $r g]
+    return [expr {$s in $ok && [dict get $r sl] eq $s && [dict get $r sr] eq $s}]
 }
 
 # W-weighted centroid of the fingers of a list of devices: {x y n}

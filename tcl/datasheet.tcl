@@ -306,7 +306,9 @@ proc dineg::datasheet::header {meas} {
     append o "\n## Pins\n\n"
     append o "The pins of dineg_top, in its subckt order. The code is code = B0 + 2·B1 + 4·B2 + 8·B3: B0..B3 are $vdd V CMOS logic "
     append o "inputs (each drives a DAC switch gate and a local inverter), logic 0 = VSS, logic 1 = VDD; they have no pull resistor, "
-    append o "so every bit must be driven. Code 0 sinks no I0 and leaves the core unbiased.\n\n"
+    append o "so every bit must be driven. Code 0 sinks no I0: the core is unbiased but not off, its composites still conduct "
+    append o "(|G12| at code 0 is a large fraction of code 1's, up to the whole of it hot: the agreement bench prints it per corner), "
+    append o "so code 0 is no way to take the negative resistance out of a circuit.\n\n"
     set rows {}
     foreach p [dict get $tc pins] {
         set P [string toupper $p]

@@ -265,7 +265,7 @@ proc dineg::va::cost_ie {data k n ut x} {
     variable fixed
     lassign $x lleak lg0 p liw q lic lm lip licc lmcc
     # bounds: exponents within reason, currents between 1e-17 A (-39) and 1 mA (-6.9)
-    if {$p < -1 || $p > 1 || $q < 0.3 || $q > 12 || $lm > 3.7 || $lm < 0 || $lmcc > 3.7 || $lmcc < 0
+    if {$p < -1 || $p > 1 || $q < 0.3 || $q > 4 || $lm > 3.7 || $lm < 0 || $lmcc > 3.7 || $lmcc < 0
         || $lleak < -39 || $lip < -39 || $liw < -39 || $lic < -39 || $licc < -39
         || $lleak > -6.9 || $lip > -6.9 || $liw > -6.9 || $lic > -6.9 || $licc > -6.9} { return 1e9 }
     set il2 [expr {exp(2 * $lleak)}]; set g0 [expr {exp($lg0)}]; set m [expr {exp($lm)}]; set ip [expr {exp($lip)}]

@@ -45,7 +45,7 @@ test explore_md_holds_every_candidate {
     lappend cands negres_core
     foreach c $cands {
         check {[regexp "\n### $c\n" $x]} "explore.md has no table for candidate $c"
-        check {[regexp "\n\\| $c \\| \[0-9.\]+ \\(" $x]} "explore.md's summary has no row for $c"
+        check {[regexp "\n\\| $c \\| \[0-9.\]+( \[✗†\])? \\(" $x]} "explore.md's summary has no row for $c"
         if {$c ne "negres_core"} {
             # each candidate is a drop-in: same subckt name and pins as the core
             check {[lsort [dineg::subckt_pins [dineg::explore::cellfile $c] negres_core]] eq [lsort {V1 V2 IBIAS VDD VSS}]} \
@@ -61,4 +61,45 @@ test explore_bad_input {
     fails {explore: unknown candidate 'nosuch'} explore -candidates nosuch
     fails {explore: -n '1' is not a seed count} explore -candidates release1 -n 1
     fails {unknown option '-corner'} explore -corner tt
+}
+
+# Attempt 3 (issue 13): the table builder on synthetic records with known answers: the first code
+# where |R12| stops falling, code 0 against code 1, the worst ratio with its triple, and the marks
+# against the brief's limit (✗) and the issue's target (†).
+test explore3_table_worst_cases {
+    set m {}
+    # ss_bcs_bcs 125 C: |R12| falls to code 11, rises at 12; code 0 conducts 2 % of code 1
+    set r {-2e6 -40000 -26000 -20000 -17000 -15000 -13500 -12500 -12000 -11600 -11300 -11100 -11400 -12000 -13000 -14000}
+    for {set c 0} {$c <= 15} {incr c} { lappend m [list r12_c$c [lindex $r $c] sch ss_bcs_bcs 125] }
+    lappend m [list tuning_ratio [expr {40000.0 / 14000}] sch ss_bcs_bcs 125] [list thd 1.2 sch ss_bcs_bcs 125] \
+        [list isupply_c15 145 sch ss_bcs_bcs 125] [list r12_drift -8.5 sch ss_bcs_bcs -40..125]
+    # tt 27 C: falling everywhere, code 0 off (0.1 %)
+    set r {-4e7 -40000 -26000 -20000 -17000 -15000 -13500 -12500 -11000 -10400 -9800 -9300 -8900 -8500 -8200 -7900}
+    for {set c 0} {$c <= 15} {incr c} { lappend m [list r12_c$c [lindex $r $c] sch tt 27] }
+    lappend m [list tuning_ratio [expr {40000.0 / 7900}] sch tt 27] [list thd 0.3 sch tt 27] \
+        [list isupply_c15 100 sch tt 27] [list bw_z12 210e0 sch tt 27] [list z12_peak_db 0.5 sch tt 27]
+    lassign [dineg::explore::table3 demo $m] tab sum
+    check {[regexp {\| demo \| 2\.86 ✗ \(ss_bcs_bcs/125\) \| 12 † \(ss_bcs_bcs/125\) \| 2\.0 † \(ss_bcs_bcs/125\) \| 1\.200 ✗ \(ss_bcs_bcs/125\) \| -8\.5 † \(ss_bcs_bcs/-40\.\.125\) \| 145\.0 † \(ss_bcs_bcs/125\) \| 210 \(tt/27\) \| 0\.50 \(tt/27\) \| 1 of 2 \|} $sum]} \
+        "attempt-3 summary wrong:\n$sum"
+    check {[regexp {\| tt_typ \| 5\.06 \(tt/27\) \| none \| 0\.1 \(tt/27\) \|} $tab]} "tt_typ row wrong:\n$tab"
+    check {[regexp {\| ss_bcs \| 2\.86 ✗ \(ss_bcs_bcs/125\) \| 12 †} $tab]} "ss_bcs row wrong:\n$tab"
+    return "ratio 2.86 ✗ at ss_bcs_bcs/125, R12 stops falling at code 12, code 0 at 2 %, 1 of 2 points missing"
+}
+
+# The committed study of attempt 3 holds today's core and at least three new candidates, each at
+# every one of the 45 triples x 3 temperatures.
+test explore3_md_holds_the_study {
+    set fh [open [dineg::path cells negres_core explore.md]]; set x [read $fh]; close $fh
+    set i [string first $dineg::explore::marker3 $x]
+    check {$i > 0} "explore.md has no attempt-3 part"
+    set part [string range $x $i end]
+    set rows [regexp -all -inline -line {^\| (\S+) \|.* (\d+) of (\d+) \|$} $part]
+    set n 0
+    foreach {- c miss tot} $rows {
+        check {$tot == 135} "attempt 3: candidate $c was measured at $tot points, not 45 triples x 3 temperatures"
+        check {[regexp "\n### $c\n" $part]} "attempt 3: no table for $c"
+        incr n
+    }
+    check {$n >= 4 && [regexp {\n\| negres_core \|} $part]} "attempt 3 holds $n candidates (today's core and at least three new ones wanted)"
+    return "$n candidates at 135 points each"
 }

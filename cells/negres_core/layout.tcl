@@ -129,6 +129,16 @@ namespace eval nr {
     variable VIA  0.20   ;# Magic via box (one 0.19 cut, 5 nm border)
     variable RGAP 1.60   ;# ring centre to ring centre between an n and a p region
     variable NWE  0.45   ;# nwell beyond the n+ tie ring diffusion
+    # the isolated p-well of region NI (nBuLay = Magic dnwell under an nwell ring), measured
+    # from the outer edge of its p+ tie-ring diffusion (the well's own net, VBW): nwell ring
+    # from +IWN to +IWN+IWW (nmosi.c wants 0.39 from the well's active; the ring's overlap with
+    # the nBuLay 0.62, nmosi.d), nBuLay to +IBL (1.24 beyond the well's active, nmosi.b); the
+    # next substrate ring 0.5 beyond the nBuLay (NBL.f) and 0.24 beyond the nwell (NW.f)
+    variable IWN  0.50
+    variable IWW  1.00
+    variable IBL  1.30
+    variable RGI  2.30   ;# ring centre to ring centre, substrate ring to isolated-well ring
+    variable RGP  1.70   ;# ring centre to ring centre, isolated-well ring to an nwell region's ring
 
     variable cdl          ;# dict: CDL device -> {d g s b model w l ng}
     variable units {}     ;# list of unit dicts
@@ -140,6 +150,10 @@ namespace eval nr {
     variable dmirror      ;# array: device -> mirror device
     variable cells        ;# array: generator parameter key -> cell name
     variable lowr {}      ;# nets routed for low resistance (wide trunks, via rows, metal4)
+    # regions: row -> region, region -> type (n: substrate, ring VSS; p: nwell, ring VDD;
+    # i: isolated p-well, ring VBW, the composites' forward-biased well)
+    variable rowreg {PBb PB PBa PB F2 N F N K N CF NI N1 NI P1 P1}
+    variable regtype {PB p N n NI i P1 p}
 }
 
 # ---------------------------------------------------------------- helpers ---
@@ -333,7 +347,7 @@ proc nr::floorplan {} {
     # device mirror images (V1 <-> V2); the net map is derived from it below
     array set dmirror {M1 M3 M5 M7 M4 M2 M8 M6 M16 M18 M17 M19 M9 M11 M10 M12
                        M20 M21 M22 M23 M24 M25 M14 M15 M13 M13 M26 M26 M27 M27
-                       MC1 MC2 MB1 MB2 RRZ1 RRZ2}
+                       M28 M28 MDW MDW MC1 MC2 MB1 MB2 RRZ1 RRZ2}
     foreach k [array names dmirror] { set dmirror($dmirror($k)) $k }
     # every CDL device must have a place (dummies are drawn, not read)
     dict for {n d} $cdl {
@@ -401,7 +415,7 @@ proc nr::floorplan {} {
     set left [lmap s $seq {dict get $map $s}]
     set right [lmap d [lreverse $left] {set dmirror($d)}]
     set rows(P1) [dict create type p dir up matched 1 units [concat DUMMY $left DUMMY $right DUMMY] split $n]
-    # ---- PB: M13 M14 M15 M27, each with half its fingers in each of two
+    # ---- PB: M13 M14 M15 M27 M28, each with half its fingers in each of two
     # rows.  Row a is a left half L (taken round-robin) plus its mirror image
     # with M14 <-> M15, and a self-symmetric device with an odd count per row
     # on the axis; row b is row a with M14 <-> M15, i.e. row a's mirror image.
@@ -409,22 +423,22 @@ proc nr::floorplan {} {
     # in row a, and every centroid falls on the centre of the two rows.
     if {[dev M14 ng] != [dev M15 ng]} { error "bias devices: M14 and M15 differ in ng" }
     set per {}
-    foreach d {M13 M14 M27} {
+    foreach d {M13 M14 M27 M28} {
         if {[dev $d ng] % 2} { error "bias device $d: ng=[dev $d ng] cannot be split over two rows" }
         dict set per $d [expr {[dev $d ng] / 2}]
     }
     set axis {}
     set left {}
-    foreach d {M13 M27} {
+    foreach d {M13 M27 M28} {
         if {[dict get $per $d] % 2} { lappend axis $d }
         dict set per $d [expr {[dict get $per $d] / 2}]
     }
-    if {[llength $axis] > 1} { error "bias devices: M13 and M27 both have an odd count per row" }
+    if {[llength $axis] > 1} { error "bias devices: [join $axis { and }] have an odd count per row" }
     # M14 and M15 alternate in L (M14 first), the self-symmetric ones between
-    set queue [dict create M14 [dict get $per M14] M13 [dict get $per M13] M27 [dict get $per M27]]
+    set queue [dict create M14 [dict get $per M14] M13 [dict get $per M13] M27 [dict get $per M27] M28 [dict get $per M28]]
     set pairturn M14
     while {[tcl::mathop::+ {*}[dict values $queue]] > 0} {
-        foreach d {M14 M13 M27} {
+        foreach d {M14 M13 M27 M28} {
             if {[dict get $queue $d] == 0} continue
             dict incr queue $d -1
             if {$d eq "M14"} { lappend left $pairturn; set pairturn $dmirror($pairturn) } else { lappend left $d }
@@ -442,7 +456,10 @@ proc nr::floorplan {} {
     set l {}
     foreach d {M24 M22} { lappend l {*}[lrepeat [dev $d ng] $d] }
     lappend l {*}[lrepeat [expr {$n20 - $n2}] M20]
-    set mid [lrepeat [dev M26 ng] M26]
+    # the well-bias diode MDW either side of M26 on the axis
+    if {[dev MDW ng] % 2} { error "well-bias diode MDW: ng=[dev MDW ng] cannot straddle the axis" }
+    set hd [lrepeat [expr {[dev MDW ng] / 2}] MDW]
+    set mid [concat $hd [lrepeat [dev M26 ng] M26] $hd]
     set rows(F) [dict create type n dir down matched 0 \
         units [concat DUMMY $l $mid [lmap d [lreverse $l] {set dmirror($d)}] DUMMY]]
     if {$n2 > 0} {
@@ -524,7 +541,7 @@ proc nr::make_units {} {
                 # end a towards the gate channel, end b towards the drain channel
                 dict set u g [dev $d d]; dict set u lc [dev $d s]; dict set u rc ""
             } elseif {$d eq "DUMMY"} {
-                set rn [expr {[dict get $u type] eq "n" ? "VSS" : "VDD"}]
+                set rn [regnet [dict get $u row]]
                 dict set u g $rn; dict set u lc $rn; dict set u rc $rn
             } else {
                 dict set u g [dev $d g]
@@ -573,12 +590,12 @@ proc nr::build_stack {} {
     variable stack
     variable chans
     variable rows
-    set nband {{chan f_g} {row F} {chan f_sd} ring {chan k_sd} {row K} {chan k_g} ring
-               {chan cf_sd} {row CF} {chan cf_g} ring {chan n1_sd} {row N1} {chan n1_g}}
+    set nband {{chan f_g} {row F} {chan f_sd} ring {chan k_sd} {row K} {chan k_g}}
     if {[info exists rows(F2)]} { set nband [concat {{chan f2_g} {row F2} {chan f2_sd} ring} $nband] }
     set plan [list \
         PB p {{chan pbg_lo} {row PBb} {chan pbb_sd} ring {chan pba_sd} {row PBa} {chan pbg_hi}} \
         N  n $nband \
+        NI i {{chan cf_sd} {row CF} {chan cf_g} ring {chan n1_sd} {row N1} {chan n1_g}} \
         P1 p {{chan p1_sd} {row P1} {chan p1_g}}]
     foreach {reg type items} $plan {
         lappend stack [list ring $reg $type]
@@ -611,8 +628,18 @@ proc nr::build_stack {} {
     }
 }
 
-# the net of the tie ring of a region type (n: substrate ties, p: nwell ties)
-proc nr::ringnet {type} { return [expr {$type eq "n" ? "VSS" : "VDD"}] }
+# the net of the tie ring of a region type (n: substrate ties, p: nwell ties, i: the isolated
+# p-well's ties), of a row's region, of a region
+proc nr::ringnet {type} { return [dict get {n VSS p VDD i VBW} $type] }
+proc nr::regnet {row} {
+    variable rowreg
+    variable regtype
+    return [ringnet [dict get $regtype [dict get $rowreg $row]]]
+}
+proc nr::regionnet {reg} {
+    variable regtype
+    return [ringnet [dict get $regtype $reg]]
+}
 
 # ----------------------------------------------------------- connections ---
 # pts(chan) : list of {net x kind dc} ; kind gate|col; dc 1 for a column that
@@ -627,7 +654,7 @@ proc nr::collect {} {
     set uu {}
     foreach u $units {
         set r [dict get $u row]
-        set rn [ringnet [dict get $u type]]
+        set rn [regnet $r]
         set gc [dict get $rows($r) gchan]
         set sc [dict get $rows($r) schan]
         set x [dict get $u x]
@@ -727,12 +754,14 @@ proc nr::plan_trunks {} {
     set rN [lindex [dict get $regions N] 0]
     set rPB [lindex [dict get $regions PB] end]
     set rP1 [lindex [dict get $regions P1] 0]
+    set rNI [lindex [dict get $regions NI] 0]
     # the VSS trunks also land on the ring strips that take the sources of
     # the FVF sinks (plan_lowr), so the sinks' return current has a short path
     variable sinkrings
     lappend lev(VSS) $rN {*}$sinkrings
     lappend lev(VDD) $rPB $rP1
-    variable ringland [list VSS [lsort -integer -unique [concat $rN $sinkrings]] VDD [list $rPB $rP1]]
+    lappend lev(VBW) $rNI
+    variable ringland [list VSS [lsort -integer -unique [concat $rN $sinkrings]] VDD [list $rPB $rP1] VBW [list $rNI]]
     # pins: V1 V2 VDD at the top edge, IBIAS VSS at the bottom edge
     variable pinedge [dict create V1 top V2 top VDD top IBIAS bottom VSS bottom]
     dict for {net e} $pinedge {
@@ -914,8 +943,7 @@ proc nr::plan_tracks {} {
         # a ring-net track in a channel with no ring strip lands on the
         # region's vertical ring strips
         set reg [dict get $chans($c) region]
-        set type [expr {$reg eq "N" ? "n" : "p"}]
-        set rn [ringnet $type]
+        set rn [regionnet $reg]
         if {[dict exists $iv $rn] && ![dict get $chans($c) ring]} {
             variable regx
             lassign [dict get $regx $reg] rx1 rx2
@@ -1050,6 +1078,8 @@ proc nr::plan_y {} {
     variable TP
     variable WT
     variable RGAP
+    variable RGI
+    variable RGP
     variable ringy {}
     set y 0.0
     set prev ""
@@ -1061,7 +1091,10 @@ proc nr::plan_y {} {
                 if {$prev eq ""} {
                     set y 0.0
                 } elseif {[lindex $prev 0] eq "ring"} {
-                    set y [expr {$y + $RGAP}]
+                    # between two regions; the isolated well needs room for its nwell ring
+                    set ts [lsort [list [lindex $prev 2] [lindex $e 2]]]
+                    set gap [dict get [list {n p} $RGAP {i n} $RGI {i p} $RGP] $ts]
+                    set y [expr {$y + $gap}]
                 } elseif {[lindex $prev 0] eq "row"} {
                     set y [expr {$y + $R0}]
                 }
@@ -1448,6 +1481,9 @@ proc nr::draw_rings {} {
     variable RCW
     variable RMW
     variable NWE
+    variable IWN
+    variable IWW
+    variable IBL
     set byreg {}
     dict for {i y} $ringy {
         dict lappend byreg [lindex $stack $i 1] $y
@@ -1458,11 +1494,31 @@ proc nr::draw_rings {} {
         lassign [dict get $regx $reg] x1 x2
         set ys [lsort -real $ys]
         set y1 [lindex $ys 0]; set y2 [lindex $ys end]
-        set diff [expr {$type eq "n" ? "psd" : "nsd"}]
-        set cont [expr {$type eq "n" ? "psc" : "nsc"}]
+        set diff [expr {$type eq "p" ? "nsd" : "psd"}]
+        set cont [expr {$type eq "p" ? "nsc" : "psc"}]
         set h [expr {$RW / 2.0}]; set hc [expr {$RCW / 2.0}]; set hm [expr {$RMW / 2.0}]
         if {$type eq "p"} {
             rect nwell [expr {$x1 - $h - $NWE}] [expr {$y1 - $h - $NWE}] [expr {$x2 + $h + $NWE}] [expr {$y2 + $h + $NWE}]
+        }
+        if {$type eq "i"} {
+            # the isolated p-well: nBuLay under the region, ending under an nwell ring (on VDD
+            # through the P1 well it joins above)
+            set e1x [expr {$x1 - $h}]; set e2x [expr {$x2 + $h}]; set e1y [expr {$y1 - $h}]; set e2y [expr {$y2 + $h}]
+            set a $IWN; set b [expr {$IWN + $IWW}]
+            # an nwell region right above (P1): its nwell joins the ring's top bar, and the nBuLay
+            # the deck generates under it (1.0 inside a wide nwell) must not sit within 1.5 of
+            # ours (NBL.b): ours reaches up under it and merges, the ring's side bars with it
+            set dtop [expr {$e2y + $IBL}]; set ntop [expr {$e2y + $b}]
+            set above [lindex $stack [expr {[lindex [lsort -integer [lmap {i y} $ringy {expr {[lindex $stack $i 1] eq $reg ? $i : [continue]}}]] end] + 1}]]
+            if {[lindex $above 0] eq "ring" && [lindex $above 2] eq "p"} {
+                set yn [dict get $ringy [expr {[lindex [lsort -integer [lmap {i y} $ringy {expr {[lindex $stack $i 1] eq $reg ? $i : [continue]}}]] end] + 1}]]
+                set dtop [expr {$yn + 1.2}]; set ntop [expr {$yn + 1.4}]
+            }
+            rect dnwell [expr {$e1x - $IBL}] [expr {$e1y - $IBL}] [expr {$e2x + $IBL}] $dtop
+            rect nwell [expr {$e1x - $b}] [expr {$e1y - $b}] [expr {$e2x + $b}] [expr {$e1y - $a}]
+            rect nwell [expr {$e1x - $b}] [expr {$e2y + $a}] [expr {$e2x + $b}] [expr {$e2y + $b}]
+            rect nwell [expr {$e1x - $b}] [expr {$e1y - $b}] [expr {$e1x - $a}] $ntop
+            rect nwell [expr {$e2x + $a}] [expr {$e1y - $b}] [expr {$e2x + $b}] $ntop
         }
         foreach y $ys {
             hbar $diff $y $RW [expr {$x1 - $h}] [expr {$x2 + $h}]

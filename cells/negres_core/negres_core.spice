@@ -30,29 +30,38 @@
 * gain (without them |Z12| peaks by 3 dB near 180 MHz).
 * Bias: I0 is drawn OUT of IBIAS by the DAC (PMOS diode M13); M14, M15 copy it, M27 half of it.
 *
+* Forward body bias (issue 13, attempt 3; cells/negres_core/explore.md, attempts.md): the six
+* composites sit in an isolated p-well VBW (nBuLay under an nwell ring on VDD) held above VSS by
+* the well-bias diode MDW (long NMOS, gate = drain = VBW) fed with I0/2 by M28. The well's
+* forward bias (VBW - SA about 0.25 V at code 8 at -40 C, up to 0.57 V at code 15 hot) lowers the
+* composites' threshold by 30..95 mV, most where the headroom is shortest (high codes, hot, slow
+* NMOS: MDW's VGS grows with I0 and with the NMOS corner); the quad's cancellation is kept, every
+* composite seeing the same well. That headroom pays for a lower K (wb 1.0 um, Vov0 +9.5 %),
+* which brings the THD at -40 C inside 1 % at every corner.
+*
 * Named parameters: a = (W/L)top / (W/L)bottom of each composite; wb, lsc = W and L of the bottom
 * device, so (W/L) in the R12 law is wb/lsc; wp, lpm = PMOS mirror loads; wbp, lbp = PMOS bias;
 * wf, lf = FVF sinks; wls, lls = level shifters; wnb, lnb = their NMOS bias; wcc, lcc = loop
 * compensation capacitor; lrz = length of the 0.5 um wide rhigh zero resistor; wcb, lcb = the
-* port-to-source bootstrap capacitor.
+* port-to-source bootstrap capacitor; wdw, ldw = the well-bias diode (two fingers).
 .subckt negres_core V1 V2 IBIAS VDD VSS
-+ a=2 wb=1.2u lsc=1u wp=4u lpm=1u wbp=20u lbp=1u wf=32u lf=0.5u wls=1u lls=2u wnb=4u lnb=1u
-+ wcc=4u lcc=4u lrz=6.66u wcb=3u lcb=2.5u
-* cross composites, gate V1, sources at SB
-XM1  NA  V1 X1 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
-XM5  X1  V1 SB VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
-XM2  V2  V1 X2 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
-XM6  X2  V1 SB VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
++ a=2 wb=1.0u lsc=1u wp=4u lpm=1u wbp=20u lbp=1u wf=32u lf=0.5u wls=1u lls=2u wnb=4u lnb=1u
++ wcc=4u lcc=4u lrz=6.66u wcb=3u lcb=2.5u wdw=1u ldw=2.5u
+* cross composites (bulk: the isolated well VBW), gate V1, sources at SB
+XM1  NA  V1 X1 VBW sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM5  X1  V1 SB VBW sg13_lv_nmos w={wb}   l={lsc} ng=1
+XM2  V2  V1 X2 VBW sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM6  X2  V1 SB VBW sg13_lv_nmos w={wb}   l={lsc} ng=1
 * cross composites, gate V2, sources at SA
-XM3  NB  V2 X3 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
-XM7  X3  V2 SA VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
-XM4  V1  V2 X4 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
-XM8  X4  V2 SA VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
+XM3  NB  V2 X3 VBW sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM7  X3  V2 SA VBW sg13_lv_nmos w={wb}   l={lsc} ng=1
+XM4  V1  V2 X4 VBW sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM8  X4  V2 SA VBW sg13_lv_nmos w={wb}   l={lsc} ng=1
 * followers (composites of the same size): CF1 sets SA from V1, CF2 sets SB from V2
-XM16 FA  V1 X5 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
-XM17 X5  V1 SA VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
-XM18 FB  V2 X6 VSS sg13_lv_nmos w={a*wb} l={lsc} ng=2
-XM19 X6  V2 SB VSS sg13_lv_nmos w={wb}   l={lsc} ng=1
+XM16 FA  V1 X5 VBW sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM17 X5  V1 SA VBW sg13_lv_nmos w={wb}   l={lsc} ng=1
+XM18 FB  V2 X6 VBW sg13_lv_nmos w={a*wb} l={lsc} ng=2
+XM19 X6  V2 SB VBW sg13_lv_nmos w={wb}   l={lsc} ng=1
 * FVF sinks and their level shifters
 XM20 SA  GA  VSS VSS sg13_lv_nmos w={wf}  l={lf}  ng=8
 XM21 SB  GB  VSS VSS sg13_lv_nmos w={wf}  l={lf}  ng=8
@@ -71,6 +80,9 @@ XM13 IBIAS IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
 XM14 FA    IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
 XM15 FB    IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
 XM27 NBI   IBIAS VDD VDD sg13_lv_pmos w={wbp/2} l={lbp} ng=2
+* well bias: I0/2 into the diode MDW, VBW = VGS(MDW)
+XM28 VBW   IBIAS VDD VDD sg13_lv_pmos w={wbp/2} l={lbp} ng=4
+XMDW VBW   VBW   VSS VSS sg13_lv_nmos w={wdw} l={ldw} ng=2
 * FVF loop compensation (series RC from FA/FB to VSS) and the port-to-source bootstrap
 XRZ1 FA  ZA  VSS rhigh w=0.5u l={lrz}
 XRZ2 FB  ZB  VSS rhigh w=0.5u l={lrz}

@@ -9,8 +9,11 @@ with its own bias, on one 1.2 V supply with the common mode at mid-rail.
   self-cascode composites in `sg13_lv_nmos` (top M1–M4 over bottom M5–M8) whose sources are held
   one VGS below the opposite port by two composite followers in compensated flipped-voltage-follower
   loops, with `sg13_lv_pmos` mirror loads. It is linear in the square law for |vd| < Vov0 and
-  floating (i1 = −i2) by construction: R12 ≈ −[8·kn·a/(a+1)·W/L·I0]^−1/2. Why a quad:
-  `cells/negres_core/explore.md` (the design study).
+  floating (i1 = −i2) by construction: R12 ≈ −[8·kn·a/(a+1)·W/L·I0]^−1/2. Since issue 13 the six
+  composites sit in an isolated p-well whose forward bias, set from I0, lowers their threshold where
+  the mid-rail common mode leaves too little headroom (hot, slow NMOS, high codes). Why a quad and
+  why the well: `cells/negres_core/explore.md` (the design studies); every attempt on the rows the
+  core still misses: `cells/negres_core/attempts.md`.
 - `cells/ref_dvbe`: the npn13G2 ΔVbe reference with rppd resistors (Release 2). It makes
   I_LSB(T) = 0.6 µA·(1.2·PTAT − 0.2·CTAT), the law that cancels the mobility drift of R12
   (`tcl/law.tcl`, `cells/negres_core/ilaw.md`), with two OTA loops and a start-up circuit
@@ -58,9 +61,13 @@ where.
 naming it. `JOBS=n` sets how many bench points run at once (default: `nproc`). One step at a
 time: `make cdl layout drc lvs pex lef centroid hand vaparams biasparams iv iv-pex thd-pex agree
 ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial corners
-refshape datasheet spec` (`make mc N=1000` or
-`make dac-mc N=1000` for a longer Monte Carlo), the design study `make explore` (every candidate
-core through the benches, into `cells/negres_core/explore.md`), or one point:
+refshape opcheck datasheet spec` (`make mc N=1000` or
+`make dac-mc N=1000` for a longer Monte Carlo; `make opcheck`: one operating point per code at
+every named corner, a fresh op, the walks from code 0 and from code 15 and a power-up agreeing
+within 0.1 %), the design studies `make explore` (every candidate core through the benches, into
+`cells/negres_core/explore.md`: issue 6's on the core alone, attempt 3's on the top cell at all
+45 triples; `tclsh tcl/flow.tcl explore -study 3 -reuse 1` rebuilds the tables from runs already
+made), or one point:
 `tclsh tcl/flow.tcl <bench> -view sch|pex|va -corner <corner> -temp 27 [-code 8]`, or all points
 of a bench: `tclsh tcl/flow.tcl sweep -bench <bench> -views .. -corners .. -temps ..`.
 
@@ -84,7 +91,7 @@ top (planted faults; their records never reach the spec check).
 | `cells/ref_dvbe/` | `ref_dvbe.spice` (the npn13G2 ΔVbe reference), `design.md` (hand analysis, loop stability, start-up, the mismatch budget), `explore/ref_dvbe_mm.spice` (a candidate resized for mismatch, not adopted yet: design.md section 8) |
 | `cells/tune_reg/` | `tune_reg.v` (the RTL of the tuning register), `tune_reg_tb.v` (its stand-alone Icarus test), `tune_reg_cosim.spice` (the co-simulation view: d_cosim between 1.2 V bridges, ports in Verilator's order), `design.md` (behaviour, reset code, timing, verification) |
 | `cells/idac4/` | `idac4.spice` (the 4-bit current-steering DAC), `design.md` (Pelgrom sizing, compliance, switching) |
-| `cells/negres_core/` | `negres_core.spice` (schematic, LVS source), `negres_core.va` (Verilog-A view) with `va_params.tsv` (its parameters per corner, generated from op points), `design.md` (design note), `hand.md` (hand analysis from op points, generated below its marker), `ilaw.md` (the I0 temperature law by hand), `explore.md` with `explore/` (the design study and its candidate netlists), `layout.tcl` (Magic generator), `negres_core.lef` |
+| `cells/negres_core/` | `negres_core.spice` (schematic, LVS source), `negres_core.va` (Verilog-A view) with `va_params.tsv` (its parameters per corner, generated from op points), `design.md` (design note), `hand.md` (hand analysis from op points, generated below its marker), `ilaw.md` (the I0 temperature law by hand), `explore.md` with `explore/` (the design studies and their candidate netlists), `attempts.md` (the attempts on every row still missed), `layout.tcl` (Magic generator), `negres_core.lef` |
 | `benches/` | one ngspice bench template per measurement (`iv`, `ivsweep`, `op`, `ac`, `thd`, `temp`, `temp_top`, `noise`, `mc`, `startup`, `loopgain`, `dac`, `refshape`, `load`, `codeswitch`) |
 | `tcl/` | the library: `kit.tcl` (kit, corner triples, inputs), `top.tcl` (the top cell as the benches simulate it: its check, the probed copy), `netlist.tcl` (parameter expansion, CDL), `sim.tcl` (decks, runs, parsing), `law.tcl` (the PTAT/CTAT I0 law), `bench.tcl` (what every bench shares) and one `bench_<name>.tcl` per bench (`startup`, `loopgain`, `dac` new in Release 2; `load`, `codeswitch` through the register), `reg.tcl` (the register: words, the Icarus test, the Verilator build, the co-simulation's guards, the serial stimulus), `pool.tcl` (parallel points), `hand.tcl` (hand analysis from op points), `va.tcl` (the Verilog-A view of the core), `va_top.tcl` (of the top: the bias model and its fit), `explore.tcl` (the design study), `fft.tcl`, `spec.tcl`, `brief.tcl` (the brief's rows, for the spec test), `datasheet.tcl` with `datasheet_reg.tcl` (the register's section), `plot.tcl`, `flow.tcl` (the steps) |
 | `signoff/` | DRC and LVS drivers over the kit's KLayout decks, Magic scripts for RC extraction and LEF |

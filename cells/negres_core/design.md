@@ -45,11 +45,14 @@ Against Ercan's eq. (6), −[kn a/(a+1) (W/L) I0]^−1/2, the quad has √8 the 
 of I0: each port sees the full vd across gate-source (a tail pair halves it), and two composites
 per port change their current.
 
-Sizes: a = 2, bottom 1.2 µm / 1 µm (top 2.4 µm / 1 µm, two fingers of the bottom's width, so
+Sizes: a = 2, bottom 1.0 µm / 1 µm (top 2.0 µm / 1 µm, two fingers of the bottom's width, so
 one finger is the unit of the common-centroid layout), kn ≈ 280 µA/V² at L = 1 µm, so
-K ≈ 280·(2/3)·1.2 = 224 µA/V². At code 8 (I0 = 4.8 µA at 27 °C): Vov0 = √(2·4.8/224) = 0.21 V and
-R12 = −[8·224 µ·4.8 µ]^−1/2 = −10.8 kΩ; the schematic gives −11.0 kΩ at tt 27 °C (hand.md gives
-the fitted K per corner and temperature, and the law's error at every code).
+K ≈ 280·(2/3)·1.0 = 187 µA/V². At code 8 (I0 = 4.8 µA at 27 °C): Vov0 = √(2·4.8/187) = 0.23 V and
+R12 = −[8·187 µ·4.8 µ]^−1/2 = −11.8 kΩ; hand.md gives the fitted K per corner and temperature, the
+simulated R12 and the law's error at every code. Until issue 13 the bottom was 1.2 µm wide
+(K 224 µA/V², R12 −11.0 kΩ at tt 27 °C): the narrower composite raises Vov0 by 9.5 % at every
+temperature, which is what the THD at −40 °C asked for, and the forward body bias below pays for
+the headroom it costs at 125 °C.
 
 Why a = 2 and L = 1 µm. The |Z12| edge is G/(2πC) with C the gate capacitance of three
 composites per port; for a fixed K and Vov0, G/C ∝ a/(a+1)² · Vov0/L², so a = 2 buys 39 % of
@@ -75,6 +78,37 @@ runs out of gate drive hot. The level shifter M22 (an NMOS follower from FA, bia
 the diode M26 that M27 feeds with I0) puts FA one VGS above the sink's gate, so FA ≈ 0.6…1.0 V
 keeps the follower saturated at every corner while the sink's gate still reaches the drive the
 peak current needs.
+
+## Forward body bias: the composites in an isolated p-well (issue 13)
+
+The quad's headroom bind (next section) is VGS0 = VT + Vov0 under V1 = 0.6 V: at the slow-NMOS
+corners at 125 °C code 15 asks VGS0 ≈ 0.64–0.67 V of a composite whose source cannot go below the
+sink's triode drop. Vov0 cannot give way (it sets the THD at −40 °C, and K·I0 is held over
+temperature), the common mode is fixed, and the kit has no lower-threshold device. What is left is
+the threshold itself, through the body: the six composites (C1–C4, CF1, CF2) sit in an **isolated
+p-well** (nBuLay under an nwell ring on VDD; their bulk is the net VBW), and VBW is held above
+their sources SA/SB:
+
+- **The well bias.** M28 (a copy of M13, I0/2) feeds the diode-connected long NMOS MDW (2 × 0.5 µm /
+  2.5 µm, gate = drain = VBW): VBW = VGS(MDW at I0/2). It grows with the code and, through the
+  law's I0, with temperature, and it is higher at the slow-NMOS corners, which are the ones short
+  of headroom; so the forward bias VBW − SA is about 0.25 V at code 8 at −40 °C (tt) and 0.45 V at
+  code 8, 0.57 V at code 15 at 125 °C (ss_bcs_bcs). Measured on one composite at ss 125 °C, a
+  forward bias of 0.4 / 0.5 V lowers VGS at 14 µA by 66 / 85 mV.
+- **The quad is unchanged in kind.** Every composite sees the same well, so the four cross
+  composites and the two followers keep one VT and the squares still cancel; the well's own
+  movement (SA follows V1 by about 0.9, VBW is held) adds a little body transconductance to each
+  composite alike.
+- **What it costs.** I0/2 of supply (7 µA at code 15, ff 125 °C); the source junctions forward
+  biased by up to 0.57 V hot carry a fraction of a µA into SA/SB, which the sinks return; at
+  −40 °C the well bias raises the THD by a few % of itself (0.87 → 0.90 % at tt_wcs_wcs); at the
+  fast corners hot the composites' VDS = VGS0 shrinks with the threshold, which raises the R12
+  drift at ff 125 °C (+8.1 → +9.8 % at ff_bcs_bcs). The layout needs the nBuLay, an nwell ring
+  and the well's own p+ tie ring around rows CF and N1 (layout.tcl, region NI).
+- **What it bought** (cells/negres_core/explore.md, attempt 3; attempts.md): THD within 1 % at every
+  triple and temperature (worst 2.98 → under 1 %), the tuning ratio at ss_typ 125 °C 2.16 → 3.8,
+  monotonic |R12| at tt and sf_typ/bcs 125 °C. Left short: ss with the bcs resistor corner at
+  125 °C, where I0 is 11 % higher and code 15 still asks more VGS0 than the port leaves.
 
 ## Headroom at the 0.6 V common mode, and what it still costs
 
@@ -102,10 +136,11 @@ every temperature at this law, as the reference of Release 2 will deliver it.
 
 ## Supply
 
-Per code: I0 in M13 (through the DAC), I0 in each follower (M14, M15), I0 into the level-shifter
-diode (M27) and I0 in each level shifter, and I0 in each of C1..C4 (the diodes M9, M11 and the
-copies M10, M12): 10·I0 at balance, about 90 µA at code 15 at 27 °C and up to about 137 µA at
-125 °C where the law has raised I0 by 1.5×.
+Per code: I0 in M13 (through the DAC), I0 in each follower (M14, M15), I0/2 into the
+level-shifter diode (M27) and I0/2 in each level shifter, I0/2 into the well-bias diode (M28), and
+I0 in each of C1..C4 (the diodes M9, M11 and the copies M10, M12): 9·I0 at balance in the core,
+about 130 µA at code 15 at ff 125 °C where the law has raised I0 by 1.43× and the bcs resistor
+by 1.11× (plus about 11 µA in the reference and the DAC).
 
 ## How the bench holds the common mode
 
