@@ -21,6 +21,11 @@ set numdgt=8
 foreach c @CODES@
   @SETCODE@
   reset
+  * noopiter (after the reset, which drops it): each op goes straight to gmin stepping. The plain
+  * first Newton solve of the top (npn13G2 with self-heating) can get NaN from the device's
+  * temperature limiter and then fail every fallback (seen: sf_bcs_wcs -40 C, code 12, in the
+  * attempt-3 study); skipping it reaches that point and gives the same records elsewhere
+  option noopiter
   op
   let isup=-i(VDD)
   let icm=-i(E1)-i(E2)

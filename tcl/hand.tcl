@@ -9,7 +9,7 @@
 namespace eval dineg::hand {
     # device -> polarity; the PSP instance inside the kit subcircuit is named after it
     variable devices {M1 n M2 n M3 n M4 n M5 n M6 n M7 n M8 n M16 n M17 n M18 n M19 n M20 n M21 n
-        M22 n M23 n M24 n M25 n M26 n M9 p M10 p M11 p M12 p M13 p M14 p M15 p M27 p}
+        M22 n M23 n M24 n M25 n M26 n M9 p M10 p M11 p M12 p M13 p M14 p M15 p M27 p M28 p MDW n}
     # cgg holds the intrinsic gate charge only: the overlaps (cgsol, cgdol) and the drain
     # junction (cjd) are reported apart
     variable quantities {ids gm gmb gds vth vdss vds vgs cgg cgsol cgdol cdd cjd}
@@ -17,10 +17,11 @@ namespace eval dineg::hand {
     variable composites {C1 {M1 M5} C2 {M2 M6} C3 {M3 M7} C4 {M4 M8}}
     variable followers {CF1 {M16 M17 vfa vsa M14 M20} CF2 {M18 M19 vfb vsb M15 M21}}
     # the devices that must be saturated for the cell to work as drawn: the composites' and the
-    # followers' tops, the PMOS mirrors, bias and sources, the level shifters and their bias.
+    # followers' tops, the PMOS mirrors, bias and sources, the level shifters and their bias, the
+    # well bias (M28 and the diode MDW).
     # In triode by design: the composites' bottoms M5-M8 and the followers' M17, M19; the FVF
     # sinks M20, M21 may be (they work at SA, SB of a few 10 mV)
-    variable mustsat {M1 M2 M3 M4 M16 M18 M9 M10 M11 M12 M13 M14 M15 M27 M22 M23 M24 M25 M26}
+    variable mustsat {M1 M2 M3 M4 M16 M18 M9 M10 M11 M12 M13 M14 M15 M27 M22 M23 M24 M25 M26 M28 MDW}
     variable triode {M5 M6 M7 M8 M17 M19}
     # node voltages and the supply the op bench echoes per code
     variable nodes {isupply vsa vsb vib vfa vfb vga vgb}
@@ -338,7 +339,7 @@ proc dineg::hand::markdown {res corners temps} {
         "sink M20/M21, of the FVF window FA - SA - (VDS(M17) + VDSsat(M16)) (negative: the follower's top" \
         "is out of saturation) and of the PMOS source M14/M15; Ercan's eq. (8) VTHP + VDSsat of the PMOS" \
         "diode M9, composite top M1 and bottom M5 and sink M20, against 1.2 V. Out of saturation: any of" \
-        "M1-M4, M16, M18, M9-M15, M27, M22-M26 with |VDS| < VDSsat (M5-M8, M17, M19 sit in triode by" \
+        "M1-M4, M16, M18, M9-M15, M27, M22-M26, M28, MDW with |VDS| < VDSsat (M5-M8, M17, M19 sit in triode by" \
         "design; the sinks M20, M21 may)."
     foreach c $corners {
         set byt {}

@@ -61,7 +61,9 @@ if {[llength $argv]} {
 }
 foreach f $files { source $f }
 
-set pass 0; set fail 0; set failed {}
+# the tally lives in a namespace of its own: the test bodies run at global level, and one that
+# sets a variable of the same name (a regexp's match into `failed`) must not rewrite it
+namespace eval ::tally { variable pass 0 fail 0 failed {} }
 foreach {name body} $::tests {
     set t0 [clock milliseconds]
     set st [catch {uplevel #0 $body} msg]
@@ -69,10 +71,10 @@ foreach {name body} $::tests {
     if {$st == 2} { set st 0 } elseif {!$st} { set msg "" }
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     if {$st} {
-        incr fail; lappend failed $name
+        incr ::tally::fail; lappend ::tally::failed $name
         puts [format "FAIL %-28s %6.1f s  %s" $name $dt [string map {\n "\n     "} $msg]]
     } else {
-        incr pass
+        incr ::tally::pass
         puts [format "ok   %-28s %6.1f s  %s" $name $dt [string map {\n "\n     "} [string trim $msg]]]
     }
     flush stdout
@@ -80,7 +82,7 @@ foreach {name body} $::tests {
 puts ""
 lassign [flow spec] st out
 puts $out
-if {$st} { incr fail; lappend failed open-figures }
-if {$fail} { puts "failed: [join $failed {, }]" }
-puts "$pass passed, $fail failed"
-exit [expr {$fail ? 1 : 0}]
+if {$st} { incr ::tally::fail; lappend ::tally::failed open-figures }
+if {$::tally::fail} { puts "failed: [join $::tally::failed {, }]" }
+puts "$::tally::pass passed, $::tally::fail failed"
+exit [expr {$::tally::fail ? 1 : 0}]

@@ -106,12 +106,13 @@ test hand_law_against_op {
     check {$ratio > 4 && $ratio < 6.5} "tt 27: tuning ratio $ratio"
     lappend rep [format "tt 27: code 1 law %+.1f %%, code 15 %+.1f %%, ratio %.2f" [dict get $a rows 1 errid] [dict get $a rows 15 errid] $ratio]
     # ss 125: the top codes collapse (SA near its floor, the PMOS sources out of saturation,
-    # |R12| rising again), which the table must show
+    # |R12| rising again from code 14; with the well's forward bias it no longer climbs back above
+    # code 8's, as it did before issue 13), which the table must show
     set b [dineg::hand::analyse [dict get $ops {ss 125}] 125]
     set r15 [dict get $b rows 15]
     check {[dict get $r15 sa] < 0.05 && "M14" in [dict get $r15 offsat] && [dict get $r15 source] < 0} \
         "ss 125 code 15: SA [dict get $r15 sa], source margin [dict get $r15 source], out of saturation [dict get $r15 offsat]"
-    check {abs([dict get $r15 r12]) > abs([dict get $b rows 8 r12])} "ss 125: |R12(15)| is not above |R12(8)|: no collapse"
+    check {abs([dict get $r15 r12]) > abs([dict get $b rows 14 r12])} "ss 125: |R12(15)| is not above |R12(14)|: no collapse"
     lappend rep [format "ss 125 code 15: SA %.0f mV, PMOS source margin %.0f mV, R12 %.1f k (code 8: %.1f k)" \
         [expr {[dict get $r15 sa] * 1e3}] [expr {[dict get $r15 source] * 1e3}] [expr {[dict get $r15 r12] / 1e3}] \
         [expr {[dict get $b rows 8 r12] / 1e3}]]
@@ -274,7 +275,7 @@ test supply_against_branches {
         dict set core $c $isup
         set d [dict get $ops $c dev]
         set i0 [dict get $d M13 id]
-        set src 0.0; foreach m {M14 M15 M27 M22 M23} { set src [expr {$src + [dict get $d $m id]}] }
+        set src 0.0; foreach m {M14 M15 M27 M22 M23 M28} { set src [expr {$src + [dict get $d $m id]}] }
         set pm 0.0; foreach m {M9 M10 M11 M12} { set pm [expr {$pm + [dict get $d $m id]}] }
         set sum [expr {$i0 + $src + $pm}]
         check {abs($isup / $sum - 1) <= 0.01} "code $c: supply [expr {$isup * 1e6}] uA against the branches [expr {$sum * 1e6}] uA"
@@ -284,7 +285,7 @@ test supply_against_branches {
             [expr {$src + $pm}] "without I0" [expr {2 * $sum}] "2x"] {
             check {abs($isup / $alt - 1) > 0.01} "code $c: supply also matches $what: the check cannot tell it"
         }
-        lappend rep [format "core code %d: %.2f uA (iv) vs %.2f uA (M13 + M14, M15, M27, M22, M23 + M9..M12)" $c [expr {$isup * 1e6}] [expr {$sum * 1e6}]]
+        lappend rep [format "core code %d: %.2f uA (iv) vs %.2f uA (M13 + M14, M15, M27, M22, M23, M28 + M9..M12)" $c [expr {$isup * 1e6}] [expr {$sum * 1e6}]]
     }
     # the top cell: its supply is the sum of the blocks' (each block's own VDD probe), the core's
     # part is the core alone's at the same code (the top's I0 is the reference's, within 1 % of

@@ -149,12 +149,16 @@ test temp_sweep_against_iv {
         set absg [lmap g $grid { expr {abs([lindex $g 1])} }]
         check {abs(abs($db) - [tcl::mathfunc::min {*}$absg]) < 1e-3} "$c: |drift| at abest $db is not the grid's minimum [tcl::mathfunc::min {*}$absg]"
         check {[llength $grid] >= 41 && [lindex $grid 0 0] <= -1 && [lindex $grid end 0] >= 3} "$c: alpha grid is not -1..3 by 0.1 or finer"
-        # the design law: compensation beats the constant I0 and pure PTAT, and meets the design
-        # target of +-8 % (the row allows 10 %); a redrawn core must re-derive alpha (ilaw.md)
+        # the design law: compensation beats the constant I0 and pure PTAT, stays inside the row's
+        # 10 %, and within 4 points of the best alpha's drift. The design target was +-8 % until
+        # issue 13: the core in its forward-biased well drifts +8.3..+9.5 % at alpha 1.2 (best
+        # alpha 1.35, +5.5..+6.3 %), and alpha stays 1.2 because the cold THD needs the cold current
+        # a higher alpha takes away (cells/negres_core/ilaw.md, issue 13); a redrawn core whose law
+        # falls further behind must re-derive alpha
         set dd [dict get $spec $c $ad]
         check {abs($dd) < abs([dict get $spec $c n=0]) && abs($dd) < abs([dict get $spec $c a=1])} \
             "$c: design-law drift $dd is no better than constant I0 ([dict get $spec $c n=0]) or pure PTAT ([dict get $spec $c a=1])"
-        check {abs($dd) <= 8.0} "$c: drift under the design law ($ad) is [format %+.2f $dd] %, outside the +-8 % design target: re-derive alpha (cells/negres_core/ilaw.md)"
+        check {abs($dd) <= 10.0 && abs($dd) - abs($db) <= 4.0} "$c: drift under the design law ($ad) is [format %+.2f $dd] % against [format %+.2f $db] % at the best alpha $ab: outside the 10 % row or 4 points behind the best law: re-derive alpha (cells/negres_core/ilaw.md)"
         lappend rep [format "%s: const I0 %+.2f  PTAT %+.2f  design %s %+.2f  best a=%s %+.2f %%" $c \
             [dict get $spec $c n=0] [dict get $spec $c a=1] $ad $dd $ab $db]
     }
@@ -324,7 +328,8 @@ proc t7_pelgrom {} {
     set cell [dineg::netlist::read $cellf negres_core]
     set dev {}
     foreach d [dict get $cell devices] { dict set dev [dict get $d name] $d }
-    # the quad as its header draws it: the composites (top over bottom, bulk VSS), each checked
+    # the quad as its header draws it: the composites (top over bottom on one bulk, the isolated
+    # well VBW since issue 13), each checked
     # to be one; the follower of each source node, its PMOS source, sink and level shifter are
     # found by their wiring
     set comps {C1 {M1 M5} C2 {M2 M6} C3 {M3 M7} C4 {M4 M8} CF1 {M16 M17} CF2 {M18 M19}}
@@ -332,8 +337,8 @@ proc t7_pelgrom {} {
     dict for {c tb} $comps {
         lassign $tb t b
         foreach k $tb { if {![dict exists $dev $k]} { error "Pelgrom estimate: composite $c has no $k in the schematic" } }
-        lassign [dict get $dev $t nodes] d g x
-        if {[t7_find [dict create $b [dict get $dev $b]] nmos [list $x $g * VSS]] ne $b || [lindex [dict get $dev $t nodes] 3] ne "VSS"} {
+        lassign [dict get $dev $t nodes] d g x bk
+        if {[t7_find [dict create $b [dict get $dev $b]] nmos [list $x $g * $bk]] ne $b || $bk ni {VSS VBW}} {
             error "Pelgrom estimate: $t over $b is not a self-cascode composite: [dict get $dev $t nodes] / [dict get $dev $b nodes]"
         }
         dict set node $c [dict create d $d g $g s [lindex [dict get $dev $b nodes] 2]]

@@ -1,6 +1,7 @@
 * Attempt-3 PROBE (issue 13, explore.md): not a circuit to build. Today's quad with the six
 * composites (M1-M8, M16-M19) in an isolated p-well held 0.5 V above VSS by an ideal source
-* (VBWS): the forward body bias lowers their threshold by 60..85 mV (ss 125 C), which is the
+* (probe_wellbias, below): the forward body bias lowers their threshold by 60..85 mV (ss 125 C),
+* which is the
 * headroom the hot slow-NMOS corners are short of. fbb_iso and fbb_lowk are the buildable versions.
 * ibias: out
 .subckt negres_core V1 V2 IBIAS VDD VSS
@@ -46,5 +47,9 @@ XMC1 VSS ZA  VSS VSS sg13_lv_nmos w={wcc} l={lcc} ng=1
 XMC2 VSS ZB  VSS VSS sg13_lv_nmos w={wcc} l={lcc} ng=1
 XMB1 SA  V1  SA  VSS sg13_lv_nmos w={wcb} l={lcb} ng=1
 XMB2 SB  V2  SB  VSS sg13_lv_nmos w={wcb} l={lcb} ng=1
-VBWS VBW VSS {vbw}
+XVBW VBW VSS probe_wellbias v={vbw}
 .ends negres_core
+* the probe's ideal well bias, kept in a subckt of its own (a cell holds kit devices only)
+.subckt probe_wellbias P N v=0.5
+VW P N {v}
+.ends probe_wellbias

@@ -28,8 +28,8 @@ slow-NMOS composite needs VGS0 ≈ 0.64 V (ss_typ) to 0.67 V (ss_bcs, I0 + 11 %)
 SA below about 10 mV, the FVF loop runs out of range (M14/M15 leave saturation) and G falls instead
 of rising (hand.md, "Headroom at 125 °C").
 
-**Attempt 3 (issue 13, forward body bias).** Best 2.62 at ss_bcs_bcs 125 °C (ss_bcs_typ 2.63,
-ss_bcs_wcs 2.64; ss_typ_* 3.77–3.82, sf_bcs_* ≥ 4.25; every other point ≥ 4.6). Tried, each at all
+**Attempt 3 (issue 13, forward body bias).** Best 2.58 at ss_bcs_bcs 125 °C (ss_bcs_typ 2.59,
+ss_bcs_wcs 2.60; ss_typ_* 3.65–3.70, sf_bcs_* ≥ 4.12; every other point ≥ 4.1). Tried, each at all
 135 points (explore.md):
 - the FVF sink path three times wider, the PMOS sources twice, the level shifters four times
   (sink_range): worse, 2.35 at tt_bcs_bcs 125 °C. A stronger sink cannot lower SA below the drop
@@ -39,7 +39,7 @@ ss_bcs_wcs 2.64; ss_typ_* 3.77–3.82, sf_bcs_* ≥ 4.25; every other point ≥ 
   ss_bcs_bcs 125 °C, the headroom a forward bias can buy (−85 mV of threshold at 0.5 V);
 - the buildable well biases: I0/2 into rhigh (fbb_iso, 3.19 at ss_bcs_bcs), I0/2 into rppd with a
   lower K (fbb_lowk, 2.51), and the winner, I0/2 into a long NMOS diode with the lower K
-  (negres_core, 2.62).
+  (negres_core, 2.58; the diode's length trades this row against the drift at ff, hand.md).
 Why it stays short at ss_bcs_* 125 °C, in numbers: code 15 carries I0 = 15 × 0.6 µA × 1.428 (law at
 125 °C) × 1.11 (bcs rppd) = 14.3 µA; a composite of the new size needs VGS0 ≈ 0.70 V for it at ss
 125 °C, the well bias saturates at VBW − SA ≈ 0.57 V (the source junctions start to conduct) and takes

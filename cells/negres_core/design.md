@@ -101,14 +101,17 @@ their sources SA/SB:
   composite alike.
 - **What it costs.** I0/2 of supply (7 µA at code 15, ff 125 °C); the source junctions forward
   biased by up to 0.57 V hot carry a fraction of a µA into SA/SB, which the sinks return; at
-  −40 °C the well bias raises the THD by a few % of itself (0.87 → 0.90 % at tt_wcs_wcs); at the
-  fast corners hot the composites' VDS = VGS0 shrinks with the threshold, which raises the R12
-  drift at ff 125 °C (+8.1 → +9.8 % at ff_bcs_bcs). The layout needs the nBuLay, an nwell ring
-  and the well's own p+ tie ring around rows CF and N1 (layout.tcl, region NI).
-- **What it bought** (cells/negres_core/explore.md, attempt 3; attempts.md): THD within 1 % at every
-  triple and temperature (worst 2.98 → under 1 %), the tuning ratio at ss_typ 125 °C 2.16 → 3.8,
-  monotonic |R12| at tt and sf_typ/bcs 125 °C. Left short: ss with the bcs resistor corner at
-  125 °C, where I0 is 11 % higher and code 15 still asks more VGS0 than the port leaves.
+  −40 °C the well bias raises the THD by a few % of itself; at the fast corners hot the
+  composites' VDS = VGS0 shrinks with the threshold, which, with the lower K, raises the R12 drift
+  at ff from +8.1 % to +9.8 % (ff_wcs_bcs; the diode's length trades it against the ratio at ss
+  125 °C, hand.md). The layout needs the nBuLay, an nwell ring and the well's own p+ tie ring
+  around rows CF and N1 (layout.tcl, region NI): the cell grows from 30.6 × 73.1 µm to
+  35.5 × 76.6 µm.
+- **What it bought** (explore.md, attempt 3; attempts.md), on the top at all 45 triples × 3
+  temperatures: THD within 1 % everywhere (worst 2.98 % → 0.92 %), the tuning ratio 1.97 → 2.58 at
+  its worst (ss_bcs_bcs 125 °C) and 2.16 → 3.65 at ss_typ 125 °C. Left short: ss with the bcs
+  resistor corner at 125 °C, where I0 is 11 % higher and code 15 still asks more VGS0 than the
+  port leaves.
 
 ## Headroom at the 0.6 V common mode, and what it still costs
 
@@ -121,11 +124,12 @@ Vov0 = √(2I0/K) ∝ 1/K grows as the mobility falls: with K(−40 °C)/K(125 �
 at code 8 spans 2.6× over temperature, and code 15 asks √(15/8) more again. Linearity wants a
 large Vov0 at −40 °C (|vd| = 125 mV must stay inside Vov0 with margin for the moderate-inversion
 rounding of the square law), headroom wants a small VGS0 = VT + Vov0 at 125 °C. The sizes above
-put Vov0 at code 8 at about 0.14 V at −40 °C (THD 0.8–0.9 %) and VGS0 at code 8 at about 0.52 V at
-125 °C (SA ≈ 80 mV). At 125 °C and code 15, VGS0 would have to exceed 0.6 V: the followers leave
-their window, G stops growing with I0 and the tuning ratio |R12(1)/R12(15)| falls to 2–3 at the
-slow NMOS corners (ss, sf), while it is 5 to 6 at 27 °C (the low codes run in moderate inversion,
-where G grows faster than √I0). hand.md gives the numbers per corner.
+put Vov0 at code 8 at about 0.15 V at −40 °C (THD 0.6–0.9 %) and, with the well's forward bias,
+leave SA at code 8 at about 0.14 V at 125 °C (tt). At 125 °C and code 15 at the slow-NMOS corners
+VGS0 still comes close to 0.6 V: with the bcs resistor corner's 11 % more I0 the followers leave
+their window, G stops growing with I0 and the tuning ratio |R12(1)/R12(15)| falls to 2.6 (ss_bcs,
+125 °C), while it is about 5 at 27 °C (the low codes run in moderate inversion, where G grows
+faster than √I0). hand.md gives the numbers per corner.
 
 ## I0 and its temperature law
 

@@ -118,3 +118,24 @@ IC/IP ∝ (Vbe/ΔVbe)·(R1/R2). The resistor ratio tracks, because both are rppd
 ±0.8 % across the hbt corners, which shifts α by ±0.003 — small against the 1.19..1.38 window.
 The absolute I_LSB still follows rppd's sheet resistance (±10 % at res bcs/wcs). That is a matter
 for the reference's trim, not for the law's shape.
+
+## 6. Issue 13: the core in its forward-biased well, α re-derived and kept
+
+The redrawn core (composites in an isolated p-well biased from I0, bottom 1.0 µm) changes K(T) and
+adds a body transconductance that grows with the well's forward bias, which is largest hot. The
+temperature bench on the core alone (`tclsh tcl/flow.tcl temp -corner <c> -temp 27 -dut core`, grid
+0.05) re-derives the law:
+
+| corner | design α = 1.2: −40 °C / 125 °C / worst | best α | its worst |
+|---|---|---|---|
+| tt | +1.09 / +8.45 / **+8.45** | 1.35 | +5.86 |
+| ss | +1.42 / +8.32 / **+8.32** | 1.35 | +6.22 |
+| ff | +0.63 / +9.51 / **+9.51** | 1.35 | +6.32 |
+
+The drift alone now wants α = 1.35; the design keeps **α = 1.2**. The cold THD, a binding row,
+sits at 0.92 % of its 1 % at −40 °C (ss), and every step of α takes cold current away: α = 1.3
+lowers I0 at −40 °C by 5 % (and I_LSB by 0.6 %, the reference's unit ratios allowing), Vov0 by
+2.9 %, and puts the THD near 1 %. At α = 1.2 the drift stays inside the row's ±10 % at every
+triple (worst +9.8 % at ff_wcs_bcs on the top) but outside the ±8 % target from 125 °C at the fast
+and typical corners. Meeting both would take a law with curvature (more current at both ends than
+a PTAT/CTAT mix gives), not a different mix.
