@@ -37,7 +37,7 @@ ss_bcs_wcs 2.60; ss_typ_* 3.65–3.70, sf_bcs_* ≥ 4.12; every other point ≥ 
   fast corners (drift +36 % at ff_wcs_wcs): the bind is VGS0, not the sink.
 - the composites in an isolated p-well with an ideal 0.5 V well bias (fbb_probe): 3.94 at
   ss_bcs_bcs 125 °C, the headroom a forward bias can buy (−85 mV of threshold at 0.5 V);
-- the buildable well biases: I0/2 into rhigh (fbb_iso, 3.19 at ss_bcs_bcs), I0/2 into rppd with a
+- the buildable well biases: I0/2 into rhigh (fbb_iso, 3.00 at ss_bcs_typ), I0/2 into rppd with a
   lower K (fbb_lowk, 2.51), and the winner, I0/2 into a long NMOS diode with the lower K
   (negres_core, 2.58; the diode's length trades this row against the drift at ff, hand.md).
 Why it stays short at ss_bcs_* 125 °C, in numbers: code 15 carries I0 = 15 × 0.6 µA × 1.428 (law at
@@ -75,3 +75,21 @@ weaker start-up devices (0.3/2 µm: lower peak, same t(1 %)): no gain.
 
 **Attempt 3 (issue 13).** Not addressed: the core was the issue. Worst 3.66 µs at ss_bcs_wcs 125 °C.
 Ways left (ref_dvbe/design.md §4): a class-AB or larger-tail OTA2, a start-up that preloads VC.
+
+## Targets of issue 13 that attempt 3 does not reach (no spec row)
+
+The issue set design targets tighter than the brief's rows; the new core meets the rows above but
+not these targets, at their worst over the 135 points (explore.md, attempt 3):
+
+| target | worst | where | why |
+|---|---|---|---|
+| ratio ≥ 3.7, \|R12\| strictly falling from code 1 to 15 | 2.58; stops falling from code 13 | ss_bcs_bcs 125 °C (also ss_typ 3.65; from code 14 or 15 at ss_typ, ss_wcs, sf_bcs 125 °C) | the headroom at code 15 hot, above |
+| THD ≤ 0.85 % | 0.915 % | ss_wcs_wcs −40 °C | Vov0 at −40 °C: more would cost the headroom hot or the drift |
+| drift within ±8 % | +9.8 % | ff_wcs_bcs | α = 1.2 kept for the cold THD (ilaw.md §6); the well's forward bias and the lower K add about 1.7 points at the fast corners hot |
+| supply at code 15 ≤ 140 µA | 141.6 µA | ff_bcs_bcs 125 °C | the well bias's I0/2 |
+| code 0 off: \|G12(0)\| ≤ 1 % of \|G12(1)\| | 98.6 % | ff_wcs_wcs 125 °C | with I0 = 0 the sinks' gates float up and the composites conduct; not attempted (it needs a bias that survives code 0, or a switch on the code) |
+| 3σ offset ≤ 5 mV, start-up ≤ 2 µs | 7.1 mV, 3.66 µs | tt 27 °C, ss_bcs_wcs 125 °C | the stretch rows above |
+
+Met: schematic bandwidth ≥ 150 MHz (193 MHz at ss 125 °C) with peaking ≤ 2 dB (0.98 dB at ff
+125 °C; extracted 1.29 dB), and one operating point per code at every named triple and temperature
+(tests/test_14_opcheck.tcl).

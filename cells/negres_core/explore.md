@@ -1,4 +1,4 @@
-# negres_core design study (issue 6)
+# negres_core design studies (issue 6, and attempt 3 of issue 13)
 
 `make explore` (tcl/explore.tcl) runs every candidate core through the Release 1 benches — I–V
 (codes 1, 8, 15), transient THD (code 8, 250 mVpp, 1 MHz, coherent FFT), AC impedance (code 8),
@@ -38,7 +38,7 @@ at every corner) and the ratio at tt 125 °C 3.4 (a miss at the typical corner).
 | release1 | explore/release1.spice | the Release 1 core as landed: two tail-biased cross-coupled pairs, tails copying 2 × 1.5 µA per code |
 | tailpair | explore/tailpair.spice | the same topology resized: 1.6× the current per code, tails 64 µm wide (moderate inversion), a = 6 |
 | quad_fvf | explore/quad_fvf.spice | threshold-cancelling quad: the sources of the cross composites held at V − VGS0 by composite followers in plain flipped voltage followers (sink gate on the follower's drain), loop compensated as the winner |
-| negres_core | negres_core.spice | the winner: the same quad with a level shifter between the follower's drain and the sink's gate |
+| quad | explore/quad.spice | the winner of this study (negres_core until issue 13): the same quad with a level shifter between the follower's drain and the sink's gate |
 
 ## Reading the tables
 
@@ -74,11 +74,71 @@ gives the op-point numbers. Lowering Vov0 to buy that headroom costs THD at −4
 corner (more I_LSB: 0.7 µA gives 0.8 % cold but a ratio of 2.5 at tt 125 °C); the design point
 takes the slow-corner misses instead of a typical-corner miss.
 
-**Decision.** negres_core is the quad with the level-shifted, compensated follower loops: THD
+**Decision.** The core became the quad with the level-shifted, compensated follower loops: THD
 within 1 % everywhere but ss 125 °C, drift within ±8 % at every corner, ratio ≥ 3.5 everywhere
 but ss/sf 125 °C, bandwidth about 200 MHz before extraction (about 150 MHz after), supply
 ≤ 111 µA at code 15. The offset (3σ about 6.6 mV, stretch) would need about twice the composite
 area, which halves the bandwidth (BW ∝ Vov0/L²); it stays open.
+
+## Attempt 3 (issue 13): the quad at every corner triple, and what moves its headroom
+
+The quad above went to the top cell (Release 2) and was measured there at all 45 MOS × RES × HBT
+triples: the hot slow-NMOS corners it missed in the core-alone study got worse with the
+reference's own I0 (the bcs rppd corner raises I0 by 11 %), and the cold THD missed 1 % wherever
+the resistor is wcs (I0 − 9 %). The tables below (attempt 3) run every candidate the same way: the
+candidate core inside the top cell, its own reference and DAC, at every triple and −40/27/125 °C,
+the I–V bench at every code (the tuning ratio, |R12| falling from code 1 to 15, code 0 against
+code 1, the supply at code 15), THD at code 8, the drift at code 8 and, at the named triples, the
+|Z12| bandwidth and peaking. Targets are the issue's (ratio 3.7, THD 0.85 %, drift 8 %, 140 µA).
+
+| candidate | netlist | what it is |
+|---|---|---|
+| quad | explore/quad.spice | the core issue 6 left (Release 2), the reference |
+| sink_range | explore/sink_range.spice | the FVF sink path widened: sinks 3×, PMOS sources 2×, level shifters 4× wider |
+| fbb_probe | explore/fbb_probe.spice | a probe, not a circuit: the composites in an isolated p-well held 0.5 V above VSS by an ideal source |
+| fbb_iso | explore/fbb_iso.spice | the well biased by I0/2 into a rhigh resistor (about 31 mV per code, flat in temperature) |
+| fbb_lowk | explore/fbb_lowk.spice | K lowered (bottom 1.0 µm) for the cold THD, the well biased harder: I0/2 into rppd (5 × 50.6 µm) |
+| negres_core | negres_core.spice | the winner: K lowered, the well biased by I0/2 into a long NMOS diode (VBW = VGS) |
+
+**What the bind is.** Under each port the quad stacks a composite's VGS0 = VT + Vov0 over the sink's
+triode drop SA: VGS0 + SA = 0.6 V. Vov0 is set by the cold THD (the quad is linear for |vd| < Vov0,
+and |vd| reaches 125 mV; holding R12 over temperature makes Vov0 ∝ 1/K, 2.35× larger at 125 °C than
+at −40 °C), so the headroom at 125 °C can only come from VT, the common mode (fixed), or a level
+shift of the composites' gates above the ports (issue 13's probe: it works with an ideal shifter,
+but a real one that tracks VT, keeps a gain of 0.98 at 200 MHz and matches to 0.5 mV costs more
+supply than the 150 µA row leaves).
+
+**The FVF sink's range is not the bind (sink_range).** A sink three times wider, PMOS sources and
+level shifters wider: the ratio gets worse (2.35 at tt_bcs_bcs 125 °C), the THD at ss_bcs_bcs
+125 °C 4.5 %, and the fast corners lose the follower's window (drift +36 % at ff_wcs_wcs): SA is
+already at 10–20 mV at code 15 hot, and a lower level shift puts FA below the follower's
+saturation at the fast corners. Its THD bench did not converge at 49 of its 135 points; the table
+holds the rest.
+
+**The body is the lever (fbb_*).** The kit's isolated p-well (nBuLay under an nwell ring) lets the
+composites' well sit above their sources; a forward bias of 0.4 / 0.5 V lowers a composite's VGS at
+14 µA by 66 / 85 mV at ss 125 °C, and every composite of the quad sees the same well, so the
+cancellation is kept. The ideal 0.5 V (fbb_probe) lifts the worst ratio from 1.97 to 3.94 and
+brings the hot THD down, but costs the cold THD (1.20 % at ss −40 °C) and the drift at ff (+11.1 %):
+a forward bias held everywhere pays where it is not needed. The buildable well biases follow I0: a
+rhigh resistor (fbb_iso: ratio 3.00, but the cold THD 1.15 % with the 1.2 µm composites) gives about
+31 mV per code and hardly moves with temperature (rhigh's negative tc against the law's rising I0);
+a long NMOS diode (negres_core) gives VGS(I0/2), which rises with the code and with temperature
+through I0 and is higher at the slow-NMOS corners, where the headroom is short. The headroom it
+buys pays for the lower K (bottom 1.0 µm instead of 1.2 µm, Vov0 + 9.5 %) that brings the cold THD
+inside 1 % at every triple; rppd in place of the diode (fbb_lowk) does as well on the THD but
+drifts +10.8 % at ff.
+
+**Decision.** negres_core becomes the quad with its composites in a forward-biased isolated
+p-well, the well biased by I0/2 into a 2 × 0.5 µm / 2.5 µm NMOS diode, and the bottom device 1.0 µm
+wide: a binding row is missed at 3 of the 135 points (the quad: 33), the tuning ratio at ss with
+the bcs resistor at 125 °C (2.58 against 1.97); the THD is inside 1 % everywhere (2.98 % before);
+|R12| falls strictly from code 1 to 15 everywhere but at 125 °C at ss (from code 13, 14 or 15) and
+sf_bcs (from 14), where the quad broke off from code 10; the drift stays inside 10 % (+9.8 %: it
+rises at the fast corners, whose lowered threshold leaves the composites less VDS hot), for I0/2
+more supply. The diode's length trades the ratio against the drift: 3 µm gives ss_typ 125 °C a
+ratio of 3.79 and ff_wcs_wcs a drift of 10.08 %, 2.2 µm 3.57 and 9.68 %. attempts.md holds the
+row left open and what would close it.
 
 <!-- generated by make explore: do not edit below -->
 
