@@ -202,7 +202,11 @@ proc dineg::flow::corners {argv} {
 
 proc dineg::flow::spec {argv} {
     opts $argv {}
-    set nmiss [dineg::spec::print_open [dineg::runs meas]]
+    if {[dineg::spec::write_triples [dineg::runs meas] $dineg::spec::triples_file]} {
+        puts "spec: the worst over the other corner triples -> $dineg::spec::triples_file"
+    }
+    set nmiss [dineg::spec::print_open [dineg::runs meas] stdout $dineg::spec::triples_file \
+        $dineg::spec::deliverables_file $dineg::root]
     if {$nmiss && $dineg::spec::release >= 1} { error "$nmiss binding figure(s) missed at release $dineg::spec::release" }
 }
 

@@ -5,6 +5,10 @@
 namespace eval dineg::spec {
     variable rows {}
     variable release 0
+    # the worst of every row over the corner triples CI does not run (make corners measures them),
+    # kept from the last full make, and the brief's items besides its figures
+    variable triples_file [file join [file dirname [file dirname [file normalize [info script]]]] spec triples.tsv]
+    variable deliverables_file [file join [file dirname [file dirname [file normalize [info script]]]] spec deliverables.tsv]
 }
 
 proc dineg::spec::load {file} {
@@ -126,22 +130,33 @@ proc dineg::spec::counts {r corner temp} {
     return 1
 }
 
+# The points of a row's records that count (counts), each {point value}.
+proc dineg::spec::row_points {r meas} {
+    set out {}
+    foreach m $meas {
+        lassign $m mid v view corner temp
+        if {$mid ne [dict get $r id] || $view ne [dict get $r view] || ![counts $r $corner $temp]} continue
+        lappend out [list "$corner/$temp" $v]
+    }
+    return $out
+}
+
 # Status of every row: list of {row state text worst place}; state is met, open or miss.
 # A row is met only when measured at every point it names and met at each; it is a miss
 # when any point that counts (counts) misses. worst/place: the worst value under the row's
-# sense over every point that counts, and where.
-proc dineg::spec::status {measdir} {
+# sense over every point that counts, and where. triples: a file of the worst over the other
+# corner triples (write_triples), taken for a row whose records hold none of them (CI runs the
+# named triples only), so a miss there stays on the list.
+proc dineg::spec::status {measdir {triples ""}} {
     variable rows
     set meas [measurements $measdir]
+    set kept [read_triples $triples]
     set out {}
     foreach r $rows {
         set id [dict get $r id]
         set seen {}; set nmiss 0; set vals {}; set at {}
-        foreach m $meas {
-            lassign $m mid v view corner temp
-            if {$mid ne $id || $view ne [dict get $r view]} continue
-            set p "$corner/$temp"
-            if {![counts $r $corner $temp]} continue
+        foreach pv [row_points $r $meas] {
+            lassign $pv p v
             lappend seen $p
             lappend vals $v; dict lappend at $v $p
             if {![hold $id $v]} { incr nmiss }
@@ -149,6 +164,14 @@ proc dineg::spec::status {measdir} {
         set missing {}
         foreach p [points $r] { if {$p ni $seen} { lappend missing $p } }
         set extra [llength [lmap p $seen {expr {$p in [points $r] ? [continue] : $p}}]]
+        set key [list $id [dict get $r view]]
+        if {!$extra && [dict exists $kept $key]} {
+            lassign [dict get $kept $key] kw kp kmiss kn
+            lappend vals $kw; dict lappend at $kw $kp
+            incr nmiss $kmiss
+            lappend seen {*}[lrepeat $kn -]
+            set extra $kn
+        }
         set w [worst [dict get $r sense] $vals]
         set place [expr {$w eq "" ? "" : [lindex [dict get $at $w] 0]}]
         set u [unitsfx $r]
@@ -166,10 +189,80 @@ proc dineg::spec::status {measdir} {
     return $out
 }
 
-# The project's only skip list. Returns the number of binding misses.
-proc dineg::spec::print_open {measdir {ch stdout}} {
+# The worst over the corner triples other than a row's own, per row: a dict {id view} ->
+# {worst place nmiss npoints}, from a file write_triples wrote ("" or no file: none).
+proc dineg::spec::read_triples {file} {
+    set out {}
+    if {$file eq "" || ![file exists $file]} { return $out }
+    set fh [open $file]; set lines [split [read $fh] \n]; close $fh
+    foreach l $lines {
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        set t [split $l \t]
+        lassign $t id view w place nmiss n
+        if {[llength $t] != 6 || ![string is double -strict $w] || ![string is integer -strict $nmiss] || ![string is integer -strict $n]} {
+            error "triples file $file: malformed line '$l'"
+        }
+        dict set out [list $id $view] [list $w $place $nmiss $n]
+    }
+    return $out
+}
+
+# After a full make (every row's records at all the other corner triples it can count: make
+# corners), the worst of each row over them into file, so that a run of the named triples alone
+# (CI) still lists a row missed elsewhere. A run without them leaves the file as it is. Returns
+# 1 when it wrote.
+proc dineg::spec::write_triples {measdir file} {
+    variable rows
+    set meas [measurements $measdir]
+    set lines {}
+    foreach r $rows {
+        set pts [lmap pv [row_points $r $meas] {expr {[lindex $pv 0] in [points $r] ? [continue] : $pv}}]
+        if {![llength $pts]} continue
+        set vals [lmap pv $pts {lindex $pv 1}]
+        set w [worst [dict get $r sense] $vals]
+        set place [lindex $pts [lsearch -exact $vals $w] 0]
+        set nmiss [llength [lmap v $vals {expr {[hold [dict get $r id] $v] ? [continue] : $v}}]]
+        lappend lines [join [list [dict get $r id] [dict get $r view] $w $place $nmiss [llength $pts]] \t]
+    }
+    # only a full sweep: the iv records at every one of the 40 other triples
+    set others [lmap c [dineg::kit::all_corners] {expr {$c in [dineg::kit::corner_names] ? [continue] : $c}}]
+    set have [lsort -unique [lmap m $meas {expr {[lindex $m 0] eq "tuning_ratio" ? [lindex $m 3] : [continue]}}]]
+    foreach c $others { if {$c ni $have} { return 0 } }
+    set fh [open $file.tmp w]
+    puts $fh "# Written by `make spec` after a full make (tcl/spec.tcl write_triples); never edited by hand."
+    puts $fh "# Per spec row, its worst over the corner triples other than its own (make corners), so that a run of"
+    puts $fh "# the named triples alone (CI) still lists a row missed there. id, view, worst, where, points missed, points."
+    foreach l $lines { puts $fh $l }
+    close $fh
+    file rename -force $file.tmp $file
+    return 1
+}
+
+# The brief's items besides its figures (spec/deliverables.tsv): a list of {id kind built item}.
+proc dineg::spec::deliverables {file} {
+    if {![file readable $file]} { error "deliverables table '$file' not readable" }
+    set fh [open $file]; set lines [split [read $fh] \n]; close $fh
+    set out {}; set n 0
+    foreach l $lines {
+        incr n
+        if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+        set t [split $l \t]
+        if {[llength $t] != 4} { error "$file:$n: [llength $t] fields, expected 4 (id kind built item)" }
+        lappend out $t
+    }
+    return $out
+}
+
+# The items not built yet: those whose path does not exist under root.
+proc dineg::spec::unbuilt {file root} {
+    return [lmap d [deliverables $file] {expr {[file exists [file join $root [lindex $d 2]]] ? [continue] : $d}}]
+}
+
+# The project's only skip list: every row not met and every item of the brief not built yet.
+# Returns the number of binding misses.
+proc dineg::spec::print_open {measdir {ch stdout} {triples ""} {dfile ""} {root ""}} {
     variable release
-    set st [status $measdir]
+    set st [status $measdir $triples]
     puts $ch "OPEN FIGURES"
     set nopen 0; set nmiss 0
     foreach s $st {
@@ -180,7 +273,16 @@ proc dineg::spec::print_open {measdir {ch stdout}} {
         puts $ch [format "  %-15s %-8s brief %s%s, limit %s%s: %s" [dict get $r id] [dict get $r class] \
             [dict get $r brief] [unitsfx $r] [dict get $r limit] [unitsfx $r] $text]
     }
-    puts $ch "  ($nopen open of [llength $st]; release $release; binding misses $nmiss)"
+    set nd 0; set ub {}
+    if {$dfile ne ""} {
+        set nd [llength [deliverables $dfile]]
+        set ub [unbuilt $dfile $root]
+        foreach d $ub {
+            lassign $d id kind built item
+            puts $ch [format "  %-15s %-8s not built: %s (%s)" $id $kind $item $built]
+        }
+    }
+    puts $ch "  ($nopen open of [llength $st]; release $release; binding misses $nmiss[expr {$dfile eq "" ? "" : "; [llength $ub] of $nd items not built"}])"
     return $nmiss
 }
 

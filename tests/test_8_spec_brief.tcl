@@ -138,3 +138,88 @@ test open_figures_names_worst_and_place {
     set fh [open $d/b.tsv w]; puts $fh "thd\t0.5\tsch"; close $fh
     check {[catch {dineg::spec::status $d} msg] && [string match "*b.tsv*malformed*" $msg]} "a malformed record was not refused: $msg"
 }
+
+# The worst over the other corner triples, kept from a full make (spec/triples.tsv): a run of the
+# named triples alone takes a row's kept miss into its status; a run that measured other triples
+# itself ignores the file; the file is written only after a sweep of every other triple.
+test open_figures_keep_other_triples {
+    set d [R spec-triples]
+    file delete -force $d
+    dineg::spec::load [dineg::path spec spec.tsv]
+    set recs {}
+    foreach c [dineg::kit::corner_names] {
+        foreach t {-40 27 125} { lappend recs [list tuning_ratio 4.0 sch $c $t] [list isupply_c15 90 sch $c $t] }
+    }
+    dineg::spec::record $d/named/a.tsv $recs
+    set kept $d/triples.tsv
+    set fh [open $kept w]
+    puts $fh "# kept"
+    puts $fh "tuning_ratio\tsch\t3.49\tss_bcs_bcs/125\t2\t120"
+    puts $fh "isupply_c15\tsch\t149.9\tff_bcs_typ/125\t0\t120"
+    close $fh
+    set st {}
+    foreach s [dineg::spec::status $d/named $kept] { lassign $s r state text w place; dict set st [dict get $r id] [list $state $text $w $place] }
+    lassign [dict get $st tuning_ratio] state text w place
+    check {$state eq "miss" && $w == 3.49 && $place eq "ss_bcs_bcs/125" && [string match "*missed at 2 of 135 points (120 at other corner triples)*" $text]} \
+        "a kept miss (3.49, just under 3.5) did not make the row a miss: $state $text"
+    lassign [dict get $st isupply_c15] state text w place
+    check {$state eq "met" && $w == 149.9} "a kept point just inside the limit (149.9 uA) changed the row: $state $text"
+    # without the file the same records meet both rows
+    foreach s [dineg::spec::status $d/named] {
+        lassign $s r state
+        if {[dict get $r id] eq "tuning_ratio"} { check {$state eq "met"} "tuning ratio without the kept file: $state" }
+    }
+    # a run with its own other-triple record: the file is not added
+    dineg::spec::record $d/named/b.tsv [list [list tuning_ratio 3.6 sch ss_bcs_bcs 125]]
+    foreach s [dineg::spec::status $d/named $kept] {
+        lassign $s r state text
+        if {[dict get $r id] eq "tuning_ratio"} { check {$state eq "met" && [string match "*(1 at other corner triples)*" $text]} "own other triple and the file both taken: $state $text" }
+    }
+    # written only after all 40 other triples: one missing -> not written; all -> worst and count
+    file delete $kept
+    check {![dineg::spec::write_triples $d/named $kept] && ![file exists $kept]} "written from a partial sweep"
+    set all {}
+    foreach c [dineg::kit::all_corners] {
+        if {$c in [dineg::kit::corner_names]} continue
+        lappend all [list tuning_ratio [expr {$c eq "ss_bcs_bcs" ? 2.5 : 4.0}] sch $c 125]
+    }
+    dineg::spec::record $d/named/c.tsv $all
+    check {[dineg::spec::write_triples $d/named $kept]} "not written after a full sweep"
+    set k [dineg::spec::read_triples $kept]
+    check {[dict get $k {tuning_ratio sch}] eq {2.5 ss_bcs_bcs/125 1 41}} "kept tuning ratio: [dict get $k {tuning_ratio sch}]"
+    set fh [open $kept a]; puts $fh "thd\tsch\tx\ttt/27\t0\t1"; close $fh
+    check {[catch {dineg::spec::read_triples $kept} msg] && [string match "*malformed*" $msg]} "a malformed kept line was not refused: $msg"
+    return "kept miss 3.49 listed, 149.9 uA kept met, own other triple wins, partial sweep not written"
+}
+
+# The brief's items besides its figures: an item is built only when its path exists, and OPEN
+# FIGURES lists each one that is not; the committed table holds every fault, view and practice the
+# brief names.
+test open_figures_list_unbuilt_items {
+    set d [R deliv]
+    file delete -force $d; file mkdir $d/cells
+    set fh [open $d/cells/here.spice w]; close $fh
+    set t $d/deliverables.tsv
+    set fh [open $t w]
+    puts $fh "#id\tkind\tbuilt\titem"
+    puts $fh "built_one\tcell\tcells/here.spice\ta cell that is there"
+    puts $fh "missing_one\tview\tcells/nothere.sym\ta view that is not"
+    close $fh
+    check {[lmap x [dineg::spec::unbuilt $t $d] {lindex $x 0}] eq {missing_one}} "unbuilt: [dineg::spec::unbuilt $t $d]"
+    dineg::spec::load [dineg::path spec spec.tsv]
+    file mkdir $d/meas
+    set ch [file tempfile tmp]
+    dineg::spec::print_open $d/meas $ch "" $t $d
+    seek $ch 0; set out [read $ch]; close $ch; file delete $tmp
+    check {[regexp {missing_one +view +not built: a view that is not} $out] && ![regexp {built_one} $out] && [regexp {1 of 2 items not built} $out]} "OPEN FIGURES:\n$out"
+    set fh [open $t a]; puts $fh "short\tview"; close $fh
+    check {[catch {dineg::spec::unbuilt $t $d} msg] && [string match "*fields, expected 4*" $msg]} "a malformed item was not refused: $msg"
+    # the committed table: kinds, and the brief's six faults and its hand-over views all present
+    set items [dineg::spec::deliverables $dineg::spec::deliverables_file]
+    foreach x $items { check {[lindex $x 1] in {cell view practice fault bench {next phase}}} "item [lindex $x 0]: kind '[lindex $x 1]'" }
+    set ids [lmap x $items {lindex $x 0}]
+    foreach id {fault_a_halved fault_v1v2_short fault_dac_open fault_bit_stuck fault_cut_spacing fault_guard_ring symbol lef verilog_a datasheet reference_layout guard_ring shielded_bias positive_variant cascode_option} {
+        check {$id in $ids} "spec/deliverables.tsv has no item $id"
+    }
+    return "[llength [dineg::spec::unbuilt $dineg::spec::deliverables_file $dineg::root]] of [llength $items] items not built"
+}

@@ -45,7 +45,8 @@ reference's temperature law, with its parameters fitted per corner. The core is 
 (common centroid, DRC, LVS, RC extraction, LEF; the extracted view runs inside the top with the
 reference and DAC still schematic); the reference and the DAC are laid out in Release 3. Figures
 not yet met stand in the OPEN FIGURES list that `make test` prints, with their worst value and
-where.
+where, and beside them every item of the brief not built yet (`spec/deliverables.tsv`: cells,
+views, layout practices, planted faults, the next phase; an item is built once its path exists).
 
 ## Two commands
 
@@ -76,7 +77,9 @@ ss/wcs/wcs, ff/bcs/bcs, sf/typ/typ, fs/typ/typ: every corner of each kit file, a
 the set the spec rows are held at and CI runs) or any triple `<mos>_<res>_<hbt>`, such as
 `ss_bcs_wcs` (MOS tt ss ff sf fs from cornerMOSlv, RES typ wcs bcs from cornerRES, HBT typ wcs
 bcs from cornerHBT). A spec row must be measured at its named triples; any other triple that was
-measured counts as well, so after `make` the OPEN FIGURES name the worst of all 45. Benches run
+measured counts as well, so after `make` the OPEN FIGURES name the worst of all 45, and `make`
+keeps that worst per row in `spec/triples.tsv`, which a run of the named triples alone (CI)
+takes in for the triples it did not measure. Benches run
 the top cell by default; `-dut core` runs the core alone with
 an ideal I0 under `-law ref|mix:<alpha>|pow:<n>` (the comparisons the I0 law was drawn from, the
 hand analysis and the Verilog-A fit), `-cell <netlist>` a mutant core and `-top <netlist>` a mutant
@@ -87,6 +90,7 @@ top (planted faults; their records never reach the spec check).
 | path | what |
 |---|---|
 | `spec/spec.tsv` | the specification table: every row of the brief, brief figure beside the limit in force; the open-figures list is computed from it |
+| `spec/deliverables.tsv`, `spec/triples.tsv` | the brief's items besides its figures, each with the path that shows it built (OPEN FIGURES lists the rest); the worst of every row over the corner triples CI does not run, written by `make spec` after a full `make` |
 | `cells/dineg_top/` | `dineg_top.spice` (the top cell: core, reference, DAC, decoupling), `dineg_bias.va` (the Verilog-A reference + DAC) with `bias_params.tsv` (its parameters per corner, fitted from the transistor top by `make biasparams`) |
 | `cells/ref_dvbe/` | `ref_dvbe.spice` (the npn13G2 ΔVbe reference), `design.md` (hand analysis, loop stability, start-up, the mismatch budget), `explore/ref_dvbe_mm.spice` (a candidate resized for mismatch, not adopted yet: design.md section 8) |
 | `cells/tune_reg/` | `tune_reg.v` (the RTL of the tuning register), `tune_reg_tb.v` (its stand-alone Icarus test), `tune_reg_cosim.spice` (the co-simulation view: d_cosim between 1.2 V bridges, ports in Verilator's order), `design.md` (behaviour, reset code, timing, verification) |
