@@ -57,19 +57,23 @@ proc dineg::explore::reused {root} {
 
 proc dineg::explore::run {cand n} {
     set f [cellfile $cand]
-    set root [dineg::runs explore $cand]
-    set m [reused $root]
-    if {$m ne ""} { return $m }
-    ::file delete -force $root
-    ::file mkdir $root
     # the candidates are cores: each runs alone under the same ideal I0 law (-dut core)
     set cell [list -cell $f -dut core]
-    set steps [list \
+    return [steps $cand [dineg::runs explore $cand] [list \
         [list sweep -bench iv -views sch -args [concat $cell -codes {{1 8 15}}]] \
         [list sweep -bench thd -views sch -args $cell] \
         [list sweep -bench ac -views sch -args $cell] \
         [list sweep -bench temp -views sch -temps 27 -args $cell] \
-        [list mc -cell $f -dut core -n $n]]
+        [list mc -cell $f -dut core -n $n]]]
+}
+
+# A candidate's flow steps in its own run root (the records already there with -reuse 1), the
+# log into explore.log; returns the records (filed as a mutant's, never as the spec's).
+proc dineg::explore::steps {cand root steps} {
+    set m [reused $root]
+    if {$m ne ""} { return $m }
+    ::file delete -force $root
+    ::file mkdir $root
     set log {}
     foreach s $steps {
         lassign [flow $root {*}$s] st out
@@ -78,7 +82,6 @@ proc dineg::explore::run {cand n} {
         if {$st} { append log "explore $cand: step [lrange $s 0 2] failed\n" }
     }
     set fh [open [::file join $root explore.log] w]; puts $fh $log; close $fh
-    # a candidate is filed as a mutant of the cell (tcl/bench.tcl measfile), never as the spec's
     return [dineg::spec::measurements [::file join $root meas-mutant]]
 }
 
@@ -220,7 +223,6 @@ proc dineg::explore::study3 {cands} {
 # temperature bench (drift at code 8, -40..125 C), at all 45 triples and -40/27/125 C; the AC
 # impedance (bandwidth and peaking at code 8, schematic) at the five named triples.
 namespace eval dineg::explore {
-    variable reuse 0
     # figure -> {sense, format, unit, title, spec limit (the brief's), issue 13 target}
     variable figs3 {
         ratio   {min    %.2f  -     "ratio R12(1)/R12(15)"       3.5  3.7}
@@ -237,27 +239,13 @@ namespace eval dineg::explore {
 proc dineg::explore::codes3 {} { return {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} }
 
 proc dineg::explore::run3 {cand} {
-    set f [cellfile $cand]
-    set root [dineg::runs explore3 $cand]
-    set m [reused $root]
-    if {$m ne ""} { return $m }
-    ::file delete -force $root
-    ::file mkdir $root
     set all [dineg::kit::all_corners]
-    set cell [list -cell $f]
-    set steps [list \
+    set cell [list -cell [cellfile $cand]]
+    return [steps $cand [dineg::runs explore3 $cand] [list \
         [list sweep -bench iv -views sch -corners $all -args [concat $cell -codes [list [codes3]]]] \
         [list sweep -bench thd -views sch -corners $all -args $cell] \
         [list sweep -bench temp -views sch -corners $all -temps 27 -args $cell] \
-        [list sweep -bench ac -views sch -args $cell]]
-    set log {}
-    foreach s $steps {
-        lassign [flow $root {*}$s] st out
-        append log $out\n
-        if {$st} { append log "explore $cand: step [lrange $s 0 2] failed\n" }
-    }
-    set fh [open [::file join $root explore.log] w]; puts $fh $log; close $fh
-    return [dineg::spec::measurements [::file join $root meas-mutant]]
+        [list sweep -bench ac -views sch -args $cell]]]
 }
 
 # The figures of one candidate's records, per point: a dict point -> fig -> value, point =

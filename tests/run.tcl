@@ -43,6 +43,19 @@ proc fails {pattern args} {
     return $out
 }
 proc check {cond msg} { if {![uplevel 1 [list expr $cond]]} { error $msg } }
+# The value of record id in a measurement file (tcl/spec.tcl's lines "id value view corner temp").
+proc meas_value {file id} {
+    if {![file readable $file]} { error "no record file $file" }
+    set fh [open $file]; set x [read $fh]; close $fh
+    if {![regexp -line "^[string map {. \\.} $id]\t(\\S+)\t" $x -> v]} { error "$file has no record '$id'" }
+    return $v
+}
+# The files a bench's runs left in the run root, its records and its mutants' (name -> mtime).
+proc run_files {bench} {
+    set out {}
+    foreach f [glob -nocomplain [R meas $bench-*] [R meas-mutant $bench-*] [R $bench-*]] { dict set out $f [file mtime $f] }
+    return $out
+}
 proc R {args} { return [dineg::runs {*}$args] }
 
 # The RC-extracted view, made once for the tests that simulate it (test_2_flow makes it first

@@ -2,13 +2,7 @@
 # dineg_top. Each figure against another bench or a hand number, each gate just past its limit
 # on each side, and bad input of the top refused by name before anything is written.
 
-# Helpers of this file only: a record of a meas file, and a whitespace table without # lines.
-proc t11_meas {file id} {
-    if {![file readable $file]} { error "no record file $file" }
-    set fh [open $file]; set x [read $fh]; close $fh
-    if {![regexp -line "^$id\t(\\S+)\t" $x -> v]} { error "$file has no record '$id'" }
-    return $v
-}
+# Helper of this file only: a whitespace table without # lines.
 proc t11_table {file} {
     set fh [open $file]; set rows {}
     foreach l [split [read $fh] \n] {
@@ -77,8 +71,8 @@ test dac_transfer_corners {
     foreach c [dineg::kit::corner_names] {
         foreach t {-40 27 125} {
             set m [R meas dac-sch-$c-$t.tsv]
-            check {[t11_meas $m dac_monotonic] == 1} "$c $t C: the DAC is not monotonic"
-            set dnl [t11_meas $m dac_dnl]; set inl [t11_meas $m dac_inl]
+            check {[meas_value $m dac_monotonic] == 1} "$c $t C: the DAC is not monotonic"
+            set dnl [meas_value $m dac_dnl]; set inl [meas_value $m dac_inl]
             check {abs($dnl) < 0.05 && abs($inl) < 0.05} "$c $t C: nominal DNL $dnl, INL $inl LSB (no mismatch: a few 1e-3 at most)"
             # DNL and INL from the bench's own i0.dat, recomputed here
             set rows [t11_table [R dac-sch-$c-$t i0.dat]]
@@ -93,7 +87,7 @@ test dac_transfer_corners {
                 if {abs($i) > abs($wi)} { set wi $i }
             }
             check {abs($wd - $dnl) < 1e-6 && abs($wi - $inl) < 1e-6} "$c $t C: recorded DNL/INL $dnl/$inl, recomputed $wd/$wi"
-            check {abs([t11_meas $m dac_ilsb] * 1e-6 / $lsb - 1) < 1e-6} "$c $t C: dac_ilsb is not the endpoint LSB"
+            check {abs([meas_value $m dac_ilsb] * 1e-6 / $lsb - 1) < 1e-6} "$c $t C: dac_ilsb is not the endpoint LSB"
             dict set lsbs $c $t $lsb
         }
         # I_LSB over temperature: the reference's law, I0(T)/I0(27) = law(T) within 1 %
@@ -109,7 +103,7 @@ test dac_transfer_corners {
     ok iv -corner tt -temp 27 -codes {1 8 15}
     set rows [t11_table [R dac-sch-tt-27 i0.dat]]
     foreach code {1 8 15} {
-        set a [expr {[t11_meas [R meas iv-sch-tt-27.tsv] i0_c$code] * 1e-6}]
+        set a [expr {[meas_value [R meas iv-sch-tt-27.tsv] i0_c$code] * 1e-6}]
         set b [lindex $rows $code 1]
         check {abs($a / $b - 1) < 1e-3} "tt 27 C code $code: I0 $a A (iv) against $b A (dac)"
     }
@@ -153,8 +147,8 @@ test dac_mismatch_against_pelgrom {
     dineg::kit::require
     set out [ok dac -corner tt -temp 27 -n 60]
     set m [R meas dac-sch-tt-27-mc.tsv]
-    set d3 [t11_meas $m dac_dnl3s]; set i3 [t11_meas $m dac_inl3s]
-    check {[t11_meas $m dac_mc_n] == 60} "not 60 seeds"
+    set d3 [meas_value $m dac_dnl3s]; set i3 [meas_value $m dac_inl3s]
+    check {[meas_value $m dac_mc_n] == 60} "not 60 seeds"
     check {$d3 > 0 && $d3 <= 0.5 && $i3 > 0 && $i3 <= 0.5} "3-sigma DNL $d3, INL $i3 LSB (limit 0.5)"
     # the per-seed transfers the bench wrote, in the chunks' run folders
     set steps {}
@@ -204,8 +198,8 @@ test temp_top_against_iv {
         set i27 [lindex $rows [lsearch -exact $ts 27] 2]
         foreach t {-40 27 125} {
             set r [lindex $rows [lsearch -exact $ts $t]]
-            set riv [t11_meas [R meas iv-sch-$c-$t.tsv] r12_c8]
-            set iiv [expr {[t11_meas [R meas iv-sch-$c-$t.tsv] i0_c8] * 1e-6}]
+            set riv [meas_value [R meas iv-sch-$c-$t.tsv] r12_c8]
+            set iiv [expr {[meas_value [R meas iv-sch-$c-$t.tsv] i0_c8] * 1e-6}]
             check {abs([lindex $r 1] / $riv - 1) < 5e-3} "$c $t C: R12 [lindex $r 1] (temp) against $riv (iv)"
             check {abs([lindex $r 2] / $iiv - 1) < 1e-3} "$c $t C: I0 [lindex $r 2] (temp) against $iiv (iv)"
             set law [expr {$i27 * [dineg::law::factor ref $t]}]
@@ -213,7 +207,7 @@ test temp_top_against_iv {
         }
         set w 0.0
         foreach r $rows { set d [expr {([lindex $r 1] / $r27 - 1) * 100}] ; if {abs($d) > abs($w)} { set w $d } }
-        set rec [t11_meas [R meas temp-sch-$c-27.tsv] r12_drift]
+        set rec [meas_value [R meas temp-sch-$c-27.tsv] r12_drift]
         check {abs($rec - $w) < 1e-6} "$c: r12_drift recorded $rec, from drift.dat $w"
         if {abs($w) > abs($worst)} { set worst $w }
         lappend rep [format "%s %+.2f %%" $c $w]
@@ -242,21 +236,21 @@ test startup_every_corner {
     set rep {}
     foreach c [dineg::kit::corner_names] {
         foreach t {-40 27 125} {
-            set rec [t11_meas [R meas startup-sch-$c-$t.tsv] ref_startup]
+            set rec [meas_value [R meas startup-sch-$c-$t.tsv] ref_startup]
             set rows [t11_table [R startup-sch-$c-$t i0.dat]]
-            set final [expr {[t11_meas [R meas startup-sch-$c-$t.tsv] i0_final] * 1e-6}]
+            set final [expr {[meas_value [R meas startup-sch-$c-$t.tsv] i0_final] * 1e-6}]
             set mine [dineg::bench::settle_time [lmap r $rows {lindex $r 0}] [lmap r $rows {lindex $r 1}] $final 0.01]
             check {abs($mine * 1e6 - $rec) < 1e-6} "$c $t C: ref_startup $rec us, from i0.dat [expr {$mine * 1e6}] us"
             check {$rec > 1.0 && $rec < 20.0} "$c $t C: start-up $rec us is not after the 1 us ramp and inside the window"
             # the settled I0 is the I-V bench's at code 8 (another deck)
-            set iiv [t11_meas [R meas iv-sch-$c-$t.tsv] i0_c8]
+            set iiv [meas_value [R meas iv-sch-$c-$t.tsv] i0_c8]
             check {abs($final * 1e6 / $iiv - 1) < 2e-3} "$c $t C: settled I0 [expr {$final * 1e6}] uA, iv bench $iiv uA"
             lappend rep "$c/$t [format %.2f $rec]"
         }
     }
     # the slow ramp: the reference follows the supply and is there before the ramp ends
     ok startup -corner tt -temp 27 -tramp 100e-6 -tsettle 40e-6
-    set slow [t11_meas [R meas startup-sch-tt-27-ramp100us.tsv] startup_100us]
+    set slow [meas_value [R meas startup-sch-tt-27-ramp100us.tsv] startup_100us]
     check {$slow > 50 && $slow < 110} "100 us ramp: settled at $slow us"
     return "$line\nref_startup (us): [join $rep {, }]; 100 us ramp at tt 27 C: $slow us"
 }
@@ -279,10 +273,10 @@ test bias_params_regenerate {
         # codes 1 8 15 with 4: the records the spec check reads (ratio, supply) stay whole
         foreach v {sch va} { ok iv -view $v -corner $c -temp $t -codes {1 4 8 15} }
         foreach id {i0_c4 isup_ref_c4 isup_dac_c4} lim {2e-3 0.02 0.02} {
-            set a [t11_meas [R meas iv-sch-$c-$t.tsv] $id]; set b [t11_meas [R meas iv-va-$c-$t.tsv] $id]
+            set a [meas_value [R meas iv-sch-$c-$t.tsv] $id]; set b [meas_value [R meas iv-va-$c-$t.tsv] $id]
             check {abs($b / $a - 1) < $lim} "$c $t C: $id va $b against sch $a"
         }
-        lappend rep [format "%s/%s I0(4) %.4f/%.4f uA" $c $t [t11_meas [R meas iv-sch-$c-$t.tsv] i0_c4] [t11_meas [R meas iv-va-$c-$t.tsv] i0_c4]]
+        lappend rep [format "%s/%s I0(4) %.4f/%.4f uA" $c $t [meas_value [R meas iv-sch-$c-$t.tsv] i0_c4] [meas_value [R meas iv-va-$c-$t.tsv] i0_c4]]
     }
     fails {corner 'ss_bcs_wcs' has no row in .*biasparams -corners ss_bcs_wcs} iv -view va -corner ss_bcs_wcs -codes {8}
     return "regenerates identically; sch/va [join $rep {, }]"

@@ -4,19 +4,7 @@
 # each side of 45 deg and a planted fault that misses it, every named corner x -40/27/125 C, and
 # the PTAT loop's DC gain against a hand product from operating points.
 
-# Helpers of this file only: a record of a meas file (value), the loop-gain files the runs left
-# (name -> mtime), and a mutant of the committed reference written into the run root.
-proc t12_meas {file id} {
-    if {![file readable $file]} { error "no record file $file" }
-    set fh [open $file]; set x [read $fh]; close $fh
-    if {![regexp -line "^$id\t(\\S+)\t" $x -> v]} { error "$file has no record '$id'" }
-    return $v
-}
-proc t12_files {} {
-    set out {}
-    foreach f [glob -nocomplain [R meas loopgain-*] [R meas-mutant loopgain-*] [R loopgain-*]] { dict set out $f [file mtime $f] }
-    return $out
-}
+# Helper of this file only: a mutant of the committed reference written into the run root.
 proc t12_mutant {name map} {
     set fh [open [dineg::top::block_file ref_dvbe]]; set x [read $fh]; close $fh
     set y [string map $map $x]
@@ -43,7 +31,7 @@ proc t12_sample {ps a0 {shift 0}} {
 # Refused before anything is written: the records and run folders other tests left are the
 # baseline and stay as they were.
 test lg_bad_input {
-    set before [t12_files]
+    set before [run_files loopgain]
     fails {-loop 'other' is not ptat, ctat or both} loopgain -loop other
     fails {view 'pex': the reference is not laid out} loopgain -view pex
     fails {view 'va': the Verilog-A bias [^ ]* has no loops} loopgain -view va
@@ -58,8 +46,8 @@ test lg_bad_input {
         loopgain -ref [t12_mutant noxml4 {"XML4 VC D2" "* XML4 VC D2"}]
     fails {the PTAT loop's break at VP \(OTA1's output\) needs the drain of XMN2C on net VP; [^ ]* has it on 'VPX'} \
         loopgain -ref [t12_mutant vpx {"XMN2C VP A" "XMN2C VPX A"}]
-    check {[dict size [t12_files]] == [dict size $before] && [t12_files] eq $before} \
-        "a refused run left or touched a record or run folder: [dict keys [t12_files]] (before: [dict keys $before])"
+    check {[dict size [run_files loopgain]] == [dict size $before] && [run_files loopgain] eq $before} \
+        "a refused run left or touched a record or run folder: [dict keys [run_files loopgain]] (before: [dict keys $before])"
     # the bench copy of the committed cell is the cell but for the four drains and the probes
     set fh [open $src]; set cell [split [read $fh] \n]; close $fh
     set copy [split [dineg::bench::loopgain_copy $src {ptat ctat}] \n]
@@ -119,7 +107,7 @@ test lg_gate_miss_fault {
     set mut [t12_mutant mcomp1 {mcomp=4 mcomp=1}]
     fails {the CTAT loop's phase margin is [0-9.]+ deg at tt 27 C \(floor 45 deg\)} loopgain -corner tt -temp 27 -ref $mut
     set m [R meas-mutant loopgain-sch-tt-27-mutant.tsv]
-    set pmc [t12_meas $m ref_pm_ctat]; set pmp [t12_meas $m ref_pm_ptat]
+    set pmc [meas_value $m ref_pm_ctat]; set pmp [meas_value $m ref_pm_ptat]
     check {$pmc < 45 && $pmp >= 45} "mutant: PM CTAT $pmc, PTAT $pmp deg"
     check {![file exists [R meas loopgain-sch-tt-27-mutant.tsv]]} "a mutant filed under runs/meas"
     return [format "mcomp 4 -> 1: CTAT PM %.1f deg, bench failed naming the loop, tt and 27 C; PTAT PM %.1f deg; filed under meas-mutant" $pmc $pmp]
@@ -138,7 +126,7 @@ test lg_corners_temps {
             set m [R meas loopgain-sch-$c-$t.tsv]
             set row "$c/$t"
             foreach loop {ptat ctat} {
-                foreach k {a0 ugf pm} { set lgv($k) [t12_meas $m ref_${k}_$loop] }
+                foreach k {a0 ugf pm} { set lgv($k) [meas_value $m ref_${k}_$loop] }
                 check {$lgv(pm) >= 45} "$c $t C: $loop phase margin $lgv(pm) deg"
                 lassign [dineg::bench::freq_table [R loopgain-sch-$c-$t loop_$loop.dat] $loop {f m p}] fs ms ps
                 set f [dineg::bench::loopgain_figures $fs $ms $ps "$loop $c $t"]
@@ -176,7 +164,7 @@ test lg_hand_dc_gain {
     foreach t {-40 27 125} {
         set m [R meas loopgain-sch-tt-$t.tsv]
         if {![file exists $m]} { ok loopgain -corner tt -temp $t -loop ptat; set m [R meas loopgain-sch-tt-$t-ptat.tsv] }
-        set a0 [t12_meas $m ref_a0_ptat]
+        set a0 [meas_value $m ref_a0_ptat]
         set deck [dineg::sim::deck [R t12-op-$t] [file join $::here cases lg_op.spice] [dict create \
             LIBS [dineg::kit::corner_libs tt] CELL [dineg::top::block_file ref_dvbe] TEMP $t VDD [dineg::kit::design vdd] \
             LOADW [dineg::netlist::um [dict get $load w]]u LOADL [dineg::netlist::um [dict get $load l]]u]]

@@ -4,23 +4,9 @@
 # 1 nA floor, a planted second state (the reference's start-up removed) that fails the check where
 # the power-up stays off, and every named corner x -40/27/125 C passing.
 
-# Helpers of this file only: a record of a meas file (value), and the opcheck files the runs left
-# (name -> mtime).
-proc t14_meas {file id} {
-    if {![file readable $file]} { error "no record file $file" }
-    set fh [open $file]; set x [read $fh]; close $fh
-    if {![regexp -line "^$id\t(\\S+)\t" $x -> v]} { error "$file has no record '$id'" }
-    return $v
-}
-proc t14_files {} {
-    set out {}
-    foreach f [glob -nocomplain [R meas opcheck-*] [R meas-mutant opcheck-*] [R opcheck-*]] { dict set out $f [file mtime $f] }
-    return $out
-}
-
 # Refused before anything is written.
 test oc_bad_input {
-    set before [t14_files]
+    set before [run_files opcheck]
     fails {code '16' is out of range: a 4-bit DAC code is an integer in 0..15} opcheck -codes 16
     fails {code 'x' is out of range} opcheck -codes {0 x}
     fails {no DAC code given} opcheck -codes {}
@@ -32,7 +18,7 @@ test oc_bad_input {
     # a -ref that is not a reference: the core's netlist
     fails {reference netlist '[^']*negres_core.spice' \(-ref\) has no subckt ref_dvbe} opcheck -ref [dineg::path cells negres_core negres_core.spice]
     fails {unknown corner 'xx'} sweep -bench opcheck -views sch -corners xx
-    check {[t14_files] eq $before} "a refused run left or touched a record or run folder: [dict keys [t14_files]] (before: [dict keys $before])"
+    check {[run_files opcheck] eq $before} "a refused run left or touched a record or run folder: [dict keys [run_files opcheck]] (before: [dict keys $before])"
     return "-codes 16 / x / none, -code, -view va, -dut core, unknown corner, unreadable -ref, a -ref without ref_dvbe refused; nothing written"
 }
 
@@ -79,7 +65,7 @@ test oc_fault_startup_removed {
     set out [fails {the top has more than one operating point at sch ss -40 C: code [0-9]+, power-up, (isup_ref|i0|isup_dac|isup_core) [-0-9.e+]+ uA against [0-9.e+-]+ uA from the fresh op \([0-9.e+]+ % off, limit 0.1 %} \
         opcheck -corner ss -temp -40 -ref $mut]
     regexp {error: (opcheck: [^\n]*)} $out -> why
-    set w [t14_meas [R meas-mutant opcheck-sch-ss--40-mutant.tsv] op_unique_worst]
+    set w [meas_value [R meas-mutant opcheck-sch-ss--40-mutant.tsv] op_unique_worst]
     check {$w > 50} "mutant at ss -40 C: worst disagreement $w %, the reference off should be ~100 %"
     check {![file exists [R meas opcheck-sch-ss--40-mutant.tsv]] && ![file exists [R meas opcheck-sch-ss--40.tsv]]} "a mutant filed under runs/meas"
     # the power-up's reference supply is off, the fresh op's on, at every code
@@ -102,7 +88,7 @@ test oc_corners_temps {
     set rows {}; set worst {0 ""}
     foreach c [dineg::kit::corner_names] {
         foreach t {-40 27 125} {
-            set w [t14_meas [R meas opcheck-sch-$c-$t.tsv] op_unique_worst]
+            set w [meas_value [R meas opcheck-sch-$c-$t.tsv] op_unique_worst]
             check {$w <= 0.1} "$c $t C: worst disagreement $w %"
             set fh [open [R opcheck-sch-$c-$t opcheck.tsv]]; set tab [lrange [split [string trim [read $fh]] \n] 2 end]; close $fh
             check {[llength $tab] == 16 * 4 * 4} "$c $t C: [llength $tab] rows in opcheck.tsv, expected 256"

@@ -23,11 +23,6 @@ proc t7_col {laws name file} {
     if {$i < 0} { error "$file has no column '$name' ($laws)" }
     return [expr {$i + 1}]
 }
-proc t7_meas {file id} {
-    set fh [open $file]; set x [read $fh]; close $fh
-    if {![regexp -line "^[string map {. \\.} $id]\t(\\S+)\t" $x -> v]} { error "$file has no record '$id'" }
-    return $v
-}
 # The drift computed here, independently of the bench's procs: signed value of largest |.|.
 proc t7_worst {rs ref} {
     set w 0.0
@@ -97,7 +92,7 @@ test temp_sweep_against_iv {
         foreach c $corners { foreach t {-40 27 125} {
             set f [dineg::bench::measfile iv [dict create view sch corner $c temp $t law $law dut core]]
             check {[string match [expr {$law eq "ref" ? "*/meas-core/*" : "*/meas-laws/*"}] $f]} "iv under law $law is filed as $f"
-            dict set ivr $lname $c $t [t7_meas $f r12_c8]
+            dict set ivr $lname $c $t [meas_value $f r12_c8]
         } }
     }
     set rep {}; set worstdev 0; set wdat ""
@@ -134,14 +129,14 @@ test temp_sweep_against_iv {
             set col [t7_col $laws $lname $f]
             set rs [lmap r $rows { lindex $r $col }]
             set mine [t7_worst $rs [lindex $rs $ref]]
-            set rec [t7_meas $m $id]
+            set rec [meas_value $m $id]
             check {abs($mine - $rec) < 1e-3} "$c $lname: recorded $id $rec, computed here $mine"
             dict set spec $c $lname $rec
         }
         set fh [open $m]; set mx [read $fh]; close $fh
         check {[regexp -line "^r12_drift\t\\S+\tsch\t$c\t-40\\.\\.125\$" $mx]} "$c: r12_drift not recorded for sch $c over -40..125:\n$mx"
         # best alpha: no worse than any named law, and the minimum (not the maximum) of the grid
-        set ab [t7_meas $m abest]; set db [t7_meas $m r12_drift_best]
+        set ab [meas_value $m abest]; set db [meas_value $m r12_drift_best]
         foreach lname [list n=0 a=1 $ad] {
             check {abs($db) <= abs([dict get $spec $c $lname]) + 1e-9} "$c: drift at abest=$ab ($db) is worse than at $lname ([dict get $spec $c $lname])"
         }
@@ -445,8 +440,8 @@ test mc_against_pelgrom {
     set out [ok mc -n 60]
     set tmc [expr {([clock milliseconds] - $t0) / 1000.0}]
     set m [R meas mc-sch-tt-27.tsv]
-    set mean [t7_meas $m zc_mean]; set sig [t7_meas $m zc_sigma]; set off [t7_meas $m zc_offset]
-    check {[t7_meas $m zc_n] == 60} "zc_n is [t7_meas $m zc_n], not 60"
+    set mean [meas_value $m zc_mean]; set sig [meas_value $m zc_sigma]; set off [meas_value $m zc_offset]
+    check {[meas_value $m zc_n] == 60} "zc_n is [meas_value $m zc_n], not 60"
     # the records against the per-seed file, recomputed here
     set zc [lmap r [t7_table [R mc-sch-tt-27 zc.dat]] { lindex $r 1 }]
     check {[llength $zc] == 60} "zc.dat holds [llength $zc] offsets, not 60"
@@ -464,14 +459,14 @@ test mc_against_pelgrom {
     set top [lmap v [lrange [dict get $p var] 0 2] { format "%s %.0f %%" [lindex $v 0] [expr {100 * [lindex $v 1] / $ps ** 2}] }]
     # the estimate's slope G (about 2 gm_c) against the I-V bench's at the origin, tt 27 C code 8
     ok iv
-    set r12 [t7_meas [R meas iv-sch-tt-27.tsv] r12_c8]
+    set r12 [meas_value [R meas iv-sch-tt-27.tsv] r12_c8]
     set gr [expr {[dict get $p G] / (-1.0 / $r12)}]
     check {$gr > 0.8 && $gr < 1.25} "slope G [dict get $p G] S of the estimate (gm_c [dict get $p gmc] S) against -1/R12 [expr {-1.0 / $r12}] S: ratio $gr"
     # no mismatch, no offset
     set out0 [ok mc -n 3 -mismatch 0]
     set z0 [lmap r [t7_table [R mc-sch-tt-27 zc.dat]] { lindex $r 1 }]
     foreach z $z0 { check {abs($z) < 0.1} "plain mos_tt gives offset $z mV (limit 0.1 mV)" }
-    check {[t7_meas $m zc_n] == 60} "the plain run replaced the Monte Carlo record"
+    check {[meas_value $m zc_n] == 60} "the plain run replaced the Monte Carlo record"
     return [format "60 seeds (%.1f s): mean %+.3f mV, sigma %.3f mV, |mean|+3sigma %.3f mV (stretch 5 mV: %s); Pelgrom %.3f mV (MC/estimate %.2f; largest %s), G/(-1/R12) %.3f; plain section max |offset| %.2g mV" \
         $tmc $mean $sig $off [expr {[dineg::spec::hold zc_offset $off] ? "met" : "missed"}] $ps $ratio [join $top {, }] $gr \
         [tcl::mathfunc::max {*}[lmap z $z0 { expr {abs($z)} }]]]

@@ -1509,9 +1509,11 @@ proc nr::draw_rings {} {
             # the deck generates under it (1.0 inside a wide nwell) must not sit within 1.5 of
             # ours (NBL.b): ours reaches up under it and merges, the ring's side bars with it
             set dtop [expr {$e2y + $IBL}]; set ntop [expr {$e2y + $b}]
-            set above [lindex $stack [expr {[lindex [lsort -integer [lmap {i y} $ringy {expr {[lindex $stack $i 1] eq $reg ? $i : [continue]}}]] end] + 1}]]
+            # the stack entry right after this region's last ring strip
+            set ia [expr {[tcl::mathfunc::max {*}[lmap {i y} $ringy {expr {[lindex $stack $i 1] eq $reg ? $i : [continue]}}]] + 1}]
+            set above [lindex $stack $ia]
             if {[lindex $above 0] eq "ring" && [lindex $above 2] eq "p"} {
-                set yn [dict get $ringy [expr {[lindex [lsort -integer [lmap {i y} $ringy {expr {[lindex $stack $i 1] eq $reg ? $i : [continue]}}]] end] + 1}]]
+                set yn [dict get $ringy $ia]
                 set dtop [expr {$yn + 1.2}]; set ntop [expr {$yn + 1.4}]
             }
             rect dnwell [expr {$e1x - $IBL}] [expr {$e1y - $IBL}] [expr {$e2x + $IBL}] $dtop
