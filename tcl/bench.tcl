@@ -133,13 +133,13 @@ proc dineg::bench::tag {bench o} {
 # Where a point's figures go: runs/meas, which the spec check reads, for the top cell's points;
 # runs/meas-core for the core alone under the design law (the bench law that stood in for the
 # reference until Release 2), runs/meas-laws under another I0 temperature law, runs/meas-mutant
-# for a mutant netlist or register (-cell, -top, -rtl, -cosim): none may ever stand in for a spec
-# figure.
+# for a mutant netlist or register (-cell, -top, -ref, -rtl, -cosim): none may ever stand in for a
+# spec figure.
 proc dineg::bench::measfile {bench o} {
     set dir [expr {[law $o] ne "ref" ? "meas-laws" : [dutof $o] eq "core" ? "meas-core" : "meas"}]
-    # a mutant (-cell, -top, -rtl, -cosim: a planted fault or a test case) is never the cell the
-    # spec holds
-    foreach k {cell top rtl cosim} { if {[dict exists $o $k] && [dict get $o $k] ne ""} { set dir meas-mutant } }
+    # a mutant (-cell, -top, -ref, -rtl, -cosim: a planted fault or a test case) is never the cell
+    # the spec holds
+    foreach k {cell top ref rtl cosim} { if {[dict exists $o $k] && [dict get $o $k] ne ""} { set dir meas-mutant } }
     return [dineg::runs $dir [tag $bench $o].tsv]
 }
 

@@ -214,7 +214,6 @@ proc dineg::bench::loopgain {argv} {
         if {![file readable $src]} { error "loopgain: reference netlist '$src' (-ref) is not readable" }
         # a mutant: its own run folder, and its records filed as a mutant's (bench::measfile)
         set variant [join [concat $variant mutant] -]
-        dict set o top $src
     }
     dict set o variant $variant
     set corner [dict get $o corner]; set temp [dict get $o temp]

@@ -295,8 +295,6 @@ proc dineg::bench::opcheck {argv} {
         if {$n != 1} { error "opcheck: the deck $deck has $n lines '$line', expected one to replace with the -ref netlist" }
         set text [string map [list $line ".include $ref"] $text]
         set fh [open $deck w]; puts -nonewline $fh "* -ref: the reference is the mutant $ref\n$text"; close $fh
-        set mfile [dineg::runs meas-mutant [tag opcheck $o].tsv]
-        file delete -force $mfile
     }
     set want {}
     foreach c $cs { foreach q [dict keys $probes] { lappend want oc_fresh_${q}_c$c } }
@@ -356,14 +354,9 @@ proc dineg::bench::opcheck {argv} {
     }
     close $fh
     set recs [list [list op_unique_worst $worst]]
-    if {[llength $stops]} {
-        # a point with samples missing has no worst figure to file
-    } elseif {$ref ne ""} {
-        # filed as a mutant's (bench.tcl measfile files -cell and -top mutants so; -ref is this bench's)
-        dineg::spec::record $mfile [lmap r $recs {list {*}$r [dict get $o view] [dict get $o corner] [dict get $o temp]}]
-    } else {
-        record opcheck $o $recs
-    }
+    # a point with samples missing has no worst figure to file; a -ref run is filed as a mutant's
+    # (bench.tcl measfile)
+    if {![llength $stops]} { record opcheck $o $recs }
     set lines {}
     foreach r $rows {
         lassign $r c cw m q
