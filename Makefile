@@ -14,7 +14,7 @@ SWEEP := $(FLOW) sweep
 N ?= 60
 
 .PHONY: all cdl layout drc lvs pex lef centroid hand vaparams biasparams iv iv-pex thd-pex agree ac thd temp noise mc \
-        startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial opcheck datasheet spec explore test clean
+        startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial opcheck datasheet spec explore test benchmark clean
 
 all: datasheet
 
@@ -115,6 +115,11 @@ spec:
 
 test:
 	tclsh tests/run.tcl
+
+# not a test: the time of one point of every bench (tt 27 C, one job) and of each test of the last
+# `make test`, slowest first
+benchmark:
+	$(FLOW) benchmark
 
 clean:
 	rm -rf runs

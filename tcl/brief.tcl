@@ -4,6 +4,20 @@
 namespace eval dineg::brief {
     # brief unit -> spec.tsv unit
     variable units {{} - % % MHz MHz µA uA uA uA mV mV nV/√Hz nV/rtHz µs us us us}
+    # spec row id -> the words that name its figure in the brief's row (and in spec.tsv's figure)
+    variable keys {tuning_ratio {tuning ratio} view_agreement {behavioural R12} bw_z12 bandwidth thd THD
+        r12_drift drift isupply_c15 {supply current} noise noise zc_offset offset ref_startup start-up}
+}
+
+# The brief's row (of rows, as dineg::brief::rows returns them) a spec row id stands for, or an
+# error naming the id.
+proc dineg::brief::row_of {id rows} {
+    variable keys
+    if {![dict exists $keys $id]} { error "row '$id' is not a row of the brief (rows: [join [dict keys $keys] {, }])" }
+    set k [dict get $keys $id]
+    set hit [lmap b $rows {expr {[string match -nocase "*$k*" [dict get $b text]] ? $b : [continue]}}]
+    if {[llength $hit] != 1} { error "brief: [llength $hit] rows name '$k' (spec row $id), expected one" }
+    return [lindex $hit 0]
 }
 
 proc dineg::brief::path {} {
@@ -65,4 +79,49 @@ proc dineg::brief::conditions {b} {
     if {[regexp {coherent FFT} $t]} { lappend out [list "coherent FFT" {expr {[dict get $r bench] eq "thd"}}] }
     if {[regexp {3σ} $t]} { lappend out [list "3 sigma" [apply $has "3 sigma"]] }
     return $out
+}
+
+# The brief's units of work besides its figures: every bullet and every sentence of the Release
+# 1, 2 and 3 paragraphs, the faults and the next phase, as a list of {section text}. A Release
+# section runs from its opening paragraph to the next section (its bullets and later paragraphs
+# belong to it); the faults and the next phase are one paragraph and its bullets. A release's
+# title sentence and a one-word list head ("Benches:") are not units.
+proc dineg::brief::items {{f ""}} {
+    if {$f eq ""} { set f [path] }
+    if {![file readable $f]} { error "brief '$f' not readable" }
+    set fh [open $f]; set text [read $fh]; close $fh
+    set sec ""; set open 0; set out {}
+    foreach l [split $text \n] {
+        if {![string match ">*" $l]} continue
+        set l [string trim [regsub {^>\s?} $l {}]]
+        if {$l eq ""} { set open 0; continue }
+        if {[string match "- *" $l]} {
+            if {$sec ne ""} { lappend out [list $sec [string trim [string range $l 2 end]]] }
+            continue
+        }
+        if {$open} continue
+        set open 1
+        if {[regexp {^(Release [0-9]|Faults that CI plants|Next phase)} $l -> s]} {
+            set sec $s
+        } elseif {![string match "Release*" $sec]} {
+            set sec ""
+        }
+        if {$sec eq ""} continue
+        foreach u [split [regsub -all {([.]) +([A-Z])} $l "\\1\n\\2"] \n] {
+            set u [string trimright [string trim $u] .]
+            if {[regexp {^Release [0-9] \([^)]*\)$} $u] || [llength $u] < 2} continue
+            lappend out [list $sec $u]
+        }
+    }
+    if {![llength $out]} { error "brief '$f': no Release, fault or next-phase items found" }
+    return $out
+}
+
+# The brief's text as one line (the > marks dropped, runs of white space as one space): what a
+# quote of its words is looked up in.
+proc dineg::brief::flat {{f ""}} {
+    if {$f eq ""} { set f [path] }
+    if {![file readable $f]} { error "brief '$f' not readable" }
+    set fh [open $f]; set text [read $fh]; close $fh
+    return [regsub -all {\s+} [regsub -all -line {^>\s?} $text {}] { }]
 }

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # flow.tcl: one entry point per flow step; the Makefile calls it, so does the test runner.
 #   tclsh tcl/flow.tcl <step> ?-option value ...?
-# Steps: cdl layout drc lvs pex lef centroid sweep corners datasheet spec, and one per bench (tcl/bench_<name>.tcl):
+# Steps: cdl layout drc lvs pex lef centroid sweep corners triples datasheet spec benchmark, and one per bench (tcl/bench_<name>.tcl):
 #   tclsh tcl/flow.tcl <bench> -view sch|pex|va -corner tt -temp 27 ...   one point
 #   tclsh tcl/flow.tcl sweep -bench <bench> -views .. -corners .. -temps ..  all points, in parallel
 # Every step checks the kit and its inputs before it writes anything.
@@ -143,6 +143,17 @@ proc dineg::flow::centroid {argv} {
         [llength $res] $secs]
 }
 
+# Run bench points (cmds, each a flow command; pts, their names) in parallel over the cores and
+# print what each printed; returns the points that failed, each with its last line.
+proc dineg::flow::run_points {cmds pts} {
+    set bad {}
+    foreach r [dineg::pool::run $cmds] p $pts {
+        lassign $r st out
+        if {$st} { lappend bad "$p: [lindex [split [string trim $out] \n] end]" } else { puts -nonewline $out }
+    }
+    return $bad
+}
+
 # Sweep one bench over views x corners x temperatures, one process per point, run in parallel
 # over the cores (tcl/pool.tcl). Any point that fails fails the sweep, naming the point.
 proc dineg::flow::sweep {argv} {
@@ -165,11 +176,7 @@ proc dineg::flow::sweep {argv} {
     # a bench may prepare what its points share (e.g. load: the register's build)
     if {[info procs ::dineg::bench::${b}_prepare] ne ""} { dineg::bench::${b}_prepare {*}[dict get $o args] }
     set t0 [clock milliseconds]
-    set bad {}
-    foreach r [dineg::pool::run $cmds] p $pts {
-        lassign $r st out
-        if {$st} { lappend bad "$p: [lindex [split [string trim $out] \n] end]" } else { puts -nonewline $out }
-    }
+    set bad [run_points $cmds $pts]
     puts [format "sweep %s: %d points in %.1f s on %d jobs" $b [llength $cmds] \
         [expr {([clock milliseconds] - $t0) / 1000.0}] [dineg::pool::jobs]]
     # a bench may summarise its sweep (e.g. agree: the worst mismatch per corner)
@@ -200,14 +207,97 @@ proc dineg::flow::corners {argv} {
     }
 }
 
+# Each row's worst place that the last full make kept (spec/triples.tsv) and that is not one of the
+# named triples (those the benches' own sweeps run), re-run with the row's bench as make corners
+# runs it, in parallel: a run of the named triples (CI) then measures every row where the full run
+# found it worst, and its OPEN FIGURES carry the same worst values (tests/test_15_triples.tcl holds
+# the two together).
+proc dineg::flow::triples {argv} {
+    set o [opts $argv [dict create file $dineg::spec::triples_file]]
+    set kept [dineg::spec::read_triples [dict get $o file]]
+    if {![dict size $kept]} { error "triples: '[dict get $o file]' keeps no worst place (a full make writes them)" }
+    # the benches make corners runs at the other triples, with its arguments; a figure taken over
+    # temperature (the drift) is one run of the temperature bench
+    set how {iv {-codes {1 8 15}} thd {} temp {} startup {}}
+    set cmds {}; set pts {}
+    dict for {key v} $kept {
+        lassign $key id view
+        lassign [split [lindex $v 1] /] c t
+        if {$c in [dineg::kit::corner_names]} continue
+        set c [dineg::kit::corner $c]
+        set b [dict get [dineg::spec::row $id] bench]
+        if {![dict exists $how $b]} { error "triples: row $id is worst at $c, but its bench '$b' runs at the named triples only" }
+        if {[string match *..* $t]} { set t 27 } else { dineg::kit::temp $t }
+        set p "$b $view $c ${t}C"
+        if {$p in $pts} continue
+        lappend cmds [list [info nameofexecutable] [dineg::path tcl flow.tcl] $b -view $view -corner $c -temp $t {*}[dict get $how $b]]
+        lappend pts $p
+    }
+    set t0 [clock milliseconds]
+    set bad [run_points $cmds $pts]
+    puts [format "triples: %d worst place(s) re-run in %.1f s: %s" [llength $cmds] \
+        [expr {([clock milliseconds] - $t0) / 1000.0}] [join $pts {, }]]
+    if {[llength $bad]} { error "triples: [llength $bad] point(s) failed:\n  [join $bad "\n  "]" }
+}
+
+# The OPEN FIGURES list: the rows not met, with the worst of all 45 triples the last full make kept
+# (spec/triples.tsv, rewritten here after one), and the brief's items not built, by the tests of
+# the last test run (this run root's tests.tsv, else runs/test's). At a release (spec.tsv release
+# >= 1) anything that refuses one fails the step.
 proc dineg::flow::spec {argv} {
     opts $argv {}
     if {[dineg::spec::write_triples [dineg::runs meas] $dineg::spec::triples_file]} {
-        puts "spec: the worst over the other corner triples -> $dineg::spec::triples_file"
+        puts "spec: the worst of every row over all 45 corner triples -> $dineg::spec::triples_file"
     }
-    set nmiss [dineg::spec::print_open [dineg::runs meas] stdout $dineg::spec::triples_file \
-        $dineg::spec::deliverables_file $dineg::root]
-    if {$nmiss && $dineg::spec::release >= 1} { error "$nmiss binding figure(s) missed at release $dineg::spec::release" }
+    set res ""
+    foreach f [list [dineg::runs tests.tsv] [dineg::path runs test tests.tsv]] {
+        if {[file exists $f]} { set res [dineg::spec::test_results $f]; break }
+    }
+    lassign [dineg::spec::print_open [dineg::runs meas] stdout [dict create triples $dineg::spec::triples_file \
+        deliverables $dineg::spec::deliverables_file attempts $dineg::spec::attempts_file root $dineg::root results $res]] nmiss bl
+    if {$dineg::spec::release >= 1 && [llength $bl]} {
+        error "release $dineg::spec::release refused: [join $bl {; }]"
+    }
+}
+
+# Time per bench point and per test (not a test): one point of every bench at tt 27 C (the
+# agreement bench on its va view), one after another on one job in a run root of its own
+# (runs/benchmark), then each test's time in the last test run (runs/test/tests.tsv), slowest first.
+proc dineg::flow::benchmark {argv} {
+    set o [opts $argv [dict create benches [dineg::bench::names] results [dineg::path runs test tests.tsv]]]
+    set saved {}
+    foreach k {DINEG_RUNS DINEG_JOBS} { if {[info exists ::env($k)]} { dict set saved $k $::env($k) } }
+    set ::env(DINEG_RUNS) [dineg::path runs benchmark]
+    set ::env(DINEG_JOBS) 1
+    file delete -force $::env(DINEG_RUNS)
+    puts "bench points (tt 27 C, one job):"
+    set tot 0.0
+    foreach b [dict get $o benches] {
+        if {$b ni [dineg::bench::names]} { error "benchmark: unknown bench '$b'" }
+        set t0 [clock milliseconds]
+        set st [catch {exec [info nameofexecutable] [dineg::path tcl flow.tcl] sweep -bench $b \
+            -views [expr {$b eq "agree" ? "va" : "sch"}] -corners tt -temps 27 2>@1} out]
+        set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+        set tot [expr {$tot + $dt}]
+        puts [format "  %-12s %7.1f s%s" $b $dt [expr {$st ? "  FAILED: [lindex [split [string trim $out] \n] end]" : ""}]]
+    }
+    puts [format "  %-12s %7.1f s" total $tot]
+    foreach k {DINEG_RUNS DINEG_JOBS} { if {[dict exists $saved $k]} { set ::env($k) [dict get $saved $k] } else { unset ::env($k) } }
+    set f [dict get $o results]
+    if {![file exists $f]} { puts "tests: no test run yet ($f; run make test)"; return }
+    set rows {}
+    set fh [open $f]
+    foreach l [split [read $fh] \n] { if {$l ne ""} { lappend rows [split $l \t] } }
+    close $fh
+    set rows [lsort -real -decreasing -index 2 $rows]
+    set sum 0.0; foreach r $rows { set sum [expr {$sum + [lindex $r 2]}] }
+    puts [format "tests of the last run (%s): %d, %.0f s in all, slowest first:" $f [llength $rows] $sum]
+    set cum 0.0
+    foreach r $rows {
+        lassign $r name st dt
+        set cum [expr {$cum + $dt}]
+        puts [format "  %-34s %4s %7.1f s  (%4.1f %% of the run so far)" $name $st $dt [expr {100.0 * $cum / max($sum, 1e-9)}]]
+    }
 }
 
 proc dineg::flow::datasheet {argv} {
@@ -224,7 +314,7 @@ proc dineg::flow::summary {dir kv} {
 }
 
 proc dineg::flow::main {argv} {
-    set steps {cdl layout drc lvs pex lef centroid sweep corners datasheet spec}
+    set steps {cdl layout drc lvs pex lef centroid sweep corners triples datasheet spec benchmark}
     # steps the library adds (tcl/hand.tcl, tcl/va.tcl, ...) live in namespace dineg::step
     set more [lmap p [info procs ::dineg::step::*] {namespace tail $p}]
     set benches [dineg::bench::names]

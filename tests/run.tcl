@@ -77,6 +77,11 @@ foreach f $files { source $f }
 # the tally lives in a namespace of its own: the test bodies run at global level, and one that
 # sets a variable of the same name (a regexp's match into `failed`) must not rewrite it
 namespace eval ::tally { variable pass 0 fail 0 failed {} }
+# each test's result as it ends (name, ok or FAIL, seconds): OPEN FIGURES counts an item of the
+# brief built only when the tests its line names passed here (spec/deliverables.tsv), and
+# `make benchmark` prints the times
+set ::tally::results [R tests.tsv]
+close [open $::tally::results w]
 foreach {name body} $::tests {
     set t0 [clock milliseconds]
     set st [catch {uplevel #0 $body} msg]
@@ -90,6 +95,7 @@ foreach {name body} $::tests {
         incr ::tally::pass
         puts [format "ok   %-28s %6.1f s  %s" $name $dt [string map {\n "\n     "} [string trim $msg]]]
     }
+    set fh [open $::tally::results a]; puts $fh [join [list $name [expr {$st ? "FAIL" : "ok"}] $dt] \t]; close $fh
     flush stdout
 }
 puts ""

@@ -94,16 +94,44 @@ test missing_tool {
 test spec_table_malformed {
     foreach {f pat} {
         spec_fields.tsv       {fields, expected}
-        spec_overrevised.tsv  {more than a factor 2}
-        spec_noreason.tsv     {without a reason}
         spec_badclass.tsv     {class must be binding or stretch}
         spec_badcorner.tsv    {unknown corner 'zz'}
     } {
         set st [catch {dineg::spec::load [file join $::here cases $f]} msg]
         check {$st && [string match "*$pat*" $msg] && [string match "*$f*" $msg]} "$f: expected an error naming '$pat', got: $msg"
+        check {![llength $dineg::spec::rows]} "$f: a refused table left rows behind"
     }
     dineg::spec::load [dineg::path spec spec.tsv]
     check {[llength $dineg::spec::rows] == 9} "the spec table must hold the brief's 9 rows"
+}
+
+# Limits fixed: a limit just past the brief's figure on either side, for each sense, and a sense,
+# unit or class not the brief's, a row dropped or one the brief does not have: each refused.
+test spec_limits_fixed {
+    foreach {f pat} {
+        spec_limit_min_above.tsv    {row tuning_ratio: limit 3.5035 is not the brief's 3.5}
+        spec_limit_min_below.tsv    {row tuning_ratio: limit 3.4965 is not the brief's 3.5}
+        spec_limit_max_above.tsv    {row isupply_c15: limit 150.15 is not the brief's 150 uA}
+        spec_limit_max_below.tsv    {row isupply_c15: limit 149.85 is not the brief's 150 uA}
+        spec_limit_absmax_above.tsv {row r12_drift: limit 10.01 is not the brief's 10 %}
+        spec_limit_absmax_below.tsv {row r12_drift: limit 9.99 is not the brief's 10 %}
+        spec_sense.tsv              {row tuning_ratio: sense 'max' is not the brief's 'min'}
+        spec_unit.tsv               {row isupply_c15: unit 'mA' is not the brief's 'uA'}
+        spec_class_moved.tsv        {row noise: class 'binding' is not the brief's 'stretch'}
+        spec_row_dropped.tsv        {the brief's row(s) noise missing}
+        spec_row_unknown.tsv        {row 'jitter' is not a row of the brief}
+    } {
+        set st [catch {dineg::spec::load [file join $::here cases $f]} msg]
+        check {$st && [string first $pat $msg] >= 0 && [string match "*$f*" $msg]} "$f: expected an error naming '$pat', got: $msg"
+        check {![llength $dineg::spec::rows]} "$f: a refused table left rows behind"
+    }
+    # the table in force passes, every limit the brief's figure
+    dineg::spec::load [dineg::path spec spec.tsv]
+    foreach r $dineg::spec::rows {
+        set b [dineg::brief::row_of [dict get $r id] [dineg::brief::rows]]
+        check {[dict get $r limit] == [dict get $b value]} "[dict get $r id]: limit [dict get $r limit], brief [dict get $b value]"
+    }
+    return "11 tables refused (limits 0.1 % past the brief's on each side of min, max and absmax rows; sense, unit, class, rows); spec.tsv's limits are the brief's"
 }
 
 test spec_hold {

@@ -13,7 +13,7 @@ test spec_matches_brief {
         set id [dict get $r id]
         check {[string match -nocase "*$k*" [dict get $b text]] && [string match -nocase "*$k*" [dict get $r figure]]} \
             "row $n: brief '[dict get $b text]' and spec '$id' ([dict get $r figure]) are not the same figure"
-        check {[dict get $r brief] == [dict get $b value]} "$id: spec brief figure [dict get $r brief], the brief says [dict get $b value]"
+        check {[dict get $r limit] == [dict get $b value]} "$id: limit [dict get $r limit], the brief says [dict get $b value]"
         check {[dict get $r unit] eq [dict get $b unit]} \
             "$id: unit [dict get $r unit], the brief says [dict get $b unit]"
         check {[dict get $r sense] eq [dict get $b sense]} "$id: sense [dict get $r sense], the brief says [dict get $b sense]"
@@ -139,9 +139,10 @@ test open_figures_names_worst_and_place {
     check {[catch {dineg::spec::status $d} msg] && [string match "*b.tsv*malformed*" $msg]} "a malformed record was not refused: $msg"
 }
 
-# The worst over the other corner triples, kept from a full make (spec/triples.tsv): a run of the
-# named triples alone takes a row's kept miss into its status; a run that measured other triples
-# itself ignores the file; the file is written only after a sweep of every other triple.
+# The worst of every row over all 45 triples, kept from a full make (spec/triples.tsv): a run of
+# the named triples takes a row's kept worst and counts into its status; a run that measured the
+# kept place itself shows its own value there; a run that measured as many points as the file
+# ignores it; the file is written only after a sweep of every other triple.
 test open_figures_keep_other_triples {
     set d [R spec-triples]
     file delete -force $d
@@ -154,72 +155,194 @@ test open_figures_keep_other_triples {
     set kept $d/triples.tsv
     set fh [open $kept w]
     puts $fh "# kept"
-    puts $fh "tuning_ratio\tsch\t3.49\tss_bcs_bcs/125\t2\t120"
-    puts $fh "isupply_c15\tsch\t149.9\tff_bcs_typ/125\t0\t120"
+    puts $fh "tuning_ratio\tsch\t3.49\tss_bcs_bcs/125\t2\t135"
+    puts $fh "isupply_c15\tsch\t149.9\tff_bcs_typ/125\t0\t135"
     close $fh
     set st {}
     foreach s [dineg::spec::status $d/named $kept] { lassign $s r state text w place; dict set st [dict get $r id] [list $state $text $w $place] }
     lassign [dict get $st tuning_ratio] state text w place
-    check {$state eq "miss" && $w == 3.49 && $place eq "ss_bcs_bcs/125" && [string match "*missed at 2 of 135 points (120 at other corner triples)*" $text]} \
+    check {$state eq "miss" && $w == 3.49 && $place eq "ss_bcs_bcs/125" && [string match "*missed at 2 of 135 points (15 measured in this run, *" $text]} \
         "a kept miss (3.49, just under 3.5) did not make the row a miss: $state $text"
     lassign [dict get $st isupply_c15] state text w place
-    check {$state eq "met" && $w == 149.9} "a kept point just inside the limit (149.9 uA) changed the row: $state $text"
+    check {$state eq "met" && $w == 149.9 && $place eq "ff_bcs_typ/125"} "a kept point just inside the limit (149.9 uA) changed the row: $state $text"
     # without the file the same records meet both rows
     foreach s [dineg::spec::status $d/named] {
         lassign $s r state
         if {[dict get $r id] eq "tuning_ratio"} { check {$state eq "met"} "tuning ratio without the kept file: $state" }
     }
-    # a run with its own other-triple record: the file is not added
-    dineg::spec::record $d/named/b.tsv [list [list tuning_ratio 3.6 sch ss_bcs_bcs 125]]
+    # the run re-measured the kept place (CI: flow triples): its own value stands there
+    dineg::spec::record $d/named/b.tsv [list [list tuning_ratio 3.45 sch ss_bcs_bcs 125]]
     foreach s [dineg::spec::status $d/named $kept] {
-        lassign $s r state text
-        if {[dict get $r id] eq "tuning_ratio"} { check {$state eq "met" && [string match "*(1 at other corner triples)*" $text]} "own other triple and the file both taken: $state $text" }
+        lassign $s r state text w place
+        if {[dict get $r id] eq "tuning_ratio"} { check {$state eq "miss" && $w == 3.45 && $place eq "ss_bcs_bcs/125" && [string match "*of 135 points*" $text]} "re-measured kept place: $state $text" }
     }
-    # written only after all 40 other triples: one missing -> not written; all -> worst and count
-    file delete $kept
-    check {![dineg::spec::write_triples $d/named $kept] && ![file exists $kept]} "written from a partial sweep"
+    # a run with as many points as the file (a full make) ignores it
     set all {}
     foreach c [dineg::kit::all_corners] {
         if {$c in [dineg::kit::corner_names]} continue
+        foreach t {-40 27} { lappend all [list tuning_ratio 4.0 sch $c $t] }
         lappend all [list tuning_ratio [expr {$c eq "ss_bcs_bcs" ? 2.5 : 4.0}] sch $c 125]
     }
+    file delete $d/named/b.tsv
     dineg::spec::record $d/named/c.tsv $all
+    foreach s [dineg::spec::status $d/named $kept] {
+        lassign $s r state text w place
+        if {[dict get $r id] eq "tuning_ratio"} { check {$state eq "miss" && $w == 2.5 && [string match "*missed at 1 of 135 points (120 at other corner triples)*" $text]} "a full run took the file in: $state $text" }
+    }
+    # written only after all 40 other triples: one missing -> not written; all -> the worst of all
+    # 135 points, where, and the counts
+    file delete $kept
+    file rename $d/named/c.tsv $d/c.tsv
+    check {![dineg::spec::write_triples $d/named $kept] && ![file exists $kept]} "written from a partial sweep"
+    file rename $d/c.tsv $d/named/c.tsv
     check {[dineg::spec::write_triples $d/named $kept]} "not written after a full sweep"
     set k [dineg::spec::read_triples $kept]
-    check {[dict get $k {tuning_ratio sch}] eq {2.5 ss_bcs_bcs/125 1 41}} "kept tuning ratio: [dict get $k {tuning_ratio sch}]"
+    check {[dict get $k {tuning_ratio sch}] eq {2.5 ss_bcs_bcs/125 1 135}} "kept tuning ratio: [dict get $k {tuning_ratio sch}]"
+    check {[lrange [dict get $k {isupply_c15 sch}] 2 3] eq {0 15}} "kept supply: [dict get $k {isupply_c15 sch}]"
     set fh [open $kept a]; puts $fh "thd\tsch\tx\ttt/27\t0\t1"; close $fh
     check {[catch {dineg::spec::read_triples $kept} msg] && [string match "*malformed*" $msg]} "a malformed kept line was not refused: $msg"
-    return "kept miss 3.49 listed, 149.9 uA kept met, own other triple wins, partial sweep not written"
+    return "kept miss 3.49 listed, 149.9 uA kept met, a re-measured place shows its own value, a full run ignores the file, partial sweep not written"
 }
 
-# The brief's items besides its figures: an item is built only when its path exists, and OPEN
-# FIGURES lists each one that is not; the committed table holds every fault, view and practice the
-# brief names.
+# The brief's items besides its figures: an item is built only when every check of its line holds
+# (its files exist, its tests passed in this run), and OPEN FIGURES lists each one that is not.
 test open_figures_list_unbuilt_items {
     set d [R deliv]
     file delete -force $d; file mkdir $d/cells
     set fh [open $d/cells/here.spice w]; close $fh
     set t $d/deliverables.tsv
     set fh [open $t w]
-    puts $fh "#id\tkind\tbuilt\titem"
-    puts $fh "built_one\tcell\tcells/here.spice\ta cell that is there"
-    puts $fh "missing_one\tview\tcells/nothere.sym\ta view that is not"
+    puts $fh "#id\tkind\tcheck\twords\tnote"
+    puts $fh "built_one\tcell\tfile:cells/here.spice test:passed_one\ta cell that is there\t"
+    puts $fh "missing_one\tview\tfile:cells/nothere.sym\ta view that is not\tof the top"
+    puts $fh "failed_one\tbench\tfile:cells/here.spice test:failed_test\ta bench whose test failed\t"
+    puts $fh "unrun_one\tbench\ttest:never_run\ta bench whose test did not run\t"
     close $fh
-    check {[lmap x [dineg::spec::unbuilt $t $d] {lindex $x 0}] eq {missing_one}} "unbuilt: [dineg::spec::unbuilt $t $d]"
+    set res {passed_one ok failed_test FAIL}
+    set ub [dineg::spec::unbuilt $t $d $res]
+    set got [lmap x $ub {dict get [lindex $x 0] id}]
+    check {$got eq {missing_one failed_one unrun_one}} "unbuilt: $got"
+    check {[lindex $ub 0 1] eq {{cells/nothere.sym missing}} && [lindex $ub 1 1] eq {{test failed_test failed}} && [lindex $ub 2 1] eq {{test never_run not in the last test run}}} "reasons: $ub"
+    # a line marked built loses its file: listed
+    file delete $d/cells/here.spice
+    set got [lmap x [dineg::spec::unbuilt $t $d $res] {dict get [lindex $x 0] id}]
+    check {"built_one" in $got} "a built item whose file went missing was not listed: $got"
+    # without a test run, no test-checked item counts as built
+    set fh [open $d/cells/here.spice w]; close $fh
+    check {[lindex [dineg::spec::unbuilt $t $d ""] 0 1] eq {{test passed_one not run}}} "an item counted built with no test run"
     dineg::spec::load [dineg::path spec spec.tsv]
     file mkdir $d/meas
     set ch [file tempfile tmp]
-    dineg::spec::print_open $d/meas $ch "" $t $d
+    dineg::spec::print_open $d/meas $ch [dict create deliverables $t root $d results $res]
     seek $ch 0; set out [read $ch]; close $ch; file delete $tmp
-    check {[regexp {missing_one +view +not built: a view that is not} $out] && ![regexp {built_one} $out] && [regexp {1 of 2 items not built} $out]} "OPEN FIGURES:\n$out"
-    set fh [open $t a]; puts $fh "short\tview"; close $fh
-    check {[catch {dineg::spec::unbuilt $t $d} msg] && [string match "*fields, expected 4*" $msg]} "a malformed item was not refused: $msg"
-    # the committed table: kinds, and the brief's six faults and its hand-over views all present
+    check {[regexp {missing_one +view +not built: "a view that is not" \(of the top\): cells/nothere.sym missing} $out] && ![regexp {built_one} $out] && [regexp {3 of 4 items not built} $out]} "OPEN FIGURES:\n$out"
+    foreach {line pat} [list "short\tview" {fields, expected 5} "odd\twidget\tfile:x\tw\t" {kind 'widget'} "odd\tview\tfile x\tw\t" {neither file:} "built_one\tview\tfile:x\tw\t" {given twice}] {
+        set fh [open $t a]; puts $fh $line; close $fh
+        check {[catch {dineg::spec::deliverables $t} msg] && [string match "*$pat*" $msg]} "'$line' was not refused with '$pat': $msg"
+        set fh [open $t]; set x [read $fh]; close $fh
+        set fh [open $t w]; puts -nonewline $fh [string range $x 0 end-[expr {[string length $line] + 1}]]; close $fh
+    }
+    return "a missing file, a failed test, a test not run each leave an item unbuilt; malformed lines refused"
+}
+
+# Every bullet and sentence of Release 1-3, the faults and the next phase in ../shared/brief.md has
+# a line in spec/deliverables.tsv quoting its words, and every line's words are the brief's: a line
+# dropped or a misquote is caught.
+test deliverables_cover_brief {
+    set units [dineg::brief::items]
+    set flat [dineg::brief::flat]
     set items [dineg::spec::deliverables $dineg::spec::deliverables_file]
-    foreach x $items { check {[lindex $x 1] in {cell view practice fault bench {next phase}}} "item [lindex $x 0]: kind '[lindex $x 1]'" }
-    set ids [lmap x $items {lindex $x 0}]
-    foreach id {fault_a_halved fault_v1v2_short fault_dac_open fault_bit_stuck fault_cut_spacing fault_guard_ring symbol lef verilog_a datasheet reference_layout guard_ring shielded_bias positive_variant cascode_option} {
+    set cover {{items units} {
+        set lost {}
+        foreach u $units {
+            set hit 0
+            foreach d $items { if {[string first [regsub -all {\s+} [dict get $d words] { }] [lindex $u 1]] >= 0} { set hit 1; break } }
+            if {!$hit} { lappend lost $u }
+        }
+        return $lost
+    }}
+    set lost [apply $cover $items $units]
+    check {![llength $lost]} "items of the brief with no line in spec/deliverables.tsv: $lost"
+    foreach d $items {
+        check {[string first [dict get $d words] $flat] >= 0} "item [dict get $d id]: words '[dict get $d words]' are not the brief's"
+    }
+    # the check sees a dropped line: each fault's line removed in turn leaves its bullet uncovered
+    foreach id {fault_cut_spacing fault_guard_ring cascode_compare guard_ring} {
+        set less [lmap d $items {expr {[dict get $d id] eq $id ? [continue] : $d}}]
+        check {[llength [apply $cover $less $units]] == 1} "dropping $id was not seen"
+    }
+    # the brief's sections are all read: 4 + 10 + 7 units of Release 1-3, the faults, the next phase
+    foreach {sec n} {{Release 1} 4 {Release 2} 10 {Release 3} 7 {Faults that CI plants} 7 {Next phase} 2} {
+        set k [llength [lmap u $units {expr {[lindex $u 0] eq $sec ? 1 : [continue]}}]]
+        check {$k == $n} "brief section '$sec': $k units read, expected $n"
+    }
+    set ids [lmap d $items {dict get $d id}]
+    foreach id {symbol lef verilog_a datasheet top_lef top_layout dac_layout reference_layout} {
         check {$id in $ids} "spec/deliverables.tsv has no item $id"
     }
-    return "[llength [dineg::spec::unbuilt $dineg::spec::deliverables_file $dineg::root]] of [llength $items] items not built"
+    return "[llength $units] units of the brief, each quoted by one of [llength $items] lines"
+}
+
+# A release (spec.tsv release >= 1) is refused while an item is not built, a row is not measured,
+# or a row is missed with fewer than three recorded attempts whose design and analysis exist; a row
+# with three stands, printed unmet with its best figure.
+test release_refused_while_open {
+    set d [R release]
+    file delete -force $d; file mkdir $d/meas $d/cells
+    dineg::spec::load [dineg::path spec spec.tsv]
+    set recs {}
+    foreach r $dineg::spec::rows {
+        set id [dict get $r id]; set l [dict get $r limit]
+        # every row met at every point, the tuning ratio missed at one
+        set good [expr {[dict get $r sense] eq "min" ? $l * 1.5 : $l * 0.5}]
+        foreach p [dineg::spec::points $r] {
+            lassign [split $p /] c t
+            lappend recs [list $id [expr {$id eq "tuning_ratio" && $p eq "ss/125" ? 3.4 : $good}] [dict get $r view] $c $t]
+        }
+    }
+    dineg::spec::record $d/meas/a.tsv $recs
+    foreach f {a1.spice a2.spice a3.spice why.md} { set fh [open $d/cells/$f w]; close $fh }
+    set att {{n} {
+        set fh [open $::d/attempts.tsv w]
+        for {set k 1} {$k <= $n} {incr k} {
+            puts $fh "tuning_ratio\t$k\ttry $k\tcells/a$k.spice\t[expr {3.0 + $k / 10.0}]\tss/125\tcells/why.md"
+        }
+        close $fh
+        return $::d/attempts.tsv
+    }}
+    set ::d $d
+    set st [dineg::spec::status $d/meas]
+    foreach {n blocked} {2 1 3 0} {
+        set atts [dineg::spec::attempts [apply $att $n]]
+        set bl [dineg::spec::release_blockers $st {} $atts $d]
+        check {[llength $bl] == $blocked && (!$blocked || [string match "row tuning_ratio missed with 2 recorded attempt(s)*" [lindex $bl 0]])} "$n attempts: blockers $bl"
+    }
+    # three attempts stand: the row is still printed unmet, with its best figure
+    set ch [file tempfile tmp]
+    lassign [dineg::spec::print_open $d/meas $ch [dict create attempts $d/attempts.tsv root $d]] nmiss bl
+    seek $ch 0; set out [read $ch]; close $ch; file delete $tmp
+    check {$nmiss == 1 && ![llength $bl] && [regexp {tuning_ratio +binding +worst 3.4 at ss/125} $out] && [regexp {attempts recorded: 3, best 3.3 at ss/125 \(attempt 3\)} $out]} "three attempts:\n$out"
+    # the analysis gone: the three attempts no longer count
+    file delete $d/cells/why.md
+    set bl [dineg::spec::release_blockers $st {} [dineg::spec::attempts $d/attempts.tsv] $d]
+    check {[llength $bl] == 1 && [string match "*0 recorded attempt(s) (cells/why.md missing)*" [lindex $bl 0]]} "analysis missing: $bl"
+    # an unbuilt item and a row not measured refuse it too
+    set fh [open $d/cells/why.md w]; close $fh
+    set bl [dineg::spec::release_blockers $st [list [list [dict create id symbol] {x}]] [dineg::spec::attempts $d/attempts.tsv] $d]
+    check {$bl eq {{item symbol not built}}} "unbuilt item: $bl"
+    file delete $d/meas/a.tsv
+    dineg::spec::record $d/meas/a.tsv [lmap x $recs {expr {[lindex $x 0] eq "thd" && [lindex $x 3] eq "fs" ? [continue] : $x}}]
+    set bl [dineg::spec::release_blockers [dineg::spec::status $d/meas] {} [dineg::spec::attempts $d/attempts.tsv] $d]
+    check {$bl eq {{row thd not measured at every point}}} "row not measured: $bl"
+    # malformed attempt lines are refused
+    foreach {line pat} {"nosuchrow\t1\tx\ty\t1\ttt/27\tz" {not a row of the spec table} "tuning_ratio\t0\tx\ty\t1\ttt/27\tz" {not a positive whole number}
+                        "tuning_ratio\t1\tx\ty\t1\ttt/27\tz" {given twice} "tuning_ratio\t4\tx\ty\tbest\ttt/27\tz" {not a number}} {
+        apply $att 3
+        set fh [open $d/attempts.tsv a]; puts $fh $line; close $fh
+        check {[catch {dineg::spec::attempts $d/attempts.tsv} msg] && [string match "*$pat*" $msg]} "'$line': $msg"
+    }
+    # the committed table reads, and the tuning ratio (missed) has its three attempts
+    set atts [dineg::spec::attempts $dineg::spec::attempts_file]
+    check {[lindex [dineg::spec::attempt_summary [dineg::spec::row tuning_ratio] $atts $dineg::root] 0] == 3} "spec/attempts.tsv: the tuning ratio's attempts"
+    return "2 attempts refused, 3 stand (printed unmet, best 3.3), analysis missing refused, unbuilt item and unmeasured row refused"
 }

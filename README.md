@@ -43,10 +43,17 @@ with the Verilog-A view given each word's code (`agree -words`, every code). The
 (`negres_core.va` + `cells/dineg_top/dineg_bias.va`) takes the code from B0..B3 and the
 reference's temperature law, with its parameters fitted per corner. The core is laid out
 (common centroid, DRC, LVS, RC extraction, LEF; the extracted view runs inside the top with the
-reference and DAC still schematic); the reference and the DAC are laid out in Release 3. Figures
-not yet met stand in the OPEN FIGURES list that `make test` prints, with their worst value and
-where, and beside them every item of the brief not built yet (`spec/deliverables.tsv`: cells,
-views, layout practices, planted faults, the next phase; an item is built once its path exists).
+reference and DAC still schematic); the reference and the DAC are laid out in Release 3.
+
+OPEN FIGURES, which `make test` (and `make spec`) prints, is the one list of what is not done:
+every spec row not met, with its worst value and where (over all 45 triples: `make` keeps each
+row's worst in `spec/triples.tsv` and CI re-runs the benches there), a missed row's recorded
+design attempts and best figure (`spec/attempts.tsv`), and every item of the brief not built yet
+(`spec/deliverables.tsv`: each bullet and sentence of Releases 1-3, the faults and the next phase,
+in the brief's words, built once the files its line names exist and the tests it names passed in
+the last test run). Every limit in `spec/spec.tsv` is the brief's figure; the loader refuses any
+other. A release (`release` in spec.tsv) is refused while the list holds an item not built, a row
+not measured, or a missed row with fewer than three recorded attempts and their analysis.
 
 ## Two commands
 
@@ -62,7 +69,8 @@ views, layout practices, planted faults, the next phase; an item is built once i
 naming it. `JOBS=n` sets how many bench points run at once (default: `nproc`). One step at a
 time: `make cdl layout drc lvs pex lef centroid hand vaparams biasparams iv iv-pex thd-pex agree
 ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial corners
-refshape opcheck datasheet spec` (`make mc N=1000` or
+refshape opcheck datasheet spec`, `make benchmark` (not a test: the time of one point of every
+bench and of each test of the last `make test`, slowest first) (`make mc N=1000` or
 `make dac-mc N=1000` for a longer Monte Carlo; `make opcheck`: one operating point per code at
 every named corner, a fresh op, the walks from code 0 and from code 15 and a power-up agreeing
 within 0.1 %), the design studies `make explore` (every candidate core through the benches, into
@@ -78,8 +86,10 @@ the set the spec rows are held at and CI runs) or any triple `<mos>_<res>_<hbt>`
 `ss_bcs_wcs` (MOS tt ss ff sf fs from cornerMOSlv, RES typ wcs bcs from cornerRES, HBT typ wcs
 bcs from cornerHBT). A spec row must be measured at its named triples; any other triple that was
 measured counts as well, so after `make` the OPEN FIGURES name the worst of all 45, and `make`
-keeps that worst per row in `spec/triples.tsv`, which a run of the named triples alone (CI)
-takes in for the triples it did not measure. Benches run
+keeps that worst per row, where it lies and the count of points missed in `spec/triples.tsv`;
+a run of the named triples (CI) re-runs each row's bench at its kept worst place
+(`tclsh tcl/flow.tcl triples`), holds the value it gets to the kept one (0.1 %) and takes the
+counts in for the triples it did not measure. Benches run
 the top cell by default; `-dut core` runs the core alone with
 an ideal I0 under `-law ref|mix:<alpha>|pow:<n>` (the comparisons the I0 law was drawn from, the
 hand analysis and the Verilog-A fit), `-cell <netlist>` a mutant core and `-top <netlist>` a mutant
@@ -89,8 +99,8 @@ top (planted faults; their records never reach the spec check).
 
 | path | what |
 |---|---|
-| `spec/spec.tsv` | the specification table: every row of the brief, brief figure beside the limit in force; the open-figures list is computed from it |
-| `spec/deliverables.tsv`, `spec/triples.tsv` | the brief's items besides its figures, each with the path that shows it built (OPEN FIGURES lists the rest); the worst of every row over the corner triples CI does not run, written by `make spec` after a full `make` |
+| `spec/spec.tsv` | the specification table: every row of the brief with the brief's limit (the loader refuses any other); the open-figures list is computed from it |
+| `spec/deliverables.tsv`, `spec/attempts.tsv`, `spec/triples.tsv` | the brief's items besides its figures, in its words, each with the files and tests that show it built (OPEN FIGURES lists the rest); the design attempts on each missed row (design, where it lives, best figure and where, analysis); the worst of every row over all 45 triples and where, written by `make spec` after a full `make`, re-run by CI |
 | `cells/dineg_top/` | `dineg_top.spice` (the top cell: core, reference, DAC, decoupling), `dineg_bias.va` (the Verilog-A reference + DAC) with `bias_params.tsv` (its parameters per corner, fitted from the transistor top by `make biasparams`) |
 | `cells/ref_dvbe/` | `ref_dvbe.spice` (the npn13G2 ΔVbe reference), `design.md` (hand analysis, loop stability, start-up, the mismatch budget), `explore/ref_dvbe_mm.spice` (a candidate resized for mismatch, not adopted yet: design.md section 8) |
 | `cells/tune_reg/` | `tune_reg.v` (the RTL of the tuning register), `tune_reg_tb.v` (its stand-alone Icarus test), `tune_reg_cosim.spice` (the co-simulation view: d_cosim between 1.2 V bridges, ports in Verilator's order), `design.md` (behaviour, reset code, timing, verification) |

@@ -5,7 +5,10 @@ One section per spec row that the top cell misses anywhere in the 45 corner trip
 and where, and the analysis of why it fell short. The numbers of attempts 1 and 2 are those of the
 design study (explore.md, study of issue 6) and of the datasheet's corner table as it stood at the
 end of each; attempt 3 is issue 13 (explore.md, attempt 3: every candidate on the top cell at all
-135 points). A row is listed here while it is missed; OPEN FIGURES prints it with its worst value.
+135 points). A row is listed here while it is missed; OPEN FIGURES prints it with its worst value,
+the number of attempts recorded in spec/attempts.tsv (one line per attempt that was aimed at the row:
+an issue that did not address a row, such as issue 13 for the offset and the start-up, is not one)
+and their best figure.
 
 Attempts at a glance:
 
