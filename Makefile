@@ -34,9 +34,10 @@ lef: layout
 centroid: layout
 	$(FLOW) centroid
 
-# hand analysis from operating points: tables per corner, cells/negres_core/hand.md
+# hand analysis from operating points: tables per corner, cells/negres_core/hand.md, and the
+# Verilog-A parameters from the same op points (cells/negres_core/va_params.tsv)
 hand:
-	$(FLOW) hand
+	$(FLOW) hand -params cells/negres_core/va_params.tsv
 # Verilog-A parameters from the operating points: cells/negres_core/va_params.tsv (the core)
 vaparams:
 	$(FLOW) vaparams

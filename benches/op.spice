@@ -71,6 +71,9 @@ foreach c @CODES@
   echo "@@RES i1p250_c$c $&lp250"
   echo "@@RES sbp250_c$c $&sbp"
   echo "@@RES sam250_c$c $&sam"
+* the code's plots are read: destroyed, since ngspice slows down with every plot kept (results
+* unchanged, 10 % of the run)
+  destroy all
 end
 echo "@@END"
 .endc

@@ -7,7 +7,8 @@
 *           up, each code held after a 10 ns edge and sampled at the end of its hold
 *   down    the same walk from code 15 down
 *   power   a power-up per code: VDD ramps 0 -> @VDD@ V in @TRAMP@ s and holds, sampled at the end
-* (the holds, the steps and the times of the samples: tcl/bench_opcheck.tcl)
+* (the holds, the steps and the times of the samples, and the settling they leave room for:
+* tcl/bench_opcheck.tcl)
 * Why the walks are transients: a DC sweep of the code, or ops one after another, do not continue
 * from the previous solution in ngspice on this circuit: the npn13G2's self-heating (VBIC)
 * temperature limiter gets NaN at the first iteration from any non-zero start, and the op falls
@@ -16,15 +17,17 @@
 * transient continues from the previous time point by construction.
 * The code: the code node CODEV is VCODE (the code, alter'ed per op and power-up) in series with
 * VSTAIR (the walk: pwl of stair x k, stair = +1 up from code 0, -1 down from code 15, 0
-* otherwise). Each bit is a bench source that follows VDD (as the register's outputs do), set to
-* the bit of the code at every integer value of CODEV and moving linearly between the bits of two
-* neighbouring codes on an edge, so every bit that changes does so on the same edge.
+* otherwise; its points lie 1 s later, beyond every run, but when the parameter woff is 0, in the
+* walks, so its edges are no breakpoints of the power-ups). Each bit is a bench source that follows
+* VDD (as the register's outputs do), set to the bit of the code at every integer value of CODEV
+* and moving linearly between the bits of two neighbouring codes on an edge, so every bit that
+* changes does so on the same edge.
 * V1 and V2 are held at mid-supply (vcm/vdd x VDD) by sources that follow VDD.
 @CORNERLIBS@
 @INCLUDE@
 .temp @TEMP@
 @DUT@
-.param code=@CODE@ stair=0 vdd0=0 ticks=0
+.param code=@CODE@ stair=0 vdd0=0 ticks=0 woff=1
 .func ocbit(n,p) {floor(n/p)-2*floor(n/(2*p))}
 * DC analyses use the dc value; the power-up's transient starts at vdd0 (0), the walks' at VDD
 VDD VDD 0 dc @VDD@ pwl(0 {vdd0} @TRAMP@ @VDD@)

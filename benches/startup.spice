@@ -23,11 +23,9 @@ set numdgt=10
 op
 let i0dc=i(v.xdut.vpi0)
 echo "@@RES i0_dc $&i0dc"
-tran @TSTEP@ @TSTOP@ 0 @TSTEP@
-let i0t=i(v.xdut.vpi0)
-wrdata @WAVE@ i0t v(VDD)
-let npts=length(time)
-echo "@@RES npoints $&npts"
+* the transients (tcl/bench_startup.tcl): a fine one over the settling and a coarse one over the
+* whole window, or one fine transient over the whole window; each from the op at VDD = 0
+@TRANS@
 echo "@@END"
 .endc
 .end

@@ -223,5 +223,11 @@ proc dineg::bench::agree_code0 {res} {
     return $out
 }
 
-# A sweep through the serial load builds the register once, before its points start.
-proc dineg::bench::agree_prepare {args} { reg_prepare [agree_defaults] $args 1 }
+# Before a sweep's points start: the Verilog-A models compiled once for all of them (the core's and
+# the bias's, shared through dineg::va::osdi, keyed by their sources' content), and for a sweep
+# through the serial load the register built once.
+proc dineg::bench::agree_prepare {args} {
+    dineg::va::osdi [dineg::path cells negres_core negres_core.va] negres_core_va
+    dineg::va::osdi [dineg::path cells dineg_top dineg_bias.va] dineg_bias_va
+    reg_prepare [agree_defaults] $args 1
+}

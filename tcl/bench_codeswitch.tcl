@@ -139,15 +139,17 @@ proc dineg::bench::codeswitch {argv} {
     set cs [lsort -integer -unique [lmap s $segs {dict get $s code}]]
     set ref [deck ivsweep [dict replace $o variant lines norecord 1] [dict create CODES $cs \
         VDMAX [format %.4f [expr {$vpk + 0.01}]] VDSTEP 0.002]]
+    # the three decks are independent: side by side over the jobs a point may use (codeswitch_jobs)
+    set njobs [codeswitch_jobs]
     set t0 [clock milliseconds]
-    set text [lindex [dineg::hand::run_decks [list $deck] 1] 0]
+    lassign [dineg::hand::run_decks [list $deck $pdeck $ref] $njobs] text ptext rtext
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     dineg::reg::check_log $text $deck
     set res [dineg::sim::parse $text $keys $deck]
     set reads {}; set k 0
     foreach s $segs { incr k; lappend reads [pins_read $res s$k] }
     dineg::reg::check_stuck $reads [lmap s $segs {dict get $s code}] [lmap s $segs {dict get $s word}]
-    foreach d [list $pdeck $ref] t [dineg::hand::run_decks [list $pdeck $ref] 1] { dineg::sim::parse $t {} $d }
+    foreach d [list $pdeck $ref] t [list $ptext $rtext] { dineg::sim::parse $t {} $d }
     set lines {}
     foreach c $cs {
         lassign [dict get [agree_curves [file dirname $ref] $c 3] $c] vs is
@@ -216,8 +218,8 @@ proc dineg::bench::codeswitch {argv} {
     record codeswitch $o $recs
     puts [format "Code change under a %.0f mVpp, %g MHz sine, [dict get $o view] [dict get $o corner] [dict get $o temp] C, through tune_reg:" [expr {[dict get $o vpp] * 1e3}] [expr {$f / 1e6}]]
     puts [join $out \n]
-    puts [format "  worst %.3f %% of the pins' run at %s (%.2f %% of the DC line); slowest switch %.0f ns; co-simulation %.1f s for %d loads" \
-        $worst $wat $lworst $slow $secs [llength $loads]]
+    puts [format "  worst %.3f %% of the pins' run at %s (%.2f %% of the DC line); slowest switch %.0f ns; co-simulation %.1f s for %d loads (with the pins' run and the DC lines, %d at a time)" \
+        $worst $wat $lworst $slow $secs [llength $loads] $njobs]
     if {[llength $fails]} { error "code change ([dict get $o corner] [dict get $o temp] C): [join $fails {; }]" }
     return [dict create land $worst line $lworst settle_ns $slow glitch $glitch sep $sep]
 }
@@ -234,4 +236,17 @@ proc dineg::bench::interp_onto {x y xs} {
     return $out
 }
 
-proc dineg::bench::codeswitch_prepare {args} { reg_prepare [codeswitch_defaults] $args }
+# How many of a point's three decks run at once: the pool's jobs (DINEG_JOBS or the cores) for a
+# point run alone, one at a time for a point of a sweep, whose points already share the jobs (the
+# sweep's prepare hook below marks its points through DINEG_CODESWITCH_JOBS, which they inherit).
+proc dineg::bench::codeswitch_jobs {} {
+    if {[info exists ::env(DINEG_CODESWITCH_JOBS)] && [string is integer -strict $::env(DINEG_CODESWITCH_JOBS)] && $::env(DINEG_CODESWITCH_JOBS) > 0} {
+        return $::env(DINEG_CODESWITCH_JOBS)
+    }
+    return [dineg::pool::jobs]
+}
+
+proc dineg::bench::codeswitch_prepare {args} {
+    reg_prepare [codeswitch_defaults] $args
+    set ::env(DINEG_CODESWITCH_JOBS) 1
+}

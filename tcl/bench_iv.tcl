@@ -8,15 +8,18 @@ namespace eval dineg::bench {}
 
 proc dineg::bench::iv_defaults {} { return {codes {1 8 15}} }
 
-# R12 is the slope at the origin, taken from a sweep of +-10 mV in 2 mV steps: the derivative at 0
-# uses the neighbouring points only, so a wider sweep gives the same figure to every printed digit
-# (checked: R12 at code 1, pex tt -40 C, -42094.7 ohm from both); a +-250 mV sweep of the extracted
-# core with the resized reference did not converge at its first point (pex tt -40 C, code 8), and
-# the wide I-V curve is the agreement bench's (benches/ivsweep.spice), not this one's.
+# R12 is the slope at the origin: the central difference of (i1 - i2)/2 between vd = -2 mV and
+# +2 mV about the op point, which is what deriv gives at vd = 0 from a dc sweep in 2 mV steps (its
+# quadratic through the neighbouring points). The deck reaches the two points by a quasi-static
+# transient from each code's fresh op; benches/iv.spice says why not by a dc sweep (Release 2's
+# +-10 mV sweep stopped its continuation short of them: R12 up to 4e-4 off the converged slope,
+# 0.7 % on the extracted core at sf -40 C). A +-250 mV sweep of the extracted core with the
+# resized reference did not converge at its first point (pex tt -40 C, code 8), and the wide I-V
+# curve is the agreement bench's (benches/ivsweep.spice), not this one's.
 proc dineg::bench::iv {argv} {
     set o [options [iv_defaults] $argv]
     set cs [codes [dict get $o codes]]
-    set deck [deck iv $o [dict create CODES $cs VDMAX 0.01 VDSTEP 0.002]]
+    set deck [deck iv $o [dict create CODES $cs VDSTEP 0.002]]
     set want {}
     set top [expr {[dutof $o] eq "top"}]
     set blocks [expr {$top ? {core ref dac} : {}}]

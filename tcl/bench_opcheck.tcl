@@ -5,7 +5,8 @@
 #   up     continuation from code 0: a transient at full supply that walks the code up from 0,
 #          each code held after a 10 ns edge and sampled at the end of its hold
 #   down   continuation from code 15: the same walk down from 15
-#   power  the end of a power-up transient at the code (VDD 0 -> 1.2 V in 1 us, then held)
+#   power  the end of a power-up transient at the code (VDD 0 -> 1.2 V in 1 us, then held to
+#          10 us; code 0 to 5 ms)
 # Why transients continue and a DC sweep does not: in ngspice 45 on this top, an op (or a `dc`
 # point) that starts from a non-zero solution gets NaN at its first iteration in the npn13G2's
 # self-heating temperature limiter and falls back to gmin stepping, which zeroes every node and
@@ -33,6 +34,22 @@
 # 74.42 nA; tt 27 C: 3.19 uA at 10 us, 3.5009 uA at 300 us, the op 3.5022 uA), so the power-up at
 # code 0 and the down walk's last hold (code 0) last tslow (5 ms); the other codes settle to the
 # op's digits within 2 us of an edge.
+# The holds against the settling, measured at every code of the 15 named points (the worst of the
+# four quantities against the fresh op, on the gate's own scale; Release 2 top):
+#   power-up, codes 1..15: within 0.01 % (a tenth of the gate) 5.4 us after the ramp's start at
+#     worst (ss 125 C, code 15), within 0.001 % after 6.3 us: the power-up ends at tpower 10 us
+#     (it was 20 us), its earlier sample at 8.2 us
+#   walks: within 0.01 % 1.57 us after an edge at worst (code 1 after code 0, the walk up; the
+#     other codes 0.26..1.31 us): the hold stays 2 us. A shorter one would save a step or two a
+#     code only: after each edge (a breakpoint) ngspice cuts the step to a tenth of the edge and
+#     doubles it from there, 15 to 24 steps a 2 us hold
+#   code 0: ss -40 C, the core's supply 0.17 % off at 1 ms, 0.061 % at 2 ms, 0.023 % at 3 ms,
+#     0.0089 % at 4 ms, 0.0033 % at 5 ms: tslow stays 5 ms, and its largest step tmax 10 us: with
+#     50 or 100 us the gear steps run the creep ahead (the down walk's 0.0166 % became 0.0156 and
+#     0.0139 %), a check less strict than the finer steps'
+# The walk's edges (VSTAIR's points) are breakpoints of the walks only: VSTAIR's points lie 1 s
+# later (parameter woff) in the power-ups, where each edge cut the steps near it to a tenth (about
+# 75 of the 325 steps of a 20 us power-up).
 # Each transient sample is also taken a fifth of its hold earlier: a sample that moved by more
 # than a quarter of the limit in that window is named "still moving" in the message (too short a
 # hold rather than a second state). A transient that stops early (ngspice: timestep too small)
@@ -40,10 +57,11 @@
 # naming it, and the point files no record.
 # Gate: every code, quantity and method within 0.1 %; else the bench fails after the record is
 # written, naming the point and the worst disagreement's code, method and quantity, and how many
-# there are. The planted fault faults/ref_startup_removed.tcl fails it at every named corner at
-# -40 and 27 C and at ss 125 C (the power-up leaves the reference off); at tt, ff, sf and fs
-# 125 C leakage starts the reference within the power-up and the check passes: there the zero
-# state is not stable.
+# there are. The planted fault faults/ref_startup_removed.tcl fails it at every named corner and
+# temperature: at -40 and 27 C and at ss 125 C the power-up leaves the reference off; at tt, ff,
+# sf and fs 125 C leakage starts the reference, but not within the 10 us power-up, and the
+# message names the power-up still moving (with the 20 us power-up of before it had started
+# there and the check passed).
 # Record: op_unique_worst (%, the worst disagreement at the point). Files: opcheck.tsv in the run
 # folder: every value of every code, quantity and method, the value a window earlier, and the
 # disagreement.
@@ -65,11 +83,12 @@ namespace eval dineg::bench {
     variable opcheck_quantities {i0 "" isup_ref ref_dvbe isup_core negres_core isup_dac idac4}
     # the methods, and how the report names them
     variable opcheck_methods {fresh "fresh op" up "walk up from code 0" down "walk down from code 15" power "power-up"}
-    # times (s): the VDD ramp; the end of a power-up; a code's hold in the walks and its edge;
+    # times (s; the holds against the settling: the header): the VDD ramp; the end of a power-up; a
+    # code's hold in the walks and its edge;
     # tslow, the hold of code 0 (its power-up and the down walk's last hold); tstep, the print step
     # and the largest step of a power-up; tmax, the largest step of the walks and of the power-up at
     # code 0; twindow, the start of that power-up, where VTICK's breakpoints hold its steps short
-    variable opcheck_times {tramp 1e-6 tpower 20e-6 thold 2e-6 tedge 10e-9 tslow 5e-3 tstep 100e-9 tmax 10e-6 twindow 5e-6}
+    variable opcheck_times {tramp 1e-6 tpower 10e-6 thold 2e-6 tedge 10e-9 tslow 5e-3 tstep 100e-9 tmax 10e-6 twindow 5e-6}
     # A transient that stops early runs again in shorter steps, and fails the bench only if the last
     # attempt stops too. The npn13G2's self-heating (VBIC) gets NaN in some steps of the reference's
     # start-up and ngspice stops the transient ("timestep too small"): seen in power-ups at fs 27 C
@@ -223,7 +242,7 @@ proc dineg::bench::opcheck_body {cs probes trans} {
         } else {
             lappend b "* $m: the walk from code $c0 at full supply"
             foreach dt [dict get $opcheck_steps walk] {
-                set setup [expr {$k ? {} : [list "alterparam ticks=0" "alterparam vdd0=$vdd" "alterparam code=$c0" "alterparam stair=$stair" "reset"]}]
+                set setup [expr {$k ? {} : [list "alterparam ticks=0" "alterparam woff=0" "alterparam vdd0=$vdd" "alterparam code=$c0" "alterparam stair=$stair" "reset"]}]
                 lappend tries [list $setup "tran $tstep $tt 0 [format %.6g $dt]"]
                 incr k
             }
@@ -399,7 +418,11 @@ proc dineg::bench::opcheck_pwl {trans} {
         set codes [lmap s $samples {lindex $s 0}]
         if {$best eq "" || [llength $codes] > [llength $best]} { set best $codes }
     }
-    return [dict get [opcheck_walk $best] pwl]
+    # each time 1 s later (beyond every run) but when the parameter woff is 0 (the walks), so the
+    # walk's edges are no breakpoints of the power-ups
+    set pts {}
+    foreach {t v} [dict get [opcheck_walk $best] pwl] { lappend pts "{$t+woff}" [expr {[string is double -strict $v] ? $v : "{$v}"}] }
+    return [join $pts]
 }
 
 # The sweep's summary (tcl/flow.tcl sweep): the worst disagreement at every point, corner x

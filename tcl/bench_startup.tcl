@@ -7,11 +7,27 @@
 # Records: ref_startup (us, the spec's stretch row) for the ramp of 1 us, startup_<tramp in us>us
 # for any other ramp (e.g. startup_100us), i0_final (uA). Files: i0.dat (time, I0, VDD) in the
 # run folder, for the datasheet plot.
+# Time resolution: the figure is read on the transient's own time points, at most tstep apart
+# (min(tramp/200, window/4000): 5 ns for the 1 us ramp, 35 ns for the 100 us ramp of the test).
+# Only the settling needs that grid: the run is two transients in one ngspice process, both from
+# the same zero state, a fine one (largest step tstep) over the ramp and startup_fine after it,
+# which holds the figure, and a coarse one (largest step startup_coarse x tstep) over the whole
+# window, whose points after the fine one's end complete i0.dat and must stay in the band to the
+# end. ngspice cannot lengthen its largest step within one transient (breakpoints every tstep
+# would cut each step to a tenth after every breakpoint: 7198 points where the fine grid takes
+# 4211). The figure is the one a fine run over the whole window gives, as long as the fine
+# transient has settled before its end and the coarse one stays in the band after it; when
+# either fails, the point runs again fine over the whole window (the Release 2 deck).
 
 namespace eval dineg::bench {
     # the ramp the spec row is measured with (s), and the settle band
     variable startup_ramp 1e-6
     variable startup_band 0.01
+    # the fine transient's length after the ramp (s): I0 settles within 2.5 us of the ramp's end
+    # at every named corner and temperature (3.50 us from the ramp's start at worst, fs -40 C),
+    # within 2.7 us at every corner triple; the largest step of the coarse transient, in fine steps
+    variable startup_fine 7e-6
+    variable startup_coarse 20
 }
 
 proc dineg::bench::startup_defaults {} { return {code 8 tramp 1e-6 tsettle 20e-6} }
@@ -43,6 +59,49 @@ proc dineg::bench::startup_judge {ts is final at} {
     return [settle_time $ts $is $final $startup_band]
 }
 
+# The control lines of the transients: per transient {tstep tstop tmax file name}, each from the
+# zero state (the operating point at VDD = 0), I0 and VDD written to file, its point count echoed
+# as npoints[_<name>].
+proc dineg::bench::startup_trans {trans} {
+    set o {}
+    foreach tr $trans {
+        lassign $tr step stop tmax file name
+        lappend o "tran [format %.6g $step] [format %.9g $stop] 0 [format %.6g $tmax]" "let i0t=i(v.xdut.vpi0)" \
+            "wrdata $file i0t v(VDD)" "let npts=length(time)" "echo \"@@RES npoints[expr {$name eq "" ? "" : "_$name"}] \$&npts\""
+    }
+    return [join $o \n]
+}
+
+# i0.dat of a two-transient run in dir: the fine transient's points up to its end tfine, then the
+# coarse one's after it. Written only when the fine transient has settled (its last point within
+# the band of final, the op) and the coarse one stays in the band after tfine: then the settle
+# time of i0.dat is the fine transient's, the one a fine run over the whole window gives. Returns
+# {1 ""} or {0 <why not>}.
+proc dineg::bench::startup_join {dir tfine final} {
+    variable startup_band
+    lassign [freq_table [file join $dir i0_fine.dat] "start-up waveform (fine)" {time i0 time2 vdd}] ft fi - fv
+    lassign [freq_table [file join $dir i0_coarse.dat] "start-up waveform (coarse)" {time i0 time2 vdd}] ct ci - cv
+    if {$final <= 0} { return [list 0 "the settled I0 is [format %.3g $final] A"] }
+    if {abs([lindex $ft end] - $tfine) > 1e-6 * $tfine} { return [list 0 [format "the fine transient stopped at %.4g us" [expr {[lindex $ft end] * 1e6}]]] }
+    if {[settle_time $ft $fi $final $startup_band] < 0} {
+        return [list 0 [format "I0 has not settled at the fine transient's end (%.4g us)" [expr {$tfine * 1e6}]]]
+    }
+    set rows {}
+    foreach t $ft i $fi v $fv { lappend rows [format " %.10e  %.10e  %.10e  %.10e " $t $i $t $v] }
+    set n 0
+    foreach t $ct i $ci v $cv {
+        if {$t <= $tfine * (1 + 1e-9)} continue
+        if {abs($i - $final) > abs($final) * $startup_band} {
+            return [list 0 [format "the coarse transient leaves the band at %.4g us, after the fine one's end" [expr {$t * 1e6}]]]
+        }
+        lappend rows [format " %.10e  %.10e  %.10e  %.10e " $t $i $t $v]
+        incr n
+    }
+    if {!$n} { return [list 0 "the coarse transient has no point after the fine one's end"] }
+    set fh [open [file join $dir i0.dat] w]; puts $fh [join $rows \n]; close $fh
+    return [list 1 ""]
+}
+
 # the bit sources of a code at start-up: a set bit follows VDD, a clear one is grounded
 proc dineg::bench::startup_bits {code} {
     set o {}
@@ -53,7 +112,7 @@ proc dineg::bench::startup_bits {code} {
 }
 
 proc dineg::bench::startup {argv} {
-    variable startup_ramp; variable startup_band
+    variable startup_ramp; variable startup_band; variable startup_fine; variable startup_coarse
     set o [options [startup_defaults] $argv]
     if {[dutof $o] ne "top"} { error "startup: the start-up of the reference needs the top cell (-dut top)" }
     if {[dict get $o view] eq "va"} { error "startup: the Verilog-A view has no start-up to show (use -view sch or pex)" }
@@ -69,12 +128,30 @@ proc dineg::bench::startup {argv} {
     set tstep [expr {min($tramp / 200.0, $tstop / 4000.0)}]
     set tag [expr {abs($tramp - $startup_ramp) < 1e-12 ? "ref_startup" : "startup_[format %g [expr {$tramp * 1e6}]]us"}]
     if {$tag ne "ref_startup"} { dict set o variant ramp[format %g [expr {$tramp * 1e6}]]us }
-    set deck [deck startup $o [dict create CODE $code BITS [startup_bits $code] TRAMP $tramp TSTOP $tstop \
-        TSTEP $tstep VCMFRAC [expr {[dineg::kit::design vcm] / [dineg::kit::design vdd]}] WAVE i0.dat]]
-    set res [run $deck {i0_dc npoints}]
+    set tfine [expr {min($tstop, $tramp + $startup_fine)}]
+    set fields [dict create CODE $code BITS [startup_bits $code] TRAMP $tramp \
+        VCMFRAC [expr {[dineg::kit::design vcm] / [dineg::kit::design vdd]}]]
+    set at "[dict get $o corner] [dict get $o temp] C"
+    set res ""
+    if {$tfine < $tstop * (1 - 1e-9)} {
+        # the fine transient over the settling, the coarse one over the whole window
+        set deck [deck startup $o [dict merge $fields [dict create TRANS [startup_trans [list \
+            [list $tstep $tfine $tstep i0_fine.dat fine] [list $tstep $tstop [expr {$startup_coarse * $tstep}] i0_coarse.dat coarse]]]]]]
+        set res [run $deck {i0_dc npoints_fine npoints_coarse}]
+        set dir [file dirname $deck]
+        lassign [startup_join $dir $tfine [dict get $res i0_dc]] ok why
+        if {!$ok} {
+            puts "start-up $at: $why: run again fine over the whole window"
+            set res ""
+        }
+    }
+    if {$res eq ""} {
+        set deck [deck startup $o [dict merge $fields [dict create TRANS [startup_trans [list [list $tstep $tstop $tstep i0.dat ""]]]]]]
+        set res [run $deck {i0_dc npoints}]
+    }
     set dir [file dirname $deck]
     lassign [freq_table [file join $dir i0.dat] "start-up waveform" {time i0 time2 vdd}] ts is - vs
-    set t [startup_judge $ts $is [dict get $res i0_dc] "[dict get $o corner] [dict get $o temp] C"]
+    set t [startup_judge $ts $is [dict get $res i0_dc] $at]
     set final [dict get $res i0_dc]
     set us [expr {$t * 1e6}]
     record startup $o [list [list $tag $us] [list i0_final [expr {$final * 1e6}]]]

@@ -1,7 +1,9 @@
 # Temperature bench: drift of R12 at one code over -40..125 C, per I0 temperature law
 # (tcl/law.tcl): a grid of the reference's mix I0 = code I_LSB (alpha PTAT(T) + (1-alpha) CTAT(T)),
 # alpha from -amin to -amax by -astep, and the constant I0 (pow:0, the uncompensated cell). One
-# run per corner sweeps the temperatures and the laws inside the deck. Drift = R12(T)/R12(Tref)
+# run per corner sweeps the temperatures and the laws inside the deck; the core alone (one
+# operating point under an ideal I0; not a mutant -cell) takes the alpha grid by continuation,
+# one two-source dc sweep per temperature (benches/temp.spice). Drift = R12(T)/R12(Tref)
 # - 1 in %, Tref the point's temperature (27 C, where every law gives the same I0).
 # Records (temp token "<tmin>..<tmax>", the span the figure is taken over):
 #   r12_drift          worst signed drift under the design law (-law ref, the kit's design alpha):
@@ -50,6 +52,19 @@ proc dineg::bench::temp_grid {amin amax astep extra} {
     for {set i 0} {$i < $npts} {incr i} { lappend as [expr {$amin + $i * $astep}] }
     lappend as {*}$extra
     return [lsort -real -unique [lmap a $as { akey $a }]]
+}
+
+# The alphas of the grid amin..amax by astep, in the order the deck's two-source sweep steps them,
+# and the others of as (the alphas that must be reported by name, off the grid). Without
+# continuation (cont 0), or when the grid's names are not distinct (a step below their 6 digits),
+# the sweep is of the first alpha alone and every other runs apart. Returns {grid off}.
+proc dineg::bench::temp_sweep {amin amax astep as {cont 1}} {
+    if {!$cont} { return [list [lrange $as 0 0] [lrange $as 1 end]] }
+    set npts [expr {int(round(double($amax - $amin) / $astep)) + 1}]
+    set grid {}
+    for {set i 0} {$i < $npts} {incr i} { lappend grid [akey [expr {$amin + $i * $astep}]] }
+    if {[llength [lsort -unique $grid]] != $npts} { return [list [lrange $as 0 0] [lrange $as 1 end]] }
+    return [list $grid [lmap a $as { expr {$a in $grid ? [continue] : $a} }]]
 }
 
 # The short string of an alpha or an exponent, as the deck's result names carry it.
@@ -125,14 +140,36 @@ proc dineg::bench::temp {argv} {
     # every law must give a positive I0 at every temperature, before anything runs
     foreach l $laws { foreach t $temps { ilsb $t $l } }
     set i0ref [expr {$code * [dineg::kit::design ilsb]}]
-    set deck [deck temp $o [dict merge [dineg::law::fields] [dict create TEMPS $temps ALPHAS $as NEXPS $ns \
-        I0REF $i0ref VDMAX 0.01 VDSTEP 0.002]]]
+    # the grid runs by continuation in one two-source dc sweep per temperature (benches/temp.spice),
+    # alpha stepped from amin by astep, group by group of the vd sweep; the alphas off the grid
+    # each run a dc of their own. Continuation holds for the cell, whose one operating point under
+    # an ideal I0 is known; a mutant core (-cell: a planted fault, a design-study candidate) runs
+    # every alpha from a fresh op
+    lassign [temp_sweep [dict get $o amin] [dict get $o amax] [dict get $o astep] $as [expr {[dict get $o cell] eq ""}]] agrid aextra
+    set vdmax 0.01; set vdstep 0.002
+    set nin [expr {int(round(2 * $vdmax / $vdstep)) + 1}]
+    set deck [deck temp $o [dict merge [dineg::law::fields] [dict create TEMPS $temps AGRID $agrid AEXTRA $aextra \
+        AMIN [lindex $agrid 0] AMAX [lindex $agrid end] ASTEP [dict get $o astep] NIN $nin MID [expr {($nin - 1) / 2}] \
+        NEXPS $ns I0REF $i0ref VDMAX $vdmax VDSTEP $vdstep]]]
     set want {}
     foreach t $temps {
-        lappend want ptat_t$t ctat_t$t
+        lappend want ptat_t$t ctat_t$t npts_t$t
         foreach l $laws { lappend want r12_t$t:[lawkey $l] i0_t$t:[lawkey $l] }
+        foreach a $agrid { lappend want vd0_t$t:a$a }
     }
     set res [run $deck $want]
+    # the continuation's sweep made one group of the vd sweep per grid alpha, and each grid R12 was
+    # read at vd = 0 (the I0 of each, read back from the sweep, is held against the law below)
+    foreach t $temps {
+        if {[dict get $res npts_t$t] != $nin * [llength $agrid]} {
+            error "temp bench: the alpha grid's sweep at $t C made [dict get $res npts_t$t] points, not $nin x [llength $agrid]"
+        }
+        foreach a $agrid {
+            if {abs([dict get $res vd0_t$t:a$a]) > 1e-3 * $vdstep} {
+                error "temp bench: R12 at $t C, alpha $a was read at vd [dict get $res vd0_t$t:a$a] V, not at the origin"
+            }
+        }
+    }
     # the deck computes the law itself: it must be the bench library's law (the I-V bench's)
     foreach t $temps {
         foreach l $laws {

@@ -8,8 +8,14 @@ namespace eval dineg::bench {}
 
 # vpp: differential peak-to-peak; nper: analysed periods; nsettle: periods dropped first;
 # npp: samples per period. nper*npp must be a power of 2 (the radix-2 FFT).
+# One period settles it and two are analysed: thd, hd2 and hd3 came out as after 3 settling and 8
+# analysed periods (Release 2's settings) to 7 digits at all 15 corner x temperature points and
+# at the extracted tt 27 C point, and the FFT against fourier check (tests/test_5_thd.tcl) holds
+# at its points. No settling period changed THD by 3 % (ss 125 C); 512 samples per period (a 2 ns
+# step) by 0.12 % (ff 27 C). Two periods are the fewest that leave the coherence gate a meaning:
+# with one, every bin is a harmonic and nothing can leak.
 proc dineg::bench::thd_defaults {} {
-    return {code 8 vpp 0.25 freq 1e6 nper 8 nsettle 3 npp 1024}
+    return {code 8 vpp 0.25 freq 1e6 nper 2 nsettle 1 npp 1024}
 }
 
 proc dineg::bench::thd {argv} {

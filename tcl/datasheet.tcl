@@ -737,7 +737,10 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     append o [img $plots dac_code "I0 against the code"]
     append o "\n### Mismatch Monte Carlo, tt $tnom °C\n\n"
     append o "The worst \\|DNL\\| and \\|INL\\| of each mismatch seed (MOS, RES and HBT mismatch sections), their mean + 3 sigma (LSB), "
-    append o "and the spread of I_LSB itself, a gain error of the whole transfer (the reference's offsets and the DAC's reference diode):\n\n"
+    append o "and the spread of I_LSB itself, a gain error of the whole transfer (the reference's offsets and the DAC's reference diode). "
+    append o "Every seed takes the top's own mismatch draws and is simulated in parts: the reference for the current it delivers, then the DAC "
+    append o "alone fed that current and held at each code's nominal bias voltage (at the same seeds the whole top agrees within 1e-4 of I0; "
+    append o "dac bench, tcl/bench_dac.tcl):\n\n"
     append o [dac_mc_table $meas]
     append o [img $plots dac_mc "DNL and INL per code over the mismatch seeds"]
 

@@ -267,7 +267,7 @@ proc dineg::flow::benchmark {argv} {
     set o [opts $argv [dict create benches [dineg::bench::names] results [dineg::path runs test tests.tsv]]]
     set saved {}
     foreach k {DINEG_RUNS DINEG_JOBS} { if {[info exists ::env($k)]} { dict set saved $k $::env($k) } }
-    set ::env(DINEG_RUNS) [dineg::path runs benchmark]
+    set ::env(DINEG_RUNS) [dineg::runs benchmark]
     set ::env(DINEG_JOBS) 1
     file delete -force $::env(DINEG_RUNS)
     puts "bench points (tt 27 C, one job):"

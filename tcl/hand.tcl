@@ -410,7 +410,12 @@ namespace eval dineg::step {}
 # tclsh tcl/flow.tcl hand ?-corners .. -temps .. -out cells/negres_core/hand.md?
 proc dineg::step::hand {argv} {
     set o [dineg::flow::opts $argv [dict create corners [dineg::kit::corner_names] \
-        temps [dineg::kit::design temps] out [dineg::path cells negres_core hand.md]]]
+        temps [dineg::kit::design temps] out [dineg::path cells negres_core hand.md] params ""]]
+    # -params <file>: the Verilog-A parameters (as `make vaparams` writes them) from these same
+    # op points, which the model takes its parameters from: one set of op runs for both
+    if {[dict get $o params] ne "" && [lsort -real [dict get $o temps]] ne [lsort -real $dineg::va::temps]} {
+        error "hand: -params needs the model's temperatures ([join $dineg::va::temps {, }] C), not '[dict get $o temps]'"
+    }
     set pts {}
     foreach c [dict get $o corners] { foreach t [dict get $o temps] { lappend pts [list $c $t] } }
     set t0 [clock milliseconds]
@@ -424,4 +429,9 @@ proc dineg::step::hand {argv} {
     dineg::hand::write_md [dict get $o out] [dineg::hand::markdown $res [dict get $o corners] [dict get $o temps]]
     puts [format "\nhand: %d points in %.1f s, written below the marker of %s" [llength $pts] \
         [expr {([clock milliseconds] - $t0) / 1000.0}] [dict get $o out]]
+    if {[dict get $o params] ne ""} {
+        dineg::va::write_params $ops $pts [dict get $o params]
+        puts [format "hand: Verilog-A parameters from the same op points -> %s (%.1f s in all)" [dict get $o params] \
+            [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    }
 }

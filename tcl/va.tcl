@@ -1,8 +1,9 @@
 # va.tcl: the Verilog-A view (cells/negres_core/negres_core.va). Its parameters are fitted from
 # the transistor op points (tcl/hand.tcl) by `make vaparams` into cells/negres_core/va_params.tsv,
 # committed and frozen: a netlist change the model does not know about shows as disagreement.
-# dineg::va::dut compiles the model with OpenVAF into a run folder and writes the .model card of
-# one corner there (tcl/bench.tcl calls it for -view va). dineg::va::model is the model's DC law
+# dineg::va::dut compiles the model with OpenVAF (once per run root and source content:
+# dineg::va::osdi) and writes the .model card of one corner into a run folder (tcl/bench.tcl calls
+# it for -view va). dineg::va::model is the model's DC law
 # in Tcl (the same expressions as the .va), for the fit and the tests; the fits of the 15 points
 # run in parallel through the helper step vafit. The ac terms (the follower loop's tracking, the
 # bootstrap, the mirror's zero) are fitted at code 8 to an ac run of the transistors (the ac
@@ -114,12 +115,13 @@ proc dineg::va::law_ie {par i0} {
     variable fixed
     set iref [dict get $fixed iref]
     set i [expr {max($i0, 1e-18)}]
-    dict with par {
-        set j [expr {$g0 * $i * [powc [expr {$i / $iref}] [expr {-$p}]] / (1 + [powc [expr {$iw / $i}] $q]) \
-            / (1 + [powc [expr {$i / $icc}] $mcc])}]
-        set s [expr {1.0 / (1 + [powc [expr {$ic / $i}] $m])}]
-        return [expr {sqrt($ileak * $ileak + $j * $j) * (1 - $s) + $ip * $s}]
-    }
+    # the parameters read one by one (not dict with, which sets and writes back every key: this
+    # law runs some 10^5 times in a fit)
+    foreach v {g0 p iw q icc mcc ic m ileak ip} { set $v [dict get $par $v] }
+    set j [expr {$g0 * $i * [powc [expr {$i / $iref}] [expr {-$p}]] / (1 + [powc [expr {$iw / $i}] $q]) \
+        / (1 + [powc [expr {$i / $icc}] $mcc])}]
+    set s [expr {1.0 / (1 + [powc [expr {$ic / $i}] $m])}]
+    return [expr {sqrt($ileak * $ileak + $j * $j) * (1 - $s) + $ip * $s}]
 }
 # the Ic law without its cap
 proc dineg::va::law_a {par i0} {
@@ -130,10 +132,9 @@ proc dineg::va::law_a {par i0} {
 # Ic, the composites' balance current
 proc dineg::va::law_ic {par i0} {
     set i [expr {max($i0, 0.0)}]
-    dict with par {
-        set a [expr {sqrt($ilc * $ilc + $gc * $gc * $i * $i)}]
-        return [expr {$a * $icap / pow(pow($a, $mc) + pow($icap, $mc), 1.0 / $mc)}]
-    }
+    foreach v {ilc gc icap mc} { set $v [dict get $par $v] }
+    set a [expr {sqrt($ilc * $ilc + $gc * $gc * $i * $i)}]
+    return [expr {$a * $icap / pow(pow($a, $mc) + pow($icap, $mc), 1.0 / $mc)}]
 }
 # EKV: specific current, gm at current i, current and slope at overdrive x, overdrive at i
 proc dineg::va::ekv_is {k n ut} { return [expr {2 * $n * $n * $ut * $ut * $k}] }
@@ -168,9 +169,23 @@ proc dineg::va::ffl {u kk} {
 # The model at one temperature's parameters: i1 (A, into V1) at vd = V1 - V2 about vcm, I0 = i0.
 # Returns {i1 g12 ie ic lambda h}: g12 is the exact slope at the origin, -2 gm_EKV(Ie).
 proc dineg::va::model {par i0 vd vcm ut} {
+    set b [model_bias $par $i0 $vcm $ut]
+    lassign $b ie ic gme lam h
+    return [list [model_i1 $b $vd] [expr {-2 * $gme}] $ie $ic $lam $h]
+}
+# The laws at I0 = i0, as the model takes them: {Ie Ic A} (A: the Ic law without its cap), each
+# held above 1e-18 A.
+proc dineg::va::model_laws {par i0} {
+    return [list [expr {max([law_ie $par $i0], 1e-18)}] [expr {max([law_ic $par $i0], 1e-18)}] \
+        [expr {max([law_a $par $i0], 1e-18)}]]
+}
+# The model's terms at I0 = i0 that do not depend on vd (model_i1 takes them to each vd; a fit
+# over several vd at one I0 computes them once): {ie ic gme lam h x0 is nut theta fb tau z gam
+# gamd kfl ku u0}. laws: model_laws of the same par and i0, when the caller holds them.
+proc dineg::va::model_bias {par i0 vcm ut {laws ""}} {
     variable fixed
-    set ie [expr {max([law_ie $par $i0], 1e-18)}]
-    set ic [expr {max([law_ic $par $i0], 1e-18)}]
+    if {$laws eq ""} { set laws [model_laws $par $i0] }
+    lassign $laws ie ic a
     foreach v {k n vt sfl theta gam gamd} { set $v [dict get $par $v] }
     set kfl [dict get $fixed kfl]; set hsoft [dict get $fixed hsoft]; set ku [dict get $fixed ku]
     set nut [expr {$n * $ut}]
@@ -187,7 +202,12 @@ proc dineg::va::model {par i0 vd vcm ut} {
     # control as its side takes less (gamd). r = 2 (f(x0 +- vd) - f(x0))/Ic for each side.
     set fb [f_ekv $x0 $is $nut $theta]
     set u0 [expr {[softplus 0.0] / $ku}]
-    set z [expr {1 - $ic / max([law_a $par $i0], 1e-18)}]
+    set z [expr {1 - $ic / $a}]
+    return [list $ie $ic $gme $lam $h $x0 $is $nut $theta $fb $tau $z $gam $gamd $kfl $ku $u0]
+}
+# i1 (A, into V1) at vd from the terms of model_bias.
+proc dineg::va::model_i1 {b vd} {
+    lassign $b ie ic gme lam h x0 is nut theta fb tau z gam gamd kfl ku u0
     foreach side {b a} sg {1 -1} {
         set r [expr {2 * ([f_ekv [expr {$x0 + $sg * $vd}] $is $nut $theta] - $fb) / $ic}]
         set e [expr {$gam * (1 - $z) * ([softplus [expr {$ku * $r}]] / $ku - $u0) + $gamd * $z * ([softplus [expr {-$ku * $r}]] / $ku - $u0)}]
@@ -195,8 +215,7 @@ proc dineg::va::model {par i0 vd vcm ut} {
     }
     set d1 [expr {$vd / 2 + $taub * $h * [ffl [expr {$vd / (2 * $h)}] $kfl]}]
     set d4 [expr {-$vd / 2 + $taua * $h * [ffl [expr {-$vd / (2 * $h)}] $kfl]}]
-    set i1 [expr {[f_ekv [expr {$x0 + $d4}] $is $nut $theta] - [f_ekv [expr {$x0 + $d1}] $is $nut $theta]}]
-    return [list $i1 [expr {-2 * $gme}] $ie $ic $lam $h]
+    return [expr {[f_ekv [expr {$x0 + $d4}] $is $nut $theta] - [f_ekv [expr {$x0 + $d1}] $is $nut $theta]}]
 }
 
 # ---- The fit, from the op points of one (corner, temp) (dict code -> op point of hand::parse)
@@ -258,9 +277,10 @@ proc dineg::va::par_ie {x} {
     return [dict create ileak [expr {exp($lleak)}] g0 [expr {exp($lg0)}] p $p iw [expr {exp($liw)}] q $q \
         icc [expr {exp($licc)}] mcc [expr {exp($lmcc)}] ic [expr {exp($lic)}] m [expr {exp($lm)}] ip [expr {exp($lip)}]]
 }
-# Ie law against the simulated |G12| (codes 0-15, log errors). data: {i0 g ...}. The law is
-# written out here rather than through law_ie and gm_ekv (the same expressions): the fit
-# evaluates it some 10^6 times.
+# Ie law against the simulated |G12| (codes 0-15, log errors). data: {li eli g ...}, li the log
+# of each code's I0 (held above 1e-18 A) and eli = exp(li), as cost_ie_data makes them once for
+# every call. The law is written out here rather than through law_ie and gm_ekv (the same
+# expressions): the fit evaluates it some 10^6 times.
 proc dineg::va::cost_ie {data k n ut x} {
     variable fixed
     lassign $x lleak lg0 p liw q lic lm lip licc lmcc
@@ -273,9 +293,8 @@ proc dineg::va::cost_ie {data k n ut x} {
     set lir [expr {log([dict get $fixed iref])}]
     set nut [expr {$n * $ut}]; set is [expr {2 * $n * $n * $ut * $ut * $k}]
     set s 0.0
-    foreach {i0 g} $data {
-        set li [expr {log(max($i0, 1e-18))}]
-        set j [expr {$g0 * exp($li) * exp(min(-$p * ($li - $lir), 700.0)) / (1 + exp(min($q * ($liw - $li), 700.0))) \
+    foreach {li eli g} $data {
+        set j [expr {$g0 * $eli * exp(min(-$p * ($li - $lir), 700.0)) / (1 + exp(min($q * ($liw - $li), 700.0))) \
             / (1 + exp(min($mcc * ($li - $licc), 700.0)))}]
         set w [expr {1.0 / (1 + exp(min($m * ($lic - $li), 700.0)))}]
         set ie [expr {sqrt($il2 + $j * $j) * (1 - $w) + $ip * $w}]
@@ -284,14 +303,26 @@ proc dineg::va::cost_ie {data k n ut x} {
     }
     return $s
 }
+# cost_ie's data from {i0 g ...}
+proc dineg::va::cost_ie_data {dg} {
+    set out {}
+    foreach {i0 g} $dg {
+        set li [expr {log(max($i0, 1e-18))}]
+        lappend out $li [expr {exp($li)}] $g
+    }
+    return $out
+}
 # theta and sfl against the large-signal points (error in % of each code's full scale)
+# data: {i0 fs pts laws ...}, laws the model_laws of each I0 (they hold through this fit, whose
+# parameters are not theirs); the model's vd-independent terms are taken once per code and call.
 proc dineg::va::cost_ls {par data vcm ut x} {
     lassign $x theta sfl gam gamd
     if {$theta < 0 || $theta > 20 || $sfl < -0.1 || $sfl > 0.3 || $gam < 0 || $gam > 8 || $gamd < 0 || $gamd > 8} { return 1e9 }
     dict set par theta $theta; dict set par sfl $sfl; dict set par gam $gam; dict set par gamd $gamd
     set s 0.0
-    foreach {i0 fs pts} $data {
-        foreach {vd i} $pts { set s [expr {$s + (([lindex [model $par $i0 $vd $vcm $ut] 0] - $i) / $fs) ** 2}] }
+    foreach {i0 fs pts laws} $data {
+        set b [model_bias $par $i0 $vcm $ut $laws]
+        foreach {vd i} $pts { set s [expr {$s + (([model_i1 $b $vd] - $i) / $fs) ** 2}] }
     }
     return $s
 }
@@ -336,7 +367,7 @@ proc dineg::va::fit {ops temp ac} {
                 [expr {log($icx)}] [expr {log($m0)}] [expr {log(0.6 * $icx)}] [expr {log([dict get $ops 15 i0])}] [expr {log(3)}]]
         }
     }
-    lassign [multistart [list dineg::va::cost_ie $dg $k $n $ut] $starts {1.0 0.1 0.1 1.0 0.5 0.3 0.5 0.5 0.3 0.5} 3 3000] x
+    lassign [multistart [list dineg::va::cost_ie [cost_ie_data $dg] $k $n $ut] $starts {1.0 0.1 0.1 1.0 0.5 0.3 0.5 0.5 0.3 0.5} 3 3000] x
     set par [dict merge $par [par_ie $x]]
     # vt: the composites' threshold where the followers hold their sources (codes 1-15 with M16
     # and M18 saturated): S0 = Vcm - vt - x0(Ic)
@@ -361,7 +392,8 @@ proc dineg::va::fit {ops temp ac} {
         }
         lappend dls [dict get $p i0] $fs $pts
     }
-    lassign [multistart [list dineg::va::cost_ls $par $dls $vcm $ut] {{0.5 0.02 0.5 0.5} {2.0 0.05 3.0 3.0}} {0.5 0.02 0.5 0.5} 2 400] x
+    set dlsl [concat {*}[lmap {i0 fs pts} $dls {list $i0 $fs $pts [model_laws $par $i0]}]]
+    lassign [multistart [list dineg::va::cost_ls $par $dlsl $vcm $ut] {{0.5 0.02 0.5 0.5} {2.0 0.05 3.0 3.0}} {0.5 0.02 0.5 0.5} 2 400] x
     dict set par theta [lindex $x 0]; dict set par sfl [lindex $x 1]; dict set par gam [lindex $x 2]
     dict set par gamd [lindex $x 3]
     # the mirror node at code 8: M9's and M10's gates, M9's drain and M1's drain; the pole
@@ -639,19 +671,77 @@ proc dineg::va::card {corner {file ""}} {
     return $o\n
 }
 
-# The va view for a bench: compile into rundir, write the card, return
-# {include .. dut .. spiceinit ..}.
-proc dineg::va::dut {rundir corner {file ""}} {
-    set card [card $corner $file]
-    set ovaf [dineg::kit::tool openvaf]
-    set src [dineg::path cells negres_core negres_core.va]
+# The compiled model (.osdi) of a Verilog-A source, shared by the points of a run root: OpenVAF
+# compiles a source once into runs/osdi/<name>-<key>, key a SHA-256 of the source's content, of
+# the project files it includes (`include "..." found beside it, and theirs) and of the compiler
+# (its path, size and time), and every point that asks for the same content reuses it (a sweep
+# compiles in its _prepare hook, before its points start: tcl/bench_agree.tcl). So an edited
+# source or another OpenVAF gets a folder of its own, never the old .osdi. The folder keeps the
+# text it was compiled from (<name>.va) and is taken only when that is byte for byte the source as
+# it stands and the .osdi is there; it is built under a temporary name and renamed whole, so no
+# point sees a half-written one, and of two points compiling the same content at once the first
+# folder stays. Returns the .osdi's path.
+proc dineg::va::osdi {src name} {
     if {![file readable $src]} { error "va view: $src is missing" }
-    set rundir [file normalize $rundir]
-    file mkdir $rundir
-    set osdi [file join $rundir negres_core_va.osdi]
-    if {[catch {exec $ovaf $src -o $osdi 2>@1} out] || ![file exists $osdi]} {
+    # the compiler first: a missing OpenVAF is named whatever the run root holds
+    set ovaf [dineg::kit::tool openvaf]
+    set src [file normalize $src]
+    set fh [open $src rb]; set text [read $fh]; close $fh
+    file stat $ovaf st
+    set keytext "$name\n$ovaf $st(size) $st(mtime)\n$text"
+    set todo [list $src]; set seen {}
+    while {[llength $todo]} {
+        set f [lindex $todo 0]; set todo [lrange $todo 1 end]
+        set fh [open $f rb]; set x [read $fh]; close $fh
+        foreach {- inc} [regexp -all -inline -line {^\s*`include\s+"([^"]+)"} $x] {
+            set g [file normalize [file join [file dirname $f] $inc]]
+            if {![file isfile $g] || $g in $seen} continue
+            lappend seen $g; lappend todo $g
+            set fh [open $g rb]; append keytext "\n$g\n" [read $fh]; close $fh
+        }
+    }
+    set dir [dineg::runs osdi $name-[string range [digest $keytext] 0 15]]
+    set osdi [file join $dir $name.osdi]
+    if {[osdi_ok $dir $name $text]} { return $osdi }
+    file mkdir [file dirname $dir]
+    set tmp $dir.tmp[pid]
+    file delete -force $tmp; file mkdir $tmp
+    set fh [open [file join $tmp $name.va] wb]; puts -nonewline $fh $text; close $fh
+    if {[catch {exec $ovaf $src -o [file join $tmp $name.osdi] 2>@1} out] || ![file exists [file join $tmp $name.osdi]]} {
+        file delete -force $tmp
         error "openvaf failed to compile $src: [string trim $out]"
     }
+    # the source must be what was read (and keyed) before the compiler ran
+    set fh [open $src rb]; set now [read $fh]; close $fh
+    if {$now ne $text} { file delete -force $tmp; error "va view: $src changed while OpenVAF compiled it" }
+    if {![file exists $dir]} { catch {file rename $tmp $dir} }
+    # another point renamed its folder first (file rename then moves ours inside theirs): theirs
+    # holds the same content, ours goes
+    file delete -force $tmp [file join $dir [file tail $tmp]]
+    if {![osdi_ok $dir $name $text]} { error "va view: the compiled model of $src in $dir does not hold its source" }
+    return $osdi
+}
+# A compiled model's folder holds the .osdi and, byte for byte, the source text it was made from.
+proc dineg::va::osdi_ok {dir name text} {
+    set f [file join $dir $name.va]
+    if {![file isfile [file join $dir $name.osdi]] || ![file isfile $f]} { return 0 }
+    set fh [open $f rb]; set x [read $fh]; close $fh
+    return [string equal $x $text]
+}
+# SHA-256 of a text, hex (sha256sum, or tcllib's sha256 where coreutils are missing).
+proc dineg::va::digest {text} {
+    if {[auto_execok sha256sum] ne "" && ![catch {exec sha256sum << $text} out]} { return [lindex $out 0] }
+    package require sha256
+    return [sha2::sha256 -hex -- $text]
+}
+
+# The va view for a bench: the compiled model (shared, dineg::va::osdi), the card written into
+# rundir; returns {include .. dut .. spiceinit ..}.
+proc dineg::va::dut {rundir corner {file ""}} {
+    set card [card $corner $file]
+    set osdi [osdi [dineg::path cells negres_core negres_core.va] negres_core_va]
+    set rundir [file normalize $rundir]
+    file mkdir $rundir
     set mod [file join $rundir negres_core_va.mod]
     set fh [open $mod w]; puts -nonewline $fh $card; close $fh
     return [dict create include ".include $mod" dut "Ndut V1 V2 IB VDD 0 nrva_$corner" spiceinit "osdi $osdi"]
@@ -662,11 +752,17 @@ namespace eval dineg::step {}
 # tclsh tcl/flow.tcl vaparams ?-out cells/negres_core/va_params.tsv -corners ..?
 proc dineg::step::vaparams {argv} {
     set o [dineg::flow::opts $argv [dict create out [dineg::va::paramfile] corners [dineg::kit::corner_names]]]
-    set cols $dineg::va::cols
     set pts {}
     foreach c [dict get $o corners] { foreach t $dineg::va::temps { lappend pts [list $c $t] } }
     set t0 [clock milliseconds]
-    set ops [dineg::hand::ops $pts {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}]
+    dineg::va::write_params [dineg::hand::ops $pts {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}] $pts [dict get $o out]
+    puts [format "vaparams: %d points in %.1f s -> %s" [llength $pts] [expr {([clock milliseconds] - $t0) / 1000.0}] [dict get $o out]]
+}
+
+# The parameter table from op points (ops: hand::ops at codes 0-15 for pts, each {corner temp}
+# at the model's temperatures), each point's ac run and fit, into file out.
+proc dineg::va::write_params {ops pts out} {
+    set cols $dineg::va::cols
     set ls [join [lmap t $dineg::va::temps {format %.3g [expr {[dineg::bench::ilsb $t ref] * 1e6}]}] " / "]
     set lines [list \
         "# Verilog-A parameters of negres_core_va, one row per corner x temperature. Written by" \
@@ -718,10 +814,8 @@ proc dineg::step::vaparams {argv} {
             [expr {[dict get $par tsz] * 1e9}] [dict get $par kboot] [expr {[dict get $par cboot] * 1e15}] [expr {[dict get $par tmz] * 1e9}] \
             [dict get $par fit_r12_maxerr] [dict get $par fit_ls_maxerr] [dict get $par fit_ac_maxerr]]
     }
-    set f [dict get $o out]
-    set fh [open $f.tmp w]; puts $fh [join $lines \n]; close $fh
-    file rename -force $f.tmp $f
-    puts [format "vaparams: %d points in %.1f s -> %s" [llength $pts] [expr {([clock milliseconds] - $t0) / 1000.0}] $f]
+    set fh [open $out.tmp w]; puts $fh [join $lines \n]; close $fh
+    file rename -force $out.tmp $out
 }
 
 # One point's fit, for vaparams' parallel runs: tclsh tcl/flow.tcl vafit -ops <file> -ac <dir>

@@ -4,8 +4,9 @@
 # parameters are fitted from the transistor top by `make biasparams` (tclsh tcl/flow.tcl
 # biasparams) into cells/dineg_top/bias_params.tsv, committed and never edited by hand.
 #
-# dineg::va::top_dut (tcl/bench.tcl calls it for -dut top -view va) compiles both models into
-# the run folder, writes both cards and a wrapper subckt dineg_top with the pins of the top and
+# dineg::va::top_dut (tcl/bench.tcl calls it for -dut top -view va) compiles both models (once
+# per run root and source content, dineg::va::osdi in tcl/va.tcl), writes both cards into the run
+# folder and a wrapper subckt dineg_top with the pins of the top and
 # the probes of the transistor top's probed copy (tcl/top.tcl): vpi0 between the core's IBIAS
 # and the bias's (I0, out of the core into the DAC), vpxcore, vpxref, vpxdac on each block's
 # VDD. The bias model runs as two instances (part=1 the reference's supply, part=2 the DAC), so
@@ -194,19 +195,9 @@ proc dineg::va::core_corner {corner} {
     error "va view: no named corner has the MOS section mos_$mos of corner '$c'"
 }
 
-# Compile one Verilog-A source into rundir; returns the .osdi path.
-proc dineg::va::compile {src rundir name} {
-    if {![file readable $src]} { error "va view: $src is missing" }
-    set ovaf [dineg::kit::tool openvaf]
-    set osdi [file join $rundir $name.osdi]
-    if {[catch {exec $ovaf $src -o $osdi 2>@1} out] || ![file exists $osdi]} {
-        error "openvaf failed to compile $src: [string trim $out]"
-    }
-    return $osdi
-}
-
-# The Verilog-A top for a bench: compile both models into rundir, write their cards and the
-# wrapper subckt dineg_top; returns {include .. spiceinit .. dut ..} as dineg::bench::topdut.
+# The Verilog-A top for a bench: both models compiled (dineg::va::osdi), their cards and the
+# wrapper subckt dineg_top written into rundir; returns {include .. spiceinit .. dut ..} as
+# dineg::bench::topdut.
 # codeparam 1: both bias instances take code={code} (a .param of the deck) and ignore B0..B3.
 proc dineg::va::top_dut {rundir corner {file ""} {codeparam 0}} {
     set corner [dineg::kit::corner $corner]
@@ -216,7 +207,7 @@ proc dineg::va::top_dut {rundir corner {file ""} {codeparam 0}} {
     set rundir [file normalize $rundir]
     file mkdir $rundir
     set core [dut $rundir $cc]
-    set osdi [compile [dineg::path cells dineg_top dineg_bias.va] $rundir dineg_bias_va]
+    set osdi [osdi [dineg::path cells dineg_top dineg_bias.va] dineg_bias_va]
     set bmod [file join $rundir dineg_bias_va.mod]
     set fh [open $bmod w]; puts -nonewline $fh $bcard; close $fh
     set w [file join $rundir dineg_top_va.spice]

@@ -13,6 +13,25 @@ proc t11_table {file} {
     return $rows
 }
 proc t11_case {name} { return [file join $::here cases $name] }
+# Helper of this file only: the DAC bench's i0.dat as a dict seed column name (s<seed>) -> I0 per
+# code 0..15, by the names of its header line.
+proc t11_i0 {file} {
+    set fh [open $file]; set x [read $fh]; close $fh
+    if {![regexp -line {^code\s+(.*)$} $x -> names]} { error "$file has no header line 'code s<seed> ...'" }
+    set rows [t11_table $file]
+    set out {}
+    set j 1
+    foreach nm [regexp -all -inline {\S+} $names] { dict set out $nm [lmap r $rows {lindex $r $j}]; incr j }
+    return $out
+}
+# Helper of this file only: the sample sigma of a list relative to its mean (%), and its mean.
+proc t11_rsig {xs} {
+    set n [llength $xs]
+    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set ss 0.0; foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }
+    return [expr {sqrt($ss / ($n - 1)) / $m * 100}]
+}
+proc t11_mean {xs} { return [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}] }
 
 proc t11_written {} {
     return [lsort [glob -nocomplain [R meas *] [R meas-mutant *] [R iv-*] [R startup-*] [R dac-*] [R agree-*]]]
@@ -34,12 +53,17 @@ test top_netlist_bad_input {
     fails {startup: the start-up of the reference needs the top cell} startup -dut core
     fails {dac: seed count -n '-1'} dac -n -1
     fails {dac: the DAC is part of the top cell} dac -dut core
+    fails {dac: -split '2' must be 1} dac -n 2 -split 2
+    # a top whose DAC output is not the core's bias alone: the split Monte Carlo cannot stand in
+    # for it and says so before it writes anything (the planted fault's mutant, made here)
+    exec $::TCLSH [dineg::path faults dac_open.tcl] [R t11-split-mutant]
+    fails {dac -split 1: the DAC's net IOUT_OPEN .* joins idac4.IOUT, not the core's bias alone} dac -n 2 -top [R t11-split-mutant mutant_top.spice]
     set after [t11_written]
     check {$after eq $before} "a refused top changed the records or run folders: [lmap f $after {expr {$f in $before ? [continue] : $f}}]"
     # the good top passes its own check: every pin used, each block once, nodes counted
     set insts [dineg::top::lint [dineg::top::file]]
     check {[lsort [lmap i $insts {lindex $i 2}]] eq {cap_cmim idac4 negres_core ref_dvbe}} "top instances: $insts"
-    return "open code pin, short instance, missing block, unreadable file, -top with pex/core, -dut chip, -law on the top, bad start-up and DAC options refused"
+    return "open code pin, short instance, missing block, unreadable file, -top with pex/core, -dut chip, -law on the top, bad start-up and DAC options, a top the split Monte Carlo cannot take apart refused"
 }
 
 # The probed copy the benches simulate is the top: the same instances, the blocks' VDD behind
@@ -142,7 +166,10 @@ test dac_linearity_edges {
 # 60 seeds of the mismatch sections: the 3-sigma DNL and INL against the limit, and the spread of
 # the 7 -> 8 step against Pelgrom by hand (the unit's gm/ID from the op point, A_VT of the kit's
 # lv NMOS 3.9 mV um as cells/idac4/design.md measured it, sigma(step) = sqrt(15) sigma_unit: the
-# eight MSB units against the seven others)
+# eight MSB units against the seven others). The bench runs the Monte Carlo split (the reference
+# and the DAC apart, each seed with the top's own draws: tcl/bench_dac.tcl): two seeds of it are
+# held against the whole top simulated as one (-split 0), code by code, and the I_LSB spread
+# against its two shares and the files they come from.
 test dac_mismatch_against_pelgrom {
     dineg::kit::require
     set out [ok dac -corner tt -temp 27 -n 60]
@@ -176,8 +203,54 @@ test dac_mismatch_against_pelgrom {
     set su [expr {$gmid * 3.9e-3 / sqrt($w * 1e6 * $l * 1e6)}]
     set hand [expr {sqrt(15) * $su}]
     check {$sig / $hand > 0.6 && $sig / $hand < 1.5} "sigma of the 7 -> 8 step [format %.4f $sig] LSB against Pelgrom [format %.4f $hand] LSB"
-    return [format "3-sigma DNL %.3f, INL %.3f LSB; sigma(7 -> 8) %.4f LSB, Pelgrom %.4f LSB (gm/ID %.1f /V, sigma_unit %.2f %%)" \
-        $d3 $i3 $sig $hand $gmid [expr {$su * 100}]]
+    # the split against the whole top at seeds 30 and 31 (either side of the chunks' border on
+    # two jobs), in a run root of its own: I0 at every code 1..15 within 1e-4, DNL and INL at
+    # every code within 5e-4 LSB (over all 60 seeds the two differ by at most 2.1e-5 and 1.2e-4
+    # LSB: the core's own mismatch moving V(IBIAS), which the split leaves out, and the solver's
+    # tolerance). A factor on I_ref, a swapped source or draws that no longer line up with the
+    # top's show here by orders of magnitude.
+    set i0 [t11_i0 [R dac-sch-tt-27-mc0 i0.dat]]
+    set root [R t11-dac-top]
+    ok -env [list DINEG_RUNS $root] dac -corner tt -temp 27 -n 2 -seed0 30 -split 0
+    set whole [t11_i0 [file join $root dac-sch-tt-27-mc0 i0.dat]]
+    check {[lsort [dict keys $whole]] eq {s30 s31}} "the whole top's run holds [dict keys $whole], not seeds 30 and 31"
+    set wr 0.0; set wl 0.0
+    foreach s {s30 s31} {
+        set a [dict get $i0 $s]; set b [dict get $whole $s]
+        for {set c 1} {$c < 16} {incr c} {
+            set r [expr {abs([lindex $a $c] / [lindex $b $c] - 1)}]
+            check {$r < 1e-4} "seed $s code $c: I0 [lindex $a $c] A split, [lindex $b $c] A on the whole top"
+            set wr [expr {max($wr, $r)}]
+        }
+        set la [dineg::bench::dac_linearity $a]; set lb [dineg::bench::dac_linearity $b]
+        foreach k {dnl inl} {
+            foreach x [dict get $la $k] y [dict get $lb $k] {
+                check {abs($x - $y) < 5e-4} "seed $s: [string toupper $k] $x LSB split, $y LSB on the whole top"
+                set wl [expr {max($wl, abs($x - $y))}]
+            }
+        }
+    }
+    # the I_LSB spread: the record from the LSBs of i0.dat; its shares, the reference's current
+    # (iref.dat, the current source of each seed's DAC run) and the DAC's copy of it (LSB/I_ref),
+    # each from the files; the DAC copies I_ref (LSB/I_ref within 1 % of 1 on average, the
+    # DAC's gain error by design under 0.5 %); the two independent shares add up in squares to
+    # the whole within the sampling of 60 seeds
+    set seeds [lmap k [dict keys $i0] {string range $k 1 end}]
+    set lsbs [lmap k [dict keys $i0] {expr {([lindex [dict get $i0 $k] 15] - [lindex [dict get $i0 $k] 0]) / 15.0}}]
+    set ir {}
+    foreach r [t11_table [R dac-sch-tt-27-mc0 iref.dat]] { dict set ir [lindex $r 0] [lindex $r 1] }
+    check {[lsort -integer [dict keys $ir]] eq [lsort -integer $seeds]} "iref.dat holds seeds [dict keys $ir], i0.dat [join $seeds]"
+    set irefs [lmap s $seeds {dict get $ir $s}]
+    set gs [lmap l $lsbs i $irefs {expr {$l / $i}}]
+    foreach {id xs} [list dac_lsb_sigma $lsbs dac_lsb_sigma_ref $irefs dac_lsb_sigma_dac $gs] {
+        check {abs([meas_value $m $id] - [t11_rsig $xs]) < 1e-6} "$id [meas_value $m $id] %, from the files [t11_rsig $xs] %"
+    }
+    set gm [t11_mean $gs]
+    check {abs($gm - 1) < 0.01} "the DAC's LSB over the reference's current is [format %.4f $gm] on average, not 1"
+    set tot [meas_value $m dac_lsb_sigma]; set rs [meas_value $m dac_lsb_sigma_ref]; set ds [meas_value $m dac_lsb_sigma_dac]
+    check {abs(hypot($rs, $ds) / $tot - 1) < 0.1} "I_LSB sigma $tot %: the reference's $rs % and the DAC's $ds % give [expr {hypot($rs, $ds)}] %"
+    return [format "3-sigma DNL %.3f, INL %.3f LSB; sigma(7 -> 8) %.4f LSB, Pelgrom %.4f LSB (gm/ID %.1f /V, sigma_unit %.2f %%); split against the whole top at seeds 30, 31: I0 within %.1e, DNL/INL within %.1e LSB; I_LSB sigma %.2f %% = reference %.2f %% (+) DAC %.2f %%, LSB/I_ref %.4f" \
+        $d3 $i3 $sig $hand $gmid [expr {$su * 100}] $wr $wl $tot $rs $ds $gm]
 }
 
 # The temperature bench on the top against the I-V bench (its records at -40/27/125 C, another
@@ -216,8 +289,9 @@ test temp_top_against_iv {
 }
 
 # The start-up judgement on synthetic waveforms (each side of the band; a reference that never
-# starts), then the bench at every named corner and temperature: every point starts, and its
-# settle time is read back from the waveform the bench wrote.
+# starts) and the join of the bench's fine and coarse transients, then the bench at every named
+# corner and temperature: every point starts, its settle time is read back from the waveform the
+# bench wrote, on a grid of 5 ns at most up to it, and the waveform spans the whole window.
 test startup_every_corner {
     set ts {}; set is {}
     for {set k 0} {$k <= 100} {incr k} { lappend ts [expr {$k * 1e-7}]; lappend is [expr {$k < 30 ? 0 : 1e-6 * (1 - 0.02 * exp(-($k - 30) / 5.0))}] }
@@ -231,6 +305,33 @@ test startup_every_corner {
     check {[catch {dineg::bench::startup_judge $ts $late 1e-6 synth} msg]} "last sample 1.1 % off was taken as started"
     set ok [lreplace $is end end 1.009e-6]
     check {![catch {dineg::bench::startup_judge $ts $ok 1e-6 synth}]} "last sample 0.9 % off was refused"
+    set want_t $t
+    # the join of the fine transient (to 8 us) and the coarse one (to 21 us) on the same synthetic
+    # waveforms: joined when the fine one has settled and the coarse one stays in the band after it,
+    # the settle time the fine one's; refused, naming why, otherwise (the bench then runs fine over
+    # the whole window)
+    set d [R t11-startup-join]
+    foreach {case fine coarse want} [list \
+        joined $is [lrepeat 22 1e-6] 1 \
+        unsettled [lrepeat 101 0.0] [lrepeat 22 1e-6] "*has not settled at the fine transient's end (8 us)*" \
+        leaves $is [lreplace [lrepeat 22 1e-6] 15 15 1.011e-6] "*coarse transient leaves the band at 15 us*"] {
+        file delete -force $d; file mkdir $d
+        foreach {f vals dt n} [list i0_fine.dat [lrange $fine 0 80] 1e-7 81 i0_coarse.dat $coarse 1e-6 22] {
+            set fh [open $d/$f w]
+            for {set k 0} {$k < $n} {incr k} { puts $fh [format " %.10e  %.10e  %.10e  %.10e " [expr {$k * $dt}] [lindex $vals $k] [expr {$k * $dt}] 1.2] }
+            close $fh
+        }
+        lassign [dineg::bench::startup_join $d 8e-6 1e-6] joined why
+        if {$want eq "1"} {
+            check {$joined} "$case: not joined: $why"
+            set rows [t11_table $d/i0.dat]
+            check {[llength $rows] == 81 + 13} "$case: [llength $rows] rows joined, expected 81 fine and 13 coarse"
+            set tj [dineg::bench::settle_time [lmap r $rows {lindex $r 0}] [lmap r $rows {lindex $r 1}] 1e-6 0.01]
+            check {abs($tj - $want_t) < 1e-12} "$case: joined settle time $tj, the fine transient's $want_t"
+        } else {
+            check {!$joined && [string match $want $why] && ![file exists $d/i0.dat]} "$case: joined $joined ($why)"
+        }
+    }
     set out [ok sweep -bench startup -views sch]
     regexp {sweep startup: [^\n]*} $out line
     set rep {}
@@ -241,6 +342,16 @@ test startup_every_corner {
             set final [expr {[meas_value [R meas startup-sch-$c-$t.tsv] i0_final] * 1e-6}]
             set mine [dineg::bench::settle_time [lmap r $rows {lindex $r 0}] [lmap r $rows {lindex $r 1}] $final 0.01]
             check {abs($mine * 1e6 - $rec) < 1e-6} "$c $t C: ref_startup $rec us, from i0.dat [expr {$mine * 1e6}] us"
+            # the figure's time resolution: every step of the waveform up to it at most 5 ns
+            # (tramp/200, the fine transient's); the coarse transient's points joined on past its end
+            set tprev 0.0; set dmax 0.0
+            foreach r $rows {
+                set tr [lindex $r 0]
+                if {$tr > $mine * (1 + 1e-9)} break
+                set dmax [expr {max($dmax, $tr - $tprev)}]; set tprev $tr
+            }
+            check {$dmax <= 5e-9 * (1 + 1e-6)} "$c $t C: a step of [expr {$dmax * 1e9}] ns before the figure"
+            check {[file exists [R startup-sch-$c-$t i0_coarse.dat]] && [lindex $rows end 0] > 20.9e-6} "$c $t C: not the fine and coarse transients over the 21 us window"
             check {$rec > 1.0 && $rec < 20.0} "$c $t C: start-up $rec us is not after the 1 us ramp and inside the window"
             # the settled I0 is the I-V bench's at code 8 (another deck)
             set iiv [meas_value [R meas iv-sch-$c-$t.tsv] i0_c8]

@@ -50,8 +50,9 @@ test oc_gate_edges {
 # op from zero converges there through gmin stepping, and the walks start from the ops), the
 # power-up from 0 V stays off at ss -40 C: the check fails there naming the code, the power-up and
 # the quantity, after it has filed the figure as a mutant's. (Swept over all 15 points the mutant
-# fails at every corner at -40 and 27 C and at ss 125 C; at tt, ff, sf, fs 125 C leakage starts
-# the reference within the power-up, the zero state is not stable there, and the check passes.)
+# fails at every one: at -40 and 27 C and at ss 125 C the power-up leaves the reference off; at tt,
+# ff, sf, fs 125 C leakage starts it, slower than the 10 us power-up, which the message names
+# still moving.)
 test oc_fault_startup_removed {
     dineg::kit::require
     set d [R fault-ref-startup-removed]

@@ -2,11 +2,11 @@
 # leaves no result behind that could pass for a valid one.
 
 test nokit_every_step {
-    set steps {cdl layout drc lvs pex lef iv datasheet spec regtest load codeswitch}
+    set steps {cdl layout drc lvs pex lef iv datasheet spec triples benchmark regtest load codeswitch}
     foreach step $steps {
         fails {kit 'nokit' is not installed} -env {DINEG_KIT nokit} $step
     }
-    check {![file exists [R meas]] && ![file exists [R cdl]] && ![file exists [R layout]] && ![file exists [R cosim]] && ![file exists [R regtest]]} \
+    check {![file exists [R meas]] && ![file exists [R cdl]] && ![file exists [R layout]] && ![file exists [R cosim]] && ![file exists [R regtest]] && ![file exists [R benchmark]]} \
         "a step wrote results although the kit was missing"
     # the Makefile's way in: make KIT=nokit
     set st [catch {exec make -s -C [dineg::path] KIT=nokit cdl 2>@1} out]

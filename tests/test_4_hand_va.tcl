@@ -38,10 +38,10 @@ proc params_variant {fname glob cmd} {
 test hand_and_vaparams_regenerate {
     # the committed hand.md and va_params.tsv must be what the netlist gives today
     file copy -force [dineg::path cells negres_core hand.md] [R hand.md]
-    set out [ok hand -out [R hand.md]]
+    # one set of op runs for both (the step vaparams runs the same ops and write_params alone)
+    set out [ok hand -out [R hand.md] -params [R va_params.tsv]]
     check {[slurp [R hand.md]] eq [slurp [dineg::path cells negres_core hand.md]]} \
         "cells/negres_core/hand.md is stale: run 'make hand' (diff [R hand.md])"
-    set vout [ok vaparams -out [R va_params.tsv]]
     check {[slurp [R va_params.tsv]] eq [slurp [dineg::path cells negres_core va_params.tsv]]} \
         "cells/negres_core/va_params.tsv is stale: run 'make vaparams' (diff [R va_params.tsv])"
     # the law-fit K at tt 27 against design.md's hand value kn a/(a+1) W/L, kn = 280 uA/V^2

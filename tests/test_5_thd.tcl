@@ -57,15 +57,18 @@ proc thdtest::against_fourier {tag} {
     set hd3f [expr {100.0 * [dict get $fm 3] / $f1}]
     check {abs([dict get $rec hd3] / $hd3f - 1) <= 1e-6} "$tag: HD3 [dict get $rec hd3] % vs fourier $hd3f %"
     check {abs([dict get $rec hd2] - 100.0 * [dict get $fm 2] / $f1) <= 1e-6} "$tag: HD2 [dict get $rec hd2] % vs fourier"
-    # the mutants the check must catch, computed from the same waveform
+    # the mutants the check must catch, computed from the same waveform of the bench's nper
+    # periods: the fundamental taken at half and at twice its bin
+    set nper [dict get [dineg::bench::thd_defaults] nper]
+    check {$nper >= 2 && $nper % 2 == 0} "the bench's nper $nper leaves no bin at half the fundamental's for the mutant"
     lassign [dineg::fft::read_wave [file join $dir thd-wave.txt]] ts vs
-    set r [dineg::fft::thd $vs 8]
+    set r [dineg::fft::thd $vs $nper]
     check {abs([dict get $r thd] / $thd - 1) < 1e-12} "$tag: the record is not the FFT of the waveform file"
     set a [dict get $r amp]
     set thd23 [expr {100.0 * hypot([lindex $a 1], [lindex $a 2]) / [lindex $a 0]}]
     foreach {what bad} [list "factor 2" [expr {2 * $thd}] "harmonics 2..3" $thd23 \
-        "fundamental at bin 4" [dict get [dineg::fft::thd $vs 4] thd] \
-        "fundamental at bin 16" [dict get [dineg::fft::thd $vs 16] thd]] {
+        "fundamental at bin [expr {$nper / 2}]" [dict get [dineg::fft::thd $vs [expr {$nper / 2}]] thd] \
+        "fundamental at bin [expr {2 * $nper}]" [dict get [dineg::fft::thd $vs [expr {2 * $nper}]] thd]] {
         check {abs($bad / $fthd_table - 1) > 1e-7} "$tag: a $what mutant would pass the fourier check"
         if {$what ne "harmonics 2..3"} { check {abs($bad / $fthd - 1) > 0.01} "$tag: a $what mutant would pass the 1 % check" }
     }

@@ -37,6 +37,7 @@ proc t7_worst {rs ref} {
 test temp_mc_bad_input {
     fails {seed count -n '0'} mc -n 0
     fails {seed count -n 'abc'} mc -n abc
+    fails {mc: -chunks '3' is not an integer in 0..2} mc -n 2 -chunks 3
     fails {unknown corner 'zz'} mc -corner zz
     fails {unknown corner 'zz'} temp -corner zz
     fails {code '16' is out of range} temp -code 16
@@ -56,7 +57,7 @@ test temp_mc_bad_input {
     # quad core's offsets, sigma about 2 mV, mostly fit inside +-3 mV: the sweep is 2.1 mV)
     fails {no zero crossing .* for seed\(s\) [0-9]} mc -n 10 -vdmax 0.0021
     check {![llength [glob -nocomplain [R meas mc-*]]]} "a failed Monte Carlo left a record"
-    return "-n 0, -n abc, -corner zz, -code 16, -temp 30, -amin x, -astep 0.001, -amin 3 -amax -1, -amin -2 (I0 < 0 at 125 C), -law bogus and a seed without a crossing refused, no record"
+    return "-n 0, -n abc, -chunks 3 of 2 seeds, -corner zz, -code 16, -temp 30, -amin x, -astep 0.001, -amin 3 -amax -1, -amin -2 (I0 < 0 at 125 C), -law bogus and a seed without a crossing refused, no record"
 }
 
 test temp_gates_and_drift_pick {
@@ -224,7 +225,7 @@ test law_closed_forms_against_kit {
     foreach t {-40 125} {
         ok iv -temp $t -codes {1 8 15} -dut core
         set fh [open [R iv-sch-tt-$t-core iv.sp]]; set deck [read $fh]; close $fh
-        check {[regexp {alterparam i0=\{\$c\*(\S+)\}} $deck -> il]} "iv deck at $t C has no I0 line"
+        check {[regexp {let i0x=\$c\*(\S+)\s+alter IB dc=\$&i0x} $deck -> il]} "iv deck at $t C has no I0 line"
         set r [lindex $rows [lsearch -index 0 -exact $rows $t]]
         set want [expr {[dineg::kit::design ilsb] * ($a * [lindex $r 1] + (1 - $a) * [lindex $r 2])}]
         check {abs($il / $want - 1) < 1e-3} "iv at $t C: I_LSB $il, the simulated shapes under alpha $a give $want"
@@ -421,18 +422,22 @@ V1 V1 0 [dineg::kit::design vcm]\nV2 V2 0 [dineg::kit::design vcm]\n.control\nse
     return [dict create sigma [expr {sqrt($sum)}] G $G gmc $gmc var [lsort -real -decreasing -index 1 $var]]
 }
 
+# The seeds run in chunks over the cores (tcl/bench_mc.tcl): the second run cuts them into one
+# chunk more than the first, so the two agree only if a seed's offset depends on its seed alone.
 test mc_reproducible {
     set a [ok mc -n 20]
     set fa [t7_table [R mc-sch-tt-27 zc.dat]]; set ma [exec cat [R meas mc-sch-tt-27.tsv]]
-    set b [ok mc -n 20]
+    check {[regexp {20 seeds from 1 in (\d+) runs? } $a -> ka]} "the run does not say its chunks: $a"
+    set b [ok mc -n 20 -chunks [expr {$ka + 1}]]
+    check {[regexp {20 seeds from 1 in (\d+) runs } $b -> kb] && $kb == $ka + 1} "the second run is not in [expr {$ka + 1}] chunks: $b"
     set fb [t7_table [R mc-sch-tt-27 zc.dat]]; set mb [exec cat [R meas mc-sch-tt-27.tsv]]
-    check {$fa eq $fb && $ma eq $mb} "two 20-seed runs differ:\n$ma\n$mb"
+    check {$fa eq $fb && $ma eq $mb} "two 20-seed runs ($ka and $kb chunks) differ:\n$ma\n$mb"
     regexp {sigma ([0-9.]+) mV} $a -> s
     # the draw depends on the seed only: seed 20 first in a run gives the value it had as the 20th
     ok mc -n 2 -seed0 20
     set fc [t7_table [R mc-sch-tt-27 zc.dat]]
     check {[lindex $fc 0] eq [lindex $fa 19]} "seed 20 gives [lindex $fc 0] after seed 19 and [lindex $fa 19] first"
-    return "20 seeds twice: identical per seed and in the records (sigma $s mV); seed 20 alone equal"
+    return "20 seeds twice, in $ka and $kb chunks: identical per seed and in the records (sigma $s mV); seed 20 alone equal"
 }
 
 test mc_against_pelgrom {

@@ -99,9 +99,11 @@ the smallest sensible device, scaled with the weight.
 ## Measurements
 
 Design-time benches (scripts not kept; the project's `dac` bench re-measures the transfer at
-every named corner and temperature, and its mismatch Monte Carlo with `-n 60`, on the top cell
-with the real reference and the core as load: `make dac dac-mc`, tests `dac_transfer_corners`
-and `dac_mismatch_against_pelgrom`): ngspice 45, one thread per run, PDK ihp-sg13g2,
+every named corner and temperature on the top cell with the real reference and the core as load,
+and its mismatch Monte Carlo with `-n 60` with the top cell's own draws per seed, the reference
+and this DAC simulated apart (the reference's current per seed and the core's bias voltage per
+code as bench sources; `-split 0` runs the whole top, the same I0 within 1e-4):
+`make dac dac-mc`, tests `dac_transfer_corners` and `dac_mismatch_against_pelgrom`): ngspice 45, one thread per run, PDK ihp-sg13g2,
 cornerMOSlv.lib. IREF fed by an ideal bench current; VDD = 1.2 V; bits by ideal sources.
 Loads: (bench) IOUT held at 0.75 V by a voltage source; (diode) IOUT into `sg13_lv_pmos w=20u
 l=1u ng=4` diode at VDD, current through a 0 V source. Gain error = I0(15) / (15 I_LSB) - 1 (the
