@@ -205,8 +205,6 @@ proc dineg::bench::topdut {o rundir} {
 #   bias      the netlist lines (the sources, at code $code)
 #   setcode   a control line that sets the code to $c through the parameters (alterparam): a
 #             `reset` must follow, which re-parses the deck with the kit libraries
-#   probes    control lines that echo, after an op at code $c, i0_c$c (A) and on the top the supply
-#             of each block, isup_<block>_c$c (A, VDD into the block: core, ref, dac)
 #   altcode   control lines that set the code to $c on the parsed circuit, with no reset: `alter`
 #             of the sources' dc values (B0..B3 on the top, IB on the core alone), the values
 #             the parameters would give (a `reset` after it would undo it). The deck and the kit
@@ -215,20 +213,18 @@ proc dineg::bench::topdut {o rundir} {
 #             an op or a transient's op under option noopiter does (benches/iv.spice), a dc
 #             sweep's first point does not (it tries a plain Newton solve from there first, which
 #             walked into a wrong state from the code before: extracted core, sf -40 C)
-#   vecprobes the probes' echoes read from the vectors of an analysis that holds the op point
-#             as one of its points (a transient's t = 0, a dc sweep's vd = 0): each vector at the
-#             index the ngspice variable vd0 holds
+#   vecprobes control lines that echo, from the vectors of an analysis that holds the op point at
+#             code $c as one of its points (a transient's t = 0, a dc sweep's vd = 0; each vector
+#             at the index the ngspice variable vd0 holds), i0_c$c (A) and on the top the supply
+#             of each block, isup_<block>_c$c (A, VDD into the block: core, ref, dac)
 proc dineg::bench::codelines {o code ilsb ibp ibn} {
     if {[dutof $o] eq "core"} {
-        set p "let i0x=\$c*$ilsb\necho \"@@RES i0_c\$c \$&i0x\""
         return [dict create bias ".param i0=[expr {$code * $ilsb}]\nIB $ibp $ibn {i0}" \
-            setcode "alterparam i0=\{\$c*$ilsb\}" probes $p \
-            altcode "let i0x=\$c*$ilsb\nalter IB dc=\$&i0x" vecprobes $p]
+            setcode "alterparam i0=\{\$c*$ilsb\}" \
+            altcode "let i0x=\$c*$ilsb\nalter IB dc=\$&i0x" vecprobes "let i0x=\$c*$ilsb\necho \"@@RES i0_c\$c \$&i0x\""]
     }
-    set p "let i0x=i(v.xdut.vpi0)\necho \"@@RES i0_c\$c \$&i0x\""
     set dp "let i0x=i(v.xdut.vpi0)\[\$vd0\]\necho \"@@RES i0_c\$c \$&i0x\""
     foreach b {core ref dac} {
-        append p "\nlet isx=i(v.xdut.vpx$b)\necho \"@@RES isup_${b}_c\$c \$&isx\""
         append dp "\nlet isx=i(v.xdut.vpx$b)\[\$vd0\]\necho \"@@RES isup_${b}_c\$c \$&isx\""
     }
     set vdd [dineg::kit::design vdd]
@@ -239,14 +235,14 @@ proc dineg::bench::codelines {o code ilsb ibp ibn} {
         append b "\nVB$i B$i 0 {$bit}"
         lappend alt "let vbx=[string map {code $c} $bit]" "alter VB$i dc=\$&vbx"
     }
-    return [dict create bias $b setcode "alterparam code=\$c" probes $p \
+    return [dict create bias $b setcode "alterparam code=\$c" \
         altcode [join $alt \n] vecprobes $dp]
 }
 
 # A fresh run folder with the deck of one point (template: benches/<template>.spice, default the
 # bench's own). fields: the bench's own @KEY@ values (CODE,
 # the code the deck starts at, default 0); CORNERLIBS INCLUDE DUT TEMP VDD VCM ILSB LAW IBP IBN
-# BIAS SETCODE OPPROBES ALTCODE VECPROBES (codelines) are filled here. Returns the deck path.
+# BIAS SETCODE ALTCODE VECPROBES (codelines) are filled here. Returns the deck path.
 proc dineg::bench::deck {bench o fields {mismatch 0} {template ""}} {
     # the law first: a law that fails at this temperature leaves no run folder behind
     set i [ilsb [dict get $o temp] [law $o]]
@@ -273,7 +269,7 @@ proc dineg::bench::deck {bench o fields {mismatch 0} {template ""}} {
         INCLUDE [dict get $d include] DUT [dict get $d dut] TEMP $t \
         VDD [dineg::kit::design vdd] VCM [dineg::kit::design vcm] \
         ILSB $i LAW [law $o] BIAS [dict get $cl bias] SETCODE [dict get $cl setcode] \
-        OPPROBES [dict get $cl probes] ALTCODE [dict get $cl altcode] \
+        ALTCODE [dict get $cl altcode] \
         VECPROBES [dict get $cl vecprobes]] $fields]
     set text [dineg::sim::fill [dineg::path benches [expr {$template eq "" ? $bench : $template}].spice] $all]
     set deck [file join $rundir $bench.sp]

@@ -133,13 +133,19 @@ proc dineg::bench::startup {argv} {
         VCMFRAC [expr {[dineg::kit::design vcm] / [dineg::kit::design vdd]}]]
     set at "[dict get $o corner] [dict get $o temp] C"
     set res ""
-    if {$tfine < $tstop * (1 - 1e-9)} {
-        # the fine transient over the settling, the coarse one over the whole window
+    # the split only where the fine part is the lesser half of the window (the 1 us ramp: 8 of
+    # 21 us; the 100 us ramp's 107 of 140 us would save little)
+    if {$tfine < $tstop / 2} {
+        # the fine transient over the settling, the coarse one over the whole window; a coarse
+        # transient that ngspice cannot finish (seen: the slow ramp at -40 C, "timestep too
+        # small" with the larger step) falls back as a failed join does
         set deck [deck startup $o [dict merge $fields [dict create TRANS [startup_trans [list \
             [list $tstep $tfine $tstep i0_fine.dat fine] [list $tstep $tstop [expr {$startup_coarse * $tstep}] i0_coarse.dat coarse]]]]]]
-        set res [run $deck {i0_dc npoints_fine npoints_coarse}]
-        set dir [file dirname $deck]
-        lassign [startup_join $dir $tfine [dict get $res i0_dc]] ok why
+        if {[catch {run $deck {i0_dc npoints_fine npoints_coarse}} res]} {
+            set ok 0; set why "the two transients did not run ([lindex [split $res \n] 0])"
+        } else {
+            lassign [startup_join [file dirname $deck] $tfine [dict get $res i0_dc]] ok why
+        }
         if {!$ok} {
             puts "start-up $at: $why: run again fine over the whole window"
             set res ""

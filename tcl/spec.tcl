@@ -249,7 +249,7 @@ proc dineg::spec::write_triples {measdir file} {
     set fh [open $file.tmp w]
     puts $fh "# Written by `make spec` after a full make (tcl/spec.tcl write_triples); never edited by hand."
     puts $fh "# Per spec row, its worst over all 45 corner triples x its temperatures and where: CI re-runs the row's"
-    puts $fh "# bench there (tcl/flow.tcl triples) and tests/test_8_spec_brief.tcl holds the value it gets to this one."
+    puts $fh "# bench there (tcl/flow.tcl triples) and tests/test_15_triples.tcl holds the value it gets to this one."
     puts $fh "# id, view, worst, where (triple/temperature), points missed, points."
     foreach l $lines { puts $fh $l }
     close $fh

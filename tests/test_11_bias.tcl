@@ -122,7 +122,7 @@ test dac_transfer_corners {
         }
         lappend rep [format "%s LSB %.4f/%.4f/%.4f uA" $c {*}[lmap t {-40 27 125} {expr {[dict get $lsbs $c $t] * 1e6}}]]
     }
-    # the I-V bench (the core's I0 through a +-250 mV sweep deck, alterparam and reset per code)
+    # the I-V bench (one transient per code from a fresh op, the code altered on the parsed deck)
     # gives the same I0 at codes 1, 8, 15 at tt 27 C, and its supply split sums to its total
     ok iv -corner tt -temp 27 -codes {1 8 15}
     set rows [t11_table [R dac-sch-tt-27 i0.dat]]
@@ -254,7 +254,7 @@ test dac_mismatch_against_pelgrom {
 }
 
 # The temperature bench on the top against the I-V bench (its records at -40/27/125 C, another
-# deck: .temp per run, alterparam and reset per code), its drift record against drift.dat, and
+# deck: .temp per run, one transient per code from a fresh op), its drift record against drift.dat, and
 # I0 against the design law the core was drawn for.
 test temp_top_against_iv {
     set out [ok sweep -bench temp -views sch -temps 27]
