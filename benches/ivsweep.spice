@@ -19,9 +19,16 @@ E2 V2 CM D 0 -0.5
 set num_threads=1
 set numdgt=10
 set wr_vecnames
+* The code is altered on the parsed circuit (codelines altcode), not by alterparam and a reset,
+* which re-parsed the deck and the kit libraries once per code. noopiter: each sweep's first point
+* (and any point whose continuation fails, at -40 C the 2nd and 3rd) goes straight to gmin
+* stepping from zero node voltages and device states, so no code starts from the state the code
+* before left (a plain Newton solve from there walked into a wrong state: extracted core, sf -40 C,
+* tcl/bench.tcl codelines). Against alterparam and a reset per code at all 15 named points:
+* view_agreement the same to every digit, the curves within 8e-6 % of full scale.
+option noopiter
 foreach c @CODES@
-  @SETCODE@
-  reset
+@ALTCODE@
   dc Vd -@VDMAX@ @VDMAX@ @VDSTEP@
   let i1=-i(E1)
   let mi2=i(E2)

@@ -148,11 +148,14 @@ proc dineg::bench::agree_serial {o} {
     set vd [dict get $dineg::bench::load_timing vd]
     set so [dict replace $o view sch variant serial norecord 1]
     lassign [load_deck agree $so $words] tdeck windows b keys
-    # the Verilog-A top: the code as a parameter, the pins low
+    # the Verilog-A top: the code as a parameter, the pins low. The deck sets each code on the
+    # parsed circuit (benches/ivsweep.spice, no reset): the instance parameter code of both bias
+    # instances (tcl/va_top.tcl: Nxref and Nxdac in the wrapper, code={code})
     set vo [dict replace $o variant serial codeparam 1]
     set bias ".param code=[lindex $cs 0]"
     for {set i 0} {$i < 4} {incr i} { append bias "\nVB$i B$i 0 0" }
-    set vdeck [deck ivsweep $vo [dict create CODES $cs VDMAX $vd VDSTEP $vd BIAS $bias SETCODE "alterparam code=\$c"]]
+    set alt [join [lmap n {nxref nxdac} {string cat "alter n.xdut.$n code=\$c"}] \n]
+    set vdeck [deck ivsweep $vo [dict create CODES $cs VDMAX $vd VDSTEP $vd BIAS $bias ALTCODE $alt]]
     lassign [load_run $tdeck $windows $keys] rs secs
     set want {}
     foreach c $cs { lappend want g12p1_c$c g12p2_c$c g12_c$c }

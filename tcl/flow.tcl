@@ -296,7 +296,7 @@ proc dineg::flow::benchmark {argv} {
     foreach r $rows {
         lassign $r name st dt
         set cum [expr {$cum + $dt}]
-        puts [format "  %-34s %4s %7.1f s  (%4.1f %% of the run so far)" $name $st $dt [expr {100.0 * $cum / max($sum, 1e-9)}]]
+        puts [format "  %-34s %4s %7.1f s  (with the slower ones: %5.1f %% of the run)" $name $st $dt [expr {100.0 * $cum / max($sum, 1e-9)}]]
     }
 }
 
