@@ -220,7 +220,7 @@ proc dineg::bench::load {argv} {
     lassign [load_deck load $o $words] deck windows b keys
     # the same point's I-V deck, the code on the pins (the I-V bench's deck and step), filed apart
     set cs [lsort -integer -unique $codes]
-    set ref [deck iv [dict replace $o variant pins norecord 1] [dict create CODES $cs VDMAX 0.01 VDSTEP 0.002]]
+    set ref [deck iv [dict replace $o variant pins norecord 1] [dict create CODES $cs VDSTEP 0.002]]
     lassign [load_run $deck $windows $keys] rs secs
     set pins [run $ref [concat [lmap c $cs {string cat g12_c $c}] [lmap c $cs {string cat i0_c $c}]]]
 
