@@ -32,25 +32,15 @@ proc dineg::bench::seed_chunks {seeds k} {
 # outputs in order, or an error naming the first failed chunk (msg) with the list of failed
 # seeds (a seed block @@SEED with a failed meas) in the error code.
 proc dineg::bench::mc_run {decks} {
-    set ng [dineg::kit::tool ngspice]
-    set cmds [lmap d $decks {list sh -c {cd "$1" && exec "$0" -b "$2" 2>ngspice.err} $ng [file dirname $d] [file tail $d]}]
     set outs {}; set msg ""; set bad {}
-    foreach r [dineg::pool::run $cmds] d $decks {
+    foreach r [dineg::pool::run [lmap d $decks {dineg::sim::batch_cmd $d}]] d $decks {
         lassign $r st out
         set dir [file dirname $d]
-        set err ""
-        if {[file exists [file join $dir ngspice.err]]} { set fh [open [file join $dir ngspice.err]]; set err [read $fh]; close $fh }
+        set err [dineg::sim::stderr_of $d]
         set fh [open [file join $dir ngspice.log] w]; puts $fh $out; puts $fh $err; close $fh
         lappend outs $out
         set all "$out\n$err"
-        set m ""
-        if {[regexp -line {^.*(fatal error|Error: .*|could not find.*|no such vector.*)$} $all e]} {
-            set m "ngspice failed on $d: [string trim $e] (log: $dir/ngspice.log)"
-        } elseif {[regexp -line {^\s*meas.*failed!?\s*$} $all e]} {
-            set m "ngspice: a measurement failed in $d: [string trim $e] (log: $dir/ngspice.log)"
-        } elseif {$st && ![string match *@@END* $out]} {
-            set m "ngspice stopped before the end of $d (log: $dir/ngspice.log)"
-        }
+        set m [dineg::sim::fault $d $st $out $err $dir/ngspice.log]
         if {$m eq ""} continue
         if {$msg eq ""} { set msg $m }
         # the seeds whose crossing was not found, from the log's per-seed blocks

@@ -109,31 +109,15 @@ proc dineg::hand::op {corner temp codes {cell ""}} {
 }
 
 # Run decks (each in its own run folder) in parallel over njobs (default: the pool's), and
-# return their checked stdout texts in order. ngspice's stderr goes to its own file: its
-# convergence notes (gmin stepping) arrive unbuffered and would otherwise split a buffered
-# @@RES line in two (seen at ss -40 C).
+# return their checked stdout texts in order (dineg::sim::batch_cmd, dineg::sim::fault).
 proc dineg::hand::run_decks {decks {njobs ""}} {
-    set ng [dineg::kit::tool ngspice]
-    set cmds {}
-    foreach d $decks {
-        lappend cmds [list sh -c {cd "$1" && exec "$0" -b "$2" 2>ngspice.err} $ng [file dirname $d] [file tail $d]]
-    }
     set out {}
-    foreach r [dineg::pool::run $cmds $njobs] d $decks {
+    foreach r [dineg::pool::run [lmap d $decks {dineg::sim::batch_cmd $d}] $njobs] d $decks {
         lassign $r st text
         set dir [file dirname $d]
         set fh [open [file join $dir ngspice.log] w]; puts $fh $text; close $fh
-        set all $text
-        if {[file exists [file join $dir ngspice.err]]} {
-            set fh [open [file join $dir ngspice.err]]; append all \n[read $fh]; close $fh
-        }
-        if {[regexp -line {^.*(fatal error|Error: .*|could not find.*|no such vector.*)$} $all err]} {
-            error "ngspice failed on $d: [string trim $err] (log: $dir/ngspice.log, $dir/ngspice.err)"
-        }
-        if {[regexp -line {^\s*meas.*failed!?\s*$} $all err]} {
-            error "ngspice: a measurement failed in $d: [string trim $err] (log: $dir/ngspice.log)"
-        }
-        if {$st && ![string match *@@END* $text]} { error "ngspice stopped before the end of $d (log: $dir/ngspice.log)" }
+        set m [dineg::sim::fault $d $st $text [dineg::sim::stderr_of $d] "$dir/ngspice.log, $dir/ngspice.err"]
+        if {$m ne ""} { error $m }
         lappend out $text
     }
     return $out

@@ -40,17 +40,41 @@ proc dineg::sim::run {deck} {
     cd $here
     set fh [open [file join $dir ngspice.err]]; set err [read $fh]; close $fh
     set fh [open [file join $dir ngspice.log] w]; puts $fh $out; puts $fh $err; close $fh
+    set m [fault $deck $rc $out $err $dir/ngspice.log]
+    if {$m ne ""} { error $m }
+    return $out
+}
+
+# What is wrong with one batch run of deck (exit status st, stdout out, stderr err; log: where its
+# output was kept, for the message): an error line, a failed measurement (a failed .meas exits 0),
+# or a run that stopped before its end marker. Returns the message, "" when nothing is.
+proc dineg::sim::fault {deck st out err log} {
     set all "$out\n$err"
     if {[regexp -line {^.*(fatal error|Error: .*|could not find.*|no such vector.*)$} $all e]} {
-        error "ngspice failed on $deck: [string trim $e] (log: $dir/ngspice.log)"
+        return "ngspice failed on $deck: [string trim $e] (log: $log)"
     }
     if {[regexp -line {^\s*meas.*failed!?\s*$} $all e]} {
-        error "ngspice: a measurement failed in $deck: [string trim $e] (log: $dir/ngspice.log)"
+        return "ngspice: a measurement failed in $deck: [string trim $e] (log: $log)"
     }
-    if {$rc && ![string match *@@END* $out]} {
-        error "ngspice stopped before the end of $deck (log: $dir/ngspice.log)"
+    if {$st && ![string match *@@END* $out]} {
+        return "ngspice stopped before the end of $deck (log: $log)"
     }
-    return $out
+    return ""
+}
+
+# The pool command (tcl/pool.tcl) of one batch run of deck in its folder, its stderr into
+# ngspice.err there: ngspice's convergence notes (gmin stepping) arrive unbuffered and would
+# otherwise split a buffered @@RES line in two (seen at ss -40 C).
+proc dineg::sim::batch_cmd {deck} {
+    return [list sh -c {cd "$1" && exec "$0" -b "$2" 2>ngspice.err} [dineg::kit::tool ngspice] [file dirname $deck] [file tail $deck]]
+}
+
+# A pool run's stderr, kept beside its deck by batch_cmd ("" when there is none).
+proc dineg::sim::stderr_of {deck} {
+    set f [file join [file dirname $deck] ngspice.err]
+    if {![file exists $f]} { return "" }
+    set fh [open $f]; set err [read $fh]; close $fh
+    return $err
 }
 
 # Results are printed by the deck as "@@RES <name> <value>". Every expected name must be
