@@ -203,8 +203,6 @@ proc dineg::bench::topdut {o rundir} {
 # supply's logic levels through .param code; core: an ideal I0 = code x I_LSB(T) at IBIAS.
 # Returns a dict:
 #   bias      the netlist lines (the sources, at code $code)
-#   setcode   a control line that sets the code to $c through the parameters (alterparam): a
-#             `reset` must follow, which re-parses the deck with the kit libraries
 #   altcode   control lines that set the code to $c on the parsed circuit, with no reset: `alter`
 #             of the sources' dc values (B0..B3 on the top, IB on the core alone), the values
 #             the parameters would give (a `reset` after it would undo it). The deck and the kit
@@ -220,7 +218,6 @@ proc dineg::bench::topdut {o rundir} {
 proc dineg::bench::codelines {o code ilsb ibp ibn} {
     if {[dutof $o] eq "core"} {
         return [dict create bias ".param i0=[expr {$code * $ilsb}]\nIB $ibp $ibn {i0}" \
-            setcode "alterparam i0=\{\$c*$ilsb\}" \
             altcode "let i0x=\$c*$ilsb\nalter IB dc=\$&i0x" vecprobes "let i0x=\$c*$ilsb\necho \"@@RES i0_c\$c \$&i0x\""]
     }
     set dp "let i0x=i(v.xdut.vpi0)\[\$vd0\]\necho \"@@RES i0_c\$c \$&i0x\""
@@ -235,14 +232,14 @@ proc dineg::bench::codelines {o code ilsb ibp ibn} {
         append b "\nVB$i B$i 0 {$bit}"
         lappend alt "let vbx=[string map {code $c} $bit]" "alter VB$i dc=\$&vbx"
     }
-    return [dict create bias $b setcode "alterparam code=\$c" \
+    return [dict create bias $b \
         altcode [join $alt \n] vecprobes $dp]
 }
 
 # A fresh run folder with the deck of one point (template: benches/<template>.spice, default the
 # bench's own). fields: the bench's own @KEY@ values (CODE,
 # the code the deck starts at, default 0); CORNERLIBS INCLUDE DUT TEMP VDD VCM ILSB LAW IBP IBN
-# BIAS SETCODE ALTCODE VECPROBES (codelines) are filled here. Returns the deck path.
+# BIAS ALTCODE VECPROBES (codelines) are filled here. Returns the deck path.
 proc dineg::bench::deck {bench o fields {mismatch 0} {template ""}} {
     # the law first: a law that fails at this temperature leaves no run folder behind
     set i [ilsb [dict get $o temp] [law $o]]
@@ -268,7 +265,7 @@ proc dineg::bench::deck {bench o fields {mismatch 0} {template ""}} {
         CORNERLIBS [dineg::kit::corner_libs [dict get $o corner] $mismatch] \
         INCLUDE [dict get $d include] DUT [dict get $d dut] TEMP $t \
         VDD [dineg::kit::design vdd] VCM [dineg::kit::design vcm] \
-        ILSB $i LAW [law $o] BIAS [dict get $cl bias] SETCODE [dict get $cl setcode] \
+        ILSB $i LAW [law $o] BIAS [dict get $cl bias] \
         ALTCODE [dict get $cl altcode] \
         VECPROBES [dict get $cl vecprobes]] $fields]
     set text [dineg::sim::fill [dineg::path benches [expr {$template eq "" ? $bench : $template}].spice] $all]
