@@ -1,4 +1,4 @@
-# Planted fault: a DAC code bit stuck at zero: idac4's B3 (the MSB, 8 units) tied to VSS in the
+# Deliberate test bug (a planted fault, applied by a test to a copy): a DAC code bit stuck at zero: idac4's B3 (the MSB, 8 units) tied to VSS in the
 # top cell instead of the pin B3. The code sweep of R12 against the Verilog-A view (the agreement
 # bench, codes 0..15; the view reads B3 from the pin) must fail at codes 8..15.
 # Usage: tclsh faults/bit3_stuck.tcl <rundir>   (writes <rundir>/mutant_top.spice, prints its path)

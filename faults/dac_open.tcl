@@ -1,4 +1,4 @@
-# Planted fault: the DAC's output opened in the top cell: idac4's IOUT pin left on a net of its
+# Deliberate test bug (a planted fault, applied by a test to a copy): the DAC's output opened in the top cell: idac4's IOUT pin left on a net of its
 # own, so the core's IBIAS is fed nothing and I0 no longer follows the code. The tuning ratio row
 # (|R12(1)/R12(15)| >= 3.5, the I-V bench on the top) must fail on the mutant.
 # Usage: tclsh faults/dac_open.tcl <rundir>   (writes <rundir>/mutant_top.spice, prints its path)

@@ -1,4 +1,4 @@
-# Planted fault: one finger of a matched device moved out of its common-centroid place, in a copy
+# Deliberate test bug (a planted fault, applied by a test to a copy): one finger of a matched device moved out of its common-centroid place, in a copy
 # of the GDS (KLayout Python, run by $PYTHON_EXE).
 # Usage: python faults/finger_moved.py <in.gds> <fingers.tsv> <out.gds> [device partner]
 #   fingers.tsv: the finger table of the good layout (signoff/centroid.py, `flow centroid`).

@@ -1,4 +1,4 @@
-# Planted fault: the self-cascode ratio a of composite C1 halved, in the transistor netlist only:
+# Deliberate test bug (a planted fault, applied by a test to a copy): the self-cascode ratio a of composite C1 halved, in the transistor netlist only:
 # M1 (top of C1) drawn at w = a*wb/2 instead of a*wb. The Verilog-A view and its frozen
 # parameters do not know, so the agreement bench must fail on the mutant.
 # Usage: tclsh faults/m1_a_halved.tcl <rundir>   (writes <rundir>/mutant.spice, prints its path)

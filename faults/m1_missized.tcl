@@ -1,4 +1,4 @@
-# Planted fault: the top device of composite C1 (M1) drawn at half its width, in the layout only.
+# Deliberate test bug (a planted fault, applied by a test to a copy): the top device of composite C1 (M1) drawn at half its width, in the layout only.
 # Usage: tclsh faults/m1_missized.tcl <good.cdl> <rundir>
 # Writes <rundir>/mutant.cdl (M1 w halved) and lays it out in <rundir>/layout; the schematic is
 # untouched, so LVS against the true CDL must fail on the device size.

@@ -1,4 +1,4 @@
-# Planted fault: a Metal1 patch 0.10 um from an existing Metal1 shape (rule M1.b asks 0.18 um).
+# Deliberate test bug (a planted fault, applied by a test to a copy): a Metal1 patch 0.10 um from an existing Metal1 shape (rule M1.b asks 0.18 um).
 # Usage: python faults/metal_spacing.py <in.gds> <out.gds>
 # The patch is put beside the first Metal1 shape that has no other Metal1 within 0.5 um of the
 # patch, so the only new violation is the cut spacing.

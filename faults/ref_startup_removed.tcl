@@ -1,4 +1,4 @@
-# Planted fault: the reference's start-up circuit removed. cells/ref_dvbe/ref_dvbe.spice starts
+# Deliberate test bug (a planted fault, applied by a test to a copy): the reference's start-up circuit removed. cells/ref_dvbe/ref_dvbe.spice starts
 # by XMSP (the weak pull-up of S), XMPS/XMNS (the sense copy of a VP unit into NS), XMSN (pulls S
 # down once the reference runs) and XMST/XMST2 (pull VP and VC down into NB while S is high); the
 # mutant has none of the six, so besides its running state the reference keeps its zero-current

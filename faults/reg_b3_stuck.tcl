@@ -1,4 +1,4 @@
-# Planted fault: a DAC code bit stuck at zero at the register's output: tune_reg's B3 (the MSB,
+# Deliberate test bug (a planted fault, applied by a test to a copy): a DAC code bit stuck at zero at the register's output: tune_reg's B3 (the MSB,
 # eight units of I0) tied to 0 in the RTL, whatever the word and the reset. The code sweep through
 # the serial load (agree -view va -words, every code: the Verilog-A view takes each word's code)
 # must fail at codes 8..15, and agree at codes 1..7.

@@ -1,4 +1,4 @@
-# Planted fault: the tuning register's outputs reversed in the RTL: LOAD copies the shift register
+# Deliberate test bug (a planted fault, applied by a test to a copy): the tuning register's outputs reversed in the RTL: LOAD copies the shift register
 # to B0..B3 instead of B3..B0, so the code a word asks for lands mirrored (1000 presents 0001).
 # The stand-alone Icarus test (make reg-test) must fail on the mutant.
 # Usage: tclsh faults/reg_bits_reversed.tcl <rundir>   (writes <rundir>/tune_reg.v, prints its path)

@@ -1,4 +1,4 @@
-# Planted fault: a metal bridge between the V1 and V2 pins (KLayout Python, run by $PYTHON_EXE).
+# Deliberate test bug (a planted fault, applied by a test to a copy): a metal bridge between the V1 and V2 pins (KLayout Python, run by $PYTHON_EXE).
 # Usage: python faults/v1v2_short.py <in.gds> <out.gds>
 # The pins are labels on a metal layer's pin/text purpose. The bridge runs on the metal ABOVE the
 # pin layer, with one via down onto each pin, so it touches V1 and V2 and nothing else (on the pin

@@ -407,14 +407,17 @@ proc nr::floorplan {} {
         set cfu [concat DUMMY [lmap s $seq {dict get $map $s}] DUMMY]
     }
     set rows(CF) [dict create type n dir up matched 1 units $cfu]
-    # ---- P1: M9/M10 ABBA (an even number of units each), M11/M12 mirror image
-    set n [dev M9 ng]; if {$n % 2} { set n [expr {2 * $n}] }
+    # ---- P1: M9/M10 ABBA (an even number of units each), M11/M12 mirror image.
+    # Each unit is one finger of the schematic device: an odd ng has no ABBA and is refused
+    # (the layout never draws another finger count than the schematic's, signoff/devices.tcl)
+    set n [dev M9 ng]
+    if {$n % 2} { error "M9/M10: ng=$n is odd; the ABBA row of the mirror loads needs an even finger count" }
     if {[dev M10 ng] != [dev M9 ng]} { error "M9/M10: ng differs" }
     lassign [cc_abba $n 0] - seq
     set map [dict create A_T M9 B_T M10]
     set left [lmap s $seq {dict get $map $s}]
     set right [lmap d [lreverse $left] {set dmirror($d)}]
-    set rows(P1) [dict create type p dir up matched 1 units [concat DUMMY $left DUMMY $right DUMMY] split $n]
+    set rows(P1) [dict create type p dir up matched 1 units [concat DUMMY $left DUMMY $right DUMMY]]
     # ---- PB: M13 M14 M15 M27 M28, each with half its fingers in each of two
     # rows.  Row a is a left half L (taken round-robin) plus its mirror image
     # with M14 <-> M15, and a self-symmetric device with an odd count per row
@@ -509,7 +512,6 @@ proc nr::make_units {} {
             }
             set ref [dict get $u ref]
             set n [dev $ref ng]
-            if {[dict exists $rows($r) split] && $ref in {M9 M10 M11 M12}} { set n [dict get $rows($r) split] }
             if {[devtype $ref] eq "r"} {
                 # a resistor is one unit, its body vertical: w across, l along
                 dict set u kind res

@@ -71,10 +71,10 @@ XM24 GA  NBI VSS VSS sg13_lv_nmos w={wnb} l={lnb} ng=1
 XM25 GB  NBI VSS VSS sg13_lv_nmos w={wnb} l={lnb} ng=1
 XM26 NBI NBI VSS VSS sg13_lv_nmos w={wnb} l={lnb} ng=1
 * PMOS current mirrors (loads): ID1 -> V1, ID3 -> V2
-XM9  NA  NA VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
-XM10 V1  NA VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
-XM11 NB  NB VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
-XM12 V2  NB VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=1
+XM9  NA  NA VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=2
+XM10 V1  NA VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=2
+XM11 NB  NB VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=2
+XM12 V2  NB VDD VDD sg13_lv_pmos w={wp} l={lpm} ng=2
 * bias: I0 out of IBIAS; I0 into each follower drain, I0/2 into the level-shifter bias diode
 XM13 IBIAS IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
 XM14 FA    IBIAS VDD VDD sg13_lv_pmos w={wbp} l={lbp} ng=4
