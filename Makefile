@@ -13,7 +13,7 @@ SWEEP := $(FLOW) sweep
 # mismatch Monte Carlo seeds: CI runs 60, `make mc N=1000` more
 N ?= 60
 
-.PHONY: all cdl layout drc lvs pex lef centroid hand vaparams biasparams iv iv-pex thd-pex agree ac thd temp noise mc \
+.PHONY: all cdl layout drc lvs pex lef centroid devices guardring lefcheck netnames hand vaparams biasparams iv iv-pex thd-pex agree ac thd temp noise mc \
         startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial opcheck datasheet spec explore test benchmark clean
 
 all: datasheet
@@ -33,6 +33,20 @@ lef: layout
 # common centroid of the matched groups, from the layout's gate shapes
 centroid: layout
 	$(FLOW) centroid
+# every MOS device drawn with the schematic's fingers (ng*m, w/ng, l), which LVS does not compare
+devices: layout
+	$(FLOW) devices
+# every matched row the design names (cells/negres_core/rings.tsv) inside a closed tie ring of
+# its net and implant
+guardring: layout
+	$(FLOW) guardring
+# the LEF against the GDS: size, pins with direction and use, obstructions
+lefcheck: lef
+	$(FLOW) lefcheck
+# Magic's extracted nets by their schematic names (kit LVS cross-reference), for the datasheet's
+# per-net capacitance table
+netnames: lvs pex
+	$(FLOW) netnames
 
 # hand analysis from operating points: tables per corner, cells/negres_core/hand.md, and the
 # Verilog-A parameters from the same op points (cells/negres_core/va_params.tsv)
@@ -108,7 +122,7 @@ refshape:
 explore:
 	$(FLOW) explore -n $(N)
 
-datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial corners drc lvs lef centroid hand
+datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial corners drc lvs lef centroid devices guardring lefcheck netnames hand
 	$(FLOW) datasheet
 	$(FLOW) spec
 spec:

@@ -1,27 +1,81 @@
-# Deliberate test bug (a planted fault, applied by a test to a copy): a Metal1 patch 0.10 um from an existing Metal1 shape (rule M1.b asks 0.18 um).
-# Usage: python faults/metal_spacing.py <in.gds> <out.gds>
-# The patch is put beside the first Metal1 shape that has no other Metal1 within 0.5 um of the
-# patch, so the only new violation is the cut spacing.
+# Deliberate test bug (a planted fault, applied by a test to a copy): a Metal1 patch gap_um from an existing Metal1 shape (default: one 5 nm grid step under the kit's M1.b).
+# Usage: python faults/metal_spacing.py <in.gds> <out.gds> [gap_um]
+# The rule values are the kit's own, from the file run_drc.py hands its decks (the first of
+# sg13g2_tech_mod.json and sg13g2_tech_default.json that exists). The 0.40 x 0.50 um patch goes
+# to the right of the first Metal1 polygon whose right edge runs along the whole patch (so the
+# space is gap_um exactly) and that has no other Metal1 within 0.5 um of the patch. A parallel
+# run of 0.5 um stays under the 1 um from which the wide-line space M1.e applies, so the only
+# new violation is the Metal1 space M1.b.
+import json
+import os
 import sys
 import klayout.db as db
 
 METAL1 = (8, 0)
-GAP, W, H = 0.10, 0.40, 0.50
+W, H, CLEAR = 0.40, 0.50, 0.5
 
+
+def die(msg):
+    sys.exit("metal_spacing: " + msg)
+
+
+def kit_rules():
+    kit = os.environ.get("DINEG_KIT") or "ihp-sg13g2"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        die("PDK_ROOT is not set")
+    tech = os.path.join(root, kit, "libs.tech", "klayout")
+    for f in (os.path.join(tech, "python", "sg13g2_pycell_lib", "sg13g2_tech_mod.json"),
+              os.path.join(tech, "tech", "drc", "rule_decks", "sg13g2_tech_default.json")):
+        if os.path.isfile(f):
+            with open(f) as fh:
+                rules = json.load(fh).get("drc_rules", {})
+            missing = [k for k in ("grid", "M1_b") if k not in rules]
+            if missing:
+                die("%s has no rule %s" % (f, ", ".join(missing)))
+            return f, rules
+    die("no DRC rule file of kit '%s' under %s" % (kit, tech))
+
+
+if len(sys.argv) not in (3, 4):
+    die("usage: metal_spacing.py <in.gds> <out.gds> [gap_um]")
 src, dst = sys.argv[1:3]
+if not os.path.isfile(src):
+    die("layout '%s' not found" % src)
+rule_file, rules = kit_rules()
+grid, rule = rules["grid"], rules["M1_b"]
+try:
+    gap = float(sys.argv[3]) if len(sys.argv) == 4 else rule - grid
+except ValueError:
+    die("gap '%s' is not a number" % sys.argv[3])
+# off the 5 nm grid the run would fail on the offgrid rule as well, not on M1.b alone
+if gap <= 0 or abs(gap / grid - round(gap / grid)) > 1e-6:
+    die("gap %g um is not a positive multiple of the %g um grid" % (gap, grid))
+
 ly = db.Layout()
 ly.read(src)
+if len(ly.top_cells()) != 1:
+    die("%s has %d top cells, expected one" % (src, len(ly.top_cells())))
 top = ly.top_cell()
-li = ly.layer(*METAL1)
+li = ly.find_layer(*METAL1)
+if li is None:
+    die("%s has no Metal1 layer %d/%d" % (src, *METAL1))
 m1 = db.Region(top.begin_shapes_rec(li)).merged()
 um = lambda v: int(round(v / ly.dbu))
 for poly in m1.each():
     b = poly.bbox()
-    patch = db.Box(b.right + um(GAP), b.center().y - um(H / 2), b.right + um(GAP + W), b.center().y + um(H / 2))
-    near = m1.interacting(db.Region(patch.enlarged(um(0.5), um(0.5))))
+    y0 = b.center().y - um(H / 2)
+    y0 -= y0 % um(grid)
+    patch = db.Box(b.right + um(gap), y0, b.right + um(gap + W), y0 + um(H))
+    # the polygon's right edge faces the whole patch: the space is the gap, not more
+    facing = db.Region(db.Box(b.right - 1, patch.bottom, b.right, patch.top))
+    if not (facing - db.Region(poly)).is_empty():
+        continue
+    near = m1.interacting(db.Region(patch.enlarged(um(CLEAR), um(CLEAR))))
     if near.count() == 1:
         top.shapes(li).insert(patch)
         ly.write(dst)
-        print("Metal1 patch %s um, %.2f um from %s" % (patch.to_dtype(ly.dbu), GAP, b.to_dtype(ly.dbu)))
+        print("Metal1 patch %s um, %g um from %s (M1.b asks %g um, %s)" % (
+            patch.to_dtype(ly.dbu), gap, b.to_dtype(ly.dbu), rule, os.path.basename(rule_file)))
         sys.exit(0)
-sys.exit("metal_spacing: no place found for the patch")
+die("no place found for the patch in %s" % src)

@@ -42,9 +42,9 @@ def main(gds, lvsdb, topname, out):
             if a is None or b is None:
                 unpaired += 1
                 continue
-            name = b.expanded_name()
-            if name[:1].isdigit():
-                name = "M" + name           # the CDL reader strips the element letter
+            # the CDL reader strips the element letter (M1 -> 1, MB1 -> B1); every device kept
+            # here is a MOS, so its letter is M
+            name = "M" + b.expanded_name()
             cls = a.device_class().name.lower()
             if "mos" not in cls:
                 continue                      # resistors and the like have no gate
@@ -109,7 +109,10 @@ def main(gds, lvsdb, topname, out):
     # the isolated well's tie net: p+ diffusion under nBuLay
     wellnets = set()
     for p in (activ & region(PSD) & region(NBULAY)).each():
-        n = l2n.probe_net(l_sd, p.bbox().to_dtype(ly.dbu).center())
+        # probe a point ON the diffusion: the centre of one rectangle of it (a ring's bounding-box
+        # centre lies in its hole)
+        part = next(db.Region(p).decompose_trapezoids_to_region().each())
+        n = l2n.probe_net(l_sd, part.bbox().to_dtype(ly.dbu).center())
         if n is not None and not n.name:
             wellnets.add(n.expanded_name())
 

@@ -101,6 +101,10 @@ proc dineg::bench::cellfile {view {cell ""}} {
     if {![file readable $f]} {
         error "view '$view': netlist $f is missing[expr {$view eq "pex" ? " (run 'make pex' first)" : ""}]"
     }
+    # an extracted view only of the layout as it is now
+    if {$view eq "pex" && [catch {dineg::extract::check_stamp [file rootname [file rootname $f]].pex.stamp} msg]} {
+        error "view 'pex': $msg"
+    }
     return $f
 }
 

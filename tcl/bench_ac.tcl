@@ -20,6 +20,39 @@ namespace eval dineg::bench {
     variable ac_res_quantities {r r_dc rbody r_ac v v}
     # the reference frequency of the low-frequency impedance and of the -3 dB edge
     variable ac_fref 1e5
+    # The extracted view against the schematic at the same point: a sign-off gate of the layout
+    # (the spec row holds the extracted bandwidth alone). The layout adds capacitance and
+    # resistance to every net, so the extracted -3 dB edge lies below the schematic's (bw_hi), and
+    # by no more than 30 % (bw_lo: beyond that the wiring, not the devices, sets the follower
+    # loop's poles); its |Z12| peaking, the follower loop's damping, rises by at most 2 dB over the
+    # schematic's (peak_rise) and stays within 3 dB (peak_max, about a 40 degree phase margin of a
+    # second-order loop). Measured with the extraction that keeps every coupling (tcl/extract.tcl):
+    # extracted/schematic 0.80 at every named corner, peaking +1.5..+1.6 dB, 2.2 dB at most (ff 125 C).
+    variable ac_pex_limits {bw_lo 0.70 bw_hi 1.00 peak_rise 2.0 peak_max 3.0}
+}
+
+# The extracted view's |Z12| against the schematic's at one point: sch, pex dicts with bw_z12 (MHz)
+# and z12_peak_db. Returns {ratio rise failures}: the bandwidth ratio pex/sch, the peaking rise
+# (dB) and what breaks ac_pex_limits, each failure naming the point.
+proc dineg::bench::ac_pex_gate {point sch pex} {
+    variable ac_pex_limits
+    dict with ac_pex_limits {}
+    foreach v {sch pex} {
+        foreach k {bw_z12 z12_peak_db} {
+            set x [dict get [set $v] $k]
+            if {![string is double -strict $x]} { error "$point: $v $k '$x' is not a number" }
+        }
+    }
+    set bs [dict get $sch bw_z12]; set bp [dict get $pex bw_z12]
+    if {$bs <= 0} { error "$point: schematic bandwidth $bs MHz is not positive" }
+    set ratio [expr {double($bp) / $bs}]
+    set rise [expr {[dict get $pex z12_peak_db] - [dict get $sch z12_peak_db]}]
+    set bad {}
+    if {!($ratio >= $bw_lo)} { lappend bad [format "%s: extracted bandwidth %.1f MHz is %.3f of the schematic's %.1f MHz (at least %.2f)" $point $bp $ratio $bs $bw_lo] }
+    if {!($ratio <= $bw_hi)} { lappend bad [format "%s: extracted bandwidth %.1f MHz is %.3f of the schematic's %.1f MHz (at most %.2f: the layout adds capacitance)" $point $bp $ratio $bs $bw_hi] }
+    if {!($rise <= $peak_rise)} { lappend bad [format "%s: extracted peaking %.2f dB is %.2f dB over the schematic's %.2f dB (at most %.1f dB)" $point [dict get $pex z12_peak_db] $rise [dict get $sch z12_peak_db] $peak_rise] }
+    if {!([dict get $pex z12_peak_db] <= $peak_max)} { lappend bad [format "%s: extracted peaking %.2f dB (at most %.1f dB)" $point [dict get $pex z12_peak_db] $peak_max] }
+    return [list $ratio $rise $bad]
 }
 
 # ppd: points per decade (the brief asks for at least 20); fstart/fstop: the sweep (10 kHz..10 GHz).
@@ -191,4 +224,48 @@ proc dineg::bench::ac {argv} {
         $view [dict get $o corner] [dict get $o temp] $code [dineg::fmt_ohm $z100] [dict get $res z12im_100k] \
         $bw $pk [format %.3g [dict get $e fpeak]] [llength $fs]]
     return $res
+}
+
+# After a sweep over both views: the extracted view against the schematic at every point both have
+# (ac_pex_gate), the worst bandwidth ratio and peaking rise and where, and any point that breaks a
+# limit. A sweep of one view prints nothing.
+proc dineg::bench::ac_summary {views corners temps {bargs ""}} {
+    if {"sch" ni $views || "pex" ni $views} { return "" }
+    set rows [ac_pex_rows [dineg::runs meas] $corners $temps]
+    return [join [dict get $rows text] \n]
+}
+
+# The gate over points: meas dir, corners x temps. Returns a dict: text (lines), worst_ratio
+# {ratio point}, worst_rise {rise point}, bad (failures), missing (points without both records).
+proc dineg::bench::ac_pex_rows {dir corners temps} {
+    set text [list "extracted against schematic, |Z12| at code 8 (bandwidth ratio at least [dict get $dineg::bench::ac_pex_limits bw_lo], below [dict get $dineg::bench::ac_pex_limits bw_hi]; peaking rise at most [dict get $dineg::bench::ac_pex_limits peak_rise] dB, peaking at most [dict get $dineg::bench::ac_pex_limits peak_max] dB):"]
+    set wr ""; set wk ""; set bad {}; set missing {}
+    foreach c $corners {
+        foreach t $temps {
+            set p "$c/$t"
+            set m {}
+            foreach v {sch pex} {
+                set f [file join $dir ac-$v-$c-$t.tsv]
+                if {![file readable $f]} { lappend missing "$p $v"; continue }
+                set fh [open $f]; set x [read $fh]; close $fh
+                set d {}
+                foreach l [split [string trim $x] \n] { dict set d [lindex [split $l \t] 0] [lindex [split $l \t] 1] }
+                foreach k {bw_z12 z12_peak_db} { if {![dict exists $d $k]} { error "$f has no record $k" } }
+                dict set m $v $d
+            }
+            if {[dict size $m] < 2} continue
+            lassign [ac_pex_gate $p [dict get $m sch] [dict get $m pex]] ratio rise b
+            lappend text [format "  %-10s sch %6.1f MHz %5.2f dB   pex %6.1f MHz %5.2f dB   ratio %.3f  rise %+.2f dB%s" $p \
+                [dict get $m sch bw_z12] [dict get $m sch z12_peak_db] [dict get $m pex bw_z12] [dict get $m pex z12_peak_db] \
+                $ratio $rise [expr {[llength $b] ? "  FAIL" : ""}]]
+            if {$wr eq "" || $ratio < [lindex $wr 0]} { set wr [list $ratio $p] }
+            if {$wk eq "" || $rise > [lindex $wk 0]} { set wk [list $rise $p] }
+            lappend bad {*}$b
+        }
+    }
+    if {$wr ne ""} {
+        lappend text [format "  worst: ratio %.3f at %s, peaking rise %+.2f dB at %s; %s" {*}$wr {*}$wk \
+            [expr {[llength $bad] ? "[llength $bad] failure(s)" : "every point within the limits"}]]
+    }
+    return [dict create text $text worst_ratio $wr worst_rise $wk bad $bad missing $missing]
 }

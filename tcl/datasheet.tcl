@@ -403,13 +403,14 @@ proc dineg::datasheet::bw_views {meas} {
     foreach p $pts {
         lassign $p c t
         set s [m $meas bw_z12 sch $c $t]; set x [m $meas bw_z12 pex $c $t]
+        set ps [m $meas z12_peak_db sch $c $t]; set px [m $meas z12_peak_db pex $c $t]
         lappend rows [list $c $t [f %.1f $s] "[f %.1f $x][missmark bw_z12 $x]" [f "%+.1f %%" [reldiff $s $x]] \
-            [f %.2f [m $meas z12_peak_db sch $c $t]] [f %.2f [m $meas z12_peak_db pex $c $t]]]
+            [f %.2f $ps] [f %.2f $px] [expr {$ps ne "" && $px ne "" ? [format %+.2f [expr {$px - $ps}]] : "—"}]]
         lappend keys $x
     }
     set rows [boldworst $rows 3 $keys min]
     return [table {corner "T (°C)" "schematic (MHz)" "extracted (MHz)" "extracted vs schematic" \
-        "peaking, schematic (dB)" "peaking, extracted (dB)"} $rows]
+        "peaking, schematic (dB)" "peaking, extracted (dB)" "peaking rise (dB)"} $rows]
 }
 
 # ---- temperature (the temp bench on the top cell) ----
@@ -688,7 +689,10 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     append o "\n## Impedance: \\|Z12\\| bandwidth at code 8\n\n[rowline [dineg::spec::row bw_z12]]\n\n"
     append o "Extracted layout (MHz), the spec row:\n\n[grid $meas bw_z12 pex %.1f min bw_z12]"
     append o "\nSchematic against extracted layout: the −3 dB edge and the peaking of \\|Z12\\| over its 100 kHz value "
-    append o "(0 dB: no peaking), at every point either view was measured:\n\n[bw_views $meas]"
+    append o "(0 dB: no peaking), at every point either view was measured. The layout's sign-off gate (not a spec row) holds "
+    append o "the extracted bandwidth at [dict get $dineg::bench::ac_pex_limits bw_lo] to [dict get $dineg::bench::ac_pex_limits bw_hi] of the schematic's, "
+    append o "its peaking at most [dict get $dineg::bench::ac_pex_limits peak_rise] dB over the schematic's and at most [dict get $dineg::bench::ac_pex_limits peak_max] dB "
+    append o "(tcl/bench_ac.tcl; the extraction keeps every coupling capacitance since issue 15):\n\n[bw_views $meas]"
     append o [img $plots z12 "|Z12| against frequency"]
 
     append o "\n## Linearity: THD at 250 mVpp, 1 MHz, code 8\n\n[rowline [dineg::spec::row thd]]\n\n"
@@ -782,22 +786,87 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     }
 
     append o "\n## Sign-off\n\n"
-    append o "Layout sign-off of the core negres_core (the reference, the DAC and the top cell are not laid out yet).\n\n"
-    set drc [summary drc]; set lvs [summary lvs]; set cc [summary centroid]; set sz [size]
-    append o "| check | result |\n|---|---|\n"
-    append o "| DRC, kit KLayout deck, main + extra rules, no density | [expr {[dict exists $drc violations] ? "[dict get $drc violations] violations" : "not run"}] |\n"
-    append o "| LVS, kit KLayout deck against the CDL of negres_core.spice | [expr {[dict exists $lvs match] ? ([dict get $lvs match] ? "match" : "MISMATCH") : "not run"}] |\n"
+    append o "Layout sign-off of the core negres_core (the reference, the DAC and the top cell are not laid out yet), "
+    append o "from the runs of `make` (steps drc, lvs, devices, guardring, centroid, pex, lefcheck).\n\n"
+    append o [signoff_table]
+    append o [caps_table]
+    file mkdir [file dirname $file]
+    set fh [open $file w]; puts -nonewline $fh $o; close $fh
+}
+
+# The sign-off steps' results (their summary.txt in the run folders), one row each; a step that has
+# not run says so.
+proc dineg::datasheet::signoff_table {} {
+    set drc [summary drc]; set lvs [summary lvs]; set cc [summary centroid]; set dv [summary devices]
+    set gr [summary guardring]; set px [summary pex]; set lc [summary lefcheck]; set sz [size]
+    set o "| check | result |\n|---|---|\n"
+    set decks [expr {[dict exists $drc decks] ? [string map {, ", " sg13g2_maximal "extra (maximal)"} [dict get $drc decks]] : "?"}]
+    append o "| DRC, the kit's KLayout deck: $decks rules; density left out (not a finished tile) | [expr {[dict exists $drc violations] ? "[dict get $drc violations] violations" : "not run"}] |\n"
+    append o "| LVS, the kit's KLayout deck against the CDL of negres_core.spice (pins, devices, W·m, L) | [expr {[dict exists $lvs match] ? ([dict get $lvs match] ? "match" : "MISMATCH") : "not run"}] |\n"
+    append o "| device structure: every MOS drawn with ng·m fingers of w/ng and l (signoff/devices.tcl), which LVS does not compare | "
+    append o "[expr {[dict exists $dv devices] ? ([dict get $dv failed] ? "[dict get $dv failed] of [dict get $dv devices] devices differ" : "[dict get $dv devices] devices as drawn in the schematic") : "not run"}] |\n"
+    append o "| guard rings: every matched row inside a closed tie ring of its net and implant (signoff/guardring.py, cells/negres_core/rings.tsv) | "
+    append o "[expr {[dict exists $gr groups] ? ([dict get $gr failed] ? "[dict get $gr failed] of [dict get $gr groups] groups fail" : "[dict get $gr groups] groups enclosed") : "not run"}] |\n"
     if {[dict exists $cc groups]} {
         set r [expr {[dict get $cc failed] ? "[dict get $cc failed] of [dict get $cc groups] groups fail" : "[dict get $cc groups] groups pass"}]
         if {[dict exists $cc worst_offset_pitch]} { append r ", worst centroid offset [dict get $cc worst_offset_pitch] finger pitch" }
         append o "| common centroid of the matched groups, dummies at the row ends (signoff/centroid.tcl) | $r |\n"
+    } else {
+        append o "| common centroid of the matched groups, dummies at the row ends (signoff/centroid.tcl) | not run |\n"
     }
+    if {[dict exists $px nets]} {
+        append o [format "| RC extraction (Magic): every net's capacitance against a plain C extraction (limit 5 %%), couplings against the .ext (limit 10 %%) | %d nets, worst %.3f %%; couplings %.2f fF (%+.3f %%); %d capacitors, %d resistors |\n" \
+            [dict get $px nets] [dict get $px worst_net_pct] [dict get $px coupling_fF] [dict get $px coupling_pct] [dict get $px capacitors] [dict get $px resistors]]
+        append o [format "| extraction warnings, each explained | %d devices missing a terminal: %d dummies, %d MOS capacitors with source = drain |\n" \
+            [dict get $px warnings] [dict get $px dummies] [dict get $px moscaps]]
+    } else {
+        append o "| RC extraction (Magic) | not run |\n"
+    }
+    append o "| LEF against the GDS: size, pins with direction and use, obstructions (signoff/lefcheck.tcl) | [expr {[dict exists $lc failed] ? ([dict get $lc failed] ? "[dict get $lc failed] of [dict get $lc terms] terms differ" : "agrees in all [dict get $lc terms] terms") : "not run"}] |\n"
     if {$sz ne ""} {
         lassign $sz w h
         append o [format "| core cell size (LEF) | %s µm × %s µm = %.1f µm² |\n" $w $h [expr {$w * $h}]]
     } else {
         append o "| core cell size (LEF) | — |\n"
     }
-    file mkdir [file dirname $file]
-    set fh [open $file w]; puts -nonewline $fh $o; close $fh
+    return $o
+}
+
+# Every net's capacitance (runs/pex/caps.tsv) by its schematic name (runs/pex/netnames.tsv): the
+# plain C extraction, the extracted view the benches simulate, and Magic's own RC netlist, whose
+# couplings extresist moves to the substrate (the view before issue 15).
+proc dineg::datasheet::caps_table {} {
+    set f [dineg::runs pex caps.tsv]
+    if {![file readable $f]} { return "\nPer-net capacitance: not extracted (run `make pex`).\n" }
+    set names {}
+    set nf [dineg::runs pex netnames.tsv]
+    if {[file readable $nf]} { set names [dineg::netnames::read_table $nf] }
+    set fh [open $f]; set x [read $fh]; close $fh
+    set rows {}; set tail ""
+    foreach l [split [string trim $x] \n] {
+        if {[string index $l 0] eq "#"} continue
+        set c [split $l \t]
+        if {[llength $c] != 6} { error "$f: not six columns: '$l'" }
+        lassign $c net ref got dev rc rcdev
+        if {$net eq "coupling-total"} {
+            set tail [list "couplings between nets, in all" $ref $got $dev $rc $rcdev]
+            continue
+        }
+        set sn [expr {[dict exists $names $net] ? [dict get $names $net] : "?"}]
+        lappend rows [list $sn $net $ref $got $dev $rc $rcdev]
+    }
+    set rows [lsort -dictionary -index 0 $rows]
+    set o "\nCapacitance of every net (fF; `make pex`, names by `make netnames`): the plain C extraction, the extracted view the benches simulate "
+    append o "(Magic's resistor network with every capacitance of the C extraction on it, tcl/extract.tcl), and Magic's own RC netlist "
+    append o "(extresist moves every coupling of a net it cuts to the substrate; the extracted view before issue 15):\n\n"
+    append o "| net | Magic's name | C extraction | extracted view | deviation | Magic's RC netlist | deviation |\n|---|---|---:|---:|---:|---:|---:|\n"
+    foreach r $rows {
+        lassign $r sn net ref got dev rc rcdev
+        append o [format "| %s | `%s` | %.2f | %.2f | %+.2f %% | %.2f | %+.1f %% |\n" $sn $net $ref $got $dev $rc $rcdev]
+    }
+    if {$tail ne ""} {
+        lassign $tail what ref got dev rc rcdev
+        append o [format "| %s | | %.2f | %.2f | %+.2f %% | %.2f | %+.1f %% |\n" $what $ref $got $dev $rc $rcdev]
+    }
+    return $o
 }

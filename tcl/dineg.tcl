@@ -11,7 +11,7 @@ foreach f [lsort [glob -directory [file join $dineg::root tcl] *.tcl]] {
 # the sign-off checks that are Tcl library code (the Magic scripts pex.tcl and lef.tcl run inside
 # magic, centroid.tcl is sourced by flow.tcl); a check that adds a flow step defines it as
 # dineg::step::<name>
-foreach f {drc lvs guardring devices lefcheck} {
+foreach f {drc lvs guardring devices lefcheck netnames} {
     set f [file join $dineg::root signoff $f.tcl]
     if {[file exists $f]} { source $f }
 }

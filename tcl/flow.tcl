@@ -53,17 +53,27 @@ proc dineg::flow::layout {argv} {
     foreach f {negres_core.gds negres_core.mag} {
         if {![file exists $out/$f]} { error "layout: $out/$f was not written (log: $out/magic.log)" }
     }
+    # what drew it, for the extracted view's stamp (dineg::extract::check_stamp)
+    set fh [open $cdl]; set ctext [read $fh]; close $fh
+    set fh [open $out/sources.sha256 w]
+    puts $fh [dineg::extract::sources_sha [dineg::path cells negres_core layout.tcl] $ctext]
+    close $fh
     puts "layout: $out/negres_core.gds"
 }
 
 proc dineg::flow::drc {argv} {
     set o [opts $argv [dict create gds [dineg::runs layout negres_core.gds] dir [dineg::runs drc]]]
     set r [dineg::drc::run [dict get $o gds] negres_core [dict get $o dir]]
-    summary [dict get $o dir] [list violations [dict get $r violations] seconds [dict get $r seconds]]
-    puts [format "DRC: %d violations in %.1f s, %d run(s)" [dict get $r violations] \
-        [dict get $r seconds] [dict get $r tries]]
-    dict for {rule n} [dict get $r rules] { puts "  $rule: $n" }
-    if {[dict get $r violations]} { error "DRC: [dict get $r violations] violations" }
+    set decks [dict get $r decks]
+    summary [dict get $o dir] [list violations [dict get $r violations] seconds [dict get $r seconds] \
+        decks [join [dict keys $decks] ,]]
+    puts [format "DRC: %d violations in %.1f s, %d run(s); decks %s; density left out (not a finished tile)" \
+        [dict get $r violations] [dict get $r seconds] [dict get $r tries] \
+        [join [lmap {d n} $decks {string cat "$d ($n rules)"}] {, }]]
+    dict for {rule n} [dict get $r rules] { puts "  $rule ([dict get $r deck_of $rule] deck): $n" }
+    if {[dict get $r violations]} {
+        error "DRC: [dict get $r violations] violations ([join [lmap {rule n} [dict get $r rules] {string cat "$rule $n"}] {, }])"
+    }
 }
 
 proc dineg::flow::lvs {argv} {
@@ -75,38 +85,123 @@ proc dineg::flow::lvs {argv} {
     puts [format "LVS: netlists match (pins, devices, sizes) in %.1f s" [dict get $r seconds]]
 }
 
+# RC extraction (signoff/pex.tcl in Magic, tcl/extract.tcl): the extracted view runs/pex/negres_core.pex.spice
+# with Magic's resistor network and every capacitance of the plain C extraction. The step fails on an
+# extraction warning it cannot explain, on a net whose total capacitance in the view is more than
+# 5 % from the C extraction's (caps.tsv, per net), on a coupling total more than 10 % from the .ext's,
+# and on pins other than the cell's. It stamps the view with the layout it came from, so no bench
+# simulates a view of a layout that changed since (dineg::bench::cellfile).
 proc dineg::flow::pex {argv} {
-    set o [opts $argv [dict create mag [dineg::runs layout negres_core.mag] out [dineg::runs pex]]]
+    set o [opts $argv [dict create mag [dineg::runs layout negres_core.mag] cdl [dineg::runs cdl negres_core.cdl] \
+        out [dineg::runs pex] pieces 2]]
     set mag [file normalize [dict get $o mag]]
     if {![file readable $mag]} { error "pex: layout '$mag' not found (run 'make layout' first)" }
+    set gds [file rootname $mag].gds
+    set srcs [file join [file dirname $mag] sources.sha256]
+    foreach f [list $gds $srcs] { if {![file readable $f]} { error "pex: '$f' not found beside the layout (run 'make layout' first)" } }
+    set cdl [file normalize [dict get $o cdl]]
+    if {![file readable $cdl]} { error "pex: CDL '$cdl' not found (run 'make cdl' first)" }
     set out [file normalize [dict get $o out]]
     file delete -force $out; file mkdir $out
-    magic [dineg::path signoff pex.tcl] [dict create DINEG_MAG $mag DINEG_OUT $out] $out/magic.log
+    set t0 [clock milliseconds]
+    set log [magic [dineg::path signoff pex.tcl] [dict create DINEG_MAG $mag DINEG_OUT $out DINEG_CELL negres_core] $out/magic.log]
+    foreach f {negres_core.cc.spice negres_core.rc.spice negres_core_flat.ext negres_core_flat.res.ext} {
+        if {![file exists $out/$f]} { error "pex: $out/$f was not written (log: $out/magic.log)" }
+    }
+    set ws [dineg::extract::warnings $log]
+    lassign [dineg::extract::merge $out/negres_core.cc.spice $out/negres_core.rc.spice \
+        [dineg::extract::read_rnodes $out/negres_core_flat.res.ext] [dineg::extract::schematic_sd_shorted $cdl] \
+        negres_core [dict get $o pieces]] text rep
+    # the warnings against the devices the merge restored (one per device Magic warned of)
+    set rcn [dineg::extract::read_spice $out/negres_core.rc.spice]
+    set nets {}
+    foreach c [dict get [dineg::extract::read_spice $out/negres_core.cc.spice] caps] { dict set nets [lindex $c 0] 1; dict set nets [lindex $c 1] 1 }
+    set why [dineg::extract::explain_warnings $ws [dineg::extract::missing_terminals $rcn $nets [dineg::extract::schematic_sd_shorted $cdl]]]
     set f $out/negres_core.pex.spice
-    if {![file exists $f]} { error "pex: $f was not written (log: $out/magic.log)" }
-    # the flattened working cell carries the cell's name in the netlist the benches call
-    set fh [open $f]; set x [read $fh]; close $fh
-    regsub -all -nocase {negres_core_flat} $x negres_core x
-    # Magic tags capacitors on nodes it found no DC path for; keep the value, drop the tag
-    regsub -all -line {\s*\$ \*\*FLOATING\s*$} $x {} x
-    set fh [open $f w]; puts -nonewline $fh $x; close $fh
-    set pins [dineg::subckt_pins $f negres_core]
+    set tmp $f.tmp
+    set fh [open $tmp w]; puts -nonewline $fh $text; close $fh
+    set pins [dineg::subckt_pins $tmp negres_core]
     if {[lsort [string toupper $pins]] ne [lsort {V1 V2 IBIAS VDD VSS}]} {
         error "pex: extracted pins '$pins' are not V1 V2 IBIAS VDD VSS"
     }
-    puts "PEX: $f ([regexp -all -line {^[Cc]} $x] capacitors, [regexp -all -line {^[Rr]} $x] resistors)"
+    set chk [dineg::extract::hold $tmp $out]
+    lassign [dict get $chk coupling] cr cg cd
+    if {[llength [dict get $chk bad]]} {
+        error "pex: the extracted view does not keep what Magic extracted: [join [dict get $chk bad] {; }] (see $out/caps.tsv)"
+    }
+    file rename -force $tmp $f
+    set fh [open $srcs]; set src [string trim [read $fh]]; close $fh
+    set fh [open $out/negres_core.pex.stamp w]
+    puts $fh "layout $gds [dineg::extract::sha $gds]"
+    puts $fh "sources $src"
+    close $fh
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    lassign [dict get $chk worst] wn wd
+    summary $out [list nets [dict size [dict get $chk nets]] worst_net_pct [format %.3f [expr {abs($wd)}]] \
+        coupling_fF [format %.2f [expr {$cg * 1e15}]] coupling_pct [format %.3f $cd] capacitors [dict get $rep caps] \
+        resistors [dict get $rep resistors] warnings [llength $ws] dummies [dict get $why dummy] \
+        moscaps [dict get $why capacitor] seconds $secs]
+    puts [format "PEX: %s (%d capacitors, %d resistors, %d devices) in %.1f s" $f [dict get $rep caps] [dict get $rep resistors] [dict get $rep devices] $secs]
+    puts [format "PEX: every net's capacitance within %.2f %% of the C extraction (worst %s), coupling total %.2f fF (%+.2f %% against the .ext)" \
+        [expr {abs($wd)}] $wn [expr {$cg * 1e15}] $cd]
+    puts [format "PEX: %d extraction warning(s), each a device missing a terminal: %d dummies and %d MOS capacitors with source = drain (their second diffusion restored)" \
+        [llength $ws] [dict get $why dummy] [dict get $why capacitor]]
+    if {[llength [dict get $rep dropped]]} {
+        puts [format "PEX: %.3f fF on %s dropped: no device, resistor or pin touches them (poly resistor bodies; the kit's model carries their capacitance)" \
+            [expr {[dict get $rep dropped_f] * 1e15}] [join [dict get $rep dropped] {, }]]
+    }
 }
 
+# The capacitance check of the pex step on a given netlist (-view) against the extraction in -dir:
+# every net's total within 5 % of the plain C extraction, the coupling total within 10 % of the
+# .ext. Planted faults and Magic's own RC netlist are held to it this way.
+proc dineg::flow::pexcheck {argv} {
+    set o [opts $argv [dict create view [dineg::runs pex negres_core.pex.spice] dir [dineg::runs pex]]]
+    set chk [dineg::extract::check_caps [dict get $o view] [file join [dict get $o dir] negres_core.cc.spice] \
+        [file join [dict get $o dir] negres_core_flat.ext]]
+    foreach n [lsort -dictionary [dict keys [dict get $chk nets]]] {
+        lassign [dict get $chk nets $n] r g d
+        puts [format "  %-18s %9.3f fF  view %9.3f fF  %+7.2f %%" $n [expr {$r * 1e15}] [expr {$g * 1e15}] $d]
+    }
+    lassign [dict get $chk coupling] cr cg cd
+    lassign [dict get $chk worst] wn wd
+    puts [format "PEXCHECK: worst net %s %+.2f %%; coupling total %.3f fF against %.3f fF in the .ext (%+.2f %%); left out: %s" \
+        $wn $wd [expr {$cg * 1e15}] [expr {$cr * 1e15}] $cd [expr {[llength [dict get $chk skip]] ? [join [dict get $chk skip] {, }] : "none"}]]
+    if {[llength [dict get $chk bad]]} { error "pexcheck: [llength [dict get $chk bad]] failure(s): [join [dict get $chk bad] {; }]" }
+}
+
+# The LEF abstract (signoff/lef.tcl in Magic), sized from the GDS, with the pins' DIRECTION and
+# USE of dineg::lefcheck::pins; it replaces the view in -out only once it matches the GDS
+# (signoff/lefcheck.tcl, the check of step lefcheck).
 proc dineg::flow::lef {argv} {
-    set o [opts $argv [dict create mag [dineg::runs layout negres_core.mag] out [dineg::path cells negres_core]]]
+    set o [opts $argv [dict create mag [dineg::runs layout negres_core.mag] gds [dineg::runs layout negres_core.gds] \
+        out [dineg::path cells negres_core]]]
     set mag [file normalize [dict get $o mag]]
     if {![file readable $mag]} { error "lef: layout '$mag' not found (run 'make layout' first)" }
-    set tmp [dineg::runs lef]
+    set gds [file normalize [dict get $o gds]]
+    if {![file readable $gds]} { error "lef: GDS '$gds' not found (run 'make layout' first): the LEF takes its size from it" }
+    set tmp [file normalize [dineg::runs lef]]
     file delete -force $tmp; file mkdir $tmp
-    magic [dineg::path signoff lef.tcl] [dict create DINEG_MAG $mag DINEG_OUT [file normalize $tmp]] $tmp/magic.log
-    if {![file exists $tmp/negres_core.lef]} { error "lef: not written (log: $tmp/magic.log)" }
-    file copy -force $tmp/negres_core.lef [file join [dict get $o out] negres_core.lef]
-    puts "LEF: [file join [dict get $o out] negres_core.lef]"
+    # the GDS's extent, implants included, for SIZE and ORIGIN (signoff/lef.tcl)
+    set f [dineg::lefcheck::gds_facts $gds $tmp]
+    set d [dict get $f dbu]
+    set digits [expr {max(0, int(ceil(-log10($d) - 1e-9)))}]
+    set bbox [lmap v [dict get $f bbox] {format %.*f $digits [expr {$v * $d}]}]
+    set cell [file rootname [file tail $mag]]
+    set pins [expr {[dict exists $dineg::lefcheck::pins $cell] ? [dict get $dineg::lefcheck::pins $cell] : ""}]
+    if {$pins eq ""} { error "lef: no DIRECTION and USE for the pins of $cell in dineg::lefcheck::pins" }
+    magic [dineg::path signoff lef.tcl] [dict create DINEG_MAG $mag DINEG_OUT $tmp DINEG_BBOX $bbox \
+        DINEG_PINS [concat {*}[lmap {p du} $pins {list $p {*}$du}]]] $tmp/magic.log
+    if {![file exists $tmp/$cell.lef]} { error "lef: not written (log: $tmp/magic.log)" }
+    # the view is replaced only by a LEF that matches the GDS
+    set terms [dineg::lefcheck::check $tmp/$cell.lef $f]
+    set bad [lmap t $terms {expr {[lindex $t 1] ? [continue] : "[lindex $t 0]: [lindex $t 2]"}}]
+    if {[llength $bad]} {
+        error "lef: $tmp/$cell.lef differs from the GDS, not copied: [join $bad {; }]"
+    }
+    file copy -force $tmp/$cell.lef [file join [dict get $o out] $cell.lef]
+    puts [join [dineg::lefcheck::report $terms] \n]
+    puts "LEF: [file join [dict get $o out] $cell.lef] (matches the GDS in [llength $terms] terms)"
 }
 
 # Common-centroid check of the matched groups (signoff/centroid.tcl): the finger table from the
@@ -314,7 +409,7 @@ proc dineg::flow::summary {dir kv} {
 }
 
 proc dineg::flow::main {argv} {
-    set steps {cdl layout drc lvs pex lef centroid sweep corners triples datasheet spec benchmark}
+    set steps {cdl layout drc lvs pex pexcheck lef centroid sweep corners triples datasheet spec benchmark}
     # steps the library adds (tcl/hand.tcl, tcl/va.tcl, ...) live in namespace dineg::step
     set more [lmap p [info procs ::dineg::step::*] {namespace tail $p}]
     set benches [dineg::bench::names]

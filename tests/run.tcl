@@ -43,6 +43,12 @@ proc fails {pattern args} {
     return $out
 }
 proc check {cond msg} { if {![uplevel 1 [list expr $cond]]} { error $msg } }
+# A script that must be refused with an error matching pattern (glob); what names the case.
+proc refuses {script pattern what} {
+    if {![catch {uplevel 1 $script} m]} { error "$what: should have been refused, it passed" }
+    if {![string match $pattern $m]} { error "$what: refused, but not with '$pattern': '$m'" }
+    return $m
+}
 # The value of record id in a measurement file (tcl/spec.tcl's lines "id value view corner temp").
 proc meas_value {file id} {
     if {![file readable $file]} { error "no record file $file" }
@@ -82,21 +88,27 @@ namespace eval ::tally { variable pass 0 fail 0 failed {} }
 # `make benchmark` prints the times
 set ::tally::results [R tests.tsv]
 close [open $::tally::results w]
-foreach {name body} $::tests {
-    set t0 [clock milliseconds]
-    set st [catch {uplevel #0 $body} msg]
-    # a test says what it measured with `return`; any other value is not a report
-    if {$st == 2} { set st 0 } elseif {!$st} { set msg "" }
-    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-    if {$st} {
-        incr ::tally::fail; lappend ::tally::failed $name
-        puts [format "FAIL %-28s %6.1f s  %s" $name $dt [string map {\n "\n     "} $msg]]
-    } else {
-        incr ::tally::pass
-        puts [format "ok   %-28s %6.1f s  %s" $name $dt [string map {\n "\n     "} [string trim $msg]]]
+# the loop's own state lives in ::tally too: a test body runs at global level and may set a
+# variable called name, t0 or msg (a timer of its own) without changing what is printed here
+foreach {::tally::name ::tally::body} $::tests {
+    set ::tally::t0 [clock milliseconds]
+    set ::tally::st [catch {uplevel #0 $::tally::body} ::tally::msg]
+    namespace eval ::tally {
+        variable name; variable t0; variable st; variable msg; variable dt; variable fh
+        variable pass; variable fail; variable failed; variable results
+        # a test says what it measured with `return`; any other value is not a report
+        if {$st == 2} { set st 0 } elseif {!$st} { set msg "" }
+        set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+        if {$st} {
+            incr fail; lappend failed $name
+            puts [format "FAIL %-28s %6.1f s  %s" $name $dt [string map {\n "\n     "} $msg]]
+        } else {
+            incr pass
+            puts [format "ok   %-28s %6.1f s  %s" $name $dt [string map {\n "\n     "} [string trim $msg]]]
+        }
+        set fh [open $results a]; puts $fh [join [list $name [expr {$st ? "FAIL" : "ok"}] $dt] \t]; close $fh
+        flush stdout
     }
-    set fh [open $::tally::results a]; puts $fh [join [list $name [expr {$st ? "FAIL" : "ok"}] $dt] \t]; close $fh
-    flush stdout
 }
 puts ""
 lassign [flow spec] st out

@@ -2,7 +2,7 @@
 # leaves no result behind that could pass for a valid one.
 
 test nokit_every_step {
-    set steps {cdl layout drc lvs pex lef iv datasheet spec triples benchmark regtest load codeswitch}
+    set steps {cdl layout drc lvs pex pexcheck lef lefcheck devices guardring netnames centroid iv datasheet spec triples benchmark regtest load codeswitch}
     foreach step $steps {
         fails {kit 'nokit' is not installed} -env {DINEG_KIT nokit} $step
     }

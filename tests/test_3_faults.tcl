@@ -22,15 +22,6 @@ test fault_v1v2_short_lvs {
     return $msg
 }
 
-test fault_metal_spacing_drc {
-    set d [R fault-metal-spacing]
-    file mkdir $d
-    set msg [python [dineg::path faults metal_spacing.py] [R layout negres_core.gds] $d/negres_core.gds]
-    set out [fails {DRC: [1-9][0-9]* violations} drc -gds $d/negres_core.gds -dir $d/drc]
-    check {[regexp {M1\.b} $out]} "DRC failed, but not on the Metal1 spacing rule M1.b:\n$out"
-    return $msg
-}
-
 test fault_finger_moved_centroid {
     # the outermost finger of M1 (top of C1) trades places with M8's (bottom of C4), each with
     # its own wiring: LVS still matches, so only the common centroid can catch it
@@ -115,4 +106,20 @@ test fault_bit3_stuck_agreement {
     }
     return "$msg
 [join $rep {, }]"
+}
+
+test fault_coupling_dropped_pex {
+    # the extracted view with every coupling capacitor between two signal nets dropped (what Magic's
+    # extresist netlist does to the nets it cuts): the extraction's capacitance check must fail, on
+    # the coupling total and on the nets that lose them
+    need_pex
+    set d [R fault-coupling-dropped]
+    file mkdir $d
+    set msg [exec $::TCLSH [dineg::path faults coupling_dropped.tcl] [R pex negres_core.pex.spice] $d/mutant.spice 2>@1]
+    set out [fails {pexcheck: \d+ failure} pexcheck -view $d/mutant.spice]
+    check {[regexp {coupling total [^;]*\.ext \((-\S+) %, limit 10 %\)} $out -> cd]} "the coupling total should fail:\n$out"
+    check {[regexp {net V1 [^;]*\((\S+) %, limit 5 %\)} $out -> v1]} "net V1 should fail:\n$out"
+    # the intact view passes the same check
+    ok pexcheck
+    return "$msg\ncoupling total $cd %, V1 $v1 %; the intact view passes"
 }

@@ -777,7 +777,79 @@ test ac_sweep_sch_pex {
     }
     check {$ncmp >= 10} "pex against sch compared at only $ncmp of 15 points: [join $skip {; }]"
     lappend rep [format "pex below sch at %d points; not compared: %s; 30 points in %.1f s" $ncmp [expr {[llength $skip] ? [join $skip {; }] : "none"}] $dt]
+    # the sign-off gate of the extracted view: bandwidth ratio and peaking rise at every point
+    set g [dineg::bench::ac_pex_rows [R meas] $::actest::corners $::actest::temps]
+    check {![llength [dict get $g missing]]} "points without both views: [dict get $g missing]"
+    check {![llength [dict get $g bad]]} "the extracted view breaks the gate:\n[join [dict get $g bad] \n]"
+    lappend rep [lindex [dict get $g text] end]
     return [join $rep \n]
+}
+
+test ac_pex_gate_both_ways {
+    # synthetic points around each limit of the extracted-against-schematic gate (ac_pex_limits):
+    # schematic 200 MHz, 0.50 dB; each case moves one figure just inside or just past one limit
+    set sch {bw_z12 200.0 z12_peak_db 0.5}
+    set rep {}
+    foreach {case bw pk ok} {
+        ratio_in_lo 140.2 1.0 1   ratio_out_lo 139.8 1.0 0
+        ratio_in_hi 199.8 1.0 1   ratio_out_hi 200.2 1.0 0
+        rise_in     160.0 2.49 1  rise_out     160.0 2.51 0
+    } {
+        lassign [dineg::bench::ac_pex_gate $case $sch [dict create bw_z12 $bw z12_peak_db $pk]] r k bad
+        check {$ok ? ![llength $bad] : [llength $bad] == 1} "$case (ratio [format %.4f $r], rise [format %.2f $k] dB): [expr {$ok ? "should pass" : "should fail once"}]: $bad"
+        lappend rep "$case [expr {$ok ? "passes" : "fails"}]"
+    }
+    # the absolute peaking limit on its own: a schematic already peaking 1.5 dB
+    foreach {case pk ok} {peak_in 2.99 1 peak_out 3.01 0} {
+        lassign [dineg::bench::ac_pex_gate $case {bw_z12 200.0 z12_peak_db 1.5} [dict create bw_z12 160.0 z12_peak_db $pk]] - - bad
+        check {$ok ? ![llength $bad] : [llength $bad] == 1 && [string match "*at most 3.0 dB*" [lindex $bad 0]]} "$case: $bad"
+        lappend rep "$case [expr {$ok ? "passes" : "fails"}]"
+    }
+    # one point among many fails, the rest pass; the worst ratio and rise found in either order
+    set d [R ac-gate-cases]
+    file delete -force $d; file mkdir $d
+    foreach {c sbw spk pbw ppk} {tt 200 0.5 160 1.5   ss 180 0.4 120 1.2   ff 220 0.6 180 2.4} {
+        foreach {v bw pk} [list sch $sbw $spk pex $pbw $ppk] {
+            set fh [open $d/ac-$v-$c-27.tsv w]; puts $fh "bw_z12\t$bw\t$v $c 27\nz12_peak_db\t$pk\t$v $c 27"; close $fh
+        }
+    }
+    set g [dineg::bench::ac_pex_rows $d {tt ss ff} 27]
+    check {[llength [dict get $g bad]] == 1 && [string match "ss/27: *" [lindex [dict get $g bad] 0]]} "ss alone should fail (ratio 0.667): [dict get $g bad]"
+    check {[lindex [dict get $g worst_ratio] 1] eq "ss/27" && [lindex [dict get $g worst_rise] 1] eq "ff/27"} "worst ratio at ss, worst rise at ff: [dict get $g worst_ratio] [dict get $g worst_rise]"
+    set g2 [dineg::bench::ac_pex_rows $d {ff ss tt} 27]
+    check {[dict get $g2 worst_ratio] eq [dict get $g worst_ratio] && [dict get $g2 worst_rise] eq [dict get $g worst_rise]} "the worst depends on the order: [dict get $g2 worst_ratio] [dict get $g2 worst_rise]"
+    # a point with one view missing is reported, a record without its figure refused
+    file delete $d/ac-pex-tt-27.tsv
+    check {[dict get [dineg::bench::ac_pex_rows $d {tt} 27] missing] eq {{tt/27 pex}}} "a missing view not reported"
+    set fh [open $d/ac-pex-tt-27.tsv w]; puts $fh "bw_z12\t160\tpex tt 27"; close $fh
+    refuses {dineg::bench::ac_pex_rows $d {tt} 27} "*no record z12_peak_db*" "a record without peaking"
+    refuses {dineg::bench::ac_pex_gate p $sch {bw_z12 x z12_peak_db 1}} "*not a number*" "a garbled figure"
+    return [join $rep "; "]
+}
+
+test ac_pex_coupling_placement {
+    # The extracted view places each coupling on its 2 largest node pairs (tcl/extract.tcl); the same
+    # extraction with every coupling spread over all of its nets' subnodes (-pieces 0, ten times the
+    # capacitors) gives the same |Z12| at tt 27 C: the placement is not what the figures depend on.
+    need_pex
+    set d [R pex-allpieces]
+    file delete -force $d; file mkdir $d
+    file copy [R cdl] $d/cdl
+    file copy [R layout] $d/layout
+    set renv [list DINEG_RUNS $d]
+    set out [ok -env $renv pex -pieces 0]
+    regexp {\((\d+) capacitors} $out -> nall
+    ok -env $renv ac -view pex -corner tt -temp 27
+    if {![file exists [R meas ac-pex-tt-27.tsv]]} { ok ac -view pex -corner tt -temp 27 }
+    set a [actest::meas ac-pex-tt-27]
+    set fh [open $d/meas/ac-pex-tt-27.tsv]; set x [read $fh]; close $fh
+    set b {}
+    foreach l [split [string trim $x] \n] { dict set b [lindex [split $l \t] 0] [lindex [split $l \t] 1] }
+    set dbw [expr {([dict get $b bw_z12] / [dict get $a bw_z12] - 1) * 100}]
+    set dpk [expr {[dict get $b z12_peak_db] - [dict get $a z12_peak_db]}]
+    check {abs($dbw) <= 0.5 && abs($dpk) <= 0.05} [format "spread over every subnode: bandwidth %+.3f %%, peaking %+.3f dB (limits 0.5 %%, 0.05 dB)" $dbw $dpk]
+    return [format "%d capacitors: bandwidth %.2f against %.2f MHz (%+.3f %%), peaking %.3f against %.3f dB" $nall \
+        [dict get $b bw_z12] [dict get $a bw_z12] $dbw [dict get $b z12_peak_db] [dict get $a z12_peak_db]]
 }
 
 test ac_bandwidth_hand {

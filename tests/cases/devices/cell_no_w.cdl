@@ -1,0 +1,8 @@
+* cell.cdl with M13 written without its width (a garbled CDL for tests/test_17_devices.tcl).
+.SUBCKT negres_core V1 V2 IBIAS VDD VSS
+M1 NA V1 X1 VSS sg13_lv_nmos w=2u l=1u ng=2 m=1
+M13 IBIAS IBIAS VDD VDD sg13_lv_pmos l=1u ng=2 m=2
+MC1 VSS ZA VSS VSS sg13_lv_nmos w=4u l=4u ng=1 m=1
+MDW VBW VBW VSS VSS sg13_lv_nmos w=1u l=2.5u ng=2 m=1
+RRZ1 FA ZA VSS rhigh w=0.5u l=6.66u m=1
+.ENDS

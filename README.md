@@ -41,9 +41,23 @@ through the co-simulated register instead: R12 after a serial load of codes 1, 8
 code on the pins (`load`), a code change under a 1 MHz signal (`codeswitch`), and the agreement
 with the Verilog-A view given each word's code (`agree -words`, every code). The Verilog-A view of the top
 (`negres_core.va` + `cells/dineg_top/dineg_bias.va`) takes the code from B0..B3 and the
-reference's temperature law, with its parameters fitted per corner. The core is laid out
-(common centroid, DRC, LVS, RC extraction, LEF; the extracted view runs inside the top with the
-reference and DAC still schematic); the reference and the DAC are laid out in Release 3.
+reference's temperature law, with its parameters fitted per corner. The core is laid out and
+signed off (the reference and the DAC are laid out in Release 3):
+- DRC on the kit's full KLayout deck (main, extra and antenna rules; density only on a finished
+  tile), each deck's run held to its section of the result;
+- LVS on the kit's KLayout deck, and after it the device structure LVS does not compare (every
+  MOS drawn with ng·m fingers of w/ng and l: `signoff/devices.tcl`);
+- common centroid of the matched groups with dummies (`signoff/centroid.tcl`), and every matched
+  row the design names (`cells/negres_core/rings.tsv`) inside a closed tie ring of its net and
+  implant (`signoff/guardring.py`);
+- RC extraction in Magic (`signoff/pex.tcl`, `tcl/extract.tcl`): Magic's resistor network with
+  every capacitance of a plain C extraction on it (extresist alone moves each coupling of a net it
+  cuts to the substrate), every net's total held within 5 % of the C extraction and the couplings
+  within 10 % of the .ext, every extraction warning explained, the view stamped with its layout
+  so no bench simulates a view of a layout that changed since; the extracted view runs inside the
+  top with the reference and DAC still schematic, its |Z12| held against the schematic's
+  (bandwidth 0.70..1.00 of it, peaking at most 2 dB over it and 3 dB in all);
+- the LEF, held against the GDS (size, pins with direction and use, obstructions).
 
 OPEN FIGURES, which `make test` (and `make spec`) prints, is the one list of what is not done:
 every spec row not met, with its worst value and where (over all 45 triples: `make` keeps each
@@ -61,13 +75,14 @@ not measured, or a missed row with fewer than three recorded attempts and their 
                   # schematic, extracted core and Verilog-A; I-V, THD, drift and start-up at all
                   # 45 corner triples; the register's Icarus test and the benches through the
                   # co-simulated register), hand analysis, sign off the core's layout (DRC, LVS,
-                  # RC extraction, LEF) and write datasheet/negres_core.md with its plots
+                  # fingers, guard rings, centroid, RC extraction, LEF) and write
+                  # datasheet/negres_core.md with its plots
                   # (about 20 min on 8 cores)
     make test     # every test CI runs; ends with OPEN FIGURES and "N passed, N failed"
 
 `make KIT=<kit>` selects the process kit (default ihp-sg13g2); any other stops with an error
 naming it. `JOBS=n` sets how many bench points run at once (default: `nproc`). One step at a
-time: `make cdl layout drc lvs pex lef centroid hand vaparams biasparams iv iv-pex thd-pex agree
+time: `make cdl layout drc lvs pex lef centroid devices guardring lefcheck netnames hand vaparams biasparams iv iv-pex thd-pex agree
 ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial corners
 refshape opcheck datasheet spec`, `make benchmark` (not a test: the time of one point of every
 bench and of each test of the last `make test`, slowest first) (`make mc N=1000` or
@@ -107,8 +122,8 @@ top (planted faults; their records never reach the spec check).
 | `cells/idac4/` | `idac4.spice` (the 4-bit current-steering DAC), `design.md` (Pelgrom sizing, compliance, switching) |
 | `cells/negres_core/` | `negres_core.spice` (schematic, LVS source), `negres_core.va` (Verilog-A view) with `va_params.tsv` (its parameters per corner, generated from op points), `design.md` (design note), `hand.md` (hand analysis from op points, generated below its marker), `ilaw.md` (the I0 temperature law by hand), `explore.md` with `explore/` (the design studies and their candidate netlists), `attempts.md` (the attempts on every row still missed), `layout.tcl` (Magic generator), `negres_core.lef` |
 | `benches/` | one ngspice bench template per measurement (`iv`, `ivsweep`, `op`, `ac`, `thd`, `temp`, `temp_top`, `noise`, `mc`, `startup`, `loopgain`, `dac`, `refshape`, `load`, `codeswitch`) |
-| `tcl/` | the library: `kit.tcl` (kit, corner triples, inputs), `top.tcl` (the top cell as the benches simulate it: its check, the probed copy), `netlist.tcl` (parameter expansion, CDL), `sim.tcl` (decks, runs, parsing), `law.tcl` (the PTAT/CTAT I0 law), `bench.tcl` (what every bench shares) and one `bench_<name>.tcl` per bench (`startup`, `loopgain`, `dac` new in Release 2; `load`, `codeswitch` through the register), `reg.tcl` (the register: words, the Icarus test, the Verilator build, the co-simulation's guards, the serial stimulus), `pool.tcl` (parallel points), `hand.tcl` (hand analysis from op points), `va.tcl` (the Verilog-A view of the core), `va_top.tcl` (of the top: the bias model and its fit), `explore.tcl` (the design study), `fft.tcl`, `spec.tcl`, `brief.tcl` (the brief's rows, for the spec test), `datasheet.tcl` with `datasheet_reg.tcl` (the register's section), `plot.tcl`, `flow.tcl` (the steps) |
-| `signoff/` | DRC and LVS drivers over the kit's KLayout decks, Magic scripts for RC extraction and LEF |
+| `tcl/` | the library: `kit.tcl` (kit, corner triples, inputs), `top.tcl` (the top cell as the benches simulate it: its check, the probed copy), `netlist.tcl` (parameter expansion, CDL), `extract.tcl` (the extracted view from Magic's two netlists, its capacitance check, its stamp), `sim.tcl` (decks, runs, parsing), `law.tcl` (the PTAT/CTAT I0 law), `bench.tcl` (what every bench shares) and one `bench_<name>.tcl` per bench (`startup`, `loopgain`, `dac` new in Release 2; `load`, `codeswitch` through the register), `reg.tcl` (the register: words, the Icarus test, the Verilator build, the co-simulation's guards, the serial stimulus), `pool.tcl` (parallel points), `hand.tcl` (hand analysis from op points), `va.tcl` (the Verilog-A view of the core), `va_top.tcl` (of the top: the bias model and its fit), `explore.tcl` (the design study), `fft.tcl`, `spec.tcl`, `brief.tcl` (the brief's rows, for the spec test), `datasheet.tcl` with `datasheet_reg.tcl` (the register's section), `plot.tcl`, `flow.tcl` (the steps) |
+| `signoff/` | DRC and LVS drivers over the kit's KLayout decks (`drc.tcl`, `lvs.tcl`), the layout checks after LVS (`devices.tcl` fingers, `guardring.py`/`.tcl` tie rings, `centroid.py`/`.tcl` common centroid, `netnames.py`/`.tcl` Magic's nets by schematic name, `lefcheck.tcl` the LEF against the GDS), Magic scripts for RC extraction (`pex.tcl`) and LEF (`lef.tcl`) |
 | `faults/` | planted faults: each mutates a copy in its own run folder |
 | `tests/` | `run.tcl` and its tests; `tests/cases/` inputs the project writes |
 | `datasheet/` | the generated datasheet and its PNG plots |
