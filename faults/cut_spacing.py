@@ -14,11 +14,13 @@
 # space rules and touch no other polygon, and no third Via1 may come nearer than V1.b1 (the
 # array rule). The first Via1, in order of position, that allows
 # all of this is moved; the test holds the run to failing on V1.b alone.
-import json
 import math
 import os
 import sys
 import klayout.db as db
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff"))
+import kitrules  # noqa: E402
 
 VIA1, METAL1, METAL2 = (19, 0), (8, 0), (10, 0)
 
@@ -28,22 +30,7 @@ def die(msg):
 
 
 def kit_rules():
-    kit = os.environ.get("DINEG_KIT") or "ihp-sg13g2"
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        die("PDK_ROOT is not set")
-    tech = os.path.join(root, kit, "libs.tech", "klayout")
-    for f in (os.path.join(tech, "python", "sg13g2_pycell_lib", "sg13g2_tech_mod.json"),
-              os.path.join(tech, "tech", "drc", "rule_decks", "sg13g2_tech_default.json")):
-        if os.path.isfile(f):
-            with open(f) as fh:
-                rules = json.load(fh).get("drc_rules", {})
-            need = ("grid", "V1_b", "V1_b1", "V1_c1", "Vn_c1", "M1_a", "M1_b", "M1_e", "Mn_a", "Mn_b", "Mn_e")
-            missing = [k for k in need if k not in rules]
-            if missing:
-                die("%s has no rule %s" % (f, ", ".join(missing)))
-            return f, rules
-    die("no DRC rule file of kit '%s' under %s" % (kit, tech))
+    return kitrules.kit_rules(("grid", "V1_b", "V1_b1", "V1_c1", "Vn_c1", "M1_a", "M1_b", "M1_e", "Mn_a", "Mn_b", "Mn_e"), "cut_spacing")
 
 
 if len(sys.argv) not in (3, 4):

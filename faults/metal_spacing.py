@@ -6,10 +6,12 @@
 # space is gap_um exactly) and that has no other Metal1 within 0.5 um of the patch. A parallel
 # run of 0.5 um stays under the 1 um from which the wide-line space M1.e applies, so the only
 # new violation is the Metal1 space M1.b.
-import json
 import os
 import sys
 import klayout.db as db
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff"))
+import kitrules  # noqa: E402
 
 METAL1 = (8, 0)
 W, H, CLEAR = 0.40, 0.50, 0.5
@@ -20,21 +22,7 @@ def die(msg):
 
 
 def kit_rules():
-    kit = os.environ.get("DINEG_KIT") or "ihp-sg13g2"
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        die("PDK_ROOT is not set")
-    tech = os.path.join(root, kit, "libs.tech", "klayout")
-    for f in (os.path.join(tech, "python", "sg13g2_pycell_lib", "sg13g2_tech_mod.json"),
-              os.path.join(tech, "tech", "drc", "rule_decks", "sg13g2_tech_default.json")):
-        if os.path.isfile(f):
-            with open(f) as fh:
-                rules = json.load(fh).get("drc_rules", {})
-            missing = [k for k in ("grid", "M1_b") if k not in rules]
-            if missing:
-                die("%s has no rule %s" % (f, ", ".join(missing)))
-            return f, rules
-    die("no DRC rule file of kit '%s' under %s" % (kit, tech))
+    return kitrules.kit_rules(("grid", "M1_b"), "metal_spacing")
 
 
 if len(sys.argv) not in (3, 4):

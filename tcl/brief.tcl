@@ -1,15 +1,15 @@
 # brief.tcl: the user's specification rows read from ../shared/brief.md, so a test can hold
-# spec/spec.tsv against the brief's own words (figure, sense, class, conditions).
+# spec/spec.tsv against the specification's own words (figure, sense, class, conditions).
 
 namespace eval dineg::brief {
     # brief unit -> spec.tsv unit
     variable units {{} - % % MHz MHz µA uA uA uA mV mV nV/√Hz nV/rtHz µs us us us}
-    # spec row id -> the words that name its figure in the brief's row (and in spec.tsv's figure)
+    # spec row id -> the words that name its figure in the specification's row (and in spec.tsv's figure)
     variable keys {tuning_ratio {tuning ratio} view_agreement {behavioural R12} bw_z12 bandwidth thd THD
         r12_drift drift isupply_c15 {supply current} noise noise zc_offset offset ref_startup start-up}
 }
 
-# The brief's row (of rows, as dineg::brief::rows returns them) a spec row id stands for, or an
+# The specification's row (of rows, as dineg::brief::rows returns them) a spec row id stands for, or an
 # error naming the id.
 proc dineg::brief::row_of {id rows} {
     variable keys
@@ -81,7 +81,7 @@ proc dineg::brief::conditions {b} {
     return $out
 }
 
-# The brief's units of work besides its figures: every bullet and every sentence of the Release
+# The specification's units of work besides its figures: every bullet and every sentence of the Release
 # 1, 2 and 3 paragraphs, the faults and the next phase, as a list of {section text}. A Release
 # section runs from its opening paragraph to the next section (its bullets and later paragraphs
 # belong to it); the faults and the next phase are one paragraph and its bullets. A release's
@@ -117,7 +117,7 @@ proc dineg::brief::items {{f ""}} {
     return $out
 }
 
-# The brief's text as one line (the > marks dropped, runs of white space as one space): what a
+# The specification's text as one line (the > marks dropped, runs of white space as one space): what a
 # quote of its words is looked up in.
 proc dineg::brief::flat {{f ""}} {
     if {$f eq ""} { set f [path] }

@@ -336,7 +336,7 @@ proc dineg::flow::triples {argv} {
 }
 
 # The OPEN FIGURES list: the rows not met, with the worst of all 45 triples the last full make kept
-# (spec/triples.tsv, rewritten here after one), and the brief's items not built, by the tests of
+# (spec/triples.tsv, rewritten here after one), and the specification's items not built, by the tests of
 # the last test run (this run root's tests.tsv, else runs/test's). At a release (spec.tsv release
 # >= 1) anything that refuses one fails the step.
 proc dineg::flow::spec {argv} {

@@ -23,7 +23,7 @@ namespace eval dineg::kit {
     # each family's corners, as a triple spells them (the kit section is <fam>_<name>)
     variable family_corners {mos {tt ss ff sf fs} res {typ wcs bcs} hbt {typ wcs bcs}}
     # Design constants of the cell's interface (hand analysis in cells/negres_core/design.md)
-    # temps: the temperatures every bench runs at (the brief's -40..125 C range and room)
+    # temps: the temperatures every bench runs at (the specification's -40..125 C range and room)
     # alpha: the design I0 law, I0 = code ilsb (alpha PTAT(T) + (1 - alpha) CTAT(T)) (tcl/law.tcl,
     # bench option -law ref), the law the drift row is held at. R12 = -(8 K I0)^-1/2 wants
     # I0 ~ 1/K(T), K falling as T^-1.45 (cold) .. T^-1.84 (hot): steeper than PTAT, so alpha > 1

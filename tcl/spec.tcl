@@ -6,7 +6,7 @@ namespace eval dineg::spec {
     variable rows {}
     variable release 0
     # beside spec.tsv: the worst of every row over all 45 corner triples, kept from the last full
-    # make; the brief's items besides its figures; the design attempts on the rows missed
+    # make; the specification's items besides its figures; the design attempts on the rows missed
     variable dir [file join [file dirname [file dirname [file normalize [info script]]]] spec]
     variable triples_file [file join $dir triples.tsv]
     variable deliverables_file [file join $dir deliverables.tsv]
@@ -14,8 +14,8 @@ namespace eval dineg::spec {
 }
 
 # Read the specification table. Every row is a row of the brief (../shared/brief.md, read here)
-# with the brief's limit, sense, unit and class, and every row of the brief is in the table: a
-# table that eases, tightens or drops a row is refused, naming the row and the brief's figure.
+# with the specification's limit, sense, unit and class, and every row of the brief is in the table: a
+# table that eases, tightens or drops a row is refused, naming the row and the specification's figure.
 proc dineg::spec::load {file} {
     variable rows; variable release
     # a table refused leaves no rows behind
@@ -47,10 +47,10 @@ proc dineg::spec::load {file} {
         if {[catch {dineg::brief::row_of $id $brief} b]} { error "$file:$n: $b" }
         set u [expr {[dict get $b unit] eq "-" ? "" : " [dict get $b unit]"}]
         if {[dict get $r limit] != [dict get $b value]} {
-            error "$file:$n: row $id: limit [dict get $r limit] is not the brief's [dict get $b value]$u (a limit of the brief is never changed)"
+            error "$file:$n: row $id: limit [dict get $r limit] is not the specification's [dict get $b value]$u (a limit of the brief is never changed)"
         }
         foreach k {sense unit class} bk {sense unit class} {
-            if {[dict get $r $k] ne [dict get $b $bk]} { error "$file:$n: row $id: $k '[dict get $r $k]' is not the brief's '[dict get $b $bk]'" }
+            if {[dict get $r $k] ne [dict get $b $bk]} { error "$file:$n: row $id: $k '[dict get $r $k]' is not the specification's '[dict get $b $bk]'" }
         }
         foreach c [dict get $r corners] {
             if {[catch {dineg::kit::corner $c} canon]} { error "$file:$n: row $id: $canon" }
@@ -60,7 +60,7 @@ proc dineg::spec::load {file} {
     }
     set have [lmap x $out {dict get $x id}]
     set lost [lmap id [dict keys $dineg::brief::keys] {expr {$id in $have ? [continue] : $id}}]
-    if {[llength $lost]} { error "$file: the brief's row(s) [join $lost {, }] missing" }
+    if {[llength $lost]} { error "$file: the specification's row(s) [join $lost {, }] missing" }
     set rows $out; set release $rel
     return $rows
 }
@@ -290,7 +290,7 @@ proc dineg::spec::check_triples {kept meas {tol 1e-3}} {
     return $out
 }
 
-# The brief's items besides its figures (spec/deliverables.tsv): a list of dicts {id kind check
+# The specification's items besides its figures (spec/deliverables.tsv): a list of dicts {id kind check
 # words note}; check is a list of terms file:<path> and test:<name>, all of which must hold.
 proc dineg::spec::deliverables {file} {
     if {![file readable $file]} { error "deliverables table '$file' not readable" }

@@ -65,7 +65,7 @@ test explore_bad_input {
 
 # Attempt 3 (issue 13): the table builder on synthetic records with known answers: the first code
 # where |R12| stops falling, code 0 against code 1, the worst ratio with its triple, and the marks
-# against the brief's limit (✗) and the issue's target (†).
+# against the specification's limit (✗) and the issue's target (†).
 test explore3_table_worst_cases {
     set m {}
     # ss_bcs_bcs 125 C: |R12| falls to code 11, rises at 12; code 0 conducts 2 % of code 1

@@ -152,8 +152,10 @@ test dac_linearity_edges {
     check {[lindex [dict get $l inl] 0] == 0 && abs([lindex [dict get $l inl] 15]) < 1e-9} "the endpoint INL is not zero at the ends"
     set back $ideal; lset back 8 6.5e-6
     check {![dict get [dineg::bench::dac_linearity $back] monotonic]} "a step back was not seen"
-    check {[catch {dineg::bench::dac_linearity [lrepeat 16 1e-6]} msg] && [string match "*no transfer*" $msg]} "flat transfer: $msg"
-    check {[catch {dineg::bench::dac_linearity {1 2 3}} msg] && [string match "*16 codes*" $msg]} "short transfer: $msg"
+    set caught [catch {dineg::bench::dac_linearity [lrepeat 16 1e-6]} msg]
+    check {$caught && [string match "*no transfer*" $msg]} "flat transfer: $msg"
+    set caught [catch {dineg::bench::dac_linearity {1 2 3}} msg]
+    check {$caught && [string match "*16 codes*" $msg]} "short transfer: $msg"
     # the 3-sigma gate on each side of 0.5 LSB, for both figures
     foreach k {dnl inl} {
         foreach {v want} {0.499 1 0.501 0 -0.501 0 0 1} {
@@ -299,8 +301,10 @@ test startup_every_corner {
     set want [expr {(30 + ceil(5 * log(2))) * 1e-7}]
     check {abs($t - $want) < 1e-12} "settle time $t, expected $want"
     check {abs([dineg::bench::startup_judge $ts $is 1e-6 synth] - $t) < 1e-15} "judge and settle_time disagree"
-    check {[catch {dineg::bench::startup_judge $ts [lrepeat 101 1e-9] 1e-6 synth} msg] && [string match "*did not start*" $msg]} "a dead start: $msg"
-    check {[catch {dineg::bench::startup_judge $ts $is 0 synth} msg] && [string match "*reference is off*" $msg]} "a zero op: $msg"
+    set caught [catch {dineg::bench::startup_judge $ts [lrepeat 101 1e-9] 1e-6 synth} msg]
+    check {$caught && [string match "*did not start*" $msg]} "a dead start: $msg"
+    set caught [catch {dineg::bench::startup_judge $ts $is 0 synth} msg]
+    check {$caught && [string match "*reference is off*" $msg]} "a zero op: $msg"
     set late [lreplace $is end end 1.011e-6]
     check {[catch {dineg::bench::startup_judge $ts $late 1e-6 synth} msg]} "last sample 1.1 % off was taken as started"
     set ok [lreplace $is end end 1.009e-6]

@@ -407,13 +407,16 @@ test datasheet_full {
 test plot_bad_data {
     set f [R bad.dat]
     set fh [open $f w]; puts $fh "# f z\n1e5 abc"; close $fh
-    check {[catch {dineg::plot::table $f} msg] && [string match "*bad.dat*not a number*" $msg]} "bad plot data not refused: $msg"
+    set caught [catch {dineg::plot::table $f} msg]
+    check {$caught && [string match "*bad.dat*not a number*" $msg]} "bad plot data not refused: $msg"
     set fh [open $f w]; puts $fh "# f z"; close $fh
-    check {[catch {dineg::plot::table $f} msg] && [string match "*bad.dat*empty*" $msg]} "empty plot data not refused: $msg"
+    set caught [catch {dineg::plot::table $f} msg]
+    check {$caught && [string match "*bad.dat*empty*" $msg]} "empty plot data not refused: $msg"
     # a drift.dat without the 27 C reference row is named, not plotted against another row
     set fh [open $f w]; puts $fh "# T_C n=0 a=1\n-40 -9000 -10000\n125 -14000 -12000"; close $fh
     lassign [dineg::plot::table $f] - rows
-    check {[catch {dineg::plot::ref_row $f $rows} msg] && [string match "*bad.dat*no row at 27*" $msg]} "drift data without 27 C not refused: $msg"
+    set caught [catch {dineg::plot::ref_row $f $rows} msg]
+    check {$caught && [string match "*bad.dat*no row at 27*" $msg]} "drift data without 27 C not refused: $msg"
     # the load bench's waveform with a column missing is named, not drawn as the timing diagram
     set root [R ds-badwave]
     file mkdir $root/load-sch-tt-27

@@ -100,7 +100,7 @@ test guardring_cut_labels {
 
 test guardring_wrong_implant {
     set d [R gr-implant]
-    set msg [gr_mutant $d [dineg::path tests cases guardring_mutant.py] implant P1]
+    set msg [gr_mutant $d [dineg::path faults guard_ring_mutant.py] implant P1]
     set out [fails {(?n)not enclosed by a closed tie ring: P1$} guardring -gds $d/negres_core.gds -dir $d/gr]
     check {[regexp {guardring: LVS matches} $out]} "the mutant should pass LVS:\n$out"
     check {[regexp {closed yes  encloses yes  implant p\+ \(n\+\)  net VDD \(VDD\)  FAIL$} [gr_line $out P1]]} "P1 should fail on its implant only:\n$out"
@@ -110,7 +110,7 @@ test guardring_wrong_implant {
 
 test guardring_wrong_net {
     set d [R gr-nocont]
-    set msg [gr_mutant $d [dineg::path tests cases guardring_mutant.py] nocont P1]
+    set msg [gr_mutant $d [dineg::path faults guard_ring_mutant.py] nocont P1]
     set out [fails {(?n)not enclosed by a closed tie ring: P1$} guardring -gds $d/negres_core.gds -dir $d/gr]
     check {[regexp {guardring: LVS matches} $out]} "the mutant should pass LVS:\n$out"
     check {[regexp {closed yes  encloses yes  implant n\+ \(n\+\)  net - \(VDD\)  FAIL$} [gr_line $out P1]]} "P1 should fail on its net only:\n$out"
@@ -121,7 +121,7 @@ test guardring_wrong_net {
 test guardring_outside_ring {
     # the ring moved off the row (a closed n+ ring on VDD, the row below it) ...
     set d [R gr-shift]
-    set msg [gr_mutant $d [dineg::path tests cases guardring_mutant.py] shift P1]
+    set msg [gr_mutant $d [dineg::path faults guard_ring_mutant.py] shift P1]
     set out [fails {(?n)not enclosed by a closed tie ring: P1$} guardring -gds $d/negres_core.gds -dir $d/gr]
     check {[regexp {encloses no .*FAIL$} [gr_line $out P1]]} "P1 should fail to be enclosed:\n$out"
     gr_others_pass $out P1
@@ -154,8 +154,9 @@ test guardring_bad_input {
     set fh [open [R gr-garbled.lvsdb] w]; puts $fh "#%lvsdb-klayout\nJ(\n W(negres_core"; close $fh
     fails {guardring: the ring check failed: .*cannot read the LVS database} guardring -lvsdb [R gr-garbled.lvsdb] -dir [R gr-bad]
     # the python run alone, with no .lvsdb
-    check {[catch {gr_python [dineg::path signoff guardring.py] [R layout negres_core.gds] [R nothing.lvsdb] negres_core \
-        [dineg::path cells negres_core rings.tsv] [R gr-bad x.tsv]} msg] && [regexp {LVS database \(.lvsdb\) '.*' not found} $msg]} \
+    set caught [catch {gr_python [dineg::path signoff guardring.py] [R layout negres_core.gds] [R nothing.lvsdb] negres_core \
+        [dineg::path cells negres_core rings.tsv] [R gr-bad x.tsv]} msg]
+    check {$caught && [regexp {LVS database \(.lvsdb\) '.*' not found} $msg]} \
         "guardring.py without a .lvsdb: $msg"
     # its table, read strictly: a line cut short, a group missing, a group not in rings.tsv, a PASS over a failed term
     set groups [dineg::guardring::read_rings [dineg::path cells negres_core rings.tsv]]
@@ -168,7 +169,8 @@ test guardring_bad_input {
         "a PASS over a failed term" [lreplace $good 1 1 [string map {"\tyes\tyes\t" "\tno\tyes\t"} $n1]] {does not follow from its terms}] {
         set f [R gr-bad table.tsv]
         set fh [open $f w]; puts $fh [join $lines \n]; close $fh
-        check {[catch {dineg::guardring::read_table $f $groups} msg] && [regexp $pat $msg]} "$what: not refused as '$pat': $msg"
+        set caught [catch {dineg::guardring::read_table $f $groups} msg]
+        check {$caught && [regexp $pat $msg]} "$what: not refused as '$pat': $msg"
     }
     return "missing GDS, .lvsdb, rings table; bad column count; unknown device; garbled .lvsdb; 4 garbled tables: each refused"
 }

@@ -64,7 +64,8 @@ test bad_law {
         {dineg::law::factor pow 27} {I0 law 'pow' is not understood}
         {dineg::bench::ilsb 27 mix:q} {alpha 'q'}
     } {
-        check {[catch $cmd msg] && [regexp -- $pat $msg]} "'$cmd' should fail naming '$pat', got: $msg"
+        set caught [catch $cmd msg]
+        check {$caught && [regexp -- $pat $msg]} "'$cmd' should fail naming '$pat', got: $msg"
     }
     # and the good ones: every law gives I_LSB at 27 C; ilsb with one argument is the design law
     foreach law {ref mix:0 mix:1 mix:-0.5 pow:0 pow:1.5} {
@@ -102,36 +103,36 @@ test spec_table_malformed {
         check {![llength $dineg::spec::rows]} "$f: a refused table left rows behind"
     }
     dineg::spec::load [dineg::path spec spec.tsv]
-    check {[llength $dineg::spec::rows] == 9} "the spec table must hold the brief's 9 rows"
+    check {[llength $dineg::spec::rows] == 9} "the spec table must hold the specification's 9 rows"
 }
 
-# Limits fixed: a limit just past the brief's figure on either side, for each sense, and a sense,
-# unit or class not the brief's, a row dropped or one the brief does not have: each refused.
+# Limits fixed: a limit just past the specification's figure on either side, for each sense, and a sense,
+# unit or class not the specification's, a row dropped or one the brief does not have: each refused.
 test spec_limits_fixed {
     foreach {f pat} {
-        spec_limit_min_above.tsv    {row tuning_ratio: limit 3.5035 is not the brief's 3.5}
-        spec_limit_min_below.tsv    {row tuning_ratio: limit 3.4965 is not the brief's 3.5}
-        spec_limit_max_above.tsv    {row isupply_c15: limit 150.15 is not the brief's 150 uA}
-        spec_limit_max_below.tsv    {row isupply_c15: limit 149.85 is not the brief's 150 uA}
-        spec_limit_absmax_above.tsv {row r12_drift: limit 10.01 is not the brief's 10 %}
-        spec_limit_absmax_below.tsv {row r12_drift: limit 9.99 is not the brief's 10 %}
-        spec_sense.tsv              {row tuning_ratio: sense 'max' is not the brief's 'min'}
-        spec_unit.tsv               {row isupply_c15: unit 'mA' is not the brief's 'uA'}
-        spec_class_moved.tsv        {row noise: class 'binding' is not the brief's 'stretch'}
-        spec_row_dropped.tsv        {the brief's row(s) noise missing}
+        spec_limit_min_above.tsv    {row tuning_ratio: limit 3.5035 is not the specification's 3.5}
+        spec_limit_min_below.tsv    {row tuning_ratio: limit 3.4965 is not the specification's 3.5}
+        spec_limit_max_above.tsv    {row isupply_c15: limit 150.15 is not the specification's 150 uA}
+        spec_limit_max_below.tsv    {row isupply_c15: limit 149.85 is not the specification's 150 uA}
+        spec_limit_absmax_above.tsv {row r12_drift: limit 10.01 is not the specification's 10 %}
+        spec_limit_absmax_below.tsv {row r12_drift: limit 9.99 is not the specification's 10 %}
+        spec_sense.tsv              {row tuning_ratio: sense 'max' is not the specification's 'min'}
+        spec_unit.tsv               {row isupply_c15: unit 'mA' is not the specification's 'uA'}
+        spec_class_moved.tsv        {row noise: class 'binding' is not the specification's 'stretch'}
+        spec_row_dropped.tsv        {the specification's row(s) noise missing}
         spec_row_unknown.tsv        {row 'jitter' is not a row of the brief}
     } {
         set st [catch {dineg::spec::load [file join $::here cases $f]} msg]
         check {$st && [string first $pat $msg] >= 0 && [string match "*$f*" $msg]} "$f: expected an error naming '$pat', got: $msg"
         check {![llength $dineg::spec::rows]} "$f: a refused table left rows behind"
     }
-    # the table in force passes, every limit the brief's figure
+    # the table in force passes, every limit the specification's figure
     dineg::spec::load [dineg::path spec spec.tsv]
     foreach r $dineg::spec::rows {
         set b [dineg::brief::row_of [dict get $r id] [dineg::brief::rows]]
         check {[dict get $r limit] == [dict get $b value]} "[dict get $r id]: limit [dict get $r limit], brief [dict get $b value]"
     }
-    return "11 tables refused (limits 0.1 % past the brief's on each side of min, max and absmax rows; sense, unit, class, rows); spec.tsv's limits are the brief's"
+    return "11 tables refused (limits 0.1 % past the specification's on each side of min, max and absmax rows; sense, unit, class, rows); spec.tsv's limits are the specification's"
 }
 
 test spec_hold {
@@ -145,13 +146,17 @@ test spec_hold {
 test measure_parsing {
     # captured ngspice output where one .meas failed: the parser must refuse it
     set fh [open [file join $::here cases iv_meas_failed.out]]; set out [read $fh]; close $fh
-    check {[catch {dineg::sim::parse $out {r12_c1 r12_c8} case} msg] && [string match "*'r12_c8' missing*" $msg]} \
+    set caught [catch {dineg::sim::parse $out {r12_c1 r12_c8} case} msg]
+    check {$caught && [string match "*'r12_c8' missing*" $msg]} \
         "a missing figure was not caught: $msg"
-    check {[catch {dineg::sim::parse "@@RES r12_c1 nan\n@@END" {r12_c1} case} msg] && [string match "*not a number*" $msg]} \
+    set caught [catch {dineg::sim::parse "@@RES r12_c1 nan\n@@END" {r12_c1} case} msg]
+    check {$caught && [string match "*not a number*" $msg]} \
         "a non-number was not caught: $msg"
-    check {[catch {dineg::sim::parse "@@RES r12_c1 1.0\n" {r12_c1} case} msg] && [string match "*end marker*" $msg]} \
+    set caught [catch {dineg::sim::parse "@@RES r12_c1 1.0\n" {r12_c1} case} msg]
+    check {$caught && [string match "*end marker*" $msg]} \
         "a run cut short was not caught: $msg"
-    check {[catch {dineg::sim::fill [file join $::here cases bench_unfilled.spice] {A 1}} msg] && [string match "*@B@*" $msg]} \
+    set caught [catch {dineg::sim::fill [file join $::here cases bench_unfilled.spice] {A 1}} msg]
+    check {$caught && [string match "*@B@*" $msg]} \
         "an unfilled bench field was not caught: $msg"
 }
 
@@ -219,7 +224,8 @@ test netlist_expansion {
     set c2 [dineg::netlist::read $f negres_core [list a $a2]]
     set want "M1 [join [dict get $raw M1 nodes]] [dict get $raw M1 model] w=[dineg::netlist::um [expr {$a2 * [dict get $p wb]}]]u "
     check {[string first \n$want [dineg::netlist::cdl $c2]] >= 0} "override a=$a2 did not reach M1 (want '$want')"
-    check {[catch {dineg::netlist::read [file join $::here cases netlist_badparam.spice] bad} msg] && [string match "*unknown parameter*" $msg]} \
+    set caught [catch {dineg::netlist::read [file join $::here cases netlist_badparam.spice] bad} msg]
+    check {$caught && [string match "*unknown parameter*" $msg]} \
         "an unknown parameter was not caught: $msg"
     return "[dict size $raw] devices as the schematic lists them ([llength $rs] rhigh, [llength $caps] MOS capacitors, [llength [lsort -unique $named]] named in its header), M1 = a*wb, $nparam single-parameter sizes, override a=$a2 reaches M1"
 }

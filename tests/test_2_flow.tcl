@@ -122,7 +122,7 @@ proc pexcase {file {pct_a 0} {pct_b 0} {pct_c 0}} {
 }
 proc pexcheck_case {name args} {
     set f [pexcase [R pex-cases $name.spice] {*}$args]
-    return [dineg::extract::check_caps $f [dineg::path tests cases pex cell.cc.spice] [dineg::path tests cases pex cell_flat.ext]]
+    return [dineg::extract::check_caps $f [dineg::path tests cases pex cell.cc.spice] [dineg::path tests cases pex cell_ext.txt]]
 }
 
 test pex_caps_check_limits {
@@ -160,8 +160,8 @@ test pex_caps_check_limits {
     # a garbled view and a missing reference are refused, never passed
     set f [R pex-cases garbled.spice]
     set fh [open $f w]; puts $fh ".subckt cell P G VSS\nC0 A VSS\n.ends"; close $fh
-    refuses {dineg::extract::check_caps $f [dineg::path tests cases pex cell.cc.spice] [dineg::path tests cases pex cell_flat.ext]} "*unparsed capacitor line*" "a garbled view"
-    refuses {dineg::extract::check_caps [pexcase [R pex-cases x.spice]] [R pex-cases none.cc.spice] [dineg::path tests cases pex cell_flat.ext]} "*not found*" "a missing C extraction"
+    refuses {dineg::extract::check_caps $f [dineg::path tests cases pex cell.cc.spice] [dineg::path tests cases pex cell_ext.txt]} "*unparsed capacitor line*" "a garbled view"
+    refuses {dineg::extract::check_caps [pexcase [R pex-cases x.spice]] [R pex-cases none.cc.spice] [dineg::path tests cases pex cell_ext.txt]} "*not found*" "a missing C extraction"
     set fh [open [R pex-cases bad.ext] w]; puts $fh "node \"A\" 0 x"; close $fh
     refuses {dineg::extract::check_caps [pexcase [R pex-cases x.spice]] [dineg::path tests cases pex cell.cc.spice] [R pex-cases bad.ext]} "*unparsed line*" "a garbled .ext"
     lappend rep "worst of unequal nets in both orders; garbled view, missing C extraction and garbled .ext refused"

@@ -109,7 +109,8 @@ test fft_noncoherent_and_errors {
     set n 8192
     set r [dineg::fft::thd [thdtest::tone $n 8.5 {1 1.0 3 0.01}] 8]
     check {![dict get $r coherent]} "8.5 periods were taken as coherent (leak [dict get $r leak])"
-    check {[catch {dineg::fft::thd_coherent [thdtest::tone $n 8.5 {1 1.0 3 0.01}] 8 9 synth85} msg] && [string match "synth85: not coherent*" $msg]} \
+    set caught [catch {dineg::fft::thd_coherent [thdtest::tone $n 8.5 {1 1.0 3 0.01}] 8 9 synth85} msg]
+    check {$caught && [string match "synth85: not coherent*" $msg]} \
         "8.5 periods were not rejected: $msg"
     # the coherence gate just past its limit (1e-3 of the fundamental off the comb) on each side
     set lim $dineg::fft::maxleak
@@ -122,7 +123,8 @@ test fft_noncoherent_and_errors {
         [lrepeat 128 0.0] 8 {s: 128 samples are too few for harmonic 9 of 8 periods*} \
         [lreplace [thdtest::tone 256 1 {1 1.0}] 5 5 abc] 1 {s: sample 5 'abc' is not a number} \
         {} 8 {s: no samples}] {
-        check {[catch {dineg::fft::thd $samples $nper 9 s} msg] && [string match $pat $msg]} "expected '$pat', got: $msg"
+        set caught [catch {dineg::fft::thd $samples $nper 9 s} msg]
+        check {$caught && [string match $pat $msg]} "expected '$pat', got: $msg"
     }
     set d [R fft-cases]; file mkdir $d
     foreach {f text pat} {
@@ -132,10 +134,13 @@ test fft_noncoherent_and_errors {
         nan.txt     "0 1\n1e-9 nan\n"               {*nan.txt' line 2: 'nan' is not a number}
     } {
         set fh [open $d/$f w]; puts -nonewline $fh $text; close $fh
-        check {[catch {dineg::fft::read_wave $d/$f} msg] && [string match $pat $msg]} "$f: expected '$pat', got: $msg"
+        set caught [catch {dineg::fft::read_wave $d/$f} msg]
+        check {$caught && [string match $pat $msg]} "$f: expected '$pat', got: $msg"
     }
-    check {[catch {dineg::fft::read_wave $d/none.txt} msg] && [string match "*none.txt' is missing*" $msg]} "missing file: $msg"
-    check {[catch {dineg::fft::check_grid {0 1e-9 2.5e-9} 0 1e-9 g} msg] && [string match "g: sample 2 *off the uniform grid*" $msg]} "grid: $msg"
+    set caught [catch {dineg::fft::read_wave $d/none.txt} msg]
+    check {$caught && [string match "*none.txt' is missing*" $msg]} "missing file: $msg"
+    set caught [catch {dineg::fft::check_grid {0 1e-9 2.5e-9} 0 1e-9 g} msg]
+    check {$caught && [string match "g: sample 2 *off the uniform grid*" $msg]} "grid: $msg"
     return [format "8.5 periods: leakage %.3g of the fundamental, rejected" [dict get $r leak]]
 }
 

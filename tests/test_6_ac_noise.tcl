@@ -634,7 +634,8 @@ test ac_check_limits {
     dict set sop op_rz1_v 0.0099
     check {![catch {actest::half $sop $cf}]} "a resistor with 9.9 mV across it was refused"
     dict set sop op_rz1_v -0.0101
-    check {[catch {actest::half $sop $cf} msg] && [string match "*not its small-signal*" $msg]} "a resistor with 10.1 mV across it was taken: $msg"
+    set caught [catch {actest::half $sop $cf} msg]
+    check {$caught && [string match "*not its small-signal*" $msg]} "a resistor with 10.1 mV across it was taken: $msg"
     return "1 %, 5 %, 35 %, sign, the edge window (1 dB about -3 dB) and dip tolerance (0.5 dB), the solver, the resistor and MOS-capacitor stamps (|i1|, resistor noise weight and PSD, capacitor noise none, the 10 mV bias limit) and the bw_z12 / noise gates hold at their edges"
 }
 

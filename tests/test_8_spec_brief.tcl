@@ -1,11 +1,11 @@
-# The specification table against the brief's own words, and the corner map against the kit.
+# The specification table against the specification's own words, and the corner map against the kit.
 
 test spec_matches_brief {
     set rows [dineg::brief::rows]
     dineg::spec::load [dineg::path spec spec.tsv]
     set spec $dineg::spec::rows
     check {[llength $rows] == [llength $spec]} "brief has [llength $rows] rows, spec.tsv [llength $spec]"
-    # a keyword of each brief row that its spec row's figure must carry, in the brief's order
+    # a keyword of each brief row that its spec row's figure must carry, in the specification's order
     set keys {{tuning ratio} {behavioural R12} {bandwidth} {THD} {drift} {supply current} {noise} {offset} {start-up}}
     set n 0
     foreach b $rows r $spec k $keys {
@@ -20,12 +20,12 @@ test spec_matches_brief {
         check {[dict get $r class] eq [dict get $b class]} "$id: class [dict get $r class], the brief says [dict get $b class]"
         foreach c [dineg::brief::conditions $b] {
             lassign $c what script
-            check {[apply [list r $script] $r]} "$id: the brief's condition '$what' is not in the spec row"
+            check {[apply [list r $script] $r]} "$id: the specification's condition '$what' is not in the spec row"
         }
         if {[dict get $b class] eq "binding"} {
-            # the brief's binding rows are for the core at 1.2 V, and the project holds them over
+            # the specification's binding rows are for the core at 1.2 V, and the project holds them over
             # -40..125 C at every MOS corner
-            check {[string match "*1.2 V*" [dict get $r conditions]]} "$id: binding row without the brief's 1.2 V"
+            check {[string match "*1.2 V*" [dict get $r conditions]]} "$id: binding row without the specification's 1.2 V"
             check {[dict get $r temps] eq "-40..125" || ("-40" in [dict get $r temps] && "125" in [dict get $r temps])} \
                 "$id: binding row not held at -40 and 125 C (temps '[dict get $r temps]')"
             check {[lsort [dict get $r corners]] eq [lsort [dineg::kit::corner_names]]} "$id: binding row not held at every MOS corner"
@@ -39,7 +39,7 @@ test spec_matches_brief {
         lassign $c what script
         if {![apply [list r $script] $r]} { incr seen }
     }
-    check {$seen == 1} "a THD row at 200 mVpp was not told from the brief's 250 mVpp"
+    check {$seen == 1} "a THD row at 200 mVpp was not told from the specification's 250 mVpp"
     return "[llength $rows] rows: figure, unit, sense, class and conditions as the brief gives them"
 }
 
@@ -136,7 +136,8 @@ test open_figures_names_worst_and_place {
     }
     file delete $d/c.tsv
     set fh [open $d/b.tsv w]; puts $fh "thd\t0.5\tsch"; close $fh
-    check {[catch {dineg::spec::status $d} msg] && [string match "*b.tsv*malformed*" $msg]} "a malformed record was not refused: $msg"
+    set caught [catch {dineg::spec::status $d} msg]
+    check {$caught && [string match "*b.tsv*malformed*" $msg]} "a malformed record was not refused: $msg"
 }
 
 # The worst of every row over all 45 triples, kept from a full make (spec/triples.tsv): a run of
@@ -200,11 +201,12 @@ test open_figures_keep_other_triples {
     check {[dict get $k {tuning_ratio sch}] eq {2.5 ss_bcs_bcs/125 1 135}} "kept tuning ratio: [dict get $k {tuning_ratio sch}]"
     check {[lrange [dict get $k {isupply_c15 sch}] 2 3] eq {0 15}} "kept supply: [dict get $k {isupply_c15 sch}]"
     set fh [open $kept a]; puts $fh "thd\tsch\tx\ttt/27\t0\t1"; close $fh
-    check {[catch {dineg::spec::read_triples $kept} msg] && [string match "*malformed*" $msg]} "a malformed kept line was not refused: $msg"
+    set caught [catch {dineg::spec::read_triples $kept} msg]
+    check {$caught && [string match "*malformed*" $msg]} "a malformed kept line was not refused: $msg"
     return "kept miss 3.49 listed, 149.9 uA kept met, a re-measured place shows its own value, a full run ignores the file, partial sweep not written"
 }
 
-# The brief's items besides its figures: an item is built only when every check of its line holds
+# The specification's items besides its figures: an item is built only when every check of its line holds
 # (its files exist, its tests passed in this run), and OPEN FIGURES lists each one that is not.
 test open_figures_list_unbuilt_items {
     set d [R deliv]
@@ -238,7 +240,8 @@ test open_figures_list_unbuilt_items {
     check {[regexp {missing_one +view +not built: "a view that is not" \(of the top\): cells/nothere.sym missing} $out] && ![regexp {built_one} $out] && [regexp {3 of 4 items not built} $out]} "OPEN FIGURES:\n$out"
     foreach {line pat} [list "short\tview" {fields, expected 5} "odd\twidget\tfile:x\tw\t" {kind 'widget'} "odd\tview\tfile x\tw\t" {neither file:} "built_one\tview\tfile:x\tw\t" {given twice}] {
         set fh [open $t a]; puts $fh $line; close $fh
-        check {[catch {dineg::spec::deliverables $t} msg] && [string match "*$pat*" $msg]} "'$line' was not refused with '$pat': $msg"
+        set caught [catch {dineg::spec::deliverables $t} msg]
+        check {$caught && [string match "*$pat*" $msg]} "'$line' was not refused with '$pat': $msg"
         set fh [open $t]; set x [read $fh]; close $fh
         set fh [open $t w]; puts -nonewline $fh [string range $x 0 end-[expr {[string length $line] + 1}]]; close $fh
     }
@@ -246,7 +249,7 @@ test open_figures_list_unbuilt_items {
 }
 
 # Every bullet and sentence of Release 1-3, the faults and the next phase in ../shared/brief.md has
-# a line in spec/deliverables.tsv quoting its words, and every line's words are the brief's: a line
+# a line in spec/deliverables.tsv quoting its words, and every line's words are the specification's: a line
 # dropped or a misquote is caught.
 test deliverables_cover_brief {
     set units [dineg::brief::items]
@@ -264,14 +267,14 @@ test deliverables_cover_brief {
     set lost [apply $cover $items $units]
     check {![llength $lost]} "items of the brief with no line in spec/deliverables.tsv: $lost"
     foreach d $items {
-        check {[string first [dict get $d words] $flat] >= 0} "item [dict get $d id]: words '[dict get $d words]' are not the brief's"
+        check {[string first [dict get $d words] $flat] >= 0} "item [dict get $d id]: words '[dict get $d words]' are not the specification's"
     }
     # the check sees a dropped line: each fault's line removed in turn leaves its bullet uncovered
     foreach id {fault_cut_spacing fault_guard_ring cascode_compare guard_ring} {
         set less [lmap d $items {expr {[dict get $d id] eq $id ? [continue] : $d}}]
         check {[llength [apply $cover $less $units]] == 1} "dropping $id was not seen"
     }
-    # the brief's sections are all read: 4 + 10 + 7 units of Release 1-3, the faults, the next phase
+    # the specification's sections are all read: 4 + 10 + 7 units of Release 1-3, the faults, the next phase
     foreach {sec n} {{Release 1} 4 {Release 2} 10 {Release 3} 7 {Faults that CI plants} 7 {Next phase} 2} {
         set k [llength [lmap u $units {expr {[lindex $u 0] eq $sec ? 1 : [continue]}}]]
         check {$k == $n} "brief section '$sec': $k units read, expected $n"
@@ -339,7 +342,8 @@ test release_refused_while_open {
                         "tuning_ratio\t1\tx\ty\t1\ttt/27\tz" {given twice} "tuning_ratio\t4\tx\ty\tbest\ttt/27\tz" {not a number}} {
         apply $att 3
         set fh [open $d/attempts.tsv a]; puts $fh $line; close $fh
-        check {[catch {dineg::spec::attempts $d/attempts.tsv} msg] && [string match "*$pat*" $msg]} "'$line': $msg"
+        set caught [catch {dineg::spec::attempts $d/attempts.tsv} msg]
+        check {$caught && [string match "*$pat*" $msg]} "'$line': $msg"
     }
     # the committed table reads, and the tuning ratio (missed) has its three attempts
     set atts [dineg::spec::attempts $dineg::spec::attempts_file]

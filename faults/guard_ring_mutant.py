@@ -1,5 +1,5 @@
 # Deliberate test bug (a planted fault, applied by a test to a copy): one term of the tie-ring verdict made false for one row's ring, in a copy of the GDS, for tests/test_16_guardring.tcl (KLayout Python, run by $PYTHON_EXE).
-# Usage: python tests/cases/guardring_mutant.py <in.gds> <out.gds> <case> [row]
+# Usage: python faults/guard_ring_mutant.py <in.gds> <out.gds> <case> [row]
 #   row: default P1 (the mirror loads: a ring of its own, one group, so only that group may fail).
 #   case implant  the ring's implant turned over: pSD drawn over the strips of an n+ ring, so the
 #                 ring is still closed and contacted, and p+.
@@ -23,7 +23,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(
 from guard_ring_deleted import ACTIV, PSD, NSD, CONT, METAL1, die, layer, ring_of_row
 
 if len(sys.argv) not in (4, 5) or sys.argv[3] not in ("implant", "nocont", "shift"):
-    sys.exit("usage: guardring_mutant.py <in.gds> <out.gds> implant|nocont|shift [row]")
+    sys.exit("usage: guard_ring_mutant.py <in.gds> <out.gds> implant|nocont|shift [row]")
 src, dst, case = sys.argv[1:4]
 row = sys.argv[4] if len(sys.argv) == 5 else "P1"
 ly = db.Layout()
@@ -92,4 +92,4 @@ else:
             moved += 1
     what = "%d shapes moved up %.3f um" % (moved, t.disp.y * ly.dbu)
 ly.write(dst)
-print("guardring_mutant %s: row %s, %s ring: %s" % (case, row, ring["implant"], what))
+print("guard_ring_mutant %s: row %s, %s ring: %s" % (case, row, ring["implant"], what))

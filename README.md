@@ -64,8 +64,8 @@ every spec row not met, with its worst value and where (over all 45 triples: `ma
 row's worst in `spec/triples.tsv` and CI re-runs the benches there), a missed row's recorded
 design attempts and best figure (`spec/attempts.tsv`), and every item of the brief not built yet
 (`spec/deliverables.tsv`: each bullet and sentence of Releases 1-3, the faults and the next phase,
-in the brief's words, built once the files its line names exist and the tests it names passed in
-the last test run). Every limit in `spec/spec.tsv` is the brief's figure; the loader refuses any
+in the specification's words, built once the files its line names exist and the tests it names passed in
+the last test run). Every limit in `spec/spec.tsv` is the specification's figure; the loader refuses any
 other. A release (`release` in spec.tsv) is refused while the list holds an item not built, a row
 not measured, or a missed row with fewer than three recorded attempts and their analysis.
 
@@ -114,15 +114,15 @@ top (planted faults; their records never reach the spec check).
 
 | path | what |
 |---|---|
-| `spec/spec.tsv` | the specification table: every row of the brief with the brief's limit (the loader refuses any other); the open-figures list is computed from it |
-| `spec/deliverables.tsv`, `spec/attempts.tsv`, `spec/triples.tsv` | the brief's items besides its figures, in its words, each with the files and tests that show it built (OPEN FIGURES lists the rest); the design attempts on each missed row (design, where it lives, best figure and where, analysis); the worst of every row over all 45 triples and where, written by `make spec` after a full `make`, re-run by CI |
+| `spec/spec.tsv` | the specification table: every row of the brief with the specification's limit (the loader refuses any other); the open-figures list is computed from it |
+| `spec/deliverables.tsv`, `spec/attempts.tsv`, `spec/triples.tsv` | the specification's items besides its figures, in its words, each with the files and tests that show it built (OPEN FIGURES lists the rest); the design attempts on each missed row (design, where it lives, best figure and where, analysis); the worst of every row over all 45 triples and where, written by `make spec` after a full `make`, re-run by CI |
 | `cells/dineg_top/` | `dineg_top.spice` (the top cell: core, reference, DAC, decoupling), `dineg_bias.va` (the Verilog-A reference + DAC) with `bias_params.tsv` (its parameters per corner, fitted from the transistor top by `make biasparams`) |
 | `cells/ref_dvbe/` | `ref_dvbe.spice` (the npn13G2 ΔVbe reference), `design.md` (hand analysis, loop stability, start-up, the mismatch budget), `explore/ref_dvbe_mm.spice` (a candidate resized for mismatch, not adopted yet: design.md section 8) |
 | `cells/tune_reg/` | `tune_reg.v` (the RTL of the tuning register), `tune_reg_tb.v` (its stand-alone Icarus test), `tune_reg_cosim.spice` (the co-simulation view: d_cosim between 1.2 V bridges, ports in Verilator's order), `design.md` (behaviour, reset code, timing, verification) |
 | `cells/idac4/` | `idac4.spice` (the 4-bit current-steering DAC), `design.md` (Pelgrom sizing, compliance, switching) |
 | `cells/negres_core/` | `negres_core.spice` (schematic, LVS source), `negres_core.va` (Verilog-A view) with `va_params.tsv` (its parameters per corner, generated from op points), `design.md` (design note), `hand.md` (hand analysis from op points, generated below its marker), `ilaw.md` (the I0 temperature law by hand), `explore.md` with `explore/` (the design studies and their candidate netlists), `attempts.md` (the attempts on every row still missed), `layout.tcl` (Magic generator), `negres_core.lef` |
 | `benches/` | one ngspice bench template per measurement (`iv`, `ivsweep`, `op`, `ac`, `thd`, `temp`, `temp_top`, `noise`, `mc`, `startup`, `loopgain`, `dac`, `refshape`, `load`, `codeswitch`) |
-| `tcl/` | the library: `kit.tcl` (kit, corner triples, inputs), `top.tcl` (the top cell as the benches simulate it: its check, the probed copy), `netlist.tcl` (parameter expansion, CDL), `extract.tcl` (the extracted view from Magic's two netlists, its capacitance check, its stamp), `sim.tcl` (decks, runs, parsing), `law.tcl` (the PTAT/CTAT I0 law), `bench.tcl` (what every bench shares) and one `bench_<name>.tcl` per bench (`startup`, `loopgain`, `dac` new in Release 2; `load`, `codeswitch` through the register), `reg.tcl` (the register: words, the Icarus test, the Verilator build, the co-simulation's guards, the serial stimulus), `pool.tcl` (parallel points), `hand.tcl` (hand analysis from op points), `va.tcl` (the Verilog-A view of the core), `va_top.tcl` (of the top: the bias model and its fit), `explore.tcl` (the design study), `fft.tcl`, `spec.tcl`, `brief.tcl` (the brief's rows, for the spec test), `datasheet.tcl` with `datasheet_reg.tcl` (the register's section), `plot.tcl`, `flow.tcl` (the steps) |
+| `tcl/` | the library: `kit.tcl` (kit, corner triples, inputs), `top.tcl` (the top cell as the benches simulate it: its check, the probed copy), `netlist.tcl` (parameter expansion, CDL), `extract.tcl` (the extracted view from Magic's two netlists, its capacitance check, its stamp), `sim.tcl` (decks, runs, parsing), `law.tcl` (the PTAT/CTAT I0 law), `bench.tcl` (what every bench shares) and one `bench_<name>.tcl` per bench (`startup`, `loopgain`, `dac` new in Release 2; `load`, `codeswitch` through the register), `reg.tcl` (the register: words, the Icarus test, the Verilator build, the co-simulation's guards, the serial stimulus), `pool.tcl` (parallel points), `hand.tcl` (hand analysis from op points), `va.tcl` (the Verilog-A view of the core), `va_top.tcl` (of the top: the bias model and its fit), `explore.tcl` (the design study), `fft.tcl`, `spec.tcl`, `brief.tcl` (the specification's rows, for the spec test), `datasheet.tcl` with `datasheet_reg.tcl` (the register's section), `plot.tcl`, `flow.tcl` (the steps) |
 | `signoff/` | DRC and LVS drivers over the kit's KLayout decks (`drc.tcl`, `lvs.tcl`), the layout checks after LVS (`devices.tcl` fingers, `guardring.py`/`.tcl` tie rings, `centroid.py`/`.tcl` common centroid, `netnames.py`/`.tcl` Magic's nets by schematic name, `lefcheck.tcl` the LEF against the GDS), Magic scripts for RC extraction (`pex.tcl`) and LEF (`lef.tcl`) |
 | `faults/` | planted faults: each mutates a copy in its own run folder |
 | `tests/` | `run.tcl` and its tests; `tests/cases/` inputs the project writes |

@@ -1,7 +1,7 @@
 # negres_core: the design attempts on the rows the core misses
 
 One section per spec row that the top cell misses anywhere in the 45 corner triples × −40/27/125 °C
-(the brief's limits, spec/spec.tsv), with every attempt made on it: what was tried, the best figure
+(the specification's limits, spec/spec.tsv), with every attempt made on it: what was tried, the best figure
 and where, and the analysis of why it fell short. The numbers of attempts 1 and 2 are those of the
 design study (explore.md, study of issue 6) and of the datasheet's corner table as it stood at the
 end of each; attempt 3 is issue 13 (explore.md, attempt 3: every candidate on the top cell at all
@@ -81,7 +81,7 @@ Ways left (ref_dvbe/design.md §4): a class-AB or larger-tail OTA2, a start-up t
 
 ## Targets of issue 13 that attempt 3 does not reach (no spec row)
 
-The issue set design targets tighter than the brief's rows; the new core meets the rows above but
+The issue set design targets tighter than the specification's rows; the new core meets the rows above but
 not these targets, at their worst over the 135 points (explore.md, attempt 3):
 
 | target | worst | where | why |
@@ -96,3 +96,12 @@ not these targets, at their worst over the 135 points (explore.md, attempt 3):
 Met: schematic bandwidth ≥ 150 MHz (193 MHz at ss 125 °C) with peaking ≤ 2 dB (0.98 dB at ff
 125 °C; extracted 1.29 dB), and one operating point per code at every named triple and temperature
 (tests/test_14_opcheck.tcl).
+
+Since issue 15 the extracted view keeps every coupling capacitance Magic extracts (the view above
+lost 85 % of them, tcl/extract.tcl). With it, from `make ac` after the M9–M12 finger count was
+written into the schematic: schematic 194.4 MHz at ss 125 °C, peaking 0.99 dB at ff 125 °C;
+extracted 154.9 MHz at ss 125 °C and peaking 2.19 dB at ff 125 °C (2.02 dB at sf 125 °C). The
+issue's 2 dB peaking target is met by the schematic and missed by the extracted layout at those two
+points; the spec row (≥ 100 MHz extracted) and the layout's sign-off gate (tcl/bench_ac.tcl:
+extracted bandwidth 0.70..1.00 of the schematic's, peaking at most 2 dB over it and 3 dB in all)
+are met at every named corner and temperature.

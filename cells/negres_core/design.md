@@ -1,6 +1,6 @@
 # negres_core — design note
 
-Ercan's self-cascode floating negative resistor (Informacije MIDEM 2013, ../shared/refs/000_*),
+Ercan's self-cascode floating negative resistor ("A linear current-controlled floating negative resistor", Informacije MIDEM 2013),
 redrawn for IHP SG13G2 `sg13_lv_nmos`/`sg13_lv_pmos` on one 1.2 V supply with the common mode at
 0.6 V, as a **threshold-cancelling quad** (issue 6). Schematic: `negres_core.spice` (also the LVS
 source, expanded by `tcl/netlist.tcl`). Why this topology and not the Release 1 tail-biased pairs:
@@ -152,3 +152,36 @@ by 1.11× (plus about 11 µA in the reference and the DAC).
 Vcm = 0.6 V. R12 is the slope of the differential current (i1 − i2)/2 against vd at vd = 0; the
 common-mode current i1 + i2 (ideally zero, here the mismatch of the mirrors) returns through the
 sources and is reported beside R12.
+
+## Layout sign-off and the extracted view (issue 15)
+
+The layout (`layout.tcl`) is signed off by `make` in these steps; the results stand in the
+datasheet's sign-off section:
+- `drc`: the kit's full KLayout deck, main, extra and antenna rules (density waits for a finished
+  tile), each deck's run held to its section of the result database (`signoff/drc.tcl`).
+- `lvs`: the kit's KLayout LVS (W·m, L, pins). It never reads ng, and the kit's Netgen setup deletes
+  it, so `devices` holds every MOS to ng·m fingers of w/ng and l (`signoff/devices.tcl`). That
+  check found M9–M12 drawn as two 2 µm fingers where the schematic said ng=1: the ABBA row of the
+  mirror loads needs an even count, so the schematic now says ng=2 (the same gates; PSP sees two
+  fingers' diffusions), and the layout generator refuses an odd count instead of doubling it.
+- `centroid` and `guardring`: the matched groups in common centroid with dummies, and every matched
+  row of `rings.tsv` (N1, CF, P1, PBa/PBb) inside a closed tie ring of its net (VBW, VDD) and implant
+  (`signoff/guardring.py`); deleting the quad's ring passes DRC and LVS and fails this check.
+- `pex`: the extracted view (`tcl/extract.tcl`). Magic's extresist keeps no coupling of a net it
+  cuts into a resistor network (it adds each to the substrate capacitance of both nets), so the view
+  takes Magic's resistor network and devices and puts every capacitance of a plain C extraction of
+  the same layout on it; each net's total is held within 5 % of the C extraction and the couplings
+  within 10 % of the .ext (both agree to 0.01 %), each of Magic's 21 warnings is explained (17
+  dummies and MB1, MB2, MC1, MC2, whose source and drain are one net: their second diffusion is
+  given back), and the view is stamped with its layout. Placing each coupling on its two largest
+  node pairs instead of spreading it over every subnode moves the bandwidth by 0.01 % at tt 27 °C
+  (tests/test_6_ac_noise.tcl ac_pex_coupling_placement) at a seventh of the simulation time.
+- `lef`, `lefcheck`: the LEF abstract held to the GDS (size over every layer, pins INOUT/ANALOG,
+  POWER, GROUND, every metal to Metal5 blocked but the pins' own access).
+
+With every coupling kept the extracted |Z12| (`make ac`) is 154.9 MHz at ss 125 °C (the spec row,
+≥ 100 MHz), 0.80 of the schematic's at every named corner and temperature, with its peaking 1.2 to
+1.6 dB above the schematic's (2.19 dB at most, ff 125 °C). The largest wiring capacitances are on
+VSS, VDD, VBW, IBIAS, SA, SB and FA, FB (36 to 95 fF each; the datasheet lists every net); which of
+them sets the loss of bandwidth and damping has not been analysed. The view that lost the couplings
+gave 171.5 MHz and 0.50 dB at tt 27 °C where this one gives 183.6 MHz and 1.64 dB.
