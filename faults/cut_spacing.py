@@ -29,31 +29,9 @@ def die(msg):
     sys.exit("cut_spacing: " + msg)
 
 
-def kit_rules():
-    return kitrules.kit_rules(("grid", "V1_b", "V1_b1", "V1_c1", "Vn_c1", "M1_a", "M1_b", "M1_e", "Mn_a", "Mn_b", "Mn_e"), "cut_spacing")
-
-
-if len(sys.argv) not in (3, 4):
-    die("usage: cut_spacing.py <in.gds> <out.gds> [gap_um]")
-src, dst = sys.argv[1:3]
-if not os.path.isfile(src):
-    die("layout '%s' not found" % src)
-rule_file, rules = kit_rules()
-grid = rules["grid"]
-rule = rules["V1_b"]
-try:
-    gap = float(sys.argv[3]) if len(sys.argv) == 4 else rule - grid
-except ValueError:
-    die("gap '%s' is not a number" % sys.argv[3])
-# off the 5 nm grid the run would fail on the offgrid rule as well, not on V1.b alone
-if gap <= 0 or abs(gap / grid - round(gap / grid)) > 1e-6:
-    die("gap %g um is not a positive multiple of the %g um grid" % (gap, grid))
-
-ly = db.Layout()
-ly.read(src)
-if len(ly.top_cells()) != 1:
-    die("%s has %d top cells, expected one" % (src, len(ly.top_cells())))
-top = ly.top_cell()
+src, dst, rule_file, rules, rule, grid, gap = kitrules.spacing_fault_args(
+    sys.argv, "V1_b", ("grid", "V1_b", "V1_b1", "V1_c1", "Vn_c1", "M1_a", "M1_b", "M1_e", "Mn_a", "Mn_b", "Mn_e"), "cut_spacing")
+ly, top = kitrules.read_single_top(src, "cut_spacing")
 um = lambda v: int(round(v / ly.dbu))
 layer = {}
 for name, ld in (("Via1", VIA1), ("Metal1", METAL1), ("Metal2", METAL2)):

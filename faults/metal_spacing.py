@@ -21,30 +21,8 @@ def die(msg):
     sys.exit("metal_spacing: " + msg)
 
 
-def kit_rules():
-    return kitrules.kit_rules(("grid", "M1_b"), "metal_spacing")
-
-
-if len(sys.argv) not in (3, 4):
-    die("usage: metal_spacing.py <in.gds> <out.gds> [gap_um]")
-src, dst = sys.argv[1:3]
-if not os.path.isfile(src):
-    die("layout '%s' not found" % src)
-rule_file, rules = kit_rules()
-grid, rule = rules["grid"], rules["M1_b"]
-try:
-    gap = float(sys.argv[3]) if len(sys.argv) == 4 else rule - grid
-except ValueError:
-    die("gap '%s' is not a number" % sys.argv[3])
-# off the 5 nm grid the run would fail on the offgrid rule as well, not on M1.b alone
-if gap <= 0 or abs(gap / grid - round(gap / grid)) > 1e-6:
-    die("gap %g um is not a positive multiple of the %g um grid" % (gap, grid))
-
-ly = db.Layout()
-ly.read(src)
-if len(ly.top_cells()) != 1:
-    die("%s has %d top cells, expected one" % (src, len(ly.top_cells())))
-top = ly.top_cell()
+src, dst, rule_file, rules, rule, grid, gap = kitrules.spacing_fault_args(sys.argv, "M1_b", ("grid", "M1_b"), "metal_spacing")
+ly, top = kitrules.read_single_top(src, "metal_spacing")
 li = ly.find_layer(*METAL1)
 if li is None:
     die("%s has no Metal1 layer %d/%d" % (src, *METAL1))
