@@ -1,8 +1,11 @@
 # pex.tcl: parasitic extraction in Magic (run inside magic, batch). Reads DINEG_MAG (the .mag of
 # the cell, from layout.tcl) and DINEG_CELL (its name); writes into DINEG_OUT, from ONE extraction
 # of the flattened cell (capacitance to substrate, coupling, resistance):
-#   <cell>.cc.spice  the plain C extraction: each net one node, its capacitance to the substrate
-#                    and every coupling capacitance (ext2spice, cthresh 0: nothing dropped);
+#   <cell>.c.spice, <cell>_flat_c.ext  a plain C extraction (no resistance extracted), which the
+#                    extracted view is held to (tcl/extract.tcl check_caps);
+#   <cell>.cc.spice  the C netlist of the extraction with resistance: each net one node, its
+#                    capacitance to the substrate and every coupling (ext2spice, cthresh 0: nothing
+#                    dropped), the capacitances the view takes;
 #   <cell>.rc.spice  extresist's resistor network with the devices on its subnodes (ext2spice
 #                    extresist on); its capacitors are not used (extresist moves every coupling of a
 #                    net it cuts to the substrate: tcl/extract.tcl builds the extracted view);
@@ -19,11 +22,23 @@ if {[catch {
     flatten ${cell}_flat
     load ${cell}_flat
     select top cell
-    extract warn all
     extract do capacitance
     extract do coupling
-    extract do resistance
     extract do local
+    ext2spice format ngspice
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    ext2spice extresist off
+    # the plain C extraction (no resistance): the reference the extracted view is held to
+    extract no resistance
+    extract all
+    ext2spice -o ${cell}.c.spice
+    file copy -force ${cell}_flat.ext ${cell}_flat_c.ext
+    # the extraction the view is built from
+    feedback clear
+    extract warn all
+    extract do resistance
     extract all
     set nw [feedback count]
     # Magic prints a warning's text itself ("Feedback #i: ..."), between these markers
@@ -33,11 +48,6 @@ if {[catch {
         puts "PEX-WARNING-END $i [box values]"; flush stdout
     }
     puts "PEX-WARNINGS $nw"
-    ext2spice format ngspice
-    ext2spice subcircuit top on
-    ext2spice cthresh 0
-    ext2spice rthresh 0
-    ext2spice extresist off
     ext2spice -o ${cell}.cc.spice
     ext2sim labels on
     ext2sim

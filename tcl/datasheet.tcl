@@ -800,9 +800,9 @@ proc dineg::datasheet::signoff_table {} {
     set drc [summary drc]; set lvs [summary lvs]; set cc [summary centroid]; set dv [summary devices]
     set gr [summary guardring]; set px [summary pex]; set lc [summary lefcheck]; set sz [size]
     set o "| check | result |\n|---|---|\n"
-    set decks [expr {[dict exists $drc decks] ? [string map {, ", " sg13g2_maximal "extra (maximal)"} [dict get $drc decks]] : "?"}]
-    append o "| DRC, the kit's KLayout deck: $decks rules; density left out (not a finished tile) | [expr {[dict exists $drc violations] ? "[dict get $drc violations] violations" : "not run"}] |\n"
-    append o "| LVS, the kit's KLayout deck against the CDL of negres_core.spice (pins, devices, W·m, L) | [expr {[dict exists $lvs match] ? ([dict get $lvs match] ? "match" : "MISMATCH") : "not run"}] |\n"
+    set decks [expr {[dict exists $drc decks] ? "decks [string map {, ", "} [dict get $drc decks]]" : "decks not recorded"}]
+    append o "| DRC, the kit's KLayout deck: main, extra and antenna rules; density left out (not a finished tile) | [expr {[dict exists $drc violations] ? "[dict get $drc violations] violations; $decks" : "not run"}] |\n"
+    append o "| LVS, the kit's KLayout deck against the CDL of negres_core.spice | [expr {[dict exists $lvs match] ? ([dict get $lvs match] ? "match" : "MISMATCH") : "not run"}] |\n"
     append o "| device structure: every MOS drawn with ng·m fingers of w/ng and l (signoff/devices.tcl), which LVS does not compare | "
     append o "[expr {[dict exists $dv devices] ? ([dict get $dv failed] ? "[dict get $dv failed] of [dict get $dv devices] devices differ" : "[dict get $dv devices] devices as drawn in the schematic") : "not run"}] |\n"
     append o "| guard rings: every matched row inside a closed tie ring of its net and implant (signoff/guardring.py, cells/negres_core/rings.tsv) | "

@@ -1,25 +1,32 @@
 # extract.tcl: the extracted view of a cell, built from what Magic extracts (signoff/pex.tcl).
 #
 # Magic gives two netlists of one extraction of the flattened layout:
-#   <cell>.cc.spice  plain C extraction (ext2spice): every net's capacitance to the substrate and
-#                    every coupling capacitance between two nets, each net one node;
+#   <cell>.cc.spice  its C netlist (ext2spice): every net's capacitance to the substrate and every
+#                    coupling capacitance between two nets, each net one node;
 #   <cell>.rc.spice  the same with extresist's resistor network (ext2spice extresist on): every
 #                    net cut into subnodes (<net>.n<k>, <net>.t<k>) joined by resistors, the devices
 #                    on the subnodes they touch.
 # extresist keeps no coupling capacitor of a net it cuts: it adds each coupling to the substrate
 # capacitance of both nets, and keeps a coupling only between two nets it did not cut, where it is
-# then counted twice (Magic 8.3.629; Magic issue 550; measured on negres_core: 4 of 166 couplings
-# kept, SA -47 %, V1/V2 +39 %). The extracted view here therefore takes its resistor network and
-# devices from the RC netlist and every capacitance from the C netlist:
+# then counted twice (Magic 8.3.629; Magic issue 550). On negres_core its RC netlist keeps 35 of
+# the 230 fF of coupling, SA -39 %, V1 +39 %, VSS +400 % (`make pex`, caps.tsv). The extracted view
+# here therefore takes its resistor network and devices from the RC netlist and every capacitance
+# from the C netlist:
 #   - a net's capacitance to the substrate goes onto its subnodes in proportion to the capacitance
 #     extresist gave each subnode (its share of the net's area and perimeter), each piece to the
 #     substrate's (VSS) subnode nearest to it;
-#   - a coupling between nets N and M is split in two halves: one onto N's subnodes in N's
-#     proportions, each piece to M's subnode nearest to it, the other the same way from M's side.
+#   - a coupling between nets N and M is split in two halves, one from each side: N's subnodes,
+#     each with its weight (as above), each paired with M's subnode nearest to it, and the half
+#     put on the `pieces` (default 2) heaviest of those pairs in proportion to their weights (0:
+#     on every pair). Spread
+#     over every pair the view holds ten times the capacitors and simulates seven times slower, and
+#     the |Z12| bandwidth at tt 27 C moves by 0.01 % (tests/test_6_ac_noise.tcl).
 # So every net's total capacitance and every coupling's value are Magic's own; only where along a
 # net a capacitance sits is approximated (by area). Capacitors that join the same pair of nodes are
 # summed. A capacitor on a node that no device, resistor or pin touches (the body of a poly
 # resistor, whose capacitance the kit's resistor model already carries) is dropped and reported.
+# The view is held to a second, plain C extraction of the layout (no resistance extracted):
+# check_caps.
 #
 # Devices that Magic extracted with a terminal missing (a MOS capacitor or a dummy whose source and
 # drain are one net: "device missing 1 terminal") get the second diffusion's area and perimeter
@@ -332,7 +339,7 @@ proc dineg::extract::merge {cc rc rnodes sd cell {pieces 2}} {
         incr nfix; dict incr kinds $kind
     }
     set o "* $cell: RC extraction (Magic, flattened): resistor network and devices from extresist,\n"
-    append o "* every capacitance from the plain C extraction (tcl/extract.tcl says how it is placed)\n"
+    append o "* every capacitance from its C netlist (tcl/extract.tcl says how it is placed)\n"
     append o ".subckt $cell [join [dict get $rcn pins]]\n"
     foreach d $devs { append o [join $d] \n }
     set i 0
@@ -457,14 +464,14 @@ proc dineg::extract::check_stamp {stamp} {
     return 1
 }
 
-# Hold an extracted view against its extraction (check_caps) and write the per-net table to
-# <dir>/caps.tsv. dir: the pex folder (negres_core.cc.spice, negres_core_flat.ext). Returns the
-# check's dict.
+# Hold an extracted view against the plain C extraction of its layout (check_caps) and write the
+# per-net table to <dir>/caps.tsv. dir: the pex folder (negres_core.c.spice and
+# negres_core_flat_c.ext, the run without resistance). Returns the check's dict.
 # The table has a last column for Magic's own RC netlist (<dir>/negres_core.rc.spice, extresist's
 # capacitors) held the same way: what the view would be without the rebuild.
 proc dineg::extract::hold {view dir} {
-    set cc [file join $dir negres_core.cc.spice]
-    set ext [file join $dir negres_core_flat.ext]
+    set cc [file join $dir negres_core.c.spice]
+    set ext [file join $dir negres_core_flat_c.ext]
     set chk [check_caps $view $cc $ext]
     set rc [check_caps [file join $dir negres_core.rc.spice] $cc $ext]
     set fh [open [file join $dir caps.tsv] w]

@@ -21,12 +21,17 @@ proc dineg::flow::opts {argv defaults} {
     return $o
 }
 
-# Run a Magic Tcl script in batch with the kit's rc file; env is a dict of variables.
+# Run a Magic Tcl script in batch with the kit's rc file; env is a dict of variables. Magic runs
+# with address-space randomisation off: extresist orders its resistor network by memory address, so
+# each run numbered the subnodes differently and rounded some capacitances in the last digit
+# otherwise (three runs of the same layout, three different views); with it off every run writes
+# the same netlist.
 proc dineg::flow::magic {script env log} {
     set m [dineg::kit::tool magic]
+    set sa [dineg::kit::tool setarch]
     set rc [dineg::kit::path libs.tech/magic/ihp-sg13g2.magicrc]
     dict for {k v} $env { set ::env($k) $v }
-    set st [catch {exec $m -dnull -noconsole -rcfile $rc $script </dev/null 2>@1} out]
+    set st [catch {exec $sa [exec uname -m] -R $m -dnull -noconsole -rcfile $rc $script </dev/null 2>@1} out]
     set fh [open $log w]; puts $fh $out; close $fh
     if {$st} { error "magic [file tail $script] failed (log: $log): [lindex [split [string trim $out] \n] end]" }
     return $out
@@ -86,7 +91,7 @@ proc dineg::flow::lvs {argv} {
 }
 
 # RC extraction (signoff/pex.tcl in Magic, tcl/extract.tcl): the extracted view runs/pex/negres_core.pex.spice
-# with Magic's resistor network and every capacitance of the plain C extraction. The step fails on an
+# with Magic's resistor network and every capacitance of the C extraction. The step fails on an
 # extraction warning it cannot explain, on a net whose total capacitance in the view is more than
 # 5 % from the C extraction's (caps.tsv, per net), on a coupling total more than 10 % from the .ext's,
 # and on pins other than the cell's. It stamps the view with the layout it came from, so no bench
@@ -105,7 +110,7 @@ proc dineg::flow::pex {argv} {
     file delete -force $out; file mkdir $out
     set t0 [clock milliseconds]
     set log [magic [dineg::path signoff pex.tcl] [dict create DINEG_MAG $mag DINEG_OUT $out DINEG_CELL negres_core] $out/magic.log]
-    foreach f {negres_core.cc.spice negres_core.rc.spice negres_core_flat.ext negres_core_flat.res.ext} {
+    foreach f {negres_core.c.spice negres_core_flat_c.ext negres_core.cc.spice negres_core.rc.spice negres_core_flat.ext negres_core_flat.res.ext} {
         if {![file exists $out/$f]} { error "pex: $out/$f was not written (log: $out/magic.log)" }
     }
     set ws [dineg::extract::warnings $log]
@@ -152,13 +157,13 @@ proc dineg::flow::pex {argv} {
     }
 }
 
-# The capacitance check of the pex step on a given netlist (-view) against the extraction in -dir:
-# every net's total within 5 % of the plain C extraction, the coupling total within 10 % of the
-# .ext. Planted faults and Magic's own RC netlist are held to it this way.
+# The capacitance check of the pex step on a given netlist (-view) against the plain C extraction in
+# -dir (negres_core.c.spice, negres_core_flat_c.ext): every net's total within 5 % of it, the
+# coupling total within 10 % of its .ext. Planted faults and Magic's own RC netlist are held to it this way.
 proc dineg::flow::pexcheck {argv} {
     set o [opts $argv [dict create view [dineg::runs pex negres_core.pex.spice] dir [dineg::runs pex]]]
-    set chk [dineg::extract::check_caps [dict get $o view] [file join [dict get $o dir] negres_core.cc.spice] \
-        [file join [dict get $o dir] negres_core_flat.ext]]
+    set chk [dineg::extract::check_caps [dict get $o view] [file join [dict get $o dir] negres_core.c.spice] \
+        [file join [dict get $o dir] negres_core_flat_c.ext]]
     foreach n [lsort -dictionary [dict keys [dict get $chk nets]]] {
         lassign [dict get $chk nets $n] r g d
         puts [format "  %-18s %9.3f fF  view %9.3f fF  %+7.2f %%" $n [expr {$r * 1e15}] [expr {$g * 1e15}] $d]

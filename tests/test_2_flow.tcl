@@ -313,7 +313,16 @@ test pex_r12_gate_both_ways {
 test datasheet_written {
     ok datasheet -out [R datasheet.md]
     set fh [open [R datasheet.md]]; set x [read $fh]; close $fh
-    foreach s {"R12 at the origin" "0 violations" "| match |" "## Specification"} {
+    foreach s {"R12 at the origin" "## Specification" "## Sign-off"} {
         check {[string first $s $x] >= 0} "datasheet lacks '$s'"
+    }
+    # the sign-off rows of this run, each its exact result ("10 violations" is not "0 violations")
+    foreach {lead want} {
+        {DRC, the kit's KLayout deck} {0 violations; decks main, antenna, sg13g2_maximal}
+        {LVS, the kit's KLayout deck} {match}
+        {common centroid} {6 groups pass, worst centroid offset [0-9.]+ finger pitch}
+        {RC extraction \(Magic\)} {23 nets, worst [0-9.]+ %; couplings [0-9.]+ fF \([-+][0-9.]+ %\); [0-9]+ capacitors, [0-9]+ resistors}
+    } {
+        check {[regexp -line "^\\| ${lead}\[^|\]*\\| $want \\|$" $x]} "the datasheet's sign-off row '$lead' is not '$want':\n[join [regexp -all -inline -line {^\| .*\|$} [string range $x [string first "## Sign-off" $x] end]] \n]"
     }
 }

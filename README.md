@@ -135,6 +135,8 @@ IHP SG13G2 open PDK 0.3.0 under `$PDK_ROOT` (`ihp-sg13g2`), ngspice 45 (PSP 103 
 Magic 8.3.629, KLayout 0.30.8 (kit decks `run_drc.py`, `run_lvs.py`, through `$PYTHON_EXE`),
 OpenVAF, Icarus Verilog 13 (iverilog, vvp), Verilator 5.046 with ngspice's `vlnggen` and g++ (the
 register's co-simulation library), tclsh 8.6.16 with tcllib (sha256), gnuplot 6 (Debian `gnuplot-nox`, which `.ci/run` installs) for the
-plots. Every ngspice run is one thread in its own folder under `runs/` with the kit's
-`.spiceinit`; `PDK` is set to `ihp-sg13g2` by the flow; bench points run in parallel, one process
-each. No package beyond these is used.
+plots, and `setarch` (util-linux) to run Magic with address-space randomisation off, without
+which extresist numbers its resistor network differently on every run (tcl/flow.tcl). Every ngspice
+run is one thread in its own folder under `runs/` with the kit's `.spiceinit`; `PDK` is set to
+`ihp-sg13g2` by the flow; bench points run in parallel, one process each. No package beyond these
+is used.

@@ -597,12 +597,12 @@ Layout sign-off of the core negres_core (the reference, the DAC and the top cell
 
 | check | result |
 |---|---|
-| DRC, the kit's KLayout deck: main, antenna, extra (maximal) rules; density left out (not a finished tile) | 0 violations |
-| LVS, the kit's KLayout deck against the CDL of negres_core.spice (pins, devices, W·m, L) | match |
+| DRC, the kit's KLayout deck: main, extra and antenna rules; density left out (not a finished tile) | 0 violations; decks main, antenna, sg13g2_maximal |
+| LVS, the kit's KLayout deck against the CDL of negres_core.spice | match |
 | device structure: every MOS drawn with ng·m fingers of w/ng and l (signoff/devices.tcl), which LVS does not compare | 33 devices as drawn in the schematic |
 | guard rings: every matched row inside a closed tie ring of its net and implant (signoff/guardring.py, cells/negres_core/rings.tsv) | 4 groups enclosed |
 | common centroid of the matched groups, dummies at the row ends (signoff/centroid.tcl) | 6 groups pass, worst centroid offset 0.333 finger pitch |
-| RC extraction (Magic): every net's capacitance against a plain C extraction (limit 5 %), couplings against the .ext (limit 10 %) | 23 nets, worst 0.000 %; couplings 229.57 fF (-0.001 %); 1134 capacitors, 1364 resistors |
+| RC extraction (Magic): every net's capacitance against a plain C extraction (limit 5 %), couplings against the .ext (limit 10 %) | 23 nets, worst 1.989 %; couplings 229.57 fF (-0.001 %); 1134 capacitors, 1364 resistors |
 | extraction warnings, each explained | 21 devices missing a terminal: 17 dummies, 4 MOS capacitors with source = drain |
 | LEF against the GDS: size, pins with direction and use, obstructions (signoff/lefcheck.tcl) | agrees in all 15 terms |
 | core cell size (LEF) | 35.520 µm × 76.590 µm = 2720.5 µm² |
@@ -611,27 +611,27 @@ Capacitance of every net (fF; `make pex`, names by `make netnames`): the plain C
 
 | net | Magic's name | C extraction | extracted view | deviation | Magic's RC netlist | deviation |
 |---|---|---:|---:|---:|---:|---:|
-| FA | `a_n2516_6142#` | 36.00 | 36.00 | +0.00 % | 29.42 | -18.3 % |
-| FB | `a_n1712_304#` | 38.23 | 38.23 | +0.00 % | 31.56 | -17.4 % |
-| GA | `a_n2970_6216#` | 13.42 | 13.42 | +0.00 % | 7.03 | -47.6 % |
-| GB | `a_93_4490#` | 13.42 | 13.42 | +0.00 % | 7.03 | -47.6 % |
+| FA | `a_n2516_6142#` | 35.97 | 36.00 | +0.10 % | 29.42 | -18.2 % |
+| FB | `a_n1712_304#` | 38.19 | 38.23 | +0.10 % | 31.56 | -17.4 % |
+| GA | `a_n2970_6216#` | 13.33 | 13.42 | +0.70 % | 7.03 | -47.3 % |
+| GB | `a_93_4490#` | 13.33 | 13.42 | +0.70 % | 7.03 | -47.3 % |
 | IBIAS | `IBIAS` | 45.45 | 45.45 | +0.00 % | 66.66 | +46.7 % |
-| NA | `a_n2484_12824#` | 10.08 | 10.08 | -0.00 % | 9.74 | -3.3 % |
-| NB | `a_286_14098#` | 10.08 | 10.08 | -0.00 % | 9.75 | -3.3 % |
-| NBI | `a_n2902_6142#` | 35.89 | 35.89 | +0.00 % | 27.94 | -22.2 % |
-| SA | `a_n1998_6216#` | 42.46 | 42.46 | +0.00 % | 26.09 | -38.6 % |
-| SB | `a_n1444_12824#` | 44.08 | 44.08 | -0.00 % | 27.69 | -37.2 % |
-| V1 | `V1` | 29.72 | 29.72 | +0.00 % | 41.06 | +38.2 % |
-| V2 | `V2` | 29.91 | 29.91 | +0.00 % | 40.99 | +37.0 % |
-| VBW | `w_n3160_10220#` | 73.98 | 73.98 | -0.00 % | 66.34 | -10.3 % |
-| VDD | `VDD` | 79.44 | 79.44 | +0.00 % | 105.16 | +32.4 % |
-| VSS | `VSS` | 95.16 | 95.16 | +0.00 % | 473.62 | +397.7 % |
+| NA | `a_n2484_12824#` | 10.07 | 10.08 | +0.05 % | 9.74 | -3.3 % |
+| NB | `a_286_14098#` | 10.08 | 10.08 | +0.05 % | 9.75 | -3.3 % |
+| NBI | `a_n2902_6142#` | 35.81 | 35.89 | +0.24 % | 27.94 | -22.0 % |
+| SA | `a_n1998_6216#` | 42.46 | 42.46 | +0.01 % | 26.09 | -38.6 % |
+| SB | `a_n1444_12824#` | 44.08 | 44.08 | +0.01 % | 27.69 | -37.2 % |
+| V1 | `V1` | 29.64 | 29.72 | +0.27 % | 41.06 | +38.5 % |
+| V2 | `V2` | 29.84 | 29.91 | +0.25 % | 40.99 | +37.4 % |
+| VBW | `w_n3160_10220#` | 73.86 | 73.98 | +0.16 % | 66.34 | -10.2 % |
+| VDD | `VDD` | 79.38 | 79.44 | +0.07 % | 105.16 | +32.5 % |
+| VSS | `VSS` | 94.21 | 95.16 | +1.00 % | 473.62 | +402.7 % |
 | X1 | `a_n2216_12824#` | 6.16 | 6.16 | +0.00 % | 6.15 | -0.1 % |
 | X2 | `a_604_12824#` | 6.55 | 6.55 | +0.00 % | 6.54 | -0.1 % |
 | X3 | `a_218_12824#` | 6.16 | 6.16 | -0.00 % | 6.16 | -0.1 % |
 | X4 | `a_n1830_12824#` | 6.54 | 6.54 | -0.00 % | 6.53 | -0.1 % |
 | X5 | `a_n1058_11290#` | 6.84 | 6.84 | -0.00 % | 6.84 | -0.1 % |
 | X6 | `a_n672_11290#` | 6.80 | 6.80 | -0.00 % | 6.80 | -0.1 % |
-| ZA | `a_n2029_8660#` | 6.54 | 6.54 | +0.00 % | 2.96 | -54.7 % |
-| ZB | `a_175_8030#` | 6.54 | 6.55 | +0.00 % | 2.96 | -54.7 % |
+| ZA | `a_n2029_8660#` | 6.42 | 6.54 | +1.99 % | 2.96 | -53.8 % |
+| ZB | `a_175_8030#` | 6.42 | 6.55 | +1.99 % | 2.96 | -53.8 % |
 | couplings between nets, in all | | 229.57 | 229.57 | -0.00 % | 34.72 | -84.9 % |

@@ -169,9 +169,11 @@ datasheet's sign-off section:
   (`signoff/guardring.py`); deleting the quad's ring passes DRC and LVS and fails this check.
 - `pex`: the extracted view (`tcl/extract.tcl`). Magic's extresist keeps no coupling of a net it
   cuts into a resistor network (it adds each to the substrate capacitance of both nets), so the view
-  takes Magic's resistor network and devices and puts every capacitance of a plain C extraction of
-  the same layout on it; each net's total is held within 5 % of the C extraction and the couplings
-  within 10 % of the .ext (both agree to 0.01 %), each of Magic's 21 warnings is explained (17
+  takes Magic's resistor network and devices and puts every capacitance of the same extraction's C
+  netlist on it; each net's total is held within 5 % of a plain C extraction (a second run of Magic
+  with no resistance extracted) and the couplings within 10 % of that run's .ext (`make pex`: every
+  net within 2.0 %, ZA and ZB the farthest at +2.0 %; the couplings to 0.01 %), each of Magic's 21
+  warnings is explained (17
   dummies and MB1, MB2, MC1, MC2, whose source and drain are one net: their second diffusion is
   given back), and the view is stamped with its layout. Placing each coupling on its two largest
   node pairs instead of spreading it over every subnode moves the bandwidth by 0.01 % at tt 27 °C
