@@ -224,8 +224,9 @@ test datasheet_synthetic {
     check {[dstest::row $s {ss 27 0.310}] eq ""} "a THD point without an extracted record appears side by side"
     # bandwidth side by side, with the peaking, at every point either view has
     set s [dstest::section $x "## Impedance"]
-    check {[dstest::row $s {tt 27 220.0}] eq {tt 27 220.0 170.0 {-22.7 %} 0.24 0.00}} "bandwidth tt 27: [dstest::row $s {tt 27 220.0}]"
-    check {[dstest::row $s {ss 125 —}] eq {ss 125 — {**95.5 ✗**} — — 1.65}} "bandwidth ss 125: [dstest::row $s {ss 125 —}]"
+    # the peaking rise, extracted less schematic, with its sign; none where a view is missing
+    check {[dstest::row $s {tt 27 220.0}] eq {tt 27 220.0 170.0 {-22.7 %} 0.24 0.00 -0.24}} "bandwidth tt 27: [dstest::row $s {tt 27 220.0}]"
+    check {[dstest::row $s {ss 125 —}] eq {ss 125 — {**95.5 ✗**} — — 1.65 —}} "bandwidth ss 125: [dstest::row $s {ss 125 —}]"
     # temperature: drift signs kept, the miss marked, I0 against the law, R12 and I0 at the span's
     # ends from drift.dat; a corner whose only drift.dat is the core's law grid all "—"
     set s [dstest::section $x "## Temperature"]
