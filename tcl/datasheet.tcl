@@ -857,7 +857,7 @@ proc dineg::datasheet::caps_table {} {
     }
     set rows [lsort -dictionary -index 0 $rows]
     set o "\nCapacitance of every net (fF; `make pex`, names by `make netnames`): the plain C extraction, the extracted view the benches simulate "
-    append o "(Magic's resistor network with every capacitance of the C extraction on it, tcl/extract.tcl), and Magic's own RC netlist "
+    append o "(Magic's resistor network with every capacitance of the same extraction's C netlist on it, tcl/extract.tcl), and Magic's own RC netlist "
     append o "(extresist moves every coupling of a net it cuts to the substrate; the extracted view before issue 15):\n\n"
     append o "| net | Magic's name | C extraction | extracted view | deviation | Magic's RC netlist | deviation |\n|---|---|---:|---:|---:|---:|---:|\n"
     foreach r $rows {

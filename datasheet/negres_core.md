@@ -607,7 +607,7 @@ Layout sign-off of the core negres_core (the reference, the DAC and the top cell
 | LEF against the GDS: size, pins with direction and use, obstructions (signoff/lefcheck.tcl) | agrees in all 15 terms |
 | core cell size (LEF) | 35.520 µm × 76.590 µm = 2720.5 µm² |
 
-Capacitance of every net (fF; `make pex`, names by `make netnames`): the plain C extraction, the extracted view the benches simulate (Magic's resistor network with every capacitance of the C extraction on it, tcl/extract.tcl), and Magic's own RC netlist (extresist moves every coupling of a net it cuts to the substrate; the extracted view before issue 15):
+Capacitance of every net (fF; `make pex`, names by `make netnames`): the plain C extraction, the extracted view the benches simulate (Magic's resistor network with every capacitance of the same extraction's C netlist on it, tcl/extract.tcl), and Magic's own RC netlist (extresist moves every coupling of a net it cuts to the substrate; the extracted view before issue 15):
 
 | net | Magic's name | C extraction | extracted view | deviation | Magic's RC netlist | deviation |
 |---|---|---:|---:|---:|---:|---:|
