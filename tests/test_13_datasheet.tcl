@@ -303,7 +303,7 @@ test datasheet_synthetic {
     check {[string first "## Noise" $x] >= 0 && [string first "not measured" [dstest::section $x "## Noise"]] >= 0} "noise without records is not 'not measured'"
     check {[lindex [dstest::row $x [list "LVS, the kit's KLayout deck against the CDL of negres_core.spice"]] 1] eq "not run"} "LVS without a summary is not 'not run'"
     check {[lindex [dstest::row $x [list "DRC, the kit's KLayout deck: main, extra and antenna rules; density left out (not a finished tile)"]] 1] eq "0 violations; decks not recorded"} "DRC summary not read"
-    foreach what {{device structure} {guard rings} {RC extraction (Magic)} {LEF against the GDS}} {
+    foreach what {{device structure} {guard rings} {RC extraction \(Magic\)} {LEF against the GDS}} {
         check {[regexp -line "^\\| $what\[^|\]*\\| not run \\|$" $x]} "the sign-off row '$what' without its summary is not 'not run'"
     }
     # plots: made from the data files, linked; none without its data
