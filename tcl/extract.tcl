@@ -236,7 +236,8 @@ proc dineg::extract::dist2 {a b} {
 
 # Build the extracted view. cc, rc: the two netlists; rnodes: read_rnodes of the .res.ext; sd: the
 # schematic's source = drain devices (schematic_sd_shorted); cell: the subckt name to write.
-# Returns {text report}: the netlist text and a dict of what was done (dropped, restored, counts).
+# Returns {text report}: the netlist text and a dict of what was done (dropped, restored, counts,
+# fixes: the devices missing a terminal, as missing_terminals gives them).
 proc dineg::extract::merge {cc rc rnodes sd cell {pieces 2}} {
     variable substrate
     set ccn [read_spice $cc]
@@ -357,7 +358,7 @@ proc dineg::extract::merge {cc rc rnodes sd cell {pieces 2}} {
     }
     append o ".ends $cell\n"
     return [list $o [dict create caps $i resistors [llength [dict get $rcn res]] devices [llength $devs] \
-        dropped [dict keys $dropped] dropped_f $dropped_f restored $nfix restored_kinds $kinds]]
+        dropped [dict keys $dropped] dropped_f $dropped_f restored $nfix restored_kinds $kinds fixes $fix]]
 }
 
 # Hold a netlist's capacitances against the plain C extraction and the .ext. Returns a dict:

@@ -24,8 +24,9 @@ proc dineg::flow::opts {argv defaults} {
 # Run a Magic Tcl script in batch with the kit's rc file; env is a dict of variables. Magic runs
 # with address-space randomisation off: extresist orders its resistor network by memory address, so
 # each run numbered the subnodes differently and rounded some capacitances in the last digit
-# otherwise (three runs of the same layout, three different views); with it off every run writes
-# the same netlist.
+# otherwise (three runs of the same layout, three different views). With it off, runs in the same
+# folder write the same netlist; a run under another path can still number subnodes otherwise, which
+# moved the extracted bandwidth in its ninth digit (spec/triples.tsv keeps six).
 proc dineg::flow::magic {script env log} {
     set m [dineg::kit::tool magic]
     set sa [dineg::kit::tool setarch]
@@ -118,10 +119,7 @@ proc dineg::flow::pex {argv} {
         [dineg::extract::read_rnodes $out/negres_core_flat.res.ext] [dineg::extract::schematic_sd_shorted $cdl] \
         negres_core [dict get $o pieces]] text rep
     # the warnings against the devices the merge restored (one per device Magic warned of)
-    set rcn [dineg::extract::read_spice $out/negres_core.rc.spice]
-    set nets {}
-    foreach c [dict get [dineg::extract::read_spice $out/negres_core.cc.spice] caps] { dict set nets [lindex $c 0] 1; dict set nets [lindex $c 1] 1 }
-    set why [dineg::extract::explain_warnings $ws [dineg::extract::missing_terminals $rcn $nets [dineg::extract::schematic_sd_shorted $cdl]]]
+    set why [dineg::extract::explain_warnings $ws [dict get $rep fixes]]
     set f $out/negres_core.pex.spice
     set tmp $f.tmp
     set fh [open $tmp w]; puts -nonewline $fh $text; close $fh

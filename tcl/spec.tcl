@@ -244,7 +244,9 @@ proc dineg::spec::write_triples {measdir file} {
         set w [worst [dict get $r sense] $vals]
         set place [lindex $pts [lsearch -exact $vals $w] 0]
         set nmiss [llength [lmap v $vals {expr {[hold [dict get $r id] $v] ? [continue] : $v}}]]
-        lappend lines [join [list [dict get $r id] [dict get $r view] $w $place $nmiss [llength $pts]] \t]
+        # six digits: the extracted view's figures move in the ninth from one Magic run folder to
+        # another (tcl/flow.tcl magic), and the file is a committed view make must write again alike
+        lappend lines [join [list [dict get $r id] [dict get $r view] [format %.6g $w] $place $nmiss [llength $pts]] \t]
     }
     set fh [open $file.tmp w]
     puts $fh "# Written by `make spec` after a full make (tcl/spec.tcl write_triples); never edited by hand."
