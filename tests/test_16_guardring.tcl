@@ -98,24 +98,23 @@ test guardring_cut_labels {
     return [join $rep "; "]
 }
 
-test guardring_wrong_implant {
-    set d [R gr-implant]
-    set msg [gr_mutant $d [dineg::path faults guard_ring_mutant.py] implant P1]
-    set out [fails {(?n)not enclosed by a closed tie ring: P1$} guardring -gds $d/negres_core.gds -dir $d/gr]
+# A mutant of P1's ring (faults/guard_ring_mutant.py case) that keeps LVS matching and must fail
+# P1 alone, on the one term its report line (pattern) shows; returns the fault's message.
+proc gr_p1_term_case {dir case pattern what} {
+    set msg [gr_mutant $dir [dineg::path faults guard_ring_mutant.py] $case P1]
+    set out [fails {(?n)not enclosed by a closed tie ring: P1$} guardring -gds $dir/negres_core.gds -dir $dir/gr]
     check {[regexp {guardring: LVS matches} $out]} "the mutant should pass LVS:\n$out"
-    check {[regexp {closed yes  encloses yes  implant p\+ \(n\+\)  net VDD \(VDD\)  FAIL$} [gr_line $out P1]]} "P1 should fail on its implant only:\n$out"
+    check {[regexp $pattern [gr_line $out P1]]} "P1 should fail on its $what only:\n$out"
     gr_others_pass $out P1
     return "$msg; LVS matches"
 }
 
+test guardring_wrong_implant {
+    return [gr_p1_term_case [R gr-implant] implant {closed yes  encloses yes  implant p\+ \(n\+\)  net VDD \(VDD\)  FAIL$} implant]
+}
+
 test guardring_wrong_net {
-    set d [R gr-nocont]
-    set msg [gr_mutant $d [dineg::path faults guard_ring_mutant.py] nocont P1]
-    set out [fails {(?n)not enclosed by a closed tie ring: P1$} guardring -gds $d/negres_core.gds -dir $d/gr]
-    check {[regexp {guardring: LVS matches} $out]} "the mutant should pass LVS:\n$out"
-    check {[regexp {closed yes  encloses yes  implant n\+ \(n\+\)  net - \(VDD\)  FAIL$} [gr_line $out P1]]} "P1 should fail on its net only:\n$out"
-    gr_others_pass $out P1
-    return "$msg; LVS matches"
+    return [gr_p1_term_case [R gr-nocont] nocont {closed yes  encloses yes  implant n\+ \(n\+\)  net - \(VDD\)  FAIL$} net]
 }
 
 test guardring_outside_ring {
