@@ -13,7 +13,7 @@ SWEEP := $(FLOW) sweep
 # mismatch Monte Carlo seeds: CI runs 60, `make mc N=1000` more
 N ?= 60
 
-.PHONY: all cdl layout drc lvs pex lef centroid devices guardring lefcheck netnames hand vaparams biasparams iv iv-pex thd-pex agree ac thd temp noise mc \
+.PHONY: all cdl layout drc lvs pex lef centroid devices guardring lefcheck netnames dropin hand vaparams biasparams iv iv-pex thd-pex agree ac thd temp noise mc \
         startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial opcheck datasheet spec explore test benchmark clean
 
 all: datasheet
@@ -47,6 +47,12 @@ lefcheck: lef
 # per-net capacitance table
 netnames: lvs pex
 	$(FLOW) netnames
+
+# the hand-over files a user includes, one per view (cells/dineg_top/dropin/: the transistor view in
+# one file; the Verilog-A source of both models and its wrapper with the corner and dtemp as
+# parameters), written from the cells and the fitted tables
+dropin:
+	$(FLOW) dropin
 
 # hand analysis from operating points: tables per corner, cells/negres_core/hand.md, and the
 # Verilog-A parameters from the same op points (cells/negres_core/va_params.tsv)
@@ -122,7 +128,7 @@ refshape:
 explore:
 	$(FLOW) explore -n $(N)
 
-datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial corners drc lvs lef centroid devices guardring lefcheck netnames hand
+datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial corners drc lvs lef centroid devices guardring lefcheck netnames dropin hand
 	$(FLOW) datasheet
 	$(FLOW) spec
 spec:

@@ -1,4 +1,5 @@
-* Mismatch Monte Carlo bench: zero-crossing offset of the differential current at one code.
+* Mismatch Monte Carlo bench: zero-crossing offset of the differential current at one code, and
+* R12 of each seed (the part-to-part spread of the resistance).
 * The corner's _mismatch section gives every device its own Pelgrom draw (delvto, factuo, w, l),
 * drawn anew at each reset. Per seed `setseed N` then `reset` reproduces the draw (rndseed and
 * .options seed do not, see the flow notes). The offset is the vd where id = (i1 - i2)/2
@@ -26,6 +27,11 @@ foreach s @SEEDS@
   let id=(i(E2)-i(E1))/2
   meas dc zc when id=0
   echo "@@RES zc_$s $&zc"
+* R12 of the part: the slope at the origin, central difference over the sweep's points at +-1 step
+  meas dc idlo find id at=-@VDSTEP@
+  meas dc idhi find id at=@VDSTEP@
+  let r12=2*@VDSTEP@/(idhi-idlo)
+  echo "@@RES r12_$s $&r12"
   destroy all
 end
 echo "@@END"

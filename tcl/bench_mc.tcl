@@ -1,7 +1,9 @@
 # Mismatch Monte Carlo bench: zero-crossing offset of R12's I-V at one code, from the corner's
 # _mismatch section over N fixed seeds (seed0 .. seed0+N-1).
-# Records (mV): zc_mean, zc_sigma (sample, N-1), zc_offset = |mean| + 3 sigma, and zc_n.
-# The per-seed offsets go to zc.dat in the point's run folder. With -mismatch 0 (the plain section,
+# Records (mV): zc_mean, zc_sigma (sample, N-1), zc_offset = |mean| + 3 sigma, and zc_n; and R12's
+# part-to-part spread: r12_mean (ohm) and r12_sigma_pct (sample sigma over |mean|, %), R12 of each
+# seed being the slope of id at the origin (central difference over +-1 sweep step).
+# The per-seed offsets go to zc.dat and the per-seed R12 to r12.dat in the point's run folder. With -mismatch 0 (the plain section,
 # a check of the bench itself) nothing is recorded: a zero offset from a deck without mismatch
 # must never stand in the spec check for the real figure.
 # The seeds run in chunks of consecutive seeds, one ngspice process each, in parallel over the
@@ -52,6 +54,16 @@ proc dineg::bench::mc_run {decks} {
     }
     if {$msg ne ""} { return -code error -errorcode [list DINEG MC $bad] $msg }
     return $outs
+}
+
+# Mean and sample standard deviation (N - 1) of a list of at least two numbers.
+proc dineg::bench::mean_sigma {xs} {
+    set n [llength $xs]
+    if {$n < 2} { error "mean and sigma of $n value(s): at least 2 are needed" }
+    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set ss 0.0
+    foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }
+    return [list $m [expr {sqrt($ss / ($n - 1))}]]
 }
 
 proc dineg::bench::mc {argv} {
@@ -120,7 +132,9 @@ proc dineg::bench::mc {argv} {
         error $outs
     }
     set res {}
-    foreach out $outs d $decks p $parts { set res [dict merge $res [dineg::sim::parse $out [lmap s $p { string cat zc_ $s }] $d]] }
+    foreach out $outs d $decks p $parts {
+        set res [dict merge $res [dineg::sim::parse $out [concat [lmap s $p { string cat zc_ $s }] [lmap s $p { string cat r12_ $s }]] $d]]
+    }
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set zc [lmap s $seeds { expr {[dict get $res zc_$s] * 1e3} }]
     set mean [expr {[tcl::mathop::+ {*}$zc] / $n}]
@@ -128,13 +142,21 @@ proc dineg::bench::mc {argv} {
     foreach z $zc { set ss [expr {$ss + ($z - $mean) ** 2}] }
     set sigma [expr {sqrt($ss / ($n - 1))}]
     set off [expr {abs($mean) + 3 * $sigma}]
+    set r12 [lmap s $seeds { dict get $res r12_$s }]
+    lassign [mean_sigma $r12] rmean rsig
+    set rpct [expr {100.0 * $rsig / abs($rmean)}]
 
     set fh [open [file join $dir zc.dat] w]
     puts $fh "# zero-crossing offset (mV) per seed, code $code, [dict get $o view] [dict get $o corner] [dict get $o temp] C, [expr {$mm ? "mismatch" : "plain (no mismatch)"}] section"
     foreach s $seeds z $zc { puts $fh "$s $z" }
     close $fh
+    set fh [open [file join $dir r12.dat] w]
+    puts $fh "# R12 (ohm) per seed, code $code, [dict get $o view] [dict get $o corner] [dict get $o temp] C, [expr {$mm ? "mismatch" : "plain (no mismatch)"}] section"
+    foreach s $seeds r $r12 { puts $fh "$s $r" }
+    close $fh
     if {$mm} {
-        record mc $o [list [list zc_mean $mean] [list zc_sigma $sigma] [list zc_offset $off] [list zc_n $n]]
+        record mc $o [list [list zc_mean $mean] [list zc_sigma $sigma] [list zc_offset $off] [list zc_n $n] \
+            [list r12_mean $rmean] [list r12_sigma_pct $rpct]]
     }
     set w [lindex [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : abs($a) > abs($b)}}}} $zc] end]
     puts [format "mc %s %s %s C, code %d, %s, %d seeds from %d in %d run%s (%.1f s):" [dict get $o view] [dict get $o corner] \
@@ -142,5 +164,6 @@ proc dineg::bench::mc {argv} {
         [expr {[llength $parts] == 1 ? "" : "s"}] $secs]
     puts [format "  zero-crossing offset mean %+.4f mV  sigma %.4f mV  |mean|+3sigma %.4f mV  largest %+.4f mV (seed %d)" \
         $mean $sigma $off $w [lindex $seeds [lsearch -exact $zc $w]]]
-    return [dict create mean $mean sigma $sigma offset $off n $n zc $zc]
+    puts [format "  R12 mean %s  sigma %.3f %% of it (part to part)" [dineg::fmt_ohm $rmean] $rpct]
+    return [dict create mean $mean sigma $sigma offset $off n $n zc $zc r12 $r12 r12_mean $rmean r12_sigma_pct $rpct]
 }

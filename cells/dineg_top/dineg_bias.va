@@ -36,6 +36,8 @@
 //    only, 2 the DAC only (sink, dump and its bias). The top wrapper uses 1 and 2 on two
 //    instances, each behind its own VDD probe, so a bench reads the supply of each block as on
 //    the transistor top.
+//  - Instance parameter dtemp (C, default 0): the model's temperature is the circuit's plus
+//    dtemp, as the drop-in wrapper (cells/dineg_top/dropin/dineg_top_va.spice) passes it.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -45,6 +47,8 @@ module dineg_bias_va(IBIAS, B0, B1, B2, B3, VDD, VSS);
 
     (*type="instance"*) parameter real part = 0 from [0:2];
     (*type="instance"*) parameter real code = -1 from [-1:15];
+    // the device's temperature against the circuit's (C): the drop-in wrapper's dtemp
+    (*type="instance"*) parameter real dtemp = 0 from [-200:200];
     // the fitted law: I_LSB at 27 C (A) and the PTAT share alpha
     parameter real ilsb = 0.6e-6 from (0:inf);
     parameter real alpha = 1.2 from [-10:10];
@@ -66,8 +70,12 @@ module dineg_bias_va(IBIAS, B0, B1, B2, B3, VDD, VSS);
     parameter real vth = 0.6;
     parameter real vsm = 0.02 from (0:inf);
     parameter real vsat = 0.05 from (0:inf);
+    // 0 stops the simulation, naming the cause: the drop-in wrapper
+    // (cells/dineg_top/dropin/dineg_top_va.spice) sets it from its corner index, so an index
+    // that is no named corner never runs on another corner's parameters
+    parameter real corner_ok = 1;
 
-    real tc, x, rn, ptat, ctat, kc, ilaw, cd, i0, iqr, iqd;
+    real tk, tc, x, rn, ptat, ctat, kc, ilaw, cd, i0, iqr, iqd;
 
     analog function real interp3;
         input x, xa, xb, xc, ya, yb, yc;
@@ -90,10 +98,15 @@ module dineg_bias_va(IBIAS, B0, B1, B2, B3, VDD, VSS);
     endfunction
 
     analog begin
-        tc = $temperature - 273.15;
+        if (corner_ok != 1) begin
+            $strobe("dineg_top_va: parameter corner is not the index of a named corner (see the wrapper's header)");
+            $finish(1);
+        end
+        tk = $temperature + dtemp;
+        tc = tk - 273.15;
         x = tc - 27;
         rn = 1 + rtc1 * x + rtc2 * x * x;
-        ptat = $temperature / t0k * (1 + dvbe_tc1 * x) / rn;
+        ptat = tk / t0k * (1 + dvbe_tc1 * x) / rn;
         ctat = (vbe0 + vbe_s1 * x + vbe_s2 * x * x) / vbe0 / rn;
         kc = interp3(tc, t_lo, t_mid, t_hi, kc_lo, kc_mid, kc_hi);
         ilaw = ilsb * (alpha * ptat + (1 - alpha) * ctat) * kc;

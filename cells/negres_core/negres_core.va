@@ -10,6 +10,8 @@
 //    I0 = V(VDD,IBIAS)/rbias (rbias puts V(IBIAS) at code 8 on the real diode's). With the
 //    instance parameter code >= 0 the model sets I0 = code*ilsb*(T/300.15)^nexp itself and the
 //    pin only passes what it is given.
+//  - Instance parameter dtemp (C, default 0): every temperature law below reads the circuit's
+//    temperature plus dtemp (the drop-in wrapper cells/dineg_top/dropin/dineg_top_va.spice).
 //  - The quad. Composites C1,C2 (gate V1, source SB) carry I1 = I2, C3,C4 (gate V2, source SA)
 //    I3 = I4; port currents into the cell i1 = I4 - I1 (I1 reaches V1 through the PMOS mirror
 //    M9/M10), i2 = I2 - I3 = -i1. Each composite is an EKV device
@@ -83,6 +85,8 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
     electrical NA, NB, PA, QA, PB, QB;
 
     (*type="instance"*) parameter real code = -1 from [-1:15];
+    // the device's temperature against the circuit's (C): the drop-in wrapper's dtemp
+    (*type="instance"*) parameter real dtemp = 0 from [-200:200];
     parameter real ilsb = 0.6e-6 from (0:inf);
     parameter real nexp = 0 from [-4:4];
     // current scale of the laws (A), fixed: not the LSB
@@ -136,7 +140,7 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
     // the Ic the loop's and the mirror's times were taken at (code 8): they scale as sqrt(ic8/Ic)
     parameter real ic8_lo = 1e-6 from (0:inf), ic8_mid = 1e-6 from (0:inf), ic8_hi = 1e-6 from (0:inf);
 
-    real tc, ut, nut, rbias, k, n, vt, sfl, theta, gam, gamd, cport, cmir, pmir, is, aa, z;
+    real tk, tc, ut, nut, rbias, k, n, vt, sfl, theta, gam, gamd, cport, cmir, pmir, is, aa, z;
     real i0, ie, ic, x0, gme, gmc, lam, tau, s0, h, vd, vcm, d1, d4, i1a, i4a, ibal, taum;
     real u0, ra, rb, taua, taub, tsrc, tsr2, tsz, kboot, cboot, cgq, tmz, ic8, sc, t1, t2, ua, ub, xa, xb, xd, hd;
 
@@ -231,8 +235,9 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
     endfunction
 
     analog begin
-        tc = $temperature - `P_CELSIUS0;
-        ut = $vt;
+        tk = $temperature + dtemp;
+        tc = tk - `P_CELSIUS0;
+        ut = $vt(tk);
         rbias = interp3(tc, t_lo, t_mid, t_hi, rbias_lo, rbias_mid, rbias_hi);
         k = interp3(tc, t_lo, t_mid, t_hi, k_lo, k_mid, k_hi);
         n = interp3(tc, t_lo, t_mid, t_hi, n_lo, n_mid, n_hi);
@@ -256,7 +261,7 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
         // the bias diode as a resistor from VDD: I0 drawn out of IBIAS flows through it
         I(VDD, IBIAS) <+ V(VDD, IBIAS) / rbias;
         if (code >= 0)
-            i0 = floor(code + 0.5) * ilsb * pow($temperature / 300.15, nexp);
+            i0 = floor(code + 0.5) * ilsb * pow(tk / 300.15, nexp);
         else
             i0 = max(V(VDD, IBIAS) / rbias, 0);
 

@@ -1,0 +1,226 @@
+# dropin.tcl: the hand-over files a user includes in a deck, one per view, written by the flow from
+# the cells and the fitted tables (`make dropin`, tclsh tcl/flow.tcl dropin) into
+# cells/dineg_top/dropin/ and committed:
+#   dineg_top.spice     the transistor view: every subcircuit of dineg_top (negres_core, ref_dvbe,
+#                       idac4, dineg_top) copied from the cells' netlists, with a header naming what
+#                       a deck must load beside it (the kit's .spiceinit, PDK, four corner libraries)
+#   dineg_top_va.va     the Verilog-A source of both models (negres_core_va, dineg_bias_va) in one
+#                       file, for one OpenVAF run
+#   dineg_top_va.spice  the Verilog-A view's wrapper: subckt dineg_top_va with the same pins and
+#                       the parameters corner (0..4: tt ss ff sf fs) and dtemp (C, against the
+#                       circuit's temperature); the fitted parameters of every named corner
+#                       (cells/negres_core/va_params.tsv, cells/dineg_top/bias_params.tsv) are in
+#                       its two .model cards, chosen by corner, so nothing is assembled by hand
+# The files are a function of their sources only (no date, no path of this machine), so `make`
+# writes them byte for byte again; the tests hold the committed ones to a fresh write.
+
+namespace eval dineg::dropin {
+    # the blocks in the order the transistor file holds them (leaves first, the top last)
+    variable blocks {negres_core ref_dvbe idac4 dineg_top}
+}
+
+proc dineg::dropin::dir {} { return [dineg::path cells dineg_top dropin] }
+
+# The netlist of a block of the top (the top itself: cells/dineg_top/dineg_top.spice); files, a
+# dict block -> path, stands in for the cells' own (the tests' mutants).
+proc dineg::dropin::block_netlist {b {files {}}} {
+    if {[dict exists $files $b]} { return [dict get $files $b] }
+    if {$b eq "dineg_top"} { return [dineg::top::file] }
+    return [dineg::top::block_file $b]
+}
+
+proc dineg::dropin::slurp {f} {
+    if {![file readable $f]} { error "dropin: $f is missing" }
+    set fh [open $f]; set x [read $fh]; close $fh
+    return $x
+}
+
+# Path of a repository file as the headers name it (relative to the repository).
+proc dineg::dropin::rel {f} {
+    set r [file normalize [dineg::path]]
+    set f [file normalize $f]
+    if {[string first $r/ $f] == 0} { return [string range $f [string length $r/] end] }
+    return $f
+}
+
+# The corner table of the headers: index, name and kit sections of each named corner.
+proc dineg::dropin::corner_lines {pfx} {
+    set o ""
+    set i 0
+    foreach c [dineg::kit::corner_names] {
+        set s [dineg::kit::corner_sections $c]
+        append o [format "%s  %d  %-3s %-7s %-8s %s\n" $pfx $i $c [dict get $s mos] [dict get $s res] [dict get $s hbt]]
+        incr i
+    }
+    return $o
+}
+
+# The transistor view: header, then each block's netlist as it stands, each under a line naming
+# its file. Every subckt the top instantiates must be in the file (the kit's devices aside).
+proc dineg::dropin::transistor {{files {}}} {
+    variable blocks
+    set vdd [dineg::kit::design vdd]; set vcm [dineg::kit::design vcm]
+    set o "* dineg_top: tunable floating negative resistor with its bias, IHP SG13G2, $vdd V. Transistor view,\n"
+    append o "* drop-in: every subcircuit of the cell in one file. Written by `make dropin` (tcl/dropin.tcl) from\n"
+    append o "* [join [lmap b $blocks {rel [block_netlist $b $files]}] {, }]; do not edit.\n*\n"
+    append o "* In a deck (ngspice 45 with the IHP SG13G2 kit 0.3.0):\n"
+    append o "*   .include <this folder>/dineg_top.spice\n"
+    append o "*   .lib cornerMOSlv.lib <mos>\n*   .lib cornerRES.lib <res>\n*   .lib cornerHBT.lib <hbt>\n*   .lib cornerCAP.lib cap_typ\n"
+    append o "*   X1 V1 V2 VDD VSS B0 B1 B2 B3 dineg_top\n"
+    append o "* with the kit's .spiceinit (\$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit) in the deck's folder\n"
+    append o "* (it loads the PSP, r3_cmc and varactor models and puts the kit's model folder on the source path,\n"
+    append o "* so the .lib lines need no path) and PDK=ihp-sg13g2 in the environment. The named corners (the\n"
+    append o "* datasheet's; the Verilog-A twin's corner index):\n"
+    append o "*  index corner mos   res      hbt\n"
+    append o [corner_lines "*   "]
+    append o "* Any other MOS x RES x HBT triple of those files is a valid corner too (the datasheet's corner table).\n*\n"
+    append o "* Conditions of use (datasheet/negres_core.md, \"Conditions of use\"): VDD $vdd V; the common mode of\n"
+    append o "* V1/V2 held at $vcm V by the circuit around the cell (it has no common-mode path: a centre-tapped tank\n"
+    append o "* or a bias network that can sink each port's common-mode current); B0..B3 at $vdd V logic, code = B0 + 2 B1\n"
+    append o "* + 4 B2 + 8 B3, code 0 turns the negative resistance off; R12 is the slope at the origin of the\n"
+    append o "* differential current (i1 - i2)/2 into V1 against V1 - V2.\n"
+    foreach b $blocks {
+        set f [block_netlist $b $files]
+        append o "\n*-------------------------------------------------------------------------------------------\n"
+        append o "* $b: [rel $f]\n"
+        append o "*-------------------------------------------------------------------------------------------\n"
+        append o [string trimright [slurp $f]]\n
+    }
+    # every subckt the file instantiates is defined in it, or is a kit device
+    set defined {}
+    foreach {- n} [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} $o] { lappend defined [string tolower $n] }
+    foreach b $blocks { if {$b ni $defined} { error "dropin: $b has no subckt in [block_netlist $b $files]" } }
+    foreach {- m} [regexp -all -inline -nocase -line {^X\S*\s.*?\s([A-Za-z_]\w*)(?:\s+\w+=\S+)*\s*$} $o] {
+        set m [string tolower $m]
+        if {$m in $defined || [regexp {^(sg13_|npn13g2|rppd|rsil|rhigh|cap_cmim)} $m]} continue
+        error "dropin: the transistor view instantiates '$m', which neither its blocks nor the kit define"
+    }
+    return $o
+}
+
+# The Verilog-A source of the top: the core's model, then the bias model without its own
+# `include lines (the first file's stand for both), under a header.
+proc dineg::dropin::va_source {{core ""} {bias ""}} {
+    if {$core eq ""} { set core [dineg::path cells negres_core negres_core.va] }
+    if {$bias eq ""} { set bias [dineg::path cells dineg_top dineg_bias.va] }
+    set o "// dineg_top, Verilog-A view, drop-in: both models of the cell in one source, for one OpenVAF run:\n"
+    append o "//   openvaf dineg_top_va.va -o dineg_top_va.osdi\n"
+    append o "// then `pre_osdi <path>/dineg_top_va.osdi` in the deck's .control (or `osdi` in .spiceinit) and\n"
+    append o "// .include dineg_top_va.spice (the wrapper subckt dineg_top_va and the fitted parameters).\n"
+    append o "// Written by `make dropin` (tcl/dropin.tcl) from [rel $core] and [rel $bias]; do not edit.\n\n"
+    append o [string trimright [slurp $core]]\n\n
+    set b [slurp $bias]
+    set n 0
+    set kept {}
+    foreach l [split [string trimright $b] \n] {
+        if {[regexp {^\s*`include\s} $l]} { incr n; continue }
+        lappend kept $l
+    }
+    if {!$n} { error "dropin: [rel $bias] has no `include line where one was expected (the two sources changed shape)" }
+    append o [join $kept \n]\n
+    foreach m {negres_core_va dineg_bias_va} {
+        if {![regexp -line "^module $m\\(" $o]} { error "dropin: the Verilog-A source has no module $m" }
+    }
+    return $o
+}
+
+# The parameters of a .model card written by the flow (tcl/va.tcl, tcl/va_top.tcl): an ordered dict.
+proc dineg::dropin::card_params {card} {
+    set o {}
+    foreach l [lrange [split [string trim $card] \n] 1 end] {
+        if {![regexp {^\+ ([A-Za-z_]\w*)=(\S+)$} $l -> k v]} { error "dropin: card line '$l' is not '+ name=value'" }
+        dict set o $k $v
+    }
+    return $o
+}
+
+# The value of one parameter over the named corners: the number itself when every corner has
+# the same, else a ternary on corner (the last corner's value for any other index, which the guard
+# corner_ok stops before it is used: ngspice evaluates every branch of a ternary, so an invalid
+# value in one would stop every corner, and the models' range checks crash ngspice 45 after
+# their message instead of stopping it).
+proc dineg::dropin::select {vals} {
+    if {[llength [lsort -unique $vals]] == 1} { return [lindex $vals 0] }
+    set e [lindex $vals end]
+    for {set i [expr {[llength $vals] - 2}]} {$i >= 0} {incr i -1} { set e "corner==$i ? [lindex $vals $i] : $e" }
+    return "{$e}"
+}
+
+# The guard: 1 at every index of a named corner, 0 elsewhere (dineg_bias_va stops on 0).
+proc dineg::dropin::guard {n} {
+    set e 0
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} { set e "corner==$i ? 1 : $e" }
+    return "{$e}"
+}
+
+# The wrapper: subckt dineg_top_va, its two models chosen by corner.
+proc dineg::dropin::va_wrapper {} {
+    set cs [dineg::kit::corner_names]
+    set nr {}; set nb {}
+    foreach c $cs {
+        dict set nr $c [card_params [dineg::va::card $c]]
+        dict set nb $c [card_params [dineg::va::bias::card $c]]
+    }
+    set vdd [dineg::kit::design vdd]; set vcm [dineg::kit::design vcm]
+    set o "* dineg_top_va: the Verilog-A view of dineg_top (IHP SG13G2, $vdd V), drop-in wrapper. Written by\n"
+    append o "* `make dropin` (tcl/dropin.tcl) from [rel [dineg::va::paramfile]] and [rel [dineg::va::bias::paramfile]]; do not edit.\n*\n"
+    append o "* In a deck (no kit library is needed):\n"
+    append o "*   .include <this folder>/dineg_top_va.spice\n"
+    append o "*   X1 V1 V2 VDD VSS B0 B1 B2 B3 dineg_top_va corner=0 dtemp=0\n"
+    append o "*   .control\n*   pre_osdi <this folder>/dineg_top_va.osdi\n*   ...\n"
+    append o "* dineg_top_va.osdi: `openvaf dineg_top_va.va -o dineg_top_va.osdi` in this folder.\n"
+    append o "* corner: the index of a named corner (any other index stops the run with a message); each\n"
+    append o "* corner's parameters were fitted at the kit sections below:\n"
+    append o "*  index corner mos   res      hbt\n"
+    append o [corner_lines "*   "]
+    append o "* Temperature: the circuit's (.temp) plus dtemp (C); the parameters were fitted at\n"
+    append o "* [join $dineg::va::temps {, }] C and are interpolated between them and held outside.\n"
+    append o "* Pins, code and common mode as the transistor view (dineg_top.spice): the common mode of V1/V2 is\n"
+    append o "* the circuit's to hold at $vcm V. The model has the core's port and internal capacitances, not the\n"
+    append o "* decoupling capacitor or the bias's dynamics.\n"
+    append o ".subckt dineg_top_va V1 V2 VDD VSS B0 B1 B2 B3 corner=0 dtemp=0\n"
+    foreach {name module d} [list nrva negres_core_va $nr nbva dineg_bias_va $nb] {
+        append o ".model $name $module"
+        set keys [dict keys [dict get $d [lindex $cs 0]]]
+        foreach k $keys {
+            set vals {}
+            foreach c $cs {
+                if {![dict exists $d $c $k]} { error "dropin: corner $c of $module has no parameter $k" }
+                lappend vals [dict get $d $c $k]
+            }
+            append o "\n+ $k=[select $vals]"
+        }
+        if {$module eq "dineg_bias_va"} { append o "\n+ corner_ok=[guard [llength $cs]]" }
+        append o \n
+    }
+    append o "Ncore V1 V2 IBIAS VDD VSS nrva dtemp={dtemp}\n"
+    append o "Nbias IBIAS B0 B1 B2 B3 VDD VSS nbva dtemp={dtemp}\n"
+    append o ".ends dineg_top_va\n"
+    return $o
+}
+
+# The three files as they would be written: a dict file name -> text.
+proc dineg::dropin::texts {} {
+    return [dict create dineg_top.spice [transistor] dineg_top_va.va [va_source] dineg_top_va.spice [va_wrapper]]
+}
+
+# Write them (each whole or not at all: a temporary file renamed over the old one, after all
+# three were made).
+proc dineg::dropin::write {{dir ""}} {
+    if {$dir eq ""} { set dir [dir] }
+    set t [texts]
+    file mkdir $dir
+    dict for {n x} $t {
+        set fh [open [file join $dir $n.tmp[pid]] w]; puts -nonewline $fh $x; close $fh
+    }
+    dict for {n x} $t { file rename -force [file join $dir $n.tmp[pid]] [file join $dir $n] }
+    return [lmap n [dict keys $t] {file join $dir $n}]
+}
+
+namespace eval dineg::step {}
+
+# tclsh tcl/flow.tcl dropin ?-dir cells/dineg_top/dropin?
+proc dineg::step::dropin {argv} {
+    set o [dineg::flow::opts $argv [dict create dir [dineg::dropin::dir]]]
+    foreach f [dineg::dropin::write [dict get $o dir]] { puts "dropin: [dineg::dropin::rel $f]" }
+}
