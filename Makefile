@@ -14,7 +14,7 @@ SWEEP := $(FLOW) sweep
 N ?= 60
 
 .PHONY: all cdl layout drc lvs pex lef centroid devices guardring lefcheck netnames dropin hand vaparams biasparams iv iv-pex thd-pex agree ac thd temp noise mc \
-        startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial opcheck datasheet spec explore test benchmark clean
+        startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial cm opcheck datasheet spec explore test benchmark clean
 
 all: datasheet
 
@@ -110,6 +110,10 @@ dac-mc:
 WORDS := 0000 0001 0010 0011 0100 0101 0110 0111 1000 1001 1010 1011 1100 1101 1110 1111
 reg-test:
 	$(FLOW) regtest
+# the common-mode range the circuit around the cell must hold (R12 within 5 % of its value at
+# 0.6 V), each port's common-mode current and R12 at code 0: the datasheet's conditions of use
+cm:
+	$(SWEEP) -bench cm -views sch
 load:
 	$(SWEEP) -bench load -views sch
 codeswitch:
@@ -128,7 +132,7 @@ refshape:
 explore:
 	$(FLOW) explore -n $(N)
 
-datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial corners drc lvs lef centroid devices guardring lefcheck netnames dropin hand
+datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial cm corners drc lvs lef centroid devices guardring lefcheck netnames dropin hand
 	$(FLOW) datasheet
 	$(FLOW) spec
 spec:
