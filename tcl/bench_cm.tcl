@@ -1,13 +1,14 @@
 # Common-mode range bench: R12 and each port's DC current against the common mode Vcm of V1/V2,
 # per code (benches/cm.spice). The cell has no common-mode path: the circuit around it holds Vcm,
 # and the datasheet's conditions of use give the range it must hold. Records per code c:
-#   r12_c<c>                 (ohm) R12 at the design's Vcm (code 0 too: the cell is not off there)
+#   cm_r12_c<c>              (ohm) R12 at the design's Vcm (code 0 too: the cell is not off there)
 #   cm_lo_c<c>, cm_hi_c<c>   (V) the ends of the range about the design's Vcm (0.6 V) over which R12
 #                            stays within cm_tol of its value there: the last Vcm of the walk
 #                            outward that is still within it (a walk that never leaves records its
 #                            end, and the line printed says so: the range is at least that)
-#   icm1_c<c>, icm2_c<c>     (A) the current the cell sources out of V1 and out of V2 at vd = 0,
+#   cm_i1_c<c>, cm_i2_c<c>   (A) the current the cell sources out of V1 and out of V2 at vd = 0,
 #                            Vcm 0.6 V: the common-mode current a user's bias must sink
+# (record names of their own: the iv bench's r12_c<c> is another record of the same point)
 # and writes cm-c<c>.dat (Vcm, R12, i1, i2; ascending Vcm) into the run folder.
 
 namespace eval dineg::bench {
@@ -117,7 +118,7 @@ proc dineg::bench::cm {argv} {
         close $fh
         lassign [cm_range [lmap r $rows {lrange $r 0 1}] $vcm $ru $cm_tol] lo hi lo_open hi_open
         set i1 [dict get $res i1_c${c}_u0]; set i2 [dict get $res i2_c${c}_u0]
-        lappend recs [list r12_c$c $ru] [list cm_lo_c$c $lo] [list cm_hi_c$c $hi] [list icm1_c$c $i1] [list icm2_c$c $i2]
+        lappend recs [list cm_r12_c$c $ru] [list cm_lo_c$c $lo] [list cm_hi_c$c $hi] [list cm_i1_c$c $i1] [list cm_i2_c$c $i2]
         puts [format "  code %2d  R12(%g V) %sohm  Vcm %.3f%s .. %.3f%s V  port DC current out of V1 %+.1f nA, V2 %+.1f nA" $c $vcm \
             [dineg::fmt_ohm $ru] $lo [expr {$lo_open ? " (or less)" : ""}] $hi [expr {$hi_open ? " (or more)" : ""}] [expr {$i1 * 1e9}] [expr {$i2 * 1e9}]]
     }

@@ -82,8 +82,8 @@ proc dineg::datasheet::conditions_section {meas} {
             [expr {1e3 * [dict get [dineg::bench::cm_defaults] step]}]]
         append o "A centre-tapped tank or inductor to a $vcm V source holds it; a resistive bias must also carry the ports' common-mode current below.\n"
     }
-    set i1 [code_rows $meas icm1 sch $codes]
-    set i2 [code_rows $meas icm2 sch $codes]
+    set i1 [code_rows $meas cm_i1 sch $codes]
+    set i2 [code_rows $meas cm_i2 sch $codes]
     set mx [pick max [concat $i1 $i2]]; set mn [pick min [concat $i1 $i2]]
     if {$mx eq ""} {
         append o "- Common-mode current per port: not measured (`make cm`).\n"
@@ -91,7 +91,7 @@ proc dineg::datasheet::conditions_section {meas} {
         append o [format "- Common-mode DC current per port (out of V1 and out of V2 each, at V1 = V2 = %s V): %+.0f .. %+.0f nA (%s code %s .. %s code %s; positive: the cell sources it, the bias must sink it).\n" \
             $vcm [expr {[lindex $mn 0] * 1e9}] [expr {[lindex $mx 0] * 1e9}] [lindex $mn 1] [lindex $mn 2] [lindex $mx 1] [lindex $mx 2]]
     }
-    set r0 [code_rows $meas r12 sch 0]
+    set r0 [code_rows $meas cm_r12 sch 0]
     set w [pick max $r0]
     set s [pick min $r0]
     if {$w eq ""} {

@@ -46,7 +46,7 @@ test cm_bench_against_user_deck {
     # common modes, each a fresh op (a solve path the bench's continued walk does not share)
     set out [ok cm -corner tt -temp 27 -codes 8]
     set rows [t25_cm_rows [R cm-sch-tt-27 cm-c8.dat]]
-    set r0 [meas_value [R meas cm-sch-tt-27.tsv] r12_c8]
+    set r0 [meas_value [R meas cm-sch-tt-27.tsv] cm_r12_c8]
     set lo [meas_value [R meas cm-sch-tt-27.tsv] cm_lo_c8]
     set hi [meas_value [R meas cm-sch-tt-27.tsv] cm_hi_c8]
     # R12 at 0.6 V is the iv bench's (a factor of 2 or a sign would show)
@@ -122,9 +122,9 @@ test conditions_of_use_text {
     foreach c {tt ss ff} lo {0.40 0.52 0.44} hi {0.86 0.90 0.70} t {27 125 -40} {
         foreach k {1 8 15} {
             lappend meas [list cm_lo_c$k [expr {$k == 15 ? $lo : 0.3}] sch $c $t] [list cm_hi_c$k [expr {$k == 1 ? $hi : 0.9}] sch $c $t]
-            lappend meas [list icm1_c$k [expr {$c eq "ss" && $k == 8 ? 2.5e-7 : 5e-8}] sch $c $t] [list icm2_c$k [expr {$c eq "ff" && $k == 1 ? -3e-8 : 5e-8}] sch $c $t]
+            lappend meas [list cm_i1_c$k [expr {$c eq "ss" && $k == 8 ? 2.5e-7 : 5e-8}] sch $c $t] [list cm_i2_c$k [expr {$c eq "ff" && $k == 1 ? -3e-8 : 5e-8}] sch $c $t]
         }
-        lappend meas [list r12_c0 [expr {$c eq "ff" ? -40000 : -130000}] sch $c $t]
+        lappend meas [list cm_r12_c0 [expr {$c eq "ff" ? -40000 : -130000}] sch $c $t]
     }
     set x [dineg::datasheet::conditions_section $meas]
     foreach want {"within 0.52 .. 0.70 V" "narrowest at ss/125 code 15 below and ff/-40 code 1 above" "-30 .. +250 nA" "ff/-40 code 1 .. ss/125 code 8" "negative, -130.000 .. -40.000 kΩ (tt/27 .. ff/-40"} {

@@ -36,7 +36,10 @@ State (Release 2 content, release not cut): every bench runs the top cell with t
 B0..B3, so the whole chain from the code pins through the reference and the DAC to R12 is
 exercised: I–V, AC impedance, transient THD, temperature, noise, mismatch Monte Carlo, the
 reference's start-up and the DAC's transfer and mismatch, over the five named corner triples
-(MOS × RES × HBT; `make corners` runs all 45) and −40/27/125 °C. Three benches load the code
+(MOS × RES × HBT; `make corners` runs all 45) and −40/27/125 °C; for a user sizing an oscillator, the common-mode
+range to hold (`cm`), Re Y12 and the cell's capacitance against frequency per code (`yac`), the
+describing function at 1, 20 and 60 MHz (`df`), and an LC oscillator bench against the prediction
+from those (`osc`). Three benches load the code
 through the co-simulated register instead: R12 after a serial load of codes 1, 8, 15 against the
 code on the pins (`load`), a code change under a 1 MHz signal (`codeswitch`), and the agreement
 with the Verilog-A view given each word's code (`agree -words`, every code). The Verilog-A view of the top
@@ -58,6 +61,33 @@ signed off (the reference and the DAC are laid out in Release 3):
   top with the reference and DAC still schematic, its |Z12| held against the schematic's
   (bandwidth 0.70..1.00 of it, peaking at most 2 dB over it and 3 dB in all);
 - the LEF, held against the GDS (size, pins with direction and use, obstructions).
+
+## Using the cell in a deck
+
+One include per view, written by `make dropin` from the cells and the fitted tables into
+`cells/dineg_top/dropin/` (committed; the tests run each as a user's deck, plain ngspice with the
+kit's `.spiceinit` and nothing of `tcl/`, and hold it to the benches):
+
+    * transistor view: the kit's .spiceinit beside the deck, PDK=ihp-sg13g2 in the environment
+    .include <dineg>/cells/dineg_top/dropin/dineg_top.spice
+    .lib cornerMOSlv.lib mos_tt
+    .lib cornerRES.lib res_typ
+    .lib cornerHBT.lib hbt_typ
+    .lib cornerCAP.lib cap_typ
+    X1 V1 V2 VDD VSS B0 B1 B2 B3 dineg_top
+
+    * Verilog-A view: openvaf dineg_top_va.va -o dineg_top_va.osdi (in that folder), then
+    .include <dineg>/cells/dineg_top/dropin/dineg_top_va.spice
+    X1 V1 V2 VDD VSS B0 B1 B2 B3 dineg_top_va corner=0 dtemp=0
+    .control
+    pre_osdi <dineg>/cells/dineg_top/dropin/dineg_top_va.osdi
+
+`corner` is the index of a named corner (0..4: tt ss ff sf fs; any other index stops the run with
+a message) and `dtemp` the model's temperature against the circuit's (°C). The common mode of
+V1/V2 is the circuit's to hold at 0.6 V (the datasheet's conditions of use give the range and each
+port's common-mode current; `make cm`), and code 0 does not switch the negative resistance off.
+The xschem symbols are `cells/dineg_top/dineg_top.sym` and `dineg_top_va.sym`; `examples/` holds
+an active load and an LC oscillator in both views, as decks and as schematics.
 
 OPEN FIGURES, which `make test` (and `make spec`) prints, is the one list of what is not done:
 every spec row not met, with its worst value and where (over all 45 triples: `make` keeps each
@@ -82,8 +112,8 @@ not measured, or a missed row with fewer than three recorded attempts and their 
 
 `make KIT=<kit>` selects the process kit (default ihp-sg13g2); any other stops with an error
 naming it. `JOBS=n` sets how many bench points run at once (default: `nproc`). One step at a
-time: `make cdl layout drc lvs pex lef centroid devices guardring lefcheck netnames hand vaparams biasparams iv iv-pex thd-pex agree
-ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial corners
+time: `make cdl layout drc lvs pex lef centroid devices guardring lefcheck netnames dropin hand vaparams biasparams iv iv-pex thd-pex agree
+ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial cm corners
 refshape opcheck datasheet spec`, `make benchmark` (not a test: the time of one point of every
 bench and of each test of the last `make test`, slowest first) (`make mc N=1000` or
 `make dac-mc N=1000` for a longer Monte Carlo; `make opcheck`: one operating point per code at
@@ -116,13 +146,14 @@ top (planted faults; their records never reach the spec check).
 |---|---|
 | `spec/spec.tsv` | the specification table: every row of the brief with the specification's limit (the loader refuses any other); the open-figures list is computed from it |
 | `spec/deliverables.tsv`, `spec/attempts.tsv`, `spec/triples.tsv` | the specification's items besides its figures, in its words, each with the files and tests that show it built (OPEN FIGURES lists the rest); the design attempts on each missed row (design, where it lives, best figure and where, analysis); the worst of every row over all 45 triples and where, written by `make spec` after a full `make`, re-run by CI |
-| `cells/dineg_top/` | `dineg_top.spice` (the top cell: core, reference, DAC, decoupling), `dineg_bias.va` (the Verilog-A reference + DAC) with `bias_params.tsv` (its parameters per corner, fitted from the transistor top by `make biasparams`) |
+| `cells/dineg_top/` | `dineg_top.spice` (the top cell: core, reference, DAC, decoupling), `dineg_bias.va` (the Verilog-A reference + DAC) with `bias_params.tsv` (its parameters per corner, fitted from the transistor top by `make biasparams`), `dropin/` (the files a user includes, `make dropin`), the xschem symbols `dineg_top.sym`, `dineg_top_va.sym` |
+| `examples/` | decks and xschem schematics a user starts from: an active load and an LC oscillator, each in both views |
 | `cells/ref_dvbe/` | `ref_dvbe.spice` (the npn13G2 ΔVbe reference), `design.md` (hand analysis, loop stability, start-up, the mismatch budget), `explore/ref_dvbe_mm.spice` (a candidate resized for mismatch, not adopted yet: design.md section 8) |
 | `cells/tune_reg/` | `tune_reg.v` (the RTL of the tuning register), `tune_reg_tb.v` (its stand-alone Icarus test), `tune_reg_cosim.spice` (the co-simulation view: d_cosim between 1.2 V bridges, ports in Verilator's order), `design.md` (behaviour, reset code, timing, verification) |
 | `cells/idac4/` | `idac4.spice` (the 4-bit current-steering DAC), `design.md` (Pelgrom sizing, compliance, switching) |
 | `cells/negres_core/` | `negres_core.spice` (schematic, LVS source), `negres_core.va` (Verilog-A view) with `va_params.tsv` (its parameters per corner, generated from op points), `design.md` (design note), `hand.md` (hand analysis from op points, generated below its marker), `ilaw.md` (the I0 temperature law by hand), `explore.md` with `explore/` (the design studies and their candidate netlists), `attempts.md` (the attempts on every row still missed), `layout.tcl` (Magic generator), `negres_core.lef` |
 | `benches/` | one ngspice bench template per measurement (`iv`, `ivsweep`, `op`, `ac`, `thd`, `temp`, `temp_top`, `noise`, `mc`, `startup`, `loopgain`, `dac`, `refshape`, `load`, `codeswitch`) |
-| `tcl/` | the library: `kit.tcl` (kit, corner triples, inputs), `top.tcl` (the top cell as the benches simulate it: its check, the probed copy), `netlist.tcl` (parameter expansion, CDL), `extract.tcl` (the extracted view from Magic's two netlists, its capacitance check, its stamp), `sim.tcl` (decks, runs, parsing), `law.tcl` (the PTAT/CTAT I0 law), `bench.tcl` (what every bench shares) and one `bench_<name>.tcl` per bench (`startup`, `loopgain`, `dac` new in Release 2; `load`, `codeswitch` through the register), `reg.tcl` (the register: words, the Icarus test, the Verilator build, the co-simulation's guards, the serial stimulus), `pool.tcl` (parallel points), `hand.tcl` (hand analysis from op points), `va.tcl` (the Verilog-A view of the core), `va_top.tcl` (of the top: the bias model and its fit), `explore.tcl` (the design study), `fft.tcl`, `spec.tcl`, `brief.tcl` (the specification's rows, for the spec test), `datasheet.tcl` with `datasheet_reg.tcl` (the register's section), `plot.tcl`, `flow.tcl` (the steps) |
+| `tcl/` | the library: `kit.tcl` (kit, corner triples, inputs), `top.tcl` (the top cell as the benches simulate it: its check, the probed copy), `netlist.tcl` (parameter expansion, CDL), `extract.tcl` (the extracted view from Magic's two netlists, its capacitance check, its stamp), `sim.tcl` (decks, runs, parsing), `law.tcl` (the PTAT/CTAT I0 law), `bench.tcl` (what every bench shares) and one `bench_<name>.tcl` per bench (`startup`, `loopgain`, `dac` new in Release 2; `load`, `codeswitch` through the register; `cm`, `yac`, `df`, `osc` for a user sizing an oscillator), `reg.tcl` (the register: words, the Icarus test, the Verilator build, the co-simulation's guards, the serial stimulus), `pool.tcl` (parallel points), `hand.tcl` (hand analysis from op points), `va.tcl` (the Verilog-A view of the core), `va_top.tcl` (of the top: the bias model and its fit), `explore.tcl` (the design study), `fft.tcl`, `spec.tcl`, `brief.tcl` (the specification's rows, for the spec test), `dropin.tcl` (the files a user includes), `datasheet.tcl` with `datasheet_reg.tcl` (the register's section) and `datasheet_user.tcl` (using the cell, conditions of use, the oscillator-sizing sections), `plot.tcl`, `flow.tcl` (the steps) |
 | `signoff/` | DRC and LVS drivers over the kit's KLayout decks (`drc.tcl`, `lvs.tcl`), the layout checks after LVS (`devices.tcl` fingers, `guardring.py`/`.tcl` tie rings, `centroid.py`/`.tcl` common centroid, `netnames.py`/`.tcl` Magic's nets by schematic name, `lefcheck.tcl` the LEF against the GDS), Magic scripts for RC extraction (`pex.tcl`) and LEF (`lef.tcl`) |
 | `faults/` | planted faults: each mutates a copy in its own run folder |
 | `tests/` | `run.tcl` and its tests; `tests/cases/` inputs the project writes |
