@@ -2,6 +2,8 @@
 # per code (benches/cm.spice). The cell has no common-mode path: the circuit around it holds Vcm,
 # and the datasheet's conditions of use give the range it must hold. Records per code c:
 #   cm_r12_c<c>              (ohm) R12 at the design's Vcm (code 0 too: the cell is not off there)
+#   cm_slope_c<c>            (% per 10 mV) R12's change with Vcm at the design's, signed (a rising
+#                            Vcm that makes |R12| larger is positive), central difference over +-1 step
 #   cm_lo_c<c>, cm_hi_c<c>   (V) the ends of the range about the design's Vcm (0.6 V) over which R12
 #                            stays within cm_tol of its value there: the last Vcm of the walk
 #                            outward that is still within it (a walk that never leaves records its
@@ -118,9 +120,12 @@ proc dineg::bench::cm {argv} {
         close $fh
         lassign [cm_range [lmap r $rows {lrange $r 0 1}] $vcm $ru $cm_tol] lo hi lo_open hi_open
         set i1 [dict get $res i1_c${c}_u0]; set i2 [dict get $res i2_c${c}_u0]
-        lappend recs [list cm_r12_c$c $ru] [list cm_lo_c$c $lo] [list cm_hi_c$c $hi] [list cm_i1_c$c $i1] [list cm_i2_c$c $i2]
-        puts [format "  code %2d  R12(%g V) %sohm  Vcm %.3f%s .. %.3f%s V  port DC current out of V1 %+.1f nA, V2 %+.1f nA" $c $vcm \
-            [dineg::fmt_ohm $ru] $lo [expr {$lo_open ? " (or less)" : ""}] $hi [expr {$hi_open ? " (or more)" : ""}] [expr {$i1 * 1e9}] [expr {$i2 * 1e9}]]
+        # R12's sensitivity to the common mode at the centre: the central difference over one step
+        # each way, in % of R12 per 10 mV
+        set slope [expr {100.0 * ([dict get $res r12_c${c}_u1] - [dict get $res r12_c${c}_d1]) / (2 * [dict get $o step]) / $ru * 0.01}]
+        lappend recs [list cm_r12_c$c $ru] [list cm_slope_c$c $slope] [list cm_lo_c$c $lo] [list cm_hi_c$c $hi] [list cm_i1_c$c $i1] [list cm_i2_c$c $i2]
+        puts [format "  code %2d  R12(%g V) %sohm  %+.2f %%/10 mV  Vcm %.3f%s .. %.3f%s V  port DC current out of V1 %+.1f nA, V2 %+.1f nA" $c $vcm \
+            [dineg::fmt_ohm $ru] $slope $lo [expr {$lo_open ? " (or less)" : ""}] $hi [expr {$hi_open ? " (or more)" : ""}] [expr {$i1 * 1e9}] [expr {$i2 * 1e9}]]
     }
     record cm $o $recs
     return $res

@@ -80,6 +80,12 @@ proc dineg::datasheet::conditions_section {meas} {
         append o [format "- Common mode: the cell has no common-mode path; the circuit around it must hold the mean of V1 and V2 at %s V, within %.2f .. %.2f V for R12 within %g %% of its value at %s V at every named corner and temperature (codes %s; narrowest at %s code %s below and %s code %s above; cm bench, %g mV steps, `make cm`). " \
             $vcm [lindex $lo 0] [lindex $hi 0] $tol $vcm [join $codes {, }] [lindex $lo 1] [lindex $lo 2] [lindex $hi 1] [lindex $hi 2] \
             [expr {1e3 * [dict get [dineg::bench::cm_defaults] step]}]]
+        set sl [concat [code_rows $meas cm_slope sch $codes]]
+        set smax [pick max $sl]; set smin [pick min $sl]
+        if {$smax ne ""} {
+            append o [format "R12 moves with the common mode by %+.2f .. %+.2f %% per 10 mV at %s V (%s code %s .. %s code %s). " \
+                [lindex $smin 0] [lindex $smax 0] $vcm [lindex $smin 1] [lindex $smin 2] [lindex $smax 1] [lindex $smax 2]]
+        }
         append o "A centre-tapped tank or inductor to a $vcm V source holds it; a resistive bias must also carry the ports' common-mode current below.\n"
     }
     set i1 [code_rows $meas cm_i1 sch $codes]

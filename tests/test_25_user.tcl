@@ -125,6 +125,7 @@ test conditions_of_use_text {
             lappend meas [list cm_i1_c$k [expr {$c eq "ss" && $k == 8 ? 2.5e-7 : 5e-8}] sch $c $t] [list cm_i2_c$k [expr {$c eq "ff" && $k == 1 ? -3e-8 : 5e-8}] sch $c $t]
         }
         lappend meas [list cm_r12_c0 [expr {$c eq "ff" ? -40000 : -130000}] sch $c $t]
+        foreach k {1 8 15} { lappend meas [list cm_slope_c$k [expr {$c eq "ss" && $k == 15 ? -5.0 : $c eq "tt" && $k == 1 ? 1.0 : 0.2}] sch $c $t] }
     }
     set x [dineg::datasheet::conditions_section $meas]
     foreach want {"within 0.52 .. 0.70 V" "narrowest at ss/125 code 15 below and ff/-40 code 1 above" "-30 .. +250 nA" "ff/-40 code 1 .. ss/125 code 8" "negative, -130.000 .. -40.000 kΩ (tt/27 .. ff/-40"} {
