@@ -14,7 +14,7 @@ SWEEP := $(FLOW) sweep
 N ?= 60
 
 .PHONY: all cdl layout drc lvs pex lef centroid devices guardring lefcheck netnames dropin hand vaparams biasparams iv iv-pex thd-pex agree ac thd temp noise mc \
-        startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial cm opcheck datasheet spec explore test benchmark clean
+        startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial cm yac df opcheck datasheet spec explore test benchmark clean
 
 all: datasheet
 
@@ -114,6 +114,13 @@ reg-test:
 # 0.6 V), each port's common-mode current and R12 at code 0: the datasheet's conditions of use
 cm:
 	$(SWEEP) -bench cm -views sch
+# Re Y12 and the cell's capacitance against frequency per code, the smallest tank resistance that
+# starts at 10/20/50/100 MHz (yac); the describing function at 1, 20 and 60 MHz: R_eff against
+# amplitude, its 1 % compression and the supply under a 0.4 V peak swing (df, codes 1 8 15)
+yac:
+	$(SWEEP) -bench yac -views sch
+df:
+	$(SWEEP) -bench df -views sch -args "-codes {1 8 15}"
 load:
 	$(SWEEP) -bench load -views sch
 codeswitch:
@@ -132,7 +139,7 @@ refshape:
 explore:
 	$(FLOW) explore -n $(N)
 
-datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial cm corners drc lvs lef centroid devices guardring lefcheck netnames dropin hand
+datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial cm yac df corners drc lvs lef centroid devices guardring lefcheck netnames dropin hand
 	$(FLOW) datasheet
 	$(FLOW) spec
 spec:

@@ -144,6 +144,10 @@ proc dineg::bench::measfile {bench o} {
     # a mutant (-cell, -top, -ref, -rtl, -cosim: a planted fault or a test case) is never the cell
     # the spec holds
     foreach k {cell top ref rtl cosim} { if {[dict exists $o $k] && [dict get $o $k] ne ""} { set dir meas-mutant } }
+    # a variant of the Y12 or describing-function bench (another frequency or code list, the
+    # oscillator bench's sub-points) names the same figures as the standard point, which the
+    # datasheet reads by name: filed apart, under runs/meas-variant
+    if {$dir eq "meas" && $bench in {yac df} && [dict exists $o variant] && [dict get $o variant] ne ""} { set dir meas-variant }
     return [dineg::runs $dir [tag $bench $o].tsv]
 }
 

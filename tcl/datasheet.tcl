@@ -696,6 +696,8 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     append o "its peaking at most [dict get $dineg::bench::ac_pex_limits peak_rise] dB over the schematic's and at most [dict get $dineg::bench::ac_pex_limits peak_max] dB "
     append o "(tcl/bench_ac.tcl; the extraction keeps every coupling capacitance since issue 15):\n\n[bw_views $meas]"
     append o [img $plots z12 "|Z12| against frequency"]
+    append o [yac_section $meas $plots]
+    append o [df_section $meas $plots]
 
     append o "\n## Linearity: THD at 250 mVpp, 1 MHz, code 8\n\n[rowline [dineg::spec::row thd]]\n\n"
     append o "THD (%), harmonics 2..9, coherent FFT in Tcl, schematic:\n\n[grid $meas thd sch %.3f max thd]"

@@ -125,3 +125,145 @@ proc dineg::datasheet::mc_spread {meas} {
     return [format "\nR12's part-to-part spread at code 8 over the same %d seeds: mean %s kΩ, sigma %.2f %% of it (R12 of each seed the slope of its I–V at the origin; mc bench, benches/mc.spice). Most of it is the reference's: I_LSB itself spreads by %s %% (the DAC's mismatch Monte Carlo above), and R12 moves as I0^-1/2.\n" \
         [expr {int($n)}] [kohm [m $meas r12_mean sch tt]] $s [f %.2f [m $meas dac_lsb_sigma sch tt]]]
 }
+
+# A record scaled (k times), "" when missing.
+proc dineg::datasheet::sc {v k} { return [expr {$v eq "" ? "" : $v * $k}] }
+
+# Rp_min (kΩ) of a -Re Y12 record: the smallest parallel tank resistance that starts, "lossy"
+# where the cell is no negative conductance at that frequency, "—" when not measured.
+proc dineg::datasheet::rpmin {g} {
+    if {$g eq ""} { return "—" }
+    if {$g <= 0} { return "lossy" }
+    return [format %.2f [expr {1e-3 / $g}]]
+}
+
+# The Y12 section: per code at tt 27 C every figure; over the named corners and temperatures the
+# smallest starting tank resistance per frequency and the capacitance, at codes 1 4 8 12 15.
+proc dineg::datasheet::yac_section {meas plots} {
+    set tnom [dineg::kit::design tnom]
+    set o "\n## Sizing an oscillator: Y12 against frequency\n\n"
+    append o "Y12 = id/vd is the cell's differential admittance (id = (i1 − i2)/2 into V1, vd = V1 − V2, the common mode held), "
+    append o "Re Y12 = 1/R12 < 0 at DC (yac bench, a fresh operating point and an ac sweep per code, schematic, `make yac`). "
+    append o "A tank of parallel resistance Rp (its loss, across V1–V2) starts at f when Rp > Rp,min = −1/Re Y12(f): the rule "
+    append o "\"starts when Rp > \\|R12\\|\" holds only where Re Y12(f) is still 1/R12. The cell's capacitance C = Im Y12/(2πf) adds to the tank's "
+    append o "and pulls its frequency down. f2x: where Rp,min has doubled from its DC value; f0: where Re Y12 reaches 0 and the cell "
+    append o "turns lossy (\"≥ 2000\": beyond the sweep).\n\n"
+    set rows {}
+    for {set c 1} {$c <= 15} {incr c} {
+        set r [m $meas yac_r12_c$c sch tt $tnom]
+        if {$r eq ""} continue
+        lappend rows [list $c [kohm $r] {*}[lmap F {10M 20M 50M 100M} {rpmin [m $meas gneg_c${c}_$F sch tt $tnom]}] \
+            [f %.0f [sc [m $meas ccell_c${c}_1M sch tt $tnom] 1e15]] [f %.0f [sc [m $meas ccell_c${c}_100M sch tt $tnom] 1e15]] \
+            [fmhz [m $meas f2x_c$c sch tt $tnom]] [fmhz [m $meas fzero_c$c sch tt $tnom]]]
+    }
+    if {![llength $rows]} { return "$o not measured (`make yac`)\n" }
+    append o "tt $tnom °C, every code:\n\n"
+    append o [table {code "R12 (kΩ)" "Rp,min 10 MHz (kΩ)" "Rp,min 20 MHz" "Rp,min 50 MHz" "Rp,min 100 MHz" "C 1 MHz (fF)" "C 100 MHz (fF)" "f2x (MHz)" "f0 (MHz)"} $rows]
+    append o [img $plots yac "Rp,min and C against frequency"]
+    set codes {1 4 8 12 15}
+    foreach F {10M 20M 50M 100M} {
+        append o "\nRp,min (kΩ) at [string map {M { MHz}} $F], every named corner and temperature (the largest of each code in bold: the tank that starts there starts everywhere):\n\n"
+        set rows {}; set keys {}
+        foreach c [dineg::kit::corner_names] {
+            foreach t [dineg::kit::design temps] {
+                set r [list "$c $t °C"]
+                set any 0
+                foreach k $codes {
+                    set g [m $meas gneg_c${k}_$F sch $c $t]
+                    if {$g ne ""} { set any 1 }
+                    lappend r [rpmin $g]
+                }
+                if {$any} { lappend rows $r }
+            }
+        }
+        # the worst per code: the largest Rp,min, a lossy point worst of all
+        set i 1
+        foreach k $codes {
+            set best ""; set bi -1; set j 0
+            foreach r $rows {
+                set v [lindex $r $i]
+                set key [expr {$v eq "lossy" ? 1e99 : $v eq "—" ? "" : $v}]
+                if {$key ne "" && ($best eq "" || $key > $best)} { set best $key; set bi $j }
+                incr j
+            }
+            if {$bi >= 0} { lset rows $bi $i "**[lindex $rows $bi $i]**" }
+            incr i
+        }
+        append o [table [concat point [lmap k $codes {string cat "code $k"}]] $rows]
+    }
+    append o "\nC (fF) at 20 MHz, every named corner and temperature:\n\n"
+    set rows {}
+    foreach c [dineg::kit::corner_names] {
+        foreach t [dineg::kit::design temps] {
+            set r [list "$c $t °C"]; set any 0
+            foreach k $codes {
+                set v [m $meas ccell_c${k}_20M sch $c $t]
+                if {$v ne ""} { set any 1 }
+                lappend r [f %.0f [sc $v 1e15]]
+            }
+            if {$any} { lappend rows $r }
+        }
+    }
+    append o [table [concat point [lmap k $codes {string cat "code $k"}]] $rows]
+    return $o
+}
+
+# A frequency record in MHz, the sweep's top printed as a bound.
+proc dineg::datasheet::fmhz {v} {
+    if {$v eq ""} { return "—" }
+    if {$v >= $dineg::bench::yac_fstop / 1e6} { return "≥ [format %.0f $v]" }
+    return [format %.1f $v]
+}
+
+# The describing-function section: per code and frequency at tt 27 C, the small-signal R_eff, the
+# 1 % compression amplitude, the periodic range and the supply under a 0.4 V peak swing; over the
+# named corners and temperatures the compression amplitude and the supply at 20 MHz.
+proc dineg::datasheet::df_section {meas plots} {
+    set tnom [dineg::kit::design tnom]
+    set sw $dineg::bench::df_swing
+    set o "\n## Large signal: the describing function\n\n"
+    append o "A sine of set amplitude A (the peak of V1 − V2) across the cell, the common mode held; R_eff(A) = A over the in-phase "
+    append o "fundamental of id, the resistance an oscillator of amplitude A sees (df bench, a stair of amplitudes per transient, "
+    append o "schematic, `make df`). An LC oscillator whose tank resistance is Rp settles where \\|R_eff(A)\\| = Rp. "
+    append o "A1%: the amplitude at which \\|R_eff\\| has risen 1 % over its small-signal value (\"≥\": not within the periodic range). "
+    append o "Periodic to: the amplitude up to which the cell's current repeats at the drive's period (within "
+    append o "[num $dineg::bench::df_maxnonper] %); driven harder at tens of MHz the cell answers with a subharmonic, where no describing "
+    append o "function exists and an oscillator may not settle to a sine. Supply: the mean VDD current at rest and under a $sw V peak swing.\n\n"
+    set rows {}
+    foreach c {1 4 8 12 15} {
+        foreach F {1M 20M 60M} {
+            set r0 [m $meas reff0_c${c}_$F sch tt $tnom]
+            if {$r0 eq ""} continue
+            set a1 [m $meas a1pct_c${c}_$F sch tt $tnom]; set ap [m $meas aper_c${c}_$F sch tt $tnom]
+            lappend rows [list $c [string map {M { MHz}} $F] [kohm $r0] [a1fmt $a1 $ap] [f %.2f $ap] \
+                [f %.1f [sc [m $meas isup0_c${c}_$F sch tt $tnom] 1e6]] [f %.1f [sc [m $meas isw_c${c}_$F sch tt $tnom] 1e6]]]
+        }
+    }
+    if {![llength $rows]} { return "$o not measured (`make df`)\n" }
+    append o "tt $tnom °C:\n\n"
+    append o [table [list code f "R_eff small signal (kΩ)" "A1% (V peak)" "periodic to (V peak)" "supply at rest (µA)" "supply at $sw V peak (µA)"] $rows]
+    append o [img $plots df "|R_eff| against amplitude"]
+    append o "\nAt 20 MHz, every named corner and temperature: A1% (V peak) and the supply's rise under a $sw V peak swing (%):\n\n"
+    set rows {}
+    foreach c [dineg::kit::corner_names] {
+        foreach t [dineg::kit::design temps] {
+            set r [list "$c $t °C"]; set any 0
+            foreach k {1 8 15} {
+                set a1 [m $meas a1pct_c${k}_20M sch $c $t]; set ap [m $meas aper_c${k}_20M sch $c $t]
+                set i0 [m $meas isup0_c${k}_20M sch $c $t]; set iw [m $meas isw_c${k}_20M sch $c $t]
+                if {$a1 ne ""} { set any 1 }
+                lappend r [a1fmt $a1 $ap] [expr {$i0 eq "" || $iw eq "" ? "—" : [format %+.1f [expr {100 * ($iw / $i0 - 1)}]]}]
+            }
+            if {$any} { lappend rows $r }
+        }
+    }
+    append o [table {point "A1% code 1" "supply rise code 1" "A1% code 8" "supply rise code 8" "A1% code 15" "supply rise code 15"} $rows]
+    return $o
+}
+
+# A 1 % compression amplitude: the record, "≥" it when it is the periodic range's top (not reached).
+proc dineg::datasheet::a1fmt {a1 ap} {
+    if {$a1 eq ""} { return "—" }
+    if {$ap ne "" && $a1 >= $ap} { return "≥ [format %.2f $a1]" }
+    return [format %.3f $a1]
+}

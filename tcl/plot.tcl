@@ -56,7 +56,7 @@ proc dineg::plot::gnuplot {dir name script png} {
 
 # The plots, in the order the datasheet shows them; each is a proc of that name here.
 proc dineg::plot::names {} {
-    return {r12_code r12_temp i0_temp drift z12 iv_views startup dac_code dac_mc serial_load}
+    return {r12_code r12_temp i0_temp drift z12 yac df iv_views startup dac_code dac_mc serial_load}
 }
 
 # All plots; returns a dict name -> png for those made.
@@ -464,4 +464,47 @@ set format x '%g'; set xlabel 'time (us)'
 set ylabel 'I0 (uA)'; set yrange \[[expr {-0.25 * $ymax}]:$ymax\]; set ytics [format %.1g [expr {$ymax / 3}]]
 plot '$work/serial_load.dat' using 1:10 with lines lw 2 lc rgb '#208040' notitle
 unset multiplot" $png]
+}
+
+# -Re Y12 and the cell's capacitance against frequency at tt 27 C, codes 1 4 8 12 15 (yac bench).
+proc dineg::plot::yac {meas work png} {
+    set g {}; set c {}
+    set pi2 [expr {2 * acos(-1)}]
+    foreach code {1 4 8 12 15} {
+        set f [dineg::runs yac-sch-tt-27 y12-c$code.dat]
+        if {![file readable $f]} continue
+        lassign [dineg::bench::yac_read $f] fs res ims
+        dat $work/yac-c$code.dat [lmap x $fs r $res i $ims {list $x [expr {-$r * 1e6}] [expr {$i / ($pi2 * $x) * 1e15}]}]
+        lappend g "'$work/yac-c$code.dat' using 1:2 with lines lw 2 title 'code $code'"
+        lappend c "'$work/yac-c$code.dat' using 1:3 with lines lw 2 title 'code $code'"
+    }
+    if {![llength $g]} { return "" }
+    return [gnuplot $work yac "set multiplot layout 1,2 title 'Y12 against frequency, tt 27 C, schematic'
+set xlabel 'frequency (Hz)'; set logscale x; set format x '10^{%L}'; set key bottom left
+set ylabel '-Re Y12 (uS)  (Rp,min = 1/this)'; set yrange \[-20:*\]
+plot [join $g {, }], 0 notitle lc rgb 'black'
+set ylabel 'C = Im Y12 / 2 pi f (fF)'; set yrange \[*:*\]
+plot [join $c {, }]
+unset multiplot" $png]
+}
+
+# |R_eff| against amplitude at tt 27 C (df bench): code 8 at 1, 20 and 60 MHz and codes 1 and 15
+# at 20 MHz, each over its periodic range only (where a describing function exists).
+proc dineg::plot::df {meas work png} {
+    set plots {}
+    foreach {code f tag} {8 1e+06 1M 8 2e+07 20M 8 6e+07 60M 1 2e+07 20M 15 2e+07 20M} {
+        set file [dineg::runs df-sch-tt-27 df-c$code-f$f.dat]
+        if {![file readable $file]} continue
+        set ap [dineg::datasheet::m $meas aper_c${code}_$tag sch tt 27]
+        lassign [dineg::bench::df_read $file] as rs
+        set rows {}
+        foreach a $as r $rs { if {$ap eq "" || $a <= $ap + 1e-12} { lappend rows [list $a [expr {abs($r) / 1e3}]] } }
+        if {[llength $rows] < 2} continue
+        dat $work/df-c$code-$tag.dat $rows
+        lappend plots "'$work/df-c$code-$tag.dat' using 1:2 with linespoints lw 2 title 'code $code, [string map {M { MHz}} $tag]'"
+    }
+    if {![llength $plots]} { return "" }
+    return [gnuplot $work df "set title '|R_eff| against amplitude, tt 27 C, schematic (periodic range)'
+set xlabel 'A, peak of V1 - V2 (V)'; set ylabel '|R_eff| (kOhm)'; set logscale y; set key top left
+plot [join $plots {, }]" $png]
 }

@@ -113,7 +113,7 @@ not measured, or a missed row with fewer than three recorded attempts and their 
 `make KIT=<kit>` selects the process kit (default ihp-sg13g2); any other stops with an error
 naming it. `JOBS=n` sets how many bench points run at once (default: `nproc`). One step at a
 time: `make cdl layout drc lvs pex lef centroid devices guardring lefcheck netnames dropin hand vaparams biasparams iv iv-pex thd-pex agree
-ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial cm corners
+ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial cm yac df osc corners
 refshape opcheck datasheet spec`, `make benchmark` (not a test: the time of one point of every
 bench and of each test of the last `make test`, slowest first) (`make mc N=1000` or
 `make dac-mc N=1000` for a longer Monte Carlo; `make opcheck`: one operating point per code at
