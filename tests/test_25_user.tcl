@@ -136,3 +136,22 @@ test conditions_of_use_text {
     check {[regexp -all {not measured} $y] >= 3} "with no records the conditions of use claim figures:\n$y"
     return "narrowest range, current span and code-0 R12 named with their places"
 }
+
+test yac_table_worst {
+    # planted -Re Y12 records at 20 MHz, code 8: the largest Rp,min is the worst (a tank that starts
+    # there starts everywhere), a lossy point worse than any; both orders of the points
+    foreach {a b} {tt ss ss tt} {
+        set meas [list [list yac_r12_c8 -12000 sch tt 27] \
+            [list gneg_c8_20M 8e-5 sch $a 27] [list gneg_c8_20M 4e-5 sch $b 27]]
+        set x [dineg::datasheet::yac_section $meas {}]
+        check {[regexp -line "^\\| $b 27 °C \\| \[^|\]* \[^|\]* \\| \[^|\]* \\| \\*\\*25.00\\*\\*" $x] || [regexp -line "^\\| $b 27 °C \\|\[^\\n\]*\\*\\*25.00\\*\\*" $x]} "the larger Rp,min (25 kOhm at $b) is not the bold one:\n$x"
+        check {![regexp {\*\*12.50\*\*} $x]} "the smaller Rp,min is bold:\n$x"
+        lappend meas [list gneg_c8_20M -1e-6 sch ff 27]
+        set x [dineg::datasheet::yac_section $meas {}]
+        check {[regexp -line "^\\| ff 27 °C \\|\[^\\n\]*\\*\\*lossy\\*\\*" $x]} "a lossy point is not the worst:\n$x"
+    }
+    check {[dineg::datasheet::rpmin 1e-4] eq "10.00" && [dineg::datasheet::rpmin 0] eq "lossy" && [dineg::datasheet::rpmin ""] eq "—"} "rpmin"
+    check {[string match "*not measured*" [dineg::datasheet::yac_section {} {}]]} "no records and no 'not measured'"
+    check {[string match "*not measured*" [dineg::datasheet::df_section {} {}]]} "no df records and no 'not measured'"
+    return "the largest Rp,min bold in both orders, a lossy point worst of all"
+}
