@@ -12,7 +12,9 @@
 #                       (cells/negres_core/va_params.tsv, cells/dineg_top/bias_params.tsv) are in
 #                       its two .model cards, chosen by corner, so nothing is assembled by hand
 # The files are a function of their sources only (no date, no path of this machine), so `make`
-# writes them byte for byte again; the tests hold the committed ones to a fresh write.
+# writes them byte for byte again; the tests hold the committed ones to a fresh write. The
+# transistor file holds no double quote: xschem reads an included file's lines as Tcl lists to
+# order a symbol's pins by its .subckt line, and a quoted word there breaks that (a check below).
 
 namespace eval dineg::dropin {
     # the blocks in the order the transistor file holds them (leaves first, the top last)
@@ -74,7 +76,7 @@ proc dineg::dropin::transistor {{files {}}} {
     append o "*  index corner mos   res      hbt\n"
     append o [corner_lines "*   "]
     append o "* Any other MOS x RES x HBT triple of those files is a valid corner too (the datasheet's corner table).\n*\n"
-    append o "* Conditions of use (datasheet/negres_core.md, \"Conditions of use\"): VDD $vdd V; the common mode of\n"
+    append o "* Conditions of use (datasheet/negres_core.md, section Conditions of use): VDD $vdd V; the common mode of\n"
     append o "* V1/V2 held at $vcm V by the circuit around the cell (it has no common-mode path: a centre-tapped tank\n"
     append o "* or a bias network that can sink each port's common-mode current); B0..B3 at $vdd V logic, code = B0 + 2 B1\n"
     append o "* + 4 B2 + 8 B3, code 0 turns the negative resistance off; R12 is the slope at the origin of the\n"
@@ -85,6 +87,9 @@ proc dineg::dropin::transistor {{files {}}} {
         append o "* $b: [rel $f]\n"
         append o "*-------------------------------------------------------------------------------------------\n"
         append o [string trimright [slurp $f]]\n
+    }
+    if {[string first "\"" $o] >= 0} {
+        error "dropin: the transistor view holds a double quote (line [llength [split [string range $o 0 [string first "\"" $o]] \n]]), which breaks xschem's reading of it"
     }
     # every subckt the file instantiates is defined in it, or is a kit device
     set defined {}

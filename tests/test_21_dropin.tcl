@@ -141,6 +141,11 @@ test dropin_bad_input {
     check {[string match *nokit_nmos* $x]} "the mutant did not change XM1's model"
     set fh [open $f w]; puts -nonewline $fh $x; close $fh
     refuses {dineg::dropin::transistor [dict create negres_core $f]} "*instantiates 'nokit_nmos'*" "a block with an undefined model"
+    # a double quote in a comment (xschem reads the file's lines as Tcl lists)
+    set q [R dropin-cases idac4_quote.spice]
+    set fh [open [dineg::path cells idac4 idac4.spice]]; set x [read $fh]; close $fh
+    set fh [open $q w]; puts -nonewline $fh "* a \"quoted\") word\n$x"; close $fh
+    refuses {dineg::dropin::transistor [dict create idac4 $q]} "*double quote*" "a quoted comment"
     # a block file missing
     refuses {dineg::dropin::transistor [dict create idac4 [R dropin-cases nothing.spice]]} "*nothing.spice is missing*" "a missing block"
     # a block without its subckt
@@ -163,5 +168,5 @@ test dropin_bad_input {
     proc dineg::dropin::va_wrapper {} $saved
     check {$st && [string match "*planted failure*" $msg]} "write went on after a failed view: $msg"
     check {![llength [glob -nocomplain -directory $d *]]} "a failed write left files: [glob -nocomplain -directory $d *]"
-    return "garbled card, undefined model, missing block, block without subckt, source without includes: each refused; nothing written"
+    return "garbled card, quoted comment, undefined model, missing block, block without subckt, source without includes: each refused; nothing written"
 }

@@ -21,7 +21,7 @@
 *     4  fs  mos_fs  res_typ  hbt_typ
 * Any other MOS x RES x HBT triple of those files is a valid corner too (the datasheet's corner table).
 *
-* Conditions of use (datasheet/negres_core.md, "Conditions of use"): VDD 1.2 V; the common mode of
+* Conditions of use (datasheet/negres_core.md, section Conditions of use): VDD 1.2 V; the common mode of
 * V1/V2 held at 0.6 V by the circuit around the cell (it has no common-mode path: a centre-tapped tank
 * or a bias network that can sink each port's common-mode current); B0..B3 at 1.2 V logic, code = B0 + 2 B1
 * + 4 B2 + 8 B3, code 0 turns the negative resistance off; R12 is the slope at the origin of the
