@@ -480,7 +480,7 @@ proc dineg::plot::yac {meas work png} {
     }
     if {![llength $g]} { return "" }
     return [gnuplot $work yac "set multiplot layout 1,2 title 'Y12 against frequency, tt 27 C, schematic'
-set xlabel 'frequency (Hz)'; set logscale x; set format x '10^{%L}'; set key bottom left
+set xlabel 'frequency (Hz)'; set logscale x; set format x '10^{%L}'; set key inside bottom left; set xrange \[1e5:2e9\]
 set ylabel '-Re Y12 (uS)  (Rp,min = 1/this)'; set yrange \[-20:*\]
 plot [join $g {, }], 0 notitle lc rgb 'black'
 set ylabel 'C = Im Y12 / 2 pi f (fF)'; set yrange \[*:*\]
@@ -505,6 +505,6 @@ proc dineg::plot::df {meas work png} {
     }
     if {![llength $plots]} { return "" }
     return [gnuplot $work df "set title '|R_eff| against amplitude, tt 27 C, schematic (periodic range)'
-set xlabel 'A, peak of V1 - V2 (V)'; set ylabel '|R_eff| (kOhm)'; set logscale y; set key top left
+set xlabel 'A, peak of V1 - V2 (V)'; set ylabel '|R_eff| (kOhm)'; set logscale y; set key inside top left
 plot [join $plots {, }]" $png]
 }
