@@ -50,8 +50,8 @@ proc dineg::datasheet::kohm {v} {
 
 # A value through a format, or "—" when it is missing. format, not expr: a record such as "+29.5"
 # read back through expr would lose its sign, %+ keeps it.
-proc dineg::datasheet::f {fmt v} {
-    if {$v eq ""} { return "—" }
+proc dineg::datasheet::f {fmt v {missing "—"}} {
+    if {$v eq ""} { return $missing }
     return [format $fmt $v]
 }
 
@@ -698,6 +698,7 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     append o [img $plots z12 "|Z12| against frequency"]
     append o [yac_section $meas $plots]
     append o [df_section $meas $plots]
+    append o [osc_section]
 
     append o "\n## Linearity: THD at 250 mVpp, 1 MHz, code 8\n\n[rowline [dineg::spec::row thd]]\n\n"
     append o "THD (%), harmonics 2..9, coherent FFT in Tcl, schematic:\n\n[grid $meas thd sch %.3f max thd]"

@@ -252,7 +252,7 @@ proc dineg::datasheet::df_section {meas plots} {
                 set a1 [m $meas a1pct_c${k}_20M sch $c $t]; set ap [m $meas aper_c${k}_20M sch $c $t]
                 set i0 [m $meas isup0_c${k}_20M sch $c $t]; set iw [m $meas isw_c${k}_20M sch $c $t]
                 if {$a1 ne ""} { set any 1 }
-                lappend r [a1fmt $a1 $ap] [expr {$i0 eq "" || $iw eq "" ? "—" : [format %+.1f [expr {100 * ($iw / $i0 - 1)}]]}]
+                lappend r [a1fmt $a1 $ap] [f %+.1f [expr {$i0 eq "" || $iw eq "" ? "" : 100 * ($iw / $i0 - 1)}]]
             }
             if {$any} { lappend rows $r }
         }
@@ -266,4 +266,55 @@ proc dineg::datasheet::a1fmt {a1 ap} {
     if {$a1 eq ""} { return "—" }
     if {$ap ne "" && $a1 >= $ap} { return "≥ [format %.2f $a1]" }
     return [format %.3f $a1]
+}
+
+# The oscillator cases that have records: {corner temp case} from the files
+# runs/meas/osc-<view>-<corner>-<temp>-<case>.tsv, the named corners in the kit's order, then the
+# temperature, the tank frequency and the code rising.
+proc dineg::datasheet::osc_cases {dir view} {
+    set out {}
+    foreach f [glob -nocomplain -directory $dir osc-$view-*.tsv] {
+        if {![regexp "^osc-$view-(\[a-z_\]+)-(-?\[0-9.\]+)-(f(\[0-9.\]+)M\\S*_c(\[0-9\]+))\\.tsv\$" [file tail $f] -> c t k fm code]} continue
+        if {$c ni [dineg::kit::corner_names]} continue
+        lappend out [list [lsearch [dineg::kit::corner_names] $c] $t $fm $code $c $k]
+    }
+    set out [lsort -integer -index 3 $out]
+    set out [lsort -real -index 2 $out]
+    set out [lsort -real -index 1 $out]
+    set out [lsort -integer -index 0 $out]
+    return [lmap r $out {list [lindex $r 4] [lindex $r 1] [lindex $r 5]}]
+}
+
+# The oscillator bench against the prediction: every case with a record, and the tally.
+proc dineg::datasheet::osc_section {} {
+    set o "\n## LC oscillator: the transistors against the prediction\n\n"
+    append o "A tank a user would pick across V1–V2 (osc bench, `make osc`): Rp = 14 kΩ and C in parallel, L in two halves to a 0.6 V "
+    append o "centre tap that holds the common mode, Q = 10 (L = Rp/(Q ω0), C = 1/(ω0² L)), kicked once after the operating point. "
+    append o "The prediction is the datasheet's: f from ω² L (C + C_cell(f)) = 1, start where Rp > Rp,min(f) (margin = Rp/Rp,min − 1), "
+    append o "the amplitude where \\|R_eff(A)\\| = Rp (the describing function at that f). The bench's acceptance: the transistors start "
+    append o "exactly where predicted and, where they settle, to within [format %g [expr {100 * $dineg::bench::osc_amp_tol}]] % of the predicted amplitude.\n\n"
+    set cases [osc_cases [dineg::runs meas] sch]
+    if {![llength $cases]} { return "$o not measured (`make osc`)\n" }
+    set tab [dineg::bench::osc_table [dineg::runs meas] sch $cases]
+    set rows {}
+    set yn {0 no 1 yes}
+    set worst ""
+    foreach d [dict get $tab rows] {
+        set amp [dict get $d amp]; set ap [dict get $d amp_pred]
+        set err [expr {$amp ne "" && $ap ne "" ? 100 * ($amp / $ap - 1) : ""}]
+        if {$err ne "" && ($worst eq "" || abs($err) > abs([lindex $worst 0]))} { set worst [list $err "[dict get $d corner]/[dict get $d temp] [dict get $d case]"] }
+        lappend rows [list "[dict get $d corner] [dict get $d temp] °C" [dict get $d case] [format %+.1f [expr {100 * [dict get $d margin]}]] \
+            "[dict get $yn [dict get $d start]] / [dict get $yn [dict get $d start_pred]]" \
+            [format "%.2f / %.2f" [dict get $d freq] [dict get $d fpred]] \
+            [f %.3f $amp [expr {[dict get $d start] ? "unsettled" : "—"}]] [f %.3f $ap] \
+            [f %+.1f $err] [f %.2f [dict get $d tstart]] \
+            [expr {[dict get $d agree] ? "agrees" : "**miss**"}]]
+    }
+    set n [llength $cases]
+    set nm [llength [dict get $tab miss]]; set nf [llength [dict get $tab failed]]
+    append o [format "%d cases: %d agree, %d miss%s%s; the largest amplitude error %s.\n\n" $n [expr {$n - $nm - $nf}] $nm \
+        [expr {$nm ? " ([join [dict get $tab miss] {, }])" : ""}] [expr {$nf ? ", $nf without a record" : ""}] \
+        [expr {$worst eq "" ? "—" : [format "%+.1f %% (%s)" {*}$worst]}]]
+    append o [table {point case "margin (%)" "starts: transistors / predicted" "f (MHz): transistors / predicted" "amplitude (V peak)" "predicted (V peak)" "error (%)" "start-up (µs)" verdict} $rows]
+    return $o
 }
