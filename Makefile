@@ -14,7 +14,7 @@ SWEEP := $(FLOW) sweep
 N ?= 60
 
 .PHONY: all cdl layout drc lvs pex lef centroid devices guardring lefcheck netnames dropin hand vaparams biasparams iv iv-pex thd-pex agree ac thd temp noise mc \
-        startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial cm yac df opcheck datasheet spec explore test benchmark clean
+        startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial cm yac df osc opcheck datasheet spec explore test benchmark clean
 
 all: datasheet
 
@@ -121,6 +121,11 @@ yac:
 	$(SWEEP) -bench yac -views sch
 df:
 	$(SWEEP) -bench df -views sch -args "-codes {1 8 15}"
+# the LC oscillator (tanks at 20, 60, 150 MHz, Q 10, Rp 14 kohm; every code at tt 27 C, codes 1 4 8
+# 12 15 at ss 125, ff -40, sf 27, fs 27 C): start, start-up time, amplitude and frequency from the
+# transistors against the prediction from Y12 and the describing function
+osc:
+	$(FLOW) oscsweep
 load:
 	$(SWEEP) -bench load -views sch
 codeswitch:
@@ -139,7 +144,7 @@ refshape:
 explore:
 	$(FLOW) explore -n $(N)
 
-datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial cm yac df corners drc lvs lef centroid devices guardring lefcheck netnames dropin hand
+datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial cm yac df osc corners drc lvs lef centroid devices guardring lefcheck netnames dropin hand
 	$(FLOW) datasheet
 	$(FLOW) spec
 spec:
