@@ -365,7 +365,8 @@ test datasheet_full {
                "### Tuning ratio" "## View agreement" "## Impedance" "## Linearity" "## Temperature"
                "## Bias reference start-up" "### Loop stability of the reference" "## DAC" "### Mismatch Monte Carlo" "## Supply current" "## Noise"
                "## Zero-crossing offset" "## Corners" "## Sign-off" "## Tuning register and serial load" "### R12 after a serial load"
-               "### Code change under" "### Agreement through the serial load"} {
+               "### Code change under" "### Agreement through the serial load" "## Using the cell" "### Conditions of use"
+               "## Sizing an oscillator" "## Large signal" "## LC oscillator"} {
         check {[string first $s $x] >= 0} "datasheet lacks '$s'"
     }
     # the I-V sweep on the top cell: R12 and the I0 the DAC sinks at every corner, 27 C, code 8,

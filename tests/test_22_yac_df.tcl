@@ -6,6 +6,18 @@
 # against ac), at 1 MHz against the describing function of the DC I-V curve at every amplitude,
 # and the amplitude stair against separate runs.
 
+# Linear interpolation of ys at x on increasing xs (x inside).
+proc t22_interp {xs ys x} {
+    set lo 0; set hi [expr {[llength $xs] - 1}]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} { error "interp: $x outside [lindex $xs 0]..[lindex $xs end]" }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $xs $mid] <= $x} { set lo $mid } else { set hi $mid }
+    }
+    set x0 [lindex $xs $lo]; set x1 [lindex $xs $hi]
+    return [expr {[lindex $ys $lo] + ([lindex $ys $hi] - [lindex $ys $lo]) * ($x - $x0) / ($x1 - $x0)}]
+}
+
 namespace eval t22 {}
 
 proc t22::meas {tag} {
@@ -300,17 +312,34 @@ test df_against_yac_dc_and_separate_runs {
     # figure is taken at, so the check resolves the compression curve itself.
     set o [dict create view sch corner tt temp 27 law ref dut top cell "" top "" variant t22dc norecord 1]
     set deck [dineg::bench::deck ivsweep $o [dict create CODES 8 VDMAX 0.8 VDSTEP 0.002]]
+    # the test's own copy of the deck also writes the supply current along the sweep
+    set fh [open $deck]; set dt [read $fh]; close $fh
+    set wl "  wrdata iv_c{\$c}.dat i1 idf"
+    check {[string first $wl $dt] >= 0} "benches/ivsweep.spice no longer writes '$wl'"
+    set fh [open $deck w]; puts -nonewline $fh [string map [list $wl "$wl\n  let isp=-i(VDD)\n  wrdata isup_c{\$c}.dat isp"] $dt]; close $fh
     dineg::bench::run $deck g12_c8
     set fh [open [file join [file dirname $deck] iv_c8.dat]]; set rows [lrange [split [string trim [read $fh]] \n] 1 end]; close $fh
     set vs [lmap l $rows {lindex $l 0}]; set is [lmap l $rows {lindex $l 3}]
-    lassign [dineg::bench::df_read [dineg::bench::df_file $pt 8 1e6]] amps reffs
-    set worst 0.0; set wat ""
-    foreach a $amps r $reffs q [dineg::bench::df_quasistatic $vs $is $amps] {
+    set fh [open [file join [file dirname $deck] isup_c8.dat]]; set srows [lrange [split [string trim [read $fh]] \n] 1 end]; close $fh
+    set sps [lmap l $srows {lindex $l 1}]
+    check {[llength $sps] == [llength $vs]} "the supply along the sweep has [llength $sps] points, the I-V [llength $vs]"
+    lassign [dineg::bench::df_read [dineg::bench::df_file $pt 8 1e6]] amps reffs - isups
+    set worst 0.0; set wat ""; set sworst 0.0; set swat ""
+    foreach a $amps r $reffs q [dineg::bench::df_quasistatic $vs $is $amps] isx $isups {
         set d [t22::rel $r $q]
         check {abs($d) <= 0.0025} "1 MHz at $a V: R_eff $r ohm against the DC curve's $q ohm ([format %+.3f [expr {100 * $d}]] %, limit 0.25 %)"
         if {abs($d) > abs($worst)} { set worst $d; set wat $a }
+        # the supply under the swing: at 1 MHz the mean over a period of the DC supply curve at
+        # vd = A sin(wt), 256 points a period; within 0.5 % (a factor of 2, the supply at rest
+        # for the swing's, or the peak for the mean would each be tens of %)
+        set m 0.0
+        for {set j 0} {$j < 256} {incr j} { set m [expr {$m + [t22_interp $vs $sps [expr {$a * sin(2 * acos(-1) * $j / 256.0)}]]}] }
+        set m [expr {$m / 256.0}]
+        set ds [t22::rel $isx $m]
+        check {abs($ds) <= 0.005} "1 MHz at $a V: the supply $isx A against the DC curve's mean $m A ([format %+.3f [expr {100 * $ds}]] %, limit 0.5 %)"
+        if {abs($ds) > abs($sworst)} { set sworst $ds; set swat $a }
     }
-    lappend lines [format "1 MHz against the DC curve: worst %+.3f %% at %g V" [expr {100 * $worst}] $wat]
+    lappend lines [format "1 MHz against the DC curve: worst %+.3f %% at %g V, supply %+.3f %% at %g V" [expr {100 * $worst}] $wat [expr {100 * $sworst}] $swat]
     # (3) the stair against separate runs, each amplitude from the op on its own and held 10
     # periods before its measured two (the stair: 3): 0.3 V at 20 and 60 MHz (at 60 MHz the last
     # step before the response stops settling within a period, the hardest case the stair must
