@@ -137,10 +137,7 @@ proc dineg::bench::mc {argv} {
     }
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set zc [lmap s $seeds { expr {[dict get $res zc_$s] * 1e3} }]
-    set mean [expr {[tcl::mathop::+ {*}$zc] / $n}]
-    set ss 0.0
-    foreach z $zc { set ss [expr {$ss + ($z - $mean) ** 2}] }
-    set sigma [expr {sqrt($ss / ($n - 1))}]
+    lassign [mean_sigma $zc] mean sigma
     set off [expr {abs($mean) + 3 * $sigma}]
     set r12 [lmap s $seeds { dict get $res r12_$s }]
     lassign [mean_sigma $r12] rmean rsig

@@ -64,6 +64,18 @@ proc run_files {bench} {
 }
 proc R {args} { return [dineg::runs {*}$args] }
 
+# A user's deck in a fresh folder of the test run root: the kit's .spiceinit only beside it; run
+# with plain ngspice. Returns {exit-status output}.
+proc user_deck {name text} {
+    dineg::kit::require
+    set d [R user-$name]
+    file delete -force $d; file mkdir $d
+    file copy [dineg::kit::path libs.tech/ngspice/.spiceinit] [file join $d .spiceinit]
+    set fh [open [file join $d $name.sp] w]; puts -nonewline $fh $text; close $fh
+    set st [catch {exec sh -c "cd '$d' && ngspice -b $name.sp 2>&1"} out]
+    return [list $st $out]
+}
+
 # The RC-extracted view, made once for the tests that simulate it (test_2_flow makes it first
 # when the whole suite runs).
 proc need_pex {} {

@@ -3,17 +3,6 @@
 # nothing of tcl/) gives the benches' figures: the transistor view the I-V bench's R12, the Verilog-A
 # wrapper at each corner index the va view's R12, with dtemp as a temperature.
 
-# A user's deck in a fresh folder of the test run root: the kit's .spiceinit only beside it; run
-# with plain ngspice. Returns {exit-status output}.
-proc user_deck {name text} {
-    dineg::kit::require
-    set d [R user-$name]
-    file delete -force $d; file mkdir $d
-    file copy [dineg::kit::path libs.tech/ngspice/.spiceinit] [file join $d .spiceinit]
-    set fh [open [file join $d $name.sp] w]; puts -nonewline $fh $text; close $fh
-    set st [catch {exec sh -c "cd '$d' && ngspice -b $name.sp 2>&1"} out]
-    return [list $st $out]
-}
 # R12 of each instance of a user deck: lines "r12 <tag> <value>" the deck prints.
 proc user_r12 {out tags} {
     set r {}

@@ -58,9 +58,6 @@ test cm_bench_against_user_deck {
     set picks [list $lo [format %.6g [expr {$lo - $step}]] 0.7]
     set dir [file normalize [dineg::path cells dineg_top dropin]]
     dineg::kit::require
-    set d [R user-cm]
-    file delete -force $d; file mkdir $d
-    file copy [dineg::kit::path libs.tech/ngspice/.spiceinit] [file join $d .spiceinit]
     set deck "* a user's deck: R12 at three common modes\n.include $dir/dineg_top.spice\n[dineg::kit::corner_libs tt].temp 27\n"
     append deck "VDD VDD 0 1.2\nVB0 B0 0 0\nVB1 B1 0 0\nVB2 B2 0 0\nVB3 B3 0 1.2\nVcm CM 0 0.6\nVd D 0 0\nE1 V1 CM D 0 0.5\nE2 V2 CM D 0 -0.5\n"
     append deck "X1 V1 V2 VDD 0 B0 B1 B2 B3 dineg_top\n.control\nset num_threads=1\n"
@@ -69,8 +66,7 @@ test cm_bench_against_user_deck {
         append deck "alter Vcm dc=$v\ndc Vd -0.002 0.002 0.002\nlet id=(i(E2)-i(E1))/2\nlet r=0.004/(id\[2\]-id\[0\])\nprint r\ndestroy all\n"
     }
     append deck ".endc\n.end\n"
-    set fh [open [file join $d cm.sp] w]; puts -nonewline $fh $deck; close $fh
-    set st [catch {exec sh -c "cd '$d' && ngspice -b cm.sp 2>&1"} uout]
+    lassign [user_deck cm $deck] st uout
     check {!$st} "the user's deck failed:\n$uout"
     set got [lmap {- v} [regexp -all -inline -line {^r = (\S+)} $uout] {set v}]
     check {[llength $got] == 3} "the user's deck printed [llength $got] values of R12:\n$uout"
