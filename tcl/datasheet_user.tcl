@@ -295,7 +295,7 @@ proc dineg::datasheet::osc_section {} {
     append o "exactly where predicted and, where they settle, to within [format %g [expr {100 * $dineg::bench::osc_amp_tol}]] % of the predicted amplitude.\n\n"
     set cases [osc_cases [dineg::runs meas] sch]
     if {![llength $cases]} { return "$o not measured (`make osc`)\n" }
-    set tab [dineg::bench::osc_table [dineg::runs meas] sch $cases]
+    set tab [dineg::bench::osc_table sch $cases]
     set rows {}
     set yn {0 no 1 yes}
     set worst ""

@@ -151,3 +151,19 @@ test yac_table_worst {
     check {[string match "*not measured*" [dineg::datasheet::df_section {} {}]]} "no df records and no 'not measured'"
     return "the largest Rp,min bold in both orders, a lossy point worst of all"
 }
+
+test osc_section_from_records {
+    # the datasheet's oscillator section over the cases the oscillator tests ran in this run root
+    # (tt 27 C, 20 MHz: code 15 starts, code 1 does not); run here when they have not
+    foreach code {15 1} {
+        if {![file exists [dineg::bench::osc_case_file sch tt 27 [dineg::bench::osc_case 20e6 10 14e3 $code]]]} {
+            ok osc -view sch -corner tt -temp 27 -code $code -f0 20e6
+        }
+    }
+    set x [dineg::datasheet::osc_section]
+    foreach {code st} {15 "yes / yes" 1 "no / no"} {
+        check {[regexp -line "^\\| tt 27 °C \\| f20M_c$code \\| \[^|\]+ \\| $st \\|" $x]} "the oscillator section has no row for f20M_c$code ($st):\n$x"
+    }
+    check {[regexp {(\d+) cases: (\d+) agree, 0 miss} $x -> n a] && $n == $a && $n >= 2} "the tally is not every case agreeing:\n$x"
+    return [lindex [split [string trim $x] \n] 4]
+}

@@ -49,6 +49,42 @@ Internal nets (not pins):
 | IBIAS | the core's bias: I0 flows **out of** the core into the DAC, which sinks it; inside the core, a PMOS diode to VDD | XCORE.IBIAS (negres_core), XDAC.IOUT (idac4) |
 | IREF | I_LSB(T) from the reference into the DAC's reference diode | XREF.IREF (ref_dvbe), XDAC.IREF (idac4) |
 
+## Using the cell
+
+Both views are one include each, written by `make dropin` from the cells and the fitted tables (cells/dineg_top/dropin/; the tests run each as a user's deck and hold it to the benches: tests/test_21_dropin.tcl).
+
+Transistor view (ngspice 45, IHP SG13G2 kit 0.3.0, the kit's `.spiceinit` in the deck's folder, `PDK=ihp-sg13g2`):
+
+```
+.include <dineg>/cells/dineg_top/dropin/dineg_top.spice
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerHBT.lib hbt_typ
+.lib cornerCAP.lib cap_typ
+X1 V1 V2 VDD VSS B0 B1 B2 B3 dineg_top
+```
+
+The named corners are the kit sections tt = mos_tt/res_typ/hbt_typ, ss = mos_ss/res_wcs/hbt_wcs, ff = mos_ff/res_bcs/hbt_bcs, sf = mos_sf/res_typ/hbt_typ, fs = mos_fs/res_typ/hbt_typ (MOS/RES/HBT; cornerCAP at cap_typ).
+
+Verilog-A view (no kit library; compile once with `openvaf dineg_top_va.va -o dineg_top_va.osdi`):
+
+```
+.include <dineg>/cells/dineg_top/dropin/dineg_top_va.spice
+X1 V1 V2 VDD VSS B0 B1 B2 B3 dineg_top_va corner=0 dtemp=0
+.control
+pre_osdi <dineg>/cells/dineg_top/dropin/dineg_top_va.osdi
+```
+
+corner: 0 tt, 1 ss, 2 ff, 3 sf, 4 fs (any other index stops the run with a message); the model's temperature is the circuit's plus dtemp (°C), its parameters fitted at -40, 27, 125 °C. xschem symbols: cells/dineg_top/dineg_top.sym and dineg_top_va.sym; example decks and schematics (an active load, an LC oscillator, each in both views): examples/ (examples/README.md).
+
+### Conditions of use
+
+- Supply: VDD = 1.2 V to VSS.
+- Common mode: the cell has no common-mode path; the circuit around it must hold the mean of V1 and V2 at 0.6 V, within 0.60 .. 0.62 V for R12 within 5 % of its value at 0.6 V at every named corner and temperature (codes 1, 8, 15; narrowest at ss/125 code 15 below and ss/125 code 1 above; cm bench, 20 mV steps, `make cm`). R12 moves with the common mode by -5.17 .. +1.82 % per 10 mV at 0.6 V (ss/125 code 15 .. ff/27 code 1). A centre-tapped tank or inductor to a 0.6 V source holds it; a resistive bias must also carry the ports' common-mode current below.
+- Common-mode DC current per port (out of V1 and out of V2 each, at V1 = V2 = 0.6 V): -49 .. +191 nA (fs/125 code 15 .. ff/125 code 8; positive: the cell sources it, the bias must sink it).
+- Code 0 is not off: I0 = 0, yet the core's own bias keeps R12 negative, -3204.270 .. -46.799 kΩ (ss/-40 .. ff/125; cm bench at 0.6 V). To take the negative resistance out of a circuit, remove VDD or the tank, not the code.
+- Start-up: after VDD ramps (0 to 1.2 V in 1 µs) I0 settles within 1 % in at most 3.66 µs (ss_bcs_wcs/125; the reference start-up row); R12 holds its figure from then on. An oscillator starts from the noise of a real circuit; a simulation needs a kick (examples/lc_osc.spice).
+
 ## Specification
 
 | figure | class | limit (the specification's) | status | worst | where |
@@ -227,6 +263,286 @@ Schematic against extracted layout: the −3 dB edge and the peaking of \|Z12\| 
 | fs | 125 | 202.6 | 162.8 | -19.7 % | 0.52 | 1.85 | +1.33 |
 
 ![|Z12| against frequency](z12.png)
+
+## Sizing an oscillator: Y12 against frequency
+
+Y12 = id/vd is the cell's differential admittance (id = (i1 − i2)/2 into V1, vd = V1 − V2, the common mode held), Re Y12 = 1/R12 < 0 at DC (yac bench, a fresh operating point and an ac sweep per code, schematic, `make yac`). A tank of parallel resistance Rp (its loss, across V1–V2) starts at f when Rp > Rp,min = −1/Re Y12(f): the rule "starts when Rp > \|R12\|" holds only where Re Y12(f) is still 1/R12. The cell's capacitance C = Im Y12/(2πf) adds to the tank's and pulls its frequency down. f2x: where Rp,min has doubled from its DC value; f0: where Re Y12 reaches 0 and the cell turns lossy ("≥ 2000": beyond the sweep).
+
+tt 27 °C, every code:
+
+| code | R12 (kΩ) | Rp,min 10 MHz (kΩ) | Rp,min 20 MHz | Rp,min 50 MHz | Rp,min 100 MHz | C 1 MHz (fF) | C 100 MHz (fF) | f2x (MHz) | f0 (MHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | -41.975 | 71.12 | 206.24 | 173.32 | 1022.69 | 303 | 57 | 11.1 | 109.9 |
+| 2 | -26.822 | 30.36 | 53.82 | 111.90 | 180.51 | 283 | 70 | 20.0 | 146.9 |
+| 3 | -20.940 | 22.32 | 28.77 | 81.76 | 113.81 | 273 | 78 | 28.5 | 173.7 |
+| 4 | -17.655 | 18.43 | 21.40 | 52.59 | 91.00 | 266 | 87 | 37.0 | 195.3 |
+| 5 | -15.508 | 16.02 | 17.78 | 35.12 | 77.63 | 262 | 96 | 45.3 | 213.5 |
+| 6 | -13.973 | 14.35 | 15.54 | 25.94 | 65.52 | 259 | 107 | 53.4 | 229.3 |
+| 7 | -12.811 | 13.11 | 13.99 | 20.80 | 53.45 | 256 | 118 | 61.2 | 243.2 |
+| 8 | -11.893 | 12.13 | 12.82 | 17.63 | 42.73 | 255 | 130 | 68.7 | 255.7 |
+| 9 | -11.147 | 11.35 | 11.91 | 15.50 | 34.28 | 253 | 140 | 76.0 | 267.1 |
+| 10 | -10.525 | 10.70 | 11.17 | 13.97 | 28.04 | 252 | 149 | 82.9 | 277.3 |
+| 11 | -9.998 | 10.15 | 10.56 | 12.83 | 23.56 | 251 | 156 | 89.5 | 286.8 |
+| 12 | -9.545 | 9.68 | 10.04 | 11.93 | 20.31 | 251 | 162 | 95.7 | 295.9 |
+| 13 | -9.149 | 9.27 | 9.59 | 11.21 | 17.94 | 251 | 167 | 101.5 | 304.5 |
+| 14 | -8.801 | 8.91 | 9.21 | 10.62 | 16.17 | 251 | 170 | 106.8 | 313.2 |
+| 15 | -8.492 | 8.60 | 8.87 | 10.13 | 14.84 | 252 | 174 | 111.5 | 322.1 |
+
+![Rp,min and C against frequency](yac.png)
+
+Rp,min (kΩ) at 10 MHz, every named corner and temperature (the largest of each code in bold: the tank that starts there starts everywhere):
+
+| point | code 1 | code 4 | code 8 | code 12 | code 15 |
+|---|---|---|---|---|---|
+| tt -40 °C | 86.70 | 19.20 | 12.34 | 9.71 | 8.55 |
+| tt 27 °C | 71.12 | 18.43 | 12.13 | 9.68 | 8.60 |
+| tt 125 °C | 72.50 | 19.42 | 13.10 | 10.76 | 10.14 |
+| ss -40 °C | **102.39** | **21.41** | 13.62 | 10.69 | 9.40 |
+| ss 27 °C | 86.49 | 20.44 | 13.31 | 10.59 | 9.41 |
+| ss 125 °C | 85.89 | 21.24 | **14.31** | **11.96** | **12.83** |
+| ff -40 °C | 69.19 | 17.01 | 11.09 | 8.78 | 7.76 |
+| ff 27 °C | 62.08 | 16.48 | 11.00 | 8.83 | 7.86 |
+| ff 125 °C | 51.28 | 19.95 | 12.03 | 9.83 | 9.03 |
+| sf -40 °C | 86.47 | 19.36 | 12.45 | 9.81 | 8.64 |
+| sf 27 °C | 71.75 | 18.60 | 12.24 | 9.78 | 8.70 |
+| sf 125 °C | 75.22 | 19.47 | 13.23 | 11.03 | 11.51 |
+| fs -40 °C | 85.78 | 18.99 | 12.21 | 9.61 | 8.47 |
+| fs 27 °C | 71.55 | 18.23 | 12.02 | 9.59 | 8.51 |
+| fs 125 °C | 63.59 | 20.24 | 12.99 | 10.60 | 9.71 |
+
+Rp,min (kΩ) at 20 MHz, every named corner and temperature (the largest of each code in bold: the tank that starts there starts everywhere):
+
+| point | code 1 | code 4 | code 8 | code 12 | code 15 |
+|---|---|---|---|---|---|
+| tt -40 °C | 196.55 | 22.69 | 13.14 | 10.12 | 8.85 |
+| tt 27 °C | 206.24 | 21.40 | 12.82 | 10.04 | 8.87 |
+| tt 125 °C | 155.34 | 22.67 | 13.82 | 11.42 | 11.61 |
+| ss -40 °C | 201.52 | **25.47** | 14.58 | 11.18 | 9.75 |
+| ss 27 °C | 204.22 | 24.09 | 14.18 | 11.05 | 9.78 |
+| ss 125 °C | **230.56** | 25.39 | **15.36** | **13.34** | **16.33** |
+| ff -40 °C | 201.04 | 19.72 | 11.70 | 9.09 | 7.98 |
+| ff 27 °C | 175.57 | 18.64 | 11.49 | 9.08 | 8.04 |
+| ff 125 °C | 83.24 | 23.36 | 12.54 | 10.20 | 9.69 |
+| sf -40 °C | 197.72 | 22.84 | 13.26 | 10.22 | 8.94 |
+| sf 27 °C | 205.57 | 21.58 | 12.94 | 10.15 | 8.99 |
+| sf 125 °C | 205.06 | 22.64 | 14.02 | 12.11 | 14.71 |
+| fs -40 °C | 195.50 | 22.43 | 13.01 | 10.02 | 8.76 |
+| fs 27 °C | 201.34 | 21.14 | 12.70 | 9.94 | 8.77 |
+| fs 125 °C | 114.68 | 23.98 | 13.69 | 11.10 | 10.48 |
+
+Rp,min (kΩ) at 50 MHz, every named corner and temperature (the largest of each code in bold: the tank that starts there starts everywhere):
+
+| point | code 1 | code 4 | code 8 | code 12 | code 15 |
+|---|---|---|---|---|---|
+| tt -40 °C | 190.77 | 51.58 | 17.57 | 11.85 | 9.96 |
+| tt 27 °C | 173.32 | 52.59 | 17.63 | 11.93 | 10.13 |
+| tt 125 °C | 123.01 | 72.10 | 22.98 | 17.28 | 18.94 |
+| ss -40 °C | **220.98** | 55.13 | 19.06 | 12.93 | 10.88 |
+| ss 27 °C | 199.90 | 55.63 | 19.11 | 13.08 | 11.25 |
+| ss 125 °C | 191.30 | 73.76 | **25.56** | **21.55** | **22.83** |
+| ff -40 °C | 162.91 | 49.48 | 16.11 | 10.79 | 9.06 |
+| ff 27 °C | 135.30 | 51.46 | 16.18 | 10.86 | 9.19 |
+| ff 125 °C | 80.58 | **73.97** | 21.43 | 14.84 | 15.68 |
+| sf -40 °C | 193.92 | 52.24 | 17.79 | 12.00 | 10.08 |
+| sf 27 °C | 176.13 | 53.25 | 17.85 | 12.14 | 10.40 |
+| sf 125 °C | 154.35 | 72.47 | 24.02 | 20.26 | 21.55 |
+| fs -40 °C | 187.10 | 50.63 | 17.30 | 11.69 | 9.83 |
+| fs 27 °C | 168.61 | 51.76 | 17.37 | 11.76 | 9.95 |
+| fs 125 °C | 98.56 | 73.35 | 22.38 | 15.58 | 15.84 |
+
+Rp,min (kΩ) at 100 MHz, every named corner and temperature (the largest of each code in bold: the tank that starts there starts everywhere):
+
+| point | code 1 | code 4 | code 8 | code 12 | code 15 |
+|---|---|---|---|---|---|
+| tt -40 °C | 1337.15 | 99.62 | 41.72 | 18.77 | 13.49 |
+| tt 27 °C | 1022.69 | 91.00 | 42.73 | 20.31 | 14.84 |
+| tt 125 °C | 362.20 | 91.28 | 54.70 | 33.99 | 27.21 |
+| ss -40 °C | 3301.01 | **118.99** | 47.57 | 20.19 | 14.50 |
+| ss 27 °C | 2102.02 | 106.45 | 47.84 | 22.26 | 16.89 |
+| ss 125 °C | **lossy** | 104.25 | **59.40** | **36.55** | **28.27** |
+| ff -40 °C | 717.98 | 83.48 | 38.25 | 17.91 | 12.80 |
+| ff 27 °C | 463.58 | 78.12 | 40.04 | 19.57 | 14.00 |
+| ff 125 °C | 102.69 | 81.32 | 51.26 | 32.21 | 25.79 |
+| sf -40 °C | 1358.92 | 100.74 | 42.65 | 19.20 | 13.80 |
+| sf 27 °C | 1024.34 | 91.90 | 43.61 | 21.10 | 15.86 |
+| sf 125 °C | 1101.97 | 91.45 | 54.32 | 33.73 | 26.10 |
+| fs -40 °C | 1289.22 | 98.48 | 40.65 | 18.29 | 13.18 |
+| fs 27 °C | 1057.80 | 90.14 | 41.83 | 19.71 | 14.24 |
+| fs 125 °C | 172.82 | 93.41 | 54.61 | 33.17 | 27.33 |
+
+C (fF) at 20 MHz, every named corner and temperature:
+
+| point | code 1 | code 4 | code 8 | code 12 | code 15 |
+|---|---|---|---|---|---|
+| tt -40 °C | 92 | 239 | 236 | 232 | 231 |
+| tt 27 °C | 102 | 249 | 239 | 235 | 235 |
+| tt 125 °C | 106 | 261 | 250 | 279 | 344 |
+| ss -40 °C | 84 | 216 | 217 | 215 | 214 |
+| ss 27 °C | 92 | 227 | 223 | 222 | 228 |
+| ss 125 °C | 92 | 242 | 241 | 289 | 299 |
+| ff -40 °C | 104 | 266 | 256 | 251 | 248 |
+| ff 27 °C | 116 | 272 | 256 | 249 | 247 |
+| ff 125 °C | 135 | 259 | 263 | 279 | 338 |
+| sf -40 °C | 92 | 236 | 234 | 230 | 229 |
+| sf 27 °C | 101 | 246 | 237 | 235 | 239 |
+| sf 125 °C | 101 | 258 | 252 | 305 | 335 |
+| fs -40 °C | 93 | 241 | 237 | 234 | 232 |
+| fs 27 °C | 103 | 251 | 241 | 236 | 234 |
+| fs 125 °C | 116 | 256 | 250 | 264 | 312 |
+
+## Large signal: the describing function
+
+A sine of set amplitude A (the peak of V1 − V2) across the cell, the common mode held; R_eff(A) = A over the in-phase fundamental of id, the resistance an oscillator of amplitude A sees (df bench, a stair of amplitudes per transient, schematic, `make df`). An LC oscillator whose tank resistance is Rp settles where \|R_eff(A)\| = Rp. A1%: the amplitude at which \|R_eff\| has risen 1 % over its small-signal value ("≥": not within the periodic range). Periodic to: the amplitude up to which the cell's current repeats at the drive's period (within 1 %); driven harder at tens of MHz the cell answers with a subharmonic, where no describing function exists and an oscillator may not settle to a sine. Supply: the mean VDD current at rest and under a 0.4 V peak swing.
+
+tt 27 °C:
+
+| code | f | R_eff small signal (kΩ) | A1% (V peak) | periodic to (V peak) | supply at rest (µA) | supply at 0.4 V peak (µA) |
+|---|---|---|---|---|---|---|
+| 1 | 1 MHz | -42.067 | ≥ 0.80 | 0.80 | 22.7 | 42.7 |
+| 1 | 20 MHz | -207.130 | 0.023 | 0.80 | 22.6 | 21.8 |
+| 1 | 60 MHz | -201.037 | 0.027 | 0.80 | 22.6 | 23.4 |
+| 8 | 1 MHz | -11.898 | 0.473 | 0.80 | 56.7 | 84.5 |
+| 8 | 20 MHz | -12.826 | 0.340 | 0.40 | 56.7 | 81.8 |
+| 8 | 60 MHz | -20.517 | 0.052 | 0.80 | 56.7 | 55.8 |
+| 15 | 1 MHz | -8.496 | 0.209 | 0.80 | 89.5 | 110.8 |
+| 15 | 20 MHz | -8.870 | 0.133 | 0.80 | 89.5 | 112.7 |
+| 15 | 60 MHz | -10.719 | 0.073 | 0.40 | 89.5 | 101.4 |
+
+![|R_eff| against amplitude](df.png)
+
+At 20 MHz, every named corner and temperature: A1% (V peak) and the supply's rise under a 0.4 V peak swing (%):
+
+| point | A1% code 1 | supply rise code 1 | A1% code 8 | supply rise code 8 | A1% code 15 | supply rise code 15 |
+|---|---|---|---|---|---|---|
+| tt -40 °C | 0.019 | -4.2 | ≥ 0.40 | +84.3 | 0.358 | +59.4 |
+| tt 27 °C | 0.023 | -3.8 | 0.340 | +44.2 | 0.133 | +26.0 |
+| tt 125 °C | 0.051 | -2.8 | 0.114 | +16.7 | 0.045 | +2.0 |
+| ss -40 °C | 0.018 | -4.6 | ≥ 0.35 | +78.7 | 0.254 | +57.1 |
+| ss 27 °C | 0.023 | -5.0 | 0.263 | +43.8 | 0.091 | +22.7 |
+| ss 125 °C | 0.048 | -3.1 | 0.088 | +15.6 | 0.236 | -1.3 |
+| ff -40 °C | 0.019 | -2.3 | ≥ 0.40 | +80.7 | 0.398 | +56.5 |
+| ff 27 °C | 0.028 | -2.2 | 0.354 | +42.7 | 0.163 | +25.9 |
+| ff 125 °C | 0.067 | -0.3 | 0.115 | +16.5 | 0.049 | +4.1 |
+| sf -40 °C | 0.019 | -4.8 | ≥ 0.40 | +81.7 | 0.272 | +56.9 |
+| sf 27 °C | 0.023 | -5.1 | 0.271 | +43.2 | 0.102 | +23.3 |
+| sf 125 °C | 0.054 | -3.0 | 0.093 | +15.7 | 0.120 | -0.7 |
+| fs -40 °C | 0.019 | -3.2 | ≥ 0.40 | +83.9 | 0.403 | +59.2 |
+| fs 27 °C | 0.025 | -2.1 | 0.371 | +44.0 | 0.162 | +26.6 |
+| fs 125 °C | 0.056 | -2.2 | 0.127 | +16.8 | 0.050 | +4.0 |
+
+## LC oscillator: the transistors against the prediction
+
+A tank a user would pick across V1–V2 (osc bench, `make osc`): Rp = 14 kΩ and C in parallel, L in two halves to a 0.6 V centre tap that holds the common mode, Q = 10 (L = Rp/(Q ω0), C = 1/(ω0² L)), kicked once after the operating point. The prediction is the datasheet's: f from ω² L (C + C_cell(f)) = 1, start where Rp > Rp,min(f) (margin = Rp/Rp,min − 1), the amplitude where \|R_eff(A)\| = Rp (the describing function at that f). The bench's acceptance: the transistors start exactly where predicted and, where they settle, to within 10 % of the predicted amplitude.
+
+105 cases: 105 agree, 0 miss; the largest amplitude error -2.9 % (ff/-40 f60M_c15).
+
+| point | case | margin (%) | starts: transistors / predicted | f (MHz): transistors / predicted | amplitude (V peak) | predicted (V peak) | error (%) | start-up (µs) | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 °C | f20M_c1 | -93.2 | no / no | 19.77 / 19.82 | — | — | — | — | agrees |
+| tt 27 °C | f20M_c2 | -73.2 | no / no | 19.57 / 19.62 | — | — | — | — | agrees |
+| tt 27 °C | f20M_c3 | -50.6 | no / no | 19.54 / 19.58 | — | — | — | — | agrees |
+| tt 27 °C | f20M_c4 | -34.0 | no / no | 19.54 / 19.57 | — | — | — | — | agrees |
+| tt 27 °C | f20M_c5 | -20.8 | no / no | 19.55 / 19.58 | — | — | — | — | agrees |
+| tt 27 °C | f20M_c6 | -9.5 | no / no | 19.56 / 19.58 | — | — | — | — | agrees |
+| tt 27 °C | f20M_c7 | +0.4 | yes / yes | 19.54 / 19.59 | 0.390 | 0.385 | +1.4 | — | agrees |
+| tt 27 °C | f20M_c8 | +9.5 | yes / yes | 19.52 / 19.59 | 0.467 | 0.462 | +1.2 | 6.62 | agrees |
+| tt 27 °C | f20M_c9 | +17.8 | yes / yes | 19.51 / 19.59 | 0.497 | 0.496 | +0.2 | 3.76 | agrees |
+| tt 27 °C | f20M_c10 | +25.6 | yes / yes | 19.50 / 19.60 | 0.516 | 0.514 | +0.4 | 2.73 | agrees |
+| tt 27 °C | f20M_c11 | +32.8 | yes / yes | 19.50 / 19.60 | 0.532 | 0.530 | +0.4 | 2.21 | agrees |
+| tt 27 °C | f20M_c12 | +39.7 | yes / yes | 19.51 / 19.60 | 0.547 | 0.546 | +0.2 | 1.90 | agrees |
+| tt 27 °C | f20M_c13 | +46.2 | yes / yes | 19.53 / 19.60 | 0.563 | 0.563 | +0.0 | 1.70 | agrees |
+| tt 27 °C | f20M_c14 | +52.3 | yes / yes | 19.56 / 19.60 | 0.578 | 0.578 | -0.1 | 1.57 | agrees |
+| tt 27 °C | f20M_c15 | +58.1 | yes / yes | 19.59 / 19.60 | 0.589 | 0.589 | -0.0 | 1.47 | agrees |
+| tt 27 °C | f60M_c1 | -92.9 | no / no | 58.88 / 59.03 | — | — | — | — | agrees |
+| tt 27 °C | f60M_c2 | -87.6 | no / no | 58.66 / 58.79 | — | — | — | — | agrees |
+| tt 27 °C | f60M_c3 | -84.1 | no / no | 58.37 / 58.50 | — | — | — | — | agrees |
+| tt 27 °C | f60M_c4 | -77.7 | no / no | 57.99 / 58.13 | — | — | — | — | agrees |
+| tt 27 °C | f60M_c5 | -67.2 | no / no | 57.64 / 57.79 | — | — | — | — | agrees |
+| tt 27 °C | f60M_c6 | -54.3 | no / no | 57.40 / 57.54 | — | — | — | — | agrees |
+| tt 27 °C | f60M_c7 | -41.2 | no / no | 57.24 / 57.37 | — | — | — | — | agrees |
+| tt 27 °C | f60M_c8 | -28.7 | no / no | 57.16 / 57.26 | — | — | — | — | agrees |
+| tt 27 °C | f60M_c9 | -17.3 | no / no | 57.10 / 57.20 | — | — | — | — | agrees |
+| tt 27 °C | f60M_c10 | -6.9 | no / no | 57.07 / 57.15 | — | — | — | — | agrees |
+| tt 27 °C | f60M_c11 | +2.6 | yes / yes | 57.06 / 57.13 | 0.129 | 0.128 | +1.0 | 7.15 | agrees |
+| tt 27 °C | f60M_c12 | +11.2 | yes / yes | 57.09 / 57.11 | 0.246 | 0.246 | -0.1 | 1.96 | agrees |
+| tt 27 °C | f60M_c13 | +19.1 | yes / yes | 57.12 / 57.09 | 0.302 | 0.303 | -0.4 | 1.23 | agrees |
+| tt 27 °C | f60M_c14 | +26.3 | yes / yes | 57.13 / 57.08 | 0.339 | 0.341 | -0.4 | 0.94 | agrees |
+| tt 27 °C | f60M_c15 | +32.9 | yes / yes | 57.14 / 57.07 | 0.366 | 0.367 | -0.4 | 0.78 | agrees |
+| tt 27 °C | f150M_c1 | -104.5 | no / no | 144.56 / 145.01 | — | — | — | — | agrees |
+| tt 27 °C | f150M_c2 | -99.5 | no / no | 143.52 / 143.95 | — | — | — | — | agrees |
+| tt 27 °C | f150M_c3 | -94.5 | no / no | 142.88 / 143.30 | — | — | — | — | agrees |
+| tt 27 °C | f150M_c4 | -90.5 | no / no | 142.42 / 142.81 | — | — | — | — | agrees |
+| tt 27 °C | f150M_c5 | -87.4 | no / no | 142.01 / 142.38 | — | — | — | — | agrees |
+| tt 27 °C | f150M_c6 | -85.1 | no / no | 141.59 / 141.95 | — | — | — | — | agrees |
+| tt 27 °C | f150M_c7 | -83.2 | no / no | 141.13 / 141.49 | — | — | — | — | agrees |
+| tt 27 °C | f150M_c8 | -81.3 | no / no | 140.61 / 140.97 | — | — | — | — | agrees |
+| tt 27 °C | f150M_c9 | -78.9 | no / no | 140.01 / 140.39 | — | — | — | — | agrees |
+| tt 27 °C | f150M_c10 | -75.4 | no / no | 139.37 / 139.78 | — | — | — | — | agrees |
+| tt 27 °C | f150M_c11 | -70.8 | no / no | 138.72 / 139.17 | — | — | — | — | agrees |
+| tt 27 °C | f150M_c12 | -65.0 | no / no | 138.11 / 138.58 | — | — | — | — | agrees |
+| tt 27 °C | f150M_c13 | -58.3 | no / no | 137.58 / 138.04 | — | — | — | — | agrees |
+| tt 27 °C | f150M_c14 | -51.2 | no / no | 137.13 / 137.57 | — | — | — | — | agrees |
+| tt 27 °C | f150M_c15 | -44.0 | no / no | 136.77 / 137.18 | — | — | — | — | agrees |
+| ss 125 °C | f20M_c1 | -93.9 | no / no | 19.79 / 19.84 | — | — | — | — | agrees |
+| ss 125 °C | f20M_c4 | -44.2 | no / no | 19.55 / 19.59 | — | — | — | — | agrees |
+| ss 125 °C | f20M_c8 | -8.5 | no / no | 19.56 / 19.59 | — | — | — | — | agrees |
+| ss 125 °C | f20M_c12 | +5.6 | yes / yes | 19.49 / 19.51 | 0.112 | 0.115 | -2.0 | 9.73 | agrees |
+| ss 125 °C | f20M_c15 | -13.3 | no / no | 19.46 / 19.48 | — | — | — | — | agrees |
+| ss 125 °C | f60M_c1 | -93.8 | no / no | 58.84 / 58.99 | — | — | — | — | agrees |
+| ss 125 °C | f60M_c4 | -83.0 | no / no | 58.24 / 58.37 | — | — | — | — | agrees |
+| ss 125 °C | f60M_c8 | -53.5 | no / no | 57.39 / 57.53 | — | — | — | — | agrees |
+| ss 125 °C | f60M_c12 | -41.7 | no / no | 57.38 / 57.49 | — | — | — | — | agrees |
+| ss 125 °C | f60M_c15 | -41.2 | no / no | 57.87 / 57.96 | — | — | — | — | agrees |
+| ss 125 °C | f150M_c1 | -106.5 | no / no | 144.33 / 144.79 | — | — | — | — | agrees |
+| ss 125 °C | f150M_c4 | -93.1 | no / no | 142.60 / 143.01 | — | — | — | — | agrees |
+| ss 125 °C | f150M_c8 | -82.7 | no / no | 141.45 / 141.80 | — | — | — | — | agrees |
+| ss 125 °C | f150M_c12 | -69.8 | no / no | 140.76 / 141.07 | — | — | — | — | agrees |
+| ss 125 °C | f150M_c15 | -58.2 | no / no | 140.73 / 141.01 | — | — | — | — | agrees |
+| ff -40 °C | f20M_c1 | -93.0 | no / no | 19.77 / 19.82 | — | — | — | — | agrees |
+| ff -40 °C | f20M_c4 | -28.4 | no / no | 19.51 / 19.55 | — | — | — | — | agrees |
+| ff -40 °C | f20M_c8 | +20.1 | yes / yes | 19.35 / 19.56 | 0.530 | 0.540 | -1.8 | 2.87 | agrees |
+| ff -40 °C | f20M_c12 | +54.3 | yes / yes | 19.31 / 19.57 | 0.612 | 0.627 | -2.3 | 1.21 | agrees |
+| ff -40 °C | f20M_c15 | +75.8 | yes / yes | 19.31 / 19.58 | 0.682 | 0.692 | -1.5 | 0.94 | agrees |
+| ff -40 °C | f60M_c1 | -92.4 | no / no | 58.88 / 59.03 | — | — | — | — | agrees |
+| ff -40 °C | f60M_c4 | -76.2 | no / no | 57.90 / 58.05 | — | — | — | — | agrees |
+| ff -40 °C | f60M_c8 | -21.8 | no / no | 56.99 / 57.09 | — | — | — | — | agrees |
+| ff -40 °C | f60M_c12 | +23.3 | yes / yes | 56.94 / 56.93 | 0.343 | 0.338 | +1.4 | 0.94 | agrees |
+| ff -40 °C | f60M_c15 | +49.2 | yes / yes | 56.86 / 56.91 | 0.428 | 0.441 | -2.9 | 0.45 | agrees |
+| ff -40 °C | f150M_c1 | -104.0 | no / no | 144.54 / 144.98 | — | — | — | — | agrees |
+| ff -40 °C | f150M_c4 | -89.1 | no / no | 142.24 / 142.62 | — | — | — | — | agrees |
+| ff -40 °C | f150M_c8 | -78.7 | no / no | 140.19 / 140.55 | — | — | — | — | agrees |
+| ff -40 °C | f150M_c12 | -57.5 | no / no | 137.42 / 137.86 | — | — | — | — | agrees |
+| ff -40 °C | f150M_c15 | -29.4 | no / no | 135.96 / 136.29 | — | — | — | — | agrees |
+| sf 27 °C | f20M_c1 | -93.2 | no / no | 19.78 / 19.82 | — | — | — | — | agrees |
+| sf 27 °C | f20M_c4 | -34.6 | no / no | 19.55 / 19.58 | — | — | — | — | agrees |
+| sf 27 °C | f20M_c8 | +8.5 | yes / yes | 19.54 / 19.59 | 0.413 | 0.412 | +0.3 | 7.37 | agrees |
+| sf 27 °C | f20M_c12 | +38.2 | yes / yes | 19.55 / 19.60 | 0.519 | 0.519 | -0.1 | 2.07 | agrees |
+| sf 27 °C | f20M_c15 | +56.0 | yes / yes | 19.63 / 19.59 | 0.560 | 0.561 | -0.3 | 1.60 | agrees |
+| sf 27 °C | f60M_c1 | -93.0 | no / no | 58.89 / 59.04 | — | — | — | — | agrees |
+| sf 27 °C | f60M_c4 | -78.0 | no / no | 58.01 / 58.16 | — | — | — | — | agrees |
+| sf 27 °C | f60M_c8 | -29.8 | no / no | 57.18 / 57.28 | — | — | — | — | agrees |
+| sf 27 °C | f60M_c12 | +9.1 | yes / yes | 57.08 / 57.12 | 0.195 | 0.196 | -0.5 | 2.32 | agrees |
+| sf 27 °C | f60M_c15 | +28.9 | yes / yes | 57.17 / 57.05 | 0.316 | 0.320 | -1.1 | 0.91 | agrees |
+| sf 27 °C | f150M_c1 | -104.4 | no / no | 144.64 / 145.08 | — | — | — | — | agrees |
+| sf 27 °C | f150M_c4 | -90.5 | no / no | 142.51 / 142.90 | — | — | — | — | agrees |
+| sf 27 °C | f150M_c8 | -81.5 | no / no | 140.74 / 141.10 | — | — | — | — | agrees |
+| sf 27 °C | f150M_c12 | -66.3 | no / no | 138.38 / 138.83 | — | — | — | — | agrees |
+| sf 27 °C | f150M_c15 | -48.9 | no / no | 137.19 / 137.61 | — | — | — | — | agrees |
+| fs 27 °C | f20M_c1 | -93.0 | no / no | 19.77 / 19.82 | — | — | — | — | agrees |
+| fs 27 °C | f20M_c4 | -33.2 | no / no | 19.54 / 19.57 | — | — | — | — | agrees |
+| fs 27 °C | f20M_c8 | +10.6 | yes / yes | 19.51 / 19.59 | 0.497 | 0.495 | +0.3 | 5.98 | agrees |
+| fs 27 °C | f20M_c12 | +41.1 | yes / yes | 19.50 / 19.60 | 0.571 | 0.569 | +0.3 | 1.81 | agrees |
+| fs 27 °C | f20M_c15 | +59.8 | yes / yes | 19.54 / 19.60 | 0.604 | 0.604 | +0.1 | 1.37 | agrees |
+| fs 27 °C | f60M_c1 | -92.7 | no / no | 58.85 / 59.00 | — | — | — | — | agrees |
+| fs 27 °C | f60M_c4 | -77.3 | no / no | 57.96 / 58.11 | — | — | — | — | agrees |
+| fs 27 °C | f60M_c8 | -27.5 | no / no | 57.13 / 57.24 | — | — | — | — | agrees |
+| fs 27 °C | f60M_c12 | +13.0 | yes / yes | 57.08 / 57.09 | 0.287 | 0.286 | +0.3 | 1.72 | agrees |
+| fs 27 °C | f60M_c15 | +35.6 | yes / yes | 57.09 / 57.07 | 0.401 | 0.401 | -0.1 | 0.70 | agrees |
+| fs 27 °C | f150M_c1 | -105.0 | no / no | 144.38 / 144.82 | — | — | — | — | agrees |
+| fs 27 °C | f150M_c4 | -90.4 | no / no | 142.31 / 142.71 | — | — | — | — | agrees |
+| fs 27 °C | f150M_c8 | -81.2 | no / no | 140.46 / 140.82 | — | — | — | — | agrees |
+| fs 27 °C | f150M_c12 | -63.8 | no / no | 137.89 / 138.35 | — | — | — | — | agrees |
+| fs 27 °C | f150M_c15 | -40.3 | no / no | 136.48 / 136.88 | — | — | — | — | agrees |
 
 ## Linearity: THD at 250 mVpp, 1 MHz, code 8
 
@@ -538,6 +854,8 @@ Limit (the specification's): max 5 mV (stretch); code 8, mismatch Monte Carlo (m
 | runs | mean (mV) | sigma (mV) | \|mean\| + 3 sigma (mV) |
 |---|---|---|---|
 | 60 | +0.264 | 2.321 | 7.225 ✗ |
+
+R12's part-to-part spread at code 8 over the same 60 seeds: mean -11.994 kΩ, sigma 5.14 % of it (R12 of each seed the slope of its I–V at the origin; mc bench, benches/mc.spice). Most of it is the reference's: I_LSB itself spreads by 8.94 % (the DAC's mismatch Monte Carlo above), and R12 moves as I0^-1/2.
 
 ## Corners: every MOS × RES × HBT triple
 
