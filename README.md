@@ -104,10 +104,12 @@ not measured, or a missed row with fewer than three recorded attempts and their 
     make          # characterise the top cell (every bench at every named corner x temperature,
                   # schematic, extracted core and Verilog-A; I-V, THD, drift and start-up at all
                   # 45 corner triples; the register's Icarus test and the benches through the
-                  # co-simulated register), hand analysis, sign off the core's layout (DRC, LVS,
-                  # fingers, guard rings, centroid, RC extraction, LEF) and write
+                  # co-simulated register; the benches a user sizes with: the common-mode range,
+                  # Y12 per code, the describing function, 105 LC oscillator cases against their
+                  # prediction), hand analysis, sign off the core's layout (DRC, LVS, fingers,
+                  # guard rings, centroid, RC extraction, LEF), write the drop-in files and
                   # datasheet/negres_core.md with its plots
-                  # (about 20 min on 8 cores)
+                  # (about 36 min with JOBS=6 on 8 cores; df and osc take about 8 min each)
     make test     # every test CI runs; ends with OPEN FIGURES and "N passed, N failed"
 
 `make KIT=<kit>` selects the process kit (default ihp-sg13g2); any other stops with an error
