@@ -76,6 +76,23 @@ proc user_deck {name text} {
     return [list $st $out]
 }
 
+# The iv bench's record of tt 27 C with R12 at codes: run (again) only when one is missing, and
+# then with the codes the record holds already and codes 1 and 15 besides, since a run replaces
+# the record whole and the spec check at the end reads the tuning ratio and the supply at code 15
+# from it. Returns the record file.
+proc iv_tt27 {codes} {
+    set f [R meas iv-sch-tt-27.tsv]
+    set have {}
+    if {[file readable $f]} {
+        set fh [open $f]; set x [read $fh]; close $fh
+        foreach {- k} [regexp -all -inline -line {^r12_c(\d+)\t} $x] { lappend have $k }
+    }
+    if {[llength [lmap c $codes {expr {$c in $have ? [continue] : $c}}]]} {
+        ok iv -view sch -corner tt -temp 27 -codes [lsort -integer -unique [concat $have $codes 1 15]]
+    }
+    return $f
+}
+
 # The RC-extracted view, made once for the tests that simulate it (test_2_flow makes it first
 # when the whole suite runs).
 proc need_pex {} {

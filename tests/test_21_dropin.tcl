@@ -59,7 +59,7 @@ test dropin_transistor_r12 {
     lassign [user_deck dropin_sch $deck] st out
     check {!$st} "the user's transistor deck failed:\n$out"
     set got [user_r12 $out {c1 c8 c15}]
-    ok iv -view sch -corner tt -temp 27 -codes {1 8 15}
+    iv_tt27 {1 8 15}
     set rep {}
     foreach c {1 8 15} {
         set want [meas_value [R meas iv-sch-tt-27.tsv] r12_c$c]

@@ -303,7 +303,7 @@ test examples_checks {
 # combination against R R12 / (R + R12), the Verilog-A twin against the transistors
 test examples_active_load {
     set iv [R meas iv-sch-tt-27.tsv]
-    if {[t24_record $iv r12_c8] eq ""} { ok iv -view sch -corner tt -temp 27 -codes 8 }
+    iv_tt27 8
     set r12_iv [meas_value $iv r12_c8]
     set al [t24_plain active_load]
     set r12 [dict get $al r12]

@@ -50,8 +50,7 @@ test cm_bench_against_user_deck {
     set lo [meas_value [R meas cm-sch-tt-27.tsv] cm_lo_c8]
     set hi [meas_value [R meas cm-sch-tt-27.tsv] cm_hi_c8]
     # R12 at 0.6 V is the iv bench's (a factor of 2 or a sign would show)
-    ok iv -view sch -corner tt -temp 27 -codes 8
-    set iv [meas_value [R meas iv-sch-tt-27.tsv] r12_c8]
+    set iv [meas_value [iv_tt27 8] r12_c8]
     check {abs($r0 / $iv - 1) < 1e-3} "cm bench R12 at 0.6 V $r0 ohm against the iv bench's $iv ohm"
     # three rows of the walk: the bottom end of the range, one step past it, and one inside
     set step [dict get [dineg::bench::cm_defaults] step]
@@ -98,8 +97,7 @@ test mc_r12_spread_against_dac {
     check {$n >= 20} "the mismatch Monte Carlo ran $n seeds"
     set rs [meas_value $m r12_sigma_pct]
     set ls [meas_value [R meas dac-sch-tt-27-mc.tsv] dac_lsb_sigma]
-    ok iv -view sch -corner tt -temp 27 -codes {7 8 9}
-    set iv [R meas iv-sch-tt-27.tsv]
+    set iv [iv_tt27 {7 8 9}]
     set p [expr {log([meas_value $iv r12_c7] / [meas_value $iv r12_c9]) / log([meas_value $iv i0_c9] / [meas_value $iv i0_c7])}]
     set hand [expr {$p * $ls}]
     set ratio [expr {$rs / $hand}]
