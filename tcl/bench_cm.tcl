@@ -75,20 +75,20 @@ proc dineg::bench::cm {argv} {
         # altcode reads the code from the control loop's variable c: here the lines are unrolled
         lappend lines "* code $c" [string map [list \$c $c] $alt]
         foreach {dir pts} [list u $up d $dn] {
-            set n [llength $pts]
+            set idx {}
+            for {set k 0} {$k <= [llength $pts]} {incr k} { lappend idx $k }
             set last [lindex $pts end]
             set step [expr {$dir eq "u" ? [dict get $o step] : -[dict get $o step]}]
             # one nested sweep per walk, vd inside Vcm: vector index 3 k + j is the k-th Vcm and
             # the j-th vd (-VDSTEP, 0, +VDSTEP); its first point is a fresh op (noopiter)
             lappend lines "alter Vcm dc=$vcm" "dc Vd -$vds $vds $vds Vcm $vcm $last $step" \
                 "let id=(i(E2)-i(E1))/2" "let ie1=i(E1)" "let ie2=i(E2)" "let npts=length(id)" \
-                "echo \"@@RES npts_c${c}_$dir \$&npts\"" "foreach k [join [lmap x [concat $vcm $pts] {expr {[incr k0] - 1}}]]"
-            unset -nocomplain k0
+                "echo \"@@RES npts_c${c}_$dir \$&npts\"" "foreach k $idx"
             lappend lines "  let r12=[expr {2 * $vds}]/(id\[3*\$k+2\]-id\[3*\$k\])" "  let a1=ie1\[3*\$k+1\]" "  let a2=ie2\[3*\$k+1\]" \
                 "  echo \"@@RES r12_c${c}_$dir\$k \$&r12\"" "  echo \"@@RES i1_c${c}_$dir\$k \$&a1\"" "  echo \"@@RES i2_c${c}_$dir\$k \$&a2\"" \
                 "end" "destroy all"
             lappend want npts_c${c}_$dir
-            for {set k 0} {$k <= $n} {incr k} { lappend want r12_c${c}_$dir$k i1_c${c}_$dir$k i2_c${c}_$dir$k }
+            foreach k $idx { lappend want r12_c${c}_$dir$k i1_c${c}_$dir$k i2_c${c}_$dir$k }
         }
     }
     set deck [deck cm $o [dict create SWEEPS [join $lines \n] VDSTEP $vds]]
