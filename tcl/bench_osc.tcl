@@ -28,7 +28,8 @@
 #   freq     (MHz) from the upward zero crossings of the last window (start), or of the fitted
 #            periods (no start: the ring-down's frequency)
 # The prediction (osc_predict), from sub-points run with the variant osc_<case> so they never
-# overwrite the standard points' files: the Y12 bench (tcl/bench_yac.tcl) at the code gives
+# overwrite the standard points' files (their records go to runs/meas-variant, tcl/bench.tcl
+# measfile, never beside the standard points'): the Y12 bench (tcl/bench_yac.tcl) at the code gives
 # gneg = -Re Y12 and ccell = Im Y12/(2 pi f); f_pred solves w^2 L (C + ccell(f)) = 1 (iterated);
 # start_pred = gneg(f_pred) > 1/Rp; the small-signal growth (gneg - 1/Rp)/(2 (C + ccell)); the
 # margin (gneg - 1/Rp) Rp; and where it starts, the describing-function bench (tcl/bench_df.tcl) at
@@ -364,16 +365,6 @@ proc dineg::bench::osc_df_amp {amps reffs nps rp ctot} {
     return [dict create amp $a nonper $np approach $approach why ""]
 }
 
-# A sub-point's record file (po: its options), moved out of the measurement folder into the
-# sub-point's own run folder as record.tsv: its figures are the Y12 or describing-function bench's
-# at the oscillator's frequency, run for this case, and must not stand beside the standard points'
-# records, which the spec check reads.
-proc dineg::bench::osc_subrecords {bench po} {
-    set f [measfile $bench $po]
-    if {![file exists $f]} { error "the $bench sub-point [tag $bench $po] left no record file $f" }
-    file rename -force $f [file join [dineg::runs [tag $bench $po]] record.tsv]
-}
-
 # The prediction of one case from the Y12 and describing-function benches, run here as sub-points
 # with variant var. tank: osc_tank. Returns a dict f (Hz), gneg (S), ccell (F), start (1/0),
 # growth (1/s), margin, amp (V; "" when it does not start, or the describing function gives no
@@ -386,7 +377,6 @@ proc dineg::bench::osc_predict {o code tank f0 rp var} {
     set po [point_opts [dict create view [dict get $o view] corner [dict get $o corner] temp [dict get $o temp] \
         variant $var dut [dict get $o dut] law [dict get $o law] cell [dict get $o cell] top [dict get $o top]]]
     set yfile [yac_file $po $code]
-    osc_subrecords yac $po
     set l [dict get $tank L]; set c [dict get $tank C]
     set p [osc_fpred $yfile $l $c $f0]
     set g [dict get $p gneg]; set ctot [expr {$c + [dict get $p ccell]}]
@@ -402,7 +392,6 @@ proc dineg::bench::osc_predict {o code tank f0 rp var} {
         set fp [format %.6g [dict get $p f]]
         df [concat $sub [list -codes $code -freqs $fp -amps $osc_amps]]
         set dfile [df_file $po $code $fp]
-        osc_subrecords df $po
         lassign [df_read $dfile] amps reffs
         lassign [df_nonper_read [file join [df_dir $po] dfper-c$code-f[format %g $fp].dat]] pamps nps
         if {$pamps ne $amps} { error "describing-function files of $dfile: the periodicity file's amplitudes differ" }

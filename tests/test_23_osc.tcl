@@ -292,9 +292,9 @@ test osc_real_start_and_no_start {
             check {[catch {meas_value $m osc_amp_$case}]} "code $code: an amplitude recorded for a case that does not start"
             lappend out [format "code %d: no start, growth %.4f/%.4f /us" $code $g $gp]
         }
-        # the sub-points ran under the case's variant, their records kept in their own folders
+        # the sub-points ran under the case's variant, their records filed apart (runs/meas-variant)
         check {[file exists [R yac-sch-tt-27-osc_$case y12-c$code.dat]]} "code $code: no Y12 sub-point under its variant"
-        check {[file exists [R yac-sch-tt-27-osc_$case record.tsv]]} "code $code: the Y12 sub-point's records are not in its folder"
+        check {[file exists [R meas-variant yac-sch-tt-27-osc_$case.tsv]]} "code $code: the Y12 sub-point's records are not under runs/meas-variant"
         check {![llength [glob -nocomplain [R meas *-osc_$case.tsv]]]} "code $code: a sub-point's records stand among the measurements: [glob -nocomplain [R meas *-osc_$case.tsv]]"
     }
     # the standard Y12 and describing-function points were neither made nor touched
