@@ -297,6 +297,17 @@ proc dineg::bench::record {bench o recs} {
     dineg::spec::record [measfile $bench $o] $out
 }
 
+# Mean and sample standard deviation (N - 1) of a list of at least two numbers (the Monte Carlo
+# benches' statistics: mc, dac).
+proc dineg::bench::mean_sigma {xs} {
+    set n [llength $xs]
+    if {$n < 2} { error "mean and sigma of $n value(s): at least 2 are needed" }
+    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set ss 0.0
+    foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }
+    return [list $m [expr {sqrt($ss / ($n - 1))}]]
+}
+
 # The benches this tree has: tcl/bench_<name>.tcl
 proc dineg::bench::names {} {
     set out {}

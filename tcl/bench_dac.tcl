@@ -353,10 +353,8 @@ proc dineg::bench::dac {argv} {
     set out {}
     foreach k {dnl inl} v [list $wd $wi] {
         set a [lmap x $v {expr {abs($x)}}]
-        set mean [expr {[tcl::mathop::+ {*}$a] / double($n)}]
-        set ss 0.0
-        foreach x $a { set ss [expr {$ss + ($x - $mean) ** 2}] }
-        set sig [expr {$n > 1 ? sqrt($ss / ($n - 1)) : 0.0}]
+        # one seed has no spread
+        if {$n > 1} { lassign [mean_sigma $a] mean sig } else { set mean [expr {double([lindex $a 0])}]; set sig 0.0 }
         dict set out $k [expr {$mean + 3 * $sig}]
         dict set out ${k}_mean $mean; dict set out ${k}_sigma $sig
         dict set out ${k}_max [tcl::mathfunc::max {*}$a]
@@ -404,9 +402,7 @@ proc dineg::bench::dac {argv} {
 
 # The sample sigma of a list relative to its mean, in %.
 proc dineg::bench::dac_rsigma {xs} {
-    set n [llength $xs]
-    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
-    set ss 0.0
-    foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }
-    return [expr {$n > 1 ? sqrt($ss / ($n - 1)) / $m * 100 : 0.0}]
+    if {[llength $xs] < 2} { return 0.0 }
+    lassign [mean_sigma $xs] m s
+    return [expr {$s / $m * 100}]
 }

@@ -56,16 +56,6 @@ proc dineg::bench::mc_run {decks} {
     return $outs
 }
 
-# Mean and sample standard deviation (N - 1) of a list of at least two numbers.
-proc dineg::bench::mean_sigma {xs} {
-    set n [llength $xs]
-    if {$n < 2} { error "mean and sigma of $n value(s): at least 2 are needed" }
-    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
-    set ss 0.0
-    foreach x $xs { set ss [expr {$ss + ($x - $m) ** 2}] }
-    return [list $m [expr {sqrt($ss / ($n - 1))}]]
-}
-
 proc dineg::bench::mc {argv} {
     set o [options [mc_defaults] $argv]
     set code [dineg::kit::code [dict get $o code]]
