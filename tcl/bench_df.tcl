@@ -300,6 +300,20 @@ proc dineg::bench::df_compress {amps reffs pct} {
     return [df_first_below $amps $ss [expr {1.0 / (1.0 + $pct / 100.0)}]]
 }
 
+# ys at x, linearly interpolated on increasing xs (bisection for the segment holding x); x outside
+# xs is an error.
+proc dineg::bench::lin_at {xs ys x} {
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} { error "interpolation: $x is outside [lindex $xs 0]..[lindex $xs end]" }
+    set lo 0; set hi [expr {[llength $xs] - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $xs $mid] <= $x} { set lo $mid } else { set hi $mid }
+    }
+    set x0 [lindex $xs $lo]; set x1 [lindex $xs $hi]
+    set y0 [lindex $ys $lo]; set y1 [lindex $ys $hi]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
 # The quasi-static describing function of a DC curve (vs increasing, the differential current is
 # at each vd): per amplitude A, R_eff = A / I_p with I_p the sine part of is(A sin theta) over one
 # period on npp points (is interpolated linearly in vd). What the transient gives when the cell
@@ -314,21 +328,11 @@ proc dineg::bench::df_quasistatic {vs is amps {npp 256}} {
         error "quasi-static: the DC curve [lindex $vs 0]..[lindex $vs end] V does not span +-[lindex $amps end] V"
     }
     set w [expr {2 * acos(-1) / $npp}]
-    set n [llength $vs]
     set out {}
     foreach a $amps {
         set ip 0.0
         for {set j 0} {$j < $npp} {incr j} {
-            set v [expr {$a * sin($w * $j)}]
-            # bisection for the segment holding v
-            set lo 0; set hi [expr {$n - 1}]
-            while {$hi - $lo > 1} {
-                set mid [expr {($lo + $hi) / 2}]
-                if {[lindex $vs $mid] <= $v} { set lo $mid } else { set hi $mid }
-            }
-            set v0 [lindex $vs $lo]; set v1 [lindex $vs $hi]
-            set i0 [lindex $is $lo]; set i1 [lindex $is $hi]
-            set x [expr {$i0 + ($i1 - $i0) * ($v - $v0) / ($v1 - $v0)}]
+            set x [lin_at $vs $is [expr {$a * sin($w * $j)}]]
             set ip [expr {$ip + $x * sin($w * $j)}]
         }
         set ip [expr {2.0 * $ip / $npp}]

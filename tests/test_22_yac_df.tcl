@@ -6,18 +6,6 @@
 # against ac), at 1 MHz against the describing function of the DC I-V curve at every amplitude,
 # and the amplitude stair against separate runs.
 
-# Linear interpolation of ys at x on increasing xs (x inside).
-proc t22_interp {xs ys x} {
-    set lo 0; set hi [expr {[llength $xs] - 1}]
-    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} { error "interp: $x outside [lindex $xs 0]..[lindex $xs end]" }
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        if {[lindex $xs $mid] <= $x} { set lo $mid } else { set hi $mid }
-    }
-    set x0 [lindex $xs $lo]; set x1 [lindex $xs $hi]
-    return [expr {[lindex $ys $lo] + ([lindex $ys $hi] - [lindex $ys $lo]) * ($x - $x0) / ($x1 - $x0)}]
-}
-
 namespace eval t22 {}
 
 proc t22::meas {tag} {
@@ -333,7 +321,7 @@ test df_against_yac_dc_and_separate_runs {
         # vd = A sin(wt), 256 points a period; within 0.5 % (a factor of 2, the supply at rest
         # for the swing's, or the peak for the mean would each be tens of %)
         set m 0.0
-        for {set j 0} {$j < 256} {incr j} { set m [expr {$m + [t22_interp $vs $sps [expr {$a * sin(2 * acos(-1) * $j / 256.0)}]]}] }
+        for {set j 0} {$j < 256} {incr j} { set m [expr {$m + [dineg::bench::lin_at $vs $sps [expr {$a * sin(2 * acos(-1) * $j / 256.0)}]]}] }
         set m [expr {$m / 256.0}]
         set ds [t22::rel $isx $m]
         check {abs($ds) <= 0.005} "1 MHz at $a V: the supply $isx A against the DC curve's mean $m A ([format %+.3f [expr {100 * $ds}]] %, limit 0.5 %)"
