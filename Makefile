@@ -14,7 +14,7 @@ SWEEP := $(FLOW) sweep
 N ?= 60
 
 .PHONY: all cdl layout drc lvs pex lef centroid devices guardring lefcheck netnames dropin hand vaparams biasparams iv iv-pex thd-pex agree ac thd temp noise mc \
-        startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial cm yac df osc opcheck datasheet spec explore test benchmark clean
+        startup loopgain dac dac-mc corners refshape reg-test load codeswitch agree-serial cm cmy yac df dfva bound osc opcheck datasheet spec explore test benchmark clean
 
 all: datasheet
 
@@ -61,7 +61,8 @@ hand:
 # Verilog-A parameters from the operating points: cells/negres_core/va_params.tsv (the core)
 vaparams:
 	$(FLOW) vaparams
-# the Verilog-A bias (reference + DAC) fitted to the transistor top: cells/dineg_top/bias_params.tsv
+# the Verilog-A bias (reference + DAC) fitted to the transistor top at all 45 corner triples (135 iv
+# runs): cells/dineg_top/bias_params.tsv
 biasparams:
 	$(FLOW) biasparams
 
@@ -114,6 +115,12 @@ reg-test:
 # 0.6 V), each port's common-mode current and R12 at code 0: the datasheet's conditions of use
 cm:
 	$(SWEEP) -bench cm -views sch
+# the common-mode admittance Ycm = (i1+i2)/vc, 1 kHz..2 GHz, codes 1 8 15, offsets 0/0.3/0.6 V: the
+# Verilog-A view held no less passive than the transistors (each point runs both views); the
+# extracted view at tt 27 C
+cmy: pex
+	$(SWEEP) -bench cmy -views va
+	$(SWEEP) -bench cmy -views pex -corners tt -temps 27
 # Re Y12 and the cell's capacitance against frequency per code, the smallest tank resistance that
 # starts at 10/20/50/100 MHz (yac); the describing function at 1, 20 and 60 MHz: R_eff against
 # amplitude, its 1 % compression and the supply under a 0.4 V peak swing (df, codes 1 8 15)
@@ -121,6 +128,16 @@ yac:
 	$(SWEEP) -bench yac -views sch
 df:
 	$(SWEEP) -bench df -views sch -args "-codes {1 8 15}"
+# the describing function of the two views (issue 21): transistors against Verilog-A at every named
+# triple x -40/27/125 C, codes 1 4 8 15 at 1 and 20 MHz, 10 mVpp..1.2 Vpp; every step's verdict, the
+# misses with their values, into cells/negres_core/df_views.tsv (the table the CI gate holds)
+dfva:
+	$(SWEEP) -bench dfva -views va
+	$(FLOW) dfvatable
+# the Verilog-A view driven to the rails and 0.8 V past them against the largest current the
+# transistors carry within them (issue 21: bounded by construction)
+bound:
+	$(SWEEP) -bench bound -views va
 # the LC oscillator (tanks at 20, 60, 150 MHz, Q 10, Rp 14 kohm; every code at tt 27 C, codes 1 4 8
 # 12 15 at ss 125, ff -40, sf 27, fs 27 C): start, start-up time, amplitude and frequency from the
 # transistors against the prediction from Y12 and the describing function
@@ -133,7 +150,8 @@ codeswitch:
 agree-serial:
 	$(SWEEP) -bench agree -views va -args "-words {$(WORDS)}"
 # every corner triple of the kit's MOS x RES x HBT files (45) x -40/27/125 C: I-V (ratio, R12,
-# I0, supply), THD, drift and start-up, into the datasheet's corner table
+# I0, supply), THD, drift, start-up and the Verilog-A top's agreement at codes 1 8 15, into the
+# datasheet's corner table
 corners:
 	$(FLOW) corners
 # the PTAT and CTAT shapes of the reference from the kit's npn13G2 and rppd (cells/negres_core/ilaw.md)
@@ -144,7 +162,7 @@ refshape:
 explore:
 	$(FLOW) explore -n $(N)
 
-datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial cm yac df osc corners drc lvs lef centroid devices guardring lefcheck netnames dropin hand
+datasheet: iv iv-pex thd-pex agree ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial cm cmy yac df dfva bound osc corners drc lvs lef centroid devices guardring lefcheck netnames dropin hand
 	$(FLOW) datasheet
 	$(FLOW) spec
 spec:

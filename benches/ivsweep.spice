@@ -4,7 +4,7 @@
 * codelines), the same for both views.
 * Per code: the DC sweep of vd,
 * i1 and the differential current idf = (i1 - i2)/2 written to iv_c<code>.dat (vd i1 vd idf), and the slope at the origin at each port (i1 and -i2 against vd)
-* and differentially ((i1 - i2)/2).
+* and differentially ((i1 - i2)/2), and the supply current (into VDD) at the origin.
 @CORNERLIBS@
 @INCLUDE@
 .temp @TEMP@
@@ -39,9 +39,12 @@ foreach c @CODES@
   meas dc g12p1 find g1 at=0
   meas dc g12p2 find g2 at=0
   meas dc g12 find gdf at=0
+  let isup=-i(VDD)
+  meas dc isupply find isup at=0
   echo "@@RES g12p1_c$c $&g12p1"
   echo "@@RES g12p2_c$c $&g12p2"
   echo "@@RES g12_c$c $&g12"
+  echo "@@RES isupply_c$c $&isupply"
   wrdata iv_c{$c}.dat i1 idf
 end
 echo "@@END"

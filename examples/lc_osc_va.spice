@@ -19,7 +19,8 @@
 * deck and edit both. With the kit's .spiceinit beside it (as for the transistor deck), PDK must be
 * ihp-sg13g2 or its model loads print errors; the twin itself uses none of them.
 *
-* Corner: the wrapper's parameter corner (0..4 = tt ss ff sf fs); dtemp: an offset (C) from the
+* Corner: the wrapper's parameter corner (0..44: 0..4 = tt ss ff sf fs, then the other triples as
+* the wrapper's header lists them); dtemp: an offset (C) from the
 * circuit temperature .temp. The twin has the core's port and internal capacitances, not the
 * decoupling capacitor or the bias's dynamics (the drop-in's header).
 .include ../cells/dineg_top/dropin/dineg_top_va.spice

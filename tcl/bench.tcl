@@ -28,8 +28,10 @@ namespace eval dineg::bench {
     # options every bench takes, with defaults. dut: top (the top cell dineg_top: core, reference
     # and DAC, the code on B0..B3; the spec's points) or core (negres_core alone with an ideal I0
     # under -law; comparisons, the hand analysis and the Verilog-A fit). cell: a mutant core
-    # netlist; top: a mutant top netlist (sch view, or the transistor side of the agreement bench).
-    variable common {view sch corner tt temp 27 law ref nexp "" cell "" dut top top ""}
+    # netlist; top: a mutant top netlist (sch view, or the transistor side of the agreement bench);
+    # model: a Verilog-A source of the core in place of cells/negres_core/negres_core.va (view va:
+    # a mutant model, as the planted model faults write one)
+    variable common {view sch corner tt temp 27 law ref nexp "" cell "" dut top top "" model ""}
 }
 
 # Options of a bench: the common ones and the bench's own, checked.
@@ -51,6 +53,11 @@ proc dineg::bench::options {own argv} {
         dict set o law pow:$n
     }
     dict unset o nexp
+    if {[dict get $o model] ne ""} {
+        if {[dict get $o view] ne "va"} { error "-model (a Verilog-A source of the core) goes with -view va, not '[dict get $o view]'" }
+        if {![file readable [dict get $o model]]} { error "-model: Verilog-A source '[dict get $o model]' not found" }
+        dict set o model [file normalize [dict get $o model]]
+    }
     dict set o law [dineg::law::canon [dict get $o law]]
     # the law must give a positive I0 at the point's own temperature
     ilsb [dict get $o temp] [dict get $o law]
@@ -110,12 +117,12 @@ proc dineg::bench::cellfile {view {cell ""}} {
 
 # The cell as a bench sees it: {include <lines> dut <instance line> spiceinit <extra lines>}.
 # The instance is always called Xdut/Ndut with pins wired by name.
-proc dineg::bench::dut {view corner rundir {cell ""}} {
+proc dineg::bench::dut {view corner rundir {cell ""} {model ""}} {
     variable nets
     set f [cellfile $view $cell]
     if {$view eq "va"} {
-        # tcl/va.tcl compiles the model into the run folder and writes its parameter card
-        return [dineg::va::dut $rundir $corner]
+        # tcl/va.tcl compiles the model (or the mutant source model) and writes its parameter card
+        return [dineg::va::dut $rundir $corner "" $model]
     }
     return [dict create include ".include $f" spiceinit "" \
         dut "Xdut [dineg::wire [dineg::subckt_pins $f negres_core] $nets] negres_core"]
@@ -143,7 +150,7 @@ proc dineg::bench::measfile {bench o} {
     set dir [expr {[law $o] ne "ref" ? "meas-laws" : [dutof $o] eq "core" ? "meas-core" : "meas"}]
     # a mutant (-cell, -top, -ref, -rtl, -cosim: a planted fault or a test case) is never the cell
     # the spec holds
-    foreach k {cell top ref rtl cosim} { if {[dict exists $o $k] && [dict get $o $k] ne ""} { set dir meas-mutant } }
+    foreach k {cell top ref rtl cosim model} { if {[dict exists $o $k] && [dict get $o $k] ne ""} { set dir meas-mutant } }
     # a variant of the Y12 or describing-function bench (another frequency or code list, the
     # oscillator bench's sub-points) names the same figures as the standard point, which the
     # datasheet reads by name: filed apart, under runs/meas-variant
@@ -196,7 +203,8 @@ proc dineg::bench::topdut {o rundir} {
     set view [dict get $o view]
     if {$view eq "va"} {
         # codeparam: the bias takes its code from the parameter code (agree -words), not the pins
-        return [dineg::va::top_dut $rundir [dict get $o corner] "" [expr {[dict exists $o codeparam] && [dict get $o codeparam]}]]
+        return [dineg::va::top_dut $rundir [dict get $o corner] "" [expr {[dict exists $o codeparam] && [dict get $o codeparam]}] \
+            [expr {[dict exists $o model] ? [dict get $o model] : ""}]]
     }
     set files [dict create negres_core [cellfile $view [dict get $o cell]] \
         ref_dvbe [dineg::top::block_file ref_dvbe] idac4 [dineg::top::block_file idac4]]
@@ -260,7 +268,7 @@ proc dineg::bench::deck {bench o fields {mismatch 0} {template ""}} {
     if {[dutof $o] eq "top"} {
         set d [topdut $o $rundir]
     } else {
-        set d [dut [dict get $o view] [dict get $o corner] $rundir [dict get $o cell]]
+        set d [dut [dict get $o view] [dict get $o corner] $rundir [dict get $o cell] [expr {[dict exists $o model] ? [dict get $o model] : ""}]]
     }
     set fh [open [dineg::kit::path libs.tech/ngspice/.spiceinit]]; set init [read $fh]; close $fh
     append init \n[dict get $d spiceinit]\n

@@ -2,18 +2,41 @@
 # -cell), both driven by the same deck benches/ivsweep.spice: DC sweep of vd over +-250 mV in
 # 2 mV steps at every code. R12 at the origin is compared at each port (vd/i1 and vd/-i2) and
 # differentially; a fault in one half of the cell (M1 resized) moves one port's R12 more than the
-# differential one, so the gate holds the ports.
-#   tclsh tcl/flow.tcl agree -view va -corner tt -temp 27 [-cell mutant.spice]
-# Records (view va): view_agreement = the worst R12 mismatch over codes 1..15 and both ports (%,
-# signed), iv_mismatch_fs = the worst I-V difference over the sweep in % of that code's full
-# scale (the transistors' largest |i1| over the sweep). Code 0 has no R12 (infinite): it is
-# held as a conductance against the code-1 conductance and printed apart (see agree_code0).
-# Writes iv_sch.dat and iv_va.dat (vd, then i1 per code) into runs/agree-va-<corner>-<temp>.
-# Fails when the gate (spec row view_agreement) fails, after recording the figures.
+# differential one, so the gate holds the ports. Two more holds of the model (issue 21):
+#  - the large-signal I-V: both views swept over vd = +-1.2 V at the common modes the cell works
+#    in (agree_lsvcm), each port's current against the transistors' in % of the code's full scale;
+#  - the supply current at the origin against the transistors', every code.
+# The model's bound past the rails: tcl/bench_bound.tcl.
+#   tclsh tcl/flow.tcl agree -view va -corner tt -temp 27 [-cell mutant.spice] [-model mutant.va]
+# Records (view va): view_agreement = the worst R12 mismatch over codes 0..15 and both ports (%,
+# signed), iv_mismatch_fs = the worst I-V difference over the +-250 mV sweep in % of that code's
+# full scale (the transistors' largest |i1| over the sweep), iv_ls_fs = the worst large-signal
+# difference at codes 1..15 (% of full scale), iv_ls_fs_c0 the same at code 0 (stated, not held:
+# its followers off, its ports' currents are lopsided, which the model does not carry),
+# isupply_va_err the worst supply difference (%, signed). Code 0's R12 counts in the worst; its
+# conductance is also printed against code 1's (agree_code0): the cell is not off at code 0.
+# Writes iv_sch.dat and iv_va.dat (vd, then i1 per code) and ivls_<view>_p<port>_<vcm>.dat into
+# runs/agree-va-<corner>-<temp>.
+# Fails when the gate (spec row view_agreement) or a hold fails, after recording the figures.
 
 namespace eval dineg::bench {}
 
 proc dineg::bench::agree_defaults {} { return {codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} words "" rtl "" cosim ""} }
+
+namespace eval dineg::bench {
+    # The large-signal I-V: both views swept over vd = +-agree_lsrange in agree_lsstep (V) at each
+    # common mode of agree_lsvcm, the range the datasheet states the cell works in (the cm bench:
+    # R12 within 5 % of its value at 0.6 V from 0.60 to 0.62 V at every named corner and
+    # temperature); each port's current held to agree_lslimit % of the code's full scale (the
+    # transistors' largest |i| over the sweep at 0.6 V, code 0 against code 1's).
+    variable agree_lsrange 1.2
+    variable agree_lsstep 0.02
+    variable agree_lsvcm {0.6 0.62}
+    variable agree_lslimit 20.0
+    # The supply current at the origin, VDD into the top, held to agree_suplimit % of the
+    # transistors' at every code.
+    variable agree_suplimit 2.0
+}
 
 # The gate: the spec row's own check (dineg::spec::hold), 1 when the mismatch (%) is within it.
 proc dineg::bench::agree_gate {mismatch} { return [dineg::spec::hold view_agreement $mismatch] }
@@ -62,16 +85,40 @@ proc dineg::bench::agree {argv} {
     if {0 in $cs && 1 ni $cs} { error "agree: code 0 is held against code 1: give code 1 too" }
     set fields [dict create CODES $cs VDMAX 0.25 VDSTEP 0.002]
     set decks [list [deck ivsweep [dict replace $o view sch] $fields] [deck ivsweep $o $fields]]
+    # the large-signal sweeps, both views at each common mode
+    variable agree_lsvcm
+    set lsdecks {}
+    foreach vc $agree_lsvcm {
+        foreach v {sch va} {
+            set lo [dict replace $o view $v variant ls[format %03.0f [expr {$vc * 100}]] norecord 1]
+            lappend lsdecks [deck ivsweep $lo [dict create CODES $cs VDMAX $dineg::bench::agree_lsrange \
+                VDSTEP $dineg::bench::agree_lsstep VCM $vc]]
+        }
+    }
     set want {}
-    foreach c $cs { lappend want g12p1_c$c g12p2_c$c g12_c$c }
+    foreach c $cs { lappend want g12p1_c$c g12p2_c$c g12_c$c isupply_c$c }
     set res {}; set curves {}
-    foreach text [dineg::hand::run_decks $decks 1] d $decks v {sch va} {
+    set texts [dineg::hand::run_decks [concat $decks $lsdecks] 1]
+    foreach text [lrange $texts 0 1] d $decks v {sch va} {
         dict set res $v [dineg::sim::parse $text $want $d]
         dict set curves $v [agree_curves [file dirname $d] $cs]
+    }
+    set ls {}
+    foreach text [lrange $texts 2 end] d $lsdecks {v vc} [concat {*}[lmap vc $agree_lsvcm {list sch $vc va $vc}]] {
+        dineg::sim::parse $text {} $d
+        dict set ls $vc $v [agree_ports [file dirname $d] $cs]
     }
     set dir [dineg::runs [tag agree $o]]
     file delete -force $dir; file mkdir $dir
     foreach v {sch va} { agree_write [file join $dir iv_$v.dat] $cs [dict get $curves $v] }
+    foreach vc $agree_lsvcm {
+        foreach v {sch va} {
+            foreach port {1 2} {
+                agree_write [file join $dir ivls_${v}_p${port}_[format %03.0f [expr {$vc * 100}]].dat] $cs \
+                    [dict map {c cv} [dict get $ls $vc $v] {list [lindex $cv 0] [lindex $cv $port]}]
+            }
+        }
+    }
 
     lassign [agree_r12 $res $cs] worst wat lines
     # the I-V curves, in % of each code's full scale
@@ -87,7 +134,15 @@ proc dineg::bench::agree {argv} {
             if {$e > $ivw} { set ivw $e; set ivat [format "code %d at vd %+.0f mV" $c [expr {$v * 1e3}]] }
         }
     }
-    set recs [list [list view_agreement $worst] [list iv_mismatch_fs $ivw]]
+    # the large-signal I-V: codes 1-15 held, code 0 stated
+    set fsc [agree_fullscale [dict get $ls [lindex $agree_lsvcm 0] sch] $cs]
+    lassign [agree_ls_worst $ls $fsc [lmap c $cs {expr {$c > 0 ? $c : [continue]}}]] lsw lsat
+    set ls0 ""
+    if {0 in $cs} { lassign [agree_ls_worst $ls $fsc 0] ls0 ls0at }
+    # the supply at the origin
+    lassign [agree_supply $res $cs] supw supat
+    set recs [list [list view_agreement $worst] [list iv_mismatch_fs $ivw] [list iv_ls_fs $lsw] [list isupply_va_err $supw]]
+    if {$ls0 ne ""} { lappend recs [list iv_ls_fs_c0 $ls0] }
     set code0 ""
     if {0 in $cs} {
         set code0 [agree_code0 $res]
@@ -98,22 +153,95 @@ proc dineg::bench::agree {argv} {
     puts [join $lines \n]
     if {$code0 ne ""} { puts [dict get $code0 text] }
     puts [format "  worst R12 mismatch %+.2f %% at %s; worst I-V mismatch %.2f %% of full scale at %s" $worst $wat $ivw $ivat]
-    puts "  curves: $dir/iv_sch.dat, $dir/iv_va.dat"
+    puts [format "  large signal (vd +-%g V, Vcm %s V): worst %.2f %% of the code's full scale at %s (codes 1-15, limit %g %%)" \
+        $dineg::bench::agree_lsrange [join $agree_lsvcm /] $lsw $lsat $dineg::bench::agree_lslimit]
+    if {$ls0 ne ""} { puts [format "  large signal at code 0: %.2f %% of code 1's full scale at %s (not held: listed miss, the model carries no code-0 large-signal law)" $ls0 $ls0at] }
+    puts [format "  supply at the origin: worst %+.2f %% at %s (limit %g %%)" $supw $supat $dineg::bench::agree_suplimit]
+    puts "  curves: $dir/iv_sch.dat, $dir/iv_va.dat, $dir/ivls_*.dat"
+    set fails {}
     if {![agree_gate $worst]} {
-        error [format "view agreement: R12 mismatch %+.2f %% at %s (%s %s C) is beyond the %s %% limit" \
+        lappend fails [format "view agreement: R12 mismatch %+.2f %% at %s (%s %s C) is beyond the %s %% limit" \
             $worst $wat [dict get $o corner] [dict get $o temp] [dict get [dineg::spec::row view_agreement] limit]]
     }
-    return [dict create view_agreement $worst at $wat iv_mismatch_fs $ivw]
+    if {$lsw > $dineg::bench::agree_lslimit} {
+        lappend fails [format "large-signal I-V: %.2f %% of full scale at %s (%s %s C) is beyond %g %%" \
+            $lsw $lsat [dict get $o corner] [dict get $o temp] $dineg::bench::agree_lslimit]
+    }
+    if {abs($supw) > $dineg::bench::agree_suplimit} {
+        lappend fails [format "supply: the Verilog-A top's %+.2f %% at %s (%s %s C) is beyond %g %%" \
+            $supw $supat [dict get $o corner] [dict get $o temp] $dineg::bench::agree_suplimit]
+    }
+    if {[llength $fails]} { error [join $fails "; "] }
+    return [dict create view_agreement $worst at $wat iv_mismatch_fs $ivw iv_ls_fs $lsw isupply_va_err $supw]
+}
+
+# One view's large-signal sweep files -> dict code -> {vd list, i1 list, i2 list} (i2 from the
+# file's i1 and idf = (i1 - i2)/2).
+proc dineg::bench::agree_ports {dir codes} {
+    set a [agree_curves $dir $codes 1]
+    set d [agree_curves $dir $codes 3]
+    return [dict map {c cv} $a {
+        list [lindex $cv 0] [lindex $cv 1] [lmap i1 [lindex $cv 1] idf [lindex [dict get $d $c] 1] {expr {2 * $idf - $i1}}]
+    }]
+}
+
+# Each code's full scale from the transistors' sweep (agree_ports' dict): the largest |i1| or
+# |i2|; code 0 takes code 1's when the sweep holds it. Returns dict code -> A.
+proc dineg::bench::agree_fullscale {sch cs} {
+    set out {}
+    foreach c $cs {
+        set ref [expr {$c == 0 && 1 in $cs ? 1 : $c}]
+        set fs 0.0
+        foreach i [concat [lindex [dict get $sch $ref] 1] [lindex [dict get $sch $ref] 2]] { set fs [expr {max($fs, abs($i))}] }
+        if {$fs <= 0} { error "agree: the transistors' sweep of code $ref carries no current" }
+        dict set out $c $fs
+    }
+    return $out
+}
+
+# The worst large-signal difference of the views over the common modes of ls (dict vcm -> view ->
+# agree_ports' dict), the codes cs and both ports, in % of each code's full scale fsc: {worst where}.
+proc dineg::bench::agree_ls_worst {ls fsc cs} {
+    set w -1.0; set at ""
+    dict for {vc vv} $ls {
+        foreach c $cs {
+            set fs [dict get $fsc $c]
+            lassign [dict get $vv sch $c] vs a1 a2
+            lassign [dict get $vv va $c] vb b1 b2
+            if {[llength $vb] != [llength $vs]} { error "agree: the views' large-signal sweeps at Vcm $vc code $c differ in length" }
+            foreach port {1 2} {
+                foreach v $vs a [set a$port] b [set b$port] {
+                    set e [expr {abs($b - $a) / $fs * 100}]
+                    if {$e > $w} { set w $e; set at [format "code %d port %d at vd %+.0f mV, Vcm %g V" $c $port [expr {$v * 1e3}] $vc] }
+                }
+            }
+        }
+    }
+    if {$w < 0} { error "agree: no large-signal point to compare" }
+    return [list $w $at]
+}
+
+# The supply current at the origin of both views (res: view -> isupply_c<code>): the worst
+# (signed, %) of the Verilog-A top's against the transistors' over the codes, and where.
+proc dineg::bench::agree_supply {res cs} {
+    set w ""; set at ""
+    foreach c $cs {
+        set s [dict get $res sch isupply_c$c]
+        if {$s <= 0} { error "agree: the transistors' supply at code $c is $s A" }
+        set e [expr {([dict get $res va isupply_c$c] / $s - 1) * 100}]
+        if {$w eq "" || abs($e) > abs($w)} { set w $e; set at "code $c" }
+    }
+    return [list $w $at]
 }
 
 # R12 per code and port of both views' conductances (res: view -> g12p1_c<code> g12p2_c<code>
 # g12_c<code>); the gate takes the ports, the differential is printed beside. Code 0 is left to
 # agree_code0. labels: dict code -> the text that leads its line (default "code <c>").
 # Returns {worst (%, signed) where lines}.
-proc dineg::bench::agree_r12 {res cs {labels {}}} {
+proc dineg::bench::agree_r12 {res cs {labels {}} {with0 1}} {
     set worst 0.0; set wat ""; set lines {}
     foreach c $cs {
-        if {$c == 0} continue
+        if {$c == 0 && !$with0} continue
         set row {}
         foreach k {g12p1 g12p2 g12} {
             set rs [expr {1.0 / [dict get $res sch ${k}_c$c]}]
@@ -166,7 +294,8 @@ proc dineg::bench::agree_serial {o} {
         foreach k {g12p1 g12p2 g12} { dict set res sch ${k}_c$c [dict get $r $k] }
         dict set labels $c [format "word %s code %2d read %s" [dict get $r word] $c [dineg::reg::code_word [dict get $r read]]]
     }
-    lassign [agree_r12 $res $cs $labels] worst wat lines
+    # code 0 left out of the worst: through the register it is far from settled in the hold
+    lassign [agree_r12 $res $cs $labels 0] worst wat lines
     set bad [load_readback $rs]
     # settled, as the serial-load bench holds it
     lassign [load_worst_settle $rs] sworst sat

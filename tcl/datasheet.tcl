@@ -682,11 +682,24 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     append o [grid $meas tuning_ratio sch %.3f min tuning_ratio]
 
     append o "\n## View agreement: Verilog-A against transistors\n\n[rowline [dineg::spec::row view_agreement]]\n\n"
-    append o "Worst R12 mismatch (%, either port, codes 1..15):\n\n"
+    append o "Worst R12 mismatch (%, either port, codes 0..15; code 0 is not off, its R12 finite):\n\n"
     append o [grid $meas view_agreement va %+.2f absmax view_agreement]
-    append o "\nWorst I–V mismatch over the ±250 mV sweep (% of full scale):\n\n"
+    append o "\nWorst I–V mismatch over the ±250 mV sweep (% of full scale, codes 0..15; code 0 against code 1's full scale):\n\n"
     append o [grid $meas iv_mismatch_fs va %.2f max]
     append o [img $plots iv_views "I-V of both views"]
+    append o "\n### The Verilog-A view in large signal\n\n"
+    append o "The model's I–V over the whole swing a tank can drive (agree bench, `make agree`): vd ±[format %g $dineg::bench::agree_lsrange] V at "
+    append o "Vcm [join $dineg::bench::agree_lsvcm { and }] V (the common-mode range above), each port's current against the transistors' "
+    append o "in % of the code's full scale (the transistors' largest over the sweep); held to [format %g $dineg::bench::agree_lslimit] % at codes 1..15. "
+    append o "Worst over codes 1..15 and both ports:\n\n[grid $meas iv_ls_fs va %.2f max]"
+    append o "\nCode 0 (in % of code 1's full scale; stated, not held: with I0 = 0 the followers are off and the transistors' "
+    append o "port currents are lopsided, which the model's symmetric quad does not carry):\n\n[grid $meas iv_ls_fs_c0 va %.1f max]"
+    append o "\nSupply current at the origin, the Verilog-A top against the transistors (%, worst code, held to "
+    append o "[format %g $dineg::bench::agree_suplimit] %):\n\n[grid $meas isupply_va_err va %+.2f absmax]"
+    append o "\nBounded by construction (bound bench, `make bound`): the model's largest port current with its ports driven "
+    append o "over vd ±[format %g $dineg::bench::bound_vdmax] V about [join $dineg::bench::bound_past {, }] V (each port 0.8 V past each rail), in % of the largest the transistors carry "
+    append o "anywhere with V1, V2 within 0..[dineg::kit::design vdd] V (code 0 against code 1's), held to [expr {100 + $dineg::bench::agree_lslimit}] %; "
+    append o "worst over codes [join [dict get [dineg::bench::bound_defaults] codes] {, }]:\n\n[grid $meas bound_pct va %.1f max]"
 
     append o "\n## Impedance: \\|Z12\\| bandwidth at code 8\n\n[rowline [dineg::spec::row bw_z12]]\n\n"
     append o "Extracted layout (MHz), the spec row:\n\n[grid $meas bw_z12 pex %.1f min bw_z12]"
@@ -698,7 +711,9 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     append o [img $plots z12 "|Z12| against frequency"]
     append o [yac_section $meas $plots]
     append o [df_section $meas $plots]
+    append o [dineg::bench::dfva_section]
     append o [osc_section]
+    append o [dineg::bench::cmy_section $meas]
 
     append o "\n## Linearity: THD at 250 mVpp, 1 MHz, code 8\n\n[rowline [dineg::spec::row thd]]\n\n"
     append o "THD (%), harmonics 2..9, coherent FFT in Tcl, schematic:\n\n[grid $meas thd sch %.3f max thd]"

@@ -53,11 +53,15 @@ proc dineg::datasheet::use_section {} {
     }] ", "]
     append o " (MOS/RES/HBT; cornerCAP at cap_typ).\n\n"
     append o "Verilog-A view (no kit library; compile once with `openvaf dineg_top_va.va -o dineg_top_va.osdi`):\n\n"
-    set i 0
-    set idx [join [lmap c [dineg::kit::corner_names] {format "%d %s" [expr {[incr i] - 1}] $c}] ", "]
+    set order [dineg::dropin::corner_order]
+    set idx [join [lmap c $order {format "%d %s" [lsearch -exact $order $c] $c}] ", "]
     append o "```\n.include <dineg>/cells/dineg_top/dropin/dineg_top_va.spice\n"
     append o "X1 V1 V2 VDD VSS B0 B1 B2 B3 dineg_top_va corner=0 dtemp=0\n.control\npre_osdi <dineg>/cells/dineg_top/dropin/dineg_top_va.osdi\n```\n\n"
-    append o "corner: $idx (any other index stops the run with a message); the model's temperature is the circuit's plus "
+    append o "corner: the index of a corner triple, 0..[expr {[llength $order] - 1}]: $idx (the named corners first, then the other "
+    append o "triples in the order of tcl/kit.tcl; the wrapper's header lists each with its kit sections). Any other value stops the run "
+    append o "with a message naming it. The bias (reference and DAC) takes the parameters fitted at the triple itself "
+    append o "(cells/dineg_top/bias_params.tsv), the core those fitted at the named corner with the triple's MOS section; "
+    append o "I0 reads as `@n.x1.nbias\[isink\]` (A) for an instance X1. The model's temperature is the circuit's plus "
     append o "dtemp (°C), its parameters fitted at [join $dineg::va::temps {, }] °C. "
     append o "xschem symbols: cells/dineg_top/dineg_top.sym and dineg_top_va.sym; example decks and schematics "
     append o "(an active load, an LC oscillator, each in both views): examples/ (examples/README.md).\n"

@@ -7,14 +7,17 @@
 #   dineg_top_va.va     the Verilog-A source of both models (negres_core_va, dineg_bias_va) in one
 #                       file, for one OpenVAF run
 #   dineg_top_va.spice  the Verilog-A view's wrapper: subckt dineg_top_va with the same pins and
-#                       the parameters corner (0..4: tt ss ff sf fs) and dtemp (C, against the
-#                       circuit's temperature); the fitted parameters of every named corner
-#                       (cells/negres_core/va_params.tsv, cells/dineg_top/bias_params.tsv) are in
-#                       its two .model cards, chosen by corner, so nothing is assembled by hand
+#                       the parameters corner (0..44, every corner triple: 0..4 the named ones
+#                       tt ss ff sf fs, 5..44 the other 40 in tcl/kit.tcl's order) and dtemp (C,
+#                       against the circuit's temperature); the fitted parameters are in its two
+#                       .model cards, chosen by corner, so nothing is assembled by hand: the
+#                       bias's (cells/dineg_top/bias_params.tsv) of the triple itself, the core's
+#                       (cells/negres_core/va_params.tsv, fitted at the named corners) of the
+#                       named corner with the triple's MOS section (tcl/va_top.tcl core_corner)
 # The files are a function of their sources only (no date, no path of this machine), so `make`
-# writes them byte for byte again; the tests hold the committed ones to a fresh write. The
-# transistor file holds no double quote: xschem reads an included file's lines as Tcl lists to
-# order a symbol's pins by its .subckt line, and a quoted word there breaks that (a check below).
+# writes them byte for byte again; the tests hold the committed ones to a fresh write. The two
+# netlists hold no double quote: xschem reads an included file's lines as Tcl lists (to order a
+# symbol's pins by its .subckt line), and a quoted word there breaks that (a check below).
 
 namespace eval dineg::dropin {
     # the blocks in the order the transistor file holds them (leaves first, the top last)
@@ -45,16 +48,32 @@ proc dineg::dropin::rel {f} {
     return $f
 }
 
-# The corner table of the headers: index, name and kit sections of each named corner.
+# The corner triples in the order of the wrapper's index: the named ones first, in their order
+# (0..4, the indices the wrapper had before it covered every triple, so a deck written then
+# keeps its corner), then the other 40 in tcl/kit.tcl's order.
+proc dineg::dropin::corner_order {} {
+    set named [dineg::kit::corner_names]
+    return [concat $named [lmap c [dineg::kit::all_corners] {expr {$c in $named ? [continue] : $c}}]]
+}
+
+# The corner table of the headers: index, name and kit sections of every triple.
 proc dineg::dropin::corner_lines {pfx} {
     set o ""
     set i 0
-    foreach c [dineg::kit::corner_names] {
+    foreach c [corner_order] {
         set s [dineg::kit::corner_sections $c]
-        append o [format "%s  %d  %-3s %-7s %-8s %s\n" $pfx $i $c [dict get $s mos] [dict get $s res] [dict get $s hbt]]
+        append o [format "%s %2d  %-10s %-7s %-8s %s\n" $pfx $i $c [dict get $s mos] [dict get $s res] [dict get $s hbt]]
         incr i
     }
     return $o
+}
+
+# A netlist xschem reads holds no double quote (see the head of this file).
+proc dineg::dropin::no_quote {what text} {
+    set q [string first "\"" $text]
+    if {$q >= 0} {
+        error "dropin: the $what holds a double quote (line [llength [split [string range $text 0 $q] \n]]), which breaks xschem's reading of it"
+    }
 }
 
 # The transistor view: header, then each block's netlist as it stands, each under a line naming
@@ -71,11 +90,12 @@ proc dineg::dropin::transistor {{files {}}} {
     append o "*   X1 V1 V2 VDD VSS B0 B1 B2 B3 dineg_top\n"
     append o "* with the kit's .spiceinit (\$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit) in the deck's folder\n"
     append o "* (it loads the PSP, r3_cmc and varactor models and puts the kit's model folder on the source path,\n"
-    append o "* so the .lib lines need no path) and PDK=ihp-sg13g2 in the environment. The named corners (the\n"
-    append o "* datasheet's; the Verilog-A twin's corner index):\n"
-    append o "*  index corner mos   res      hbt\n"
-    append o [corner_lines "*   "]
-    append o "* Any other MOS x RES x HBT triple of those files is a valid corner too (the datasheet's corner table).\n*\n"
+    append o "* so the .lib lines need no path) and PDK=ihp-sg13g2 in the environment. The corners: every MOS x RES\n"
+    append o "* x HBT triple of those files, 0..4 the named ones (the datasheet's), each with its index as the\n"
+    append o "* Verilog-A twin's parameter corner:\n"
+    append o "* index corner     mos     res      hbt\n"
+    append o [corner_lines "*  "]
+    append o "*\n"
     append o "* Conditions of use (datasheet/negres_core.md, section Conditions of use): VDD $vdd V; the common mode of\n"
     append o "* V1/V2 held at $vcm V by the circuit around the cell (it has no common-mode path: a centre-tapped tank\n"
     append o "* or a bias network that can sink each port's common-mode current); B0..B3 at $vdd V logic, code = B0 + 2 B1\n"
@@ -88,9 +108,7 @@ proc dineg::dropin::transistor {{files {}}} {
         append o "*-------------------------------------------------------------------------------------------\n"
         append o [string trimright [slurp $f]]\n
     }
-    if {[string first "\"" $o] >= 0} {
-        error "dropin: the transistor view holds a double quote (line [llength [split [string range $o 0 [string first "\"" $o]] \n]]), which breaks xschem's reading of it"
-    }
+    no_quote "transistor view" $o
     # every subckt the file instantiates is defined in it, or is a kit device
     set defined {}
     foreach {- n} [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} $o] { lappend defined [string tolower $n] }
@@ -139,34 +157,38 @@ proc dineg::dropin::card_params {card} {
     return $o
 }
 
-# The value of one parameter over the named corners: the number itself when every corner has
-# the same, else a ternary on corner (the last corner's value for any other index, which the guard
-# corner_ok stops before it is used: ngspice evaluates every branch of a ternary, so an invalid
-# value in one would stop every corner, and the models' range checks crash ngspice 45 after
-# their message instead of stopping it).
-proc dineg::dropin::select {vals} {
+# The value of one parameter over the indices 0..n-1 of the parameter var (vals, one per index):
+# the number itself when every index has the same, else a ternary on var (the last index's value
+# for any other, which the guard corner_ok stops before it is used: ngspice evaluates every
+# branch of a ternary, so an invalid value in one would stop every corner, and the models' range
+# checks crash ngspice 45 after their message instead of stopping it).
+proc dineg::dropin::select {vals {var corner}} {
     if {[llength [lsort -unique $vals]] == 1} { return [lindex $vals 0] }
     set e [lindex $vals end]
-    for {set i [expr {[llength $vals] - 2}]} {$i >= 0} {incr i -1} { set e "corner==$i ? [lindex $vals $i] : $e" }
+    for {set i [expr {[llength $vals] - 2}]} {$i >= 0} {incr i -1} { set e "$var==$i ? [lindex $vals $i] : $e" }
     return "{$e}"
 }
 
-# The guard: 1 at every index of a named corner, 0 elsewhere (dineg_bias_va stops on 0).
+# The guard: 1 at every index 0..n-1, 0 elsewhere (dineg_bias_va stops on 0, naming the index).
 proc dineg::dropin::guard {n} {
     set e 0
     for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} { set e "corner==$i ? 1 : $e" }
     return "{$e}"
 }
 
-# The wrapper: subckt dineg_top_va, its two models chosen by corner.
+# The wrapper: subckt dineg_top_va, its two models chosen by corner. The bias card takes the
+# triple's own row (a ternary over the 45 indices); the core's parameters exist at the named
+# corners only, so a subckt parameter core_index maps each index to the named corner with its MOS
+# section and the core card's ternaries run over those five.
 proc dineg::dropin::va_wrapper {} {
-    set cs [dineg::kit::corner_names]
+    set named [dineg::kit::corner_names]
+    set cs [corner_order]
     set nr {}; set nb {}
-    foreach c $cs {
-        dict set nr $c [card_params [dineg::va::card $c]]
-        dict set nb $c [card_params [dineg::va::bias::card $c]]
-    }
+    foreach c $named { dict set nr $c [card_params [dineg::va::card $c]] }
+    foreach c $cs { dict set nb $c [card_params [dineg::va::bias::card $c]] }
+    set cix [lmap c $cs {lsearch -exact $named [dineg::va::core_corner $c]}]
     set vdd [dineg::kit::design vdd]; set vcm [dineg::kit::design vcm]
+    set last [expr {[llength $cs] - 1}]
     set o "* dineg_top_va: the Verilog-A view of dineg_top (IHP SG13G2, $vdd V), drop-in wrapper. Written by\n"
     append o "* `make dropin` (tcl/dropin.tcl) from [rel [dineg::va::paramfile]] and [rel [dineg::va::bias::paramfile]]; do not edit.\n*\n"
     append o "* In a deck (no kit library is needed):\n"
@@ -174,33 +196,42 @@ proc dineg::dropin::va_wrapper {} {
     append o "*   X1 V1 V2 VDD VSS B0 B1 B2 B3 dineg_top_va corner=0 dtemp=0\n"
     append o "*   .control\n*   pre_osdi <this folder>/dineg_top_va.osdi\n*   ...\n"
     append o "* dineg_top_va.osdi: `openvaf dineg_top_va.va -o dineg_top_va.osdi` in this folder.\n"
-    append o "* corner: the index of a named corner (any other index stops the run with a message); each\n"
-    append o "* corner's parameters were fitted at the kit sections below:\n"
-    append o "*  index corner mos   res      hbt\n"
-    append o [corner_lines "*   "]
+    append o "* corner: the index of a corner triple, 0..$last below (0..[expr {[llength $named] - 1}] the named corners, [llength $named]..$last the other\n"
+    append o "* triples); any other value stops the run with a message naming it. The bias (reference and DAC)\n"
+    append o "* takes the parameters fitted at the triple's kit sections, the core those fitted at the named\n"
+    append o "* corner with the triple's MOS section (the core's figures follow the MOS corner; its I0 comes\n"
+    append o "* from the bias):\n"
+    append o "* index corner     mos     res      hbt      core\n"
+    set i 0
+    foreach l [split [string trimright [corner_lines "*  "] \n] \n] {
+        append o "$l  [lindex $named [lindex $cix $i]]\n"
+        incr i
+    }
     append o "* Temperature: the circuit's (.temp) plus dtemp (C); the parameters were fitted at\n"
     append o "* [join $dineg::va::temps {, }] C and are interpolated between them and held outside.\n"
+    append o "* I0, the current the bias sinks out of the core (A): print @n.x1.nbias\[isink\] for an instance X1.\n"
     append o "* Pins, code and common mode as the transistor view (dineg_top.spice): the common mode of V1/V2 is\n"
     append o "* the circuit's to hold at $vcm V. The model has the core's port and internal capacitances, not the\n"
     append o "* decoupling capacitor or the bias's dynamics.\n"
     append o ".subckt dineg_top_va V1 V2 VDD VSS B0 B1 B2 B3 corner=0 dtemp=0\n"
-    foreach {name module d} [list nrva negres_core_va $nr nbva dineg_bias_va $nb] {
+    append o ".param core_index=[select $cix]\n"
+    foreach {name module d over var} [list nrva negres_core_va $nr $named core_index nbva dineg_bias_va $nb $cs corner] {
         append o ".model $name $module"
-        set keys [dict keys [dict get $d [lindex $cs 0]]]
-        foreach k $keys {
+        foreach k [dict keys [dict get $d [lindex $over 0]]] {
             set vals {}
-            foreach c $cs {
+            foreach c $over {
                 if {![dict exists $d $c $k]} { error "dropin: corner $c of $module has no parameter $k" }
                 lappend vals [dict get $d $c $k]
             }
-            append o "\n+ $k=[select $vals]"
+            append o "\n+ $k=[select $vals $var]"
         }
-        if {$module eq "dineg_bias_va"} { append o "\n+ corner_ok=[guard [llength $cs]]" }
+        if {$module eq "dineg_bias_va"} { append o "\n+ corner_ok=[guard [llength $cs]]\n+ corner_index={corner}" }
         append o \n
     }
     append o "Ncore V1 V2 IBIAS VDD VSS nrva dtemp={dtemp}\n"
     append o "Nbias IBIAS B0 B1 B2 B3 VDD VSS nbva dtemp={dtemp}\n"
     append o ".ends dineg_top_va\n"
+    no_quote "Verilog-A wrapper" $o
     return $o
 }
 

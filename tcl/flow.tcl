@@ -287,10 +287,12 @@ proc dineg::flow::sweep {argv} {
 # Every other corner triple of the kit (MOS x RES x HBT: the 40 beside the five named) through
 # the benches whose figures move with the RES and HBT sections (through I0): the I-V bench at
 # -40/27/125 C (R12 per code, the tuning ratio, I0 and the supply), THD at the same points, the
-# temperature bench (drift over -40..125 C) and the reference's start-up: the datasheet's corner
-# table, and points the spec check holds as well. -benches picks some.
+# temperature bench (drift over -40..125 C), the reference's start-up, and the agreement of the
+# Verilog-A top (its bias card fitted at each triple, cells/dineg_top/bias_params.tsv) with the
+# transistors at codes 1 8 15: the datasheet's corner table, and points the spec check holds as
+# well. -benches picks some.
 proc dineg::flow::corners {argv} {
-    set o [opts $argv [dict create temps [dineg::kit::design temps] benches {iv thd temp startup}]]
+    set o [opts $argv [dict create temps [dineg::kit::design temps] benches {iv thd temp startup agree}]]
     # the named triples are the spec's own points, which the benches' own targets run (the I-V
     # bench there at every code): left out here, so their records are never cut to codes 1 8 15
     set all [lmap c [dineg::kit::all_corners] {expr {$c in [dineg::kit::corner_names] ? [continue] : $c}}]
@@ -300,7 +302,8 @@ proc dineg::flow::corners {argv} {
             thd     -
             startup { sweep [list -bench $b -views sch -corners $all -temps [dict get $o temps]] }
             temp    { sweep [list -bench temp -views sch -corners $all -temps 27] }
-            default { error "corners: bench '$b' is not one of iv, thd, temp, startup" }
+            agree   { sweep [list -bench agree -views va -corners $all -temps [dict get $o temps] -args {-codes {1 8 15}}] }
+            default { error "corners: bench '$b' is not one of iv, thd, temp, startup, agree" }
         }
     }
 }
@@ -316,7 +319,7 @@ proc dineg::flow::triples {argv} {
     if {![dict size $kept]} { error "triples: '[dict get $o file]' keeps no worst place (a full make writes them)" }
     # the benches make corners runs at the other triples, with its arguments; a figure taken over
     # temperature (the drift) is one run of the temperature bench
-    set how {iv {-codes {1 8 15}} thd {} temp {} startup {}}
+    set how {iv {-codes {1 8 15}} thd {} temp {} startup {} agree {-codes {1 8 15}}}
     set cmds {}; set pts {}
     dict for {key v} $kept {
         lassign $key id view
@@ -374,7 +377,7 @@ proc dineg::flow::benchmark {argv} {
         if {$b ni [dineg::bench::names]} { error "benchmark: unknown bench '$b'" }
         set t0 [clock milliseconds]
         set st [catch {exec [info nameofexecutable] [dineg::path tcl flow.tcl] sweep -bench $b \
-            -views [expr {$b eq "agree" ? "va" : "sch"}] -corners tt -temps 27 2>@1} out]
+            -views [expr {$b in {agree bound cmy dfva} ? "va" : "sch"}] -corners tt -temps 27 2>@1} out]
         set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
         set tot [expr {$tot + $dt}]
         puts [format "  %-12s %7.1f s%s" $b $dt [expr {$st ? "  FAILED: [lindex [split [string trim $out] \n] end]" : ""}]]

@@ -44,9 +44,9 @@ proc dineg::hand::inst {dev} {
 # Deck of one (corner, temp) point over the codes; returns its path. The run folder is
 # runs/op-sch-<corner>-<temp> (or the mutant's cell with -cell). I0 = code x I_LSB(T) under the
 # design law (tcl/bench.tcl, law ref), as every spec bench runs it.
-proc dineg::hand::deck {corner temp codes {cell ""}} {
+proc dineg::hand::deck {corner temp codes {cell ""} {beyond {}}} {
     variable devices; variable quantities
-    set cs [dineg::bench::codes $codes]
+    set cs [concat [dineg::bench::codes $codes] [beyond $beyond]]
     # the options a bench would hold, checked as a bench checks them (without the flow's parser,
     # so the library can call this in-process)
     dineg::kit::corner_libs $corner
@@ -123,15 +123,29 @@ proc dineg::hand::run_decks {decks {njobs ""}} {
     return $out
 }
 
+# Multiples of I_LSB beyond the DAC's top code (16, 17: I0 of code 15 with the resistor corner's
+# +11 % and a margin), for the Verilog-A fit only: the model must carry the I0 the DAC delivers at
+# every corner triple, which at the bcs resistor corner exceeds code 15 under the design law.
+# Each an integer above the top code and at most two above it.
+proc dineg::hand::beyond {ks} {
+    lassign [dineg::kit::design codes] lo hi
+    foreach k $ks {
+        if {![string is integer -strict $k] || $k <= $hi || $k > $hi + 2} {
+            error "I0 multiple '$k' beyond the DAC: an integer in [expr {$hi + 1}]..[expr {$hi + 2}]"
+        }
+    }
+    return $ks
+}
+
 # Many points in parallel (dineg::pool): pts is a list of {corner temp}; returns a dict
 # "corner temp" -> op points. Every deck is written before any runs, so a bad corner stops
 # the step before ngspice starts.
-proc dineg::hand::ops {pts codes {cell ""}} {
-    set cs [dineg::bench::codes $codes]
+proc dineg::hand::ops {pts codes {cell ""} {beyond {}}} {
+    set cs [concat [dineg::bench::codes $codes] [beyond $beyond]]
     set decks {}
     foreach pt $pts {
         lassign $pt corner temp
-        lappend decks [deck $corner $temp $cs $cell]
+        lappend decks [deck $corner $temp $codes $cell $beyond]
     }
     set out {}
     foreach text [run_decks $decks] d $decks pt $pts {
@@ -403,10 +417,13 @@ proc dineg::step::hand {argv} {
     set pts {}
     foreach c [dict get $o corners] { foreach t [dict get $o temps] { lappend pts [list $c $t] } }
     set t0 [clock milliseconds]
-    set ops [dineg::hand::ops $pts {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}]
+    # with -params, the op points the model's laws are fitted to beyond code 15 too (va.tcl beyond);
+    # the hand analysis reads the DAC's codes
+    set beyond [expr {[dict get $o params] ne "" ? $dineg::va::beyond : {}}]
+    set ops [dineg::hand::ops $pts {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} "" $beyond]
     set res {}
     foreach pt $pts {
-        set a [dineg::hand::analyse [dict get $ops $pt] [lindex $pt 1]]
+        set a [dineg::hand::analyse [dict filter [dict get $ops $pt] script {c p} {expr {$c <= 15}}] [lindex $pt 1]]
         dict set res $pt $a
         dineg::hand::print {*}$pt $a
     }

@@ -19,25 +19,39 @@ namespace eval dineg::va {
     # capacitances and lags (ac): the port capacitance, the mirror pole and its zero, the follower
     # loop's tracking Q(s) = (1 + tsz s)/(1 + tsrc s + tsrc tsr2 s^2), the bootstrap (kboot, cboot),
     # the C1/C2 gates that see the opposite source (cgq); ic8 the Ic the times were taken at
-    variable cols {rbias ileak g0 p iw q icc mcc ic m ip ilc gc icap mc k n vt sfl theta gam gamd cport cmir pmir tsrc tsr2 tsz kboot cboot cgq tmz ic8}
+    variable cols {rbias ileak g0 p iw q icc mcc ic m ip ilc gc icap mc iq k n vt sfl theta gam gamd kfl kp an imx0 imx1 kb ibmax cport cmir pmir tsrc tsr2 tsz kboot cboot cgq tmz ic8}
     # the three temperatures the model interpolates between (C)
     variable temps {-40 27 125}
     # fixed model constants, written into every card (negres_core.va has the same defaults):
-    # iref the current scale of the laws, kfl the sharpness of the source floor, hsoft the
-    # softness of the headroom (V)
-    # softness of the window opening (ku)
-    variable fixed {iref 1e-6 kfl 8 hsoft 5e-3 ku 4}
-    # fit quality, informative only: worst R12 error of the law over codes 0-15 (%), worst
-    # large-signal error at vd = +-125, +-250 mV (% of the code's full scale), worst |Z12| error
+    # iref the current scale of the laws, hsoft the softness of the headroom (V), ku the softness
+    # of the window opening and ke of the hold of its exponent at 0, vclip the softness of the
+    # ports' hold within the rails (V), vmo how far past a rail the outputs follow (V), tcm the
+    # low-pass of the common mode the headroom follows (s)
+    variable fixed {iref 1e-6 hsoft 5e-3 ku 4 ke 20 vclip 0.02 vmo 0.1 tcm 1e-6}
+    # fit quality, informative only: worst R12 error of the law over codes 0-15 and beyond (%), worst
+    # large-signal error over the core's DC sweep (lssweep, % of the code's full scale), worst |Z12| error
     # of the model's small signal (yac) against the transistors' ac run at 1, 10, 50, 100 MHz
     # and at the -3 dB edge (%, code 8)
     variable info {fit_r12_maxerr fit_ls_maxerr fit_ac_maxerr}
     # the ranges negres_core.va declares: these columns must be > 0, these >= 0, these in -1..1
-    variable positive {rbias g0 q icc mcc ic m gc icap mc k n pmir tsrc tsr2 ic8}
-    variable nonneg {ileak iw ip ilc theta gam gamd cport cmir cboot cgq}
+    variable positive {rbias g0 q icc mcc ic m gc icap mc iq k n kfl kp an imx0 ibmax pmir tsrc tsr2 ic8}
+    variable nonneg {ileak iw ip ilc theta gam gamd imx1 kb cport cmir cboot cgq}
     variable unit {kboot}
-    # the large-signal points of benches/op.spice and their vd (V)
-    variable lspoints {i1m250 -0.25 i1m125 -0.125 i1p125 0.125 i1p250 0.25}
+    # the laws are fitted to op points at codes 0-15 and at these multiples of I_LSB beyond code 15
+    # (dineg::hand::beyond): at the bcs resistor corner the DAC's code 15 delivers 11 % more I0
+    # than the design law's, which the model, fitted at the named corners, must still carry
+    variable beyond {16 17}
+    # the large-signal fit: the transistors' DC sweep of vd (benches/ivsweep.spice, the core alone,
+    # codes 0-15, Vcm 0.6 V) over +-lsrange in lsstep; the fit takes the points within +-lsnear
+    # every lsfine, weighted lsweight, and beyond it every lscoarse (V)
+    # every lsfine, weighted lsweight, and beyond it every lscoarse (V); and R12 as the slope over
+    # +-lsg (V), weighted lsgweight on its relative error
+    variable lssweep {lsrange 1.2 lsstep 0.01 lsnear 0.25 lsfine 0.02 lscoarse 0.05 lsweight 3.0 lsg 0.002 lsgweight 100.0}
+    # and along the edge of the ports' square where one gate is at the rail (V2 = VDD, V1 swept
+    # from 0 to VDD in edgestep, benches/edge.spice): there the composite at full gate drive meets
+    # its drain's headroom, which the sweep about 0.6 V never reaches (the current the cell carries
+    # at most, tcl/bench_bound.tcl), weighted edgeweight
+    variable lsedge {edgestep 0.1 edgeweight 1.0}
     # the ac run the ac terms are fitted to (code 8, the ac bench's deck): points per decade and
     # span; the source response is fitted over srcband, Y12 over yband (Hz); the model's |Z12|
     # is held against the transistors' at acfreqs and at the -3 dB edge (fit_ac_maxerr, and
@@ -102,10 +116,17 @@ proc dineg::va::cdrain {dv} { return [expr {[dict get $dv cdd] + [dict get $dv c
 # ---- The model's laws, in Tcl: the same expressions as negres_core.va, for the fit and the tests.
 
 proc dineg::va::ut {temp} { return [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}] }
-proc dineg::va::softplus {u} {
-    if {$u > 35} { return $u }
-    if {$u < -35} { return [expr {exp($u)}] }
-    return [expr {log(1 + exp($u))}]
+proc dineg::va::softplus {u} { return [expr {max($u, 0.0) + log(1 + exp(-abs($u)))}] }
+# a current held below imax (negres_core.va fcap)
+proc dineg::va::fcap {f imax} { return [expr {$f * $imax / ($f ** 4 + $imax ** 4) ** 0.25}] }
+# a device's headroom factor (negres_core.va sat): 2 s - s |s|, s = u / (1 + u^4)^(1/4)
+proc dineg::va::sat {u} {
+    set s [expr {$u / (1 + $u * $u * $u * $u) ** 0.25}]
+    return [expr {2 * $s - $s * abs($s)}]
+}
+# v held softly within [0, vtop] (negres_core.va clip)
+proc dineg::va::clip {v vtop vs} {
+    return [expr {$v - $vs * [softplus [expr {($v - $vtop) / $vs}]] + $vs * [softplus [expr {-$v / $vs}]]}]
 }
 # a^b for a > 0 with the exponent held below overflow (the law's sigmoids at I0 -> 0)
 proc dineg::va::powc {a b} { return [expr {exp(min($b * log($a), 700.0))}] }
@@ -126,14 +147,14 @@ proc dineg::va::law_ie {par i0} {
 # the Ic law without its cap
 proc dineg::va::law_a {par i0} {
     set i [expr {max($i0, 0.0)}]
-    set ilc [dict get $par ilc]; set gc [dict get $par gc]
-    return [expr {sqrt($ilc * $ilc + $gc * $gc * $i * $i)}]
+    set ilc [dict get $par ilc]; set gc [dict get $par gc]; set iq [dict get $par iq]
+    return [expr {$ilc * exp(-$i / $iq) + $gc * $i}]
 }
 # Ic, the composites' balance current
 proc dineg::va::law_ic {par i0} {
     set i [expr {max($i0, 0.0)}]
-    foreach v {ilc gc icap mc} { set $v [dict get $par $v] }
-    set a [expr {sqrt($ilc * $ilc + $gc * $gc * $i * $i)}]
+    foreach v {ilc gc icap mc iq} { set $v [dict get $par $v] }
+    set a [expr {$ilc * exp(-$i / $iq) + $gc * $i}]
     return [expr {$a * $icap / pow(pow($a, $mc) + pow($icap, $mc), 1.0 / $mc)}]
 }
 # EKV: specific current, gm at current i, current and slope at overdrive x, overdrive at i
@@ -155,11 +176,12 @@ proc dineg::va::g_ekv {x is nut theta} {
     set sg [expr {1.0 / (1 + exp(-$x / (2 * $nut)))}]
     return [expr {$is * $l * (2 + $a * $l) / ((1 + $a * $l) ** 2) * $sg / (2 * $nut)}]
 }
-proc dineg::va::x_ekv {i is nut} {
-    set s [expr {sqrt(max($i, 1e-21) / $is)}]
-    if {$s < 1e-4} { return [expr {2 * $nut * (log($s) + $s / 2)}] }
-    if {$s > 35} { return [expr {2 * $nut * $s}] }
-    return [expr {2 * $nut * log(exp($s) - 1)}]
+proc dineg::va::x_ekv {i is nut {theta 0.0}} {
+    # f_ekv(x_ekv(i)) = i, theta included: L solves Is L^2 = i (1 + theta 2 n UT L)
+    set i [expr {max($i, 1e-21)}]
+    set a [expr {$theta * 2 * $nut}]
+    set l [expr {($i * $a + sqrt($i * $i * $a * $a + 4 * $is * $i)) / (2 * $is)}]
+    return [expr {2 * $nut * ($l + log(1 - exp(-$l)))}]
 }
 # smooth min(u, 1) with F(0) = 0, F'(0) = 1
 proc dineg::va::ffl {u kk} {
@@ -167,7 +189,8 @@ proc dineg::va::ffl {u kk} {
 }
 
 # The model at one temperature's parameters: i1 (A, into V1) at vd = V1 - V2 about vcm, I0 = i0.
-# Returns {i1 g12 ie ic lambda h}: g12 is the exact slope at the origin, -2 gm_EKV(Ie).
+# Returns {i1 g12 ie ic lambda h}: g12 is the slope at the origin of the quad, -2 gm_EKV(Ie)
+# (the headroom factors of the outputs, 1 there within 0.3 %, not counted).
 proc dineg::va::model {par i0 vd vcm ut} {
     set b [model_bias $par $i0 $vcm $ut]
     lassign $b ie ic gme lam h
@@ -179,43 +202,62 @@ proc dineg::va::model_laws {par i0} {
     return [list [expr {max([law_ie $par $i0], 1e-18)}] [expr {max([law_ic $par $i0], 1e-18)}] \
         [expr {max([law_a $par $i0], 1e-18)}]]
 }
-# The model's terms at I0 = i0 that do not depend on vd (model_i1 takes them to each vd; a fit
-# over several vd at one I0 computes them once): {ie ic gme lam h x0 is nut theta fb tau z gam
-# gamd kfl ku u0}. laws: model_laws of the same par and i0, when the caller holds them.
+# The model's terms at I0 = i0 that do not depend on the ports (model_i1 takes them to each vd; a
+# fit over several vd at one I0 computes them once): {ie ic gme lam h x0 is nut theta tau z gam
+# gamd kfl ku u0 ke vt sfl hsoft vdd vclip vcm kp an vmo imax ibal}, h at vcm. laws: model_laws of the
+# same par and i0, when the caller holds them.
 proc dineg::va::model_bias {par i0 vcm ut {laws ""}} {
     variable fixed
     if {$laws eq ""} { set laws [model_laws $par $i0] }
     lassign $laws ie ic a
-    foreach v {k n vt sfl theta gam gamd} { set $v [dict get $par $v] }
-    set kfl [dict get $fixed kfl]; set hsoft [dict get $fixed hsoft]; set ku [dict get $fixed ku]
+    foreach v {k n vt sfl theta gam gamd kfl kp an imx0 imx1} { set $v [dict get $par $v] }
+    foreach v {hsoft ku ke vclip vmo} { set $v [dict get $fixed $v] }
     set nut [expr {$n * $ut}]
     set is [ekv_is $k $n $ut]
     set gme [gm_ekv $ie $k $n $ut]
-    set x0 [x_ekv $ic $is $nut]
-    set lam [expr {$gme / [g_ekv $x0 $is $nut $theta]}]
+    # the composites' current held below the sink's capacity imax (fcap); the balance point where
+    # fcap(f(x0)) = Ic, Ic kept under 0.95 imax
+    set imax [expr {$imx0 + $imx1 * max($i0, 0.0)}]
+    set icb [expr {min($ic, 0.95 * $imax)}]
+    set f0 [expr {$icb * $imax / ($imax ** 4 - $icb ** 4) ** 0.25}]
+    set x0 [x_ekv $f0 $is $nut $theta]
+    set lam [expr {$gme / ([g_ekv $x0 $is $nut $theta] * $imax ** 5 / ($f0 ** 4 + $imax ** 4) ** 1.25)}]
+    set ibal [fcap $f0 $imax]
     set tau [expr {2 * $lam - 1}]
-    set s0 [expr {$vcm - $vt - $x0}]
-    set h [expr {max($hsoft * [softplus [expr {($s0 - $sfl) / $hsoft}]], 1e-6)}]
+    set h [expr {max($hsoft * [softplus [expr {($vcm - $vt - $x0 - $sfl) / $hsoft}]], 1e-6)}]
+    set u0 [expr {[softplus 0.0] / $ku}]
+    set z [expr {1 - $ic / $a}]
+    set vdd [dineg::kit::design vdd]
+    return [list $ie $ic $gme $lam $h $x0 $is $nut $theta $tau $z $gam $gamd $kfl $ku $u0 $ke $vt $sfl $hsoft $vdd $vclip $vcm $kp $an $vmo $imax $ibal]
+}
+# i1 (A, into V1) at vd from the terms of model_bias, the ports at vcm +- vd/2 (negres_core.va's
+# DC current into V1: the ports held within the rails, C4's current through its drain headroom,
+# M10's through its source-drain headroom).
+proc dineg::va::model_i1 {b vd} {
+    lassign $b ie ic gme lam h x0 is nut theta tau z gam gamd kfl ku u0 ke vt sfl hsoft vdd vclip vcm kp an vmo imax ibal
+    set v1r [expr {[clip [expr {$vcm + $vd / 2.0 + $vmo}] [expr {$vdd + 2 * $vmo}] $vclip] - $vmo}]
+    set v1 [clip [expr {$vcm + $vd / 2.0}] $vdd $vclip]
+    set v2 [clip [expr {$vcm - $vd / 2.0}] $vdd $vclip]
+    set vd [expr {$v1 - $v2}]
+    set vc [expr {($v1 + $v2) / 2}]
+    if {$vc != $vcm} { set h [expr {max($hsoft * [softplus [expr {($vc - $vt - $x0 - $sfl) / $hsoft}]], 1e-6)}] }
     # Away from balance a side's tracking moves from tau towards 1: a follower window that is
     # closed at balance (low codes hot) opens as the side's sink takes more current (gam), and
     # a sink out of gate drive (top codes hot, Ic held by the cap: collapse degree z) regains
-    # control as its side takes less (gamd). r = 2 (f(x0 +- vd) - f(x0))/Ic for each side.
-    set fb [f_ekv $x0 $is $nut $theta]
-    set u0 [expr {[softplus 0.0] / $ku}]
-    set z [expr {1 - $ic / $a}]
-    return [list $ie $ic $gme $lam $h $x0 $is $nut $theta $fb $tau $z $gam $gamd $kfl $ku $u0]
-}
-# i1 (A, into V1) at vd from the terms of model_bias.
-proc dineg::va::model_i1 {b vd} {
-    lassign $b ie ic gme lam h x0 is nut theta fb tau z gam gamd kfl ku u0
+    # control as its side takes less (gamd). r = 2 (f(x0 +- vd) - f(x0))/Ic for each side; the
+    # exponent held at or above 0.
     foreach side {b a} sg {1 -1} {
-        set r [expr {2 * ([f_ekv [expr {$x0 + $sg * $vd}] $is $nut $theta] - $fb) / $ic}]
+        set r [expr {2 * ([fcap [f_ekv [expr {$x0 + $sg * $vd}] $is $nut $theta] $imax] - $ibal) / $ic}]
         set e [expr {$gam * (1 - $z) * ([softplus [expr {$ku * $r}]] / $ku - $u0) + $gamd * $z * ([softplus [expr {-$ku * $r}]] / $ku - $u0)}]
-        set tau$side [expr {1 - (1 - $tau) * exp(-$e)}]
+        set tau$side [expr {1 - (1 - $tau) * exp(-([softplus [expr {$ke * $e}]] - log(2)) / $ke)}]
     }
-    set d1 [expr {$vd / 2 + $taub * $h * [ffl [expr {$vd / (2 * $h)}] $kfl]}]
-    set d4 [expr {-$vd / 2 + $taua * $h * [ffl [expr {-$vd / (2 * $h)}] $kfl]}]
-    return [expr {[f_ekv [expr {$x0 + $d4}] $is $nut $theta] - [f_ekv [expr {$x0 + $d1}] $is $nut $theta]}]
+    set x1 [expr {$x0 + $vd / 2 + $taub * $h * [ffl [expr {$vd / (2 * $h)}] $kfl]}]
+    set x4 [expr {$x0 - $vd / 2 + $taua * $h * [ffl [expr {-$vd / (2 * $h)}] $kfl]}]
+    set i1 [fcap [f_ekv $x1 $is $nut $theta] $imax]
+    set i4 [fcap [f_ekv $x4 $is $nut $theta] $imax]
+    set gn4 [sat [expr {($v1r - $v2 + $vt + $x4) / ($an * 2 * $nut * [softplus [expr {$x4 / (2 * $nut)}]])}]]
+    set gp1 [sat [expr {($vdd - $v1r) / sqrt(2 * $i1 / $kp + 4 * $nut * $nut)}]]
+    return [expr {$i4 * $gn4 - $i1 * $gp1}]
 }
 
 # ---- The fit, from the op points of one (corner, temp) (dict code -> op point of hand::parse)
@@ -263,11 +305,11 @@ proc dineg::va::cost_kn {data ut x} {
     return $s
 }
 
-# Ic law against the composites' op ID (codes 0-15, log errors)
+# Ic law against the composites' op ID (codes 0-15 and beyond, log errors)
 proc dineg::va::cost_ic {data x} {
-    lassign $x lilc lgc licap mc
-    if {$mc < 1 || $mc > 30 || $lilc < -39 || $licap > -6.9 || $lgc < -5 || $lgc > 5} { return 1e9 }
-    set par [dict create ilc [expr {exp($lilc)}] gc [expr {exp($lgc)}] icap [expr {exp($licap)}] mc $mc]
+    lassign $x lilc lgc licap mc liq
+    if {$mc < 1 || $mc > 30 || $lilc < -39 || $licap > -6.9 || $lgc < -5 || $lgc > 5 || $liq < -20 || $liq > -9} { return 1e9 }
+    set par [dict create ilc [expr {exp($lilc)}] gc [expr {exp($lgc)}] icap [expr {exp($licap)}] mc $mc iq [expr {exp($liq)}]]
     set s 0.0
     foreach {i0 id} $data { set s [expr {$s + log([law_ic $par $i0] / $id) ** 2}] }
     return $s
@@ -277,7 +319,15 @@ proc dineg::va::par_ie {x} {
     return [dict create ileak [expr {exp($lleak)}] g0 [expr {exp($lg0)}] p $p iw [expr {exp($liw)}] q $q \
         icc [expr {exp($licc)}] mcc [expr {exp($lmcc)}] ic [expr {exp($lic)}] m [expr {exp($lm)}] ip [expr {exp($lip)}]]
 }
-# Ie law against the simulated |G12| (codes 0-15, log errors). data: {li eli g ...}, li the log
+# The bias branches' supply law against data {i0 ib ...} (relative errors); x = {kb ln ibmax}
+proc dineg::va::cost_sup {data x} {
+    lassign $x kb lib
+    if {$kb < 0 || $kb > 10 || $lib < -16 || $lib > -4} { return 1e9 }
+    set s 0.0
+    foreach {i0 ib} $data { set s [expr {$s + ([fcap [expr {$kb * $i0}] [expr {exp($lib)}]] / $ib - 1) ** 2}] }
+    return $s
+}
+# Ie law against the simulated |G12| (codes 0-15 and beyond, log errors). data: {li eli g ...}, li the log
 # of each code's I0 (held above 1e-18 A) and eli = exp(li), as cost_ie_data makes them once for
 # every call. The law is written out here rather than through law_ie and gm_ekv (the same
 # expressions): the fit evaluates it some 10^6 times.
@@ -312,24 +362,82 @@ proc dineg::va::cost_ie_data {dg} {
     }
     return $out
 }
-# theta and sfl against the large-signal points (error in % of each code's full scale)
-# data: {i0 fs pts laws ...}, laws the model_laws of each I0 (they hold through this fit, whose
-# parameters are not theirs); the model's vd-independent terms are taken once per code and call.
+# The large-signal terms against the transistors' DC sweep (error in % of each code's full scale,
+# the points within +-lsnear weighted lsweight; tcl/va.tcl write_params runs the sweep) and R12 at
+# the origin as the benches measure it, the slope over +-lsg (the op bench's and the agreement
+# bench's DC step): the tracking's opening is steep in weak inversion, so the slope over a few mV
+# is not the slope at 0, and the fit holds it to the transistors' (weight lsgweight on its
+# relative error). data: {i0 fs pts laws g edge ...}, pts {vd i w ...}, laws the model_laws of each I0
+# (they hold through this fit, whose parameters are not theirs), g the transistors' G12, edge
+# {v1 v2 i1 ...} the points on the edge (lsedge); the
+# model's port-independent terms are taken once per code and call. x = {theta sfl gam gamd kfl
+# ln kp an ln imx0 imx1}; the sink's capacity imx0 + imx1 I0 is kept at 1.2 Ic or more at every
+# I0 of the data, so that the balance point stays the laws'.
 proc dineg::va::cost_ls {par data vcm ut x} {
-    lassign $x theta sfl gam gamd
-    if {$theta < 0 || $theta > 20 || $sfl < -0.1 || $sfl > 0.3 || $gam < 0 || $gam > 8 || $gamd < 0 || $gamd > 8} { return 1e9 }
+    variable lssweep
+    lassign $x theta sfl gam gamd kfl lkp an limx0 imx1
+    if {$theta < 0 || $theta > 20 || $sfl < -0.3 || $sfl > 0.3 || $gam < 0 || $gam > 8 || $gamd < 0 || $gamd > 8
+        || $kfl < 1 || $kfl > 40 || $lkp < -13 || $lkp > -4 || $an < 0.3 || $an > 5
+        || $limx0 < -16 || $limx0 > -7 || $imx1 < 0 || $imx1 > 50} { return 1e9 }
     dict set par theta $theta; dict set par sfl $sfl; dict set par gam $gam; dict set par gamd $gamd
+    dict set par kfl $kfl; dict set par kp [expr {exp($lkp)}]; dict set par an $an
+    dict set par imx0 [expr {exp($limx0)}]; dict set par imx1 $imx1
+    foreach {i0 fs pts laws g edge} $data {
+        if {exp($limx0) + $imx1 * max($i0, 0.0) < 1.2 * [lindex $laws 1]} { return 1e9 }
+    }
+    set dg [dict get $lssweep lsg]; set wg [dict get $lssweep lsgweight]
     set s 0.0
-    foreach {i0 fs pts laws} $data {
+    set we [dict get $dineg::va::lsedge edgeweight]
+    foreach {i0 fs pts laws g edge} $data {
         set b [model_bias $par $i0 $vcm $ut $laws]
-        foreach {vd i} $pts { set s [expr {$s + (([model_i1 $b $vd] - $i) / $fs) ** 2}] }
+        foreach {vd i w} $pts { set s [expr {$s + ($w * ([model_i1 $b $vd] - $i) / $fs) ** 2}] }
+        foreach {v1 v2 i} $edge {
+            set be [model_bias $par $i0 [expr {($v1 + $v2) / 2.0}] $ut $laws]
+            set s [expr {$s + ($we * ([model_i1 $be [expr {$v1 - $v2}]] - $i) / $fs) ** 2}]
+        }
+        set gm [expr {([model_i1 $b $dg] - [model_i1 $b -$dg]) / (2 * $dg)}]
+        set s [expr {$s + ($wg * ($gm / $g - 1)) ** 2}]
     }
     return $s
 }
 
+# The large-signal data of one point from its DC sweep iv (dict code -> {vds is}) and the op
+# points (each code's I0): {i0 fs pts ...} with pts {vd i w ...} and fs the code's full scale (the
+# largest |i1| over the sweep; code 0 against code 1's). fit 1: codes 1-15 at the fit's points
+# (lssweep) with their weights; 0: every code and point, weight 1.
+proc dineg::va::ls_data {ops iv fit} {
+    variable lssweep
+    dict with lssweep {}
+    set out {}
+    foreach c [lsort -integer [dict keys $iv]] {
+        # code 0 in the fit within +-lsnear only: beyond it its followers are off and its ports'
+        # currents lopsided, which the model's symmetric quad does not carry
+        if {$fit && $c < 1 && ![dict exists $iv 1]} continue
+        if {![dict exists $ops $c]} { error "va fit: the op points lack code $c of the sweep" }
+        set ref [expr {$c == 0 && [dict exists $iv 1] ? 1 : $c}]
+        set fs 0.0
+        foreach i [lindex [dict get $iv $ref] 1] { set fs [expr {max($fs, abs($i))}] }
+        if {$fs <= 0} { error "va fit: the sweep of code $ref carries no current" }
+        set pts {}
+        foreach vd [lindex [dict get $iv $c] 0] i [lindex [dict get $iv $c] 1] {
+            set w 1.0
+            if {$fit} {
+                set near [expr {abs($vd) <= $lsnear + 1e-9}]
+                if {$c == 0 && !$near} continue
+                set step [expr {$near ? $lsfine : $lscoarse}]
+                set k [expr {$vd / $step}]
+                if {abs($k - round($k)) > 1e-6} continue
+                if {$near} { set w $lsweight }
+            }
+            lappend pts $vd $i $w
+        }
+        lappend out [dict get $ops $c i0] $fs $pts
+    }
+    return $out
+}
+
 # Parameters of one (corner, temp) from its op points. Each op point carries i0 (hand::ops).
-proc dineg::va::fit {ops temp ac} {
-    variable lspoints
+proc dineg::va::fit {ops temp ac iv {edge {}}} {
     set ut [ut $temp]
     set vcm [dineg::kit::design vcm]
     set vdd [dineg::kit::design vdd]
@@ -348,12 +456,25 @@ proc dineg::va::fit {ops temp ac} {
     set id0 [dict get [dineg::hand::composite [dict get $ops 0]] id]
     set idmax [tcl::mathfunc::max {*}[lmap {a b} $dic {set b}]]
     lassign [multistart [list dineg::va::cost_ic $dic] \
-        [list [list [expr {log(max($id0, 1e-12))}] 0.0 [expr {log(2 * $idmax)}] 4.0] \
-              [list [expr {log(max($id0, 1e-12))}] 0.0 [expr {log(1.05 * $idmax)}] 12.0]] \
-        {1.0 0.1 0.3 2.0} 3 1500] x
-    lassign $x lilc lgc licap mc
+        [list [list [expr {log(max($id0, 1e-12))}] 0.0 [expr {log(2 * $idmax)}] 4.0 [expr {log(1e-6)}]] \
+              [list [expr {log(max($id0, 1e-12))}] 0.0 [expr {log(1.05 * $idmax)}] 12.0 [expr {log(0.3e-6)}]]] \
+        {1.0 0.1 0.3 2.0 0.5} 3 1500] x
+    lassign $x lilc lgc licap mc liq
     dict set par ilc [expr {exp($lilc)}]; dict set par gc [expr {exp($lgc)}]
-    dict set par icap [expr {exp($licap)}]; dict set par mc $mc
+    dict set par icap [expr {exp($licap)}]; dict set par mc $mc; dict set par iq [expr {exp($liq)}]
+    # kb, ibmax: the bias branches' supply, fcap(kb I0, ibmax), against the core's supply less the
+    # bias diode's I0 (M13, the model's rbias) and the four composites' currents, codes 1-15 and
+    # beyond (relative errors)
+    set dsup {}
+    dict for {c p} $ops {
+        if {$c < 1} continue
+        set i0 [dict get $p i0]
+        lappend dsup $i0 [expr {[dict get $p isupply] - $i0 - 4 * [dict get [dineg::hand::composite $p] id]}]
+    }
+    set i0max [tcl::mathfunc::max {*}[lmap {a b} $dsup {set a}]]
+    lassign [multistart [list dineg::va::cost_sup $dsup] [list [list 4.0 [expr {log(20 * $i0max)}]] [list 4.0 [expr {log(5 * $i0max)}]]] \
+        {0.2 0.5} 2 600] x
+    dict set par kb [lindex $x 0]; dict set par ibmax [expr {exp([lindex $x 1])}]
     # Ie: the effective current, fitted to R12 at every code; starts over where the top codes
     # collapse (ic) and how steeply (m); the gentler compression before it (icc, mcc) starts at
     # code 15
@@ -380,22 +501,34 @@ proc dineg::va::fit {ops temp ac} {
     }
     if {![llength $vts]} { error "va fit: no code with both followers saturated to take vt from" }
     dict set par vt [expr {[tcl::mathop::+ {*}$vts] / [llength $vts]}]
-    # theta, sfl, gam, gamd: the large-signal points
-    # (error in % of each code's full scale; code 0 against code 1's, as the agreement bench)
-    set dls {}
+    # theta, sfl, gam, gamd, kfl, kp, an, imx0, imx1: the transistors' DC sweep of vd over
+    # +-lsrange at codes 1-15 and at code 0 within +-lsnear (ls_data), the points within +-lsnear
+    # every lsfine, beyond it every lscoarse, weighted lsweight and 1 (error in % of each code's
+    # full scale), the edge sweep (lsedge), and R12 as measured at every I0 of the op points
+    set dls [ls_data $ops $iv 1]
+    set gs {}
+    dict for {c p} $ops { dict set gs [dict get $p i0] [dict get $p g12] }
+    # the edge's points per code, by I0 (edge: dict code -> {v1 v2 i1 i2} points)
+    set es {}
+    dict for {c ps} $edge { dict set es [dict get $ops $c i0] [concat {*}[lmap p $ps {lrange $p 0 2}]] }
+    set dlsl [concat {*}[lmap {i0 fs pts} $dls {list $i0 $fs $pts [model_laws $par $i0] [dict get $gs $i0] \
+        [expr {[dict exists $es $i0] ? [dict get $es $i0] : {}}]}]]
+    # the I0 beyond code 15: no sweep there, their R12 and the sink's capacity held all the same
     dict for {c p} $ops {
-        set pts {}; set fs 0.0
-        set ref [expr {$c == 0 && [dict exists $ops 1] ? [dict get $ops 1] : $p}]
-        foreach {key vd} $lspoints {
-            lappend pts $vd [dict get $p $key]
-            set fs [expr {max($fs, abs([dict get $ref $key]))}]
-        }
-        lappend dls [dict get $p i0] $fs $pts
+        if {$c > [lindex [dineg::kit::design codes] 1]} { lappend dlsl [dict get $p i0] 1.0 {} [model_laws $par [dict get $p i0]] [dict get $p g12] {} }
     }
-    set dlsl [concat {*}[lmap {i0 fs pts} $dls {list $i0 $fs $pts [model_laws $par $i0]}]]
-    lassign [multistart [list dineg::va::cost_ls $par $dlsl $vcm $ut] {{0.5 0.02 0.5 0.5} {2.0 0.05 3.0 3.0}} {0.5 0.02 0.5 0.5} 2 400] x
-    dict set par theta [lindex $x 0]; dict set par sfl [lindex $x 1]; dict set par gam [lindex $x 2]
-    dict set par gamd [lindex $x 3]
+    set d [dict get $ops 8 dev M9]
+    set lkp0 [expr {log([dict get $d gm] ** 2 / (2 * [dict get $d id]))}]
+    # the sink's capacity starts at twice the largest balance current of the data
+    set limx0 [expr {log(2 * [tcl::mathfunc::max {*}[lmap {i0 fs pts laws g edge} $dlsl {lindex $laws 1}]])}]
+    lassign [multistart [list dineg::va::cost_ls $par $dlsl $vcm $ut] \
+        [list [list 0.3 0.0 2.0 2.0 8.0 $lkp0 1.0 $limx0 2.0] [list 0.0 -0.02 5.0 5.0 20.0 [expr {$lkp0 + 0.5}] 0.7 [expr {$limx0 + 1.0}] 0.5]] \
+        {0.3 0.03 1.0 1.0 4.0 0.5 0.3 0.5 1.0} 3 300] x
+    foreach k {theta sfl gam gamd kfl} v [lrange $x 0 4] { dict set par $k $v }
+    dict set par kp [expr {exp([lindex $x 5])}]
+    dict set par an [lindex $x 6]
+    dict set par imx0 [expr {exp([lindex $x 7])}]
+    dict set par imx1 [lindex $x 8]
     # the mirror node at code 8: M9's and M10's gates, M9's drain and M1's drain; the pole
     # gm9/cmir with gm9 = pmir sqrt(ID9). A gate = cgg + both overlaps; a drain = cdd + junction +
     # overlap.
@@ -421,9 +554,10 @@ proc dineg::va::fit {ops temp ac} {
     }
     dict set par fit_r12_maxerr $worst
     set worst 0.0
-    foreach {i0 fs pts} $dls {
-        foreach {vd i} $pts {
-            set e [expr {([lindex [model $par $i0 $vd $vcm $ut] 0] - $i) / $fs * 100}]
+    foreach {i0 fs pts} [ls_data $ops $iv 0] {
+        set b [model_bias $par $i0 $vcm $ut]
+        foreach {vd i w} $pts {
+            set e [expr {([model_i1 $b $vd] - $i) / $fs * 100}]
             if {abs($e) > abs($worst)} { set worst $e }
         }
     }
@@ -736,10 +870,10 @@ proc dineg::va::digest {text} {
 }
 
 # The va view for a bench: the compiled model (shared, dineg::va::osdi), the card written into
-# rundir; returns {include .. dut .. spiceinit ..}.
-proc dineg::va::dut {rundir corner {file ""}} {
+# rundir; returns {include .. dut .. spiceinit ..}. src: another source of the module (a mutant).
+proc dineg::va::dut {rundir corner {file ""} {src ""}} {
     set card [card $corner $file]
-    set osdi [osdi [dineg::path cells negres_core negres_core.va] negres_core_va]
+    set osdi [osdi [expr {$src eq "" ? [dineg::path cells negres_core negres_core.va] : $src}] negres_core_va]
     set rundir [file normalize $rundir]
     file mkdir $rundir
     set mod [file join $rundir negres_core_va.mod]
@@ -749,17 +883,22 @@ proc dineg::va::dut {rundir corner {file ""}} {
 
 namespace eval dineg::step {}
 
-# tclsh tcl/flow.tcl vaparams ?-out cells/negres_core/va_params.tsv -corners ..?
+# tclsh tcl/flow.tcl vaparams ?-out cells/negres_core/va_params.tsv -corners .. -temps ..? (a subset
+# of the model's corners and temperatures writes those rows only, for the test that holds the
+# committed table to the netlist)
 proc dineg::step::vaparams {argv} {
-    set o [dineg::flow::opts $argv [dict create out [dineg::va::paramfile] corners [dineg::kit::corner_names]]]
+    set o [dineg::flow::opts $argv [dict create out [dineg::va::paramfile] corners [dineg::kit::corner_names] temps $dineg::va::temps]]
+    foreach t [dict get $o temps] {
+        if {$t ni $dineg::va::temps} { error "vaparams: temperature '$t' is not one of the model's ([join $dineg::va::temps {, }] C)" }
+    }
     set pts {}
-    foreach c [dict get $o corners] { foreach t $dineg::va::temps { lappend pts [list $c $t] } }
+    foreach c [dict get $o corners] { foreach t [dict get $o temps] { lappend pts [list [dineg::kit::corner $c] $t] } }
     set t0 [clock milliseconds]
-    dineg::va::write_params [dineg::hand::ops $pts {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}] $pts [dict get $o out]
+    dineg::va::write_params [dineg::hand::ops $pts {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} "" $dineg::va::beyond] $pts [dict get $o out]
     puts [format "vaparams: %d points in %.1f s -> %s" [llength $pts] [expr {([clock milliseconds] - $t0) / 1000.0}] [dict get $o out]]
 }
 
-# The parameter table from op points (ops: hand::ops at codes 0-15 for pts, each {corner temp}
+# The parameter table from op points (ops: hand::ops at codes 0-15 and beyond for pts, each {corner temp}
 # at the model's temperatures), each point's ac run and fit, into file out.
 proc dineg::va::write_params {ops pts out} {
     set cols $dineg::va::cols
@@ -767,21 +906,27 @@ proc dineg::va::write_params {ops pts out} {
     set lines [list \
         "# Verilog-A parameters of negres_core_va, one row per corner x temperature. Written by" \
         "# `make vaparams` (tcl/va.tcl, dineg::step::vaparams) from the transistor op points of" \
-        "# benches/op.spice (codes 0-15, I0 = code x I_LSB(T) under the design law, $ls uA at" \
+        "# benches/op.spice (codes 0-15 and I0 = [join $dineg::va::beyond {, }] x I_LSB beyond code 15 for the bcs resistor corner's I0;" \
+        "# I0 = code x I_LSB(T) under the design law, $ls uA at" \
         "# [join $dineg::va::temps { / }] C, Vcm 0.6 V); never edited by hand. The laws: cells/negres_core/negres_core.va." \
         "# rbias: (VDD - V(IBIAS))/I0 at code 8. ileak g0 p iw q ic m ip: the effective-current law Ie" \
-        "# (G12 = 2 gm_EKV(Ie)), fitted to the simulated R12 at codes 0-15. ilc gc icap mc: the composites'" \
-        "# balance-current law Ic, fitted to their op ID. k n: EKV gm(ID) of the composites (codes 1-15)." \
-        "# vt: their threshold where the followers hold the sources; sfl theta: the source floor and the" \
-        "# high-overdrive compression, gam gamd the tracking away from balance, fitted to i1 at vd = +-125," \
-        "# +-250 mV. cport cmir: port and mirror-node capacitance at code 8 (F), pmir = gm9/sqrt(ID9) at" \
+        "# (G12 = 2 gm_EKV(Ie)), fitted to the simulated R12 at those I0. ilc gc icap mc iq: the composites'" \
+        "# balance-current law Ic, fitted to their op ID. kb ibmax: the bias branches' supply fcap(kb I0, ibmax) (the" \
+        "# core's supply less M13's I0 and 4 Ic, codes 1-15 and beyond). k n: EKV gm(ID) of the composites (codes 1-15)." \
+        "# vt: their threshold where the followers hold the sources. sfl theta gam gamd kfl kp an imx0 imx1:" \
+        "# the source floor, the high-overdrive compression, the tracking away from balance, the floor's" \
+        "# sharpness, the mirror outputs' square-law constant (A/V^2), the direct halves' saturation" \
+        "# voltage (in EKV overdrives) and the sinks' capacity per composite imx0 + imx1 I0 (A, A/A)," \
+        "# fitted to i1 of the core's DC sweep of vd over +-1.2 V at codes" \
+        "# 1-15 (benches/ivsweep.spice, runs/ivsweep-sch-*-core-vafit) and along V2 = VDD" \
+        "# (benches/edge.spice, runs/edge-sch-*-core-vafit). cport cmir: port and mirror-node capacitance at code 8 (F), pmir = gm9/sqrt(ID9) at" \
         "# code 8, cgq: the C1/C2 gates within cport (F, they see V1 - SB). From the transistors' ac run at" \
         "# code 8 (benches/ac.spice, runs/vaparams/ac-*): tsrc tsr2 tsz the follower loop's tracking" \
         "# Q = (1 + tsz s)/(1 + tsrc s + tsrc tsr2 s^2) (s) and kboot the bootstrap's share of it above the" \
         "# loop's bandwidth, fitted to the source response SA/V1; cboot (F, port onto its source node) and" \
         "# tmz (s, the mirror's zero) fitted to Y12; ic8: the Ic law at code 8 (A), the times' reference." \
-        "# fit_r12_maxerr: worst R12 error of the model over codes 0-15 (%); fit_ls_maxerr: worst" \
-        "# large-signal error (% of the code's full scale); fit_ac_maxerr: worst |Z12| error of the model's" \
+        "# fit_r12_maxerr: worst R12 error of the model over those I0 (%); fit_ls_maxerr: worst" \
+        "# large-signal error over that sweep at codes 0-15 (% of the code's full scale, code 0 of code 1's); fit_ac_maxerr: worst |Z12| error of the model's" \
         "# small signal at 1, 10, 50, 100 MHz and the -3 dB edge (%, code 8); all for information." \
         "# fixed: [join [lmap {k v} $dineg::va::fixed {string cat $k = $v}] {, }]"]
     lappend lines [join [concat corner temp $cols $dineg::va::info] \t]
@@ -790,13 +935,16 @@ proc dineg::va::write_params {ops pts out} {
     set dir [dineg::runs vaparams]
     file delete -force $dir; file mkdir $dir
     set decks [lmap pt $pts {lassign $pt c t; dineg::va::acdeck [file join $dir ac-$c$t] $c $t}]
-    dineg::hand::run_decks $decks
+    set ivdecks [lmap pt $pts {lassign $pt c t; ivdeck $c $t}]
+    set edecks [lmap pt $pts {lassign $pt c t; edgedeck $c $t}]
+    dineg::hand::run_decks [concat $decks $ivdecks $edecks]
     set cmds {}
-    foreach pt $pts d $decks {
+    foreach pt $pts d $decks iv $ivdecks ed $edecks {
         lassign $pt c t
         set f [file join $dir $c$t.ops]
         set fh [open $f w]; puts $fh [dict get $ops $pt]; close $fh
-        lappend cmds [list [info nameofexecutable] [dineg::path tcl flow.tcl] vafit -ops $f -ac [file dirname $d] -temp $t -out $f.par]
+        lappend cmds [list [info nameofexecutable] [dineg::path tcl flow.tcl] vafit -ops $f -ac [file dirname $d] \
+            -iv [file dirname $iv] -edge [file dirname $ed] -temp $t -out $f.par]
     }
     foreach r [dineg::pool::run $cmds] pt $pts {
         lassign $pt c t
@@ -807,9 +955,9 @@ proc dineg::va::write_params {ops pts out} {
         set row [list $c $t]
         foreach k [concat $cols $dineg::va::info] { lappend row [format %.6g [dict get $par $k]] }
         lappend lines [join $row \t]
-        puts [format "%-3s %4s C: EKV k %.1f uA/V^2 n %.3f, vt %.3f V, sfl %.3f V, theta %.3f, gam %.2f/%.2f, Ie law ic %.3g A m %.3g ip %.3g A, Ic law icap %.3g A, cport %.1f fF; loop tsrc %.2f ns tsr2 %.2f ns tsz %+.2f ns, bootstrap kboot %.3f cboot %.1f fF, mirror zero %+.2f ns; R12 within %+.2f %%, large signal within %+.1f %% FS, |Z12| within %+.1f %%" \
+        puts [format "%-3s %4s C: EKV k %.1f uA/V^2 n %.3f, vt %.3f V, sfl %.3f V, theta %.3f, gam %.2f/%.2f, kfl %.1f kp %.0f uA/V^2 an %.2f, Ie law ic %.3g A m %.3g ip %.3g A, Ic law icap %.3g A, cport %.1f fF; loop tsrc %.2f ns tsr2 %.2f ns tsz %+.2f ns, bootstrap kboot %.3f cboot %.1f fF, mirror zero %+.2f ns; R12 within %+.2f %%, large signal within %+.1f %% FS, |Z12| within %+.1f %%" \
             $c $t [expr {[dict get $par k] * 1e6}] [dict get $par n] [dict get $par vt] [dict get $par sfl] [dict get $par theta] \
-            [dict get $par gam] [dict get $par gamd] [dict get $par ic] [dict get $par m] [dict get $par ip] [dict get $par icap] \
+            [dict get $par gam] [dict get $par gamd] [dict get $par kfl] [expr {[dict get $par kp] * 1e6}] [dict get $par an] [dict get $par ic] [dict get $par m] [dict get $par ip] [dict get $par icap] \
             [expr {[dict get $par cport] * 1e15}] [expr {[dict get $par tsrc] * 1e9}] [expr {[dict get $par tsr2] * 1e9}] \
             [expr {[dict get $par tsz] * 1e9}] [dict get $par kboot] [expr {[dict get $par cboot] * 1e15}] [expr {[dict get $par tmz] * 1e9}] \
             [dict get $par fit_r12_maxerr] [dict get $par fit_ls_maxerr] [dict get $par fit_ac_maxerr]]
@@ -818,14 +966,77 @@ proc dineg::va::write_params {ops pts out} {
     file rename -force $out.tmp $out
 }
 
+# The transistors' DC sweep a point's large-signal terms are fitted to (lssweep): the agreement
+# bench's deck (benches/ivsweep.spice) on the core alone under the design law, codes 0-15, written
+# into runs/ivsweep-sch-<corner>-<temp>-core-vafit. Returns the deck.
+proc dineg::va::ivdeck {corner temp} {
+    variable lssweep
+    set o [dict create view sch corner $corner temp $temp law ref dut core cell "" variant vafit norecord 1]
+    return [dineg::bench::deck ivsweep $o [dict create CODES {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} \
+        VDMAX [dict get $lssweep lsrange] VDSTEP [dict get $lssweep lsstep]]]
+}
+
+# The transistors' sweep along the edge of the ports' square (lsedge): benches/edge.spice on the
+# core alone under the design law, V2 at VDD, codes 1-15, written into
+# runs/edge-sch-<corner>-<temp>-core-vafit. Returns the deck.
+proc dineg::va::edgedeck {corner temp} {
+    variable lsedge
+    set o [dict create view sch corner $corner temp $temp law ref dut core cell "" variant vafit norecord 1]
+    return [dineg::bench::deck edge $o [dict create CODES {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} \
+        V1LO 0 V1MID 0.6 V1HI [dineg::kit::design vdd] V1STEP [dict get $lsedge edgestep] V2LIST [dineg::kit::design vdd]]]
+}
+# its points: dict code -> {v1 v2 i1 i2} points
+proc dineg::va::edgeread {dir} {
+    variable lsedge
+    set vdd [dineg::kit::design vdd]
+    return [edge_read $dir {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} \
+        [dict create lo 0 mid 0.6 hi $vdd step [dict get $lsedge edgestep] v2 $vdd]]
+}
+
+# benches/edge.spice's files in dir -> dict code -> list of {v1 v2 i1 i2}; grid {lo mid hi step v2}
+# as the deck's fields (V2 a list). Any file missing, short or malformed is an error naming it.
+proc dineg::va::edge_read {dir codes grid} {
+    set out {}
+    dict with grid {}
+    foreach c $codes {
+        set pts {}
+        set k 0
+        foreach vb $v2 {
+            foreach side {up dn} end [list $hi $lo] {
+                set n [expr {int(round(abs($end - $mid) / $step)) + 1}]
+                set f [file join $dir edge_c${c}_k${k}_$side.dat]
+                if {![file readable $f]} { error "edge: sweep file $f was not written" }
+                set fh [open $f]; set lines [split [string trim [read $fh]] \n]; close $fh
+                set m 0
+                foreach l [lrange $lines 1 end] {
+                    lassign $l v1 i1 - i2
+                    foreach x [list $v1 $i1 $i2] {
+                        if {![string is double -strict $x] || [regexp -nocase {nan|inf} $x]} { error "edge: $f: malformed line '$l'" }
+                    }
+                    lappend pts [list $v1 $vb $i1 $i2]
+                    incr m
+                }
+                if {$m != $n} { error "edge: $f holds $m points, the sweep makes $n" }
+            }
+            incr k
+        }
+        dict set out $c $pts
+    }
+    return $out
+}
+
 # One point's fit, for vaparams' parallel runs: tclsh tcl/flow.tcl vafit -ops <file> -ac <dir>
-# -temp <t> -out <file> (the op points as hand::ops gives them, the folder of the point's ac run;
-# the parameters written as a Tcl dict)
+# -iv <dir> -edge <dir> -temp <t> -out <file> (the op points as hand::ops gives them, the folders
+# of the point's ac run, DC sweep and edge sweep; the parameters written as a Tcl dict)
 proc dineg::step::vafit {argv} {
-    set o [dineg::flow::opts $argv [dict create ops "" ac "" temp "" out ""]]
-    foreach k {ops ac temp out} { if {[dict get $o $k] eq ""} { error "vafit: give -$k" } }
+    set o [dineg::flow::opts $argv [dict create ops "" ac "" iv "" edge "" temp "" out ""]]
+    foreach k {ops ac iv edge temp out} { if {[dict get $o $k] eq ""} { error "vafit: give -$k" } }
     set fh [open [dict get $o ops]]; set ops [read $fh]; close $fh
-    set par [dineg::va::fit $ops [dineg::kit::temp [dict get $o temp]] [dineg::va::acread [dict get $o ac]]]
+    # the sweep holds the DAC's codes (ivdeck), the op points those and the I0 beyond them
+    set hi [lindex [dineg::kit::design codes] 1]
+    set iv [dineg::bench::agree_curves [dict get $o iv] [lmap c [lsort -integer [dict keys $ops]] {expr {$c <= $hi ? $c : [continue]}}]]
+    set par [dineg::va::fit $ops [dineg::kit::temp [dict get $o temp]] [dineg::va::acread [dict get $o ac]] $iv \
+        [dineg::va::edgeread [dict get $o edge]]]
     set fh [open [dict get $o out].tmp w]; puts $fh $par; close $fh
     file rename -force [dict get $o out].tmp [dict get $o out]
 }

@@ -12,10 +12,12 @@
 # VDD. The bias model runs as two instances (part=1 the reference's supply, part=2 the DAC), so
 # the supply split reads as on the transistors.
 #
-# Corners: the bias card is the exact corner's row (a triple such as ss_bcs_wcs needs its own
-# row: tclsh tcl/flow.tcl biasparams -corners ss_bcs_wcs -out <file>, read with
-# DINEG_BIAS_PARAMS=<file>); the core's card is the named corner with the same MOS section
-# (va_params.tsv has the named corners only: ss_bcs_wcs takes ss's).
+# Corners: the bias card is the exact triple's row (bias_params.tsv has one for each of the 45
+# triples of tcl/kit.tcl: the reference and the DAC move with all three kit files, I_LSB with the
+# rppd section most of all, so no triple borrows another's row); the core's card is the named
+# corner with the same MOS section (va_params.tsv has the named corners only: ss_bcs_wcs takes
+# ss's). A scratch fit of some triples (tclsh tcl/flow.tcl biasparams -corners .. -out <file>) is
+# read with DINEG_BIAS_PARAMS=<file>.
 
 namespace eval dineg::va::bias {
     variable module dineg_bias_va
@@ -66,10 +68,8 @@ proc dineg::va::bias::row {corner {file ""}} {
     if {$file eq ""} { set file [paramfile] }
     set all [params $file]
     if {![dict exists $all $corner]} {
-        set named [expr {$corner in [dineg::kit::corner_names]}]
-        set how [expr {$named ? "run 'make biasparams' (tclsh tcl/flow.tcl biasparams)" : \
-            "run 'make biasparams' with this corner (tclsh tcl/flow.tcl biasparams -corners $corner -out <file>, then DINEG_BIAS_PARAMS=<file>)"}]
-        error "bias view: corner '$corner' has no row in $file (it covers [join [dict keys $all] {, }]): $how"
+        set n [dict size $all]
+        error "bias view: corner '$corner' has no row in $file ($n of the [llength [dineg::kit::all_corners]] triples have one): run 'make biasparams' (tclsh tcl/flow.tcl biasparams, every triple; -corners $corner -out <file> for this one, read with DINEG_BIAS_PARAMS=<file>)"
     }
     return [dict get $all $corner]
 }
@@ -199,14 +199,14 @@ proc dineg::va::core_corner {corner} {
 # wrapper subckt dineg_top written into rundir; returns {include .. spiceinit .. dut ..} as
 # dineg::bench::topdut.
 # codeparam 1: both bias instances take code={code} (a .param of the deck) and ignore B0..B3.
-proc dineg::va::top_dut {rundir corner {file ""} {codeparam 0}} {
+proc dineg::va::top_dut {rundir corner {file ""} {codeparam 0} {model ""}} {
     set corner [dineg::kit::corner $corner]
     set cc [core_corner $corner]
     # the bias card first: a missing row stops the point before anything is compiled
     set bcard [bias::card $corner $file]
     set rundir [file normalize $rundir]
     file mkdir $rundir
-    set core [dut $rundir $cc]
+    set core [dut $rundir $cc "" $model]
     set osdi [osdi [dineg::path cells dineg_top dineg_bias.va] dineg_bias_va]
     set bmod [file join $rundir dineg_bias_va.mod]
     set fh [open $bmod w]; puts -nonewline $fh $bcard; close $fh
@@ -234,12 +234,13 @@ proc dineg::va::top_dut {rundir corner {file ""} {codeparam 0}} {
 
 namespace eval dineg::step {}
 
-# tclsh tcl/flow.tcl biasparams ?-out cells/dineg_top/bias_params.tsv -corners "tt ss ff sf fs"?
-# Runs the transistor top's iv bench (codes 1 8 15) at -40, 27, 125 C for each corner, in
-# parallel (dineg::pool), under runs/biasparams (its own DINEG_RUNS: the spec's runs/meas is
-# never touched), and fits each corner's row.
+# tclsh tcl/flow.tcl biasparams ?-out cells/dineg_top/bias_params.tsv -corners <triples>?
+# Runs the transistor top's iv bench (codes 1 8 15) at -40, 27, 125 C for each corner (default:
+# all 45 triples, in tcl/kit.tcl's order), in parallel (dineg::pool, DINEG_JOBS at once), under
+# runs/biasparams (its own DINEG_RUNS: the spec's runs/meas is never touched), and fits each
+# corner's row.
 proc dineg::step::biasparams {argv} {
-    set o [dineg::flow::opts $argv [dict create out [dineg::path cells dineg_top bias_params.tsv] corners [dineg::kit::corner_names]]]
+    set o [dineg::flow::opts $argv [dict create out [dineg::path cells dineg_top bias_params.tsv] corners [dineg::kit::all_corners]]]
     set temps $dineg::va::bias::temps
     set codes $dineg::va::bias::codes
     set corners {}
@@ -274,11 +275,19 @@ proc dineg::step::biasparams {argv} {
     if {[llength $bad]} { error "biasparams: [llength $bad] iv run(s) of the transistor top failed:\n  [join $bad "\n  "]" }
     set runsecs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set cols $dineg::va::bias::cols; set info $dineg::va::bias::info
+    # which rows the file holds, for its header: the committed file has every triple
+    if {$corners eq [dineg::kit::all_corners]} {
+        set cover "every corner triple of tcl/kit.tcl ([llength $corners]), in its order, a named triple by its name"
+    } else {
+        set cover "the corner(s) [join $corners {, }] only"
+    }
     set lines [list \
         "# Verilog-A parameters of dineg_bias_va (cells/dineg_top/dineg_bias.va: the reference ref_dvbe and" \
-        "# the DAC idac4 of dineg_top), one row per corner. Written by `make biasparams` (tcl/va_top.tcl," \
-        "# dineg::step::biasparams) from the transistor top's iv bench (benches/iv.spice, schematic, codes" \
-        "# [join $codes { }] at [join $temps { / }] C, runs/biasparams); never edited by hand." \
+        "# the DAC idac4 of dineg_top), one row per corner:" \
+        "# $cover." \
+        "# Written by `make biasparams` (tcl/va_top.tcl, dineg::step::biasparams) from the transistor top's" \
+        "# iv bench (benches/iv.spice, schematic, codes [join $codes { }] at [join $temps { / }] C, runs/biasparams);" \
+        "# never edited by hand." \
         "# I_LSB(T) = ilsb (alpha PTAT(T) + (1 - alpha) CTAT(T)) kc(T), PTAT and CTAT the closed forms of" \
         "# tcl/law.tcl; I0 = code I_LSB(T) sunk out of the core's IBIAS. ilsb (A, at 27 C) and alpha:" \
         "# least squares on the relative error of I0/code over the codes and temperatures; kc_lo/mid/hi:" \

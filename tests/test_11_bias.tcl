@@ -371,16 +371,17 @@ test startup_every_corner {
 }
 
 # The Verilog-A bias (reference + DAC) fitted from the transistor top: the committed parameters
-# regenerate from the netlists as they stand (a changed reference or DAC shows here), the view's
-# I0 and block supplies match the transistors' at a point the fit did not see (code 4), and a
-# corner without a row is refused by name with the remedy.
+# regenerate from the netlists as they stand at the named triples (a changed reference or DAC
+# shows here; the other 40 triples' rows and a triple without a row: tests/test_27_bias45.tcl), and
+# the view's I0 and block supplies match the transistors' at a point the fit did not see (code 4).
 test bias_params_regenerate {
     set f [R bias_params.tsv]
-    ok biasparams -out $f
+    ok biasparams -corners [dineg::kit::corner_names] -out $f
     set rows {}
     foreach file [list [dineg::va::bias::paramfile] $f] {
         set fh [open $file]; set x [read $fh]; close $fh
-        lappend rows [lmap l [split [string trim $x] \n] {expr {[string index $l 0] eq "#" ? [continue] : $l}}]
+        # the header and the named triples' rows (the fit of the other 40 is held by test_27_bias45)
+        lappend rows [lmap l [split [string trim $x] \n] {expr {[lindex [split $l \t] 0] in [concat corner [dineg::kit::corner_names]] ? $l : [continue]}}]
     }
     check {[lindex $rows 0] eq [lindex $rows 1]} "bias_params.tsv does not regenerate (run make biasparams):\n[join [lindex $rows 0] \n]\n--\n[join [lindex $rows 1] \n]"
     set rep {}
@@ -393,6 +394,5 @@ test bias_params_regenerate {
         }
         lappend rep [format "%s/%s I0(4) %.4f/%.4f uA" $c $t [meas_value [R meas iv-sch-$c-$t.tsv] i0_c4] [meas_value [R meas iv-va-$c-$t.tsv] i0_c4]]
     }
-    fails {corner 'ss_bcs_wcs' has no row in .*biasparams -corners ss_bcs_wcs} iv -view va -corner ss_bcs_wcs -codes {8}
     return "regenerates identically; sch/va [join $rep {, }]"
 }

@@ -109,15 +109,16 @@ test dropin_corner_refused {
     set dir [file normalize [dineg::path cells dineg_top dropin]]
     set osdi [R user-osdi dineg_top_va.osdi]
     if {![file exists $osdi]} { file mkdir [file dirname $osdi]; exec [dineg::kit::tool openvaf] $dir/dineg_top_va.va -o $osdi 2>@1 }
-    set n [llength [dineg::kit::corner_names]]
+    # one past each end of the indices (every corner triple: 0..44), and one between two
+    set n [llength [dineg::dropin::corner_order]]
     foreach bad [list $n -1 1.5] {
         set deck "* a user's deck: corner=$bad\n.include $dir/dineg_top_va.spice\n.temp 27\n"
         append deck [string map [list @PRE@ "pre_osdi $osdi"] [user_lines [list [list b dineg_top_va "corner=$bad" 8]]]]
         lassign [user_deck dropin_bad $deck] st out
         check {$st} "corner=$bad ran:\n$out"
-        check {[string match "*parameter corner is not the index of a named corner*" $out]} "corner=$bad stopped without naming the corner:\n$out"
+        check {[string match "*corner=$bad is not the index of a corner triple*" $out]} "corner=$bad stopped without naming the index:\n$out"
     }
-    return "corner = $n, -1, 1.5 each stop the run, naming the parameter"
+    return "corner = $n, -1, 1.5 each stop the run, naming the index"
 }
 
 test dropin_bad_input {

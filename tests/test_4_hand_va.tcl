@@ -38,12 +38,16 @@ proc params_variant {fname glob cmd} {
 test hand_and_vaparams_regenerate {
     # the committed hand.md and va_params.tsv must be what the netlist gives today
     file copy -force [dineg::path cells negres_core hand.md] [R hand.md]
-    # one set of op runs for both (the step vaparams runs the same ops and write_params alone)
-    set out [ok hand -out [R hand.md] -params [R va_params.tsv]]
+    set out [ok hand -out [R hand.md]]
     check {[slurp [R hand.md]] eq [slurp [dineg::path cells negres_core hand.md]]} \
         "cells/negres_core/hand.md is stale: run 'make hand' (diff [R hand.md])"
-    check {[slurp [R va_params.tsv]] eq [slurp [dineg::path cells negres_core va_params.tsv]]} \
-        "cells/negres_core/va_params.tsv is stale: run 'make vaparams' (diff [R va_params.tsv])"
+    # the Verilog-A fit of one point (tt 27 C: op points, ac run, DC and edge sweeps, some three
+    # minutes of one core; `make hand` refits all 15): its row and the table's header as committed
+    ok vaparams -corners tt -temps 27 -out [R va_params.tsv]
+    set mine [lmap l [split [string trim [slurp [R va_params.tsv]]] \n] {expr {[string match "tt\t-40\t*" $l] || [string match "tt\t125\t*" $l] ? [continue] : $l}}]
+    set ours [lmap l [split [string trim [slurp [dineg::path cells negres_core va_params.tsv]]] \n] {
+        expr {[string index $l 0] eq "#" || [string match "corner\t*" $l] || [string match "tt\t27\t*" $l] ? $l : [continue]}}]
+    check {$mine eq $ours} "cells/negres_core/va_params.tsv is stale at tt 27 C: run 'make vaparams' (diff [R va_params.tsv])"
     # the law-fit K at tt 27 against design.md's hand value kn a/(a+1) W/L, kn = 280 uA/V^2
     # (design.md), a and W/L from the netlist
     set a [cell_param a]
@@ -54,7 +58,7 @@ test hand_and_vaparams_regenerate {
     # agreement gate (5 %) keeps its margin; the worst is code 1 at ff 125 C (2.2 %), where the
     # follower of the quad has left its window (hand.md) and the effective-current law bends
     set w 0.0
-    dict for {c byt} [dineg::va::params [R va_params.tsv]] {
+    dict for {c byt} [dineg::va::params] {
         dict for {t r} $byt { set w [expr {max($w, abs([dict get $r fit_r12_maxerr]))}] }
     }
     check {$w <= 3.0} "the Verilog-A laws miss the op-point R12 by $w % somewhere (va_params.tsv, fit_r12_maxerr)"

@@ -38,6 +38,9 @@
 //    the transistor top.
 //  - Instance parameter dtemp (C, default 0): the model's temperature is the circuit's plus
 //    dtemp, as the drop-in wrapper (cells/dineg_top/dropin/dineg_top_va.spice) passes it.
+//  - Operating-point variable isink: the current the DAC sinks out of IBIAS (A; 0 for part 1),
+//    I0 as the transistor top's probe vpi0 reads it: in a deck, print @n.x1.nbias[isink] for a
+//    drop-in instance X1 (the wrapper has no probe of its own).
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -70,12 +73,14 @@ module dineg_bias_va(IBIAS, B0, B1, B2, B3, VDD, VSS);
     parameter real vth = 0.6;
     parameter real vsm = 0.02 from (0:inf);
     parameter real vsat = 0.05 from (0:inf);
-    // 0 stops the simulation, naming the cause: the drop-in wrapper
-    // (cells/dineg_top/dropin/dineg_top_va.spice) sets it from its corner index, so an index
-    // that is no named corner never runs on another corner's parameters
+    // 0 stops the simulation, naming the cause and corner_index: the drop-in wrapper
+    // (cells/dineg_top/dropin/dineg_top_va.spice) sets both from its parameter corner, so an
+    // index that is no corner triple's never runs on another triple's parameters
     parameter real corner_ok = 1;
+    parameter real corner_index = -1;
 
     real tk, tc, x, rn, ptat, ctat, kc, ilaw, cd, i0, iqr, iqd;
+    (*desc="I0, the current sunk out of IBIAS", units="A"*) real isink;
 
     analog function real interp3;
         input x, xa, xb, xc, ya, yb, yc;
@@ -99,7 +104,7 @@ module dineg_bias_va(IBIAS, B0, B1, B2, B3, VDD, VSS);
 
     analog begin
         if (corner_ok != 1) begin
-            $strobe("dineg_top_va: parameter corner is not the index of a named corner (see the wrapper's header)");
+            $strobe("dineg_top_va: corner=%g is not the index of a corner triple (the wrapper's header lists them)", corner_index);
             $finish(1);
         end
         tk = $temperature + dtemp;
@@ -118,9 +123,11 @@ module dineg_bias_va(IBIAS, B0, B1, B2, B3, VDD, VSS);
             cd = bit(V(B0, VSS), vth, vsm) + 2 * bit(V(B1, VSS), vth, vsm)
                + 4 * bit(V(B2, VSS), vth, vsm) + 8 * bit(V(B3, VSS), vth, vsm);
         i0 = cd * ilaw;
+        isink = 0;
         if (part < 0.5 || part > 1.5) begin
             // the DAC: the sink, the dumped units, its bias
-            I(IBIAS, VSS) <+ i0 * tanh(V(IBIAS, VSS) / vsat);
+            isink = i0 * tanh(V(IBIAS, VSS) / vsat);
+            I(IBIAS, VSS) <+ isink;
             I(VDD, VSS) <+ (15 - cd) * ilaw + iqd;
         end
         if (part < 1.5) begin

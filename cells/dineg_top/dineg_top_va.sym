@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2
 * dineg_top_va: the tunable floating negative resistor (IHP SG13G2, 1.2 V), its Verilog-A view.
 * The instance line calls subckt dineg_top_va with the pins in the order of its .subckt line
 * (V1 V2 VDD VSS B0 B1 B2 B3: the order of the B boxes below, which @pinlist follows) and its two
-* parameters: corner (0..4 = tt ss ff sf fs) and dtemp (C, an offset from the circuit's .temp).
+* parameters: corner (0..44: 0..4 = tt ss ff sf fs, the others as the drop-in's header lists) and dtemp (C, an offset from the circuit's .temp).
 * The netlist reaches the subckt through spice_sym_def: xschem writes one .include of the
 * drop-in wrapper dropin/dineg_top_va.spice beside this symbol (found through the library path,
 * abs_sym_path). The attribute holds that .include alone: xschem reads the file it names for the

@@ -11,15 +11,55 @@
 *   X1 V1 V2 VDD VSS B0 B1 B2 B3 dineg_top
 * with the kit's .spiceinit ($PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit) in the deck's folder
 * (it loads the PSP, r3_cmc and varactor models and puts the kit's model folder on the source path,
-* so the .lib lines need no path) and PDK=ihp-sg13g2 in the environment. The named corners (the
-* datasheet's; the Verilog-A twin's corner index):
-*  index corner mos   res      hbt
-*     0  tt  mos_tt  res_typ  hbt_typ
-*     1  ss  mos_ss  res_wcs  hbt_wcs
-*     2  ff  mos_ff  res_bcs  hbt_bcs
-*     3  sf  mos_sf  res_typ  hbt_typ
-*     4  fs  mos_fs  res_typ  hbt_typ
-* Any other MOS x RES x HBT triple of those files is a valid corner too (the datasheet's corner table).
+* so the .lib lines need no path) and PDK=ihp-sg13g2 in the environment. The corners: every MOS x RES
+* x HBT triple of those files, 0..4 the named ones (the datasheet's), each with its index as the
+* Verilog-A twin's parameter corner:
+* index corner     mos     res      hbt
+*    0  tt         mos_tt  res_typ  hbt_typ
+*    1  ss         mos_ss  res_wcs  hbt_wcs
+*    2  ff         mos_ff  res_bcs  hbt_bcs
+*    3  sf         mos_sf  res_typ  hbt_typ
+*    4  fs         mos_fs  res_typ  hbt_typ
+*    5  tt_typ_wcs mos_tt  res_typ  hbt_wcs
+*    6  tt_typ_bcs mos_tt  res_typ  hbt_bcs
+*    7  tt_wcs_typ mos_tt  res_wcs  hbt_typ
+*    8  tt_wcs_wcs mos_tt  res_wcs  hbt_wcs
+*    9  tt_wcs_bcs mos_tt  res_wcs  hbt_bcs
+*   10  tt_bcs_typ mos_tt  res_bcs  hbt_typ
+*   11  tt_bcs_wcs mos_tt  res_bcs  hbt_wcs
+*   12  tt_bcs_bcs mos_tt  res_bcs  hbt_bcs
+*   13  ss_typ_typ mos_ss  res_typ  hbt_typ
+*   14  ss_typ_wcs mos_ss  res_typ  hbt_wcs
+*   15  ss_typ_bcs mos_ss  res_typ  hbt_bcs
+*   16  ss_wcs_typ mos_ss  res_wcs  hbt_typ
+*   17  ss_wcs_bcs mos_ss  res_wcs  hbt_bcs
+*   18  ss_bcs_typ mos_ss  res_bcs  hbt_typ
+*   19  ss_bcs_wcs mos_ss  res_bcs  hbt_wcs
+*   20  ss_bcs_bcs mos_ss  res_bcs  hbt_bcs
+*   21  ff_typ_typ mos_ff  res_typ  hbt_typ
+*   22  ff_typ_wcs mos_ff  res_typ  hbt_wcs
+*   23  ff_typ_bcs mos_ff  res_typ  hbt_bcs
+*   24  ff_wcs_typ mos_ff  res_wcs  hbt_typ
+*   25  ff_wcs_wcs mos_ff  res_wcs  hbt_wcs
+*   26  ff_wcs_bcs mos_ff  res_wcs  hbt_bcs
+*   27  ff_bcs_typ mos_ff  res_bcs  hbt_typ
+*   28  ff_bcs_wcs mos_ff  res_bcs  hbt_wcs
+*   29  sf_typ_wcs mos_sf  res_typ  hbt_wcs
+*   30  sf_typ_bcs mos_sf  res_typ  hbt_bcs
+*   31  sf_wcs_typ mos_sf  res_wcs  hbt_typ
+*   32  sf_wcs_wcs mos_sf  res_wcs  hbt_wcs
+*   33  sf_wcs_bcs mos_sf  res_wcs  hbt_bcs
+*   34  sf_bcs_typ mos_sf  res_bcs  hbt_typ
+*   35  sf_bcs_wcs mos_sf  res_bcs  hbt_wcs
+*   36  sf_bcs_bcs mos_sf  res_bcs  hbt_bcs
+*   37  fs_typ_wcs mos_fs  res_typ  hbt_wcs
+*   38  fs_typ_bcs mos_fs  res_typ  hbt_bcs
+*   39  fs_wcs_typ mos_fs  res_wcs  hbt_typ
+*   40  fs_wcs_wcs mos_fs  res_wcs  hbt_wcs
+*   41  fs_wcs_bcs mos_fs  res_wcs  hbt_bcs
+*   42  fs_bcs_typ mos_fs  res_bcs  hbt_typ
+*   43  fs_bcs_wcs mos_fs  res_bcs  hbt_wcs
+*   44  fs_bcs_bcs mos_fs  res_bcs  hbt_bcs
 *
 * Conditions of use (datasheet/negres_core.md, section Conditions of use): VDD 1.2 V; the common mode of
 * V1/V2 held at 0.6 V by the circuit around the cell (it has no common-mode path: a centre-tapped tank

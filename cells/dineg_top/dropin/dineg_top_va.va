@@ -34,8 +34,11 @@
 //          J  = g0 I0 (I0/iref)^-p / (1 + (iw/I0)^q) / (1 + (I0/icc)^mcc)
 //          Ie = sqrt(ileak^2 + J^2) (1 - S) + ip S,  S = 1 / (1 + (ic/I0)^m)
 //      Ic: the composites' real balance current (leakage at code 0, the sink's capacity icap):
-//          Ic = smin(sqrt(ilc^2 + (gc I0)^2), icap), smin(a,b) = a b / (a^mc + b^mc)^(1/mc)
-//  - Large signal: the composites sit at x0 = f^-1(Ic). Their gates swing by +-vd/2; their
+//          Ic = smin(ilc exp(-I0/iq) + gc I0, icap), smin(a,b) = a b / (a^mc + b^mc)^(1/mc)
+//          (ilc: what the composites carry at code 0, their followers off, gone as I0 turns them on)
+//  - Large signal (fitted to the transistors' DC sweep of vd over +-1.2 V at codes 1-15, code 0
+//    within +-250 mV, and along the edge V2 = VDD; tcl/va.tcl): the composites sit at
+//    x0 = f^-1(Ic). Their gates swing by +-vd/2; their
 //    sources SA, SB follow the other input with the tracking tau = 2 lambda - 1,
 //    lambda = gm_EKV(Ie) / f'(x0) (1: followers hold the sources; 0.5: sources fixed, gates
 //    only), and a falling source stops at the floor sfl: headroom h = S0 - sfl,
@@ -45,9 +48,21 @@
 //    drive (top codes hot: Ic held by icap, collapse degree z = 1 - Ic/Ic(no cap)) regains
 //    control as its side takes less: that side's tracking goes from tau towards 1 as
 //    exp(-(gam (1-z) r+ + gamd z r-)), r = 2 (f(x0 +- vd) - f(x0))/Ic, r+- its positive and
-//    negative parts softened by ku.
-//    So  I1 = f(x0 + vd/2 + tauB h F(vd/(2h))),  I4 = f(x0 - vd/2 + tauA h F(-vd/(2h)))
-//    and the slope at the origin is exactly -2 gm_EKV(Ie) whatever theta, sfl, gam, gamd and vt are.
+//    negative parts softened by ku (the exponent held at or above 0).
+//    So  I1 = f(x0 + vd/2 + tauB h F(vd/(2h))),  I4 = f(x0 - vd/2 + tauA h F(-vd/(2h))),
+//    the gates' vd and Vcm taken with the ports held softly within the rails (clip): driven past a
+//    rail the quad is driven as at the rail; and each composite's current is held below what its
+//    source's sink can take, imax = imx0 + imx1 I0 (fcap; the sink's gate drive grows with the
+//    bias; fitted): bounded by construction, no exponential of a port voltage. Each
+//    output takes its current through its headroom, sat(u) = 2 s - s |s|, s = u / (1 + u^4)^(1/4)
+//    (the square law's triode 2 u - u^2, carried smoothly into saturation):
+//      into V1: I4 sat(VDS4 / (an x4')) - I1m sat((VDD - V1) / sqrt(2 I1m/kp + (2 n UT)^2))
+//    (C4's drain V1 over its source SA, x4' its EKV overdrive; M10's source-drain over its
+//    overdrive, I1m the mirrored I1), V2 alike with C2 and M12: at a rail the port's current
+//    falls to what the other device gives, as the transistors' does, and the negative
+//    resistance compresses. Within the rails and 0.1 V past them (vmo) the outputs see the ports
+//    as they are. The slope at the origin is -2 gm_EKV(Ie) whatever theta, sfl, gam, gamd and vt
+//    are, within the headroom factors' departure from 1 there (below 0.3 %).
 //  - ac (small signal about the balance point; every term below is a ddt or a state that is
 //    exact at DC, so none of it moves R12 or the I-V):
 //    . the mirrored halves (I1 into V1, I3 = I4 into V2) go through the mirror pole gm9/cmir,
@@ -75,10 +90,17 @@
 //    from the op point. Held against the transistors' |Z12| at 1, 10, 50, 100 MHz and its -3 dB
 //    edge at every corner and temperature (tests/test_4_hand_va.tcl, va_ac_agreement), at
 //    code 8; the other codes scale as above and are not held.
-//  - Supply VDD->VSS: 2 I0 (the PMOS sources M14, M15) + I0/2 (M27) + I0 (the level shifters
-//    M22, M23 at I0/2 each) + 4 Ic (the mirror PMOS); the bias diode's I0 flows VDD->IBIAS
-//    through rbias. (At the hot collapse the sources pass less than I0: an upper bound there.)
-//  - No common-mode path at DC: the cell has none (the circuit around it holds V1, V2).
+//  - Supply VDD->VSS: kb I0 for the bias branches (the PMOS sources M14, M15 at I0, M27 and the
+//    level shifters M22, M23 at I0/2 each, the well bias M28 at I0/2: 4 I0 as drawn; kb fitted to
+//    the core's supply, their channel-length modulation included), held below ibmax (hot at the
+//    top codes M14, M15 leave saturation), + I1 + I3 through the mirror
+//    diodes M9, M11; the mirror outputs M10, M12 are the port terms from VDD; the bias diode's I0
+//    flows VDD->IBIAS through rbias. At balance kb I0 + 4 Ic (+ I0), held within 2 % of the
+//    transistors' at every code (tcl/bench_agree.tcl).
+//  - Common mode: no path at balance but the port capacitance; away from balance the outputs'
+//    headroom factors carry the output conductance a moving common mode meets (positive, as the
+//    transistors'), and the sources' headroom follows the common mode through the low-pass tcm
+//    (held no more active than the transistors' from 1 kHz to 2 GHz, tcl/bench_cmy.tcl).
 // Temperature: the laws are evaluated with the parameters of t_lo, t_mid and t_hi (C) and their
 // results (Ie, Ic) and the device constants (k, n, vt, sfl, theta, caps) interpolated
 // piecewise-linearly in $temperature, held constant outside [t_lo, t_hi].
@@ -88,7 +110,7 @@
 module negres_core_va(V1, V2, IBIAS, VDD, VSS);
     inout V1, V2, IBIAS, VDD, VSS;
     electrical V1, V2, IBIAS, VDD, VSS;
-    electrical NA, NB, PA, QA, PB, QB;
+    electrical NA, NB, PA, QA, PB, QB, CF;
 
     (*type="instance"*) parameter real code = -1 from [-1:15];
     // the device's temperature against the circuit's (C): the drop-in wrapper's dtemp
@@ -99,11 +121,16 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
     parameter real iref = 1e-6 from (0:inf);
     // scale of the internal mirror nodes (V per A): keeps their voltage well above vntol
     parameter real rmir = 1e4 from (0:inf);
-    // sharpness of the source floor (F) and softness of the headroom (V)
-    parameter real kfl = 8 from (0:inf);
+    // softness of the headroom (V)
     parameter real hsoft = 5e-3 from (0:inf);
-    // softness of the window opening
+    // softness of the window opening, and of the hold of its exponent at 0
     parameter real ku = 4 from (0:inf);
+    parameter real ke = 20 from (0:inf);
+    // softness of the ports' hold within the rails (V), how far past a rail the outputs follow
+    // (V); the headroom's common-mode low-pass (s)
+    parameter real vclip = 0.02 from (0:inf);
+    parameter real vmo = 0.1 from [0:inf);
+    parameter real tcm = 1e-6 from (0:inf);
     parameter real t_lo = -40, t_mid = 27, t_hi = 125;
 
     parameter real rbias_lo = 80e3 from (0:inf), rbias_mid = 80e3 from (0:inf), rbias_hi = 80e3 from (0:inf);
@@ -121,6 +148,7 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
     parameter real gc_lo = 1 from (0:inf), gc_mid = 1 from (0:inf), gc_hi = 1 from (0:inf);
     parameter real icap_lo = 1 from (0:inf), icap_mid = 1 from (0:inf), icap_hi = 1 from (0:inf);
     parameter real mc_lo = 4 from (0:inf), mc_mid = 4 from (0:inf), mc_hi = 4 from (0:inf);
+    parameter real iq_lo = 1e-7 from (0:inf), iq_mid = 1e-7 from (0:inf), iq_hi = 1e-7 from (0:inf);
     parameter real k_lo = 300e-6 from (0:inf), k_mid = 300e-6 from (0:inf), k_hi = 300e-6 from (0:inf);
     parameter real n_lo = 1.2 from (0:inf), n_mid = 1.2 from (0:inf), n_hi = 1.2 from (0:inf);
     parameter real vt_lo = 0.3, vt_mid = 0.3, vt_hi = 0.3;
@@ -128,6 +156,19 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
     parameter real theta_lo = 0 from [0:inf), theta_mid = 0 from [0:inf), theta_hi = 0 from [0:inf);
     parameter real gam_lo = 0 from [0:inf), gam_mid = 0 from [0:inf), gam_hi = 0 from [0:inf);
     parameter real gamd_lo = 0 from [0:inf), gamd_mid = 0 from [0:inf), gamd_hi = 0 from [0:inf);
+    // sharpness of the source floor (F); the mirror outputs' square-law constant (A/V^2) and the
+    // direct halves' saturation voltage in units of the composite's EKV overdrive
+    parameter real kfl_lo = 8 from (0:inf), kfl_mid = 8 from (0:inf), kfl_hi = 8 from (0:inf);
+    parameter real kp_lo = 400e-6 from (0:inf), kp_mid = 400e-6 from (0:inf), kp_hi = 400e-6 from (0:inf);
+    parameter real an_lo = 0.5 from (0:inf), an_mid = 0.5 from (0:inf), an_hi = 0.5 from (0:inf);
+    // the bias branches' supply in units of I0 (M14, M15, M27, M22, M23, M28: 4 I0 as drawn, and
+    // their channel-length modulation), and the most they pass (A: hot at the top codes the
+    // followers' sources M14, M15 leave saturation)
+    parameter real kb_lo = 4 from [0:inf), kb_mid = 4 from [0:inf), kb_hi = 4 from [0:inf);
+    parameter real ibmax_lo = 1 from (0:inf), ibmax_mid = 1 from (0:inf), ibmax_hi = 1 from (0:inf);
+    // the sink's capacity per composite, imx0 + imx1 I0 (A, and A per A of I0)
+    parameter real imx0_lo = 1e-4 from (0:inf), imx0_mid = 1e-4 from (0:inf), imx0_hi = 1e-4 from (0:inf);
+    parameter real imx1_lo = 0 from [0:inf), imx1_mid = 0 from [0:inf), imx1_hi = 0 from [0:inf);
     parameter real cport_lo = 0 from [0:inf), cport_mid = 0 from [0:inf), cport_hi = 0 from [0:inf);
     parameter real cmir_lo = 0 from [0:inf), cmir_mid = 0 from [0:inf), cmir_hi = 0 from [0:inf);
     parameter real pmir_lo = 0.03 from (0:inf), pmir_mid = 0.03 from (0:inf), pmir_hi = 0.03 from (0:inf);
@@ -149,6 +190,7 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
     real tk, tc, ut, nut, rbias, k, n, vt, sfl, theta, gam, gamd, cport, cmir, pmir, is, aa, z;
     real i0, ie, ic, x0, gme, gmc, lam, tau, s0, h, vd, vcm, d1, d4, i1a, i4a, ibal, taum;
     real u0, ra, rb, taua, taub, tsrc, tsr2, tsz, kboot, cboot, cgq, tmz, ic8, sc, t1, t2, ua, ub, xa, xb, xd, hd;
+    real kfl, kp, an, kb, ibmax, imx0, imx1, imax, icb, f0, vo1, vo2, vdd, v1c, v2c, ea, eb, x1, x4, i1f, i4f, gn2, gn4, im1, im2, gp1, gp2;
 
     analog function real interp3;
         input x, xa, xb, xc, ya, yb, yc;
@@ -161,14 +203,12 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
         end
     endfunction
 
-    // ln(1 + exp(u)) without overflow
+    // ln(1 + exp(u)) without overflow, one expression for every u (no branch on a signal)
     analog function real softplus;
         input u;
         real u;
         begin
-            if (u > 35) softplus = u;
-            else if (u < -35) softplus = exp(u);
-            else softplus = ln(1 + exp(u));
+            softplus = max(u, 0) + ln(1 + exp(-abs(u)));
         end
     endfunction
 
@@ -188,11 +228,11 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
 
     // the composites' balance-current law (Ic), one temperature's parameters
     analog function real lawic;
-        input i, ilc, gc, icap, mc;
-        real i, ilc, gc, icap, mc, ii, aa;
+        input i, ilc, gc, icap, mc, iq;
+        real i, ilc, gc, icap, mc, iq, ii, aa;
         begin
             ii = max(i, 0);
-            aa = sqrt(ilc * ilc + gc * gc * ii * ii);
+            aa = ilc * exp(-ii / iq) + gc * ii;
             lawic = aa * icap / pow(pow(aa, mc) + pow(icap, mc), 1 / mc);
         end
     endfunction
@@ -219,15 +259,46 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
         end
     endfunction
 
-    // overdrive of an EKV device (theta = 0) carrying i
+    // overdrive of an EKV device carrying i (fekv(xekv(i)) = i, theta included): L solves
+    // Is L^2 = i (1 + theta 2 n UT L); x = 2 n UT ln(exp(L) - 1), written without a branch
     analog function real xekv;
-        input i, is, nut;
-        real i, is, nut, s;
+        input i, is, nut, theta;
+        real i, is, nut, theta, ii, a, l;
         begin
-            s = sqrt(max(i, 1e-21) / is);
-            if (s < 1e-4) xekv = 2 * nut * (ln(s) + s / 2);
-            else if (s > 35) xekv = 2 * nut * s;
-            else xekv = 2 * nut * ln(exp(s) - 1);
+            ii = max(i, 1e-21);
+            a = theta * 2 * nut;
+            l = (ii * a + sqrt(ii * ii * a * a + 4 * is * ii)) / (2 * is);
+            xekv = 2 * nut * (l + ln(1 - exp(-l)));
+        end
+    endfunction
+
+    // a device's headroom factor, the square law's triode 2 u - u^2 (u = VDS / Vdsat) carried
+    // smoothly into saturation: s = u / (1 + u^4)^(1/4) (a smooth min(u, 1)), sat = 2 s - s |s|;
+    // odd (a channel conducting backwards past a rail), slope 2 at 0, |sat| < 1
+    analog function real sat;
+        input u;
+        real u, s;
+        begin
+            s = u / pow(1 + u * u * u * u, 0.25);
+            sat = 2 * s - s * abs(s);
+        end
+    endfunction
+
+    // a current f held below imax: f imax / (f^4 + imax^4)^(1/4)
+    analog function real fcap;
+        input f, imax;
+        real f, imax;
+        begin
+            fcap = f * imax / pow(f * f * f * f + imax * imax * imax * imax, 0.25);
+        end
+    endfunction
+
+    // v held softly within [0, vtop] (vs the softness): a port past a rail counts as at the rail
+    analog function real clip;
+        input v, vtop, vs;
+        real v, vtop, vs;
+        begin
+            clip = v - vs * softplus((v - vtop) / vs) + vs * softplus(-v / vs);
         end
     endfunction
 
@@ -252,6 +323,13 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
         theta = interp3(tc, t_lo, t_mid, t_hi, theta_lo, theta_mid, theta_hi);
         gam = interp3(tc, t_lo, t_mid, t_hi, gam_lo, gam_mid, gam_hi);
         gamd = interp3(tc, t_lo, t_mid, t_hi, gamd_lo, gamd_mid, gamd_hi);
+        kfl = interp3(tc, t_lo, t_mid, t_hi, kfl_lo, kfl_mid, kfl_hi);
+        kp = interp3(tc, t_lo, t_mid, t_hi, kp_lo, kp_mid, kp_hi);
+        an = interp3(tc, t_lo, t_mid, t_hi, an_lo, an_mid, an_hi);
+        kb = interp3(tc, t_lo, t_mid, t_hi, kb_lo, kb_mid, kb_hi);
+        ibmax = interp3(tc, t_lo, t_mid, t_hi, ibmax_lo, ibmax_mid, ibmax_hi);
+        imx0 = interp3(tc, t_lo, t_mid, t_hi, imx0_lo, imx0_mid, imx0_hi);
+        imx1 = interp3(tc, t_lo, t_mid, t_hi, imx1_lo, imx1_mid, imx1_hi);
         cport = interp3(tc, t_lo, t_mid, t_hi, cport_lo, cport_mid, cport_hi);
         cmir = interp3(tc, t_lo, t_mid, t_hi, cmir_lo, cmir_mid, cmir_hi);
         pmir = interp3(tc, t_lo, t_mid, t_hi, pmir_lo, pmir_mid, pmir_hi);
@@ -276,14 +354,14 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
             lawie(i0, iref, ileak_mid, g0_mid, p_mid, iw_mid, q_mid, icc_mid, mcc_mid, ic_mid, m_mid, ip_mid),
             lawie(i0, iref, ileak_hi, g0_hi, p_hi, iw_hi, q_hi, icc_hi, mcc_hi, ic_hi, m_hi, ip_hi));
         ic = interp3(tc, t_lo, t_mid, t_hi,
-            lawic(i0, ilc_lo, gc_lo, icap_lo, mc_lo),
-            lawic(i0, ilc_mid, gc_mid, icap_mid, mc_mid),
-            lawic(i0, ilc_hi, gc_hi, icap_hi, mc_hi));
+            lawic(i0, ilc_lo, gc_lo, icap_lo, mc_lo, iq_lo),
+            lawic(i0, ilc_mid, gc_mid, icap_mid, mc_mid, iq_mid),
+            lawic(i0, ilc_hi, gc_hi, icap_hi, mc_hi, iq_hi));
         // the Ic law without its cap, for the collapse degree z = 1 - Ic/aa
         aa = interp3(tc, t_lo, t_mid, t_hi,
-            sqrt(ilc_lo * ilc_lo + gc_lo * gc_lo * max(i0, 0) * max(i0, 0)),
-            sqrt(ilc_mid * ilc_mid + gc_mid * gc_mid * max(i0, 0) * max(i0, 0)),
-            sqrt(ilc_hi * ilc_hi + gc_hi * gc_hi * max(i0, 0) * max(i0, 0)));
+            ilc_lo * exp(-max(i0, 0) / iq_lo) + gc_lo * max(i0, 0),
+            ilc_mid * exp(-max(i0, 0) / iq_mid) + gc_mid * max(i0, 0),
+            ilc_hi * exp(-max(i0, 0) / iq_hi) + gc_hi * max(i0, 0));
         ie = max(ie, 1e-18);
         ic = max(ic, 1e-18);
         z = 1 - ic / max(aa, 1e-18);
@@ -291,27 +369,47 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
         nut = n * ut;
         is = 2 * n * n * ut * ut * k;
         gme = is * sqrt(ie / is) * (1 - exp(-sqrt(ie / is))) / nut;
-        x0 = xekv(ic, is, nut);
-        gmc = gekv(x0, is, nut, theta);
+        // each composite's current held below what its source's sink can take, imax = imx0 +
+        // imx1 I0 (the sink's gate drive grows with the bias): fc(f) = f imax / (f^4 + imax^4)^(1/4).
+        // The balance point is where fc(f(x0)) = Ic (f0 below, Ic kept under 0.95 imax), and the
+        // slope there is fc'(f0) f'(x0)
+        imax = imx0 + imx1 * max(i0, 0);
+        icb = min(ic, 0.95 * imax);
+        f0 = icb * imax / pow(pow(imax, 4) - pow(icb, 4), 0.25);
+        x0 = xekv(f0, is, nut, theta);
+        gmc = gekv(x0, is, nut, theta) * pow(imax, 5) / pow(pow(f0, 4) + pow(imax, 4), 1.25);
         lam = gme / gmc;
         tau = 2 * lam - 1;
 
-        vd = V(V1, V2);
-        vcm = (V(V1, VSS) + V(V2, VSS)) / 2;
-        s0 = vcm - vt - x0;
+        // the ports as the quad sees them, held within the rails: driven past a rail the model
+        // carries what it carries at the rail (it has no junction), so every current below
+        // stays bounded by construction
+        vdd = V(VDD, VSS);
+        v1c = clip(V(V1, VSS), vdd, vclip);
+        v2c = clip(V(V2, VSS), vdd, vclip);
+        vd = v1c - v2c;
+        vcm = (v1c + v2c) / 2;
+        // the sources' headroom follows the common mode through a low-pass of tcm (node CF, volts):
+        // at DC it is the headroom at vcm; the common-mode path it opens, through the loop's
+        // tracking and the mirrors' lag, would be active at the frequencies the loop's and the
+        // mirror's poles turn its phase (100-400 MHz), and above 1/(2 pi tcm) it is closed
+        I(CF) <+ V(CF) - vcm;
+        I(CF) <+ ddt(tcm * V(CF));
+        s0 = V(CF) - vt - x0;
         h = hsoft * softplus((s0 - sfl) / hsoft);
         h = max(h, 1e-6);
-        ibal = fekv(x0, is, nut, theta);
+        ibal = fcap(f0, imax);
         // away from balance a side's tracking moves from tau towards 1: a follower window closed
         // at balance opens as the side's sink takes more current (gam), a sink out of gate
-        // drive (collapse degree z) regains control as its side takes less (gamd)
+        // drive (collapse degree z) regains control as its side takes less (gamd); the exponent
+        // is held at or above 0 (softly), so the tracking never moves past tau the other way
         u0 = softplus(0) / ku;
-        rb = 2 * (fekv(x0 + vd, is, nut, theta) - ibal) / ic;
-        ra = 2 * (fekv(x0 - vd, is, nut, theta) - ibal) / ic;
-        taub = 1 - (1 - tau) * exp(-(gam * (1 - z) * (softplus(ku * rb) / ku - u0)
-            + gamd * z * (softplus(-ku * rb) / ku - u0)));
-        taua = 1 - (1 - tau) * exp(-(gam * (1 - z) * (softplus(ku * ra) / ku - u0)
-            + gamd * z * (softplus(-ku * ra) / ku - u0)));
+        rb = 2 * (fcap(fekv(x0 + vd, is, nut, theta), imax) - ibal) / ic;
+        ra = 2 * (fcap(fekv(x0 - vd, is, nut, theta), imax) - ibal) / ic;
+        eb = gam * (1 - z) * (softplus(ku * rb) / ku - u0) + gamd * z * (softplus(-ku * rb) / ku - u0);
+        ea = gam * (1 - z) * (softplus(ku * ra) / ku - u0) + gamd * z * (softplus(-ku * ra) / ku - u0);
+        taub = 1 - (1 - tau) * exp(-(softplus(ke * eb) - ln(2)) / ke);
+        taua = 1 - (1 - tau) * exp(-(softplus(ke * ea) - ln(2)) / ke);
         // the sources' excursions: the large-signal ones (ub, ua: volts, at their floor), the
         // bootstrap's share kboot of them at once and the loop's share through Q(s): nodes
         // PB = W, QB = t1 dW/dt (volts), t1 t2 W'' + t1 W' + W = (1 - kboot) ub,
@@ -328,20 +426,42 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
         I(QA) <+ t2 * ddt(V(QA)) + V(QA) + V(PA) - (1 - kboot) * ua;
         xb = V(PB) + tsz / tsrc * V(QB) + kboot * ub;
         xa = V(PA) + tsz / tsrc * V(QA) + kboot * ua;
-        d1 = vd / 2 + xb;
-        d4 = -vd / 2 + xa;
-        i1a = fekv(x0 + d1, is, nut, theta) - ibal;
-        i4a = fekv(x0 + d4, is, nut, theta) - ibal;
+        // the composites' overdrives and currents: C1 = C2 (gate V1, source SB) and C3 = C4
+        // (gate V2, source SA)
+        x1 = x0 + vd / 2 + xb;
+        x4 = x0 - vd / 2 + xa;
+        i1f = fcap(fekv(x1, is, nut, theta), imax);
+        i4f = fcap(fekv(x4, is, nut, theta), imax);
+        i1a = i1f - ibal;
+        i4a = i4f - ibal;
+        // drain headroom of the direct halves, sat(VDS / Vdsat) with Vdsat = an times the EKV
+        // overdrive: C4 drains V1 from SA = V2 - vt - x4, C2 drains V2 from SB = V1 - vt - x1. The
+        // drains are the ports held within vmo past the rails: that far past a rail an output's
+        // channel conducts backwards, as the transistors' do; farther their junctions take over,
+        // which the model does not carry
+        vo1 = clip(V(V1, VSS) + vmo, vdd + 2 * vmo, vclip) - vmo;
+        vo2 = clip(V(V2, VSS) + vmo, vdd + 2 * vmo, vclip) - vmo;
+        gn4 = sat((vo1 - v2c + vt + x4) / (an * 2 * nut * softplus(x4 / (2 * nut))));
+        gn2 = sat((vo2 - v1c + vt + x1) / (an * 2 * nut * softplus(x1 / (2 * nut))));
 
-        // direct halves: I4 at V1 (M4), I2 = I1 at V2 (M2); mirrored halves through NA (I1 into
-        // V1 by M10) and NB (I3 = I4 into V2 by M12), each a pole gm9/cmir and the zero tmz
+        // mirrored halves through NA (I1 into V1 by M10) and NB (I3 = I4 into V2 by M12), each a
+        // pole gm9/cmir and the zero tmz; each mirror output's source-drain headroom VDD - V
+        // against its overdrive sqrt(2 I / kp) (the mirrored current I, the weak-inversion floor
+        // 2 n UT): sat(VSD / Vov)
         taum = cmir / (pmir * sqrt(ic));
         I(NA) <+ V(NA) / rmir - i1a;
         I(NA) <+ ddt(taum * V(NA) / rmir);
         I(NB) <+ V(NB) / rmir - i4a;
         I(NB) <+ ddt(taum * V(NB) / rmir);
-        I(V1, VSS) <+ i4a - V(NA) / rmir - tmz * sc * ddt(V(NA)) / rmir;
-        I(V2, VSS) <+ i1a - V(NB) / rmir - tmz * sc * ddt(V(NB)) / rmir;
+        im1 = max(ibal + V(NA) / rmir, 0);
+        im2 = max(ibal + V(NB) / rmir, 0);
+        gp1 = sat((vdd - vo1) / sqrt(2 * im1 / kp + 4 * nut * nut));
+        gp2 = sat((vdd - vo2) / sqrt(2 * im2 / kp + 4 * nut * nut));
+        // into V1: C4 sinks I4, M10 sources I1 from VDD; into V2: C2 sinks I2 = I1, M12 sources I3
+        I(V1, VSS) <+ i4f * gn4 - tmz * sc * ddt(V(NA)) / rmir;
+        I(VDD, V1) <+ im1 * gp1;
+        I(V2, VSS) <+ i1f * gn2 - tmz * sc * ddt(V(NB)) / rmir;
+        I(VDD, V2) <+ im2 * gp2;
 
         // port capacitance; the gates of C1, C2 see their source (SB = -XB) move too; the
         // bootstrap (and follower gates) from each port onto its own source node. These carry
@@ -351,7 +471,11 @@ module negres_core_va(V1, V2, IBIAS, VDD, VSS);
         xd = (xb - xa) / 2;
         I(V1, VSS) <+ ddt(cport * V(V1, VSS) + cgq * xd + cboot * (hd - xd));
         I(V2, VSS) <+ ddt(cport * V(V2, VSS) - cgq * xd - cboot * (hd - xd));
-        I(VDD, VSS) <+ 3.5 * i0 + 4 * ic;
+        // supply: the followers' sources M14, M15 (I0 each), the level shifters' bias M27 and the
+        // level shifters M22, M23 (I0/2 each), the well bias M28 (I0/2): kb I0 (4 I0 as drawn),
+        // held below ibmax; the mirror diodes M9 (I1) and M11 (I3 = I4); the mirror outputs M10,
+        // M12 are the port terms from VDD
+        I(VDD, VSS) <+ fcap(kb * i0, ibmax) + i1f + i4f;
     end
 endmodule
 
@@ -395,6 +519,9 @@ endmodule
 //    the transistor top.
 //  - Instance parameter dtemp (C, default 0): the model's temperature is the circuit's plus
 //    dtemp, as the drop-in wrapper (cells/dineg_top/dropin/dineg_top_va.spice) passes it.
+//  - Operating-point variable isink: the current the DAC sinks out of IBIAS (A; 0 for part 1),
+//    I0 as the transistor top's probe vpi0 reads it: in a deck, print @n.x1.nbias[isink] for a
+//    drop-in instance X1 (the wrapper has no probe of its own).
 
 module dineg_bias_va(IBIAS, B0, B1, B2, B3, VDD, VSS);
     inout IBIAS, B0, B1, B2, B3, VDD, VSS;
@@ -425,12 +552,14 @@ module dineg_bias_va(IBIAS, B0, B1, B2, B3, VDD, VSS);
     parameter real vth = 0.6;
     parameter real vsm = 0.02 from (0:inf);
     parameter real vsat = 0.05 from (0:inf);
-    // 0 stops the simulation, naming the cause: the drop-in wrapper
-    // (cells/dineg_top/dropin/dineg_top_va.spice) sets it from its corner index, so an index
-    // that is no named corner never runs on another corner's parameters
+    // 0 stops the simulation, naming the cause and corner_index: the drop-in wrapper
+    // (cells/dineg_top/dropin/dineg_top_va.spice) sets both from its parameter corner, so an
+    // index that is no corner triple's never runs on another triple's parameters
     parameter real corner_ok = 1;
+    parameter real corner_index = -1;
 
     real tk, tc, x, rn, ptat, ctat, kc, ilaw, cd, i0, iqr, iqd;
+    (*desc="I0, the current sunk out of IBIAS", units="A"*) real isink;
 
     analog function real interp3;
         input x, xa, xb, xc, ya, yb, yc;
@@ -454,7 +583,7 @@ module dineg_bias_va(IBIAS, B0, B1, B2, B3, VDD, VSS);
 
     analog begin
         if (corner_ok != 1) begin
-            $strobe("dineg_top_va: parameter corner is not the index of a named corner (see the wrapper's header)");
+            $strobe("dineg_top_va: corner=%g is not the index of a corner triple (the wrapper's header lists them)", corner_index);
             $finish(1);
         end
         tk = $temperature + dtemp;
@@ -473,9 +602,11 @@ module dineg_bias_va(IBIAS, B0, B1, B2, B3, VDD, VSS);
             cd = bit(V(B0, VSS), vth, vsm) + 2 * bit(V(B1, VSS), vth, vsm)
                + 4 * bit(V(B2, VSS), vth, vsm) + 8 * bit(V(B3, VSS), vth, vsm);
         i0 = cd * ilaw;
+        isink = 0;
         if (part < 0.5 || part > 1.5) begin
             // the DAC: the sink, the dumped units, its bias
-            I(IBIAS, VSS) <+ i0 * tanh(V(IBIAS, VSS) / vsat);
+            isink = i0 * tanh(V(IBIAS, VSS) / vsat);
+            I(IBIAS, VSS) <+ isink;
             I(VDD, VSS) <+ (15 - cd) * ilaw + iqd;
         end
         if (part < 1.5) begin

@@ -44,7 +44,12 @@ through the co-simulated register instead: R12 after a serial load of codes 1, 8
 code on the pins (`load`), a code change under a 1 MHz signal (`codeswitch`), and the agreement
 with the Verilog-A view given each word's code (`agree -words`, every code). The Verilog-A view of the top
 (`negres_core.va` + `cells/dineg_top/dineg_bias.va`) takes the code from B0..B3 and the
-reference's temperature law, with its parameters fitted per corner. The core is laid out and
+reference's temperature law, with its parameters fitted per corner (the bias at all 45 triples).
+It is held to the transistors in large signal as well: the I–V over vd ±1.2 V and the supply
+(`agree`), its currents bounded with the ports driven 0.8 V past the rails (`bound`), the
+describing function at 1 and 20 MHz (`dfva`, every step's verdict in
+`cells/negres_core/df_views.tsv`, misses listed with their values) and the common-mode admittance
+(`cmy`, no more active than the transistors'). The core is laid out and
 signed off (the reference and the DAC are laid out in Release 3):
 - DRC on the kit's full KLayout deck (main, extra and antenna rules; density only on a finished
   tile), each deck's run held to its section of the result;
@@ -82,8 +87,9 @@ kit's `.spiceinit` and nothing of `tcl/`, and hold it to the benches):
     .control
     pre_osdi <dineg>/cells/dineg_top/dropin/dineg_top_va.osdi
 
-`corner` is the index of a named corner (0..4: tt ss ff sf fs; any other index stops the run with
-a message) and `dtemp` the model's temperature against the circuit's (°C). The common mode of
+`corner` is the index of a corner triple (0..44: 0..4 the named tt ss ff sf fs, then the other
+40 triples in the order of tcl/kit.tcl, each listed in the wrapper's header; any other index stops
+the run with a message) and `dtemp` the model's temperature against the circuit's (°C). The common mode of
 V1/V2 is the circuit's to hold at 0.6 V (the datasheet's conditions of use give the range and each
 port's common-mode current; `make cm`), and code 0 does not switch the negative resistance off.
 The xschem symbols are `cells/dineg_top/dineg_top.sym` and `dineg_top_va.sym`; `examples/` holds
@@ -115,7 +121,7 @@ not measured, or a missed row with fewer than three recorded attempts and their 
 `make KIT=<kit>` selects the process kit (default ihp-sg13g2); any other stops with an error
 naming it. `JOBS=n` sets how many bench points run at once (default: `nproc`). One step at a
 time: `make cdl layout drc lvs pex lef centroid devices guardring lefcheck netnames dropin hand vaparams biasparams iv iv-pex thd-pex agree
-ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial cm yac df osc corners
+ac thd temp noise mc startup loopgain dac dac-mc reg-test load codeswitch agree-serial cm cmy yac df dfva bound osc corners
 refshape opcheck datasheet spec`, `make benchmark` (not a test: the time of one point of every
 bench and of each test of the last `make test`, slowest first) (`make mc N=1000` or
 `make dac-mc N=1000` for a longer Monte Carlo; `make opcheck`: one operating point per code at
@@ -155,7 +161,7 @@ top (planted faults; their records never reach the spec check).
 | `cells/idac4/` | `idac4.spice` (the 4-bit current-steering DAC), `design.md` (Pelgrom sizing, compliance, switching) |
 | `cells/negres_core/` | `negres_core.spice` (schematic, LVS source), `negres_core.va` (Verilog-A view) with `va_params.tsv` (its parameters per corner, generated from op points), `design.md` (design note), `hand.md` (hand analysis from op points, generated below its marker), `ilaw.md` (the I0 temperature law by hand), `explore.md` with `explore/` (the design studies and their candidate netlists), `attempts.md` (the attempts on every row still missed), `layout.tcl` (Magic generator), `negres_core.lef` |
 | `benches/` | one ngspice bench template per measurement (`iv`, `ivsweep`, `op`, `ac`, `thd`, `temp`, `temp_top`, `noise`, `mc`, `startup`, `loopgain`, `dac`, `refshape`, `load`, `codeswitch`) |
-| `tcl/` | the library: `kit.tcl` (kit, corner triples, inputs), `top.tcl` (the top cell as the benches simulate it: its check, the probed copy), `netlist.tcl` (parameter expansion, CDL), `extract.tcl` (the extracted view from Magic's two netlists, its capacitance check, its stamp), `sim.tcl` (decks, runs, parsing), `law.tcl` (the PTAT/CTAT I0 law), `bench.tcl` (what every bench shares) and one `bench_<name>.tcl` per bench (`startup`, `loopgain`, `dac` new in Release 2; `load`, `codeswitch` through the register; `cm`, `yac`, `df`, `osc` for a user sizing an oscillator), `reg.tcl` (the register: words, the Icarus test, the Verilator build, the co-simulation's guards, the serial stimulus), `pool.tcl` (parallel points), `hand.tcl` (hand analysis from op points), `va.tcl` (the Verilog-A view of the core), `va_top.tcl` (of the top: the bias model and its fit), `explore.tcl` (the design study), `fft.tcl`, `spec.tcl`, `brief.tcl` (the specification's rows, for the spec test), `dropin.tcl` (the files a user includes), `datasheet.tcl` with `datasheet_reg.tcl` (the register's section) and `datasheet_user.tcl` (using the cell, conditions of use, the oscillator-sizing sections), `plot.tcl`, `flow.tcl` (the steps) |
+| `tcl/` | the library: `kit.tcl` (kit, corner triples, inputs), `top.tcl` (the top cell as the benches simulate it: its check, the probed copy), `netlist.tcl` (parameter expansion, CDL), `extract.tcl` (the extracted view from Magic's two netlists, its capacitance check, its stamp), `sim.tcl` (decks, runs, parsing), `law.tcl` (the PTAT/CTAT I0 law), `bench.tcl` (what every bench shares) and one `bench_<name>.tcl` per bench (`startup`, `loopgain`, `dac` new in Release 2; `load`, `codeswitch` through the register; `cm`, `yac`, `df`, `osc` for a user sizing an oscillator; `agree`, `bound`, `dfva`, `cmy` holding the Verilog-A view), `reg.tcl` (the register: words, the Icarus test, the Verilator build, the co-simulation's guards, the serial stimulus), `pool.tcl` (parallel points), `hand.tcl` (hand analysis from op points), `va.tcl` (the Verilog-A view of the core), `va_top.tcl` (of the top: the bias model and its fit), `explore.tcl` (the design study), `fft.tcl`, `spec.tcl`, `brief.tcl` (the specification's rows, for the spec test), `dropin.tcl` (the files a user includes), `datasheet.tcl` with `datasheet_reg.tcl` (the register's section) and `datasheet_user.tcl` (using the cell, conditions of use, the oscillator-sizing sections), `plot.tcl`, `flow.tcl` (the steps) |
 | `signoff/` | DRC and LVS drivers over the kit's KLayout decks (`drc.tcl`, `lvs.tcl`), the layout checks after LVS (`devices.tcl` fingers, `guardring.py`/`.tcl` tie rings, `centroid.py`/`.tcl` common centroid, `netnames.py`/`.tcl` Magic's nets by schematic name, `lefcheck.tcl` the LEF against the GDS), Magic scripts for RC extraction (`pex.tcl`) and LEF (`lef.tcl`) |
 | `faults/` | planted faults: each mutates a copy in its own run folder |
 | `tests/` | `run.tcl` and its tests; `tests/cases/` inputs the project writes |

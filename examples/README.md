@@ -49,8 +49,8 @@ The Verilog-A twins need no kit library, only the compiled model, once:
     ngspice -b lc_osc_va.spice
 
 They load it with `pre_osdi ../cells/dineg_top/dropin/dineg_top_va.osdi` in `.control` (also
-relative to the deck's folder). The twin's corner is its parameter `corner` (0..4 = tt ss ff sf
-fs) and `dtemp` an offset (°C) from `.temp`.
+relative to the deck's folder). The twin's corner is its parameter `corner` (0..44: 0..4 = tt ss ff sf
+fs, then the other triples as the wrapper's header lists them) and `dtemp` an offset (°C) from `.temp`.
 
 The common mode is the user's circuit's: the cell has no common-mode path and sources a small
 current out of each port (about 0.1 µA per port at code 8, tt 27 C: `icm` of `active_load.spice`
