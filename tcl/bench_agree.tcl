@@ -9,10 +9,11 @@
 # The model's bound past the rails: tcl/bench_bound.tcl.
 #   tclsh tcl/flow.tcl agree -view va -corner tt -temp 27 [-cell mutant.spice] [-model mutant.va]
 # Records (view va): view_agreement = the worst R12 mismatch over codes 0..15 and both ports (%,
-# signed), iv_mismatch_fs = the worst I-V difference over the +-250 mV sweep in % of that code's
-# full scale (the transistors' largest |i1| over the sweep), iv_ls_fs = the worst large-signal
-# difference at codes 1..15 (% of full scale), iv_ls_fs_c0 the same at code 0 (stated, not held:
-# its followers off, its ports' currents are lopsided, which the model does not carry),
+# signed), iv_mismatch_fs = the worst I-V difference over the +-250 mV sweep at codes 1..15 in %
+# of that code's full scale (the transistors' largest |i1| over the sweep), iv_ls_fs = the worst
+# large-signal difference at codes 1..15 (% of full scale), iv_mismatch_fs_c0 and iv_ls_fs_c0 the
+# same at code 0 against code 1's full scale (stated, not held: its followers off, its ports'
+# currents are lopsided, which the model does not carry),
 # isupply_va_err the worst supply difference (%, signed). Code 0's R12 counts in the worst; its
 # conductance is also printed against code 1's (agree_code0): the cell is not off at code 0.
 # Writes iv_sch.dat and iv_va.dat (vd, then i1 per code) and ivls_<view>_p<port>_<vcm>.dat into
@@ -28,7 +29,10 @@ namespace eval dineg::bench {
     # common mode of agree_lsvcm, the range the datasheet states the cell works in (the cm bench:
     # R12 within 5 % of its value at 0.6 V from 0.60 to 0.62 V at every named corner and
     # temperature); each port's current held to agree_lslimit % of the code's full scale (the
-    # transistors' largest |i| over the sweep at 0.6 V, code 0 against code 1's).
+    # transistors' largest |i| over the sweep at 0.6 V, code 0 against code 1's). Issue 21 names
+    # no figure for it: a fifth of full scale keeps the model's compression on the transistors'
+    # (the model before issue 21 was 250-330 % off at +-1.2 V), and the bound bench takes the
+    # same tolerance on the transistors' largest current.
     variable agree_lsrange 1.2
     variable agree_lsstep 0.02
     variable agree_lsvcm {0.6 0.62}
@@ -121,8 +125,9 @@ proc dineg::bench::agree {argv} {
     }
 
     lassign [agree_r12 $res $cs] worst wat lines
-    # the I-V curves, in % of each code's full scale
-    set ivw 0.0; set ivat ""
+    # the I-V curves, in % of each code's full scale: codes 1-15, and code 0 apart (against code
+    # 1's full scale; its followers off, the model does not carry its shape)
+    set ivw 0.0; set ivat ""; set ivw0 ""
     foreach c $cs {
         lassign [dict get $curves sch $c] vs is
         set iv [lindex [dict get $curves va $c] 1]
@@ -131,7 +136,9 @@ proc dineg::bench::agree {argv} {
         foreach i [lindex [dict get $curves sch $ref] 1] { set fs [expr {max($fs, abs($i))}] }
         foreach a $is b $iv v $vs {
             set e [expr {abs($b - $a) / $fs * 100}]
-            if {$e > $ivw} { set ivw $e; set ivat [format "code %d at vd %+.0f mV" $c [expr {$v * 1e3}]] }
+            if {$c == 0} {
+                if {$ivw0 eq "" || $e > $ivw0} { set ivw0 $e; set ivat0 [format "vd %+.0f mV" [expr {$v * 1e3}]] }
+            } elseif {$e > $ivw} { set ivw $e; set ivat [format "code %d at vd %+.0f mV" $c [expr {$v * 1e3}]] }
         }
     }
     # the large-signal I-V: codes 1-15 held, code 0 stated
@@ -142,7 +149,7 @@ proc dineg::bench::agree {argv} {
     # the supply at the origin
     lassign [agree_supply $res $cs] supw supat
     set recs [list [list view_agreement $worst] [list iv_mismatch_fs $ivw] [list iv_ls_fs $lsw] [list isupply_va_err $supw]]
-    if {$ls0 ne ""} { lappend recs [list iv_ls_fs_c0 $ls0] }
+    if {$ls0 ne ""} { lappend recs [list iv_ls_fs_c0 $ls0] [list iv_mismatch_fs_c0 $ivw0] }
     set code0 ""
     if {0 in $cs} {
         set code0 [agree_code0 $res]
@@ -153,6 +160,7 @@ proc dineg::bench::agree {argv} {
     puts [join $lines \n]
     if {$code0 ne ""} { puts [dict get $code0 text] }
     puts [format "  worst R12 mismatch %+.2f %% at %s; worst I-V mismatch %.2f %% of full scale at %s" $worst $wat $ivw $ivat]
+    if {$ivw0 ne ""} { puts [format "  I-V mismatch at code 0: %.2f %% of code 1's full scale at %s" $ivw0 $ivat0] }
     puts [format "  large signal (vd +-%g V, Vcm %s V): worst %.2f %% of the code's full scale at %s (codes 1-15, limit %g %%)" \
         $dineg::bench::agree_lsrange [join $agree_lsvcm /] $lsw $lsat $dineg::bench::agree_lslimit]
     if {$ls0 ne ""} { puts [format "  large signal at code 0: %.2f %% of code 1's full scale at %s (not held: listed miss, the model carries no code-0 large-signal law)" $ls0 $ls0at] }
@@ -235,8 +243,9 @@ proc dineg::bench::agree_supply {res cs} {
 }
 
 # R12 per code and port of both views' conductances (res: view -> g12p1_c<code> g12p2_c<code>
-# g12_c<code>); the gate takes the ports, the differential is printed beside. Code 0 is left to
-# agree_code0. labels: dict code -> the text that leads its line (default "code <c>").
+# g12_c<code>); the gate takes the ports, the differential is printed beside. Code 0 counts (the
+# cell is not off there, its R12 finite) unless with0 is 0; agree_code0 prints it as a conductance
+# too. labels: dict code -> the text that leads its line (default "code <c>").
 # Returns {worst (%, signed) where lines}.
 proc dineg::bench::agree_r12 {res cs {labels {}} {with0 1}} {
     set worst 0.0; set wat ""; set lines {}

@@ -684,8 +684,10 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     append o "\n## View agreement: Verilog-A against transistors\n\n[rowline [dineg::spec::row view_agreement]]\n\n"
     append o "Worst R12 mismatch (%, either port, codes 0..15; code 0 is not off, its R12 finite):\n\n"
     append o [grid $meas view_agreement va %+.2f absmax view_agreement]
-    append o "\nWorst I–V mismatch over the ±250 mV sweep (% of full scale, codes 0..15; code 0 against code 1's full scale):\n\n"
+    append o "\nWorst I–V mismatch over the ±250 mV sweep (% of the code's full scale, codes 1..15):\n\n"
     append o [grid $meas iv_mismatch_fs va %.2f max]
+    append o "\nThe same at code 0 (% of code 1's full scale; not held, as its large signal below):\n\n"
+    append o [grid $meas iv_mismatch_fs_c0 va %.2f max]
     append o [img $plots iv_views "I-V of both views"]
     append o "\n### The Verilog-A view in large signal\n\n"
     append o "The model's I–V over the whole swing a tank can drive (agree bench, `make agree`): vd ±[format %g $dineg::bench::agree_lsrange] V at "
@@ -698,7 +700,7 @@ proc dineg::datasheet::write {file {plotdir ""}} {
     append o "[format %g $dineg::bench::agree_suplimit] %):\n\n[grid $meas isupply_va_err va %+.2f absmax]"
     append o "\nBounded by construction (bound bench, `make bound`): the model's largest port current with its ports driven "
     append o "over vd ±[format %g $dineg::bench::bound_vdmax] V about [join $dineg::bench::bound_past {, }] V (each port 0.8 V past each rail), in % of the largest the transistors carry "
-    append o "anywhere with V1, V2 within 0..[dineg::kit::design vdd] V (code 0 against code 1's), held to [expr {100 + $dineg::bench::agree_lslimit}] %; "
+    append o "anywhere with V1, V2 within 0..[dineg::kit::design vdd] V (code 0 against code 1's), held to [format %g [expr {100 + $dineg::bench::agree_lslimit}]] %; "
     append o "worst over codes [join [dict get [dineg::bench::bound_defaults] codes] {, }]:\n\n[grid $meas bound_pct va %.1f max]"
 
     append o "\n## Impedance: \\|Z12\\| bandwidth at code 8\n\n[rowline [dineg::spec::row bw_z12]]\n\n"

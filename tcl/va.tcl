@@ -906,28 +906,30 @@ proc dineg::va::write_params {ops pts out} {
     set lines [list \
         "# Verilog-A parameters of negres_core_va, one row per corner x temperature. Written by" \
         "# `make vaparams` (tcl/va.tcl, dineg::step::vaparams) from the transistor op points of" \
-        "# benches/op.spice (codes 0-15 and I0 = [join $dineg::va::beyond {, }] x I_LSB beyond code 15 for the bcs resistor corner's I0;" \
-        "# I0 = code x I_LSB(T) under the design law, $ls uA at" \
-        "# [join $dineg::va::temps { / }] C, Vcm 0.6 V); never edited by hand. The laws: cells/negres_core/negres_core.va." \
+        "# benches/op.spice: codes 0-15 and I0 = [join $dineg::va::beyond {, }] x I_LSB beyond code 15 (the bcs resistor" \
+        "# corner's I0 at code 15), I0 = code x I_LSB(T) under the design law, $ls uA at" \
+        "# [join $dineg::va::temps { / }] C, Vcm 0.6 V; never edited by hand. The laws: cells/negres_core/negres_core.va." \
         "# rbias: (VDD - V(IBIAS))/I0 at code 8. ileak g0 p iw q ic m ip: the effective-current law Ie" \
-        "# (G12 = 2 gm_EKV(Ie)), fitted to the simulated R12 at those I0. ilc gc icap mc iq: the composites'" \
-        "# balance-current law Ic, fitted to their op ID. kb ibmax: the bias branches' supply fcap(kb I0, ibmax) (the" \
-        "# core's supply less M13's I0 and 4 Ic, codes 1-15 and beyond). k n: EKV gm(ID) of the composites (codes 1-15)." \
-        "# vt: their threshold where the followers hold the sources. sfl theta gam gamd kfl kp an imx0 imx1:" \
-        "# the source floor, the high-overdrive compression, the tracking away from balance, the floor's" \
-        "# sharpness, the mirror outputs' square-law constant (A/V^2), the direct halves' saturation" \
-        "# voltage (in EKV overdrives) and the sinks' capacity per composite imx0 + imx1 I0 (A, A/A)," \
-        "# fitted to i1 of the core's DC sweep of vd over +-1.2 V at codes" \
-        "# 1-15 (benches/ivsweep.spice, runs/ivsweep-sch-*-core-vafit) and along V2 = VDD" \
-        "# (benches/edge.spice, runs/edge-sch-*-core-vafit). cport cmir: port and mirror-node capacitance at code 8 (F), pmir = gm9/sqrt(ID9) at" \
-        "# code 8, cgq: the C1/C2 gates within cport (F, they see V1 - SB). From the transistors' ac run at" \
-        "# code 8 (benches/ac.spice, runs/vaparams/ac-*): tsrc tsr2 tsz the follower loop's tracking" \
-        "# Q = (1 + tsz s)/(1 + tsrc s + tsrc tsr2 s^2) (s) and kboot the bootstrap's share of it above the" \
-        "# loop's bandwidth, fitted to the source response SA/V1; cboot (F, port onto its source node) and" \
-        "# tmz (s, the mirror's zero) fitted to Y12; ic8: the Ic law at code 8 (A), the times' reference." \
-        "# fit_r12_maxerr: worst R12 error of the model over those I0 (%); fit_ls_maxerr: worst" \
-        "# large-signal error over that sweep at codes 0-15 (% of the code's full scale, code 0 of code 1's); fit_ac_maxerr: worst |Z12| error of the model's" \
-        "# small signal at 1, 10, 50, 100 MHz and the -3 dB edge (%, code 8); all for information." \
+        "# (G12 = 2 gm_EKV(Ie)), fitted to the simulated R12 at those I0. ilc gc icap mc iq: the" \
+        "# composites' balance-current law Ic, fitted to their op ID. kb ibmax: the bias branches'" \
+        "# supply fcap(kb I0, ibmax), fitted to the core's supply less M13's I0 and 4 Ic (codes 1-15 and" \
+        "# beyond). k n: EKV gm(ID) of the composites (codes 1-15). vt: their threshold where the" \
+        "# followers hold the sources. sfl theta gam gamd kfl kp an imx0 imx1: the source floor, the" \
+        "# high-overdrive compression, the tracking away from balance, the floor's sharpness, the mirror" \
+        "# outputs' square-law constant (A/V^2), the direct halves' saturation voltage (in EKV" \
+        "# overdrives) and the sinks' capacity per composite imx0 + imx1 I0 (A, A/A), fitted to i1 of the" \
+        "# core's DC sweep of vd over +-1.2 V at codes 1-15 (benches/ivsweep.spice," \
+        "# runs/ivsweep-sch-*-core-vafit) and along V2 = VDD (benches/edge.spice," \
+        "# runs/edge-sch-*-core-vafit). cport cmir: port and mirror-node capacitance at code 8 (F), pmir" \
+        "# = gm9/sqrt(ID9) at code 8, cgq: the C1/C2 gates within cport (F, they see V1 - SB). From the" \
+        "# transistors' ac run at code 8 (benches/ac.spice, runs/vaparams/ac-*): tsrc tsr2 tsz the" \
+        "# follower loop's tracking Q = (1 + tsz s)/(1 + tsrc s + tsrc tsr2 s^2) (s) and kboot the" \
+        "# bootstrap's share of it above the loop's bandwidth, fitted to the source response SA/V1;" \
+        "# cboot (F, port onto its source node) and tmz (s, the mirror's zero) fitted to Y12; ic8: the" \
+        "# Ic law at code 8 (A), the times' reference. fit_r12_maxerr: worst R12 error of the model over" \
+        "# those I0 (%); fit_ls_maxerr: worst large-signal error over that sweep at codes 0-15 (% of the" \
+        "# code's full scale, code 0 of code 1's); fit_ac_maxerr: worst |Z12| error of the model's small" \
+        "# signal at 1, 10, 50, 100 MHz and the -3 dB edge (%, code 8); all for information." \
         "# fixed: [join [lmap {k v} $dineg::va::fixed {string cat $k = $v}] {, }]"]
     lappend lines [join [concat corner temp $cols $dineg::va::info] \t]
     # the fits run in parallel, one process per point (tclsh tcl/flow.tcl vafit), each from the

@@ -8,7 +8,8 @@
 // resistor as a threshold-cancelling quad, IHP SG13G2), for the agreement bench
 // (tcl/bench_agree.tcl) and hand-over. Compiled by OpenVAF into the run folder at run time
 // (tcl/va.tcl); the parameter card is written from va_params.tsv (step vaparams, fitted from the
-// transistor op points of benches/op.spice). tcl/va.tcl holds the same laws in Tcl for the fit.
+// transistor op points of benches/op.spice and the core's DC sweeps of benches/ivsweep.spice and
+// benches/edge.spice). tcl/va.tcl holds the same laws in Tcl for the fit.
 //
 // Pins as the cell: V1 V2 IBIAS VDD VSS.
 //  - IBIAS: I0 is drawn OUT of the pin (the DAC sinks it), as in the cell, whose PMOS bias diode
@@ -23,7 +24,7 @@
 //    M9/M10), i2 = I2 - I3 = -i1. Each composite is an EKV device
 //      f(x) = Is L^2 / (1 + theta 2 n UT L),  L = ln(1 + exp(x/(2 n UT))),  Is = 2 n^2 UT^2 k
 //    (k, n: the composites' own square-law constant and slope factor from their op gm and ID;
-//    theta: high-overdrive compression, fitted to the large-signal points).
+//    theta: high-overdrive compression, fitted with the large-signal terms below).
 //  - Two fitted current laws of I0 (temperature-interpolated, see below):
 //      Ie: the effective current. The small-signal conductance at the origin is exactly
 //          G12 = 2 gm_EKV(Ie), gm_EKV(I) = f'(f^-1(I)) = Is L (1 - exp(-L)) / (n UT), L = sqrt(I/Is)

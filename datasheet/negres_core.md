@@ -75,7 +75,7 @@ X1 V1 V2 VDD VSS B0 B1 B2 B3 dineg_top_va corner=0 dtemp=0
 pre_osdi <dineg>/cells/dineg_top/dropin/dineg_top_va.osdi
 ```
 
-corner: 0 tt, 1 ss, 2 ff, 3 sf, 4 fs (any other index stops the run with a message); the model's temperature is the circuit's plus dtemp (°C), its parameters fitted at -40, 27, 125 °C. xschem symbols: cells/dineg_top/dineg_top.sym and dineg_top_va.sym; example decks and schematics (an active load, an LC oscillator, each in both views): examples/ (examples/README.md).
+corner: the index of a corner triple, 0..44: 0 tt, 1 ss, 2 ff, 3 sf, 4 fs, 5 tt_typ_wcs, 6 tt_typ_bcs, 7 tt_wcs_typ, 8 tt_wcs_wcs, 9 tt_wcs_bcs, 10 tt_bcs_typ, 11 tt_bcs_wcs, 12 tt_bcs_bcs, 13 ss_typ_typ, 14 ss_typ_wcs, 15 ss_typ_bcs, 16 ss_wcs_typ, 17 ss_wcs_bcs, 18 ss_bcs_typ, 19 ss_bcs_wcs, 20 ss_bcs_bcs, 21 ff_typ_typ, 22 ff_typ_wcs, 23 ff_typ_bcs, 24 ff_wcs_typ, 25 ff_wcs_wcs, 26 ff_wcs_bcs, 27 ff_bcs_typ, 28 ff_bcs_wcs, 29 sf_typ_wcs, 30 sf_typ_bcs, 31 sf_wcs_typ, 32 sf_wcs_wcs, 33 sf_wcs_bcs, 34 sf_bcs_typ, 35 sf_bcs_wcs, 36 sf_bcs_bcs, 37 fs_typ_wcs, 38 fs_typ_bcs, 39 fs_wcs_typ, 40 fs_wcs_wcs, 41 fs_wcs_bcs, 42 fs_bcs_typ, 43 fs_bcs_wcs, 44 fs_bcs_bcs (the named corners first, then the other triples in the order of tcl/kit.tcl; the wrapper's header lists each with its kit sections). Any other value stops the run with a message naming it. The bias (reference and DAC) takes the parameters fitted at the triple itself (cells/dineg_top/bias_params.tsv), the core those fitted at the named corner with the triple's MOS section; I0 reads as `@n.x1.nbias[isink]` (A) for an instance X1. The model's temperature is the circuit's plus dtemp (°C), its parameters fitted at -40, 27, 125 °C. xschem symbols: cells/dineg_top/dineg_top.sym and dineg_top_va.sym; example decks and schematics (an active load, an LC oscillator, each in both views): examples/ (examples/README.md).
 
 ### Conditions of use
 
@@ -90,7 +90,7 @@ corner: 0 tt, 1 ss, 2 ff, 3 sf, 4 fs (any other index stops the run with a messa
 | figure | class | limit (the specification's) | status | worst | where |
 |---|---|---|---|---|---|
 | \|R12\| tuning ratio, code 1 over code 15 | binding | min 3.5 | miss | 2.581 | ss_bcs_bcs/125 |
-| behavioural R12 against transistor R12, worst code and corner | binding | absmax 5 % | met | 1.147 % | ff/27 |
+| behavioural R12 against transistor R12, worst code and corner | binding | absmax 5 % | met | -3.177 % | ff_wcs_wcs/27 |
 | \|Z12\| -3 dB bandwidth at mid code, after extraction | binding | min 100 MHz | met | 154.9 MHz | ss/125 |
 | THD at 250 mVpp differential, 1 MHz, coherent FFT | binding | max 1 % | met | 0.9166 % | ss/-40 |
 | \|R12\| drift from -40 to 125 C at mid code | binding | absmax 10 % | met | 9.823 % | ff_wcs_typ/-40..125 |
@@ -206,27 +206,79 @@ Limit (the specification's): min 3.5 (binding); codes 1 and 15 on B0..B3, 1.2 V,
 
 Limit (the specification's): absmax 5 % (binding); codes 0..15 on B0..B3, every corner, R12 at both ports, DC sweep +-250 mV, 1.2 V, top cell against its Verilog-A view; bench `agree`, view va.
 
-Worst R12 mismatch (%, either port, codes 1..15):
+Worst R12 mismatch (%, either port, codes 0..15; code 0 is not off, its R12 finite):
 
 | corner | -40 °C | 27 °C | 125 °C |
 |---|---|---|---|
-| tt | -0.01 | +0.01 | -0.15 |
-| ss | +0.03 | -0.02 | +0.51 |
-| ff | -0.05 | **+1.15** | +0.60 |
-| sf | +0.03 | -0.02 | +0.22 |
-| fs | -0.03 | +0.10 | -0.22 |
+| tt | -1.36 | -0.04 | +0.78 |
+| ss | **-2.42** | -0.05 | +0.55 |
+| ff | -0.77 | +2.22 | +0.53 |
+| sf | -1.20 | -0.05 | -0.76 |
+| fs | -1.06 | +0.06 | +0.42 |
 
-Worst I–V mismatch over the ±250 mV sweep (% of full scale):
+Worst I–V mismatch over the ±250 mV sweep (% of the code's full scale, codes 1..15):
 
 | corner | -40 °C | 27 °C | 125 °C |
 |---|---|---|---|
-| tt | 3.13 | 13.66 | 12.98 |
-| ss | 2.53 | 3.51 | 12.72 |
-| ff | 13.82 | **15.76** | 15.63 |
-| sf | 2.69 | 7.09 | 7.87 |
-| fs | 8.28 | 13.82 | 15.32 |
+| tt | 6.02 | 10.92 | 9.99 |
+| ss | 11.23 | 9.20 | 2.54 |
+| ff | 6.52 | **14.21** | 11.02 |
+| sf | 9.31 | 10.98 | 10.41 |
+| fs | 5.69 | 6.12 | 9.36 |
+
+The same at code 0 (% of code 1's full scale; not held, as its large signal below):
+
+| corner | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt | 27.97 | 13.76 | 25.31 |
+| ss | 41.63 | 8.59 | 32.81 |
+| ff | 17.50 | 20.25 | 25.84 |
+| sf | **47.55** | 11.86 | 20.29 |
+| fs | 19.15 | 13.82 | 25.66 |
 
 ![I-V of both views](iv_views.png)
+
+### The Verilog-A view in large signal
+
+The model's I–V over the whole swing a tank can drive (agree bench, `make agree`): vd ±1.2 V at Vcm 0.6 and 0.62 V (the common-mode range above), each port's current against the transistors' in % of the code's full scale (the transistors' largest over the sweep); held to 20 % at codes 1..15. Worst over codes 1..15 and both ports:
+
+| corner | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt | 13.09 | 10.34 | 8.93 |
+| ss | **15.38** | 9.13 | 12.72 |
+| ff | 11.64 | 10.29 | 14.73 |
+| sf | 12.02 | 8.91 | 9.80 |
+| fs | 12.18 | 10.52 | 14.18 |
+
+Code 0 (in % of code 1's full scale; stated, not held: with I0 = 0 the followers are off and the transistors' port currents are lopsided, which the model's symmetric quad does not carry):
+
+| corner | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt | 106.6 | 74.2 | 63.9 |
+| ss | **126.1** | 86.7 | 80.8 |
+| ff | 73.5 | 71.1 | 62.5 |
+| sf | 73.6 | 67.8 | 55.9 |
+| fs | 123.2 | 72.9 | 72.8 |
+
+Supply current at the origin, the Verilog-A top against the transistors (%, worst code, held to 2 %):
+
+| corner | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt | +0.44 | -0.59 | -1.05 |
+| ss | +0.41 | -0.54 | +0.94 |
+| ff | -0.55 | -0.96 | **-1.61** |
+| sf | +0.44 | -0.55 | -0.95 |
+| fs | +0.44 | -0.63 | -1.17 |
+
+Bounded by construction (bound bench, `make bound`): the model's largest port current with its ports driven over vd ±2 V about 0.2, 0.6, 1.0 V (each port 0.8 V past each rail), in % of the largest the transistors carry anywhere with V1, V2 within 0..1.2 V (code 0 against code 1's), held to 120 %; worst over codes 0, 1, 4, 8, 15:
+
+| corner | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt | 111.6 | 109.5 | 106.2 |
+| ss | 109.1 | 109.9 | 105.9 |
+| ff | 105.2 | 107.4 | 109.0 |
+| sf | 107.6 | 111.6 | 104.0 |
+| fs | 109.3 | 108.1 | **116.4** |
 
 ## Impedance: \|Z12\| bandwidth at code 8
 
@@ -430,6 +482,155 @@ At 20 MHz, every named corner and temperature: A1% (V peak) and the supply's ris
 | fs 27 °C | 0.025 | -2.1 | 0.371 | +44.0 | 0.162 | +26.6 |
 | fs 125 °C | 0.056 | -2.2 | 0.127 | +16.8 | 0.050 | +4.0 |
 
+## Large signal: the two views' describing functions
+
+The describing function R_eff(A) of the transistor top and of the Verilog-A top, each driven by the same sine (df bench, amplitude A the peak of V1 − V2, 0.005 to 0.6 V: 10 mVpp to 1.2 Vpp; `make dfva`). err = \|R_eff,va\| / \|R_eff,sch\| − 1, held within ±10 % at every step where the transistors' response repeats at the drive's period (within 1 %; elsewhere "n/c", not comparable). Cells give \|R_eff\| in kΩ, transistors / Verilog-A; ✗ marks a miss (beyond the limit, opposite sign, or the model not periodic where the transistors are). Every miss with its values: `cells/negres_core/df_views.tsv`.
+
+tt:
+
+| point | code | f | \|R_eff\| at 0.01 V | \|R_eff\| at 0.1 V | \|R_eff\| at 0.3 V | \|R_eff\| at 0.6 V | worst err | misses |
+|---|---|---|---|---|---|---|---|---|
+| -40 °C | 1 | 1 MHz | 44.94 / 44.78 | 38.33 / 36.45 | 20.90 / 19.79 | 13.60 / 13.16 | -6.7 % at 0.2 V | none |
+| -40 °C | 1 | 20 MHz | 197.51 / 69.24 ✗ | 283.55 / 61.03 ✗ | 734.17 / 38.24 ✗ | 6194.44 / 28.05 ✗ | -99.9 % at 0.55 V | 15: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| -40 °C | 4 | 1 MHz | 18.14 / 18.14 | 17.50 / 17.60 | 13.48 / 13.90 | 11.48 / 12.14 | +6.2 % at 0.55 V | none |
+| -40 °C | 4 | 20 MHz | 22.70 / 20.56 | 22.95 / 20.02 ✗ | 28.40 / 16.14 ✗ | 68.64 / 14.02 n/c | -43.2 % at 0.3 V | 6: 0.05, 0.1, 0.15, 0.2, 0.25, 0.3 V |
+| -40 °C | 8 | 1 MHz | 12.02 / 12.02 | 11.85 / 11.98 | 10.41 / 10.84 | 10.82 / 11.70 | +9.9 % at 0.5 V | none |
+| -40 °C | 8 | 20 MHz | 13.15 / 12.83 | 13.01 / 12.79 | 11.76 / 11.65 | 27.00 / 12.44 n/c | -3.1 % at 0.4 V | none |
+| -40 °C | 15 | 1 MHz | 8.43 / 8.43 | 8.39 / 8.44 | 8.09 / 8.62 | 10.34 / 11.21 | +12.4 % at 0.4 V | 4: 0.35, 0.4, 0.45, 0.5 V |
+| -40 °C | 15 | 20 MHz | 8.85 / 8.74 | 8.82 / 8.76 | 8.74 / 8.94 | 13.08 / 11.52 n/c | +5.4 % at 0.4 V | none |
+| 27 °C | 1 | 1 MHz | 42.07 / 42.00 | 39.03 / 37.98 | 26.16 / 24.95 | 18.88 / 17.96 | -4.9 % at 0.6 V | none |
+| 27 °C | 1 | 20 MHz | 206.98 / 66.69 ✗ | 251.43 / 63.00 ✗ | 570.97 / 47.57 ✗ | 9644.33 / 41.76 ✗ | -99.6 % at 0.6 V | 15: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 27 °C | 4 | 1 MHz | 17.66 / 17.66 | 17.42 / 17.50 | 15.48 / 15.70 | 14.83 / 15.13 | +2.3 % at 0.55 V | none |
+| 27 °C | 4 | 20 MHz | 21.41 / 20.23 | 21.57 / 20.07 | 22.22 / 18.29 ✗ | 70.86 / 17.72 ✗ | -75.0 % at 0.6 V | 6: 0.2, 0.25, 0.3, 0.35, 0.4, 0.6 V |
+| 27 °C | 8 | 1 MHz | 11.90 / 11.90 | 11.86 / 11.90 | 11.47 / 11.66 | 13.80 / 14.35 | +5.7 % at 0.45 V | none |
+| 27 °C | 8 | 20 MHz | 12.83 / 12.77 | 12.80 / 12.78 | 12.80 / 12.55 | 23.48 / 15.28 n/c | -4.1 % at 0.45 V | none |
+| 27 °C | 15 | 1 MHz | 8.50 / 8.50 | 8.51 / 8.51 | 8.98 / 9.83 | 13.16 / 13.82 | +10.0 % at 0.35 V | none |
+| 27 °C | 15 | 20 MHz | 8.87 / 8.84 | 8.91 / 8.86 | 9.89 / 10.16 | 14.24 / 14.16 | +3.0 % at 0.35 V | none |
+| 125 °C | 1 | 1 MHz | 54.75 / 54.71 | 51.01 / 51.73 | 36.56 / 40.46 ✗ | 29.03 / 28.57 | +10.7 % at 0.3 V | 2: 0.3, 0.35 V |
+| 125 °C | 1 | 20 MHz | 155.55 / 61.49 ✗ | 161.93 / 60.01 ✗ | 223.81 / 55.31 ✗ | 712.73 / 53.64 ✗ | -92.5 % at 0.6 V | 15: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 125 °C | 4 | 1 MHz | 18.82 / 18.84 | 18.82 / 18.80 | 18.50 / 18.47 | 20.38 / 19.74 | -3.1 % at 0.6 V | none |
+| 125 °C | 4 | 20 MHz | 22.68 / 23.31 | 23.06 / 23.28 | 26.32 / 23.19 ✗ | 52.47 / 25.58 ✗ | -51.2 % at 0.6 V | 7: 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 125 °C | 8 | 1 MHz | 12.91 / 12.96 | 12.92 / 12.96 | 13.28 / 13.20 | 18.79 / 18.45 | -1.8 % at 0.6 V | none |
+| 125 °C | 8 | 20 MHz | 13.83 / 14.53 | 13.93 / 14.52 | 15.55 / 14.79 | 24.68 / 20.26 ✗ | -17.9 % at 0.6 V | 3: 0.5, 0.55, 0.6 V |
+| 125 °C | 15 | 1 MHz | 9.65 / 9.72 | 9.85 / 10.53 | 12.39 / 13.25 | 18.32 / 18.28 | +10.4 % at 0.15 V | 1: 0.15 V |
+| 125 °C | 15 | 20 MHz | 11.62 / 10.36 ✗ | 12.16 / 11.16 | 14.42 / 13.80 | 20.13 / 18.80 | -12.0 % at 0.05 V | 4: 0.005, 0.01, 0.025, 0.05 V |
+
+ss:
+
+| point | code | f | \|R_eff\| at 0.01 V | \|R_eff\| at 0.1 V | \|R_eff\| at 0.3 V | \|R_eff\| at 0.6 V | worst err | misses |
+|---|---|---|---|---|---|---|---|---|
+| -40 °C | 1 | 1 MHz | 50.16 / 49.97 | 42.05 / 40.57 | 22.20 / 21.59 | 14.39 / 14.34 | -4.2 % at 0.15 V | none |
+| -40 °C | 1 | 20 MHz | 202.51 / 72.46 ✗ | 298.27 / 62.87 ✗ | 757.52 / 37.81 ✗ | 62847.07 / 26.04 ✗ | -100.0 % at 0.6 V | 15: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| -40 °C | 4 | 1 MHz | 19.99 / 19.98 | 19.18 / 19.10 | 14.42 / 14.40 | 12.88 / 13.28 | +3.7 % at 0.5 V | none |
+| -40 °C | 4 | 20 MHz | 25.48 / 22.25 ✗ | 25.74 / 21.36 ✗ | 34.65 / 16.41 n/c | 116.89 / 14.88 n/c | -36.1 % at 0.25 V | 8: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25 V |
+| -40 °C | 8 | 1 MHz | 13.19 / 13.19 | 12.97 / 13.05 | 11.22 / 11.39 | 12.34 / 12.97 | +6.9 % at 0.45 V | none |
+| -40 °C | 8 | 20 MHz | 14.59 / 13.94 | 14.41 / 13.80 | 13.13 / 12.12 | 30.92 / 13.61 n/c | -8.7 % at 0.35 V | none |
+| -40 °C | 15 | 1 MHz | 9.22 / 9.22 | 9.18 / 9.22 | 9.13 / 10.04 | 11.92 / 12.80 | +11.0 % at 0.4 V | 3: 0.35, 0.4, 0.45 V |
+| -40 °C | 15 | 20 MHz | 9.76 / 9.51 | 9.72 / 9.52 | 10.09 / 10.33 | 15.02 / 13.06 n/c | +3.3 % at 0.4 V | none |
+| 27 °C | 1 | 1 MHz | 46.81 / 46.69 | 42.97 / 41.70 | 27.93 / 26.52 | 19.45 / 18.70 | -5.3 % at 0.25 V | none |
+| 27 °C | 1 | 20 MHz | 204.83 / 70.41 ✗ | 254.42 / 65.68 ✗ | 588.29 / 47.38 ✗ | 12796.74 / 37.75 ✗ | -99.7 % at 0.6 V | 15: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 27 °C | 4 | 1 MHz | 19.37 / 19.36 | 19.06 / 19.13 | 16.62 / 16.91 | 16.52 / 16.85 | +2.7 % at 0.5 V | none |
+| 27 °C | 4 | 20 MHz | 24.10 / 21.81 | 24.31 / 21.58 ✗ | 25.55 / 19.32 ✗ | 71.88 / 19.14 n/c | -33.3 % at 0.35 V | 6: 0.1, 0.15, 0.2, 0.25, 0.3, 0.35 V |
+| 27 °C | 8 | 1 MHz | 12.98 / 12.98 | 12.92 / 12.98 | 12.42 / 12.65 | 15.65 / 16.16 | +4.6 % at 0.4 V | none |
+| 27 °C | 8 | 20 MHz | 14.18 / 13.80 | 14.15 / 13.80 | 14.50 / 13.48 | 35.49 / 16.99 n/c | -7.5 % at 0.35 V | none |
+| 27 °C | 15 | 1 MHz | 9.25 / 9.25 | 9.27 / 9.26 | 10.57 / 11.36 | 15.09 / 15.67 | +7.5 % at 0.3 V | none |
+| 27 °C | 15 | 20 MHz | 9.79 / 9.57 | 9.91 / 9.59 | 11.67 / 11.67 | 16.08 / 15.98 | -5.0 % at 0.15 V | none |
+| 125 °C | 1 | 1 MHz | 50.67 / 50.73 | 48.00 / 48.55 | 37.13 / 37.63 | 29.67 / 29.10 | -1.9 % at 0.6 V | none |
+| 125 °C | 1 | 20 MHz | 230.91 / 88.94 ✗ | 241.89 / 87.43 ✗ | 373.33 / 81.99 ✗ | 2145.69 / 100.59 ✗ | -95.3 % at 0.6 V | 15: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 125 °C | 4 | 1 MHz | 20.40 / 20.36 | 20.32 / 20.31 | 19.74 / 19.80 | 22.57 / 21.51 | -4.7 % at 0.6 V | none |
+| 125 °C | 4 | 20 MHz | 25.40 / 25.90 | 25.69 / 25.87 | 29.14 / 25.59 ✗ | 66.73 / 28.44 ✗ | -57.4 % at 0.6 V | 7: 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 125 °C | 8 | 1 MHz | 14.00 / 14.03 | 14.01 / 14.03 | 14.66 / 14.53 | 21.22 / 20.50 | -3.4 % at 0.6 V | none |
+| 125 °C | 8 | 20 MHz | 15.37 / 15.91 | 15.57 / 15.92 | 17.91 / 16.43 | 28.95 / 22.61 ✗ | -21.9 % at 0.6 V | 4: 0.45, 0.5, 0.55, 0.6 V |
+| 125 °C | 15 | 1 MHz | 10.97 / 10.96 | 12.03 / 12.17 | 14.79 / 14.98 | 20.97 / 20.44 | -2.6 % at 0.05 V | none |
+| 125 °C | 15 | 20 MHz | 16.33 / 11.77 ✗ | 16.31 / 12.96 ✗ | 16.96 / 15.65 | 22.64 / 21.07 | -28.0 % at 0.05 V | 7: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2 V |
+
+ff:
+
+| point | code | f | \|R_eff\| at 0.01 V | \|R_eff\| at 0.1 V | \|R_eff\| at 0.3 V | \|R_eff\| at 0.6 V | worst err | misses |
+|---|---|---|---|---|---|---|---|---|
+| -40 °C | 1 | 1 MHz | 39.66 / 39.55 | 34.47 / 32.83 | 19.55 / 18.53 | 13.36 / 12.64 | -6.5 % at 0.2 V | none |
+| -40 °C | 1 | 20 MHz | 202.13 / 66.61 ✗ | 278.46 / 60.22 n/c | 741.96 / 40.21 ✗ | 2398.68 / 33.99 ✗ | -99.8 % at 0.5 V | 14: 0.005, 0.01, 0.025, 0.05, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| -40 °C | 4 | 1 MHz | 16.31 / 16.31 | 15.82 / 15.94 | 12.56 / 12.92 | 10.68 / 10.93 | +3.1 % at 0.35 V | none |
+| -40 °C | 4 | 20 MHz | 19.73 / 18.98 | 19.91 / 18.61 | 22.91 / 15.49 ✗ | 96.30 / 13.25 n/c | -32.4 % at 0.3 V | 3: 0.2, 0.25, 0.3 V |
+| -40 °C | 8 | 1 MHz | 10.88 / 10.88 | 10.76 / 10.86 | 9.67 / 10.01 | 9.79 / 10.32 | +6.3 % at 0.55 V | none |
+| -40 °C | 8 | 20 MHz | 11.70 / 11.79 | 11.59 / 11.77 | 10.61 / 10.92 | 22.73 / 11.22 n/c | +2.9 % at 0.3 V | none |
+| -40 °C | 15 | 1 MHz | 7.67 / 7.68 | 7.66 / 7.69 | 7.45 / 7.61 | 9.22 / 9.75 | +9.0 % at 0.45 V | none |
+| -40 °C | 15 | 20 MHz | 7.98 / 8.03 | 7.96 / 8.05 | 7.83 / 7.98 | 10.66 / 10.12 n/c | +4.6 % at 0.4 V | none |
+| 27 °C | 1 | 1 MHz | 44.47 / 45.47 | 38.34 / 42.61 ✗ | 24.58 / 28.17 ✗ | 18.50 / 18.28 | +17.3 % at 0.2 V | 6: 0.1, 0.15, 0.2, 0.25, 0.3, 0.35 V |
+| 27 °C | 1 | 20 MHz | 176.11 / 61.31 ✗ | 200.48 / 58.95 ✗ | 393.35 / 46.27 ✗ | 12794.69 / 40.01 ✗ | -99.7 % at 0.6 V | 15: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 27 °C | 4 | 1 MHz | 16.00 / 15.99 | 15.83 / 15.87 | 14.39 / 14.47 | 13.79 / 13.80 | -1.2 % at 0.5 V | none |
+| 27 °C | 4 | 20 MHz | 18.65 / 18.76 | 18.78 / 18.64 | 19.83 / 17.33 ✗ | 51.23 / 16.91 ✗ | -67.0 % at 0.6 V | 7: 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 27 °C | 8 | 1 MHz | 10.86 / 10.86 | 10.83 / 10.87 | 10.63 / 10.74 | 12.46 / 12.86 | +4.0 % at 0.5 V | none |
+| 27 °C | 8 | 20 MHz | 11.49 / 11.82 | 11.48 / 11.82 | 11.46 / 11.72 | 16.40 / 13.97 n/c | -5.7 % at 0.55 V | none |
+| 27 °C | 15 | 1 MHz | 7.80 / 7.80 | 7.81 / 7.82 | 8.06 / 8.50 | 11.74 / 12.29 | +8.5 % at 0.4 V | none |
+| 27 °C | 15 | 20 MHz | 8.04 / 8.19 | 8.07 / 8.20 | 8.66 / 8.89 | 12.88 / 12.70 | +3.5 % at 0.35 V | none |
+| 125 °C | 1 | 1 MHz | 44.43 / 44.54 | 43.43 / 42.30 | 36.47 / 34.03 | 29.03 / 26.17 | -9.9 % at 0.6 V | none |
+| 125 °C | 1 | 20 MHz | 83.30 / 42.93 ✗ | 85.26 / 41.75 ✗ | 111.01 / 37.75 ✗ | 252.05 / 35.22 ✗ | -86.0 % at 0.6 V | 15: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 125 °C | 4 | 1 MHz | 19.26 / 19.31 | 18.95 / 19.21 | 17.89 / 18.71 | 18.96 / 19.47 | +4.7 % at 0.35 V | none |
+| 125 °C | 4 | 20 MHz | 23.36 / 23.03 | 23.19 / 22.95 | 24.31 / 22.78 | 40.29 / 24.94 ✗ | -38.1 % at 0.6 V | 6: 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 125 °C | 8 | 1 MHz | 11.90 / 11.92 | 11.94 / 11.95 | 12.41 / 12.27 | 16.95 / 16.64 | -1.8 % at 0.6 V | none |
+| 125 °C | 8 | 20 MHz | 12.54 / 13.46 | 12.63 / 13.49 | 13.98 / 13.83 | 21.85 / 18.46 ✗ | -15.5 % at 0.6 V | 3: 0.5, 0.55, 0.6 V |
+| 125 °C | 15 | 1 MHz | 8.84 / 8.89 | 8.92 / 9.22 | 10.75 / 11.92 ✗ | 16.35 / 16.65 | +13.1 % at 0.2 V | 4: 0.15, 0.2, 0.25, 0.3 V |
+| 125 °C | 15 | 20 MHz | 9.70 / 9.51 | 10.11 / 9.85 | 12.55 / 12.48 | 18.35 / 17.17 | -6.4 % at 0.6 V | none |
+
+sf:
+
+| point | code | f | \|R_eff\| at 0.01 V | \|R_eff\| at 0.1 V | \|R_eff\| at 0.3 V | \|R_eff\| at 0.6 V | worst err | misses |
+|---|---|---|---|---|---|---|---|---|
+| -40 °C | 1 | 1 MHz | 45.41 / 45.27 | 38.73 / 37.56 | 21.11 / 20.61 | 13.40 / 13.52 | -3.6 % at 0.15 V | none |
+| -40 °C | 1 | 20 MHz | 198.70 / 70.35 ✗ | 285.54 / 62.68 ✗ | 728.18 / 39.68 ✗ | 14955.22 / 28.41 ✗ | -99.8 % at 0.6 V | 15: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| -40 °C | 4 | 1 MHz | 18.31 / 18.30 | 17.67 / 17.61 | 13.62 / 13.62 | 11.84 / 12.33 | +4.7 % at 0.55 V | none |
+| -40 °C | 4 | 20 MHz | 22.85 / 20.78 | 23.08 / 20.08 ✗ | 28.12 / 15.90 ✗ | 71.28 / 14.21 n/c | -43.5 % at 0.3 V | 6: 0.05, 0.1, 0.15, 0.2, 0.25, 0.3 V |
+| -40 °C | 8 | 1 MHz | 12.14 / 12.13 | 11.96 / 12.03 | 10.53 / 10.69 | 11.26 / 11.99 | +8.3 % at 0.45 V | none |
+| -40 °C | 8 | 20 MHz | 13.26 / 12.96 | 13.12 / 12.85 | 12.01 / 11.50 | 27.98 / 12.72 n/c | -5.6 % at 0.4 V | none |
+| -40 °C | 15 | 1 MHz | 8.52 / 8.52 | 8.48 / 8.52 | 8.30 / 9.17 ✗ | 10.82 / 11.80 | +13.1 % at 0.4 V | 6: 0.3, 0.35, 0.4, 0.45, 0.5, 0.55 V |
+| -40 °C | 15 | 20 MHz | 8.94 / 8.84 | 8.91 / 8.85 | 9.13 / 9.49 | 13.76 / 12.10 n/c | +5.7 % at 0.4 V | none |
+| 27 °C | 1 | 1 MHz | 42.51 / 42.44 | 39.42 / 38.31 | 26.41 / 25.07 | 18.63 / 17.80 | -5.3 % at 0.25 V | none |
+| 27 °C | 1 | 20 MHz | 206.32 / 68.09 ✗ | 252.07 / 64.30 ✗ | 575.46 / 48.39 ✗ | 50649.54 / 41.10 ✗ | -99.9 % at 0.6 V | 15: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 27 °C | 4 | 1 MHz | 17.83 / 17.83 | 17.59 / 17.67 | 15.61 / 15.86 | 15.21 / 15.60 | +3.1 % at 0.5 V | none |
+| 27 °C | 4 | 20 MHz | 21.59 / 20.46 | 21.75 / 20.30 | 22.36 / 18.51 ✗ | 67.10 / 18.19 n/c | -24.3 % at 0.35 V | 4: 0.2, 0.25, 0.3, 0.35 V |
+| 27 °C | 8 | 1 MHz | 12.01 / 12.01 | 11.97 / 12.01 | 11.58 / 11.77 | 14.30 / 14.89 | +6.0 % at 0.45 V | none |
+| 27 °C | 8 | 20 MHz | 12.94 / 12.90 | 12.92 / 12.90 | 13.18 / 12.68 | 29.93 / 15.81 n/c | -4.9 % at 0.45 V | none |
+| 27 °C | 15 | 1 MHz | 8.59 / 8.59 | 8.61 / 8.60 | 9.54 / 10.45 | 13.72 / 14.43 | +9.7 % at 0.35 V | none |
+| 27 °C | 15 | 20 MHz | 8.99 / 8.95 | 9.08 / 8.95 | 10.53 / 10.79 | 14.68 / 14.76 | -2.8 % at 0.15 V | none |
+| 125 °C | 1 | 1 MHz | 51.55 / 51.35 | 47.63 / 49.51 | 35.49 / 39.47 ✗ | 28.33 / 28.96 | +11.2 % at 0.3 V | 3: 0.25, 0.3, 0.35 V |
+| 125 °C | 1 | 20 MHz | 205.47 / 74.26 ✗ | 213.14 / 73.13 ✗ | 299.53 / 69.43 ✗ | 1293.23 / 77.45 ✗ | -94.0 % at 0.6 V | 15: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 125 °C | 4 | 1 MHz | 18.90 / 18.80 | 18.85 / 18.79 | 18.48 / 18.51 | 20.81 / 20.13 | -3.3 % at 0.6 V | none |
+| 125 °C | 4 | 20 MHz | 22.65 / 23.67 | 22.89 / 23.66 | 25.92 / 23.62 | 56.19 / 26.36 ✗ | -53.1 % at 0.6 V | 6: 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 125 °C | 8 | 1 MHz | 13.03 / 13.01 | 13.04 / 13.03 | 13.52 / 13.45 | 19.44 / 18.99 | -2.3 % at 0.6 V | none |
+| 125 °C | 8 | 20 MHz | 14.02 / 14.73 | 14.19 / 14.75 | 16.28 / 15.19 | 26.24 / 20.93 ✗ | -20.3 % at 0.6 V | 3: 0.5, 0.55, 0.6 V |
+| 125 °C | 15 | 1 MHz | 10.11 / 10.08 | 10.91 / 11.70 | 13.51 / 14.19 | 19.16 / 19.02 | +7.4 % at 0.15 V | none |
+| 125 °C | 15 | 20 MHz | 14.72 / 10.79 ✗ | 14.84 / 12.38 ✗ | 15.57 / 14.77 | 20.77 / 19.57 | -26.7 % at 0.025 V | 6: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15 V |
+
+fs:
+
+| point | code | f | \|R_eff\| at 0.01 V | \|R_eff\| at 0.1 V | \|R_eff\| at 0.3 V | \|R_eff\| at 0.6 V | worst err | misses |
+|---|---|---|---|---|---|---|---|---|
+| -40 °C | 1 | 1 MHz | 44.31 / 44.16 | 37.81 / 36.00 | 20.66 / 19.58 | 13.92 / 13.12 | -6.5 % at 0.2 V | none |
+| -40 °C | 1 | 20 MHz | 196.47 / 67.62 ✗ | 282.43 / 59.59 ✗ | 749.63 / 37.33 ✗ | 3466.88 / 28.09 ✗ | -99.8 % at 0.55 V | 15: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| -40 °C | 4 | 1 MHz | 17.94 / 17.94 | 17.30 / 17.41 | 13.35 / 13.76 | 11.32 / 11.68 | +3.4 % at 0.35 V | none |
+| -40 °C | 4 | 20 MHz | 22.44 / 20.28 | 22.69 / 19.75 ✗ | 28.48 / 15.94 ✗ | 76.01 / 13.53 n/c | -44.0 % at 0.3 V | 6: 0.05, 0.1, 0.15, 0.2, 0.25, 0.3 V |
+| -40 °C | 8 | 1 MHz | 11.90 / 11.89 | 11.73 / 11.84 | 10.33 / 10.75 | 10.54 / 11.15 | +7.1 % at 0.5 V | none |
+| -40 °C | 8 | 20 MHz | 13.01 / 12.68 | 12.87 / 12.63 | 11.59 / 11.53 | 26.02 / 11.88 n/c | -5.1 % at 0.45 V | none |
+| -40 °C | 15 | 1 MHz | 8.34 / 8.34 | 8.31 / 8.35 | 8.02 / 8.24 | 10.00 / 10.58 | +9.1 % at 0.45 V | none |
+| -40 °C | 15 | 20 MHz | 8.76 / 8.65 | 8.73 / 8.66 | 8.54 / 8.55 | 11.96 / 10.88 n/c | +3.1 % at 0.4 V | none |
+| 27 °C | 1 | 1 MHz | 43.64 / 43.58 | 39.46 / 39.93 | 25.93 / 26.45 | 19.32 / 18.64 | -3.5 % at 0.6 V | none |
+| 27 °C | 1 | 20 MHz | 202.01 / 65.65 ✗ | 238.37 / 62.31 ✗ | 515.81 / 47.40 ✗ | 5496.74 / 42.00 ✗ | -99.7 % at 0.55 V | 15: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 27 °C | 4 | 1 MHz | 17.48 / 17.46 | 17.24 / 17.30 | 15.37 / 15.53 | 14.68 / 14.74 | -1.3 % at 0.5 V | none |
+| 27 °C | 4 | 20 MHz | 21.15 / 19.96 | 21.31 / 19.80 | 22.33 / 18.05 ✗ | 66.72 / 17.32 ✗ | -74.0 % at 0.6 V | 9: 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 27 °C | 8 | 1 MHz | 11.78 / 11.79 | 11.74 / 11.79 | 11.42 / 11.57 | 13.47 / 13.87 | +4.0 % at 0.5 V | none |
+| 27 °C | 8 | 20 MHz | 12.70 / 12.64 | 12.67 / 12.64 | 12.58 / 12.43 | 18.73 / 14.81 n/c | -5.5 % at 0.5 V | none |
+| 27 °C | 15 | 1 MHz | 8.41 / 8.41 | 8.42 / 8.43 | 8.73 / 9.26 | 12.76 / 13.26 | +8.0 % at 0.35 V | none |
+| 27 °C | 15 | 20 MHz | 8.77 / 8.76 | 8.80 / 8.77 | 9.49 / 9.60 | 13.97 / 13.62 | -2.5 % at 0.6 V | none |
+| 125 °C | 1 | 1 MHz | 51.80 / 51.72 | 49.74 / 48.90 | 37.87 / 38.24 | 30.10 / 27.81 | -7.6 % at 0.6 V | none |
+| 125 °C | 1 | 20 MHz | 114.78 / 51.75 ✗ | 118.58 / 50.22 ✗ | 161.23 / 44.93 ✗ | 414.45 / 40.94 ✗ | -90.1 % at 0.6 V | 15: 0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 125 °C | 4 | 1 MHz | 19.50 / 19.54 | 19.40 / 19.47 | 18.75 / 19.02 | 20.25 / 19.88 | -1.8 % at 0.6 V | none |
+| 125 °C | 4 | 20 MHz | 23.99 / 23.57 | 24.26 / 23.51 | 26.92 / 23.33 ✗ | 49.37 / 25.41 ✗ | -48.5 % at 0.6 V | 7: 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6 V |
+| 125 °C | 8 | 1 MHz | 12.80 / 12.83 | 12.82 / 12.85 | 13.29 / 13.09 | 18.35 / 17.77 | -3.2 % at 0.6 V | none |
+| 125 °C | 8 | 20 MHz | 13.70 / 14.31 | 13.77 / 14.33 | 15.16 / 14.60 | 23.65 / 19.54 ✗ | -17.4 % at 0.6 V | 4: 0.45, 0.5, 0.55, 0.6 V |
+| 125 °C | 15 | 1 MHz | 9.47 / 9.51 | 9.56 / 9.59 | 11.61 / 12.40 | 17.72 / 17.57 | +8.5 % at 0.2 V | none |
+| 125 °C | 15 | 20 MHz | 10.49 / 10.11 | 10.91 / 10.19 | 13.50 / 12.94 | 19.76 / 18.10 | -8.4 % at 0.6 V | none |
+
 ## LC oscillator: the transistors against the prediction
 
 A tank a user would pick across V1–V2 (osc bench, `make osc`): Rp = 14 kΩ and C in parallel, L in two halves to a 0.6 V centre tap that holds the common mode, Q = 10 (L = Rp/(Q ω0), C = 1/(ω0² L)), kicked once after the operating point. The prediction is the datasheet's: f from ω² L (C + C_cell(f)) = 1, start where Rp > Rp,min(f) (margin = Rp/Rp,min − 1), the amplitude where \|R_eff(A)\| = Rp (the describing function at that f). The bench's acceptance: the transistors start exactly where predicted and, where they settle, to within 10 % of the predicted amplitude.
@@ -543,6 +744,61 @@ A tank a user would pick across V1–V2 (osc bench, `make osc`): Rp = 14 kΩ and
 | fs 27 °C | f150M_c8 | -81.2 | no / no | 140.46 / 140.82 | — | — | — | — | agrees |
 | fs 27 °C | f150M_c12 | -63.8 | no / no | 137.89 / 138.35 | — | — | — | — | agrees |
 | fs 27 °C | f150M_c15 | -40.3 | no / no | 136.48 / 136.88 | — | — | — | — | agrees |
+
+## Common-mode admittance
+
+Ycm = (i1 + i2)/vc is the admittance the cell presents to a voltage vc that moves V1 and V2 together (cmy bench, `make cmy`: V1 = 0.6 V + vd0/2 + vc, V2 = 0.6 V − vd0/2 + vc, an ac sweep 1 kHz..2 GHz per code and DC differential offset vd0, the large-signal points an oscillator's swing passes through). A common-mode one-port with Re Ycm < 0 can sustain a common-mode oscillation in the circuit around the cell; a sweep is passive when Re Ycm ≥ −0.001·|Ycm| at every frequency. Each cell of the table: the least Re Ycm over the sweep and its frequency, transistors (sch) and Verilog-A view (va); ✗ on sch: not passive there (a figure of the cell, which the circuit's common-mode loss must exceed); ✗ on va: the model is negative where the transistors are passive, or more negative than they are.
+
+- sch: least Re Ycm -76 µS at ss -40 C code 15 vd0 = 0 mV; 51 sweep(s) not passive
+- va: least Re Ycm 1.79e-08 µS at ss -40 C code 1 vd0 = 0 mV; 0 sweep(s) failing against the transistors
+
+| point | code | vd0 = 0 mV sch | va | vd0 = +300 mV sch | va | vd0 = +600 mV sch | va |
+|---|---|---|---|---|---|---|---|
+| tt -40 °C | 1 | -3.61 µS @ 15.9 MHz ✗ | 2.63e-08 µS @ 1 kHz | -1.71 µS @ 15.9 MHz ✗ | 0.636 µS @ 39.9 MHz | 122 µS @ 1 kHz | 89.8 µS @ 31.7 MHz |
+| tt -40 °C | 8 | -31.9 µS @ 89.3 MHz ✗ | 6.14e-05 µS @ 1 kHz | -13.7 µS @ 70.9 MHz ✗ | 4.89 µS @ 100 MHz | 222 µS @ 79.6 MHz | 88 µS @ 79.6 MHz |
+| tt -40 °C | 15 | -68.7 µS @ 142 MHz ✗ | 0.000966 µS @ 1 kHz | 21.4 µS @ 1 kHz | 8.25 µS @ 142 MHz | 216 µS @ 142 MHz | 90.2 µS @ 112 MHz |
+| tt 27 °C | 1 | -4.11 µS @ 17.8 MHz ✗ | 3.39e-07 µS @ 1 kHz | 0.606 µS @ 15.9 MHz | 0.479 µS @ 35.5 MHz | 80.9 µS @ 1 kHz | 67.6 µS @ 28.2 MHz |
+| tt 27 °C | 8 | -29.6 µS @ 89.3 MHz ✗ | 0.00085 µS @ 1 kHz | 5.14 µS @ 63.2 MHz | 6.17 µS @ 100 MHz | 165 µS @ 63.2 MHz | 72.1 µS @ 79.6 MHz |
+| tt 27 °C | 15 | -58.2 µS @ 126 MHz ✗ | 0.0129 µS @ 1 kHz | 37.4 µS @ 1 kHz | 8.31 µS @ 126 MHz | 164 µS @ 126 MHz | 73.8 µS @ 100 MHz |
+| tt 125 °C | 1 | 0.299 µS @ 1 kHz | 3.22e-05 µS @ 1 kHz | 1.24 µS @ 15.9 MHz | 0.155 µS @ 39.9 MHz | 50.7 µS @ 1 kHz | 43 µS @ 25.2 MHz |
+| tt 125 °C | 8 | -25.2 µS @ 63.2 MHz ✗ | 0.0109 µS @ 1 kHz | 16.4 µS @ 1 kHz | 6.48 µS @ 79.6 MHz | 112 µS @ 1 kHz | 54.5 µS @ 50.2 MHz |
+| tt 125 °C | 15 | -23 µS @ 44.7 MHz ✗ | 0.146 µS @ 1 kHz | 29 µS @ 70.9 MHz | 6.98 µS @ 112 MHz | 115 µS @ 79.6 MHz | 55.5 µS @ 70.9 MHz |
+| ss -40 °C | 1 | -3.2 µS @ 15.9 MHz ✗ | 1.79e-08 µS @ 1 kHz | -1.36 µS @ 14.1 MHz ✗ | 0.468 µS @ 39.9 MHz | 172 µS @ 1 kHz | 75.8 µS @ 31.7 MHz |
+| ss -40 °C | 8 | -33.3 µS @ 89.3 MHz ✗ | 3.49e-05 µS @ 1 kHz | 5.28 µS @ 79.6 MHz | 4.28 µS @ 100 MHz | 179 µS @ 79.6 MHz | 76.2 µS @ 89.3 MHz |
+| ss -40 °C | 15 | -76 µS @ 142 MHz ✗ | 0.000556 µS @ 1 kHz | 12.8 µS @ 142 MHz | 4.65 µS @ 142 MHz | 166 µS @ 142 MHz | 76.3 µS @ 126 MHz |
+| ss 27 °C | 1 | -3.61 µS @ 15.9 MHz ✗ | 2.61e-07 µS @ 1 kHz | -2.46 µS @ 15.9 MHz ✗ | 0.481 µS @ 35.5 MHz | 125 µS @ 1 kHz | 64.5 µS @ 31.7 MHz |
+| ss 27 °C | 8 | -30.6 µS @ 89.3 MHz ✗ | 0.000624 µS @ 1 kHz | 11.9 µS @ 1 kHz | 5.49 µS @ 100 MHz | 135 µS @ 79.6 MHz | 63.3 µS @ 89.3 MHz |
+| ss 27 °C | 15 | -60.4 µS @ 126 MHz ✗ | 0.00968 µS @ 1 kHz | 23.2 µS @ 126 MHz | 6.1 µS @ 142 MHz | 131 µS @ 142 MHz | 64.8 µS @ 112 MHz |
+| ss 125 °C | 1 | -2.02 µS @ 15.9 MHz ✗ | 5.31e-06 µS @ 1 kHz | 1.07 µS @ 14.1 MHz | 0.244 µS @ 17.8 MHz | 48.1 µS @ 1 kHz | 40.6 µS @ 20 MHz |
+| ss 125 °C | 8 | -24.1 µS @ 63.2 MHz ✗ | 0.00949 µS @ 1 kHz | 17.3 µS @ 50.2 MHz | 5.55 µS @ 79.6 MHz | 93.7 µS @ 50.2 MHz | 49.1 µS @ 50.2 MHz |
+| ss 125 °C | 15 | -9.71 µS @ 28.2 MHz ✗ | 0.111 µS @ 1 kHz | 21.4 µS @ 70.9 MHz | 5.82 µS @ 100 MHz | 94.3 µS @ 100 MHz | 49.8 µS @ 70.9 MHz |
+| ff -40 °C | 1 | -4.38 µS @ 17.8 MHz ✗ | 3.33e-08 µS @ 1 kHz | 1.31 µS @ 15.9 MHz | 0.623 µS @ 35.5 MHz | 119 µS @ 1 kHz | 95.4 µS @ 25.2 MHz |
+| ff -40 °C | 8 | -31.2 µS @ 89.3 MHz ✗ | 8.53e-05 µS @ 1 kHz | -25.6 µS @ 79.6 MHz ✗ | 5.13 µS @ 100 MHz | 264 µS @ 1 kHz | 102 µS @ 70.9 MHz |
+| ff -40 °C | 15 | -61.1 µS @ 142 MHz ✗ | 0.0013 µS @ 1 kHz | 10.6 µS @ 112 MHz | 11.6 µS @ 126 MHz | 262 µS @ 126 MHz | 105 µS @ 89.3 MHz |
+| ff 27 °C | 1 | -0.00945 µS @ 1 kHz ✗ | 9.7e-07 µS @ 1 kHz | 1.9 µS @ 17.8 MHz | 0.286 µS @ 39.9 MHz | 85 µS @ 1.78 MHz | 71.3 µS @ 25.2 MHz |
+| ff 27 °C | 8 | -30 µS @ 79.6 MHz ✗ | 0.00137 µS @ 1 kHz | -6.86 µS @ 56.3 MHz ✗ | 7.43 µS @ 89.3 MHz | 193 µS @ 1 kHz | 84 µS @ 63.2 MHz |
+| ff 27 °C | 15 | -53.8 µS @ 126 MHz ✗ | 0.0199 µS @ 1 kHz | 33.4 µS @ 1 kHz | 12.5 µS @ 126 MHz | 197 µS @ 100 MHz | 85.8 µS @ 79.6 MHz |
+| ff 125 °C | 1 | 0.856 µS @ 1 kHz | 0.000341 µS @ 1 kHz | 3.39 µS @ 17.8 MHz | 0.269 µS @ 50.2 MHz | 52.5 µS @ 5.63 MHz | 43.6 µS @ 28.2 MHz |
+| ff 125 °C | 8 | -25.9 µS @ 63.2 MHz ✗ | 0.0114 µS @ 1 kHz | 16.6 µS @ 7.95 MHz | 6 µS @ 79.6 MHz | 128 µS @ 1 kHz | 57.9 µS @ 39.9 MHz |
+| ff 125 °C | 15 | -32.2 µS @ 56.3 MHz ✗ | 0.154 µS @ 1 kHz | 36.8 µS @ 70.9 MHz | 7.19 µS @ 100 MHz | 134 µS @ 1 kHz | 58 µS @ 50.2 MHz |
+| sf -40 °C | 1 | -3.69 µS @ 17.8 MHz ✗ | 2.01e-08 µS @ 1 kHz | -2.29 µS @ 15.9 MHz ✗ | 0.37 µS @ 35.5 MHz | 188 µS @ 1 kHz | 79.8 µS @ 31.7 MHz |
+| sf -40 °C | 8 | -31.8 µS @ 89.3 MHz ✗ | 3.94e-05 µS @ 1 kHz | -3.46 µS @ 70.9 MHz ✗ | 3.87 µS @ 100 MHz | 200 µS @ 79.6 MHz | 80.4 µS @ 89.3 MHz |
+| sf -40 °C | 15 | -68 µS @ 142 MHz ✗ | 0.000611 µS @ 1 kHz | 15.8 µS @ 142 MHz | 4.67 µS @ 142 MHz | 195 µS @ 142 MHz | 80.5 µS @ 112 MHz |
+| sf 27 °C | 1 | -4.22 µS @ 17.8 MHz ✗ | 2.65e-07 µS @ 1 kHz | -1.73 µS @ 15.9 MHz ✗ | 0.351 µS @ 35.5 MHz | 83.2 µS @ 1 kHz | 65.1 µS @ 28.2 MHz |
+| sf 27 °C | 8 | -29.6 µS @ 89.3 MHz ✗ | 0.000595 µS @ 1 kHz | 7.06 µS @ 63.2 MHz | 4.76 µS @ 100 MHz | 148 µS @ 70.9 MHz | 66 µS @ 79.6 MHz |
+| sf 27 °C | 15 | -56.7 µS @ 126 MHz ✗ | 0.00898 µS @ 1 kHz | 21.4 µS @ 112 MHz | 5.47 µS @ 126 MHz | 149 µS @ 126 MHz | 67.6 µS @ 100 MHz |
+| sf 125 °C | 1 | 0.153 µS @ 1 kHz | 8.34e-06 µS @ 1 kHz | 1.11 µS @ 15.9 MHz | 0.123 µS @ 35.5 MHz | 48.2 µS @ 1 kHz | 39.3 µS @ 22.4 MHz |
+| sf 125 °C | 8 | -25.5 µS @ 63.2 MHz ✗ | 0.00822 µS @ 1 kHz | 13.5 µS @ 50.2 MHz | 4.96 µS @ 79.6 MHz | 101 µS @ 1 kHz | 50.9 µS @ 50.2 MHz |
+| sf 125 °C | 15 | -12.4 µS @ 31.7 MHz ✗ | 0.106 µS @ 1 kHz | 17.3 µS @ 70.9 MHz | 5.19 µS @ 112 MHz | 103 µS @ 89.3 MHz | 51.8 µS @ 70.9 MHz |
+| fs -40 °C | 1 | -3.6 µS @ 15.9 MHz ✗ | 3.16e-08 µS @ 1 kHz | 0.469 µS @ 15.9 MHz | 0.833 µS @ 39.9 MHz | 114 µS @ 1 kHz | 94.1 µS @ 28.2 MHz |
+| fs -40 °C | 8 | -32.2 µS @ 89.3 MHz ✗ | 8.22e-05 µS @ 1 kHz | -17 µS @ 79.6 MHz ✗ | 5.99 µS @ 100 MHz | 240 µS @ 70.9 MHz | 96.3 µS @ 79.6 MHz |
+| fs -40 °C | 15 | -69.7 µS @ 142 MHz ✗ | 0.0013 µS @ 1 kHz | 29.4 µS @ 1 kHz | 12.4 µS @ 142 MHz | 231 µS @ 142 MHz | 99 µS @ 112 MHz |
+| fs 27 °C | 1 | -2.88 µS @ 17.8 MHz ✗ | 5.1e-07 µS @ 1 kHz | 2.06 µS @ 15.9 MHz | 0.548 µS @ 35.5 MHz | 81.4 µS @ 1 kHz | 69.3 µS @ 28.2 MHz |
+| fs 27 °C | 8 | -29.8 µS @ 89.3 MHz ✗ | 0.00131 µS @ 1 kHz | 4.59 µS @ 63.2 MHz | 8.1 µS @ 100 MHz | 179 µS @ 1 kHz | 78.1 µS @ 70.9 MHz |
+| fs 27 °C | 15 | -59.8 µS @ 142 MHz ✗ | 0.0198 µS @ 1 kHz | 42.8 µS @ 1 kHz | 12.7 µS @ 126 MHz | 176 µS @ 126 MHz | 79.9 µS @ 100 MHz |
+| fs 125 °C | 1 | 0.788 µS @ 1 kHz | 0.000156 µS @ 1 kHz | 2.18 µS @ 15.9 MHz | 0.281 µS @ 50.2 MHz | 52.2 µS @ 3.17 MHz | 45.9 µS @ 28.2 MHz |
+| fs 125 °C | 8 | -24.6 µS @ 63.2 MHz ✗ | 0.0139 µS @ 1 kHz | 19.9 µS @ 1 kHz | 7.75 µS @ 79.6 MHz | 120 µS @ 1 kHz | 58.2 µS @ 44.7 MHz |
+| fs 125 °C | 15 | -30.8 µS @ 63.2 MHz ✗ | 0.189 µS @ 1 kHz | 40.9 µS @ 70.9 MHz | 9.32 µS @ 112 MHz | 125 µS @ 1 kHz | 58.9 µS @ 63.2 MHz |
 
 ## Linearity: THD at 250 mVpp, 1 MHz, code 8
 
@@ -793,11 +1049,11 @@ The transistor top loaded word by word through the register, the Verilog-A top g
 
 | corner | -40 °C | 27 °C | 125 °C |
 |---|---|---|---|
-| tt | +0.02 | +0.01 | -0.15 |
-| ss | +0.06 | -0.01 | +0.51 |
-| ff | -0.01 | **+1.19** | +0.60 |
-| sf | +0.03 | +0.01 | +0.22 |
-| fs | +0.01 | +0.10 | -0.22 |
+| tt | +0.02 | +0.03 | +0.78 |
+| ss | +0.08 | +0.02 | +0.55 |
+| ff | -0.07 | **+2.26** | +0.52 |
+| sf | +0.01 | +0.03 | -0.76 |
+| fs | +0.02 | +0.07 | +0.42 |
 
 ## Supply current at code 15
 
