@@ -90,16 +90,9 @@ proc dineg::bench::cmy_file {o code otag} {
     return [file join [dineg::runs [tag cmy [point_opts $o]]] ycm-c[dineg::kit::code $code]-$otag.dat]
 }
 
-# Read a Ycm table (header "frequency re_ycm im_ycm", then Hz S S; npoints: the count the run made,
-# when known). Every value checked (freq_table), the frequencies positive and increasing, two
-# points at least. Returns {fs res ims}.
-proc dineg::bench::cmy_read {file {npoints ""}} {
-    set cols [freq_table $file Ycm {frequency re_ycm im_ycm} $npoints]
-    set fs [lindex $cols 0]
-    if {[llength $fs] < 2} { error "Ycm file '$file' holds fewer than 2 points" }
-    if {[lindex $fs 0] <= 0} { error "Ycm file '$file': frequency [lindex $fs 0] is not positive" }
-    return $cols
-}
+# Read a Ycm table (header "frequency re_ycm im_ycm"): admittance_read's {fs res ims}
+# (tcl/bench_yac.tcl).
+proc dineg::bench::cmy_read {file {npoints ""}} { return [admittance_read $file Ycm {frequency re_ycm im_ycm} $npoints] }
 
 # The verdict on one sweep: fs (Hz), res, ims (S) of the view; ref, the reference view's Re Ycm at
 # the same frequencies ("" for none: passivity alone). The bound at each frequency is

@@ -360,11 +360,10 @@ proc dineg::bench::df_run_lines {f k npp total} {
         "  destroy all"] \n]
 }
 
-proc dineg::bench::df {argv} {
-    variable df_swing
-    variable df_pct
-    variable df_maxnonper
-    set o [options [df_defaults] $argv]
+# The describing-function inputs of a point's options, checked: the variant's name, the codes
+# (each once), the amplitudes (within the supply) and the frequencies (positive, each once as
+# %g). Returns {codes amps freqs}.
+proc dineg::bench::df_inputs {o} {
     variant_name [dict get $o variant]
     set cs [codes_unique [dict get $o codes]]
     set amps [df_amps [dict get $o amps] [dineg::kit::design vdd]]
@@ -374,6 +373,15 @@ proc dineg::bench::df {argv} {
         if {![string is double -strict $f] || [regexp -nocase {nan|inf} $f] || $f <= 0} { error "frequency '$f' is not a positive number (Hz)" }
     }
     if {[llength [lsort -unique [lmap f $fs {format %g $f}]]] != [llength $fs]} { error "frequency list '$fs' names a frequency twice (as %g)" }
+    return [list $cs $amps $fs]
+}
+
+proc dineg::bench::df {argv} {
+    variable df_swing
+    variable df_pct
+    variable df_maxnonper
+    set o [options [df_defaults] $argv]
+    lassign [df_inputs $o] cs amps fs
     foreach {k lo} {npp 16 ramp 1 hold 2 meas 2} {
         set v [dict get $o $k]
         if {![string is integer -strict $v] || $v < $lo || $v > 4096} { error "-$k '$v' is not an integer in $lo..4096" }

@@ -219,14 +219,8 @@ proc dineg::bench::dfva {argv} {
     }
     if {[dict get $o dut] ne "top"} { error "dfva runs the top cell's two views: -dut core is not taken" }
     foreach k {cell top} { if {[dict get $o $k] ne ""} { error "dfva: -$k is not taken (a mutant model goes with -model)" } }
-    variant_name [dict get $o variant]
-    set cs [codes_unique [dict get $o codes]]
-    set amps [df_amps [dict get $o amps] [dineg::kit::design vdd]]
-    set fs [dict get $o freqs]
-    if {![llength $fs]} { error "no frequency given" }
-    foreach f $fs {
-        if {![string is double -strict $f] || [regexp -nocase {nan|inf} $f] || $f <= 0} { error "frequency '$f' is not a positive number (Hz)" }
-    }
+    lassign [df_inputs $o] cs amps fs
+    # the records name each frequency by its MHz tag: two that share one are refused too
     if {[llength [lsort -unique [lmap f $fs {ftag $f}]]] != [llength $fs]} { error "frequency list '$fs' names a frequency twice (as MHz)" }
     set runv [dict get $o run]
     foreach v $runv { if {$v ni {sch va}} { error "-run '$runv': the views to simulate are sch and va" } }

@@ -71,16 +71,19 @@ proc dineg::bench::point_opts {o} {
 proc dineg::bench::yac_dir {o} { return [dineg::runs [tag yac [point_opts $o]]] }
 proc dineg::bench::yac_file {o code} { return [file join [yac_dir $o] y12-c[dineg::kit::code $code].dat] }
 
-# Read a Y12 file (header "frequency re_y12 im_y12", then Hz S S; npoints: the count the run made,
-# when known). Every value is checked (freq_table), the frequencies positive and increasing, two
-# points at least. Returns {fs res ims}.
-proc dineg::bench::yac_read {file {npoints ""}} {
-    set cols [freq_table $file Y12 {frequency re_y12 im_y12} $npoints]
+# Read an admittance file of an ac sweep (header cols, then Hz S S; what names it in errors: Y12,
+# Ycm; npoints: the count the run made, when known). Every value is checked (freq_table), the
+# frequencies positive and increasing, two points at least. Returns {fs res ims}.
+proc dineg::bench::admittance_read {file what cols {npoints ""}} {
+    set cols [freq_table $file $what $cols $npoints]
     set fs [lindex $cols 0]
-    if {[llength $fs] < 2} { error "Y12 file '$file' holds fewer than 2 points" }
-    if {[lindex $fs 0] <= 0} { error "Y12 file '$file': frequency [lindex $fs 0] is not positive" }
+    if {[llength $fs] < 2} { error "$what file '$file' holds fewer than 2 points" }
+    if {[lindex $fs 0] <= 0} { error "$what file '$file': frequency [lindex $fs 0] is not positive" }
     return $cols
 }
+
+# Read a Y12 file (header "frequency re_y12 im_y12"): admittance_read's {fs res ims}.
+proc dineg::bench::yac_read {file {npoints ""}} { return [admittance_read $file Y12 {frequency re_y12 im_y12} $npoints] }
 
 # -Re Y12 and Im Y12/(2 pi f) at f from the lists of a Y12 file, each linearly interpolated in
 # log f; f outside the sweep is an error. Returns a dict {gneg S ccell F}.

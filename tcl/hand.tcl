@@ -423,7 +423,7 @@ proc dineg::step::hand {argv} {
     set ops [dineg::hand::ops $pts {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} "" $beyond]
     set res {}
     foreach pt $pts {
-        set a [dineg::hand::analyse [dict filter [dict get $ops $pt] script {c p} {expr {$c <= 15}}] [lindex $pt 1]]
+        set a [dineg::hand::analyse [dict filter [dict get $ops $pt] script {c p} {expr {$c <= [lindex [dineg::kit::design codes] 1]}}] [lindex $pt 1]]
         dict set res $pt $a
         dineg::hand::print {*}$pt $a
     }

@@ -189,8 +189,8 @@ proc dineg::va::ffl {u kk} {
 }
 
 # The model at one temperature's parameters: i1 (A, into V1) at vd = V1 - V2 about vcm, I0 = i0.
-# Returns {i1 g12 ie ic lambda h}: g12 is the slope at the origin of the quad, -2 gm_EKV(Ie)
-# (the headroom factors of the outputs, 1 there within 0.3 %, not counted).
+# Returns {i1 g12 ie ic lambda h}: g12 is the slope at the origin of the quad, -2 gm_EKV(Ie) (the
+# outputs' headroom factors, 1 at the balance point but for a small rest, not counted).
 proc dineg::va::model {par i0 vd vcm ut} {
     set b [model_bias $par $i0 $vcm $ut]
     lassign $b ie ic gme lam h

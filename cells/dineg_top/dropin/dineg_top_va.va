@@ -63,7 +63,8 @@
 //    falls to what the other device gives, as the transistors' does, and the negative
 //    resistance compresses. Within the rails and 0.1 V past them (vmo) the outputs see the ports
 //    as they are. The slope at the origin is -2 gm_EKV(Ie) whatever theta, sfl, gam, gamd and vt
-//    are, within the headroom factors' departure from 1 there (below 0.3 %).
+//    are (the sink's cap is taken into lambda), but for the headroom factors' small departure
+//    from 1 at the balance point.
 //  - ac (small signal about the balance point; every term below is a ddt or a state that is
 //    exact at DC, so none of it moves R12 or the I-V):
 //    . the mirrored halves (I1 into V1, I3 = I4 into V2) go through the mirror pole gm9/cmir,
