@@ -2,8 +2,7 @@
 * parameters. Same conventions as benches/iv.spice: I0 an ideal source at IBIAS in the direction
 * the cell asks (bench::ibias_nodes), V1/V2 from Vcm +/- vd/2. Per code: the op point of every
 * device (the probe lines echo them), the supply current, the internal nodes of the quad (SA SB:
-* the composites' sources; FA FB: the followers' drains; GA GB: the sinks' gates), R12 at the origin from a small DC sweep (differential and at each port)
-* and i1 at four large-signal points.
+* the composites' sources; FA FB: the followers' drains; GA GB: the sinks' gates), R12 at the origin from a small DC sweep (differential and at each port).
 @CORNERLIBS@
 @INCLUDE@
 .temp @TEMP@
@@ -53,24 +52,6 @@ foreach c @CODES@
   echo "@@RES g12_c$c $&g12"
   echo "@@RES g12p1_c$c $&g12p1"
   echo "@@RES g12p2_c$c $&g12p2"
-* large signal: i1 and the source nodes at vd = -250 -125 +125 +250 mV (the Verilog-A fit of the
-* quad's shape and of its source floor)
-  dc Vd -0.25 0.25 0.125
-  let ils=-i(E1)
-  let sbls=v(xdut.SB)
-  let sals=v(xdut.SA)
-  let lm250=ils[0]
-  let lm125=ils[1]
-  let lp125=ils[3]
-  let lp250=ils[4]
-  let sbp=sbls[4]
-  let sam=sals[0]
-  echo "@@RES i1m250_c$c $&lm250"
-  echo "@@RES i1m125_c$c $&lm125"
-  echo "@@RES i1p125_c$c $&lp125"
-  echo "@@RES i1p250_c$c $&lp250"
-  echo "@@RES sbp250_c$c $&sbp"
-  echo "@@RES sam250_c$c $&sam"
 * the code's plots are read: destroyed, since ngspice slows down with every plot kept (results
 * unchanged, 10 % of the run)
   destroy all
