@@ -196,6 +196,13 @@ proc dineg::va::model {par i0 vd vcm ut} {
     lassign $b ie ic gme lam h
     return [list [model_i1 $b $vd] [expr {-2 * $gme}] $ie $ic $lam $h]
 }
+# R12 of the model's DC law (ohm) as the benches take it: the slope of i1 over vd = +-dv about the
+# origin (the agreement bench's 2 mV step), the outputs' headroom and the tracking's opening
+# within it included.
+proc dineg::va::r12_step {par i0 vcm ut {dv 0.002}} {
+    set b [model_bias $par $i0 $vcm $ut]
+    return [expr {2 * $dv / ([model_i1 $b $dv] - [model_i1 $b -$dv])}]
+}
 # The laws at I0 = i0, as the model takes them: {Ie Ic A} (A: the Ic law without its cap), each
 # held above 1e-18 A.
 proc dineg::va::model_laws {par i0} {
@@ -575,28 +582,55 @@ proc dineg::va::fit {ops temp ac iv {edge {}}} {
 
 # The small-signal constants at I0 = i0: the times scaled from code 8 as sqrt(ic8/Ic).
 proc dineg::va::acconst {par i0 vcm ut} {
-    set m [model $par $i0 0 $vcm $ut]
-    set gme [expr {-[lindex $m 1] / 2}]
-    set lam [lindex $m 4]; set ic [lindex $m 3]
+    set b [model_bias $par $i0 $vcm $ut]
+    lassign $b ie ic gme lam h x0 is nut theta tau z gam gamd kfl ku u0 ke vt sfl hsoft vdd vclip vcm kp an vmo imax ibal
     set sc [expr {sqrt([dict get $par ic8] / $ic)}]
-    return [dict create gmc [expr {$gme / $lam}] tau [expr {2 * $lam - 1}] \
+    # the outputs' headroom at the balance point (negres_core.va gn4, gp1): C4's u4 = VDS4/Vdsat4
+    # and M10's up = VSD/Vov, their factors and slopes; Vdsat4 moves with the overdrive x4 (b4)
+    set vd4 [expr {$an * 2 * $nut * [softplus [expr {$x0 / (2 * $nut)}]]}]
+    set u4 [expr {($vt + $x0) / $vd4}]
+    set sg [expr {1.0 / (1 + exp(-$x0 / (2 * $nut)))}]
+    set vov [expr {sqrt(2 * $ibal / $kp + 4 * $nut * $nut)}]
+    set up [expr {($vdd - $vcm) / $vov}]
+    return [dict create gmc [expr {$gme / $lam}] tau $tau \
         taum [expr {[dict get $par cmir] / ([dict get $par pmir] * sqrt($ic))}] tmz [expr {[dict get $par tmz] * $sc}] \
         t1 [expr {[dict get $par tsrc] * $sc}] t2 [expr {[dict get $par tsr2] * $sc}] tz [expr {[dict get $par tsz] * $sc}] \
-        kboot [dict get $par kboot] cboot [dict get $par cboot] cgq [dict get $par cgq] cport [dict get $par cport]]
+        kboot [dict get $par kboot] cboot [dict get $par cboot] cgq [dict get $par cgq] cport [dict get $par cport] \
+        gn0 [sat $u4] a4 [expr {$ibal * [dsat $u4] / $vd4}] b4 [expr {1 - $u4 * $an * $sg}] \
+        gp0 [sat $up] ap [expr {$ibal * [dsat $up] / $vov}] cp [expr {$up / ($kp * $vov)}]]
 }
-# Y12 (re im, siemens) at frequency f (Hz) from acconst's constants.
+# d sat / du
+proc dineg::va::dsat {u} {
+    set s [expr {$u / (1 + $u * $u * $u * $u) ** 0.25}]
+    return [expr {(2 - 2 * abs($s)) / (1 + $u * $u * $u * $u) ** 1.25}]
+}
+# Y12 (re im, siemens) at frequency f (Hz) from acconst's constants. Per volt of vd (V1 = +vd/2,
+# V2 = -vd/2) the port current into V1 of negres_core.va in small signal about the balance point:
+#   direct (C4):   gn0 gmc X4 + a4 (1 + b4 X4)
+#   mirrored (M10): -gmc X1 Hp (gp0 + s tmz) + ap (1/2 + cp gmc X1 Hp)
+#   capacitance:   s/2 [cport + cgq Ht + cboot (1 - Ht)]
+# with the overdrives' excursions X4 = -(1 + Ht)/2, X1 = (1 + Ht)/2 (Ht the sources' tracking,
+# tau (kboot + (1 - kboot) Q(s))), Hp = 1/(1 + s taum) the mirror's pole, and the headroom terms
+# a4, b4, ap, cp of acconst (gn0 = gp0 = 1 and a4 = ap = 0 give -gmc/2 (1 + Ht)(1 + Hp (1 + s tmz))).
 proc dineg::va::yac {k f} {
     dict with k {}
     set w [expr {2 * acos(-1) * $f}]
     set dr [expr {1 - $w * $w * $t1 * $t2}]; set di [expr {$w * $t1}]; set dd [expr {$dr * $dr + $di * $di}]
     set qr [expr {($dr + $w * $tz * $di) / $dd}]; set qi [expr {($w * $tz * $dr - $di) / $dd}]
     set hr [expr {$tau * ($kboot + (1 - $kboot) * $qr)}]; set hi [expr {$tau * (1 - $kboot) * $qi}]
-    set md [expr {1 + $w * $w * $taum * $taum}]
-    set mr [expr {(1 + $w * $w * $tmz * $taum) / $md}]; set mi [expr {$w * ($tmz - $taum) / $md}]
-    set ar [expr {1 + $hr}]; set br [expr {1 + $mr}]
-    set pr [expr {$ar * $br - $hi * $mi}]; set pim [expr {$ar * $mi + $hi * $br}]
-    return [list [expr {-$gmc / 2 * $pr - $w * ($cgq - $cboot) / 2 * $hi}] \
-        [expr {-$gmc / 2 * $pim + $w * ($cport + $cgq * $hr + $cboot * (1 - $hr)) / 2}]]
+    # X1 = (1 + Ht)/2 (X4 = -X1), Hp = 1/(1 + j w taum)
+    set xr [expr {(1 + $hr) / 2}]; set xi [expr {$hi / 2}]
+    set pd [expr {1 + $w * $w * $taum * $taum}]
+    set pr [expr {1 / $pd}]; set pim [expr {-$w * $taum / $pd}]
+    # X1 Hp
+    set yr [expr {$xr * $pr - $xi * $pim}]; set yi [expr {$xr * $pim + $xi * $pr}]
+    # the direct half, the mirrored half (gp0 + j w tmz), the headroom terms
+    set re [expr {-$gn0 * $gmc * $xr + $a4 * (1 - $b4 * $xr)}]
+    set im [expr {-$gn0 * $gmc * $xi - $a4 * $b4 * $xi}]
+    set re [expr {$re - $gmc * ($yr * $gp0 - $yi * $w * $tmz) + $ap * (0.5 + $cp * $gmc * $yr)}]
+    set im [expr {$im - $gmc * ($yi * $gp0 + $yr * $w * $tmz) + $ap * $cp * $gmc * $yi}]
+    return [list [expr {$re - $w * ($cgq - $cboot) / 2 * $hi}] \
+        [expr {$im + $w * ($cport + $cgq * $hr + $cboot * (1 - $hr)) / 2}]]
 }
 # |Z12| of the model at the frequencies fs (Hz), I0 = i0.
 proc dineg::va::zac {par i0 vcm ut fs} {

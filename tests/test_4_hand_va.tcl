@@ -146,7 +146,8 @@ test agreement_sweep {
     set hand [dineg::hand::op tt 27 {8}]
     set rop [dict get $hand 8 r12]
     check {abs($rs8 * 1e3 / $rop - 1) < 1e-3} "agree's transistor R12 at code 8 ($rs8 k) differs from the op bench's ([expr {$rop / 1e3}] k)"
-    # - the VA R12 against the model's laws evaluated here from va_params.tsv: code 8 at tt 27,
+    # - the VA R12 against the model's DC law evaluated here from va_params.tsv (its slope over the
+    #   bench's +-2 mV, dineg::va::r12_step): code 8 at tt 27,
     #   and the collapsed code 15 at ss 125
     foreach {c t code} {tt 27 8 ss 125 15} {
         set b [agree_block $out $c $t]
@@ -154,7 +155,7 @@ test agreement_sweep {
         set par [dict get [dineg::va::params] $c $t]
         # the Verilog-A top's I0: code x the bias model's I_LSB at this corner (bias_params.tsv)
         set i0 [expr {$code * [dineg::va::bias::ilsb [dineg::va::bias::row $c] $t]}]
-        set rlaw [expr {1.0 / [lindex [dineg::va::model $par $i0 0 [dineg::kit::design vcm] [dineg::va::ut $t]] 1]}]
+        set rlaw [dineg::va::r12_step $par $i0 [dineg::kit::design vcm] [dineg::va::ut $t]]
         set rva [expr {$rs * 1e3 * (1 + $e / 100.0)}]
         check {abs($rva / $rlaw - 1) < 2e-3} "$c $t code $code: VA R12 ($rva) is not the model law's ($rlaw)"
     }
@@ -331,7 +332,7 @@ test va_code_parameter {
     set rp [expr {1.0 / [dict get $res gpin]}]; set rc [expr {1.0 / [dict get $res gcode]}]
     check {$rp < 0 && abs($rc / $rp - 1) < 1e-4} "R12 with code=8 ($rc) is not the pin-driven one ($rp)"
     set par [dict get [dineg::va::params] tt 27]
-    set rlaw [expr {1.0 / [lindex [dineg::va::model $par $i8 0 0.6 [dineg::va::ut 27]] 1]}]
+    set rlaw [dineg::va::r12_step $par $i8 0.6 [dineg::va::ut 27]]
     check {abs($rp / $rlaw - 1) < 2e-3} "pin-driven R12 $rp against the law's $rlaw"
     # I0 drawn out of IBIAS: the pin sits below VDD by rbias I0, as the cell's PMOS diode
     set vib [dict get $res vib]
@@ -359,9 +360,9 @@ test va_bad_input {
     set cases [list \
         nott125.tsv "tt\t125\t*" {apply {{f} {list}}} "*corner tt has no row at 125 C*" \
         notnum.tsv "ss\t27\t*" {apply {{f} {list [lreplace $f 4 4 abc]}}} "*:*g0 'abc' is not a finite number*" \
-        nan.tsv "ss\t27\t*" {apply {{f} {list [lreplace $f 17 17 nan]}}} "*:*k 'nan' is not a finite number*" \
+        nan.tsv "ss\t27\t*" {apply {{f} {set i [expr {2 + [lsearch $dineg::va::cols k]}]; list [lreplace $f $i $i nan]}}} "*:*k 'nan' is not a finite number*" \
         short.tsv "ff\t-40\t*" {apply {{f} {list [lrange $f 0 end-1]}}} "*:* fields, expected *" \
-        negk.tsv "sf\t125\t*" {apply {{f} {list [lreplace $f 17 17 -1e-4]}}} "*:*k -1e-4 is out of the model's range*" \
+        negk.tsv "sf\t125\t*" {apply {{f} {set i [expr {2 + [lsearch $dineg::va::cols k]}]; list [lreplace $f $i $i -1e-4]}}} "*:*k -1e-4 is out of the model's range*" \
         kboot.tsv "sf\t27\t*" {apply {{f} {list [lreplace $f [expr {2 + [lsearch $dineg::va::cols kboot]}] [expr {2 + [lsearch $dineg::va::cols kboot]}] 1.5]}}} "*:*kboot 1.5 is out of the model's range (-1..1)*" \
         twice.tsv "fs\t27\t*" {apply {{f} {list $f $f}}} "*a second row for corner fs at 27 C*" \
         temp.tsv "fs\t27\t*" {apply {{f} {list [lreplace $f 1 1 85]}}} "*fs at 85 C: the model interpolates between*" \

@@ -189,15 +189,15 @@
 + kboot_lo={core_index==0 ? 0.631058 : core_index==1 ? 0.615455 : core_index==2 ? 0.63113 : core_index==3 ? 0.627504 : 0.633979}
 + kboot_mid={core_index==0 ? 0.630859 : core_index==1 ? 0.621635 : core_index==2 ? 0.621583 : core_index==3 ? 0.626568 : 0.634603}
 + kboot_hi={core_index==0 ? 0.612488 : core_index==1 ? 0.611464 : core_index==2 ? 0.60646 : core_index==3 ? 0.604286 : 0.620796}
-+ cboot_lo={core_index==0 ? 1.00279e-13 : core_index==1 ? 9.71249e-14 : core_index==2 ? 1.03677e-13 : core_index==3 ? 9.89066e-14 : 1.0173e-13}
-+ cboot_mid={core_index==0 ? 1.01407e-13 : core_index==1 ? 9.82102e-14 : core_index==2 ? 1.04737e-13 : core_index==3 ? 9.99792e-14 : 1.02919e-13}
-+ cboot_hi={core_index==0 ? 1.02527e-13 : core_index==1 ? 9.83674e-14 : core_index==2 ? 1.08621e-13 : core_index==3 ? 1.00813e-13 : 1.04982e-13}
++ cboot_lo={core_index==0 ? 1.00279e-13 : core_index==1 ? 9.71251e-14 : core_index==2 ? 1.03677e-13 : core_index==3 ? 9.89068e-14 : 1.0173e-13}
++ cboot_mid={core_index==0 ? 1.01412e-13 : core_index==1 ? 9.8214e-14 : core_index==2 ? 1.0475e-13 : core_index==3 ? 9.99834e-14 : 1.02925e-13}
++ cboot_hi={core_index==0 ? 1.02654e-13 : core_index==1 ? 9.84766e-14 : core_index==2 ? 1.08782e-13 : core_index==3 ? 1.00949e-13 : 1.05113e-13}
 + cgq_lo={core_index==0 ? 4.75794e-14 : core_index==1 ? 4.62492e-14 : core_index==2 ? 4.9099e-14 : core_index==3 ? 4.68726e-14 : 4.83578e-14}
 + cgq_mid={core_index==0 ? 4.88234e-14 : core_index==1 ? 4.74511e-14 : core_index==2 ? 5.03685e-14 : core_index==3 ? 4.8097e-14 : 4.96119e-14}
 + cgq_hi={core_index==0 ? 5.06958e-14 : core_index==1 ? 4.92412e-14 : core_index==2 ? 5.23426e-14 : core_index==3 ? 4.99262e-14 : 5.15293e-14}
-+ tmz_lo={core_index==0 ? -6.91392e-10 : core_index==1 ? -6.76726e-10 : core_index==2 ? -7.10017e-10 : core_index==3 ? -6.87904e-10 : -6.92059e-10}
-+ tmz_mid={core_index==0 ? -6.77804e-10 : core_index==1 ? -6.583e-10 : core_index==2 ? -7.09659e-10 : core_index==3 ? -6.72439e-10 : -6.81793e-10}
-+ tmz_hi={core_index==0 ? -7.78323e-10 : core_index==1 ? -7.90562e-10 : core_index==2 ? -6.88389e-10 : core_index==3 ? -7.68884e-10 : -7.40483e-10}
++ tmz_lo={core_index==0 ? -6.91375e-10 : core_index==1 ? -6.76713e-10 : core_index==2 ? -7.09986e-10 : core_index==3 ? -6.87889e-10 : -6.92039e-10}
++ tmz_mid={core_index==0 ? -6.77465e-10 : core_index==1 ? -6.58022e-10 : core_index==2 ? -7.0882e-10 : core_index==3 ? -6.72137e-10 : -6.81378e-10}
++ tmz_hi={core_index==0 ? -7.70132e-10 : core_index==1 ? -7.83414e-10 : core_index==2 ? -6.78134e-10 : core_index==3 ? -7.59913e-10 : -7.32146e-10}
 + ic8_lo={core_index==0 ? 3.38052e-06 : core_index==1 ? 3.24663e-06 : core_index==2 ? 3.51641e-06 : core_index==3 ? 3.34707e-06 : 3.41328e-06}
 + ic8_mid={core_index==0 ? 4.85652e-06 : core_index==1 ? 4.69547e-06 : core_index==2 ? 5.02823e-06 : core_index==3 ? 4.81474e-06 : 4.89827e-06}
 + ic8_hi={core_index==0 ? 6.99855e-06 : core_index==1 ? 6.88592e-06 : core_index==2 ? 7.1858e-06 : core_index==3 ? 6.9524e-06 : 7.02975e-06}
